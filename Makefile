@@ -1,0 +1,53 @@
+# ============================================================================
+# Makefile    Set-up, tests and lane runs of crest-delay
+# ============================================================================
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CONFIG  := signoff/crest_delay.toml
+CORNER  ?= tt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv test lane model bench channel sizing signoff clean
+
+all: test
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.installed
+
+# ----------------------------------------------------------------------------
+# Tests and benches
+# ----------------------------------------------------------------------------
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+lane: venv
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# make bench BENCH=delay CORNER=ss
+bench: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+channel: venv
+	$(PYTHON) model/channel.py
+
+sizing: venv
+	$(PYTHON) model/sizing.py --corner $(CORNER)
+
+signoff: venv
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

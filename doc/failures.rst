@@ -1,0 +1,141 @@
+==========================
+crest-delay design failures
+==========================
+
+Each note gives a failure met while the lane was designed, its cause and its
+fix. Figures name the run that showed them.
+
+1. Frozen level loop in the link model
+======================================
+
+The sign-sign LMS of the model froze when the error slicer's levels started at
+plus and minus L_ref on a weak channel. The top data threshold c + 2L/3 then lay
+above every sample, no symbol was decided +3, and no update ever ran. Started at
+zero instead, a level could rest between the +1 and +3 clusters, where the update
+signs balance, and 6 of 48 synthetic runs ended with wrong thresholds. The levels
+now start at plus and minus L_ref/2, and all 48 runs ended without errors (the
+synthetic cases of ``tests/test_lms.py``). The logic must use the same start.
+
+2. Wandering sampling phase
+===========================
+
+The model first placed the sampling phase at the highest worst sub-eye. The top
+of that curve is flat, so the phase followed each dither of the weights and moved
+by up to 85 ps between adaptation rounds. The phase is now the middle of the
+phases where the worst sub-eye is open, which moved by about 10 ps between
+rounds in the same synthetic cases.
+
+3. Drift of a beta-multiplier bias
+==================================
+
+A classic beta multiplier at L = 0.15 um let gm·R drift by ±13 % over the
+corners and both temperature ends, because the short device is far from square
+law and its gm depends on its drain voltage. The bias block now servos the gate
+step of two replicas onto a known current through the poly resistor, which
+holds gm·R within ±1.2 % (bench ``bias``, schematic, tt, ss and ff).
+
+4. Mirror headroom with the standard pfet
+=========================================
+
+In this kit pfet_01v8 needs about 1.0 V of |Vgs| at L of 0.35 um and more, so
+the current mirrors of the bias block and of the delay cell's gyrator had no
+headroom at 1.71 V, and the gyrator's integrator node fell to 0.49 V. The
+mirrors and loads now use pfet_01v8_lvt.
+
+5. Constant-I·R loop out of regulation at ff and 105 °C
+=======================================================
+
+The constant-I·R loop of the bias block lost regulation at ff and 105 °C, with
+a 210 mV common-mode error. The output of its pfet-input amplifier cannot rise
+above its tail, which sat too low for the gate voltage that the wide output
+devices needed. Narrower output devices and a smaller amplifier pair fixed it.
+
+6. Current through an ESD diode with no path
+============================================
+
+A plain diode_pd2nw_05v5 conducted microamperes to ground in ngspice and
+pulled the termination's centre tap to 0.38 V. The ``_esd`` variants of the
+diodes do not show it, and the pad block uses them.
+
+7. Comments after a device line
+===============================
+
+A ``*`` comment after a device line is read as part of the line, so signoff
+took ``uA`` for a subcircuit name. Comments after a device use ``$``.
+
+8. Slewing of the delay cell on PAM4 edges
+==========================================
+
+With the filter and gyrator pairs at the replica's gm/ID of about 12, a
+±200 mV PAM4 edge saturated them, and cell 1 gave 621 ps on that edge against
+349 ps on a small step. The gyrator pairs now run at a high overdrive and the
+filtered devices are twice the input devices' width, so the filtered nodes
+swing no more than the input (bench ``delay``, schematic, tt).
+
+9. Capacitor-bank switches nearly off
+=====================================
+
+With the integrator near 1.0 V, body effect left the bank's nfet switches
+nearly off, and the cell's group delay fell from 379 ps at 10 MHz to 263 ps at
+250 MHz. The switches are now lvt devices and the integrator sits lower.
+
+10. Filtered-level loop error
+=============================
+
+A resistor-loaded comparator with a gain of about 7 left 20 to 35 mV of
+filtered-level error over temperature. A pfet mirror load and wider bleeders
+bring it to 9 to 16 mV at tt (bench ``delay_cell``, schematic).
+
+11. Residual gain of a tap at code 0
+====================================
+
+The switched half-units of a tap drained through series switches and the
+fixed halves did not, and the unequal drain voltages moved current through
+the output conductance of the short devices, which left 2 LSB of gain at
+code 0. Every half-unit now has an identical switch, with the fixed halves'
+switches always on (bench ``tap_gm``, schematic, DNL 0.056 LSB at tt).
+
+12. Summing-node pole at ss
+===========================
+
+At ss the summing node fell to 0.91 V, the tap's sign switches went into
+triode and put their capacitance on the summing node, and the pole fell to
+1.08 GHz. A pfet feed on each output now carries part of the direct current
+and holds the node at 1.14 V at ss (bench ``summer``, pole 1.34 GHz).
+
+13. Threshold DAC with one ladder
+=================================
+
+With one ladder driving one gate of the auxiliary pair, the threshold stopped
+at 116 mV for code 127 because the auxiliary device cut off. Two complementary
+ladders now drive an auxiliary pair equal to the input pair (bench ``slicer``,
+range +252 and −254 mV at tt).
+
+14. Resistor model overflow at a DAC end
+========================================
+
+The voltage coefficient of the 2 kΩ/sq poly resistor overflowed in the
+operating point at code −128, which ngspice reports as an error. The ladders
+use the 325 Ω/sq poly resistor, whose model is linear.
+
+15. Hysteresis from the SR latch
+================================
+
+A NAND SR latch on the StrongARM's latch nodes gave more than 20 mV of
+hysteresis, because its gate load followed the held state. Only inverters
+load the latch nodes now, and they drive a pull-up and pull-down latch with
+keepers (0.06 mV of hysteresis at tt).
+
+16. Decision carried over through reset
+=======================================
+
+Reset pfets of 1.5 um left 40 mV between the latch nodes, so the slicer
+repeated its last decision against a 20 mV input. Equalisers and larger reset
+switches clear it.
+
+17. First clock edge after the operating point
+==============================================
+
+The first clock edge after the operating point starts from a tail node that the
+running slicer never sees, and it read an offset 1.3 mV off at ss and −40 °C.
+The slicer bench decides on the second edge.

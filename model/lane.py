@@ -1,0 +1,483 @@
+# ============================================================================
+# lane.py    Link model and transistor lane bench
+# ============================================================================
+"""Bench `model` measures each tap's pulse at the summing node on the
+transistor blocks of the corner, adapts the weights and thresholds with the
+sign-sign LMS of the logic, and prints the peak-distortion eye at 1e-6.
+Bench `lane` goes on to the whole transistor lane with those codes and
+compares the demultiplexed decisions with the Gray-coded PRBS7 sent.
+
+    python3 model/lane.py model | lane      (under signoff, or with --corner)
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import channel, lms, measure, pda, prbs, pulses, spice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Lane constants
+# ----------------------------------------------------------------------------
+UI          = 500e-12
+TAPS        = 5
+FULL_SCALE  = 31
+SETTLE      = 24          # symbols skipped before comparison
+SYMBOLS     = 190         # symbols sent in the lane run
+STEP        = 5e-12       # transient print step
+REFERENCE   = 20e-6       # bench reference current into the bias block
+DLY_CODE    = 12          # delay code nearest 375 ps at tt, from the delay bench
+DAC_STEP    = 2.0e-3      # slicer threshold step, volts a code
+WORKERS     = 3           # ngspice runs at once inside one bench run
+
+# Bias outputs of `bias` by block, and each block's bias pins in port order
+BIAS_PINS = {
+    "ctle":       ["ir0", "gm0"],
+    "delay_line": ["ir1", "gm1"],
+    "tap":        ["gm2", "gm3", "gm4", "gm5", "gm6"],
+    "slicer":     ["gm7", "gm8", "gm9", "gm10", "gm11", "ir2", "ir3"],
+}
+
+# Slicer order on the demux inputs: even low, middle, high, error, odd low, middle, high
+SLICERS = ["even_low", "even_mid", "even_high", "even_error",
+           "odd_low", "odd_mid", "odd_high"]
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+class Corner:
+    def __init__(self, name, vdd, temp, folder, header, netlist):
+        self.name    = name
+        self.vdd     = vdd
+        self.temp    = temp
+        self.folder  = pathlib.Path(folder)
+        self.header  = header
+        self.netlist = netlist
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR",
+                                   "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SystemExit(f"lane.py runs under signoff; missing {', '.join(missing)}")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ.get("SIGNOFF_TEMP", "25")), os.environ["SIGNOFF_DIR"],
+                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+def bits(value, width):
+    """Rail names for an unsigned value, most significant bit first."""
+    return ["vdd" if (value >> k) & 1 else "vss" for k in reversed(range(width))]
+
+
+def weight_pins(weight):
+    """Sign and 5-bit magnitude of a tap weight, sign first (1 = negative)."""
+    if not -FULL_SCALE <= weight <= FULL_SCALE:
+        raise ValueError(f"tap weight {weight} is outside -31..31")
+    sign = "vdd" if weight < 0 else "vss"
+    return [sign] + bits(abs(weight), 5)
+
+
+def code_pins(code):
+    """8-bit two's complement slicer code, most significant bit first."""
+    code = int(np.clip(code, -128, 127))
+    return bits(code & 0xFF, 8)
+
+
+BIAS_OUTPUTS = [f"gm{k}" for k in range(12)] + [f"ir{k}" for k in range(8)]
+
+
+def supply_lines(corner, used):
+    """Supply, bench reference current and the bias block; spare outputs loaded."""
+    lines = ["* supply and reference",
+             f"vsupply vdd 0 {corner.vdd}",
+             "vground vss 0 0",
+             f"iref vdd iref {REFERENCE}",
+             "xbias iref " + " ".join(BIAS_OUTPUTS) + " vdd vss bias"]
+    spare = [pin for pin in BIAS_OUTPUTS if pin not in used]
+    return lines + [f"rspare{k} {pin} vss 10k" for k, pin in enumerate(spare)]
+
+
+def netlist(corner, weights, codes, stimulus, clocks, demux=True):
+    """The whole lane from the photoreceiver source to the demux outputs."""
+    lines = [
+        f"* crest-delay lane, {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'delay_line.sp'}",
+        f".include {ROOT / 'benches' / 'channel.sp'}",
+        "",
+    ]
+    lines += supply_lines(corner, [pin for pins in BIAS_PINS.values() for pin in pins])
+
+    lines += ["", "* photoreceiver and channel"]
+    lines += stimulus
+    lines += ["xchannel srcp srcn padp padn channel",
+              "",
+              "* pads, termination and CTLE",
+              "xpadp padp corep vdd vss pad_esd",
+              "xpadn padn coren vdd vss pad_esd",
+              "xterm corep coren vcm vdd vss term",
+              "cwirecp corep 0 10f",
+              "cwirecn coren 0 10f",
+              "xctle corep coren ctp ctn " + " ".join(BIAS_PINS["ctle"]) + " vdd vss ctle",
+              "cwirectp ctp 0 15f",
+              "cwirectn ctn 0 15f",
+              "",
+              "* delay line and taps",
+              "xline ctp ctn t1p t1n t2p t2n t3p t3n t4p t4n "
+              + " ".join(bits(DLY_CODE, 5)) + " "
+              + " ".join(BIAS_PINS["delay_line"]) + " vdd vss delay_line"]
+    taps = [("ctp", "ctn")] + [(f"t{k}p", f"t{k}n") for k in range(1, TAPS)]
+    for k, (inp, inn) in enumerate(taps):
+        lines.append(f"xtap{k} {inp} {inn} sump sumn " + " ".join(weight_pins(weights[k]))
+                     + f" {BIAS_PINS['tap'][k]} vdd vss tap_gm")
+    lines += ["xsummer sump sumn vdd vss summer",
+              "cwiresp sump 0 30f",
+              "cwiresn sumn 0 30f",
+              "",
+              "* clocks, slicers and demux"]
+    lines += clocks
+    lines.append("xclock cke cko cke_slc cko_slc cke_dmx vdd vss clock_buffer")
+    for k, name in enumerate(SLICERS):
+        clock = "cke_slc" if name.startswith("even") else "cko_slc"
+        lines.append(f"xslicer{k} sump sumn {clock} " + " ".join(code_pins(codes[name]))
+                     + f" q{k} qb{k} {BIAS_PINS['slicer'][k]} vdd vss slicer")
+    if demux:
+        lines.append("xdemux " + " ".join(f"q{k}" for k in range(7)) + " cke_dmx rst "
+                     + " ".join(f"out{k}" for k in range(28)) + " clk250 vdd vss demux")
+    else:
+        lines += [f"cload{k} q{k} 0 5f" for k in range(7)]
+        lines.append("cloaddmx cke_dmx 0 30f")
+    lines += [f"cloadb{k} qb{k} 0 2f" for k in range(7)]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Bench sources
+# ----------------------------------------------------------------------------
+def source_lines(symbols, start):
+    """Photoreceiver Thevenin sources for a PAM4 symbol sequence."""
+    positive, negative = channel.photoreceiver_pwl(symbols, UI, start)
+    return [f"vsrcp srcp 0 {positive}", f"vsrcn srcn 0 {negative}"]
+
+
+def clock_lines(corner, even_edge, stop=False):
+    """Bench clocks through 50 ohm with 50 ps edges, ck_even rising at even_edge."""
+    if stop:
+        return ["vcke ckes 0 0", "vcko ckos 0 0",
+                "rcke ckes cke 50", "rcko ckos cko 50"]
+    period = 2 * UI
+    edge = 50e-12 / 0.6
+    first = even_edge % period
+    return [f"vcke ckes 0 pulse(0 {corner.vdd} {first:.4e} {edge:.3e} {edge:.3e} {UI - edge:.4e} {period:.4e})",
+            f"vcko ckos 0 pulse(0 {corner.vdd} {first + UI:.4e} {edge:.3e} {edge:.3e} {UI - edge:.4e} {period:.4e})",
+            "rcke ckes cke 50",
+            "rcko ckos cko 50"]
+
+
+def pulse_sources(events, common_mode=channel.COMMON_MODE):
+    """Photoreceiver sources idle at zero with isolated symbols.
+
+    events holds (start time, symbol in units); zero is not a PAM4 level, so
+    these sources are written here rather than by the channel's PWL writer."""
+    half = channel.ramp_time() / 2
+    points = [(0.0, 0.0)]
+    for start, symbol in sorted(events):
+        level = channel.OUTER_LEVEL * symbol / 3
+        points += [(start - half, 0.0), (start + half, level),
+                   (start + UI - half, level), (start + UI + half, 0.0)]
+    lines = []
+    for node, sign in (("srcp", 1), ("srcn", -1)):
+        pairs = " ".join(f"{t * 1e12:.3f}p {common_mode + sign * v / 2:.6f}" for t, v in points)
+        lines.append(f"v{node} {node} 0 pwl({pairs})")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Tap pulses
+# ----------------------------------------------------------------------------
+PULSE_FIRST   = 4e-9      # first isolated symbol
+PULSE_SPACING = 9e-9      # whole clock periods, so periodic disturbances cancel
+PULSE_BEFORE  = 1e-9      # record before the symbol starts
+PULSE_AFTER   = 7e-9      # record after it
+PULSE_UNITS   = 3         # symbol of the isolated pulses, in units
+
+
+def tap_pulse(corner, tap):
+    """Pulse of one unit at the summing node with tap `tap` at +31, others 0.
+
+    A +3 and a -3 symbol go through the lane one after the other; half their
+    difference, divided by 3, cancels the offsets and the even-order terms."""
+    weights = [0] * TAPS
+    weights[tap] = FULL_SCALE
+    codes = {name: 0 for name in SLICERS}
+    events = [(PULSE_FIRST, PULSE_UNITS), (PULSE_FIRST + PULSE_SPACING, -PULSE_UNITS)]
+    stop = PULSE_FIRST + PULSE_SPACING + PULSE_AFTER
+    deck = netlist(corner, weights, codes, pulse_sources(events),
+                   clock_lines(corner, 0, stop=True), demux=False)
+    deck += [f".tran {STEP} {stop} 0 {STEP}"]
+    time, (summing,) = spice.run(corner.folder, f"pulse{tap}", "\n".join(deck),
+                                 ["v(sump)-v(sumn)"])
+    grid = np.arange(-PULSE_BEFORE, PULSE_AFTER, STEP)
+    first  = np.interp(PULSE_FIRST + grid, time, summing)
+    second = np.interp(PULSE_FIRST + PULSE_SPACING + grid, time, summing)
+    volts = (first - second) / (2 * PULSE_UNITS)
+    return pulses.Waveform(volts, STEP, -PULSE_BEFORE)
+
+
+def all_tap_pulses(corner):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda tap: tap_pulse(corner, tap), range(TAPS)))
+
+
+# ----------------------------------------------------------------------------
+# Training on the model
+# ----------------------------------------------------------------------------
+LEVEL_REFERENCE = 45      # L_ref register, DAC codes
+
+
+def train(tap_pulses):
+    symbols = prbs.prbs_symbols(7, 127)
+    adaptation = lms.adapt(tap_pulses, symbols, LEVEL_REFERENCE)
+    combined = pulses.combine(tap_pulses, adaptation.weights)
+    return adaptation, combined, pda.budget(combined)
+
+
+def threshold_codes(adaptation):
+    """Slicer codes: three data thresholds, and the error slicer at L+."""
+    low, mid, high = adaptation.threshold_codes
+    error = lms.slicer_code(adaptation.level_high)
+    codes = {"even_low": low, "even_mid": mid, "even_high": high, "even_error": error,
+             "odd_low": low, "odd_mid": mid, "odd_high": high}
+    return codes
+
+
+# ----------------------------------------------------------------------------
+# Sampling instant
+# ----------------------------------------------------------------------------
+APERTURE_EDGE   = 2e-9    # bench clock edge judged
+APERTURE_SPAN   = 400e-12 # search either side of it
+APERTURE_STEPS  = 9       # bisection steps, about 1.6 ps
+APERTURE_STEP   = 10e-3   # input step either side of zero, volts
+
+
+def aperture_decision(corner, common_mode, offset, index):
+    """Decision of one even slicer when its input steps down `offset` after the edge."""
+    change = APERTURE_EDGE + offset
+    ramp = 20e-12
+    clocks = clock_lines(corner, APERTURE_EDGE)
+    deck = [f"* sampling instant, {corner.name}",
+            f".include {corner.header}",
+            f".include {corner.netlist}",
+            *supply_lines(corner, [BIAS_PINS["slicer"][0]]),
+            f"vinp inps 0 pwl(0 {common_mode + APERTURE_STEP / 2} {change:.5e} {common_mode + APERTURE_STEP / 2} "
+            f"{change + ramp:.5e} {common_mode - APERTURE_STEP / 2})",
+            f"vinn inns 0 pwl(0 {common_mode - APERTURE_STEP / 2} {change:.5e} {common_mode - APERTURE_STEP / 2} "
+            f"{change + ramp:.5e} {common_mode + APERTURE_STEP / 2})",
+            "rinp inps sump 300",
+            "rinn inns sumn 300",
+            *clocks,
+            "xclock cke cko cke_slc cko_slc cke_dmx vdd vss clock_buffer",
+            "xslicer sump sumn cke_slc " + " ".join(code_pins(0)) + f" q qb {BIAS_PINS['slicer'][0]} vdd vss slicer",
+            "cq q 0 5f",
+            "cqb qb 0 5f",
+            "cdmx cke_dmx 0 30f",
+            f".tran {STEP} {APERTURE_EDGE + 700e-12} 0 {STEP}"]
+    time, (q,) = spice.run(corner.folder, f"aperture{index}", "\n".join(deck), ["v(q)"])
+    return q[-1] > corner.vdd / 2
+
+
+def sampling_delay(corner, common_mode):
+    """Bench clock edge to the effective sampling instant (review R10)."""
+    early, late = -APERTURE_SPAN, APERTURE_SPAN
+    if not aperture_decision(corner, common_mode, late, 0):
+        raise RuntimeError("slicer did not see the input before the late step")
+    if aperture_decision(corner, common_mode, early, 1):
+        raise RuntimeError("slicer saw the input before the early step")
+    for step in range(APERTURE_STEPS):
+        middle = 0.5 * (early + late)
+        if aperture_decision(corner, common_mode, middle, step + 2):
+            late = middle
+        else:
+            early = middle
+    return 0.5 * (early + late)
+
+
+# ----------------------------------------------------------------------------
+# Transistor lane
+# ----------------------------------------------------------------------------
+LANE_START  = 3e-9        # first symbol at the source
+RESET_END   = 4e-9        # demux reset released
+LANE_TAIL   = 14e-9       # demux latency allowance after the last symbol
+LANE_STEP   = 5e-12
+MAX_LATENCY = 48          # symbols
+
+
+def lane_run(corner, symbols, weights, codes, even_edge):
+    stop = LANE_START + len(symbols) * UI + LANE_TAIL
+    edge = 50e-12 / 0.6
+    deck = netlist(corner, weights, codes, source_lines(symbols, LANE_START),
+                   clock_lines(corner, even_edge))
+    deck += [f"vreset rst 0 pwl(0 {corner.vdd} {RESET_END:.4e} {corner.vdd} "
+             f"{RESET_END + edge:.4e} 0)",
+             f".tran {LANE_STEP} {stop:.5e} 0 {LANE_STEP}"]
+    vectors = (["v(sump)-v(sumn)", "v(clk250)", "-i(vsupply)"]
+               + [f"v(out{k})" for k in range(28)])
+    time, columns = spice.run(corner.folder, "lane", "\n".join(deck), vectors)
+    return time, columns[0], columns[1], columns[2], columns[3:]
+
+
+def received_symbols(corner, time, clock, outputs):
+    """Symbols from the demux words, read at the falling clk250 edges.
+
+    Each word holds four even and four odd samples; the even sample k is
+    taken 500 ps before the odd sample k."""
+    threshold = corner.vdd / 2
+    above = clock > threshold
+    falling = np.nonzero(above[:-1] & ~above[1:])[0]
+    falling = falling[time[falling] > RESET_END + 4e-9]
+    if falling.size < 4:
+        raise RuntimeError(f"clk250 fell {falling.size} times after reset")
+    stream = []
+    for index in falling:
+        word = [outputs[k][index] > threshold for k in range(28)]
+        for sample in range(4):
+            for low, mid, high in ((0, 1, 2), (4, 5, 6)):
+                stream.append((word[4 * low + sample], word[4 * mid + sample],
+                               word[4 * high + sample]))
+    low, mid, high = (np.array(column, dtype=int) for column in zip(*stream))
+    decisions = prbs.levels_from_decisions(low, mid, high)
+    return decisions.symbols, decisions.bubble_count
+
+
+def lane_figures(corner, tap_pulses, adaptation, combined):
+    common_mode = summing_common_mode(corner)
+    delay = sampling_delay(corner, common_mode)
+    phase = adaptation.phase
+    even_edge = LANE_START + phase - delay
+    print(f"sampling_delay_ps = {delay * 1e12:.1f}")
+    print(f"clock_even_edge_ps = {even_edge % (2 * UI) * 1e12:.1f}")
+
+    symbols = prbs.prbs_symbols(7, SYMBOLS)
+    codes = threshold_codes(adaptation)
+    time, summing, clock, current, outputs = lane_run(
+        corner, symbols, adaptation.weights, codes, even_edge)
+
+    received, bubbles = received_symbols(corner, time, clock, outputs)
+    result = measure.compare_symbols(symbols.astype(int), received.astype(int),
+                                     SETTLE, MAX_LATENCY)
+    errors = result.errors if result.unique else max(result.errors, 1)
+    print(f"prbs_errors = {errors}")
+    print(f"symbols_checked = {result.symbols}")
+    print(f"latency_symbols = {result.latency}")
+    print(f"latency_unique = {int(result.unique)}")
+    print(f"bubbles = {bubbles}")
+
+    reference = LANE_START + phase
+    scan = measure.scan_eye(time, summing, symbols, reference, UI, SETTLE)
+    sampled = measure.eye_at_phase(time, summing, symbols, reference, UI, 0.0, SETTLE)
+    print(f"subeye_height_mv = {scan.best.worst_height * 1e3:.2f}")
+    print(f"subeye_width_ui = {scan.width:.3f}")
+    print(f"subeye_best_phase_ui = {scan.best_phase:.3f}")
+    print(f"subeye_sampled_mv = {sampled.worst_height * 1e3:.2f}")
+    print(f"level_ratio = {measure.level_ratio(sampled.samples, sampled.symbols):.4f}")
+
+    window = time > LANE_START + SETTLE * UI
+    power = corner.vdd * float(np.mean(current[window]))
+    print(f"supply_current_ma = {power / corner.vdd * 1e3:.2f}")
+    print(f"energy_pj_per_bit = {power / 4e9 * 1e12:.2f}")
+
+    model = pulses.waveform(combined, symbols)
+    predicted = measure.eye_at_phase(model.time, model.volts, symbols, phase, UI, 0.0, SETTLE)
+    if len(predicted.symbols) != len(sampled.symbols):
+        raise RuntimeError("model and lane compared different symbol windows")
+    error = abs(predicted.worst_height - sampled.worst_height) / abs(sampled.worst_height)
+    print(f"model_subeye_mv = {predicted.worst_height * 1e3:.2f}")
+    print(f"model_error_pct = {error * 100:.2f}")
+    plot_eye(corner, time, summing, reference)
+
+
+def summing_common_mode(corner):
+    """Summing-node common mode at the operating point with the pulses' set-up."""
+    deck = netlist(corner, [0, 0, FULL_SCALE, 0, 0], {name: 0 for name in SLICERS},
+                   pulse_sources([]), clock_lines(corner, 0, stop=True), demux=False)
+    deck += [".op"]
+    _, (level,) = spice.run(corner.folder, "operating", "\n".join(deck),
+                            ["(v(sump)+v(sumn))/2"], uniform=False)
+    return float(level[0])
+
+
+def plot_eye(corner, time, summing, reference):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    period = 2 * UI
+    keep = time > LANE_START + SETTLE * UI
+    folded = ((time[keep] - reference + UI / 2) % period) - UI / 2
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
+    axes.plot(folded * 1e12, summing[keep] * 1e3, ",", color="tab:blue", alpha=0.4)
+    axes.axvline(0, color="grey", linewidth=0.6)
+    axes.axvline(UI * 1e12, color="grey", linewidth=0.6)
+    axes.set_xlabel("time from sampling instant (ps)")
+    axes.set_ylabel("summing node (mV)")
+    axes.set_title(f"Summing node, {corner.name}, schematic")
+    figure.tight_layout()
+    figure.savefig(corner.folder / "eye.png")
+    pyplot.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Bench entry
+# ----------------------------------------------------------------------------
+def model_figures(adaptation, eye):
+    for k, weight in enumerate(adaptation.weights):
+        print(f"weight_{k} = {weight}")
+    low, mid, high = adaptation.threshold_codes
+    print(f"threshold_low_code = {low}")
+    print(f"threshold_mid_code = {mid}")
+    print(f"threshold_high_code = {high}")
+    print(f"level_mv = {adaptation.level_mv:.2f}")
+    print(f"centre_mv = {adaptation.centre_mv:.2f}")
+    print(f"phase_ps = {adaptation.phase * 1e12:.1f}")
+    print(f"lms_converged = {int(adaptation.converged)}")
+    print(f"main_cursor_mv = {eye.main_mv:.2f}")
+    print(f"pda_subeye_mv = {eye.worst_height_mv:.2f}")
+    print(f"eye_height_1e6_mv = {eye.eye_height_1e6_mv:.2f}")
+    print(f"eye_width_1e6_ui = {eye.eye_width_1e6_ui:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("model", "lane"))
+    options = parser.parse_args()
+
+    corner = Corner.from_environment()
+    tap_pulses = all_tap_pulses(corner)
+    adaptation, combined, eye = train(tap_pulses)
+    if not adaptation.converged:
+        print(f"LMS did not converge: {adaptation.reason}", file=sys.stderr)
+    model_figures(adaptation, eye)
+    if options.bench == "lane":
+        lane_figures(corner, tap_pulses, adaptation, combined)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, RuntimeError, ValueError) as error:
+        print(f"lane.py: {error}", file=sys.stderr)
+        sys.exit(1)

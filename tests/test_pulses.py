@@ -1,0 +1,146 @@
+# ============================================================================
+# test_pulses.py    Pulse combination, cursors and superposition
+# ============================================================================
+import numpy as np
+import pytest
+
+from model import pulses
+from model.pulses import UI, Waveform
+
+STEP = 250e-12
+
+
+def flat_taps(value=0.0, length=8):
+    return [Waveform(np.full(length, value), STEP) for _ in range(5)]
+
+
+def spike_taps():
+    taps = []
+    for k in range(5):
+        volts = np.zeros(12)
+        volts[2 + k] = 31e-3 * (k + 1)
+        taps.append(Waveform(volts, STEP))
+    return taps
+
+
+# ----------------------------------------------------------------------------
+# Combination
+# ----------------------------------------------------------------------------
+def test_combine_is_weighted_sum():
+    taps     = spike_taps()
+    combined = pulses.combine(taps, [31, -31, 0, 15, 2])
+    expected = np.zeros(12)
+    expected[2] = 31e-3
+    expected[3] = -62e-3
+    expected[5] = 15 / 31 * 124e-3
+    expected[6] = 2 / 31 * 155e-3
+    assert np.allclose(combined.volts, expected, rtol=0, atol=1e-15)
+    assert combined.step == STEP
+
+
+def test_combine_zero_weights_gives_zero():
+    assert not np.any(pulses.combine(spike_taps(), [0, 0, 0, 0, 0]).volts)
+
+
+# ----------------------------------------------------------------------------
+# Cursors and peak
+# ----------------------------------------------------------------------------
+def test_cursors_and_peak():
+    time   = np.arange(-4, 6) * UI
+    values = np.array([0, 0, 0, -10, 100, 15, -5, 0, 0, 0]) * 1e-3
+    grid   = np.arange(-4 * UI, 5 * UI + 1e-15, 10e-12)
+    pulse  = Waveform(np.interp(grid, time, values), 10e-12, -4 * UI)
+    assert pulses.peak_time(pulse) == pytest.approx(0.0, abs=1e-15)
+    taps = pulses.cursors(pulse, 0.0)
+    assert taps.main == pytest.approx(0.100)
+    assert taps.at(-1) == pytest.approx(-0.010)
+    assert taps.at(1) == pytest.approx(0.015)
+    assert taps.at(2) == pytest.approx(-0.005)
+    assert taps.at(40) == 0.0
+    assert np.abs(taps.isi).sum() == pytest.approx(0.030)
+    shifted = pulses.cursors(pulse, 0.25 * UI)
+    assert shifted.main == pytest.approx(0.75 * 0.100 + 0.25 * 0.015)
+
+
+# ----------------------------------------------------------------------------
+# Superposition on symbols
+# ----------------------------------------------------------------------------
+def test_waveform_matches_hand_sum():
+    pulse = Waveform([0.0, 1e-3, 0.5e-3, 0.0], STEP)
+    wave  = pulses.waveform(pulse, [1, -3, 3])
+    # y = p(t) - 3 p(t - T) + 3 p(t - 2T), T two samples
+    expected = np.array([0, 1, 0.5, -3, -1.5, 3, 1.5, 0]) * 1e-3
+    assert np.allclose(wave.volts, expected, rtol=0, atol=1e-15)
+
+
+def test_waveform_off_grid_matches_hand_sum():
+    pulse = Waveform([0.0, 1e-3, 0.0, 0.0, 0.0], 200e-12)
+    wave  = pulses.waveform(pulse, [1, -1])
+    # second pulse peaks at 700 ps: samples at 600 and 800 ps read half of it
+    expected = np.array([0, 1, 0, -0.5, -0.5, 0, 0, 0]) * 1e-3
+    assert np.allclose(wave.volts, expected, rtol=0, atol=1e-15)
+
+
+def test_samples_match_waveform_at_phase():
+    rng     = np.random.default_rng(3)
+    symbols = rng.choice([-3, -1, 1, 3], 40)
+    time    = np.arange(0, 4 * UI, 50e-12)
+    pulse   = Waveform(np.exp(-0.5 * ((time - 1.2 * UI) / (0.4 * UI)) ** 2) * 40e-3, 50e-12)
+    phase   = 1.2 * UI
+    wave    = pulses.waveform(pulse, symbols)
+    y       = pulses.samples(pulse, symbols, phase)
+    assert np.allclose(y, wave.at(phase + UI * np.arange(40)), rtol=0, atol=1e-12)
+
+
+def test_periodic_samples_wrap():
+    time   = np.arange(-2, 3) * UI
+    pulse  = Waveform(np.interp(np.arange(-2 * UI, 2 * UI + 1e-15, 50e-12), time, [0, 0.2, 1.0, 0.3, 0]),
+                      50e-12, -2 * UI)
+    y = pulses.samples(pulse, [1, 3, -1], 0.0, periodic=True)
+    # y_n = 0.2 a_(n+1) + a_n + 0.3 a_(n-1), indices modulo 3
+    assert np.allclose(y, [0.2 * 3 + 1 - 0.3, 0.2 * -1 + 3 + 0.3, 0.2 * 1 - 1 + 0.9])
+
+
+# ----------------------------------------------------------------------------
+# Garbled inputs
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("volts", [[], [1.0], [0.0, np.nan, 0.0], [[0.0, 1.0], [1.0, 0.0]], [0.0, np.inf]])
+def test_bad_waveform_rejected(volts):
+    with pytest.raises(ValueError):
+        Waveform(volts, STEP)
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-12, np.nan])
+def test_bad_step_rejected(step):
+    with pytest.raises(ValueError):
+        Waveform([0.0, 1.0], step)
+
+
+@pytest.mark.parametrize("weights", [[0, 0, 31, 0], [0, 0, 32, 0, 0], [0, 0, 1.5, 0, 0],
+                                     [0, 0, np.nan, 0, 0], [[0, 0, 31, 0, 0]]])
+def test_bad_weights_rejected(weights):
+    with pytest.raises(ValueError):
+        pulses.combine(flat_taps(), weights)
+
+
+def test_taps_on_different_grids_rejected():
+    taps = flat_taps()
+    taps[3] = Waveform(np.zeros(9), STEP)
+    with pytest.raises(ValueError):
+        pulses.combine(taps, [0, 0, 31, 0, 0])
+    with pytest.raises(ValueError):
+        pulses.combine([], [])
+
+
+@pytest.mark.parametrize("symbols", [[], [1, 2, 3], [1, np.nan], [[1, 3], [3, 1]]])
+def test_bad_symbols_rejected(symbols):
+    pulse = Waveform([0.0, 1e-3, 0.0], STEP)
+    with pytest.raises(ValueError):
+        pulses.waveform(pulse, symbols)
+    with pytest.raises(ValueError):
+        pulses.samples(pulse, symbols, 0.0)
+
+
+def test_bad_phase_rejected():
+    with pytest.raises(ValueError):
+        pulses.cursors(Waveform([0.0, 1e-3, 0.0], STEP), np.nan)
