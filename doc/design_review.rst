@@ -20,7 +20,71 @@ design, and names the run.
      - Severity
      - Fix
      - Test or run, status
-REVIEW_ROWS
+   * - R1
+     - The delay-cell equation as first written counted the filtered branch twice, which gave +8.8 dB at 1 GHz and 750 ps of delay.
+     - Serious
+     - The cell subtracts one filtered copy, H = 1 − gm1·Z, with the filtered devices weighted to keep gm1·R equivalent to 2.
+     - Bench ``delay_cell`` prints gain flatness from DC to 1.2 GHz and group delay at DC and 1 GHz. Run at tt, ss and ff on the schematic. At tt the delay is 373 ps at DC and 367 ps at 1 GHz, and the gain spans −0.17 to +1.53 dB, so flatness still misses its ±1 dB budget near 1.2 GHz.
+   * - R2
+     - A grounded active inductor held the filtered node near 1.0 V while the cell input sat at 1.25 V.
+     - Serious
+     - A floating differential gyrator with no common-mode path, and a replica loop that bleeds equal currents from both filtered nodes to hold their level at the cell's input level.
+     - Bench ``delay_cell`` prints the filtered-node level against the input common mode. Run at tt, ss and ff on the schematic. The error is 9 to 16 mV at tt over temperature and 21.4 mV at ss and −40 °C, which misses the 20 mV budget.
+   * - R3
+     - A fixed mirrored current gave gm1·R of 2.62 at ss and −40 °C and 1.52 at ff and 105 °C.
+     - Serious
+     - A constant-gm·R bias, servoed on two replicas against the kit's poly resistor, feeds every gain that shapes a transfer function.
+     - Bench ``bias`` prints gm·R at both temperature ends. Run at tt, ss and ff, within ±1.2 %. Bench ``delay_cell`` prints the cell gain at −40 and 105 °C (tt +0.41 and −0.84 dB). The project row on the cell gain is described in section 3.
+   * - R4
+     - Poly loads on a fixed current cannot hold the common mode at 1.25 ± 0.10 V over the corners.
+     - Serious
+     - A constant-I·R bias holds 0.694·vdd on the stages whose common mode feeds the next.
+     - Each block bench prints its output common mode. Run at tt, ss and ff on the schematic. The CTLE sits within −30 to +19 mV of 0.694·vdd and the delay line within −23 to −9 mV. The summing node, which feeds only the slicers, reaches 1.49 V at ff.
+   * - R5
+     - Sixteen delay codes of at most 15 ps could not cover the kit's spread of R·C.
+     - Serious
+     - A 5-bit delay code, with the tap delay measured on edges.
+     - Locked rows ``tap_delay_min`` and ``tap_delay_max``, bench ``delay``, with the chosen code printed. Run on the schematic at every corner and both temperature ends. They are met at tt and ss and missed at ff.
+   * - R6
+     - The slicer trim with the weights at zero cannot see the path offset, and a 4 mV offset moves the lower threshold by 23 mV.
+     - Serious
+     - The error slicer learns L+ and L− in alternate windows, and the centre absorbs the path offset.
+     - The Python LMS of the model learns both levels (``tests/test_lms.py``, run). The logic-bench case with a path offset and sampled slicer offsets is not built yet.
+   * - R7
+     - A 7-bit code at 2 mV reached only ±126 mV, and a wrapped sum locked the loop with the main tap inverted.
+     - Serious
+     - An 8-bit code of 2.0 mV ± 20 %, range at least ±200 mV, with saturated sums.
+     - Bench ``slicer`` prints the step and range. Run at tt, ss and ff on the schematic: 1.98, 1.77 and 2.22 mV a step, and at least ±225 mV. The logic-bench case that expects ``cal_fail`` is not built yet.
+   * - R8
+     - Cell 4 drove only a tap, about 40 fF lighter than cells 1 to 3, and was about 29 ps faster.
+     - Serious
+     - A dummy input load on cell 4.
+     - Locked row ``tap_spread`` over ten mismatch samples, bench ``delay``. Run on the schematic at tt. Seven samples met it, and three failed on a bench artefact described in the design failures.
+   * - R9
+     - Peak-distortion analysis and a 127-symbol lane run measure different things, 44 % apart.
+     - Serious
+     - For the agreement row the model superposes its pulses on the lane's own symbols and sampling phase.
+     - ``lane.py`` prints ``model_error_pct``. Run at tt on the schematic; the figure is in the README.
+   * - R10
+     - The model's eye centre and the slicers' sampling instant had no common time reference.
+     - Serious
+     - The sampling delay from the bench clock to the slicer's effective sampling instant is measured, and the clocks are placed at the model's centre less that delay.
+     - Bench ``slicer`` prints it (91 ps at tt, 114 ps at ss, 68 ps at ff). ``lane.py`` measures it again at its own corner and places the clocks. Run at tt.
+   * - M1
+     - With equal steps the main tap wandered between 21 and 30.
+     - Minor
+     - The main tap's step is an eighth of the side taps'.
+     - ``tests/test_lms.py`` checks the main tap's range over the last window (run). The logic bench is not built yet.
+   * - M2
+     - A checker seeded with zeros could lock on a constant input.
+     - Minor
+     - The checker never locks on an all-zero state and needs all four levels in its window.
+     - The lane's comparison refuses a window without all four levels (``tests/test_measure.py``, run). The RTL checker is not built yet.
+   * - M3
+     - The decode chain could be read as giving the level index instead of the sent bits.
+     - Minor
+     - Three decisions give the level 0 to 3, and the Gray map gives the two bits.
+     - ``tests/test_prbs.py`` checks the decision-to-level and Gray maps (run). The ``rx_word`` module is not built yet.
 
 2. Cases of the second review
 =============================
@@ -36,4 +100,7 @@ was worked by the shortest simulation that shows it.
      - Failing case
      - Fix
      - Run, result
-SECOND_ROWS
+   * - 1
+     - The filtered nodes of the delay cell follow only R and gm1's constant-gm·R current, so their level leaves the cell input's by 27 mV at 1.71 V and by more than 200 mV at 105 °C.
+     - Bleeder devices on both filtered nodes of every cell, set by one shared loop that compares cell 1's filtered level with the line's level, while gm1 keeps its constant-gm·R current.
+     - Bench ``delay_cell`` at tt, ss and ff and both temperature ends, schematic. The error is 9 to 16 mV at tt and 21.4 mV at ss and −40 °C, so the case is fixed at tt and still open at ss and −40 °C.

@@ -149,6 +149,49 @@ def loss_db(s21):
 
 
 # ----------------------------------------------------------------------------
+# Channel two-port
+# ----------------------------------------------------------------------------
+def channel_network(f, groups=MODE_GROUPS, coupled=True):
+    """Half circuit of the channel as a scikit-rf two-port.
+
+    Port 1 is the photoreceiver with SOURCE_RESISTANCE as reference; port 2
+    is one pad, its PAD_CAPACITANCE inside the two-port and TERMINATION / 2
+    as reference, so S21 equals channel_s21. The fibre is a matched
+    unilateral stage. coupled=False shorts the module coupling capacitors.
+    """
+    # Import scikit-rf here: the lane imports this module under the system
+    # python3, which has numpy only.
+    import skrf
+
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    s = 2j * np.pi * f
+    frequency = skrf.Frequency.from_f(f, unit="hz")
+    zero, one = np.zeros_like(s), np.ones_like(s)
+
+    gain = fibre_response(f, groups)
+    fibre = skrf.Network(
+        frequency=frequency, z0=SOURCE_RESISTANCE, name="fibre",
+        s=np.moveaxis(np.array([[zero, zero], [gain, zero]]), -1, 0))
+
+    # Give the coupling capacitors S-parameters rather than ABCD: they stay
+    # finite at DC, where the capacitors are open.
+    if coupled:
+        y = 2 * SOURCE_RESISTANCE * s * COUPLING
+        through, reflected = y / (1 + y), 1 / (1 + y)
+    else:
+        through, reflected = one, zero
+    coupling = skrf.Network(
+        frequency=frequency, z0=SOURCE_RESISTANCE, name="coupling",
+        s=np.moveaxis(np.array([[reflected, through], [through, reflected]]), -1, 0))
+
+    trace = skrf.Network(
+        frequency=frequency, z0=[SOURCE_RESISTANCE, TERMINATION / 2], name="trace",
+        a=np.moveaxis(cascade(trace_abcd(f), shunt(s * PAD_CAPACITANCE)), -1, 0))
+
+    return fibre ** coupling ** trace
+
+
+# ----------------------------------------------------------------------------
 # Pulse response
 # ----------------------------------------------------------------------------
 def ramp_time(edge_20_80=EDGE_20_80):
@@ -162,7 +205,9 @@ def pulse_response(symbol_time, amplitude=1.0, time_step=1e-12, span=40e-9,
 
     The source steps by amplitude (V, differential open circuit) at t = 0
     and back at symbol_time, both at the 50 % point with the
-    photoreceiver's linear edges. Returns (time, volts).
+    photoreceiver's linear edges. The volts are scikit-rf's impulse
+    response of the channel's S21 times the source's spectrum, on its
+    time axis centred on t = 0. Returns (time, volts).
     """
     if not symbol_time > ramp_time():
         raise ValueError(f"symbol time {symbol_time!r} must exceed the "
@@ -170,17 +215,26 @@ def pulse_response(symbol_time, amplitude=1.0, time_step=1e-12, span=40e-9,
     if not (time_step > 0 and span > 20 * symbol_time):
         raise ValueError("time step must be positive and span at least 20 symbols")
 
-    count = int(round(span / time_step))
-    f = np.fft.rfftfreq(count, time_step)
+    import skrf
+
+    # scikit-rf transforms m points from DC into 2m - 1 samples; an odd count
+    # keeps its time step equal to time_step.
+    points = int(round(span / time_step)) // 2 + 1
+    f = np.arange(points) / ((2 * points - 1) * time_step)
 
     # Short the coupling capacitors: their 10 us tail lies far beyond the span
     # and would only shift the FFT's baseline.
-    source = (amplitude * symbol_time * np.sinc(f * symbol_time)
-              * np.sinc(f * ramp_time()) * np.exp(-1j * np.pi * f * symbol_time))
-    pads = source * channel_s21(f, groups, coupled=False) / 2
+    network = channel_network(f, groups, coupled=False)
 
-    volts = np.fft.irfft(pads, count) / time_step
-    return np.arange(count) * time_step, volts
+    spectrum = (amplitude * symbol_time * np.sinc(f * symbol_time)
+                * np.sinc(f * ramp_time()) * np.exp(-1j * np.pi * f * symbol_time))
+    source = skrf.Network(frequency=network.frequency, s=spectrum / time_step,
+                          name="photoreceiver")
+    pads = network.s21 * source / 2
+
+    # Use no window: the model's S21 is exact, and the source's edges roll its
+    # spectrum off long before the grid's top frequency.
+    return pads.impulse_response(window=None)
 
 
 def cursors(symbol_time, count_before=2, count_after=3, **options):

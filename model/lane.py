@@ -32,8 +32,9 @@ FULL_SCALE  = 31
 SETTLE      = 24          # symbols skipped before comparison
 SYMBOLS     = 190         # symbols sent in the lane run
 STEP        = 5e-12       # transient print step
+MAX_STEP    = 20e-12      # transient time step limit
 REFERENCE   = 20e-6       # bench reference current into the bias block
-DLY_CODE    = 12          # delay code nearest 375 ps at tt, from the delay bench
+TAP_DELAY   = 375e-12     # tap spacing the delay code is trimmed to
 DAC_STEP    = 2.0e-3      # slicer threshold step, volts a code
 WORKERS     = 3           # ngspice runs at once inside one bench run
 
@@ -110,7 +111,7 @@ def supply_lines(corner, used):
     return lines + [f"rspare{k} {pin} vss 10k" for k, pin in enumerate(spare)]
 
 
-def netlist(corner, weights, codes, stimulus, clocks, demux=True):
+def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
     """The whole lane from the photoreceiver source to the demux outputs."""
     lines = [
         f"* crest-delay lane, {corner.name}",
@@ -138,7 +139,7 @@ def netlist(corner, weights, codes, stimulus, clocks, demux=True):
               "",
               "* delay line and taps",
               "xline ctp ctn t1p t1n t2p t2n t3p t3n t4p t4n "
-              + " ".join(bits(DLY_CODE, 5)) + " "
+              + " ".join(bits(delay_code, 5)) + " "
               + " ".join(BIAS_PINS["delay_line"]) + " vdd vss delay_line"]
     taps = [("ctp", "ctn")] + [(f"t{k}p", f"t{k}n") for k in range(1, TAPS)]
     for k, (inp, inn) in enumerate(taps):
@@ -168,10 +169,28 @@ def netlist(corner, weights, codes, stimulus, clocks, demux=True):
 # ----------------------------------------------------------------------------
 # Bench sources
 # ----------------------------------------------------------------------------
-def source_lines(symbols, start):
-    """Photoreceiver Thevenin sources for a PAM4 symbol sequence."""
-    positive, negative = channel.photoreceiver_pwl(symbols, UI, start)
-    return [f"vsrcp srcp 0 {positive}", f"vsrcn srcn 0 {negative}"]
+def source_lines(symbols, start, common_mode=channel.COMMON_MODE):
+    """Photoreceiver Thevenin sources, idle at zero until `start`, then the symbols.
+
+    The channel is AC-coupled, so the operating point takes the level held
+    at t = 0; an idle mid level stands for the long-run mean of the data."""
+    symbols = list(symbols)
+    channel.source_levels(symbols)
+    half = channel.ramp_time() / 2
+    levels = [0.0] + [channel.OUTER_LEVEL * symbol / 3 for symbol in symbols]
+    points = [(0.0, 0.0)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            edge = start + (k - 1) * UI
+            points += [(edge - half, levels[k - 1]), (edge + half, levels[k])]
+    lines = []
+    for node, sign in (("srcp", 1), ("srcn", -1)):
+        pairs = [f"{t * 1e12:.3f}p {common_mode + sign * v / 2:.6f}" for t, v in points]
+        rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += [f"+ {row}" for row in rows]
+        lines.append("+ )")
+    return lines
 
 
 def clock_lines(corner, even_edge, stop=False):
@@ -216,7 +235,7 @@ PULSE_AFTER   = 7e-9      # record after it
 PULSE_UNITS   = 3         # symbol of the isolated pulses, in units
 
 
-def tap_pulse(corner, tap):
+def tap_pulse(corner, tap, delay_code):
     """Pulse of one unit at the summing node with tap `tap` at +31, others 0.
 
     A +3 and a -3 symbol go through the lane one after the other; half their
@@ -227,10 +246,10 @@ def tap_pulse(corner, tap):
     events = [(PULSE_FIRST, PULSE_UNITS), (PULSE_FIRST + PULSE_SPACING, -PULSE_UNITS)]
     stop = PULSE_FIRST + PULSE_SPACING + PULSE_AFTER
     deck = netlist(corner, weights, codes, pulse_sources(events),
-                   clock_lines(corner, 0, stop=True), demux=False)
-    deck += [f".tran {STEP} {stop} 0 {STEP}"]
+                   clock_lines(corner, 0, stop=True), delay_code, demux=False)
+    deck += [f".tran {STEP} {stop} 0 {MAX_STEP}"]
     time, (summing,) = spice.run(corner.folder, f"pulse{tap}", "\n".join(deck),
-                                 ["v(sump)-v(sumn)"])
+                                 ["v(sump)-v(sumn)"], saves=["v(sump)", "v(sumn)"])
     grid = np.arange(-PULSE_BEFORE, PULSE_AFTER, STEP)
     first  = np.interp(PULSE_FIRST + grid, time, summing)
     second = np.interp(PULSE_FIRST + PULSE_SPACING + grid, time, summing)
@@ -238,9 +257,52 @@ def tap_pulse(corner, tap):
     return pulses.Waveform(volts, STEP, -PULSE_BEFORE)
 
 
-def all_tap_pulses(corner):
+def all_tap_pulses(corner, delay_code):
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda tap: tap_pulse(corner, tap), range(TAPS)))
+        return list(pool.map(lambda tap: tap_pulse(corner, tap, delay_code), range(TAPS)))
+
+
+# ----------------------------------------------------------------------------
+# Delay code
+# ----------------------------------------------------------------------------
+DELAY_HOLD = 10           # symbols at each outer level of the trim pattern
+
+
+def tap_delays(corner, delay_code):
+    """Tap-to-tap delays on full -3 to +3 transitions through channel and CTLE."""
+    pattern = [-3] * DELAY_HOLD + [3] * DELAY_HOLD + [-3] * DELAY_HOLD
+    deck = netlist(corner, [0] * TAPS, {name: 0 for name in SLICERS},
+                   source_lines(pattern, 1e-9), clock_lines(corner, 0, stop=True),
+                   delay_code, demux=False)
+    stop = 1e-9 + len(pattern) * UI
+    deck += [f".tran {STEP} {stop:.4e} 0 {MAX_STEP}"]
+    nodes = [("ctp", "ctn")] + [(f"t{k}p", f"t{k}n") for k in range(1, TAPS)]
+    time, taps = spice.run(corner.folder, f"delay{delay_code}", "\n".join(deck),
+                           [f"v({p})-v({n})" for p, n in nodes],
+                           saves=[f"v({node})" for pair in nodes for node in pair])
+    start = 1e-9 + (DELAY_HOLD - 2) * UI
+    return [measure.edge_delay(time, taps[k], taps[k + 1], start=start) for k in range(TAPS - 1)]
+
+
+def trim_delay_code(corner):
+    """Code whose mean tap delay is nearest 375 ps, as a production trim finds it.
+
+    The delay grows with the code, so a binary search finds the first code at
+    or above the target and the code below it is compared."""
+    low, high = 0, 31
+    delays = {}
+    while low < high:
+        middle = (low + high) // 2
+        delays[middle] = float(np.mean(tap_delays(corner, middle)))
+        if delays[middle] < TAP_DELAY:
+            low = middle + 1
+        else:
+            high = middle
+    for code in (low - 1, low):
+        if 0 <= code <= 31 and code not in delays:
+            delays[code] = float(np.mean(tap_delays(corner, code)))
+    candidates = [code for code in (low - 1, low) if code in delays]
+    return min(candidates, key=lambda code: abs(delays[code] - TAP_DELAY)), delays
 
 
 # ----------------------------------------------------------------------------
@@ -296,7 +358,8 @@ def aperture_decision(corner, common_mode, offset, index):
             "cqb qb 0 5f",
             "cdmx cke_dmx 0 30f",
             f".tran {STEP} {APERTURE_EDGE + 700e-12} 0 {STEP}"]
-    time, (q,) = spice.run(corner.folder, f"aperture{index}", "\n".join(deck), ["v(q)"])
+    time, (q,) = spice.run(corner.folder, f"aperture{index}", "\n".join(deck), ["v(q)"],
+                           saves=["v(q)"])
     return q[-1] > corner.vdd / 2
 
 
@@ -326,17 +389,23 @@ LANE_STEP   = 5e-12
 MAX_LATENCY = 48          # symbols
 
 
-def lane_run(corner, symbols, weights, codes, even_edge):
+def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
     stop = LANE_START + len(symbols) * UI + LANE_TAIL
     edge = 50e-12 / 0.6
+    period = 2 * UI
+    # Release reset midway between demux clock edges, so that the divider's
+    # first count does not hang on the flip-flops' recovery time.
+    release = even_edge % period + UI
+    release += period * np.ceil((RESET_END - release) / period)
     deck = netlist(corner, weights, codes, source_lines(symbols, LANE_START),
-                   clock_lines(corner, even_edge))
-    deck += [f"vreset rst 0 pwl(0 {corner.vdd} {RESET_END:.4e} {corner.vdd} "
-             f"{RESET_END + edge:.4e} 0)",
-             f".tran {LANE_STEP} {stop:.5e} 0 {LANE_STEP}"]
-    vectors = (["v(sump)-v(sumn)", "v(clk250)", "-i(vsupply)"]
-               + [f"v(out{k})" for k in range(28)])
-    time, columns = spice.run(corner.folder, "lane", "\n".join(deck), vectors)
+                   clock_lines(corner, even_edge), delay_code)
+    deck += [f"vreset rst 0 pwl(0 {corner.vdd} {release:.4e} {corner.vdd} "
+             f"{release + edge:.4e} 0)",
+             f".tran {LANE_STEP} {stop:.5e} 0 {MAX_STEP}"]
+    outputs = [f"v(out{k})" for k in range(28)]
+    vectors = ["v(sump)-v(sumn)", "v(clk250)", "-i(vsupply)"] + outputs
+    saves = ["v(sump)", "v(sumn)", "v(clk250)", "i(vsupply)"] + outputs
+    time, columns = spice.run(corner.folder, "lane", "\n".join(deck), vectors, saves=saves)
     return time, columns[0], columns[1], columns[2], columns[3:]
 
 
@@ -348,7 +417,7 @@ def received_symbols(corner, time, clock, outputs):
     threshold = corner.vdd / 2
     above = clock > threshold
     falling = np.nonzero(above[:-1] & ~above[1:])[0]
-    falling = falling[time[falling] > RESET_END + 4e-9]
+    falling = falling[time[falling] > RESET_END + 6e-9]
     if falling.size < 4:
         raise RuntimeError(f"clk250 fell {falling.size} times after reset")
     stream = []
@@ -363,8 +432,8 @@ def received_symbols(corner, time, clock, outputs):
     return decisions.symbols, decisions.bubble_count
 
 
-def lane_figures(corner, tap_pulses, adaptation, combined):
-    common_mode = summing_common_mode(corner)
+def lane_figures(corner, adaptation, combined, delay_code):
+    common_mode = summing_common_mode(corner, delay_code)
     delay = sampling_delay(corner, common_mode)
     phase = adaptation.phase
     even_edge = LANE_START + phase - delay
@@ -374,7 +443,7 @@ def lane_figures(corner, tap_pulses, adaptation, combined):
     symbols = prbs.prbs_symbols(7, SYMBOLS)
     codes = threshold_codes(adaptation)
     time, summing, clock, current, outputs = lane_run(
-        corner, symbols, adaptation.weights, codes, even_edge)
+        corner, symbols, adaptation.weights, codes, even_edge, delay_code)
 
     received, bubbles = received_symbols(corner, time, clock, outputs)
     result = measure.compare_symbols(symbols.astype(int), received.astype(int),
@@ -410,10 +479,11 @@ def lane_figures(corner, tap_pulses, adaptation, combined):
     plot_eye(corner, time, summing, reference)
 
 
-def summing_common_mode(corner):
+def summing_common_mode(corner, delay_code):
     """Summing-node common mode at the operating point with the pulses' set-up."""
     deck = netlist(corner, [0, 0, FULL_SCALE, 0, 0], {name: 0 for name in SLICERS},
-                   pulse_sources([]), clock_lines(corner, 0, stop=True), demux=False)
+                   pulse_sources([]), clock_lines(corner, 0, stop=True), delay_code,
+                   demux=False)
     deck += [".op"]
     _, (level,) = spice.run(corner.folder, "operating", "\n".join(deck),
                             ["(v(sump)+v(sumn))/2"], uniform=False)
@@ -466,13 +536,16 @@ def main():
     options = parser.parse_args()
 
     corner = Corner.from_environment()
-    tap_pulses = all_tap_pulses(corner)
+    code, delays = trim_delay_code(corner)
+    print(f"delay_code = {code}")
+    print(f"tap_delay_mean_ps = {delays[code] * 1e12:.1f}")
+    tap_pulses = all_tap_pulses(corner, code)
     adaptation, combined, eye = train(tap_pulses)
     if not adaptation.converged:
         print(f"LMS did not converge: {adaptation.reason}", file=sys.stderr)
     model_figures(adaptation, eye)
     if options.bench == "lane":
-        lane_figures(corner, tap_pulses, adaptation, combined)
+        lane_figures(corner, adaptation, combined, code)
 
 
 if __name__ == "__main__":

@@ -18,12 +18,14 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(folder, name, deck, vectors, uniform=True, timeout=3600):
+def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
     """Run one batch deck in its own folder and return the saved vectors.
 
     The deck holds the netlist and its analysis card. A transient is put on
     the uniform grid of its own print step before `vectors` (ngspice
-    expressions) are written.
+    expressions) are written. `saves` lists the node and branch vectors to
+    keep; without it ngspice keeps every node, which costs gigabytes on the
+    whole lane.
     """
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -38,6 +40,7 @@ def run(folder, name, deck, vectors, uniform=True, timeout=3600):
                "set num_threads=1",
                "set wr_singlescale",
                "set wr_vecnames",
+               f"save {' '.join(saves)}" if saves else "",
                "run",
                "linearize" if uniform else "",
                f"wrdata {table.name} {' '.join(vectors)}",

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from model import channel
 
@@ -100,6 +101,28 @@ def test_precursor_is_visible():
     assert main > 0
     assert precursor / main > 0.2
     assert precursor > postcursor
+
+
+# ----------------------------------------------------------------------------
+# Two-port and pulse
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("coupled", [True, False])
+def test_network_matches_model_s21(coupled):
+    frequency = np.concatenate([[0.0], np.linspace(1e6, 20e9, 2001)])
+    network = channel.channel_network(frequency, coupled=coupled)
+    expected = channel.channel_s21(frequency, coupled=coupled)
+    assert isinstance(network, skrf.Network)
+    assert np.allclose(network.f, frequency)
+    assert np.max(np.abs(network.s[:, 1, 0] - expected)) < 1e-12
+    assert np.max(np.abs(network.s[:, 0, 1])) < 1e-12
+    assert np.max(np.abs(network.s[:, 0, 0])) < 1e-12
+
+
+def test_pulse_response_is_causal():
+    time, volts = channel.pulse_response(SYMBOL_TIME)
+    assert np.allclose(np.diff(time), 1e-12)
+    assert time[0] < -10e-9 and time[-1] > 10e-9
+    assert np.max(np.abs(volts[time < 0])) < 1e-4 * np.max(volts)
 
 
 # ----------------------------------------------------------------------------
