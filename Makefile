@@ -7,7 +7,7 @@ CONFIG  := signoff/crest_delay.toml
 CORNER  ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test lane model bench channel sizing signoff clean
+.PHONY: all venv test lane eye model bench channel sizing signoff clean
 
 all: test
 
@@ -30,6 +30,9 @@ test: venv
 
 lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+eye: lane
+	cp build/signoff/crest_delay.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
 
 model: venv
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -6,7 +6,7 @@ delay bench
 .include ../spice/delay_line.sp
 
 .param vsupply = {vdd}
-.param vcm     = {0.694*vdd}
+.param vsource = {9/13*vdd}
 .param vouter  = 0.2
 .param trise   = 133p
 
@@ -17,17 +17,38 @@ vdd      vdd    0      {vsupply}
 iref     vdd    iref   20u
 xbias    iref   gm0 gm1 gm2 gm3 gm4 gm5 gm6 gm7 gm8 gm9 gm10 gm11
 +        ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vdd 0 bias
+rspare0  gm7    0      10k
+rspare1  gm8    0      10k
+rspare2  gm9    0      10k
+rspare3  gm10   0      10k
+rspare4  gm11   0      10k
+rspare5  ir2    0      10k
+rspare6  ir3    0      10k
+rspare7  ir4    0      10k
+rspare8  ir5    0      10k
+rspare9  ir6    0      10k
+rspare10 ir7    0      10k
 
 * ----------------------------------------------------------------------------
 * PAM4 -3 to +3 and back, through 50 ohm per side
 * ----------------------------------------------------------------------------
-* A 133 ps linear ramp gives the 80 ps 20-80 % edge of the photoreceiver.
-vinp     srcp   0      pwl(0 {vcm-vouter/2} 0.3n {vcm-vouter/2} {0.3n+trise} {vcm+vouter/2}
-+                          3.3n {vcm+vouter/2} {3.3n+trise} {vcm-vouter/2})
-vinn     srcn   0      pwl(0 {vcm+vouter/2} 0.3n {vcm+vouter/2} {0.3n+trise} {vcm-vouter/2}
-+                          3.3n {vcm-vouter/2} {3.3n+trise} {vcm+vouter/2})
-rsp      srcp   inp    50
-rsn      srcn   inn    50
+* A 133 ps linear ramp gives the 80 ps 20-80 % edge of the photoreceiver. The
+* source sits at the termination's divider level, so no DC flows in the 50 ohm.
+vcmsrc   srccm  0      {vsource}
+vsrcp    srcp   srccm  pwl(0 {-vouter} 0.3n {-vouter} {0.3n+trise} {vouter}
++                          3.3n {vouter} {3.3n+trise} {-vouter})
+vsrcn    srccm  srcn   pwl(0 {-vouter} 0.3n {-vouter} {0.3n+trise} {vouter}
++                          3.3n {vouter} {3.3n+trise} {-vouter})
+rsrcp    srcp   padp   50
+rsrcn    srcn   padn   50
+
+* ----------------------------------------------------------------------------
+* Pads, termination and CTLE
+* ----------------------------------------------------------------------------
+xpadp    padp   corep  vdd    0      pad_esd
+xpadn    padn   coren  vdd    0      pad_esd
+xterm    corep  coren  vcm    vdd    0      term
+xctle    corep  coren  inp    inn    ir0    gm0    vdd    0      ctle
 
 * ----------------------------------------------------------------------------
 * Line
@@ -38,24 +59,26 @@ vd2      dly2   0      0
 vd1      dly1   0      0
 vd0      dly0   0      0
 xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0
-+        ir0 gm0 vdd 0 delay_line
++        ir1 gm1 vdd 0 delay_line
 
 * ----------------------------------------------------------------------------
 * Five tap transconductors into the summer
 * ----------------------------------------------------------------------------
 vwon     won    0      {vsupply}
-xtap0    inp  inn  sump sumn 0 won 0 0 0 0 gm1 vdd 0 tap_gm
-xtap1    t1p  t1n  sump sumn 0 won 0 0 0 0 gm2 vdd 0 tap_gm
-xtap2    t2p  t2n  sump sumn 0 won 0 0 0 0 gm3 vdd 0 tap_gm
-xtap3    t3p  t3n  sump sumn 0 won 0 0 0 0 gm4 vdd 0 tap_gm
-xtap4    t4p  t4n  sump sumn 0 won 0 0 0 0 gm5 vdd 0 tap_gm
+xtap0    inp  inn  sump sumn 0 won 0 0 0 0 gm2 vdd 0 tap_gm
+xtap1    t1p  t1n  sump sumn 0 won 0 0 0 0 gm3 vdd 0 tap_gm
+xtap2    t2p  t2n  sump sumn 0 won 0 0 0 0 gm4 vdd 0 tap_gm
+xtap3    t3p  t3n  sump sumn 0 won 0 0 0 0 gm5 vdd 0 tap_gm
+xtap4    t4p  t4n  sump sumn 0 won 0 0 0 0 gm6 vdd 0 tap_gm
 xsum     sump sumn vdd 0 summer
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-cw0p     inp    0      10f
-cw0n     inn    0      10f
+cwcp     corep  0      10f
+cwcn     coren  0      10f
+cw0p     inp    0      15f
+cw0n     inn    0      15f
 cw1p     t1p    0      10f
 cw1n     t1n    0      10f
 cw2p     t2p    0      10f
@@ -64,8 +87,8 @@ cw3p     t3p    0      10f
 cw3n     t3n    0      10f
 cw4p     t4p    0      10f
 cw4n     t4n    0      10f
-cwsp     sump   0      20f
-cwsn     sumn   0      20f
+cwsp     sump   0      30f
+cwsn     sumn   0      30f
 
 .control
 set num_threads=1
@@ -77,7 +100,9 @@ set vs = "$&vsup"
 * ----------------------------------------------------------------------------
 * Each pass sets the code, runs the edge pair and leaves the four section
 * delays in d1..d4 (ps). The search keeps the highest code whose mean delay
-* stays under 375 ps, then compares it with the next code up.
+* stays under 375 ps, then compares it with the next code up. Take the last
+* crossing of each half, because the all-pass feedthrough of the CTLE's
+* peaked edge can touch zero before the delayed edge arrives.
 set code = 0
 set step = 16
 set pass = 0
@@ -125,16 +150,16 @@ dowhile $pass < 7
   let f2 = -1
   let f3 = -1
   let f4 = -1
-  meas tran r0 when x0=0 rise=1 from=0.2n
-  meas tran r1 when x1=0 rise=1 from=0.2n
-  meas tran r2 when x2=0 rise=1 from=0.2n
-  meas tran r3 when x3=0 rise=1 from=0.2n
-  meas tran r4 when x4=0 rise=1 from=0.2n
-  meas tran f0 when x0=0 fall=1 from=3.2n
-  meas tran f1 when x1=0 fall=1 from=3.2n
-  meas tran f2 when x2=0 fall=1 from=3.2n
-  meas tran f3 when x3=0 fall=1 from=3.2n
-  meas tran f4 when x4=0 fall=1 from=3.2n
+  meas tran r0 when x0=0 rise=last from=0.2n to=3.2n
+  meas tran r1 when x1=0 rise=last from=0.2n to=3.2n
+  meas tran r2 when x2=0 rise=last from=0.2n to=3.2n
+  meas tran r3 when x3=0 rise=last from=0.2n to=3.2n
+  meas tran r4 when x4=0 rise=last from=0.2n to=3.2n
+  meas tran f0 when x0=0 fall=last from=3.2n
+  meas tran f1 when x1=0 fall=last from=3.2n
+  meas tran f2 when x2=0 fall=last from=3.2n
+  meas tran f3 when x3=0 fall=last from=3.2n
+  meas tran f4 when x4=0 fall=last from=3.2n
   let crossings = vector(10)
   let crossings[0] = r0
   let crossings[1] = r1

@@ -403,10 +403,10 @@ def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
              f"{release + edge:.4e} 0)",
              f".tran {LANE_STEP} {stop:.5e} 0 {MAX_STEP}"]
     outputs = [f"v(out{k})" for k in range(28)]
-    vectors = ["v(sump)-v(sumn)", "v(clk250)", "-i(vsupply)"] + outputs
+    vectors = ["v(sump)-v(sumn)", "v(clk250)", "i(vsupply)"] + outputs
     saves = ["v(sump)", "v(sumn)", "v(clk250)", "i(vsupply)"] + outputs
     time, columns = spice.run(corner.folder, "lane", "\n".join(deck), vectors, saves=saves)
-    return time, columns[0], columns[1], columns[2], columns[3:]
+    return time, columns[0], columns[1], -columns[2], columns[3:]
 
 
 def received_symbols(corner, time, clock, outputs):

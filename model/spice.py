@@ -27,6 +27,11 @@ def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
     keep; without it ngspice keeps every node, which costs gigabytes on the
     whole lane.
     """
+    # ngspice reads "a -b" in a vector list as one difference.
+    signed = [vector for vector in vectors if vector.lstrip()[:1] in "+-"]
+    if signed:
+        raise ValueError(f"vector expressions may not start with a sign: {signed}")
+
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)

@@ -40,8 +40,10 @@ xlp     xp        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=1
 + ad=3.48   as=3.48   pd=24.58  ps=24.58     $ integrator near 1.05 V
 xln     xn        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.5
 + ad=3.48   as=3.48   pd=24.58  ps=24.58     $ integrator near 1.05 V
-xrcp    xp        xcm       vss                 sky130_fd_pr__res_xhigh_po   w=0.35  l=20       $ 120 k level sense
-xrcn    xn        xcm       vss                 sky130_fd_pr__res_xhigh_po   w=0.35  l=20       $ 120 k level sense
+* Keep the level sense in res_high_po: the voltage term of res_xhigh_po
+* overflows in ngspice's gmin stepping and voids the run.
+xrcp    xp        xcm       vss                 sky130_fd_pr__res_high_po    w=0.35  l=120      $ 120 k level sense
+xrcn    xn        xcm       vss                 sky130_fd_pr__res_high_po    w=0.35  l=120      $ 120 k level sense
 
 * ----------------------------------------------------------------------------
 * Gyrator, integrator to filtered node
