@@ -104,3 +104,32 @@ was worked by the shortest simulation that shows it.
      - The filtered nodes of the delay cell follow only R and gm1's constant-gm·R current, so their level leaves the cell input's by 27 mV at 1.71 V and by more than 200 mV at 105 °C.
      - Bleeder devices on both filtered nodes of every cell, set by one shared loop that compares cell 1's filtered level with the line's level, while gm1 keeps its constant-gm·R current.
      - Bench ``delay_cell`` at tt, ss and ff and both temperature ends, schematic. The error is 9 to 16 mV at tt and 21.4 mV at ss and −40 °C, so the case is fixed at tt and still open at ss and −40 °C.
+
+3. Project rows
+===============
+
+Three rows of the project's own configuration hold the fixes of R1, R3 and the
+second review's first case at every corner. They read the ``delay_cell``
+bench, which measures at the corner's temperature and at both ends of the
+range. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 22 22
+
+   * - Row
+     - Figure
+     - Limit
+     - Covers
+   * - ``cell_gain_high``
+     - highest cell gain from DC to 1.2 GHz
+     - at most 1 dB
+     - R1, R3
+   * - ``cell_gain_low``
+     - lowest cell gain from DC to 1.2 GHz
+     - at least −1 dB
+     - R1, R3
+   * - ``filtered_level``
+     - filtered-node level less the input common mode
+     - within ±20 mV
+     - R2, second review case 1

@@ -139,3 +139,51 @@ switches clear it.
 The first clock edge after the operating point starts from a tail node that the
 running slicer never sees, and it read an offset 1.3 mV off at ss and −40 °C.
 The slicer bench decides on the second edge.
+
+18. Source level held through the coupling capacitors
+=====================================================
+
+The first lane runs held the first PRBS symbol's level (−3) from t = 0. The
+channel is AC-coupled, so the operating point stored that level on the coupling
+capacitors, and the whole sequence reached the pads shifted by three units. The
+lane's sources now idle at the mid level until the first symbol, which is what
+the capacitors hold after a long run of balanced data.
+
+19. A signed vector in an ngspice list
+======================================
+
+``wrdata`` read ``v(clk250) -i(vsupply)`` as one difference, so the word clock
+and the supply current came back as a single column and a 20-minute lane run was
+lost. The run helper now refuses a vector that starts with a sign, and the
+supply current is negated in Python.
+
+20. Delay cells not linear at full swing
+========================================
+
+The first transistor lane at tt gave 97 symbol errors in 142, with the eye at
+the summing node closed, while the model's peak-distortion sub-eye was 47 mV
+(run ``signoff sim signoff/crest_delay.toml lane --corner tt``, schematic). The
+model's pulses, taken with isolated ±3-unit symbols, missed the lane's
+waveform by 20 mV rms even at a third of the amplitude. Pulses of one unit
+and of three units, divided by their size, agree at the CTLE output within
+0.6 % but differ by 16 % at tap 1 and by 34 % at tap 4. The filter pair of
+each delay cell, at a gm/ID of about 13, is steered by the CTLE's boosted
+edges. The cell needs a wider linear range before the lane can close.
+
+21. Tap delay on the CTLE's boosted edge
+========================================
+
+Fed through the CTLE with no channel in front, the boosted edge overshoots to
+about 2.5 times its settled level. The all-pass passes that spike with less
+group delay above 1 GHz, so tap 1 arrives 60 to 90 ps early and the later
+taps slow down as the edge smooths (bench ``delay``, schematic, 302 to 416 ps
+at tt). A capacitor of about 160 fF across tap 1, tried in a scratch copy,
+evens the taps but costs 3.2 dB at 1 GHz, and it has not been taken into the
+design.
+
+22. Resistor model overflow in the level sense
+==============================================
+
+The voltage term of the res_xhigh_po model overflowed during gmin stepping and
+voided two of ten mismatch runs of the delay bench. The integrator's level
+sense now uses res_high_po of the same value.
