@@ -170,6 +170,14 @@ and of three units, divided by their size, agree at the CTLE output within
 each delay cell, at a gm/ID of about 13, is steered by the CTLE's boosted
 edges. The cell needs a wider linear range before the lane can close.
 
+A candidate cell, kept out of the design so far, runs the filter pair as lvt
+devices at a gm/ID of about 5, gives the gyrator's second pair split tails
+with a degeneration resistor driven by the level loop, and stays at 148
+devices. In the same pulse comparison it brought the ratio at tap 4 from 0.66
+to 0.96 and the delay code nearest 375 ps to 9 (374.9 ps). Its lane run at tt
+did not finish within the bench's 40-minute limit, so its PRBS result is not
+known, and it was not run at ss or ff.
+
 21. Tap delay on the CTLE's boosted edge
 ========================================
 

@@ -1,14 +1,8 @@
 # ============================================================================
 # lane.py    Link model and transistor lane bench
 # ============================================================================
-"""Bench `model` measures each tap's pulse at the summing node on the
-transistor blocks of the corner, adapts the weights and thresholds with the
-sign-sign LMS of the logic, and prints the peak-distortion eye at 1e-6.
-Bench `lane` goes on to the whole transistor lane with those codes and
-compares the demultiplexed decisions with the Gray-coded PRBS7 sent.
-
-    python3 model/lane.py model | lane      (under signoff, or with --corner)
-"""
+# Run by signoff as `python3 model/lane.py model` or `python3 model/lane.py lane`,
+# which reads the corner, header and cell netlist from SIGNOFF_* variables.
 
 import argparse
 import concurrent.futures

@@ -1,12 +1,7 @@
 # ============================================================================
 # sizing.py    gm/ID and all-pass delay tables for first-cut sizes
 # ============================================================================
-"""Sweeps single kit devices in ngspice and tabulates gm/ID, current density
-and transit frequency, and tabulates the group delay of the delay-line cells.
-
-    python3 model/sizing.py                     # tables at tt, 25 C
-    python3 model/sizing.py --corner ss --temp 105 --vds 0.5
-"""
+# python3 model/sizing.py --corner ss --temp 105 --vds 0.5
 
 import argparse
 import math

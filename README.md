@@ -27,7 +27,41 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-RESULTS
+The table gives the figures of the sign-off run of this revision
+(`signoff run signoff/crest_delay.toml`, as `.ci/run` makes it). Every
+transistor figure is from the schematic, with junction areas and estimated
+wire capacitors, and no figure is from an extracted layout yet. The transistor
+lane simulates 190 Gray-coded PRBS7 symbols at 2 GBd and compares the 142
+after the settling and latency window. A run that short proves no error rate.
+
+| figure | tt | ss | limit | source |
+|---|---|---|---|---|
+| PRBS7 symbol errors, transistor lane | 99 of 142 | 98 of 142 | 0 of at least 127 | schematic |
+| worst sub-eye height at the summing node | −15.5 mV | −20.8 mV | at least 36 mV (ss, extracted) | schematic |
+| worst sub-eye width at the summing node | 0 UI | 0 UI | at least 0.30 UI (ss, extracted) | schematic |
+| level-mismatch ratio | 0.840 | 0.841 | at least 0.90 | schematic |
+| supply energy per bit | 9.62 pJ | 8.02 pJ | at most 20 pJ (stretch) | schematic |
+| model against lane, worst sub-eye height | 195 % | 220 % | at most 20 % | model and schematic |
+| model eye height at an estimated 1e-6 | −4.1 mV | | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.19 UI | | at least 0.01 UI (tt) | model |
+| slicer offset after trim, worst of 20 mismatch samples | 0.87 mV | | at most 10 mV | schematic |
+| channel loss at 1 GHz | 9.02 dB | | 9 dB | model (`make channel`) |
+
+The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
+rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
+estimate. The lane at ff ran past its time limit in an earlier run of the same
+design, and its figures are in the report of each new run.
+
+The first lane does not carry data yet. Its weak block is the delay cell, whose
+filter pair is steered by the CTLE's boosted edges, so pulses of one and of
+three PAM4 units differ by 34 % at tap 4 and the eye at the summing node closes
+(`doc/failures.rst`, note 20). The tap-delay rows miss at every corner on the
+same edges. Every unmet row, and every part of the specification not built yet,
+is listed with its reason in `signoff/pending`, which `.ci/run` prints.
+
+The plots are `doc/channel_loss.png` (loss of the channel model) and
+`doc/eye_tt.png` (summing node of the transistor lane at tt, from
+`make eye`).
 
 ## 3 Use
 
