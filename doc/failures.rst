@@ -154,7 +154,7 @@ the capacitors hold after a long run of balanced data.
 
 ``wrdata`` read ``v(clk250) -i(vsupply)`` as one difference, so the word clock
 and the supply current came back as a single column and a 20-minute lane run was
-lost. The run helper now refuses a vector that starts with a sign, and the
+lost. The run function now refuses a vector that starts with a sign, and the
 supply current is negated in Python.
 
 20. Delay cells not linear at full swing

@@ -11,7 +11,7 @@ import tempfile
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 LIBRARY  = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 
 DEVICES  = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
