@@ -34,23 +34,22 @@ wire capacitors, and no figure is from an extracted layout yet. The transistor
 lane simulates 190 Gray-coded PRBS7 symbols at 2 GBd and compares the 142
 after the settling and latency window. A run that short proves no error rate.
 
-| figure | tt | ss | limit | source |
-|---|---|---|---|---|
-| PRBS7 symbol errors, transistor lane | 99 of 142 | 98 of 142 | 0 of at least 127 | schematic |
-| worst sub-eye height at the summing node | −15.5 mV | −20.8 mV | at least 36 mV (ss, extracted) | schematic |
-| worst sub-eye width at the summing node | 0 UI | 0 UI | at least 0.30 UI (ss, extracted) | schematic |
-| level-mismatch ratio | 0.840 | 0.841 | at least 0.90 | schematic |
-| supply energy per bit | 9.62 pJ | 8.02 pJ | at most 20 pJ (stretch) | schematic |
-| model against lane, worst sub-eye height | 195 % | 220 % | at most 20 % | model and schematic |
-| model eye height at an estimated 1e-6 | −4.1 mV | | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.19 UI | | at least 0.01 UI (tt) | model |
-| slicer offset after trim, worst of 20 mismatch samples | 0.87 mV | | at most 10 mV | schematic |
-| channel loss at 1 GHz | 9.02 dB | | 9 dB | model (`make channel`) |
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| PRBS7 symbol errors, transistor lane | 99 of 142 | 98 of 142 | 90 of 142 | 0 of at least 127 | schematic |
+| worst sub-eye height at the summing node | −15.5 mV | −20.8 mV | −31.4 mV | at least 36 mV (ss, extracted) | schematic |
+| worst sub-eye width at the summing node | 0 UI | 0 UI | 0 UI | at least 0.30 UI (ss, extracted) | schematic |
+| level-mismatch ratio | 0.840 | 0.841 | 0.826 | at least 0.90 | schematic |
+| supply energy per bit | 9.62 pJ | 8.02 pJ | 11.53 pJ | at most 20 pJ (stretch, tt) | schematic |
+| model against lane, worst sub-eye height | 195 % | 220 % | 212 % | at most 20 % | model and schematic |
+| model eye height at an estimated 1e-6 | −4.1 mV | | | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.19 UI | | | at least 0.01 UI (tt) | model |
+| slicer offset after trim, worst of 20 mismatch samples | 0.87 mV | | | at most 10 mV | schematic |
+| channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`) |
 
 The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
 rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
-estimate. The lane at ff ran past its time limit in an earlier run of the same
-design, and its figures are in the report of each new run.
+estimate.
 
 The first lane does not carry data yet. Its weak block is the delay cell, whose
 filter pair is steered by the CTLE's boosted edges, so pulses of one and of
