@@ -29,7 +29,6 @@ STEP        = 5e-12       # transient print step
 MAX_STEP    = 20e-12      # transient time step limit
 REFERENCE   = 20e-6       # bench reference current into the bias block
 TAP_DELAY   = 375e-12     # tap spacing the delay code is trimmed to
-DAC_STEP    = 2.0e-3      # slicer threshold step, volts a code
 WORKERS     = 3           # ngspice runs at once inside one bench run
 
 # Bias outputs of `bias` by block, and each block's bias pins in port order
