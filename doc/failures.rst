@@ -195,3 +195,27 @@ design.
 The voltage term of the res_xhigh_po model overflowed during gmin stepping and
 voided two of ten mismatch runs of the delay bench. The integrator's level
 sense now uses res_high_po of the same value.
+
+23. Comparisons read as redirection in ngspice control blocks
+=============================================================
+
+In the ``.control`` blocks of the demux and tap benches, ngspice took ``>``
+and ``<`` inside ``let`` as output redirection, so every bit read back wrong
+and stray files appeared. The benches use ``gt``, ``lt``, ``ge`` and ``le``.
+
+24. Demux reset released next to a clock edge
+=============================================
+
+Reset was released about 80 ps after a rising demux clock edge, so the
+divider's first count hung on the flip-flops' recovery time, and at ss the
+word alignment moved by one symbol (bench ``demux``, schematic). Reset is now
+released midway between clock edges, in the demux bench and in the lane.
+
+25. Word clock next to the shift-register update
+================================================
+
+With the divider first clocked on the inverted clock, ``clk250`` rose 29 ps
+before the next shift-register update at tt and would have crossed it at ss.
+The divider is now clocked on the rising edge, with a kit delay buffer in the
+``clk250`` path (bench ``demux``, setup and hold margins above 100 ps at tt,
+ss and ff).
