@@ -2,22 +2,41 @@
 # spice.py    ngspice runs for the lane and its model
 # ============================================================================
 import pathlib
+import re
 import subprocess
 
 import numpy as np
 
-SPICEINIT = """set num_threads=1
+DIGITS = 10               # fraction digits of every number wrdata writes
+
+SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
 set norefvalue
-set numdgt=10
+set numdgt={DIGITS}
 set ngbehavior=hsa
 """
+
+# wrdata writes each value as %.*e, so anything else is a cut or garbled value
+NUMBER = re.compile(rf"[+-]?\d\.\d{{{DIGITS}}}e[+-]\d{{2,3}}")
+
+# linearize ends on the grid point nearest the stop time, so a uniform table
+# may end up to half a print step either side of it; a raw one ends on it
+UNIFORM_END = 0.5         # print steps
+RAW_END     = 1e-6        # print steps, rounding only
+
+SCALES = {"meg": 1e6, "mil": 25.4e-6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*",
+                          re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
     pass
 
 
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
 def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
     """Run one batch deck in its own folder and return the saved vectors.
 
@@ -27,10 +46,8 @@ def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
     keep; without it ngspice keeps every node, which costs gigabytes on the
     whole lane.
     """
-    # ngspice reads "a -b" in a vector list as one difference.
-    signed = [vector for vector in vectors if vector.lstrip()[:1] in "+-"]
-    if signed:
-        raise ValueError(f"vector expressions may not start with a sign: {signed}")
+    vectors = check_vectors(vectors)
+    transient = transient_card(deck)
 
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,15 +85,122 @@ def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
         tail = "\n".join(log_text.splitlines()[-30:])
         raise SimulationError(f"ngspice run {name} failed in {folder}:\n{tail}")
 
-    return read_table(table, len(vectors))
+    if transient is None:
+        return read_table(table, len(vectors), names=vectors)
+    step, stop = transient
+    tolerance = (UNIFORM_END if uniform else RAW_END) * step
+    return read_table(table, len(vectors), names=vectors, scale="time", stop=stop,
+                      tolerance=tolerance)
 
 
-def read_table(path, count):
-    """Read wrdata output written with wr_singlescale and wr_vecnames."""
-    lines = pathlib.Path(path).read_text().splitlines()
+def check_vectors(vectors):
+    if isinstance(vectors, str):
+        raise ValueError(f"vectors must be a list of expressions, got the string {vectors!r}")
+    vectors = [vector.strip() if isinstance(vector, str) else vector for vector in vectors]
+    if not vectors:
+        raise ValueError("no vectors asked for")
+    for position, vector in enumerate(vectors):
+        if not isinstance(vector, str):
+            raise ValueError(f"vector {position} is {vector!r}, not an expression")
+        if not vector:
+            raise ValueError(f"vector {position} has an empty name")
+    # ngspice reads "a -b" in a vector list as one difference.
+    signed = [vector for vector in vectors if vector.startswith(("+", "-"))]
+    if signed:
+        raise ValueError(f"vector expressions may not start with a sign: {signed}")
+    # wrdata splits its list at spaces, so an inner space joins or splits columns.
+    spaced = [vector for vector in vectors if len(vector.split()) > 1]
+    if spaced:
+        raise ValueError(f"vector expressions may not hold spaces: {spaced}")
+    return vectors
+
+
+# ----------------------------------------------------------------------------
+# Deck cards
+# ----------------------------------------------------------------------------
+def spice_number(text):
+    """Value of a SPICE number with its scale suffix, for example 20n or 1.6e-08."""
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    value, scale = match.groups()
+    return float(value) * (SCALES[scale.lower()] if scale else 1.0)
+
+
+def transient_card(deck):
+    """(print step, stop time) of the deck's .tran card, or None without one."""
+    cards = []
+    for line in deck.splitlines():
+        line = line.strip()
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            cards.append(line)
+    transients = [card.split() for card in cards if card.lower().split()[0] == ".tran"]
+    if not transients:
+        return None
+    if len(transients) > 1:
+        raise ValueError(f"deck holds {len(transients)} .tran cards")
+    fields = transients[0]
+    if len(fields) < 3:
+        raise ValueError(f"the .tran card {' '.join(fields)!r} lacks its step or stop time")
+    step, stop = (spice_number(field) for field in fields[1:3])
+    if not (step > 0 and stop > 0):
+        raise ValueError(f"the .tran card {' '.join(fields)!r} needs a positive step and stop")
+    return step, stop
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+def read_table(path, count, names=None, scale=None, stop=None, tolerance=0.0):
+    """Read wrdata output written with wr_singlescale and wr_vecnames.
+
+    names, scale and stop, when given, are the vector names, scale name and
+    last scale value the table must hold."""
+    text = pathlib.Path(path).read_text()
+    lines = text.splitlines()
     if len(lines) < 2:
         raise SimulationError(f"{path} holds no data")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != count + 1 or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {count + 1}, or non-finite values")
-    return data[:, 0], [data[:, 1 + k] for k in range(count)]
+    if not text.endswith("\n"):
+        raise SimulationError(f"{path} ends within a row: {lines[-1].strip()[-40:]!r}")
+
+    header = lines[0].split()
+    if len(header) != count + 1:
+        raise SimulationError(f"{path} header names {len(header)} columns, expected {count + 1}")
+    if scale is not None and header[0] != scale:
+        raise SimulationError(f"{path} has scale {header[0]!r}, expected {scale!r}")
+    if names is not None:
+        names = list(names)
+        if len(names) != count:
+            raise ValueError(f"{len(names)} names for {count} vectors")
+        # ngspice writes V( and I( in lower case; names are case-blind
+        wrong = [(asked, found) for asked, found in zip(names, header[1:])
+                 if asked.casefold() != found.casefold()]
+        if wrong:
+            raise SimulationError(f"{path} header does not name the vectors asked for: "
+                                  + ", ".join(f"{found!r} for {asked!r}" for asked, found in wrong))
+
+    row = re.compile(rf"\s*{NUMBER.pattern}(?:\s+{NUMBER.pattern}){{{count}}}\s*")
+    for number, line in enumerate(lines[1:], start=2):
+        if row.fullmatch(line):
+            continue
+        fields = line.split()
+        if len(fields) != count + 1:
+            raise SimulationError(f"{path} line {number} has {len(fields)} values, "
+                                  f"expected {count + 1}")
+        bad = next(field for field in fields if not NUMBER.fullmatch(field))
+        raise SimulationError(f"{path} line {number} holds {bad!r}, not a number as "
+                              f"wrdata writes it")
+
+    data = np.array(" ".join(lines[1:]).split(), dtype=float).reshape(-1, count + 1)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds non-finite values")
+    time = data[:, 0]
+    if time.size > 1 and np.any(np.diff(time) <= 0):
+        first = int(np.argmax(np.diff(time) <= 0)) + 3
+        raise SimulationError(f"{path} scale does not increase at line {first}")
+    if stop is not None and abs(time[-1] - stop) > tolerance:
+        raise SimulationError(f"{path} ends at {time[-1]:.6g} after {time.size} rows, not at "
+                              f"the stop time {stop:.6g} asked for; the table is cut short")
+    return time, [data[:, 1 + k] for k in range(count)]
