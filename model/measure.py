@@ -8,6 +8,12 @@ import numpy as np
 
 SYMBOLS       = np.array([-3, -1, 1, 3])
 PHASE_SCAN    = np.linspace(-0.5, 0.5, 201)     # UI, 0.005 UI steps
+ROUNDING      = 1e-6                            # UI, of t0 + k * ui against the record's ends
+
+# A record may run on this far past its last symbol: the lane holds 28 UI for
+# the demux latency and the model's waveform its 14 UI pulse tail. More than
+# that means the symbol list is shorter than the record.
+RECORD_TAIL   = 32                              # UI, or symbols of a received stream
 
 
 # ----------------------------------------------------------------------------
@@ -21,12 +27,19 @@ class Comparison:
     unique:  bool       # no other latency had as few errors
 
 
-def compare_symbols(sent, received, settle, max_latency):
-    """Errors at the latency, 0 to max_latency, that gives the fewest."""
+def compare_symbols(sent, received, settle, max_latency, tail=RECORD_TAIL):
+    """Errors at the latency, 0 to max_latency, that gives the fewest.
+
+    The received stream must be at least as long as the sent one and run at
+    most `tail` symbols past the last sent symbol at that latency."""
     sent     = _pam4(sent, "sent")
     received = _pam4(received, "received")
     settle      = _whole(settle, "settle")
     max_latency = _whole(max_latency, "max_latency")
+    tail        = _whole(tail, "tail")
+    if received.size < sent.size:
+        raise ValueError(f"{received.size} symbols received for {sent.size} sent: the received "
+                         f"record ends before the last sent symbol")
     # Start no earlier than max_latency so that every latency is judged on
     # the same received symbols.
     start = max(settle, max_latency)
@@ -42,6 +55,11 @@ def compare_symbols(sent, received, settle, max_latency):
     if missing.size:
         raise ValueError(f"sent symbols in the compared window lack {missing.tolist()}; "
                          f"a window without all four levels cannot confirm alignment")
+    surplus = received.size - sent.size - latency
+    if surplus > tail:
+        raise ValueError(f"{received.size} symbols received run {surplus} past the last of "
+                         f"{sent.size} sent at latency {latency}, more than {tail}: the sent "
+                         f"list is shorter than the record")
     unique = bool(np.count_nonzero(errors == errors[latency]) == 1)
     return Comparison(int(errors[latency]), int(window.size), latency, unique)
 
@@ -96,22 +114,29 @@ class EyeScan:
         return self.heights.min(axis=1)
 
 
-def eye_at_phase(t, v, symbols, t0, ui, phase, settle):
-    """Samples and sub-eye heights at t0 + (k + phase) * ui for symbol k."""
+def eye_at_phase(t, v, symbols, t0, ui, phase, settle, tail=RECORD_TAIL):
+    """Samples and sub-eye heights at t0 + (k + phase) * ui for symbol k.
+
+    The record must hold the centre t0 + k * ui of every symbol from settle
+    on and end at most `tail` UI after the last; a symbol whose sampling
+    instant leaves the record is left out."""
     t, v = _waveform(t, v)
     phase = _scalar(phase, "phase")
-    indices, symbols = _eye_symbols(t, symbols, t0, ui, settle, abs(phase))
+    indices, symbols = _eye_symbols(t, symbols, t0, ui, settle, abs(phase), tail)
     samples = np.interp(t0 + (indices + phase) * ui, t, v)
     return Eye(phase, indices, symbols, samples, _subeyes(samples[None, :], symbols)[0])
 
 
-def scan_eye(t, v, symbols, t0, ui, settle, phases=None):
-    """Sub-eyes over a phase scan, the best phase and the worst sub-eye width."""
+def scan_eye(t, v, symbols, t0, ui, settle, phases=None, tail=RECORD_TAIL):
+    """Sub-eyes over a phase scan, the best phase and the worst sub-eye width.
+
+    The record is held to the rules of eye_at_phase; a symbol is left out
+    when any phase of the scan samples it outside the record."""
     t, v = _waveform(t, v)
     phases = PHASE_SCAN if phases is None else _finite(phases, "phases")
     if phases.size < 2 or np.any(np.diff(phases) <= 0):
         raise ValueError("phases must hold at least two values in increasing order")
-    indices, symbols = _eye_symbols(t, symbols, t0, ui, settle, np.abs(phases).max())
+    indices, symbols = _eye_symbols(t, symbols, t0, ui, settle, np.abs(phases).max(), tail)
     samples = np.interp(t0 + (indices[None, :] + phases[:, None]) * ui, t, v)
     heights = _subeyes(samples, symbols)
     worst = heights.min(axis=1)
@@ -124,13 +149,27 @@ def scan_eye(t, v, symbols, t0, ui, settle, phases=None):
     return EyeScan(phases, heights, eye, float(right - left), left_clipped or right_clipped)
 
 
-def _eye_symbols(t, symbols, t0, ui, settle, reach):
+def _eye_symbols(t, symbols, t0, ui, settle, reach, tail):
     symbols = _pam4(symbols, "symbols")
     t0 = _scalar(t0, "t0")
     ui = _scalar(ui, "ui")
     if ui <= 0:
         raise ValueError(f"ui must be positive, got {ui}")
     settle = _whole(settle, "settle")
+    tail = _scalar(tail, "tail")
+    if settle >= symbols.size:
+        raise ValueError(f"settle {settle} leaves none of the {symbols.size} symbols")
+    first, last = t0 + settle * ui, t0 + (symbols.size - 1) * ui
+    if first < t[0] - ROUNDING * ui:
+        raise ValueError(f"the record starts at {t[0]:.6g} s, after symbol {settle} at "
+                         f"{first:.6g} s, the first one judged")
+    if last > t[-1] + ROUNDING * ui:
+        raise ValueError(f"the record ends at {t[-1]:.6g} s, before the last of {symbols.size} "
+                         f"symbols at {last:.6g} s: the record is cut short")
+    surplus = (t[-1] - last) / ui
+    if surplus > tail:
+        raise ValueError(f"the record runs {surplus:.1f} UI past the last of {symbols.size} "
+                         f"symbols, more than {tail:g}: the symbol list is shorter than the record")
     indices = np.arange(settle, symbols.size)
     inside = (t0 + (indices - reach) * ui >= t[0]) & (t0 + (indices + reach) * ui <= t[-1])
     indices = indices[inside]
@@ -226,6 +265,13 @@ def edge_delays(t, a, b, hysteresis=0.0, start=None):
     for name, delays in (("rising", rising), ("falling", falling)):
         if delays.size == 0:
             raise ValueError(f"no {name} edge of a pairs with a {name} edge of b")
+    # An inverted b pairs each edge with the opposite edge of a, one way late
+    # and the other early, and their mean can pass for the true delay.
+    delays = np.concatenate((rising, falling))
+    if delays.max() > 0 > delays.min():
+        raise ValueError(f"edge delays differ in sign: rising {rising.min():.4g} to "
+                         f"{rising.max():.4g} s, falling {falling.min():.4g} to "
+                         f"{falling.max():.4g} s; b may be inverted against a")
     return EdgeDelay(float(rising.mean()), float(falling.mean()), rising.size, falling.size)
 
 

@@ -37,6 +37,9 @@ sigma_jitter = 0.02 UI rms: 39 mV and 0.19 UI come off. The height is taken
 at the best phase, the maximum of the worst sub-eye over phases within one UI
 of the pulse's peak, and carries no jitter term; the width keeps the voltage
 budget at every phase. Both go negative when the eye is closed.
+
+Cursors beyond the pulse's record count as zero, so a pulse that has not
+settled at both ends of its record is refused (pulses.SETTLED).
 """
 
 from dataclasses import dataclass

@@ -37,6 +37,12 @@ MAIN_TAP    = 2
 FULL_SCALE  = 31
 PAM4_LEVELS = (-3.0, -1.0, 1.0, 3.0)
 
+# A pulse must have settled to this fraction of its peak at the first and
+# last sample of its record, since the cursors beyond it are taken as zero.
+# The channel's pulse at the pads falls to 0.35 % of its peak 4 ns after it,
+# and a lane tap pulse is recorded from 1 ns before its symbol to 7 ns after.
+SETTLED     = 0.02
+
 
 # ----------------------------------------------------------------------------
 # Waveforms
@@ -142,6 +148,21 @@ def check_taps(tap_pulses):
     return list(tap_pulses)
 
 
+def check_settled(pulse):
+    """Refuses a pulse whose record starts or ends before it has settled."""
+    if not isinstance(pulse, Waveform):
+        raise ValueError("expected a Waveform pulse")
+    peak = float(np.abs(pulse.volts).max())
+    for name, index, time in (("start", 0, pulse.start), ("end", -1, pulse.end)):
+        value = float(pulse.volts[index])
+        if abs(value) > SETTLED * peak:
+            raise ValueError(f"pulse has not settled at the {name} of its record: "
+                             f"{value * 1e3:.3g} mV at {time * 1e12:.0f} ps is "
+                             f"{abs(value) / peak:.1%} of its {peak * 1e3:.3g} mV peak, "
+                             f"more than {SETTLED:.0%}")
+    return pulse
+
+
 # ----------------------------------------------------------------------------
 # Combination and cursors
 # ----------------------------------------------------------------------------
@@ -160,6 +181,7 @@ def peak_time(pulse):
 
 def cursors(pulse, phase, ui=UI):
     """Cursors c_i = p(phase + i*UI) over the whole record of the pulse."""
+    check_settled(pulse)
     if not np.isfinite(phase):
         raise ValueError("phase must be finite")
     first = int(np.ceil((pulse.start - phase) / ui - 1e-9))
@@ -176,6 +198,7 @@ def cursors(pulse, phase, ui=UI):
 def waveform(pulse, symbols, ui=UI):
     """y(t) = sum_n a_n p(t - n*UI) on the pulse's grid, until the last tail ends."""
     symbols = check_symbols(symbols)
+    check_settled(pulse)
     shift   = ui / pulse.step
     length  = pulse.volts.size + int(np.ceil((symbols.size - 1) * shift - 1e-9))
     if np.isclose(shift, round(shift), rtol=0, atol=1e-6):

@@ -96,6 +96,75 @@ def test_closed_eye_has_no_width():
 
 
 # ----------------------------------------------------------------------------
+# Records that do not match their symbols
+# ----------------------------------------------------------------------------
+def test_eye_refuses_a_record_cut_in_half():
+    t, v, symbols = pam4_waveform([-0.15, -0.06, 0.04, 0.15], 0.1)
+    t0 = CENTRE - 0.1 * UI
+    half = t <= t[t.size // 2]
+    with pytest.raises(ValueError, match="cut short"):
+        measure.scan_eye(t[half], v[half], symbols, t0, UI, SETTLE)
+    with pytest.raises(ValueError, match="cut short"):
+        measure.eye_at_phase(t[half], v[half], symbols, t0, UI, 0.1, SETTLE)
+
+
+def test_eye_refuses_a_record_cut_one_symbol_early():
+    t, v, symbols = pam4_waveform([-0.15, -0.06, 0.04, 0.15], 0.0)
+    kept = t <= t[-1] - UI
+    with pytest.raises(ValueError, match="cut short"):
+        measure.eye_at_phase(t[kept], v[kept], symbols, CENTRE, UI, 0.0, SETTLE)
+    eye = measure.eye_at_phase(t[kept], v[kept], symbols[:-1], CENTRE, UI, 0.0, SETTLE)
+    assert eye.heights == pytest.approx([0.09, 0.10, 0.11], abs=1e-9)
+    assert eye.symbols.size == COUNT - 1 - SETTLE
+
+
+def test_eye_refuses_a_record_that_starts_late():
+    t, v, symbols = pam4_waveform([-0.15, -0.06, 0.04, 0.15], 0.0)
+    late = t >= CENTRE + 10 * UI
+    with pytest.raises(ValueError, match="starts"):
+        measure.eye_at_phase(t[late], v[late], symbols, CENTRE, UI, 0.0, SETTLE)
+    eye = measure.eye_at_phase(t[late], v[late], symbols, CENTRE, UI, 0.0, 10)
+    assert eye.heights == pytest.approx([0.09, 0.10, 0.11], abs=1e-9)
+
+
+def test_level_ratio_of_a_cut_record_is_refused():
+    t, v, symbols = pam4_waveform([-0.15, -0.06, 0.06, 0.15], 0.0)
+    half = t <= t[t.size // 2]
+    with pytest.raises(ValueError, match="cut short"):
+        eye = measure.eye_at_phase(t[half], v[half], symbols, CENTRE, UI, 0.0, SETTLE)
+        measure.level_ratio(eye.samples, eye.symbols)
+
+
+@pytest.mark.parametrize("count", [126, COUNT - 40])
+def test_eye_refuses_fewer_symbols_than_the_record_holds(count):
+    t, v, symbols = pam4_waveform([-0.15, -0.06, 0.04, 0.15], 0.1)
+    t0 = CENTRE - 0.1 * UI
+    with pytest.raises(ValueError, match="shorter than the record"):
+        measure.scan_eye(t, v, symbols[:count], t0, UI, SETTLE)
+    with pytest.raises(ValueError, match="shorter than the record"):
+        measure.eye_at_phase(t, v, symbols[:count], t0, UI, 0.1, SETTLE)
+
+
+def test_record_tail_up_to_its_limit_is_accepted():
+    # 30 symbols short of a record ending on the last centre leave 30 UI of tail
+    t, v, symbols = pam4_waveform([-0.15, -0.06, 0.04, 0.15], 0.0)
+    eye = measure.eye_at_phase(t, v, symbols[:-30], CENTRE, UI, 0.0, SETTLE)
+    assert eye.heights == pytest.approx([0.09, 0.10, 0.11], abs=1e-9)
+    assert eye.symbols.size == COUNT - 30 - SETTLE
+    with pytest.raises(ValueError, match="shorter than the record"):
+        measure.eye_at_phase(t, v, symbols[:-30], CENTRE, UI, 0.0, SETTLE, tail=29)
+    with pytest.raises(ValueError, match="shorter than the record"):
+        measure.eye_at_phase(t, v, symbols[:-33], CENTRE, UI, 0.0, SETTLE)
+
+
+def test_level_means_refuse_fewer_samples_than_symbols():
+    with pytest.raises(ValueError, match="3 samples for 4 symbols"):
+        measure.level_means([-0.15, -0.05, 0.05], [-3, -1, 1, 3])
+    with pytest.raises(ValueError, match="5 samples for 4 symbols"):
+        measure.level_means([-0.15, -0.05, 0.05, 0.15, 0.15], [-3, -1, 1, 3])
+
+
+# ----------------------------------------------------------------------------
 # Level ratio
 # ----------------------------------------------------------------------------
 def test_level_ratio_of_unequal_spacings():
@@ -152,6 +221,30 @@ def test_hysteresis_ignores_ringing_through_zero():
     assert measure.edge_delay(t, a, b, hysteresis=0.05) == pytest.approx(400e-12, abs=1e-15)
 
 
+def test_inverted_second_signal_is_refused():
+    # b inverted pairs a's rising edge with its falling one 4.375 ns later and
+    # a's falling edge with its rising one 3.625 ns earlier: the mean of the
+    # two is the true 375 ps, so only the signs tell.
+    t = np.arange(0, 9001) * 1e-12
+    a = step_waveform(t, rising=[2.0e-9], falling=[6.0e-9])
+    b = step_waveform(t, rising=[2.375e-9], falling=[6.375e-9])
+    assert measure.edge_delay(t, a, b) == pytest.approx(375e-12, abs=1e-15)
+    for first, second in ((a, -b), (-b, a), (-a, b), (b, -a)):
+        with pytest.raises(ValueError, match="differ in sign"):
+            measure.edge_delay(t, first, second)
+        with pytest.raises(ValueError, match="differ in sign"):
+            measure.edge_delays(t, first, second)
+
+
+def test_rising_and_falling_of_opposite_sign_are_refused():
+    t = np.arange(0, 9001) * 1e-12
+    a = step_waveform(t, rising=[2.0e-9], falling=[6.0e-9])
+    for rising, falling in ((2.1e-9, 5.9e-9), (1.9e-9, 6.1e-9)):
+        b = step_waveform(t, rising=[rising], falling=[falling])
+        with pytest.raises(ValueError, match="differ in sign"):
+            measure.edge_delay(t, a, b)
+
+
 def test_edge_delay_without_edges_raises():
     t = np.arange(0, 1001) * 1e-12
     with pytest.raises(ValueError):
@@ -178,6 +271,32 @@ def test_comparison_at_zero_latency_without_errors():
     sent = prbs.prbs_symbols(7, 160)
     result = measure.compare_symbols(sent, sent.copy(), settle=8, max_latency=4)
     assert (result.latency, result.errors, result.symbols) == (0, 0, 152)
+
+
+def test_comparison_refuses_a_received_record_cut_short():
+    sent = prbs.prbs_symbols(7, 300)
+    with pytest.raises(ValueError, match="ends before the last sent symbol"):
+        measure.compare_symbols(sent, sent[:150].copy(), settle=20, max_latency=12)
+    with pytest.raises(ValueError, match="ends before the last sent symbol"):
+        measure.compare_symbols(sent, sent[:-1].copy(), settle=20, max_latency=12)
+
+
+def test_comparison_refuses_fewer_sent_symbols_than_received():
+    sent = prbs.prbs_symbols(7, 300)
+    with pytest.raises(ValueError, match="shorter than the record"):
+        measure.compare_symbols(sent[:126], sent.copy(), settle=20, max_latency=12)
+
+
+def test_comparison_accepts_a_received_tail_up_to_its_limit():
+    sent = prbs.prbs_symbols(7, 300)
+    received = np.concatenate((np.full(5, -3), sent, np.full(measure.RECORD_TAIL, 3)))
+    result = measure.compare_symbols(sent, received, settle=20, max_latency=12)
+    assert (result.latency, result.errors, result.symbols) == (5, 0, 280)
+    with pytest.raises(ValueError, match="shorter than the record"):
+        measure.compare_symbols(sent, np.append(received, 3), settle=20, max_latency=12)
+    with pytest.raises(ValueError, match="shorter than the record"):
+        measure.compare_symbols(sent, received, settle=20, max_latency=12,
+                                tail=measure.RECORD_TAIL - 1)
 
 
 @pytest.mark.parametrize("sent, received", [

@@ -136,3 +136,28 @@ def test_bad_budget_arguments_rejected(argument):
 def test_garbled_pulse_rejected():
     with pytest.raises(ValueError):
         pda.budget(Waveform([0.0, np.nan, 0.0], STEP))
+
+
+# ----------------------------------------------------------------------------
+# Pulses cut before they settle
+# ----------------------------------------------------------------------------
+def test_pulse_cut_after_its_peak_is_refused():
+    # the whole pulse gives 72.7 mV (test_scan_finds_best_phase_off_the_peak);
+    # cut 1.5 UI after its peak it still stands at 5 mV, 5 % of its peak, and
+    # would lose its -5 mV cursor
+    whole = cursor_pulse([0.0, -10e-3, 100e-3, 15e-3, -5e-3, 0.0], -2)
+    cut   = Waveform(whole.volts[whole.time <= 1.5 * UI + 1e-15], STEP, whole.start)
+    assert cut.volts[-1] == pytest.approx(5e-3)
+    with pytest.raises(ValueError, match="not settled at the end"):
+        pda.budget(cut)
+    with pytest.raises(ValueError, match="not settled at the end"):
+        pda.worst_height(cut, 0.0)
+
+
+def test_pulse_cut_before_its_precursor_is_refused():
+    whole = cursor_pulse([0.0, -10e-3, 100e-3, 15e-3, -5e-3, 0.0], -2)
+    kept  = whole.time >= -0.5 * UI - 1e-15
+    cut   = Waveform(whole.volts[kept], STEP, whole.time[kept][0])
+    assert cut.volts[0] == pytest.approx(45e-3)
+    with pytest.raises(ValueError, match="not settled at the start"):
+        pda.budget(cut)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from model import pulses
+from model import channel, pulses
 from model.pulses import UI, Waveform
 
 STEP = 250e-12
@@ -144,3 +144,59 @@ def test_bad_symbols_rejected(symbols):
 def test_bad_phase_rejected():
     with pytest.raises(ValueError):
         pulses.cursors(Waveform([0.0, 1e-3, 0.0], STEP), np.nan)
+
+
+# ----------------------------------------------------------------------------
+# Pulses that have not settled
+# ----------------------------------------------------------------------------
+def tailed_pulse(first, last):
+    """100 mV triangle of 1 UI half-width with steps at the record's ends,
+    in fractions of the peak."""
+    time  = np.arange(-4 * UI, 6 * UI + 1e-15, 10e-12)
+    volts = 0.1 * np.clip(1 - np.abs(time) / UI, 0, None)
+    volts[0]  = 0.1 * first
+    volts[-1] = 0.1 * last
+    return Waveform(volts, 10e-12, time[0])
+
+
+@pytest.mark.parametrize("first, last", [(0.04, 0.0), (0.0, 0.04), (-0.04, 0.0), (0.0, -0.04),
+                                         (0.04, 0.01), (0.01, 0.04)])
+def test_pulse_not_settled_at_an_end_is_refused(first, last):
+    pulse = tailed_pulse(first, last)
+    end   = "start" if abs(first) > abs(last) else "end"
+    with pytest.raises(ValueError, match=f"not settled at the {end}"):
+        pulses.cursors(pulse, 0.0)
+    with pytest.raises(ValueError, match="not settled"):
+        pulses.waveform(pulse, [1, -3, 3])
+    with pytest.raises(ValueError, match="not settled"):
+        pulses.samples(pulse, [1, -3, 3], 0.0)
+
+
+def test_pulse_settled_within_the_limit_is_accepted():
+    pulse = tailed_pulse(-0.01, 0.01)
+    taps  = pulses.cursors(pulse, 0.0)
+    assert taps.main == pytest.approx(0.1)
+    assert taps.at(-4) == pytest.approx(-0.001)
+    assert np.abs(taps.isi).sum() <= 0.002 + 1e-12
+    assert pulses.samples(pulse, [1, -3, 3], 0.0) == pytest.approx([0.1, -0.3, 0.3])
+
+
+def channel_pulse(before, after):
+    """The channel's pulse at the pads over a record around its symbol."""
+    time, volts = channel.pulse_response(UI, time_step=5e-12, span=40e-9)
+    grid = np.arange(-before, after, 5e-12)
+    return Waveform(np.interp(grid, np.real(time), np.real(volts)), 5e-12, -before)
+
+
+def test_channel_pulse_over_a_lane_record_is_settled():
+    pulse = channel_pulse(1e-9, 7e-9)
+    taps  = pulses.cursors(pulse, pulses.peak_time(pulse))
+    assert taps.main == pytest.approx(0.3358, abs=2e-4)
+
+
+def test_channel_pulse_cut_after_its_peak_is_refused():
+    peak = pulses.peak_time(channel_pulse(1e-9, 7e-9))
+    with pytest.raises(ValueError, match="not settled at the end"):
+        pulses.cursors(channel_pulse(1e-9, peak + 1.5 * UI), peak)
+    with pytest.raises(ValueError, match="not settled at the start"):
+        pulses.cursors(channel_pulse(-peak + 0.5 * UI, 7e-9), peak)
