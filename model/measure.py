@@ -157,6 +157,8 @@ def _eye_symbols(t, symbols, t0, ui, settle, reach, tail):
         raise ValueError(f"ui must be positive, got {ui}")
     settle = _whole(settle, "settle")
     tail = _scalar(tail, "tail")
+    if tail < 0:
+        raise ValueError(f"tail must not be negative, got {tail}")
     if settle >= symbols.size:
         raise ValueError(f"settle {settle} leaves none of the {symbols.size} symbols")
     first, last = t0 + settle * ui, t0 + (symbols.size - 1) * ui

@@ -155,6 +155,8 @@ def test_record_tail_up_to_its_limit_is_accepted():
         measure.eye_at_phase(t, v, symbols[:-30], CENTRE, UI, 0.0, SETTLE, tail=29)
     with pytest.raises(ValueError, match="shorter than the record"):
         measure.eye_at_phase(t, v, symbols[:-33], CENTRE, UI, 0.0, SETTLE)
+    with pytest.raises(ValueError, match="tail must not be negative"):
+        measure.eye_at_phase(t, v, symbols, CENTRE, UI, 0.0, SETTLE, tail=-1)
 
 
 def test_level_means_refuse_fewer_samples_than_symbols():
