@@ -8,6 +8,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -30,6 +31,10 @@ MAX_STEP    = 20e-12      # transient time step limit
 REFERENCE   = 20e-6       # bench reference current into the bias block
 TAP_DELAY   = 375e-12     # tap spacing the delay code is trimmed to
 WORKERS     = 3           # ngspice runs at once inside one bench run
+
+# KLU runs the lane's transients about 1.8 times faster than the default solver
+# with the same waveforms; operating points keep the default, as KLU can fail there.
+TRANSIENT_OPTIONS = ".options klu"
 
 # Bias outputs of `bias` by block, and each block's bias pins in port order
 BIAS_PINS = {
@@ -162,6 +167,18 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
 # ----------------------------------------------------------------------------
 # Bench sources
 # ----------------------------------------------------------------------------
+def photoreceiver_lines(points, common_mode=channel.COMMON_MODE):
+    """Differential PWL pair of the photoreceiver from (time, volts) points."""
+    lines = []
+    for node, sign in (("srcp", 1), ("srcn", -1)):
+        pairs = [f"{t * 1e12:.3f}p {common_mode + sign * v / 2:.6f}" for t, v in points]
+        rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += [f"+ {row}" for row in rows]
+        lines.append("+ )")
+    return lines
+
+
 def source_lines(symbols, start, common_mode=channel.COMMON_MODE):
     """Photoreceiver Thevenin sources, idle at zero until `start`, then the symbols.
 
@@ -176,14 +193,7 @@ def source_lines(symbols, start, common_mode=channel.COMMON_MODE):
         if levels[k] != levels[k - 1]:
             edge = start + (k - 1) * UI
             points += [(edge - half, levels[k - 1]), (edge + half, levels[k])]
-    lines = []
-    for node, sign in (("srcp", 1), ("srcn", -1)):
-        pairs = [f"{t * 1e12:.3f}p {common_mode + sign * v / 2:.6f}" for t, v in points]
-        rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
-        lines.append(f"v{node} {node} 0 pwl(")
-        lines += [f"+ {row}" for row in rows]
-        lines.append("+ )")
-    return lines
+    return photoreceiver_lines(points, common_mode)
 
 
 def clock_lines(corner, even_edge, stop=False):
@@ -204,18 +214,14 @@ def pulse_sources(events, common_mode=channel.COMMON_MODE):
     """Photoreceiver sources idle at zero with isolated symbols.
 
     events holds (start time, symbol in units); zero is not a PAM4 level, so
-    these sources are written here rather than by the channel's PWL writer."""
+    these points are made here rather than by the channel's level check."""
     half = channel.ramp_time() / 2
     points = [(0.0, 0.0)]
     for start, symbol in sorted(events):
         level = channel.OUTER_LEVEL * symbol / 3
         points += [(start - half, 0.0), (start + half, level),
                    (start + UI - half, level), (start + UI + half, 0.0)]
-    lines = []
-    for node, sign in (("srcp", 1), ("srcn", -1)):
-        pairs = " ".join(f"{t * 1e12:.3f}p {common_mode + sign * v / 2:.6f}" for t, v in points)
-        lines.append(f"v{node} {node} 0 pwl({pairs})")
-    return lines
+    return photoreceiver_lines(points, common_mode)
 
 
 # ----------------------------------------------------------------------------
@@ -228,31 +234,48 @@ PULSE_AFTER   = 7e-9      # record after it
 PULSE_UNITS   = 3         # symbol of the isolated pulses, in units
 
 
-def tap_pulse(corner, tap, delay_code):
+def tap_pulse(corner, tap, delay_code, units=PULSE_UNITS):
     """Pulse of one unit at the summing node with tap `tap` at +31, others 0.
 
-    A +3 and a -3 symbol go through the lane one after the other; half their
-    difference, divided by 3, cancels the offsets and the even-order terms."""
+    A symbol of +units and one of -units go through the lane one after the
+    other; half their difference, divided by the size, cancels the offsets and
+    the even-order terms."""
     weights = [0] * TAPS
     weights[tap] = FULL_SCALE
     codes = {name: 0 for name in SLICERS}
-    events = [(PULSE_FIRST, PULSE_UNITS), (PULSE_FIRST + PULSE_SPACING, -PULSE_UNITS)]
+    events = [(PULSE_FIRST, units), (PULSE_FIRST + PULSE_SPACING, -units)]
     stop = PULSE_FIRST + PULSE_SPACING + PULSE_AFTER
     deck = netlist(corner, weights, codes, pulse_sources(events),
                    clock_lines(corner, 0, stop=True), delay_code, demux=False)
-    deck += [f".tran {STEP} {stop} 0 {MAX_STEP}"]
-    time, (summing,) = spice.run(corner.folder, f"pulse{tap}", "\n".join(deck),
+    deck += [TRANSIENT_OPTIONS, f".tran {STEP} {stop} 0 {MAX_STEP}"]
+    time, (summing,) = spice.run(corner.folder, f"pulse{tap}_{units}", "\n".join(deck),
                                  ["v(sump)-v(sumn)"], saves=["v(sump)", "v(sumn)"])
     grid = np.arange(-PULSE_BEFORE, PULSE_AFTER, STEP)
     first  = np.interp(PULSE_FIRST + grid, time, summing)
     second = np.interp(PULSE_FIRST + PULSE_SPACING + grid, time, summing)
-    volts = (first - second) / (2 * PULSE_UNITS)
+    volts = (first - second) / (2 * units)
     return pulses.Waveform(volts, STEP, -PULSE_BEFORE)
 
 
+def pulse_linearity(one_unit, three_unit):
+    """Agreement of the one-unit pulse with the three-unit pulse, both per unit.
+
+    One less the largest difference of the two records, relative to the peak
+    of the three-unit pulse; 1 for a linear chain."""
+    if one_unit.volts.shape != three_unit.volts.shape or one_unit.step != three_unit.step:
+        raise ValueError("pulse records of different grids cannot be compared")
+    peak = float(np.max(np.abs(three_unit.volts)))
+    if peak <= 0:
+        raise ValueError("the three-unit pulse is empty")
+    return 1 - float(np.max(np.abs(one_unit.volts - three_unit.volts))) / peak
+
+
 def all_tap_pulses(corner, delay_code):
+    """Pulses of the five taps, and tap 4's pulse of one unit for the linearity."""
+    runs = [(tap, PULSE_UNITS) for tap in range(TAPS)] + [(TAPS - 1, 1)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda tap: tap_pulse(corner, tap, delay_code), range(TAPS)))
+        results = list(pool.map(lambda run: tap_pulse(corner, run[0], delay_code, run[1]), runs))
+    return results[:TAPS], results[TAPS]
 
 
 # ----------------------------------------------------------------------------
@@ -268,7 +291,7 @@ def tap_delays(corner, delay_code):
                    source_lines(pattern, 1e-9), clock_lines(corner, 0, stop=True),
                    delay_code, demux=False)
     stop = 1e-9 + len(pattern) * UI
-    deck += [f".tran {STEP} {stop:.4e} 0 {MAX_STEP}"]
+    deck += [TRANSIENT_OPTIONS, f".tran {STEP} {stop:.4e} 0 {MAX_STEP}"]
     nodes = [("ctp", "ctn")] + [(f"t{k}p", f"t{k}n") for k in range(1, TAPS)]
     time, taps = spice.run(corner.folder, f"delay{delay_code}", "\n".join(deck),
                            [f"v({p})-v({n})" for p, n in nodes],
@@ -350,6 +373,7 @@ def aperture_decision(corner, common_mode, offset, index):
             "cq q 0 5f",
             "cqb qb 0 5f",
             "cdmx cke_dmx 0 30f",
+            TRANSIENT_OPTIONS,
             f".tran {STEP} {APERTURE_EDGE + 700e-12} 0 {STEP}"]
     time, (q,) = spice.run(corner.folder, f"aperture{index}", "\n".join(deck), ["v(q)"],
                            saves=["v(q)"])
@@ -380,6 +404,7 @@ RESET_END   = 4e-9        # demux reset released
 LANE_TAIL   = 14e-9       # demux latency allowance after the last symbol
 LANE_STEP   = 5e-12
 MAX_LATENCY = 48          # symbols
+MODEL_FLOOR = 0.1e-3      # least lane sub-eye the model's error is taken against, volts
 
 
 def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
@@ -394,11 +419,16 @@ def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
                    clock_lines(corner, even_edge), delay_code)
     deck += [f"vreset rst 0 pwl(0 {corner.vdd} {release:.4e} {corner.vdd} "
              f"{release + edge:.4e} 0)",
+             TRANSIENT_OPTIONS,
              f".tran {LANE_STEP} {stop:.5e} 0 {MAX_STEP}"]
     outputs = [f"v(out{k})" for k in range(28)]
     vectors = ["v(sump)-v(sumn)", "v(clk250)", "i(vsupply)"] + outputs
     saves = ["v(sump)", "v(sumn)", "v(clk250)", "i(vsupply)"] + outputs
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     time, columns = spice.run(corner.folder, "lane", "\n".join(deck), vectors, saves=saves)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"transient_cpu_s = {cpu:.1f}")
     return time, columns[0], columns[1], -columns[2], columns[3:]
 
 
@@ -466,6 +496,9 @@ def lane_figures(corner, adaptation, combined, delay_code):
     predicted = measure.eye_at_phase(model.time, model.volts, symbols, phase, UI, 0.0, SETTLE)
     if len(predicted.symbols) != len(sampled.symbols):
         raise RuntimeError("model and lane compared different symbol windows")
+    if abs(sampled.worst_height) < MODEL_FLOOR:
+        raise RuntimeError(f"the lane's worst sub-eye is {sampled.worst_height * 1e3:.3f} mV, "
+                           "too near zero to judge the model against it")
     error = abs(predicted.worst_height - sampled.worst_height) / abs(sampled.worst_height)
     print(f"model_subeye_mv = {predicted.worst_height * 1e3:.2f}")
     print(f"model_error_pct = {error * 100:.2f}")
@@ -532,7 +565,8 @@ def main():
     code, delays = trim_delay_code(corner)
     print(f"delay_code = {code}")
     print(f"tap_delay_mean_ps = {delays[code] * 1e12:.1f}")
-    tap_pulses = all_tap_pulses(corner, code)
+    tap_pulses, one_unit = all_tap_pulses(corner, code)
+    print(f"pulse_linearity = {pulse_linearity(one_unit, tap_pulses[TAPS - 1]):.4f}")
     adaptation, combined, eye = train(tap_pulses)
     if not adaptation.converged:
         print(f"LMS did not converge: {adaptation.reason}", file=sys.stderr)

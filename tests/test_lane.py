@@ -108,3 +108,33 @@ def test_received_symbols_need_clock_edges():
     outputs = [np.zeros_like(time)] * 28
     with pytest.raises(RuntimeError):
         lane.received_symbols(Corner, time, clock, outputs)
+
+
+# ----------------------------------------------------------------------------
+# Pulse linearity
+# ----------------------------------------------------------------------------
+def gaussian_pulse(peak, centre=1e-9, step=5e-12):
+    time = np.arange(0, 4e-9, step)
+    return lane.pulses.Waveform(peak * np.exp(-((time - centre) / 200e-12) ** 2), step)
+
+
+def test_pulse_linearity_of_a_linear_chain():
+    assert lane.pulse_linearity(gaussian_pulse(0.03), gaussian_pulse(0.03)) == pytest.approx(1.0)
+
+
+def test_pulse_linearity_compressed_either_way():
+    three = gaussian_pulse(0.030)
+    assert lane.pulse_linearity(gaussian_pulse(0.027), three) == pytest.approx(0.90)
+    assert lane.pulse_linearity(gaussian_pulse(0.033), three) == pytest.approx(0.90)
+
+
+def test_pulse_linearity_sees_a_delayed_pulse():
+    late = gaussian_pulse(0.03, centre=1.1e-9)
+    assert lane.pulse_linearity(late, gaussian_pulse(0.03)) < 0.7
+
+
+def test_pulse_linearity_refuses_other_grids():
+    with pytest.raises(ValueError):
+        lane.pulse_linearity(gaussian_pulse(0.03, step=10e-12), gaussian_pulse(0.03))
+    with pytest.raises(ValueError):
+        lane.pulse_linearity(gaussian_pulse(0.03), gaussian_pulse(0.0))
