@@ -1,0 +1,216 @@
+// ============================================================================
+// prbs.sv    PRBS7 and PRBS15 generator and checker
+// ============================================================================
+// Bits run from word[31] to word[0] in time. In the 47-bit stream of 15 bits
+// of history above a word, the bit j steps before bit i sits at i + j, so
+// PRBS15 is s[i] = s[i+15] ^ s[i+14] and PRBS7 is s[i] = s[i+7] ^ s[i+6].
+
+module prbs (
+    input  logic        clk,
+    input  logic        rst,
+    input  logic        long_sequence,
+    input  logic        loopback,
+    input  logic [31:0] word,
+    input  logic        word_valid,
+    input  logic        clear,
+    input  logic [15:0] window_words,
+    output logic [31:0] pattern,
+    output logic        lock,
+    output logic        clean,
+    output logic [31:0] checked_words,
+    output logic [31:0] error_words,
+    output logic [31:0] error_bits,
+    output logic [15:0] clean_run
+);
+
+    localparam int LOCK_WORDS = 8;
+    localparam int LOSE_WORDS = 4;
+
+    // ------------------------------------------------------------------------
+    // Generator
+    // ------------------------------------------------------------------------
+    // A word is built in chunks no longer than the polynomial's shorter tap,
+    // so that each chunk depends only on bits already known.
+    logic [14:0] generator_history;
+    logic [13:0] long_a;
+    logic [13:0] long_b;
+    logic [3:0]  long_c;
+    logic [5:0]  short_a;
+    logic [5:0]  short_b;
+    logic [5:0]  short_c;
+    logic [5:0]  short_d;
+    logic [5:0]  short_e;
+    logic [1:0]  short_f;
+    logic        pattern_valid;
+
+    assign long_a  = generator_history[14:1] ^ generator_history[13:0];
+    assign long_b  = {generator_history[0], long_a[13:1]} ^ long_a;
+    assign long_c  = {long_a[0], long_b[13:11]} ^ long_b[13:10];
+
+    assign short_a = generator_history[6:1] ^ generator_history[5:0];
+    assign short_b = {generator_history[0], short_a[5:1]} ^ short_a;
+    assign short_c = {short_a[0], short_b[5:1]} ^ short_b;
+    assign short_d = {short_b[0], short_c[5:1]} ^ short_c;
+    assign short_e = {short_c[0], short_d[5:1]} ^ short_d;
+    assign short_f = {short_d[0], short_e[5]} ^ short_e[5:4];
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            generator_history <= '1;
+            pattern           <= '0;
+            pattern_valid     <= 1'b0;
+        end else begin
+            pattern_valid <= word_valid;
+            if (word_valid && long_sequence) begin
+                generator_history <= {long_b[10:0], long_c};
+                pattern           <= {long_a, long_b, long_c};
+            end else if (word_valid) begin
+                generator_history <= {short_c[0], short_d, short_e, short_f};
+                pattern           <= {short_a, short_b, short_c, short_d, short_e, short_f};
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checker, stage 1: errors against the received history
+    // ------------------------------------------------------------------------
+    logic [31:0] checked;
+    logic        checked_valid;
+    logic [14:0] history;
+    logic [46:6] stream;
+    logic [31:0] predicted;
+    logic [3:0]  present;
+
+    assign checked       = loopback ? pattern : word;
+    assign checked_valid = loopback ? pattern_valid : word_valid;
+    assign stream        = {history, checked[31:6]};
+
+    assign predicted = long_sequence ? stream[46:15] ^ stream[45:14] : stream[38:7] ^ stream[37:6];
+
+    // Gray pairs 00, 01, 11, 10 are levels 0 to 3; bit 2m of each term
+    // holds symbol m's pair.
+    localparam logic [31:0] PAIRS = 32'h5555_5555;
+
+    logic [31:0] first;
+    logic [31:0] second;
+
+    assign first  = checked >> 1;
+    assign second = checked;
+
+    assign present = {|( first & ~second & PAIRS), |( first &  second & PAIRS),
+                      |(~first &  second & PAIRS), |(~first & ~second & PAIRS)};
+
+    logic [31:0] mismatch;
+    logic        zero_word;
+    logic [3:0]  word_levels;
+    logic        stage_valid;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            history     <= '0;
+            mismatch    <= '0;
+            zero_word   <= 1'b0;
+            word_levels <= '0;
+            stage_valid <= 1'b0;
+        end else begin
+            stage_valid <= checked_valid;
+            if (checked_valid) begin
+                history     <= checked[14:0];
+                mismatch    <= predicted ^ checked;
+                zero_word   <= checked == '0;
+                word_levels <= present;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checker, stage 2: lock and counts
+    // ------------------------------------------------------------------------
+    // An all-zero word satisfies both recurrences, so it counts as an error
+    // word, and lock needs all four levels: a stuck input never locks.
+    logic       good;
+    logic [3:0] run;
+    logic [3:0] hunt_levels;
+    logic [3:0] clean_levels;
+    logic [2:0] bad_run;
+    logic [5:0] count_high;
+    logic [5:0] count_low;
+    logic       count_valid;
+
+    assign good = (mismatch == '0) && !zero_word;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            lock          <= 1'b0;
+            run           <= '0;
+            hunt_levels   <= '0;
+            clean_levels  <= '0;
+            bad_run       <= '0;
+            clean_run     <= '0;
+            checked_words <= '0;
+            error_words   <= '0;
+            count_high    <= '0;
+            count_low     <= '0;
+            count_valid   <= 1'b0;
+        end else begin
+            count_valid <= 1'b0;
+            if (clear) begin
+                clean_run     <= '0;
+                clean_levels  <= '0;
+                checked_words <= '0;
+                error_words   <= '0;
+            end else if (stage_valid && !lock) begin
+                if (good) begin
+                    if (run != 4'(LOCK_WORDS))
+                        run <= run + 4'd1;
+                    hunt_levels <= hunt_levels | word_levels;
+                    if (run >= 4'(LOCK_WORDS - 1) && (hunt_levels | word_levels) == 4'hF) begin
+                        lock         <= 1'b1;
+                        bad_run      <= '0;
+                        clean_run    <= '0;
+                        clean_levels <= '0;
+                    end
+                end else begin
+                    run         <= '0;
+                    hunt_levels <= '0;
+                end
+            end else if (stage_valid) begin
+                if (checked_words != '1)
+                    checked_words <= checked_words + 32'd1;
+                if (good) begin
+                    bad_run      <= '0;
+                    clean_levels <= clean_levels | word_levels;
+                    if (clean_run != '1)
+                        clean_run <= clean_run + 16'd1;
+                end else begin
+                    if (error_words != '1)
+                        error_words <= error_words + 32'd1;
+                    clean_run    <= '0;
+                    clean_levels <= '0;
+                    bad_run      <= bad_run + 3'd1;
+                    if (bad_run == 3'(LOSE_WORDS - 1)) begin
+                        lock <= 1'b0;
+                        run  <= '0;
+                        hunt_levels <= '0;
+                    end
+                end
+                count_high  <= 6'($countones(mismatch[31:16]));
+                count_low   <= 6'($countones(mismatch[15:0]));
+                count_valid <= 1'b1;
+            end
+        end
+    end
+
+    // Bit errors, stage 3
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            error_bits <= '0;
+        else if (clear)
+            error_bits <= '0;
+        else if (count_valid && error_bits < 32'hFFFF_FFC0)
+            error_bits <= error_bits + {26'b0, count_high} + {26'b0, count_low};
+    end
+
+    assign clean = lock && clean_run >= window_words && clean_levels == 4'hF;
+
+endmodule

@@ -1,0 +1,385 @@
+# ============================================================================
+# cases.py    Self-checking cases of the logic bench
+# ============================================================================
+import json
+import os
+
+import cocotb
+import numpy as np
+
+from model import lms as reference, prbs, pulses
+from model.pulses import UI
+from tb import loop as bench, taps
+from tb.front_end import DAC_STEP, FrontEnd, demux_word, symbol_errors
+
+LEVEL_REFERENCE = 55           # codes, 110 mV outer level
+SIGMA_OFFSET    = 8e-3         # V, slicer offset before trim
+PATH_OFFSET     = 15e-3        # V at the line input, reaching the summing node through sum(w)/31
+SEED            = 7
+RUN_CYCLES      = 2048         # cycles judged after the link is up
+TRAIN_LIMIT     = 40000
+ZERO_FORCE      = 1.5          # weight codes of the tap's own gain at its cursor
+
+BENCH = {
+    bench.LEVEL_REFERENCE: LEVEL_REFERENCE,
+    bench.BIAS_CYCLES:     64,
+    bench.ADAPT_MINIMUM:   4096,
+    bench.ADAPT_LIMIT:     TRAIN_LIMIT,
+    bench.CHECK_LIMIT:     8192,
+}
+
+RUN  = bench.STATES.index("run")
+HALT = bench.STATES.index("halt")
+TRIM = bench.STATES.index("trim")
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+class Checks:
+    """Checks of one case, appended to the results file as JSON lines."""
+
+    def __init__(self, dut, case, title):
+        self.dut   = dut
+        self.case  = case
+        self.path  = os.environ.get("LOGIC_RESULTS")
+        self.write({"event": "start", "title": title})
+
+    def write(self, record):
+        record = {"case": self.case, **record}
+        if self.path:
+            with open(self.path, "a") as handle:
+                handle.write(json.dumps(record) + "\n")
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        self.dut._log.info(f"case {self.case}: {'pass' if passed else 'FAIL'} {name} {detail}")
+        self.write({"event": "check", "name": name, "passed": passed, "detail": str(detail)})
+
+    def note(self, text):
+        self.dut._log.info(f"case {self.case}: {text}")
+        self.write({"event": "note", "text": text})
+
+    def finish(self):
+        self.write({"event": "finish"})
+
+
+# ----------------------------------------------------------------------------
+# Bring-up helpers
+# ----------------------------------------------------------------------------
+def stopped(probe):
+    return probe.state in (RUN, HALT)
+
+
+async def bring_up(lane, settings, control=bench.AUTO_START, limit=TRAIN_LIMIT + 12000):
+    await lane.reset()
+    await lane.configure(settings)
+    if control != bench.AUTO_START:
+        await lane.write(bench.CONTROL, control)
+    return await lane.run(limit, until=stopped)
+
+
+async def judge_run(lane, checks, label):
+    """Runs the link for RUN_CYCLES and checks the checker's and the bench's counts."""
+    before_words  = await lane.read(bench.CHECKED_WORDS)
+    before_errors = await lane.read(bench.ERROR_WORDS)
+    lane.record, lane.history = True, []
+    await lane.run(RUN_CYCLES)
+    lane.record = False
+    words  = await lane.read(bench.CHECKED_WORDS) - before_words
+    errors = await lane.read(bench.ERROR_WORDS) - before_errors
+    sent   = lane.front_end.levels
+    wrong  = sum(symbol_errors(index, bits, sent) for index, bits in lane.history)
+    checks.check(f"{label} checker error-free", errors == 0 and words >= RUN_CYCLES // 2 - 8,
+                 f"{errors} error words in {words}")
+    checks.check(f"{label} symbols correct at the slicers", wrong == 0,
+                 f"{wrong} of {16 * len(lane.history)} symbols wrong")
+    checks.check(f"{label} link stays up", lane.probe.link_up and lane.probe.prbs_lock,
+                 f"state {lane.probe.state_name}")
+
+
+def residual_cursors(tap_pulses, weights, phase):
+    """Combined pulse at each side tap's cursor against that tap's own gain."""
+    combined = pulses.combine(tap_pulses, weights)
+    rows = []
+    for tap, cursor in reference.TAP_CURSOR.items():
+        residual = combined.at(phase + cursor * UI)
+        gain     = abs(tap_pulses[tap].at(phase + cursor * UI)) / 31
+        rows.append((tap, cursor, float(residual), float(gain)))
+    return rows
+
+
+async def check_training(lane, checks, label, tap_pulses, centre_expected=0.0):
+    probe = lane.probe
+    checks.check(f"{label} reaches run", probe.state == RUN and probe.link_up,
+                 f"state {probe.state_name} after {lane.cycles} cycles")
+    checks.check(f"{label} no flag", not (probe.cal_fail or probe.trim_timeout
+                                          or probe.lms_timeout or probe.check_timeout))
+    weights = probe.weights
+    high, low = await lane.levels()
+    level  = 0.5 * (high - low)
+    centre = 0.5 * (high + low)
+    checks.note(f"{label} weights {weights}, L+ {high:.2f}, L- {low:.2f}, codes {probe.codes}")
+    checks.check(f"{label} level at reference", abs(level - LEVEL_REFERENCE) <= reference.LEVEL_TOLERANCE + 1,
+                 f"L {level:.2f} codes against {LEVEL_REFERENCE}")
+    checks.check(f"{label} centre", abs(DAC_STEP * centre - centre_expected) <= 4e-3,
+                 f"c {1e3 * DAC_STEP * centre:.2f} mV against {1e3 * centre_expected:.2f} mV")
+    checks.check(f"{label} main weight in range", 0 < weights[2] < 31, f"w2 {weights[2]}")
+    for tap, cursor, residual, gain in residual_cursors(tap_pulses, weights, lane.front_end.phase):
+        checks.check(f"{label} tap {tap} forces cursor {cursor:+d}", abs(residual) <= ZERO_FORCE * gain,
+                     f"{1e3 * residual:.2f} mV, tap gain {1e3 * gain:.2f} mV a code")
+    return weights
+
+
+# ----------------------------------------------------------------------------
+# (a) 9 dB channel trains, PRBS7 and PRBS15; (f) main tap range
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def case_a_trains(dut):
+    checks = Checks(dut, "a", "9 dB channel trains and the checker counts error-free words")
+    tap_pulses = taps.nine_db()
+    lane = bench.Loop(dut)
+    for order, control in ((7, bench.AUTO_START), (15, bench.AUTO_START | bench.LONG_SEQUENCE)):
+        label = f"PRBS{order}"
+        period = 127 if order == 7 else 32767
+        lane.front_end = FrontEnd(tap_pulses, prbs.prbs_symbols(order, period))
+        lane.cycles = 0
+        await bring_up(lane, BENCH, control)
+        await check_training(lane, checks, label, tap_pulses)
+        await judge_run(lane, checks, label)
+        if order == 7:
+            await main_tap_range(lane, dut)
+    checks.finish()
+
+
+async def main_tap_range(lane, dut):
+    checks = Checks(dut, "f", "main tap range over the last window")
+    window = await lane.read(bench.WINDOW)
+    await lane.run(window)
+    seen = []
+    for _ in range(window):
+        probe = await lane.tick()
+        seen.append(probe.weights[2])
+    low, high = await lane.main_range()
+    checks.note(f"main tap range over the last window {low} to {high} (register), "
+                f"{min(seen)} to {max(seen)} (outputs)")
+    checks.check("main tap range register within 2 codes", high - low <= 2, f"{low} to {high}")
+    checks.check("main tap outputs within 2 codes", max(seen) - min(seen) <= 2,
+                 f"{min(seen)} to {max(seen)}")
+    checks.check("register agrees with the outputs", low <= min(seen) and max(seen) <= high + 1
+                 and low >= min(seen) - 1, f"{low} to {high} against {min(seen)} to {max(seen)}")
+    checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (b) slicer offset beyond the DAC's range sets cal_fail
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def case_b_cal_fail(dut):
+    checks = Checks(dut, "b", "slicer offset beyond the DAC's range sets cal_fail")
+    tap_pulses = taps.nine_db()
+    symbols = prbs.prbs_symbols(7, 127)
+    lane = bench.Loop(dut)
+    trials = (
+        ("offset beyond range",          2, 300e-3, True),
+        ("offset leaving no room for L", 3, -200e-3, True),
+        ("offset within range",          3, 100e-3, False),
+    )
+    for label, slicer, offset, fails in trials:
+        offsets = np.zeros(7)
+        offsets[slicer] = offset
+        lane.front_end = FrontEnd(tap_pulses, symbols, slicer_offsets=offsets)
+        await lane.reset()
+        await lane.configure(BENCH)
+        await lane.run(4000, until=lambda p: p.state > TRIM)
+        probe = lane.probe
+        trims = [await lane.read(bench.TRIM_BASE + s, 32) for s in range(7)]
+        if fails:
+            checks.check(f"{label}: cal_fail set", probe.cal_fail == 1, f"trims {trims}")
+            checks.check(f"{label}: sequencer halts", probe.state == HALT, probe.state_name)
+            await lane.run(200)
+            checks.check(f"{label}: taps stay at 0", lane.probe.weights == (0,) * 5, lane.probe.weights)
+            checks.check(f"{label}: no other flag", not (probe.lms_timeout or probe.trim_timeout
+                                                        or probe.check_timeout))
+        else:
+            checks.check(f"{label}: cal_fail clear", probe.cal_fail == 0, f"trims {trims}")
+            checks.check(f"{label}: adaptation starts", probe.state == bench.STATES.index("adapt"),
+                         probe.state_name)
+            residual = [trims[s] * DAC_STEP - offsets[s] for s in range(7)]
+            worst = max(abs(r) for r in residual)
+            checks.check(f"{label}: trims within one step", worst <= DAC_STEP + 1e-9,
+                         f"worst residual {1e3 * worst:.2f} mV")
+    checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (c) channel beyond reach times out
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def case_c_lms_timeout(dut):
+    checks = Checks(dut, "c", "channel beyond reach sets lms_timeout and stops")
+    limit = 12000
+    lane = bench.Loop(dut, FrontEnd(taps.beyond_reach(), prbs.prbs_symbols(7, 127)))
+    settings = dict(BENCH)
+    settings[bench.ADAPT_LIMIT] = limit
+    cycles = await bring_up(lane, settings, limit=limit + 2000)
+    probe = lane.probe
+    checks.check("lms_timeout set", probe.lms_timeout == 1, f"after {cycles} cycles")
+    checks.check("sequencer halts", probe.state == HALT, probe.state_name)
+    checks.check("no other flag", not (probe.cal_fail or probe.trim_timeout or probe.check_timeout))
+    checks.check("link not up", probe.link_up == 0)
+    frozen = probe.weights
+    codes  = probe.codes
+    await lane.run(500)
+    checks.check("weights held after the halt", lane.probe.weights == frozen,
+                 f"{frozen} then {lane.probe.weights}")
+    checks.check("codes held after the halt", lane.probe.codes == codes)
+    checks.check("still halted", lane.probe.state == HALT and lane.probe.lms_timeout == 1)
+    checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (d) a constant input never locks the checker
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def case_d_constant(dut):
+    checks = Checks(dut, "d", "constant input never locks the checker")
+    lane = bench.Loop(dut)
+    await lane.reset()
+    await lane.write(bench.CONTROL, 0)
+    for control in (0, bench.LONG_SEQUENCE):
+        await lane.write(bench.CONTROL, control)
+        name = "PRBS15" if control else "PRBS7"
+        for level in range(4):
+            lane.source = lambda cycle, level=level: demux_word([level] * 4, [level] * 4)
+            locked = 0
+            for _ in range(600):
+                probe = await lane.tick()
+                locked |= probe.prbs_lock
+            clean = await lane.read(bench.STATUS) >> 8 & 1
+            checks.check(f"{name} constant level {level} never locks", locked == 0 and clean == 0)
+
+    # The same checker locks on a real stream and counts a planted error
+    await lane.write(bench.CONTROL, 0)
+    levels = prbs.symbols_to_levels(prbs.prbs_symbols(7, 127).astype(int))
+
+    def stream(cycle, wrong=None):
+        index = (8 * cycle + np.arange(8)) % levels.size
+        symbol = levels[index].copy()
+        if wrong is not None and cycle == wrong:
+            symbol[3] = (symbol[3] + 1) % 4
+        return demux_word(symbol[0::2], symbol[1::2])
+
+    lane.source = stream
+    cycles = await lane.run(400, until=lambda p: p.prbs_lock)
+    checks.check("PRBS7 stream locks", lane.probe.prbs_lock == 1, f"after {cycles} cycles")
+    errors = await lane.read(bench.ERROR_WORDS)
+    await lane.run(200)
+    errors_after = await lane.read(bench.ERROR_WORDS)
+    checks.check("no error words on a clean stream", errors_after == errors, f"{errors_after - errors}")
+    planted = lane.cycles + 4
+    lane.source = lambda cycle: stream(cycle, planted)
+    await lane.run(40)
+    counted = await lane.read(bench.ERROR_WORDS) - errors_after
+    bits = await lane.read(bench.ERROR_BITS)
+    checks.check("one wrong symbol counted", 1 <= counted <= 2 and bits >= 1,
+                 f"{counted} error words, {bits} error bits")
+    checks.check("lock held over one error", lane.probe.prbs_lock == 1)
+    lane.source = None
+    checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (e) path offset and slicer offsets
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def case_e_offsets(dut):
+    checks = Checks(dut, "e", "path offset and slicer offsets still train")
+    tap_pulses = taps.nine_db()
+    offsets = np.random.default_rng(SEED).normal(0.0, SIGMA_OFFSET, 7)
+    checks.note("slicer offsets (mV) " + " ".join(f"{1e3 * v:.2f}" for v in offsets))
+    front_end = FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127), slicer_offsets=offsets,
+                         path_offset=PATH_OFFSET, noise=1e-3, seed=SEED)
+    lane = bench.Loop(dut, front_end)
+    await bring_up(lane, BENCH)
+    trims = [await lane.read(bench.TRIM_BASE + s, 32) for s in range(7)]
+    residual = [trims[s] * DAC_STEP - offsets[s] for s in range(7)]
+    worst = max(abs(r) for r in residual)
+    checks.check("trim residual within 5 mV", worst <= 5e-3, f"worst {1e3 * worst:.2f} mV")
+    summing = PATH_OFFSET * sum(lane.probe.weights) / 31
+    await check_training(lane, checks, "offsets", tap_pulses, centre_expected=summing)
+    await judge_run(lane, checks, "offsets")
+    checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (g) known symbols through rx_word, and the generator against the model
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def case_g_words(dut):
+    checks = Checks(dut, "g", "known symbols give the expected words")
+    random = np.random.default_rng(SEED)
+    cycles = 64
+    decisions = random.integers(0, 2, size=(cycles, 3, 8))
+    thermometer = random.random((cycles, 8)) < 0.8
+    levels = random.integers(0, 4, size=(cycles, 8))
+    for bit in range(3):
+        decisions[:, bit, :] = np.where(thermometer, levels > bit, decisions[:, bit, :])
+    expected_levels = decisions.sum(axis=1)
+    lane = bench.Loop(dut)
+    await lane.reset()
+    await lane.write(bench.CONTROL, 0)
+
+    def source(cycle):
+        index = cycle - first
+        if not 0 <= index < cycles:
+            return 0
+        d = decisions[index]
+        bits = np.zeros((7, 4), dtype=bool)
+        for bit in range(3):
+            bits[bit]     = d[bit, 0::2]
+            bits[4 + bit] = d[bit, 1::2]
+        return int(bits.ravel() @ (2.0 ** np.arange(28)))
+
+    first = lane.cycles + 2
+    lane.source, lane.record, lane.words = source, True, []
+    valid_cycles = []
+    for _ in range(cycles + 8):
+        probe = await lane.tick()
+        if probe.word_valid:
+            valid_cycles.append(lane.cycles)
+    lane.record, lane.source = False, None
+
+    stream = prbs.levels_to_bits(expected_levels.ravel())
+    expected = [int("".join(map(str, stream[32 * j:32 * j + 32])), 2) for j in range(len(stream) // 32)]
+    best = None
+    for start in range(len(lane.words)):
+        got = lane.words[start:start + cycles // 2]
+        if len(got) >= cycles // 2 - 1 and got == expected[:len(got)]:
+            best = start
+            break
+    checks.check("words equal the Gray bits of the levels sent", best is not None,
+                 f"{len(lane.words)} words captured, first match at word {best}")
+    bubbles = int((~thermometer).sum())
+    model_levels = prbs.levels_from_decisions(decisions[:, 0, :].ravel(), decisions[:, 1, :].ravel(),
+                                              decisions[:, 2, :].ravel()).levels
+    checks.check("bubbles decoded as the model decodes them", np.array_equal(model_levels, expected_levels.ravel()),
+                 f"{bubbles} symbols with random decisions")
+    spacing = np.diff(valid_cycles)
+    checks.check("word_valid on every second cycle", spacing.size > 0 and np.all(spacing == 2))
+
+    for order, control in ((7, bench.LOOPBACK), (15, bench.LOOPBACK | bench.LONG_SEQUENCE)):
+        await lane.reset()
+        await lane.write(bench.CONTROL, control)
+        await lane.run(100)
+        words = []
+        for _ in range(6):
+            words.append(await lane.read(bench.PATTERN))
+            await lane.tick()
+        reference_bits = prbs.prbs_bits(order, 2 * (2 ** order - 1) + 64 * 8)
+        text = "".join(map(str, reference_bits))
+        found = "".join(f"{w:032b}" for w in words)
+        checks.check(f"PRBS{order} generator equals the model", found in text,
+                     f"words {' '.join(f'{w:08x}' for w in words)}")
+        checks.check(f"PRBS{order} checker locks on the generator", lane.probe.prbs_lock == 1)
+    checks.finish()
