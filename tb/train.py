@@ -1,0 +1,125 @@
+# ============================================================================
+# train.py    Tap weights and slicer codes found by the logic
+# ============================================================================
+import json
+import pathlib
+import sys
+import tempfile
+from dataclasses import dataclass
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import pulses  # noqa: E402
+from tb import simulate  # noqa: E402
+
+ROUND_CYCLES  = 10240          # 160 windows of 256 even samples, as a round of the model
+ROUNDS        = 3
+TRIM_CYCLES   = 2000
+ADAPT_MINIMUM = 4096
+
+
+@dataclass(frozen=True)
+class Training:
+    weights:        tuple      # tap codes 0..4
+    codes:          dict       # slicer name to its 8-bit code, trim included
+    trims:          dict
+    level_high:     float      # L+, codes
+    level_low:      float      # L-, codes
+    phase:          float      # s, on the pulses' time axis
+    phase_settled:  bool
+    link_up:        bool
+    state:          str
+    flags:          dict
+    main_tap_range: tuple
+    cycles:         int
+
+    @property
+    def level(self):
+        return 0.5 * (self.level_high - self.level_low)
+
+    @property
+    def centre(self):
+        return 0.5 * (self.level_high + self.level_low)
+
+    @property
+    def thresholds(self):
+        """Codes less each slicer's own trim, for slicers with other offsets."""
+        return {name: code - self.trims[name] for name, code in self.codes.items()}
+
+
+def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
+          round_cycles=ROUND_CYCLES, slicer_offsets=None, path_offset=0.0, folder=None):
+    """Runs the logic around the model on tap_pulses and returns what it found.
+
+    level_reference is L_ref in DAC codes. Without a phase the sampling phase
+    starts at the peak of the main tap at 16 and moves to the centre of the
+    adapted pulse's open eye between rounds, as model.lms.adapt does."""
+    taps = pulses.check_taps(tap_pulses)
+    if len(taps) != pulses.TAPS:
+        raise ValueError(f"expected {pulses.TAPS} tap pulses, got {len(taps)}")
+    if order not in (7, 15):
+        raise ValueError("order must be 7 or 15")
+    if not (0 < level_reference <= 127 and int(level_reference) == level_reference):
+        raise ValueError("level reference must be a whole count of codes within 1..127")
+    offsets = [0.0] * 7 if slicer_offsets is None else [float(v) for v in slicer_offsets]
+    if len(offsets) != 7:
+        raise ValueError("expected seven slicer offsets")
+
+    request = {
+        "level_reference": int(level_reference),
+        "order":           order,
+        "phase":           None if phase is None else float(phase),
+        "rounds":          int(rounds),
+        "round_cycles":    int(round_cycles),
+        "trim_cycles":     TRIM_CYCLES,
+        "bias_cycles":     64,
+        "adapt_minimum":   ADAPT_MINIMUM,
+        "adapt_limit":     int(rounds) * int(round_cycles) + 4 * ADAPT_MINIMUM,
+        "slicer_offsets":  offsets,
+        "path_offset":     float(path_offset),
+    }
+    with tempfile.TemporaryDirectory(prefix="logic_train_") if folder is None else _keep(folder) as path:
+        path = pathlib.Path(path)
+        path.mkdir(parents=True, exist_ok=True)
+        (path / "request.json").write_text(json.dumps(request))
+        np.savez(path / "taps.npz", volts=np.array([p.volts for p in taps]),
+                 step=taps[0].step, start=taps[0].start)
+        tests, failed = simulate.run_cocotb(path / "sim", "tb.training",
+                                            environment={"LOGIC_TRAIN": str(path)})
+        if failed or not (path / "result.json").exists():
+            raise simulate.SimulationError(f"training run stopped with an error; see {path / 'sim' / 'sim.log'}")
+        result = json.loads((path / "result.json").read_text())
+
+    flags = {name: result[name] for name in ("cal_fail", "trim_timeout", "lms_timeout",
+                                             "check_timeout", "prbs_lock")}
+    return Training(
+        weights        = tuple(result["weights"]),
+        codes          = result["codes"],
+        trims          = result["trims"],
+        level_high     = result["level_high"],
+        level_low      = result["level_low"],
+        phase          = result["phase"],
+        phase_settled  = result["phase_settled"],
+        link_up        = result["link_up"],
+        state          = result["state"],
+        flags          = flags,
+        main_tap_range = tuple(result["main_tap_range"]),
+        cycles         = result["cycles"],
+    )
+
+
+class _keep:
+    """A caller's folder, kept after the run."""
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def __enter__(self):
+        return self.folder
+
+    def __exit__(self, *exception):
+        return False

@@ -1,0 +1,78 @@
+# ============================================================================
+# training.py    Training run of the logic on given tap pulses
+# ============================================================================
+import json
+import os
+
+import cocotb
+import numpy as np
+
+from model import pda, prbs, pulses
+from model.lane import SLICERS
+from tb import loop as bench
+from tb.front_end import FrontEnd
+
+
+@cocotb.test()
+async def train_case(dut):
+    folder   = os.environ["LOGIC_TRAIN"]
+    request  = json.loads(open(os.path.join(folder, "request.json")).read())
+    stored   = np.load(os.path.join(folder, "taps.npz"))
+    taps     = [pulses.Waveform(volts, float(stored["step"]), float(stored["start"]))
+                for volts in stored["volts"]]
+    symbols  = prbs.prbs_symbols(request["order"], 2 ** request["order"] - 1)
+    offsets  = request["slicer_offsets"]
+    front    = FrontEnd(taps, symbols, phase=request["phase"], slicer_offsets=offsets,
+                        path_offset=request["path_offset"])
+    lane     = bench.Loop(dut, front)
+
+    await lane.reset()
+    control = bench.AUTO_START | (bench.LONG_SEQUENCE if request["order"] == 15 else 0)
+    await lane.configure({bench.LEVEL_REFERENCE: request["level_reference"],
+                          bench.BIAS_CYCLES:     request["bias_cycles"],
+                          bench.ADAPT_MINIMUM:   request["adapt_minimum"],
+                          bench.ADAPT_LIMIT:     request["adapt_limit"]})
+    await lane.write(bench.CONTROL, control)
+    await lane.run(request["trim_cycles"], until=lambda p: p.state >= bench.STATES.index("adapt"))
+
+    # Rounds of adaptation at one phase each, the phase moved to the centre
+    # of the open eye of the adapted pulse between rounds, as the model does.
+    phases  = [front.phase]
+    settled = request["phase"] is not None
+    for round_index in range(request["rounds"]):
+        await lane.run(request["round_cycles"])
+        if lane.probe.state == bench.STATES.index("halt") or request["phase"] is not None:
+            break
+        best = pda.budget(pulses.combine(taps, lane.probe.weights)).centre
+        settled = abs(best - front.phase) <= taps[0].step
+        if settled:
+            break
+        if round_index < request["rounds"] - 1:
+            front.set_phase(best)
+            phases.append(best)
+
+    probe = lane.probe
+    high, low = await lane.levels()
+    main_low, main_high = await lane.main_range()
+    trims = [await lane.read(bench.TRIM_BASE + s, 32) for s in range(7)]
+    result = {
+        "weights":        list(probe.weights),
+        "codes":          dict(zip(SLICERS, probe.codes)),
+        "trims":          dict(zip(SLICERS, trims)),
+        "level_high":     high,
+        "level_low":      low,
+        "phase":          front.phase,
+        "phases":         phases,
+        "phase_settled":  bool(settled),
+        "state":          probe.state_name,
+        "link_up":        bool(probe.link_up),
+        "prbs_lock":      bool(probe.prbs_lock),
+        "cal_fail":       bool(probe.cal_fail),
+        "lms_timeout":    bool(probe.lms_timeout),
+        "trim_timeout":   bool(probe.trim_timeout),
+        "check_timeout":  bool(probe.check_timeout),
+        "main_tap_range": [main_low, main_high],
+        "cycles":         lane.cycles,
+    }
+    with open(os.path.join(folder, "result.json"), "w") as handle:
+        json.dump(result, handle, indent=1)

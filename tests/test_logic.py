@@ -1,0 +1,115 @@
+# ============================================================================
+# test_logic.py    Logic bench helpers and RTL training against the model
+# ============================================================================
+import shutil
+
+import numpy as np
+import pytest
+
+from model import lane, lms, prbs
+from model.pulses import TAP_SPACING, UI, Waveform
+from tb import front_end, simulate, taps
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                                  reason="Icarus Verilog is not on the path")
+
+WEIGHT_TOLERANCE    = 2        # codes between the logic's and the model's weights, each tap
+LEVEL_TOLERANCE     = 3.0      # codes between the levels
+THRESHOLD_TOLERANCE = 3        # codes between the data thresholds, trims taken out
+SYNTHETIC           = {-1: 0.15, 0: 1.0, 1: 0.35, 2: 0.10}
+
+
+# ----------------------------------------------------------------------------
+# Demux word and weights
+# ----------------------------------------------------------------------------
+def read_like_the_lane(word):
+    """Levels in time order, read as model.lane.received_symbols reads the demux."""
+    bits = [(word >> k) & 1 for k in range(28)]
+    levels = []
+    for sample in range(4):
+        for low, mid, high in ((0, 1, 2), (4, 5, 6)):
+            levels.append(bits[4 * low + sample] + bits[4 * mid + sample] + bits[4 * high + sample])
+    return levels
+
+
+def test_demux_word_follows_the_lane_order():
+    sent = [3, 0, 1, 2, 2, 3, 0, 1]
+    word = front_end.demux_word(sent[0::2], sent[1::2], even_error=[1, 0, 0, 1])
+    assert read_like_the_lane(word) == sent
+    error = lane.SLICERS.index("even_error")
+    assert [(word >> (4 * error + k)) & 1 for k in range(4)] == [1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("weight", [-31, -5, 0, 5, 31])
+def test_sign_magnitude_matches_the_tap_pins(weight):
+    pins = lane.weight_pins(weight)
+    value = int("".join("1" if pin == "vdd" else "0" for pin in pins), 2)
+    assert front_end.from_sign_magnitude(value) == weight
+
+
+def test_slicer_decides_against_its_code_less_its_offset():
+    pulses = taps.nine_db()
+    symbols = prbs.prbs_symbols(7, 127)
+    offsets = np.array([0, 0, 0, 10e-3, 0, 0, 0])
+    model = front_end.FrontEnd(pulses, symbols, slicer_offsets=offsets)
+    model.update(0, 4 << 24)                           # error slicer at 8 mV, weights 0
+    _, bits = model.decide()
+    assert bits[3].all()
+    model.update(0, 5 << 24)                           # 10 mV, no longer below the offset
+    _, bits = model.decide()
+    assert not bits[3].any()
+    assert not bits[[0, 1, 2, 4, 5, 6]].any()           # y = 0 is not above code 0
+
+
+# ----------------------------------------------------------------------------
+# Reset and training in Icarus
+# ----------------------------------------------------------------------------
+@needs_icarus
+def test_reset_leaves_no_unknown_output(tmp_path):
+    unknown, checked = simulate.run_reset_test(tmp_path)
+    assert checked == 160
+    assert unknown == 0
+
+
+def synthetic_taps(scale=60e-3, step=5e-12):
+    time  = np.arange(-6 * UI, 10 * UI, step)
+    volts = np.zeros_like(time)
+    for cursor, value in SYNTHETIC.items():
+        x = time - cursor * UI
+        volts += value * np.where(np.abs(x) < UI, np.cos(np.pi * x / (2 * UI)) ** 2, 0.0)
+    volts *= scale
+    return [Waveform(np.interp(time - (k - 2) * TAP_SPACING, time, volts, left=0.0, right=0.0),
+                     step, time[0]) for k in range(5)]
+
+
+@needs_icarus
+@pytest.mark.parametrize("name, make, reference", [
+    ("nine_db",   taps.nine_db, 55),
+    ("synthetic", synthetic_taps, 55),
+])
+def test_rtl_training_matches_the_model(name, make, reference):
+    from tb.train import train
+
+    pulses = make()
+    model = lms.adapt(pulses, prbs.prbs_symbols(7, 127), reference)
+    logic = train(pulses, reference)
+    print(f"{name}: logic {logic.weights} model {model.weights}")
+    assert model.converged, model.reason
+    assert logic.link_up and logic.state == "run"
+    assert not any(value for flag, value in logic.flags.items() if flag != "prbs_lock")
+    assert max(abs(a - b) for a, b in zip(logic.weights, model.weights)) <= WEIGHT_TOLERANCE
+    assert abs(logic.level_high - model.level_high) <= LEVEL_TOLERANCE
+    assert abs(logic.level_low - model.level_low) <= LEVEL_TOLERANCE
+    data = [logic.thresholds[slicer] for slicer in ("even_low", "even_mid", "even_high")]
+    assert max(abs(a - b) for a, b in zip(data, model.threshold_codes)) <= THRESHOLD_TOLERANCE
+    low, high = logic.main_tap_range
+    assert high - low <= 2
+
+
+def test_train_refuses_a_wrong_tap_count():
+    from tb.train import train
+
+    with pytest.raises(ValueError):
+        train(taps.nine_db()[:4], 55)
+    with pytest.raises(ValueError):
+        train(taps.nine_db(), 0)
