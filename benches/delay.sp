@@ -4,14 +4,12 @@ delay bench
 * ============================================================================
 
 .include ../spice/delay_line.sp
+.include channel.sp
 
 .param vsupply = {vdd}
-.param vsource = {9/13*vdd}
-.param vouter  = 0.2
-.param trise   = 133p
 
 * ----------------------------------------------------------------------------
-* Supply and bias
+* Supply and bias, as the lane connects them
 * ----------------------------------------------------------------------------
 vdd      vdd    0      {vsupply}
 iref     vdd    iref   20u
@@ -30,17 +28,17 @@ rspare9  ir6    0      10k
 rspare10 ir7    0      10k
 
 * ----------------------------------------------------------------------------
-* PAM4 -3 to +3 and back, through 50 ohm per side
+* Photoreceiver, -3 to +3 and back, into the channel
 * ----------------------------------------------------------------------------
-* A 133 ps linear ramp gives the 80 ps 20-80 % edge of the photoreceiver. The
-* source sits at the termination's divider level, so no DC flows in the 50 ohm.
-vcmsrc   srccm  0      {vsource}
-vsrcp    srcp   srccm  pwl(0 {-vouter} 0.3n {-vouter} {0.3n+trise} {vouter}
-+                          3.3n {vouter} {3.3n+trise} {-vouter})
-vsrcn    srccm  srcn   pwl(0 {-vouter} 0.3n {-vouter} {0.3n+trise} {vouter}
-+                          3.3n {vouter} {3.3n+trise} {-vouter})
-rsrcp    srcp   padp   50
-rsrcn    srcn   padn   50
+* The source idles at the mid level until 1 ns, because the channel's
+* coupling capacitors hold the level of the operating point. Ten symbols
+* of -3, ten of +3, then -3, with 133 ps ramps (80 ps 20-80 %) centred on
+* the symbol edges at 1, 6 and 11 ns.
+vsrcp    srcp   0      pwl(0 0.9 933.3p 0.9 1066.7p 0.7 5933.3p 0.7
++                          6066.7p 1.1 10933.3p 1.1 11066.7p 0.7)
+vsrcn    srcn   0      pwl(0 0.9 933.3p 0.9 1066.7p 1.1 5933.3p 1.1
++                          6066.7p 0.7 10933.3p 0.7 11066.7p 1.1)
+xchannel srcp   srcn   padp   padn   channel
 
 * ----------------------------------------------------------------------------
 * Pads, termination and CTLE
@@ -62,31 +60,22 @@ xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0
 +        ir1 gm1 vdd 0 delay_line
 
 * ----------------------------------------------------------------------------
-* Five tap transconductors into the summer
+* Five tap transconductors at weight 0 into the summer
 * ----------------------------------------------------------------------------
-vwon     won    0      {vsupply}
-xtap0    inp  inn  sump sumn 0 won 0 0 0 0 gm2 vdd 0 tap_gm
-xtap1    t1p  t1n  sump sumn 0 won 0 0 0 0 gm3 vdd 0 tap_gm
-xtap2    t2p  t2n  sump sumn 0 won 0 0 0 0 gm4 vdd 0 tap_gm
-xtap3    t3p  t3n  sump sumn 0 won 0 0 0 0 gm5 vdd 0 tap_gm
-xtap4    t4p  t4n  sump sumn 0 won 0 0 0 0 gm6 vdd 0 tap_gm
+xtap0    inp  inn  sump sumn 0 0 0 0 0 0 gm2 vdd 0 tap_gm
+xtap1    t1p  t1n  sump sumn 0 0 0 0 0 0 gm3 vdd 0 tap_gm
+xtap2    t2p  t2n  sump sumn 0 0 0 0 0 0 gm4 vdd 0 tap_gm
+xtap3    t3p  t3n  sump sumn 0 0 0 0 0 0 gm5 vdd 0 tap_gm
+xtap4    t4p  t4n  sump sumn 0 0 0 0 0 0 gm6 vdd 0 tap_gm
 xsum     sump sumn vdd 0 summer
 
 * ----------------------------------------------------------------------------
-* Wire loads
+* Wire loads, as in the lane
 * ----------------------------------------------------------------------------
 cwcp     corep  0      10f
 cwcn     coren  0      10f
 cw0p     inp    0      15f
 cw0n     inn    0      15f
-cw1p     t1p    0      10f
-cw1n     t1n    0      10f
-cw2p     t2p    0      10f
-cw2n     t2n    0      10f
-cw3p     t3p    0      10f
-cw3n     t3n    0      10f
-cw4p     t4p    0      10f
-cw4n     t4n    0      10f
 cwsp     sump   0      30f
 cwsn     sumn   0      30f
 
@@ -101,13 +90,13 @@ set vs = "$&vsup"
 * Each pass sets the code, runs the edge pair and leaves the four section
 * delays in d1..d4 (ps). The search keeps the highest code whose mean delay
 * stays under 375 ps, then compares it with the next code up. Take the last
-* crossing of each half, because the all-pass feedthrough of the CTLE's
-* peaked edge can touch zero before the delayed edge arrives.
+* crossing of each half, so that ringing ahead of an edge is not taken.
 set code = 0
 set step = 16
 set pass = 0
 set best = -1
 set bestmean = 0
+option klu
 dowhile $pass < 7
   if $pass < 5
     let trial = $code + $step
@@ -133,7 +122,7 @@ dowhile $pass < 7
   alter vd1 dc = b1*$vs
   alter vd0 dc = b0*$vs
 
-  tran 2p 5.9n 0 5p
+  tran 5p 16n 0 20p
 
   let x0 = v(inp)-v(inn)
   let x1 = v(t1p)-v(t1n)
@@ -150,16 +139,16 @@ dowhile $pass < 7
   let f2 = -1
   let f3 = -1
   let f4 = -1
-  meas tran r0 when x0=0 rise=last from=0.2n to=3.2n
-  meas tran r1 when x1=0 rise=last from=0.2n to=3.2n
-  meas tran r2 when x2=0 rise=last from=0.2n to=3.2n
-  meas tran r3 when x3=0 rise=last from=0.2n to=3.2n
-  meas tran r4 when x4=0 rise=last from=0.2n to=3.2n
-  meas tran f0 when x0=0 fall=last from=3.2n
-  meas tran f1 when x1=0 fall=last from=3.2n
-  meas tran f2 when x2=0 fall=last from=3.2n
-  meas tran f3 when x3=0 fall=last from=3.2n
-  meas tran f4 when x4=0 fall=last from=3.2n
+  meas tran r0 when x0=0 rise=last from=5n to=10.5n
+  meas tran r1 when x1=0 rise=last from=5n to=10.5n
+  meas tran r2 when x2=0 rise=last from=5n to=10.5n
+  meas tran r3 when x3=0 rise=last from=5n to=10.5n
+  meas tran r4 when x4=0 rise=last from=5n to=10.5n
+  meas tran f0 when x0=0 fall=last from=10.5n
+  meas tran f1 when x1=0 fall=last from=10.5n
+  meas tran f2 when x2=0 fall=last from=10.5n
+  meas tran f3 when x3=0 fall=last from=10.5n
+  meas tran f4 when x4=0 fall=last from=10.5n
   let crossings = vector(10)
   let crossings[0] = r0
   let crossings[1] = r1

@@ -21,8 +21,10 @@ xbias    iref   gm0 gm1 gm2 gm3 gm4 gm5 gm6 gm7 gm8 gm9 gm10 gm11
 * ----------------------------------------------------------------------------
 * Line input through 50 ohm per side
 * ----------------------------------------------------------------------------
-vinp     srcp   0      dc {vcm+vdiff/2} ac 0.5
-vinn     srcn   0      dc {vcm-vdiff/2} ac -0.5
+vinp     srcdp  0      dc {vcm+vdiff/2} ac 0.5
+vinn     srcdn  0      dc {vcm-vdiff/2} ac -0.5
+vsinp    srcp   srcdp  dc 0 sin(0 0 1e9)
+vsinn    srcn   srcdn  dc 0 sin(0 0 1e9)
 rsp      srcp   inp    50
 rsn      srcn   inn    50
 
@@ -121,6 +123,8 @@ set gmaxall = -100
 set gminall = 100
 set lvlall = 0
 set cmall = 0
+set compall = -100
+set roomall = 1000
 foreach index 0 1 2
   set tc = corner
   if $index = 1
@@ -224,7 +228,52 @@ foreach index 0 1 2
   op
   let large = $largep - (v(t1p)-v(t1n))
   let comp = 100*(1 - (large/0.5)/($smallv/0.02))
-  set comp_$tc = "$&comp"
+  set compdc_$tc = "$&comp"
+  set compdcv = "$&comp"
+
+  * Compression at 1 GHz, from the last cycle of +-10 mV and +-250 mV
+  alter vinp dc = $vm
+  alter vinn dc = $vm
+  alter @vsinp[sin] = [ 0 0.005 1e9 ]
+  alter @vsinn[sin] = [ 0 -0.005 1e9 ]
+  tran 5p 4n 0 20p
+  let x1 = v(t1p)-v(t1n)
+  meas tran smallpp pp x1 from=3n to=4n
+  set smallv1g = "$&smallpp"
+  alter @vsinp[sin] = [ 0 0.125 1e9 ]
+  alter @vsinn[sin] = [ 0 -0.125 1e9 ]
+  tran 5p 4n 0 20p
+  let x1 = v(t1p)-v(t1n)
+  meas tran largepp pp x1 from=3n to=4n
+  alter @vsinp[sin] = [ 0 0 1e9 ]
+  alter @vsinn[sin] = [ 0 0 1e9 ]
+  let comp1g = 100*(1 - (largepp/0.5)/($smallv1g/0.02))
+  set comp1g_$tc = "$&comp1g"
+  let compw = comp1g
+  if $compdcv gt comp1g
+    let compw = $compdcv
+  end
+  set comp_$tc = "$&compw"
+  if compw gt $compall
+    set compall = "$&compw"
+  end
+
+  * Least Vds - Vdsat of the tails and current sources of section 2
+  op
+  let vds = vector(8)
+  let vds[0] = abs(@m.xline.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[1] = abs(@m.xline.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[2] = abs(@m.xline.xcell2.xtg1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtg1p.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[3] = abs(@m.xline.xcell2.xtg1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtg1n.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[4] = abs(@m.xline.xcell2.xto.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xto.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[5] = abs(@m.xline.xcell2.xg2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xcell2.xg2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds[6] = abs(@m.xline.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds[7] = abs(@m.xline.xst.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xst.msky130_fd_pr__nfet_01v8[vdsat])
+  let room = 1000*vecmin(vds)
+  set room_$tc = "$&room"
+  if room lt $roomall
+    set roomall = "$&room"
+  end
 end
 option temp=25
 
@@ -261,9 +310,18 @@ echo "input_cm_hot_v = $incm_hot"
 echo "filtered_level_hot_v = $flt_hot"
 echo "output_cm_v = $ocm_corner"
 echo "output_cm_error_mv = $cmall"
-echo "compression_pct = $comp_corner"
+echo "compression_pct = $compall"
+echo "compression_corner_pct = $comp_corner"
 echo "compression_cold_pct = $comp_cold"
 echo "compression_hot_pct = $comp_hot"
+echo "compression_dc_pct = $compdc_corner"
+echo "compression_1g_pct = $comp1g_corner"
+echo "compression_1g_cold_pct = $comp1g_cold"
+echo "compression_1g_hot_pct = $comp1g_hot"
+echo "tail_headroom_mv = $roomall"
+echo "tail_headroom_corner_mv = $room_corner"
+echo "tail_headroom_cold_mv = $room_cold"
+echo "tail_headroom_hot_mv = $room_hot"
 echo "current_ma = $cur_corner"
 echo "line_current_ma = $linecur_corner"
 .endc
