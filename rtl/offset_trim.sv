@@ -21,37 +21,45 @@ module offset_trim (
     localparam int ERROR   = 3;
     localparam int SETTLE  = 4;      // cycles from a code to its decisions
     localparam int COUNT   = 16;     // cycles of four decisions, 64 in all
+    localparam int STEP    = SETTLE + COUNT + 1;
 
     // ------------------------------------------------------------------------
     // Step control
     // ------------------------------------------------------------------------
+    // Each step settles, counts, and decides in its last cycle; the search
+    // ends a cycle after its last decision, once the range flags are valid.
     logic [2:0] bit_index;
     logic [4:0] cycle;
     logic       counting;
-    logic       step_end;
+    logic       deciding;
+    logic       finishing;
 
-    assign counting = busy && cycle >= 5'(SETTLE);
-    assign step_end = busy && cycle == 5'(SETTLE + COUNT - 1);
+    assign counting = busy && !finishing && cycle >= 5'(SETTLE) && cycle < 5'(STEP - 1);
+    assign deciding = busy && !finishing && cycle == 5'(STEP - 1);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             busy      <= 1'b0;
             done      <= 1'b0;
+            finishing <= 1'b0;
             bit_index <= 3'd7;
             cycle     <= '0;
         end else if (start) begin
             busy      <= 1'b1;
             done      <= 1'b0;
+            finishing <= 1'b0;
             bit_index <= 3'd7;
             cycle     <= '0;
-        end else if (step_end) begin
+        end else if (finishing) begin
+            busy      <= 1'b0;
+            done      <= 1'b1;
+            finishing <= 1'b0;
+        end else if (deciding) begin
             cycle <= '0;
-            if (bit_index == 3'd0) begin
-                busy <= 1'b0;
-                done <= 1'b1;
-            end else begin
+            if (bit_index == 3'd0)
+                finishing <= 1'b1;
+            else
                 bit_index <= bit_index - 3'd1;
-            end
         end else if (busy) begin
             cycle <= cycle + 5'd1;
         end
@@ -74,10 +82,10 @@ module offset_trim (
                 result[s] <= 8'h80;
                 ones[s]   <= '0;
             end
-        end else if (step_end) begin
+        end else if (deciding) begin
             for (int s = 0; s < SLICERS; s++) begin
                 ones[s] <= '0;
-                if (ones[s] + 7'($countones(decisions[4*s +: 4])) <= 7'd32)
+                if (!(ones[s][6] || (ones[s][5] && ones[s][4:0] != '0)))
                     result[s][bit_index] <= 1'b0;
                 if (bit_index != 3'd0)
                     result[s][bit_index - 3'd1] <= 1'b1;
@@ -88,38 +96,53 @@ module offset_trim (
         end
     end
 
-    always_comb begin
-        for (int s = 0; s < SLICERS; s++) begin
-            trial[8*s +: 8] = result[s] ^ 8'h80;
-            trim[8*s +: 8]  = done ? result[s] ^ 8'h80 : 8'h00;
-        end
+    for (genvar s = 0; s < SLICERS; s++) begin : codes
+        assign trial[8*s +: 8] = result[s] ^ 8'h80;
+        assign trim[8*s +: 8]  = done ? result[s] ^ 8'h80 : 8'h00;
     end
 
     // ------------------------------------------------------------------------
     // Range check
     // ------------------------------------------------------------------------
     // The error slicer needs room for L_ref on either side of its trim, the
-    // data slicers for 2*L_ref/3, rounded up.
-    logic [7:0]        data_margin;
-    logic signed [9:0] value  [SLICERS];
-    logic signed [9:0] margin [SLICERS];
-    logic [6:0]        slicer_fail;
+    // data slicers for 2*L_ref/3, rounded up and taken as (2L + 2)*171/512.
+    logic [15:0] margin_part;
+    logic [15:0] margin_rest;
+    logic [7:0]  data_margin;
+    logic [6:0]  slicer_fail;
 
     always_ff @(posedge clk or posedge rst) begin
-        if (rst)
+        if (rst) begin
+            margin_part <= '0;
+            margin_rest <= '0;
             data_margin <= '0;
-        else
-            data_margin <= 8'((({7'b0, level_reference, 1'b0} + 16'd2) * 16'd171) >> 9);
+        end else begin
+            margin_part <= ({8'b0, level_reference, 1'b0} + 16'd2) << 7;
+            margin_rest <= (({8'b0, level_reference, 1'b0} + 16'd2) << 5)
+                         + (({8'b0, level_reference, 1'b0} + 16'd2) * 16'd11);
+            data_margin <= 8'((margin_part + margin_rest) >> 9);
+        end
     end
 
-    always_comb begin
-        for (int s = 0; s < SLICERS; s++) begin
-            value[s]       = 10'(signed'(trim[8*s +: 8]));
-            margin[s]      = (s == ERROR) ? signed'({3'b0, level_reference})
-                                          : signed'({2'b0, data_margin});
-            slicer_fail[s] = value[s] >= 10'sd127 || value[s] <= -10'sd128
-                          || value[s] + margin[s] > 10'sd127
-                          || value[s] - margin[s] < -10'sd128;
+    for (genvar s = 0; s < SLICERS; s++) begin : range
+        localparam bit ERROR_SLICER = s == ERROR;
+
+        logic [7:0]        margin;
+        logic signed [8:0] upper;
+        logic signed [8:0] lower;
+        logic [7:0]        code;
+
+        assign margin = ERROR_SLICER ? {1'b0, level_reference} : data_margin;
+        assign code   = result[s] ^ 8'h80;
+        assign upper  = 9'(signed'(code)) + signed'({1'b0, margin});
+        assign lower  = 9'(signed'(code)) - signed'({1'b0, margin});
+
+        always_ff @(posedge clk or posedge rst) begin
+            if (rst)
+                slicer_fail[s] <= 1'b0;
+            else
+                slicer_fail[s] <= result[s] == 8'hFF || result[s] == 8'h00
+                               || upper > 9'sd127 || lower < -9'sd128;
         end
     end
 

@@ -133,32 +133,33 @@ module prbs (
     logic [3:0] hunt_levels;
     logic [3:0] clean_levels;
     logic [2:0] bad_run;
-    logic [5:0] count_high;
-    logic [5:0] count_low;
-    logic       count_valid;
+    logic       count_word;
+    logic       count_error;
+    logic [4:0] count_high;
+    logic [4:0] count_low;
 
     assign good = (mismatch == '0) && !zero_word;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            lock          <= 1'b0;
-            run           <= '0;
-            hunt_levels   <= '0;
-            clean_levels  <= '0;
-            bad_run       <= '0;
-            clean_run     <= '0;
-            checked_words <= '0;
-            error_words   <= '0;
-            count_high    <= '0;
-            count_low     <= '0;
-            count_valid   <= 1'b0;
+            lock         <= 1'b0;
+            run          <= '0;
+            hunt_levels  <= '0;
+            clean_levels <= '0;
+            bad_run      <= '0;
+            clean_run    <= '0;
+            count_word   <= 1'b0;
+            count_error  <= 1'b0;
+            count_high   <= '0;
+            count_low    <= '0;
         end else begin
-            count_valid <= 1'b0;
+            count_word  <= stage_valid && lock && !clear;
+            count_error <= stage_valid && lock && !clear && !good;
+            count_high  <= (stage_valid && lock) ? 5'($countones(mismatch[31:16])) : 5'd0;
+            count_low   <= (stage_valid && lock) ? 5'($countones(mismatch[15:0])) : 5'd0;
             if (clear) begin
-                clean_run     <= '0;
-                clean_levels  <= '0;
-                checked_words <= '0;
-                error_words   <= '0;
+                clean_run    <= '0;
+                clean_levels <= '0;
             end else if (stage_valid && !lock) begin
                 if (good) begin
                     if (run != 4'(LOCK_WORDS))
@@ -175,42 +176,75 @@ module prbs (
                     hunt_levels <= '0;
                 end
             end else if (stage_valid) begin
-                if (checked_words != '1)
-                    checked_words <= checked_words + 32'd1;
                 if (good) begin
                     bad_run      <= '0;
                     clean_levels <= clean_levels | word_levels;
                     if (clean_run != '1)
                         clean_run <= clean_run + 16'd1;
                 end else begin
-                    if (error_words != '1)
-                        error_words <= error_words + 32'd1;
                     clean_run    <= '0;
                     clean_levels <= '0;
                     bad_run      <= bad_run + 3'd1;
                     if (bad_run == 3'(LOSE_WORDS - 1)) begin
-                        lock <= 1'b0;
-                        run  <= '0;
+                        lock        <= 1'b0;
+                        run         <= '0;
                         hunt_levels <= '0;
                     end
                 end
-                count_high  <= 6'($countones(mismatch[31:16]));
-                count_low   <= 6'($countones(mismatch[15:0]));
-                count_valid <= 1'b1;
             end
         end
     end
 
-    // Bit errors, stage 3
     always_ff @(posedge clk or posedge rst) begin
         if (rst)
-            error_bits <= '0;
-        else if (clear)
-            error_bits <= '0;
-        else if (count_valid && error_bits < 32'hFFFF_FFC0)
-            error_bits <= error_bits + {26'b0, count_high} + {26'b0, count_low};
+            clean <= 1'b0;
+        else
+            clean <= !clear && lock && clean_run >= window_words && clean_levels == 4'hF;
     end
 
-    assign clean = lock && clean_run >= window_words && clean_levels == 4'hF;
+    // ------------------------------------------------------------------------
+    // Counters, stage 3
+    // ------------------------------------------------------------------------
+    // Each count carries from its low half into its high half one cycle
+    // later, and the high half stops at all ones, so a saturated count reads
+    // 0xFFFF0000 or more.
+    logic [16:0] words_low;
+    logic [16:0] errors_low;
+    logic [16:0] bits_low;
+    logic [15:0] words_high;
+    logic [15:0] errors_high;
+    logic [15:0] bits_high;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            words_low   <= '0;
+            errors_low  <= '0;
+            bits_low    <= '0;
+            words_high  <= '0;
+            errors_high <= '0;
+            bits_high   <= '0;
+        end else if (clear) begin
+            words_low   <= '0;
+            errors_low  <= '0;
+            bits_low    <= '0;
+            words_high  <= '0;
+            errors_high <= '0;
+            bits_high   <= '0;
+        end else begin
+            words_low  <= {1'b0, words_low[15:0]}  + {16'b0, count_word};
+            errors_low <= {1'b0, errors_low[15:0]} + {16'b0, count_error};
+            bits_low   <= {1'b0, bits_low[15:0]}   + {11'b0, count_high} + {11'b0, count_low};
+            if (words_low[16] && words_high != '1)
+                words_high <= words_high + 16'd1;
+            if (errors_low[16] && errors_high != '1)
+                errors_high <= errors_high + 16'd1;
+            if (bits_low[16] && bits_high != '1)
+                bits_high <= bits_high + 16'd1;
+        end
+    end
+
+    assign checked_words = {words_high, words_low[15:0]};
+    assign error_words   = {errors_high, errors_low[15:0]};
+    assign error_bits    = {bits_high, bits_low[15:0]};
 
 endmodule

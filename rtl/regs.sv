@@ -131,41 +131,70 @@ module regs (
     end
 
     // ------------------------------------------------------------------------
-    // Reads
+    // Reads, one cycle after the address
     // ------------------------------------------------------------------------
+    function automatic logic [31:0] weight_of(input logic [5:0] weight);
+        return {{26{weight[5]}}, weight};
+    endfunction
+
+    function automatic logic [31:0] byte_of(input logic [7:0] value);
+        return {{24{value[7]}}, value};
+    endfunction
+
+    logic [31:0] selected;
+
     always_comb begin
-        read_data = '0;
         case (address)
-            CONTROL:         read_data = {28'b0, loopback, freeze, long_sequence, auto_start};
-            STATUS:          read_data = {16'b0, status};
-            LEVEL_REFERENCE: read_data = {25'b0, level_reference};
-            STEPS:           read_data = {8'b0, level_step, main_step, weight_step};
-            WINDOW:          read_data = {16'b0, window_cycles};
-            START_MAIN:      read_data = {{26{start_main[5]}}, start_main};
-            RESET_CYCLES:    read_data = {16'b0, reset_cycles};
-            BIAS_CYCLES:     read_data = {8'b0, bias_cycles};
-            TRIM_LIMIT:      read_data = {8'b0, trim_limit};
-            ADAPT_MINIMUM:   read_data = {8'b0, adapt_minimum};
-            ADAPT_LIMIT:     read_data = {8'b0, adapt_limit};
-            CHECK_LIMIT:     read_data = {8'b0, check_limit};
-            CHECK_WORDS:     read_data = {16'b0, check_words};
-            SCRATCH:         read_data = scratch;
-            LEVEL_HIGH:      read_data = {{16{level_high[15]}}, level_high};
-            LEVEL_LOW:       read_data = {{16{level_low[15]}}, level_low};
-            MAIN_RANGE:      read_data = {{10{main_range[11]}}, main_range[11:6], {10{main_range[5]}}, main_range[5:0]};
-            CHECKED_WORDS:   read_data = checked_words;
-            ERROR_WORDS:     read_data = error_words;
-            ERROR_BITS:      read_data = error_bits;
-            PATTERN:         read_data = pattern;
-            CLEAN_RUN:       read_data = {16'b0, clean_run};
-            default:
-                if (address >= WEIGHT_BASE && address < WEIGHT_BASE + 6'd5)
-                    read_data = {{26{weights[6*(address - WEIGHT_BASE) + 5]}}, weights[6*(address - WEIGHT_BASE) +: 6]};
-                else if (address >= CODE_BASE && address < CODE_BASE + 6'd7)
-                    read_data = {{24{codes[8*(address - CODE_BASE) + 7]}}, codes[8*(address - CODE_BASE) +: 8]};
-                else if (address >= TRIM_BASE && address < TRIM_BASE + 6'd7)
-                    read_data = {{24{trims[8*(address - TRIM_BASE) + 7]}}, trims[8*(address - TRIM_BASE) +: 8]};
+            CONTROL:           selected = {28'b0, loopback, freeze, long_sequence, auto_start};
+            STATUS:            selected = {16'b0, status};
+            LEVEL_REFERENCE:   selected = {25'b0, level_reference};
+            STEPS:             selected = {8'b0, level_step, main_step, weight_step};
+            WINDOW:            selected = {16'b0, window_cycles};
+            START_MAIN:        selected = weight_of(start_main);
+            RESET_CYCLES:      selected = {16'b0, reset_cycles};
+            BIAS_CYCLES:       selected = {8'b0, bias_cycles};
+            TRIM_LIMIT:        selected = {8'b0, trim_limit};
+            ADAPT_MINIMUM:     selected = {8'b0, adapt_minimum};
+            ADAPT_LIMIT:       selected = {8'b0, adapt_limit};
+            CHECK_LIMIT:       selected = {8'b0, check_limit};
+            CHECK_WORDS:       selected = {16'b0, check_words};
+            SCRATCH:           selected = scratch;
+            WEIGHT_BASE:       selected = weight_of(weights[5:0]);
+            WEIGHT_BASE + 1:   selected = weight_of(weights[11:6]);
+            WEIGHT_BASE + 2:   selected = weight_of(weights[17:12]);
+            WEIGHT_BASE + 3:   selected = weight_of(weights[23:18]);
+            WEIGHT_BASE + 4:   selected = weight_of(weights[29:24]);
+            CODE_BASE:         selected = byte_of(codes[7:0]);
+            CODE_BASE + 1:     selected = byte_of(codes[15:8]);
+            CODE_BASE + 2:     selected = byte_of(codes[23:16]);
+            CODE_BASE + 3:     selected = byte_of(codes[31:24]);
+            CODE_BASE + 4:     selected = byte_of(codes[39:32]);
+            CODE_BASE + 5:     selected = byte_of(codes[47:40]);
+            CODE_BASE + 6:     selected = byte_of(codes[55:48]);
+            TRIM_BASE:         selected = byte_of(trims[7:0]);
+            TRIM_BASE + 1:     selected = byte_of(trims[15:8]);
+            TRIM_BASE + 2:     selected = byte_of(trims[23:16]);
+            TRIM_BASE + 3:     selected = byte_of(trims[31:24]);
+            TRIM_BASE + 4:     selected = byte_of(trims[39:32]);
+            TRIM_BASE + 5:     selected = byte_of(trims[47:40]);
+            TRIM_BASE + 6:     selected = byte_of(trims[55:48]);
+            LEVEL_HIGH:        selected = {{16{level_high[15]}}, level_high};
+            LEVEL_LOW:         selected = {{16{level_low[15]}}, level_low};
+            MAIN_RANGE:        selected = {{10{main_range[11]}}, main_range[11:6], {10{main_range[5]}}, main_range[5:0]};
+            CHECKED_WORDS:     selected = checked_words;
+            ERROR_WORDS:       selected = error_words;
+            ERROR_BITS:        selected = error_bits;
+            PATTERN:           selected = pattern;
+            CLEAN_RUN:         selected = {16'b0, clean_run};
+            default:           selected = '0;
         endcase
+    end
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            read_data <= '0;
+        else
+            read_data <= selected;
     end
 
 endmodule

@@ -251,11 +251,9 @@ module rx_logic (
     logic [7:0]        threshold [7];
     logic signed [8:0] code_sum  [7];
 
-    always_comb begin
-        for (int s = 0; s < 7; s++) begin
-            threshold[s] = taps_on ? thresholds[8*(s % 4) +: 8] : 8'h00;
-            code_sum[s]  = 9'(signed'(threshold[s])) + 9'(signed'(trims[8*s +: 8]));
-        end
+    for (genvar s = 0; s < 7; s++) begin : slicer_codes
+        assign threshold[s] = taps_on ? thresholds[8*(s % 4) +: 8] : 8'h00;
+        assign code_sum[s]  = 9'(signed'(threshold[s])) + 9'(signed'(trims[8*s +: 8]));
     end
 
     // Tap weights leave as sign and magnitude
@@ -274,10 +272,8 @@ module rx_logic (
             for (int s = 0; s < 7; s++)
                 if (trimming)
                     codes[8*s +: 8] <= trial[8*s +: 8];
-                else if (code_sum[s] > 9'sd127)
-                    codes[8*s +: 8] <= 8'h7F;
-                else if (code_sum[s] < -9'sd128)
-                    codes[8*s +: 8] <= 8'h80;
+                else if (code_sum[s][8] != code_sum[s][7])
+                    codes[8*s +: 8] <= code_sum[s][8] ? 8'h80 : 8'h7F;
                 else
                     codes[8*s +: 8] <= code_sum[s][7:0];
             weights <= taps_on ? lms_weights : '0;

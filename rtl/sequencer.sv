@@ -1,6 +1,8 @@
 // ============================================================================
 // sequencer.sv    Bring-up sequence with time-outs
 // ============================================================================
+// Each state loads its own time-out into a down-counter on entry; a limit
+// written while its state runs applies from the next entry.
 
 module sequencer (
     input  logic        clk,
@@ -39,15 +41,76 @@ module sequencer (
     localparam logic [2:0] HALT  = 3'd6;
     localparam logic [2:0] IDLE  = 3'd7;
 
-    logic [23:0] count;
-    logic [23:0] count_next;
+    // ------------------------------------------------------------------------
+    // Time-out counters
+    // ------------------------------------------------------------------------
+    logic [23:0] remaining;
+    logic [23:0] minimum_left;
+    logic        expired;
+    logic        minimum_met;
+    logic        load;
+    logic [23:0] load_value;
 
-    assign count_next = (count == '1) ? count : count + 24'd1;
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            remaining    <= '0;
+            minimum_left <= '0;
+            expired      <= 1'b0;
+            minimum_met  <= 1'b0;
+        end else if (load) begin
+            remaining    <= load_value;
+            minimum_left <= adapt_minimum;
+            expired      <= 1'b0;
+            minimum_met  <= 1'b0;
+        end else begin
+            if (remaining != '0)
+                remaining <= remaining - 24'd1;
+            if (minimum_left != '0)
+                minimum_left <= minimum_left - 24'd1;
+            expired     <= remaining[23:1] == '0;
+            minimum_met <= minimum_left[23:1] == '0;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // States
+    // ------------------------------------------------------------------------
+    logic [2:0] next;
+
+    always_comb begin
+        next = state;
+        case (state)
+            RESET:   if (expired)                        next = auto_start ? BIAS : IDLE;
+            BIAS:    if (expired)                        next = TRIM;
+            TRIM:    if (trim_done && !trim_start)       next = trim_fail ? HALT : ADAPT;
+                     else if (expired)                   next = HALT;
+            ADAPT:   if (minimum_met && checker_clean && !checker_clear)
+                                                         next = CHECK;
+                     else if (expired)                   next = HALT;
+            CHECK:   if (checker_clean && !checker_clear) next = RUN;
+                     else if (expired)                   next = HALT;
+            default: ;
+        endcase
+        if (restart)
+            next = RESET;
+    end
+
+    assign load = next != state || restart;
+
+    always_comb begin
+        case (next)
+            RESET:   load_value = {8'b0, reset_cycles};
+            BIAS:    load_value = bias_cycles;
+            TRIM:    load_value = trim_limit;
+            ADAPT:   load_value = adapt_limit;
+            CHECK:   load_value = check_limit;
+            default: load_value = '0;
+        endcase
+    end
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             state         <= RESET;
-            count         <= '0;
             trim_start    <= 1'b0;
             lms_init      <= 1'b0;
             checker_clear <= 1'b0;
@@ -58,70 +121,35 @@ module sequencer (
             check_timeout <= 1'b0;
             done          <= '0;
         end else begin
-            trim_start    <= 1'b0;
-            lms_init      <= 1'b0;
-            checker_clear <= 1'b0;
-            count         <= count_next;
+            state         <= next;
+            trim_start    <= load && next == TRIM;
+            lms_init      <= load && next == ADAPT;
+            checker_clear <= load && (next == ADAPT || next == CHECK);
             if (restart) begin
-                state         <= RESET;
-                count         <= '0;
                 taps_on       <= 1'b0;
                 cal_fail      <= 1'b0;
                 trim_timeout  <= 1'b0;
                 lms_timeout   <= 1'b0;
                 check_timeout <= 1'b0;
                 done          <= '0;
-            end else begin
+            end else if (next != state) begin
                 case (state)
-                    RESET:
-                        if (count >= {8'b0, reset_cycles}) begin
-                            done[0] <= 1'b1;
-                            state   <= auto_start ? BIAS : IDLE;
-                            count   <= '0;
-                        end
-                    BIAS:
-                        if (count >= bias_cycles) begin
-                            done[1]    <= 1'b1;
-                            state      <= TRIM;
-                            count      <= '0;
-                            trim_start <= 1'b1;
-                        end
-                    TRIM:
-                        if (trim_done && !trim_start) begin
-                            if (trim_fail) begin
-                                cal_fail <= 1'b1;
-                                state    <= HALT;
-                            end else begin
-                                done[2]       <= 1'b1;
-                                state         <= ADAPT;
-                                lms_init      <= 1'b1;
-                                checker_clear <= 1'b1;
-                                taps_on       <= 1'b1;
-                            end
-                            count <= '0;
-                        end else if (count >= trim_limit) begin
-                            trim_timeout <= 1'b1;
-                            state        <= HALT;
-                        end
-                    ADAPT:
-                        if (count >= adapt_minimum && checker_clean && !checker_clear) begin
-                            done[3]       <= 1'b1;
-                            state         <= CHECK;
-                            count         <= '0;
-                            checker_clear <= 1'b1;
-                        end else if (count >= adapt_limit) begin
-                            lms_timeout <= 1'b1;
-                            state       <= HALT;
-                        end
-                    CHECK:
-                        if (checker_clean && !checker_clear) begin
-                            done[4] <= 1'b1;
-                            state   <= RUN;
-                            count   <= '0;
-                        end else if (count >= check_limit) begin
-                            check_timeout <= 1'b1;
-                            state         <= HALT;
-                        end
+                    RESET:   done[0] <= 1'b1;
+                    BIAS:    done[1] <= 1'b1;
+                    TRIM:    begin
+                                 done[2]      <= next == ADAPT;
+                                 cal_fail     <= next == HALT && trim_done;
+                                 trim_timeout <= next == HALT && !trim_done;
+                                 taps_on      <= next == ADAPT;
+                             end
+                    ADAPT:   begin
+                                 done[3]     <= next == CHECK;
+                                 lms_timeout <= next == HALT;
+                             end
+                    CHECK:   begin
+                                 done[4]       <= next == RUN;
+                                 check_timeout <= next == HALT;
+                             end
                     default: ;
                 endcase
             end

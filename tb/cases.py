@@ -71,11 +71,19 @@ def stopped(probe):
     return probe.state in (RUN, HALT)
 
 
-async def bring_up(lane, settings, control=bench.AUTO_START, limit=TRAIN_LIMIT + 12000):
+async def start(lane, settings, control=bench.AUTO_START):
+    """Reset, hold the sequencer idle while the registers are written, then restart it.
+
+    A time-out is loaded as its state begins, so the registers are written
+    before the sequence runs."""
     await lane.reset()
+    await lane.write(bench.CONTROL, control & ~bench.AUTO_START)
     await lane.configure(settings)
-    if control != bench.AUTO_START:
-        await lane.write(bench.CONTROL, control)
+    await lane.write(bench.CONTROL, control | bench.RESTART)
+
+
+async def bring_up(lane, settings, control=bench.AUTO_START, limit=TRAIN_LIMIT + 12000):
+    await start(lane, settings, control)
     return await lane.run(limit, until=stopped)
 
 
@@ -189,9 +197,8 @@ async def case_b_cal_fail(dut):
         offsets = np.zeros(7)
         offsets[slicer] = offset
         lane.front_end = FrontEnd(tap_pulses, symbols, slicer_offsets=offsets)
-        await lane.reset()
-        await lane.configure(BENCH)
-        await lane.run(4000, until=lambda p: p.state > TRIM)
+        await start(lane, BENCH)
+        await lane.run(4000, until=lambda p: p.state in (HALT, bench.STATES.index("adapt")))
         probe = lane.probe
         trims = [await lane.read(bench.TRIM_BASE + s, 32) for s in range(7)]
         if fails:
@@ -228,8 +235,9 @@ async def case_c_lms_timeout(dut):
     checks.check("sequencer halts", probe.state == HALT, probe.state_name)
     checks.check("no other flag", not (probe.cal_fail or probe.trim_timeout or probe.check_timeout))
     checks.check("link not up", probe.link_up == 0)
-    frozen = probe.weights
-    codes  = probe.codes
+    await lane.run(16)
+    frozen = lane.probe.weights
+    codes  = lane.probe.codes
     await lane.run(500)
     checks.check("weights held after the halt", lane.probe.weights == frozen,
                  f"{frozen} then {lane.probe.weights}")

@@ -28,11 +28,12 @@ async def train_case(dut):
 
     await lane.reset()
     control = bench.AUTO_START | (bench.LONG_SEQUENCE if request["order"] == 15 else 0)
+    await lane.write(bench.CONTROL, control & ~bench.AUTO_START)
     await lane.configure({bench.LEVEL_REFERENCE: request["level_reference"],
                           bench.BIAS_CYCLES:     request["bias_cycles"],
                           bench.ADAPT_MINIMUM:   request["adapt_minimum"],
                           bench.ADAPT_LIMIT:     request["adapt_limit"]})
-    await lane.write(bench.CONTROL, control)
+    await lane.write(bench.CONTROL, control | bench.RESTART)
     await lane.run(request["trim_cycles"], until=lambda p: p.state >= bench.STATES.index("adapt"))
 
     # Rounds of adaptation at one phase each, the phase moved to the centre
