@@ -50,19 +50,21 @@ xkick    pgm    kick   vss    vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5
 * ----------------------------------------------------------------------------
 * Constant-I*R loop
 * ----------------------------------------------------------------------------
-xdivtop0 vdd    div1   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15                                                     $ 9 of 13 units, 31 k each
-xdivtop1 div1   div2   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop2 div2   div3   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop3 div3   div4   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop4 div4   div5   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop5 div5   div6   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop6 div6   div7   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop7 div7   div8   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop8 div8   vref   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot0 vref   div9   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15                                                     $ 4 of 13, vref 0.308*vdd
-xdivbot1 div9   div10  vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot2 div10  div11  vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot3 div11  vss    vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
+* The divider is res_high_po: the voltage term of res_xhigh_po overflows in
+* the operating point that KLU starts the lane's transients from.
+xdivtop0 vdd    div1   vss            sky130_fd_pr__res_high_po_0p35 l=30.8                                                           $ 9 of 13 units, 31 k each
+xdivtop1 div1   div2   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop2 div2   div3   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop3 div3   div4   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop4 div4   div5   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop5 div5   div6   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop6 div6   div7   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop7 div7   div8   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop8 div8   vref   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot0 vref   div9   vss            sky130_fd_pr__res_high_po_0p35 l=30.8                                                           $ 4 of 13, vref 0.308*vdd
+xdivbot1 div9   div10  vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot2 div10  div11  vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot3 div11  vss    vss            sky130_fd_pr__res_high_po_0p35 l=30.8
 xtail    tail   pref   vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=8     l=1           ad=2.32    as=2.32    pd=16.58   ps=16.58  $ 20 uA tail
 xampa    ampd   nrep   tail   vdd     sky130_fd_pr__pfet_01v8_lvt  w=2     l=1           ad=0.58    as=0.58    pd=4.58    ps=4.58   $ gm/ID 15 at 10 uA
 xampb    pir    vref   tail   vdd     sky130_fd_pr__pfet_01v8_lvt  w=2     l=1           ad=0.58    as=0.58    pd=4.58    ps=4.58   $ gm/ID 15 at 10 uA

@@ -13,19 +13,21 @@ xlegn    inn    vcm    vss            sky130_fd_pr__res_high_po    w=20    l=1.6
 * ----------------------------------------------------------------------------
 * Centre-tap divider
 * ----------------------------------------------------------------------------
-xdivtop0 vdd    div1   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15    $ 4 of 13 units, 31 k each
-xdivtop1 div1   div2   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop2 div2   div3   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivtop3 div3   vcm    vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot0 vcm    div4   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15    $ 9 of 13, vcm 0.692*vdd
-xdivbot1 div4   div5   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot2 div5   div6   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot3 div6   div7   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot4 div7   div8   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot5 div8   div9   vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot6 div9   div10  vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot7 div10  div11  vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
-xdivbot8 div11  vss    vss            sky130_fd_pr__res_xhigh_po   w=1     l=15
+* The divider is res_high_po: the voltage term of res_xhigh_po overflows in
+* the operating point that KLU starts the lane's transients from.
+xdivtop0 vdd    div1   vss            sky130_fd_pr__res_high_po_0p35 l=30.8          $ 4 of 13 units, 31 k each
+xdivtop1 div1   div2   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop2 div2   div3   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivtop3 div3   vcm    vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot0 vcm    div4   vss            sky130_fd_pr__res_high_po_0p35 l=30.8          $ 9 of 13, vcm 0.692*vdd
+xdivbot1 div4   div5   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot2 div5   div6   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot3 div6   div7   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot4 div7   div8   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot5 div8   div9   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot6 div9   div10  vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot7 div10  div11  vss            sky130_fd_pr__res_high_po_0p35 l=30.8
+xdivbot8 div11  vss    vss            sky130_fd_pr__res_high_po_0p35 l=30.8
 
 * ----------------------------------------------------------------------------
 * Centre-tap decoupling
