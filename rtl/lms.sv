@@ -16,7 +16,7 @@ module lms (
     input  logic [6:0]  level_reference,
     input  logic [7:0]  weight_step,
     input  logic [7:0]  main_step,
-    input  logic [7:0]  level_step,
+    input  logic [3:0]  level_step,
     input  logic [15:0] window_cycles,
     input  logic [5:0]  start_main,
     output logic [29:0] weights,
@@ -35,12 +35,13 @@ module lms (
     // Steps, multiples held in registers
     // ------------------------------------------------------------------------
     // The main tap's step is held to an eighth of the side taps' at most, so
-    // that w2 does not dither with the level.
+    // that w2 does not dither with the level. The level step is in sixteenths
+    // of a code, the weight steps in 256ths.
+    logic        main_limited;
     logic [7:0]  main_used;
     logic [10:0] weight_multiple [5];
     logic [10:0] main_multiple   [5];
-    logic [10:0] level_multiple  [5];
-    logic [15:0] window_last;          // count of a window's second-last cycle
+    logic [6:0]  level_multiple  [5];
 
     function automatic logic [10:0] times_three(input logic [7:0] step);
         return {3'b0, step} + {2'b0, step, 1'b0};
@@ -48,16 +49,16 @@ module lms (
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            main_used   <= '0;
-            window_last <= '0;
+            main_limited <= 1'b0;
+            main_used    <= '0;
             for (int m = 0; m < 5; m++) begin
                 weight_multiple[m] <= '0;
                 main_multiple[m]   <= '0;
                 level_multiple[m]  <= '0;
             end
         end else begin
-            main_used   <= (main_step > {3'b0, weight_step[7:3]}) ? {3'b0, weight_step[7:3]} : main_step;
-            window_last <= (window_cycles < 16'd2) ? 16'd0 : window_cycles - 16'd2;
+            main_limited       <= main_step > {3'b0, weight_step[7:3]};
+            main_used          <= main_limited ? {3'b0, weight_step[7:3]} : main_step;
             weight_multiple[0] <= '0;
             weight_multiple[1] <= {3'b0, weight_step};
             weight_multiple[2] <= {2'b0, weight_step, 1'b0};
@@ -71,7 +72,7 @@ module lms (
             level_multiple[0]  <= '0;
             level_multiple[1]  <= {3'b0, level_step};
             level_multiple[2]  <= {2'b0, level_step, 1'b0};
-            level_multiple[3]  <= times_three(level_step);
+            level_multiple[3]  <= 7'(times_three({4'b0, level_step}));
             level_multiple[4]  <= {1'b0, level_step, 2'b0};
         end
     end
@@ -105,7 +106,10 @@ module lms (
     // ------------------------------------------------------------------------
     // Windows
     // ------------------------------------------------------------------------
+    // A down-counter runs from window_cycles - 1 to 0; the window ends in the
+    // cycle after it reads 1.
     logic [15:0] window_count;
+    logic [15:0] window_first;
     logic [3:0]  blank;
     logic        window_end;
     logic signed [5:0] main_low;
@@ -114,6 +118,7 @@ module lms (
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
+            window_first <= '0;
             polarity     <= 1'b1;
             window_count <= '0;
             window_end   <= 1'b0;
@@ -121,42 +126,44 @@ module lms (
             main_low     <= '0;
             main_high    <= '0;
             main_range   <= '0;
-        end else if (init) begin
-            polarity     <= 1'b1;
-            window_count <= '0;
-            window_end   <= 1'b0;
-            blank        <= 4'(BLANK);
-            main_low     <= signed'(start_main);
-            main_high    <= signed'(start_main);
-            main_range   <= {start_main, start_main};
-        end else if (enable) begin
-            window_count <= window_end ? 16'd0 : window_count + 16'd1;
-            window_end   <= !window_end && window_count >= window_last;
-            if (window_end) begin
-                polarity   <= ~polarity;
-                blank      <= 4'(BLANK);
-                main_range <= {main_high, main_low};
-                main_low   <= main_weight;
-                main_high  <= main_weight;
-            end else begin
-                if (blank != '0)
-                    blank <= blank - 4'd1;
-                if (main_weight < main_low)
-                    main_low <= main_weight;
-                if (main_weight > main_high)
-                    main_high <= main_weight;
+        end else begin
+            window_first <= (window_cycles < 16'd2) ? 16'd1 : window_cycles - 16'd1;
+            if (init) begin
+                polarity     <= 1'b1;
+                window_count <= window_first;
+                window_end   <= 1'b0;
+                blank        <= 4'(BLANK);
+                main_low     <= signed'(start_main);
+                main_high    <= signed'(start_main);
+                main_range   <= {start_main, start_main};
+            end else if (enable) begin
+                window_count <= window_end ? window_first : window_count - 16'd1;
+                window_end   <= !window_end && window_count == 16'd1;
+                if (window_end) begin
+                    polarity   <= ~polarity;
+                    blank      <= 4'(BLANK);
+                    main_range <= {main_high, main_low};
+                    main_low   <= main_weight;
+                    main_high  <= main_weight;
+                end else begin
+                    if (blank != '0)
+                        blank <= blank - 4'd1;
+                    if (main_weight < main_low)
+                        main_low <= main_weight;
+                    if (main_weight > main_high)
+                        main_high <= main_weight;
+                end
             end
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 1: signs of the cycle's eligible samples
+    // Stage 1: samples that update, and the sign of each term
     // ------------------------------------------------------------------------
     // A sample updates when its data decision is +3 in a positive window or
     // -3 in a negative one. Taps 0, 1, 3 and 4 are forced on cursors -2, -1,
-    // +1 and +2, the decision two or one symbols later or earlier. Each sum
-    // over the four samples is twice its count of +1 terms less the count of
-    // samples that update.
+    // +1 and +2, the decision two or one symbols later or earlier. A term is
+    // up when the tap or level is to rise.
     logic        active;
     logic [3:0]  eligible;
     logic [3:0]  level_up;
@@ -168,135 +175,170 @@ module lms (
         localparam int N = 2 + 2*k;
 
         assign eligible[k]   = active && window[23 - 2*N -: 2] == (polarity ? 2'd3 : 2'd0);
-        assign level_up[k]   = eligible[k] && previous_errors[k];
-        assign side_up[0][k] = eligible[k] && previous_errors[k] != window[23 - 2*(N + 2)];
-        assign side_up[1][k] = eligible[k] && previous_errors[k] != window[23 - 2*(N + 1)];
-        assign side_up[3][k] = eligible[k] && previous_errors[k] != window[23 - 2*(N - 1)];
-        assign side_up[4][k] = eligible[k] && previous_errors[k] != window[23 - 2*(N - 2)];
+        assign level_up[k]   = previous_errors[k];
+        assign side_up[0][k] = previous_errors[k] != window[23 - 2*(N + 2)];
+        assign side_up[1][k] = previous_errors[k] != window[23 - 2*(N + 1)];
+        assign side_up[3][k] = previous_errors[k] != window[23 - 2*(N - 1)];
+        assign side_up[4][k] = previous_errors[k] != window[23 - 2*(N - 2)];
     end
 
     assign side_up[MAIN] = '0;
+
+    logic [3:0] eligible_q;
+    logic [3:0] level_up_q;
+    logic [3:0] side_up_q [TAPS];
+    logic       polarity_1;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            eligible_q <= '0;
+            level_up_q <= '0;
+            polarity_1 <= 1'b1;
+            for (int t = 0; t < TAPS; t++)
+                side_up_q[t] <= '0;
+        end else begin
+            eligible_q <= init ? 4'b0 : eligible;
+            level_up_q <= level_up;
+            polarity_1 <= polarity;
+            for (int t = 0; t < TAPS; t++)
+                side_up_q[t] <= side_up[t];
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 2: sums over the four samples
+    // ------------------------------------------------------------------------
+    // Each sum is twice its count of up terms less the count of samples that
+    // update, taken apart into a magnitude of 0 to 4 and a sign.
+    function automatic logic [3:0] sum_of(input logic [3:0] up, input logic [3:0] all);
+        logic [2:0] rising;
+        logic [2:0] falling;
+        rising  = {2'b0, up[0] & all[0]} + {2'b0, up[1] & all[1]}
+                + {2'b0, up[2] & all[2]} + {2'b0, up[3] & all[3]};
+        falling = {2'b0, ~up[0] & all[0]} + {2'b0, ~up[1] & all[1]}
+                + {2'b0, ~up[2] & all[2]} + {2'b0, ~up[3] & all[3]};
+        return (rising >= falling) ? {1'b0, rising - falling} : {1'b1, falling - rising};
+    endfunction
 
     function automatic logic [2:0] count_of(input logic [3:0] value);
         return {2'b0, value[0]} + {2'b0, value[1]} + {2'b0, value[2]} + {2'b0, value[3]};
     endfunction
 
-    function automatic logic signed [3:0] sum_of(input logic [3:0] up, input logic [3:0] all);
-        return signed'({count_of(up), 1'b0}) - signed'({1'b0, count_of(all)});
-    endfunction
-
-    logic signed [3:0] level_sum;
-    logic signed [3:0] side_sum [TAPS];
-    logic [2:0]        update_count;
-    logic              sum_polarity;
+    logic [3:0] level_sum;
+    logic [3:0] side_sum [TAPS];
+    logic [2:0] update_count;
+    logic       polarity_2;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             level_sum    <= '0;
             update_count <= '0;
-            sum_polarity <= 1'b1;
+            polarity_2   <= 1'b1;
             for (int t = 0; t < TAPS; t++)
                 side_sum[t] <= '0;
         end else begin
-            level_sum    <= init ? 4'sd0 : sum_of(level_up, eligible);
-            update_count <= init ? 3'd0 : count_of(eligible);
-            sum_polarity <= polarity;
+            level_sum    <= init ? 4'd0 : sum_of(level_up_q, eligible_q);
+            update_count <= init ? 3'd0 : count_of(eligible_q);
+            polarity_2   <= polarity_1;
             for (int t = 0; t < TAPS; t++)
-                side_sum[t] <= init ? 4'sd0 : sum_of(side_up[t], eligible);
+                side_sum[t] <= init ? 4'd0 : sum_of(side_up_q[t], eligible_q);
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 2: step multiples and signs
+    // Stage 3: signed steps
     // ------------------------------------------------------------------------
     logic signed [15:0] level_position;
     logic signed [15:0] level_negative;
     logic               level_above;
     logic               level_below;
-    logic [10:0]        delta       [TAPS];
-    logic [TAPS-1:0]    delta_down;
-    logic [10:0]        level_delta;
-    logic               level_down;
-    logic               delta_polarity;
+    logic signed [13:0] delta [TAPS];
+    logic signed [11:0] high_delta;
+    logic signed [11:0] low_delta;
 
-    function automatic logic [2:0] magnitude(input logic signed [3:0] value);
-        return value[3] ? 3'(-value) : value[2:0];
+    function automatic logic signed [13:0] signed_step(input logic [10:0] step, input logic down);
+        return down ? -signed'({3'b0, step}) : signed'({3'b0, step});
+    endfunction
+
+    function automatic logic signed [11:0] level_step_of(input logic [6:0] step, input logic down);
+        return down ? -signed'({5'b0, step}) : signed'({5'b0, step});
     endfunction
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            level_delta    <= '0;
-            level_down     <= 1'b0;
-            delta_down     <= '0;
-            delta_polarity <= 1'b1;
+            high_delta <= '0;
+            low_delta  <= '0;
+            for (int t = 0; t < TAPS; t++)
+                delta[t] <= '0;
+        end else if (init) begin
+            high_delta <= '0;
+            low_delta  <= '0;
             for (int t = 0; t < TAPS; t++)
                 delta[t] <= '0;
         end else begin
-            level_delta    <= init ? 11'd0 : level_multiple[magnitude(level_sum)];
-            level_down     <= level_sum[3];
-            delta_polarity <= sum_polarity;
+            high_delta <= polarity_2  ? level_step_of(level_multiple[level_sum[2:0]], level_sum[3]) : 12'sd0;
+            low_delta  <= !polarity_2 ? level_step_of(level_multiple[level_sum[2:0]], level_sum[3]) : 12'sd0;
             for (int t = 0; t < TAPS; t++)
-                if (init)
-                    delta[t] <= '0;
-                else if (t == MAIN)
-                    delta[t] <= (level_above || level_below) ? main_multiple[update_count] : 11'd0;
+                if (t == MAIN)
+                    delta[t] <= (level_above || level_below)
+                              ? signed_step(main_multiple[update_count], level_above) : 14'sd0;
                 else
-                    delta[t] <= weight_multiple[magnitude(side_sum[t])];
-            for (int t = 0; t < TAPS; t++)
-                delta_down[t] <= (t == MAIN) ? level_above : side_sum[t][3];
+                    delta[t] <= signed_step(weight_multiple[side_sum[t][2:0]], side_sum[t][3]);
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 3: accumulators
+    // Stage 4: accumulators
     // ------------------------------------------------------------------------
     // Weights saturate by overflow of 14 bits, just short of 32 codes, and
-    // the code applied is clamped to 31. Levels saturate at 16 bits.
+    // the code applied is clamped to 31. Levels keep four fraction bits
+    // below 12, saturating by overflow at 128 codes.
     logic signed [13:0] accumulator [TAPS];
     logic signed [14:0] weight_sum  [TAPS];
-    logic signed [16:0] level_sum_next;
-    logic signed [15:0] level_chosen;
+    logic signed [11:0] high_level;
+    logic signed [11:0] low_level;
+    logic signed [12:0] high_sum;
+    logic signed [12:0] low_sum;
 
     for (genvar t = 0; t < TAPS; t++) begin : accumulate
-        assign weight_sum[t] = delta_down[t] ? 15'(accumulator[t]) - signed'({4'b0, delta[t]})
-                                             : 15'(accumulator[t]) + signed'({4'b0, delta[t]});
+        assign weight_sum[t] = 15'(accumulator[t]) + 15'(delta[t]);
     end
 
-    assign level_chosen   = delta_polarity ? level_position : level_negative;
-    assign level_sum_next = level_down ? 17'(level_chosen) - signed'({6'b0, level_delta})
-                                       : 17'(level_chosen) + signed'({6'b0, level_delta});
+    assign high_sum = 13'(high_level) + 13'(high_delta);
+    assign low_sum  = 13'(low_level) + 13'(low_delta);
+
+    function automatic logic signed [11:0] level_limit(input logic signed [12:0] value);
+        if (value[12] != value[11])
+            return value[12] ? -12'sd2048 : 12'sd2047;
+        return value[11:0];
+    endfunction
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             for (int t = 0; t < TAPS; t++)
                 accumulator[t] <= '0;
-            level_position <= '0;
-            level_negative <= '0;
+            high_level <= '0;
+            low_level  <= '0;
         end else if (init) begin
             for (int t = 0; t < TAPS; t++)
                 accumulator[t] <= (t == MAIN) ? signed'({start_main, 8'b0}) : 14'sd0;
-            level_position <=  signed'({2'b0, level_reference, 7'b0});
-            level_negative <= -signed'({2'b0, level_reference, 7'b0});
+            high_level <=  signed'({2'b0, level_reference, 3'b0});
+            low_level  <= -signed'({2'b0, level_reference, 3'b0});
         end else if (enable) begin
             for (int t = 0; t < TAPS; t++)
                 if (weight_sum[t][14] != weight_sum[t][13])
                     accumulator[t] <= weight_sum[t][14] ? -14'sd8192 : 14'sd8191;
                 else
                     accumulator[t] <= weight_sum[t][13:0];
-            if (level_sum_next[16] != level_sum_next[15]) begin
-                if (delta_polarity)
-                    level_position <= level_sum_next[16] ? -16'sd32768 : 16'sd32767;
-                else
-                    level_negative <= level_sum_next[16] ? -16'sd32768 : 16'sd32767;
-            end else if (delta_polarity)
-                level_position <= level_sum_next[15:0];
-            else
-                level_negative <= level_sum_next[15:0];
+            high_level <= level_limit(high_sum);
+            low_level  <= level_limit(low_sum);
         end
     end
 
-    assign level_high = level_position;
-    assign level_low  = level_negative;
+    assign level_position = {high_level, 4'b0};
+    assign level_negative = {low_level, 4'b0};
+    assign level_high     = level_position;
+    assign level_low      = level_negative;
 
     // ------------------------------------------------------------------------
     // Weights applied, rounded to the nearest code
@@ -325,33 +367,33 @@ module lms (
     // ------------------------------------------------------------------------
     // Thresholds
     // ------------------------------------------------------------------------
-    // c = (L+ + L-)/2 and 2L/3 = (L+ - L-)/3, the division taken as
-    // x*85*257/65536 over three stages. Codes round to nearest and saturate.
-    // The error slicer's code takes two stages, the data thresholds five.
-    logic signed [16:0] level_total;
-    logic signed [16:0] level_span;
-    logic signed [15:0] error_level;
-    logic signed [19:0] span_5;
-    logic signed [23:0] span_80;
-    logic signed [16:0] centre_2;
-    logic signed [24:0] span_85;
-    logic signed [16:0] centre_3;
-    logic signed [17:0] third;
-    logic signed [16:0] centre_4;
-    logic signed [18:0] high_raw;
-    logic signed [18:0] low_raw;
-    logic signed [18:0] middle_raw;
-    logic signed [16:0] level_target;
+    // In sixteenths of a code, 2c = L+ + L- and 2L/3 = (L+ - L-)/3, the
+    // division taken as x*5*17*257/65536 over three stages. Codes round to
+    // nearest and saturate. The error slicer's code takes two stages, the
+    // data thresholds six.
+    logic signed [12:0] level_total;
+    logic signed [12:0] level_span;
+    logic signed [11:0] error_level;
+    logic signed [15:0] span_5;
+    logic signed [12:0] centre_2;
+    logic signed [19:0] span_85;
+    logic signed [12:0] centre_3;
+    logic signed [13:0] third;
+    logic signed [12:0] centre_4;
+    logic signed [14:0] high_raw;
+    logic signed [14:0] low_raw;
+    logic signed [14:0] middle_raw;
+    logic signed [12:0] level_target;
 
-    function automatic logic [7:0] code_of(input logic signed [18:0] value);
+    function automatic logic [7:0] code_of(input logic signed [14:0] value);
         logic signed [10:0] code;
-        code = 11'((value + 19'sd128) >>> 8);
+        code = 11'((value + 15'sd8) >>> 4);
         if (code[10:7] != 4'b0000 && code[10:7] != 4'b1111)
             return code[10] ? 8'h80 : 8'h7F;
         return code[7:0];
     endfunction
 
-    assign level_target = signed'({1'b0, level_reference, 9'b0});
+    assign level_target = signed'({1'b0, level_reference, 5'b0});
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -361,7 +403,6 @@ module lms (
             level_above <= 1'b0;
             level_below <= 1'b0;
             span_5      <= '0;
-            span_80     <= '0;
             centre_2    <= '0;
             span_85     <= '0;
             centre_3    <= '0;
@@ -372,27 +413,26 @@ module lms (
             middle_raw  <= '0;
             thresholds  <= '0;
         end else begin
-            level_total <= 17'(level_position) + 17'(level_negative);
-            level_span  <= 17'(level_position) - 17'(level_negative);
-            error_level <= polarity ? level_position : level_negative;
+            level_total <= 13'(high_level) + 13'(low_level);
+            level_span  <= 13'(high_level) - 13'(low_level);
+            error_level <= polarity ? high_level : low_level;
 
             level_above <= level_span > level_target;
             level_below <= level_span < level_target;
-            span_5      <= 20'(level_span) + (20'(level_span) <<< 2);
-            span_80     <= (24'(level_span) <<< 4) + (24'(level_span) <<< 6);
+            span_5      <= 16'(level_span) + (16'(level_span) <<< 2);
             centre_2    <= level_total;
 
-            span_85     <= 25'(span_5) + 25'(span_80);
+            span_85     <= 20'(span_5) + (20'(span_5) <<< 4);
             centre_3    <= centre_2;
 
-            third       <= 18'((26'(span_85) + 26'(span_85 >>> 8)) >>> 8);
+            third       <= 14'((21'(span_85) + 21'(span_85 >>> 8)) >>> 8);
             centre_4    <= centre_3;
 
-            high_raw    <= (19'(centre_4) >>> 1) + 19'(third);
-            low_raw     <= (19'(centre_4) >>> 1) - 19'(third);
-            middle_raw  <= 19'(centre_4) >>> 1;
+            high_raw    <= (15'(centre_4) >>> 1) + 15'(third);
+            low_raw     <= (15'(centre_4) >>> 1) - 15'(third);
+            middle_raw  <= 15'(centre_4) >>> 1;
 
-            thresholds  <= {code_of(19'(error_level)), code_of(high_raw),
+            thresholds  <= {code_of(15'(error_level)), code_of(high_raw),
                             code_of(middle_raw), code_of(low_raw)};
         end
     end

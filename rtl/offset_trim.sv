@@ -106,43 +106,49 @@ module offset_trim (
     // ------------------------------------------------------------------------
     // The error slicer needs room for L_ref on either side of its trim, the
     // data slicers for 2*L_ref/3, rounded up and taken as (2L + 2)*171/512.
-    logic [15:0] margin_part;
-    logic [15:0] margin_rest;
+    logic [8:0]  doubled;
+    logic [15:0] margin_high;
+    logic [15:0] margin_low;
+    logic [15:0] margin_sum;
     logic [7:0]  data_margin;
     logic [6:0]  slicer_fail;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            margin_part <= '0;
-            margin_rest <= '0;
+            doubled     <= '0;
+            margin_high <= '0;
+            margin_low  <= '0;
+            margin_sum  <= '0;
             data_margin <= '0;
         end else begin
-            margin_part <= ({8'b0, level_reference, 1'b0} + 16'd2) << 7;
-            margin_rest <= (({8'b0, level_reference, 1'b0} + 16'd2) << 5)
-                         + (({8'b0, level_reference, 1'b0} + 16'd2) * 16'd11);
-            data_margin <= 8'((margin_part + margin_rest) >> 9);
+            doubled     <= {1'b0, level_reference, 1'b0} + 9'd2;
+            margin_high <= ({7'b0, doubled} << 7) + ({7'b0, doubled} << 5);
+            margin_low  <= ({7'b0, doubled} << 3) + ({7'b0, doubled} << 1) + {7'b0, doubled};
+            margin_sum  <= margin_high + margin_low;
+            data_margin <= 8'(margin_sum >> 9);
         end
     end
 
     for (genvar s = 0; s < SLICERS; s++) begin : range
         localparam bit ERROR_SLICER = s == ERROR;
 
-        logic [7:0]        margin;
-        logic signed [8:0] upper;
-        logic signed [8:0] lower;
-        logic [7:0]        code;
+        logic [7:0] margin;
+        logic [7:0] code;
+        logic [1:0] upper;
+        logic [1:0] lower;
 
+        // The top two bits of a 9-bit sum differ when it leaves the 8-bit range
         assign margin = ERROR_SLICER ? {1'b0, level_reference} : data_margin;
         assign code   = result[s] ^ 8'h80;
-        assign upper  = 9'(signed'(code)) + signed'({1'b0, margin});
-        assign lower  = 9'(signed'(code)) - signed'({1'b0, margin});
+        assign upper  = 2'((9'(signed'(code)) + signed'({1'b0, margin})) >>> 7);
+        assign lower  = 2'((9'(signed'(code)) - signed'({1'b0, margin})) >>> 7);
 
         always_ff @(posedge clk or posedge rst) begin
             if (rst)
                 slicer_fail[s] <= 1'b0;
             else
                 slicer_fail[s] <= result[s] == 8'hFF || result[s] == 8'h00
-                               || upper > 9'sd127 || lower < -9'sd128;
+                               || upper[1] != upper[0] || lower[1] != lower[0];
         end
     end
 

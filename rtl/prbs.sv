@@ -135,8 +135,7 @@ module prbs (
     logic [2:0] bad_run;
     logic       count_word;
     logic       count_error;
-    logic [4:0] count_high;
-    logic [4:0] count_low;
+    logic [3:0] count_part [4];
 
     assign good = (mismatch == '0) && !zero_word;
 
@@ -150,13 +149,13 @@ module prbs (
             clean_run    <= '0;
             count_word   <= 1'b0;
             count_error  <= 1'b0;
-            count_high   <= '0;
-            count_low    <= '0;
+            for (int q = 0; q < 4; q++)
+                count_part[q] <= '0;
         end else begin
             count_word  <= stage_valid && lock && !clear;
             count_error <= stage_valid && lock && !clear && !good;
-            count_high  <= (stage_valid && lock) ? 5'($countones(mismatch[31:16])) : 5'd0;
-            count_low   <= (stage_valid && lock) ? 5'($countones(mismatch[15:0])) : 5'd0;
+            for (int q = 0; q < 4; q++)
+                count_part[q] <= (stage_valid && lock) ? 4'($countones(mismatch[8*q +: 8])) : 4'd0;
             if (clear) begin
                 clean_run    <= '0;
                 clean_levels <= '0;
@@ -203,17 +202,43 @@ module prbs (
     end
 
     // ------------------------------------------------------------------------
-    // Counters, stage 3
+    // Counters, stages 3 to 5
     // ------------------------------------------------------------------------
     // Each count carries from its low half into its high half one cycle
     // later, and the high half stops at all ones, so a saturated count reads
-    // 0xFFFF0000 or more.
+    // 0xFFFF0000 or more. Bit errors are summed over two stages first.
+    logic [4:0]  count_pair [2];
+    logic [5:0]  count_bits;
+    logic        word_1;
+    logic        word_2;
+    logic        error_1;
+    logic        error_2;
     logic [16:0] words_low;
     logic [16:0] errors_low;
     logic [16:0] bits_low;
     logic [15:0] words_high;
     logic [15:0] errors_high;
     logic [15:0] bits_high;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            count_pair[0] <= '0;
+            count_pair[1] <= '0;
+            count_bits    <= '0;
+            word_1        <= 1'b0;
+            word_2        <= 1'b0;
+            error_1       <= 1'b0;
+            error_2       <= 1'b0;
+        end else begin
+            count_pair[0] <= {1'b0, count_part[0]} + {1'b0, count_part[1]};
+            count_pair[1] <= {1'b0, count_part[2]} + {1'b0, count_part[3]};
+            count_bits    <= {1'b0, count_pair[0]} + {1'b0, count_pair[1]};
+            word_1        <= count_word;
+            word_2        <= word_1;
+            error_1       <= count_error;
+            error_2       <= error_1;
+        end
+    end
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -231,9 +256,9 @@ module prbs (
             errors_high <= '0;
             bits_high   <= '0;
         end else begin
-            words_low  <= {1'b0, words_low[15:0]}  + {16'b0, count_word};
-            errors_low <= {1'b0, errors_low[15:0]} + {16'b0, count_error};
-            bits_low   <= {1'b0, bits_low[15:0]}   + {11'b0, count_high} + {11'b0, count_low};
+            words_low  <= {1'b0, words_low[15:0]}  + {16'b0, word_2};
+            errors_low <= {1'b0, errors_low[15:0]} + {16'b0, error_2};
+            bits_low   <= {1'b0, bits_low[15:0]}   + {11'b0, count_bits};
             if (words_low[16] && words_high != '1)
                 words_high <= words_high + 16'd1;
             if (errors_low[16] && errors_high != '1)

@@ -18,7 +18,7 @@ module regs (
     output logic [6:0]  level_reference,
     output logic [7:0]  weight_step,
     output logic [7:0]  main_step,
-    output logic [7:0]  level_step,
+    output logic [3:0]  level_step,
     output logic [15:0] window_cycles,
     output logic [5:0]  start_main,
     output logic [15:0] reset_cycles,
@@ -87,7 +87,7 @@ module regs (
             level_reference <= 7'd45;
             weight_step     <= 8'd16;
             main_step       <= 8'd2;
-            level_step      <= 8'd32;
+            level_step      <= 4'd2;
             window_cycles   <= 16'd64;
             start_main      <= 6'd16;
             reset_cycles    <= 16'd16;
@@ -113,7 +113,7 @@ module regs (
                     STEPS: begin
                         weight_step <= write_data[7:0];
                         main_step   <= write_data[15:8];
-                        level_step  <= write_data[23:16];
+                        level_step  <= write_data[19:16];
                     end
                     WINDOW:          window_cycles <= write_data[15:0];
                     START_MAIN:      start_main    <= write_data[5:0];
@@ -148,7 +148,7 @@ module regs (
             CONTROL:           selected = {28'b0, loopback, freeze, long_sequence, auto_start};
             STATUS:            selected = {16'b0, status};
             LEVEL_REFERENCE:   selected = {25'b0, level_reference};
-            STEPS:             selected = {8'b0, level_step, main_step, weight_step};
+            STEPS:             selected = {12'b0, level_step, main_step, weight_step};
             WINDOW:            selected = {16'b0, window_cycles};
             START_MAIN:        selected = weight_of(start_main);
             RESET_CYCLES:      selected = {16'b0, reset_cycles};

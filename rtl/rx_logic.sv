@@ -62,7 +62,7 @@ module rx_logic (
     logic [6:0]  level_reference;
     logic [7:0]  weight_step;
     logic [7:0]  main_step;
-    logic [7:0]  level_step;
+    logic [3:0]  level_step;
     logic [15:0] window_cycles;
     logic [5:0]  start_main;
     logic [15:0] reset_cycles;
@@ -248,12 +248,17 @@ module rx_logic (
     // ------------------------------------------------------------------------
     // Slicers 0 to 6 take the low, mid, high and error thresholds, then low,
     // mid and high again; each adds its own trim and saturates.
-    logic [7:0]        threshold [7];
-    logic signed [8:0] code_sum  [7];
+    logic signed [8:0] code_sum [7];
 
-    for (genvar s = 0; s < 7; s++) begin : slicer_codes
-        assign threshold[s] = taps_on ? thresholds[8*(s % 4) +: 8] : 8'h00;
-        assign code_sum[s]  = 9'(signed'(threshold[s])) + 9'(signed'(trims[8*s +: 8]));
+    always_ff @(posedge clk250 or posedge rst) begin
+        if (rst) begin
+            for (int s = 0; s < 7; s++)
+                code_sum[s] <= '0;
+        end else begin
+            for (int s = 0; s < 7; s++)
+                code_sum[s] <= 9'(signed'(taps_on ? thresholds[8*(s % 4) +: 8] : 8'h00))
+                             + 9'(signed'(trims[8*s +: 8]));
+        end
     end
 
     // Tap weights leave as sign and magnitude

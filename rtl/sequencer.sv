@@ -44,61 +44,20 @@ module sequencer (
     // ------------------------------------------------------------------------
     // Time-out counters
     // ------------------------------------------------------------------------
-    logic [23:0] remaining;
-    logic [23:0] minimum_left;
+    // A count is a low byte that runs down every cycle and a high part that
+    // steps once the byte is empty, so that no carry runs the full width.
+    // Counters load in the first cycle of a state, from its own limit.
+    logic        entered;
+    logic [23:0] load_value;
+    logic [7:0]  remaining_low;
+    logic [15:0] remaining_high;
+    logic [7:0]  minimum_low;
+    logic [15:0] minimum_high;
     logic        expired;
     logic        minimum_met;
-    logic        load;
-    logic [23:0] load_value;
-
-    always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
-            remaining    <= '0;
-            minimum_left <= '0;
-            expired      <= 1'b0;
-            minimum_met  <= 1'b0;
-        end else if (load) begin
-            remaining    <= load_value;
-            minimum_left <= adapt_minimum;
-            expired      <= 1'b0;
-            minimum_met  <= 1'b0;
-        end else begin
-            if (remaining != '0)
-                remaining <= remaining - 24'd1;
-            if (minimum_left != '0)
-                minimum_left <= minimum_left - 24'd1;
-            expired     <= remaining[23:1] == '0;
-            minimum_met <= minimum_left[23:1] == '0;
-        end
-    end
-
-    // ------------------------------------------------------------------------
-    // States
-    // ------------------------------------------------------------------------
-    logic [2:0] next;
 
     always_comb begin
-        next = state;
         case (state)
-            RESET:   if (expired)                        next = auto_start ? BIAS : IDLE;
-            BIAS:    if (expired)                        next = TRIM;
-            TRIM:    if (trim_done && !trim_start)       next = trim_fail ? HALT : ADAPT;
-                     else if (expired)                   next = HALT;
-            ADAPT:   if (minimum_met && checker_clean && !checker_clear)
-                                                         next = CHECK;
-                     else if (expired)                   next = HALT;
-            CHECK:   if (checker_clean && !checker_clear) next = RUN;
-                     else if (expired)                   next = HALT;
-            default: ;
-        endcase
-        if (restart)
-            next = RESET;
-    end
-
-    assign load = next != state || restart;
-
-    always_comb begin
-        case (next)
             RESET:   load_value = {8'b0, reset_cycles};
             BIAS:    load_value = bias_cycles;
             TRIM:    load_value = trim_limit;
@@ -110,7 +69,68 @@ module sequencer (
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
+            remaining_low  <= '0;
+            remaining_high <= '0;
+            minimum_low    <= '0;
+            minimum_high   <= '0;
+            expired        <= 1'b0;
+            minimum_met    <= 1'b0;
+        end else if (entered) begin
+            {remaining_high, remaining_low} <= load_value;
+            {minimum_high, minimum_low}     <= adapt_minimum;
+            expired     <= 1'b0;
+            minimum_met <= 1'b0;
+        end else begin
+            if (remaining_low != '0) begin
+                remaining_low <= remaining_low - 8'd1;
+            end else if (remaining_high != '0) begin
+                remaining_low  <= 8'hFF;
+                remaining_high <= remaining_high - 16'd1;
+            end
+            if (minimum_low != '0) begin
+                minimum_low <= minimum_low - 8'd1;
+            end else if (minimum_high != '0) begin
+                minimum_low  <= 8'hFF;
+                minimum_high <= minimum_high - 16'd1;
+            end
+            expired     <= remaining_high == '0 && remaining_low[7:1] == '0;
+            minimum_met <= minimum_high == '0 && minimum_low[7:1] == '0;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // States
+    // ------------------------------------------------------------------------
+    logic [2:0] next;
+    logic       counted;
+
+    // A state judges its time-out from its second cycle, once its counter
+    // holds its own limit.
+    assign counted = !entered;
+
+    always_comb begin
+        next = state;
+        case (state)
+            RESET:   if (counted && expired)             next = auto_start ? BIAS : IDLE;
+            BIAS:    if (counted && expired)             next = TRIM;
+            TRIM:    if (trim_done && !trim_start)       next = trim_fail ? HALT : ADAPT;
+                     else if (counted && expired)        next = HALT;
+            ADAPT:   if (counted && minimum_met && checker_clean && !checker_clear)
+                                                         next = CHECK;
+                     else if (counted && expired)        next = HALT;
+            CHECK:   if (counted && checker_clean && !checker_clear)
+                                                         next = RUN;
+                     else if (counted && expired)        next = HALT;
+            default: ;
+        endcase
+        if (restart)
+            next = RESET;
+    end
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
             state         <= RESET;
+            entered       <= 1'b1;
             trim_start    <= 1'b0;
             lms_init      <= 1'b0;
             checker_clear <= 1'b0;
@@ -122,9 +142,10 @@ module sequencer (
             done          <= '0;
         end else begin
             state         <= next;
-            trim_start    <= load && next == TRIM;
-            lms_init      <= load && next == ADAPT;
-            checker_clear <= load && (next == ADAPT || next == CHECK);
+            entered       <= next != state || restart;
+            trim_start    <= (next != state || restart) && next == TRIM;
+            lms_init      <= (next != state || restart) && next == ADAPT;
+            checker_clear <= (next != state || restart) && (next == ADAPT || next == CHECK);
             if (restart) begin
                 taps_on       <= 1'b0;
                 cal_fail      <= 1'b0;
