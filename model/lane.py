@@ -25,7 +25,7 @@ UI          = 500e-12
 TAPS        = 5
 FULL_SCALE  = 31
 SETTLE      = 24          # symbols skipped before comparison
-SYMBOLS     = 190         # symbols sent in the lane run
+SYMBOLS     = 160         # symbols sent in the lane run
 STEP        = 5e-12       # transient print step
 MAX_STEP    = 20e-12      # transient time step limit
 REFERENCE   = 20e-6       # bench reference current into the bias block
@@ -401,9 +401,9 @@ def sampling_delay(corner, common_mode):
 # ----------------------------------------------------------------------------
 LANE_START  = 3e-9        # first symbol at the source
 RESET_END   = 4e-9        # demux reset released
-LANE_TAIL   = 14e-9       # demux latency allowance after the last symbol
+LANE_TAIL   = 9e-9        # last words out of the demux, one word spare
 LANE_STEP   = 5e-12
-MAX_LATENCY = 48          # symbols
+MAX_LATENCY = 24          # symbols
 MODEL_FLOOR = 0.1e-3      # least lane sub-eye the model's error is taken against, volts
 
 
@@ -440,7 +440,10 @@ def received_symbols(corner, time, clock, outputs):
     threshold = corner.vdd / 2
     above = clock > threshold
     falling = np.nonzero(above[:-1] & ~above[1:])[0]
-    falling = falling[time[falling] > RESET_END + 6e-9]
+    # Read from the first word after reset. Words before the first clk250 edge
+    # are stale, and the comparison's settling skips them; a later start drops
+    # sent symbols that the comparison's latency search cannot reach.
+    falling = falling[time[falling] > RESET_END]
     if falling.size < 4:
         raise RuntimeError(f"clk250 fell {falling.size} times after reset")
     stream = []
