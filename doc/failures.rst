@@ -219,3 +219,50 @@ before the next shift-register update at tt and would have crossed it at ss.
 The divider is now clocked on the rising edge, with a kit delay buffer in the
 ``clk250`` path (bench ``demux``, setup and hold margins above 100 ps at tt,
 ss and ff).
+
+26. Demux read from too late a word
+===================================
+
+The lane read the demux only from the first clk250 edge more than 6 ns after
+reset, so its first received symbol was the third one sent and the symbol
+comparison, which searches only non-negative latencies, judged every symbol
+against the wrong one. With the source at a third of its amplitude the
+summing node was open by 17.5 mV and an ideal slicer there made no error in
+166 symbols, while the lane reported 102 errors in 142 (run ``signoff sim
+signoff/crest_delay.toml lane --corner tt`` on a scratch copy with the source
+scaled, schematic). Read from the first word after reset, the same record
+gives no error in 166 symbols at a latency of 6. The lane now reads from the
+first word after reset, whose stale words fall inside the settling window.
+
+27. Resistor model overflow under KLU
+=====================================
+
+With ``.options klu`` the operating point of the lane's delay trim overflowed
+the voltage term of the res_xhigh_po dividers in the termination and the bias
+block, and ngspice printed an error although gmin stepping then converged.
+The dividers are res_high_po now, as the delay cell's level sense already was
+(note 22).
+
+28. Lvt pfet below its shortest bin
+===================================
+
+The kit's pfet_01v8_lvt has no bin below L = 0.35 um, so a gyrator pair drawn
+at 0.15 um failed with "could not find a valid modelname". The gyrator's
+pfets are 0.35 um long.
+
+29. Gyrator second pair in triode
+=================================
+
+A tailed pfet pair for the gyrator's second stage had only the 0.55 V between
+vdd and the filtered nodes, so pair and tail were both in triode. Its output
+conductance of about 250 uS lowered gm1·R to about 0.55 and the cell lost 8 to
+14 dB near 1 GHz (scratch deck, tt, schematic). The second pair is now a
+pseudo-differential pfet pair without a tail, on a supply node that the line's
+level loop regulates.
+
+30. Level loop latched with a weak mirror
+=========================================
+
+A 4/4 pfet mirror could not carry the level loop pair's 100 uA, its node
+collapsed, and the loop held the filtered nodes at 1.70 V. A 16/1 mirror
+regulates the level within 5 mV (scratch deck, tt, schematic).
