@@ -1,9 +1,9 @@
 // ============================================================================
 // lms.sv    Sign-sign LMS of tap weights and levels
 // ============================================================================
-// Weights and levels are held with 8 fraction bits below a code. Each cycle
-// takes the updates of its four even samples together. Every stage holds at
-// most one carry chain, so that the loop closes at 250 MHz at the slow corner.
+// Weights are held with 8 fraction bits below a code, levels with 4. Each
+// cycle takes the updates of its four even samples together. A stage holds
+// one carry chain at most, to keep paths short at the slow corner.
 
 module lms (
     input  logic        clk,

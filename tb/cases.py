@@ -28,9 +28,9 @@ BENCH = {
     bench.CHECK_LIMIT:     8192,
 }
 
-RUN  = bench.STATES.index("run")
-HALT = bench.STATES.index("halt")
-TRIM = bench.STATES.index("trim")
+RUN   = bench.STATES.index("run")
+HALT  = bench.STATES.index("halt")
+ADAPT = bench.STATES.index("adapt")
 
 
 # ----------------------------------------------------------------------------
@@ -198,7 +198,7 @@ async def case_b_cal_fail(dut):
         offsets[slicer] = offset
         lane.front_end = FrontEnd(tap_pulses, symbols, slicer_offsets=offsets)
         await start(lane, BENCH)
-        await lane.run(4000, until=lambda p: p.state in (HALT, bench.STATES.index("adapt")))
+        await lane.run(4000, until=lambda p: p.state in (HALT, ADAPT))
         probe = lane.probe
         trims = [await lane.read(bench.TRIM_BASE + s, 32) for s in range(7)]
         if fails:
@@ -210,7 +210,7 @@ async def case_b_cal_fail(dut):
                                                         or probe.check_timeout))
         else:
             checks.check(f"{label}: cal_fail clear", probe.cal_fail == 0, f"trims {trims}")
-            checks.check(f"{label}: adaptation starts", probe.state == bench.STATES.index("adapt"),
+            checks.check(f"{label}: adaptation starts", probe.state == ADAPT,
                          probe.state_name)
             residual = [trims[s] * DAC_STEP - offsets[s] for s in range(7)]
             worst = max(abs(r) for r in residual)
@@ -293,6 +293,18 @@ async def case_d_constant(dut):
     checks.check("one wrong symbol counted", 1 <= counted <= 2 and bits >= 1,
                  f"{counted} error words, {bits} error bits")
     checks.check("lock held over one error", lane.probe.prbs_lock == 1)
+
+    # A locked checker whose input falls to a steady -3 sees all-zero words,
+    # which satisfy the recurrence; each must count as an error word.
+    before = await lane.read(bench.ERROR_WORDS)
+    lane.source = lambda cycle: demux_word([0] * 4, [0] * 4)
+    clean = 0
+    for _ in range(100):
+        probe = await lane.tick()
+        clean |= (await lane.read(bench.STATUS)) >> 8 & 1 if probe.prbs_lock else 0
+    counted = await lane.read(bench.ERROR_WORDS) - before
+    checks.check("stuck input after lock counted as errors", counted >= 3, f"{counted} error words")
+    checks.check("stuck input drops lock", lane.probe.prbs_lock == 0 and clean == 0)
     lane.source = None
     checks.finish()
 
