@@ -96,7 +96,6 @@ class Loop:
         self.last       = None
         self.cycles     = 0
         self.history    = []
-        self.errors     = []
         self.words      = []
         self.record     = False
         self.clock      = Clock(dut.clk250, CLOCK_NS, unit="ns")
