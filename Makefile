@@ -7,7 +7,7 @@ CONFIG  := signoff/crest_delay.toml
 CORNER  ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test lane eye model bench channel sizing signoff clean
+.PHONY: all venv test lane eye model bench channel sizing crossed signoff clean
 
 all: test
 
@@ -46,6 +46,10 @@ channel: venv
 
 sizing: venv
 	$(PYTHON) model/sizing.py --corner $(CORNER)
+
+# Outside CI: block benches at crossed corners into doc/crossed_corners.rst
+crossed: venv
+	$(PYTHON) model/crossed.py
 
 signoff: venv
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
