@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import lane, lms, prbs
-from model.pulses import TAP_SPACING, UI, Waveform
+from model.pulses import TAP_SPACING, UI, Waveform, combine
 from tb import front_end, simulate, taps
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
@@ -88,22 +88,42 @@ def synthetic_taps(scale=60e-3, step=5e-12):
     ("synthetic", synthetic_taps, 55),
 ])
 def test_rtl_training_matches_the_model(name, make, reference):
+    """Logic and model adapt at the model's final phase on the same pulses.
+
+    Both slicer sets have no offset here, so the logic's effective error
+    threshold is its level plus the error slicer's trim, and its data codes
+    compare with the model's threshold codes directly."""
     from tb.train import train
 
     pulses = make()
     model = lms.adapt(pulses, prbs.prbs_symbols(7, 127), reference)
-    logic = train(pulses, reference)
+    logic = train(pulses, reference, phase=model.phase)
     print(f"{name}: logic {logic.weights} model {model.weights}")
     assert model.converged, model.reason
     assert logic.link_up and logic.state == "run"
     assert not any(value for flag, value in logic.flags.items() if flag != "prbs_lock")
     assert max(abs(a - b) for a, b in zip(logic.weights, model.weights)) <= WEIGHT_TOLERANCE
-    assert abs(logic.level_high - model.level_high) <= LEVEL_TOLERANCE
-    assert abs(logic.level_low - model.level_low) <= LEVEL_TOLERANCE
-    data = [logic.thresholds[slicer] for slicer in ("even_low", "even_mid", "even_high")]
+    trim = logic.trims["even_error"]
+    assert abs(logic.level_high + trim - model.level_high) <= LEVEL_TOLERANCE
+    assert abs(logic.level_low + trim - model.level_low) <= LEVEL_TOLERANCE
+    data = [logic.codes[slicer] for slicer in ("even_low", "even_mid", "even_high")]
     assert max(abs(a - b) for a, b in zip(data, model.threshold_codes)) <= THRESHOLD_TOLERANCE
     low, high = logic.main_tap_range
     assert high - low <= 2
+
+
+@needs_icarus
+def test_rtl_training_searches_the_phase():
+    from tb.train import train
+
+    pulses = taps.nine_db()
+    logic = train(pulses, 55)
+    assert logic.link_up and logic.phase_settled
+    combined = combine(pulses, logic.weights)
+    for tap, cursor in lms.TAP_CURSOR.items():
+        residual = combined.at(logic.phase + cursor * UI)
+        gain = abs(pulses[tap].at(logic.phase + cursor * UI)) / 31
+        assert abs(residual) <= 1.5 * gain, (tap, cursor, residual, gain)
 
 
 def test_train_refuses_a_wrong_tap_count():
