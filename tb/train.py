@@ -57,7 +57,9 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
 
     level_reference is L_ref in DAC codes. Without a phase the sampling phase
     starts at the peak of the main tap at 16 and moves to the centre of the
-    adapted pulse's open eye between rounds, as model.lms.adapt does."""
+    adapted pulse's open eye between rounds, as model.lms.adapt does; a given
+    phase holds for one round. Codes include each slicer's trim on the model's
+    offsets, and Training.thresholds gives them without."""
     taps = pulses.check_taps(tap_pulses)
     if len(taps) != pulses.TAPS:
         raise ValueError(f"expected {pulses.TAPS} tap pulses, got {len(taps)}")
