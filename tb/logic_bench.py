@@ -39,7 +39,22 @@ def read_results(path):
     return records
 
 
+def project_python():
+    """Runs again under the project's environment when cocotb is not importable here."""
+    try:
+        import cocotb_tools  # noqa: F401
+        return
+    except ImportError:
+        pass
+    environment = ROOT / ".venv"
+    python = environment / "bin" / "python"
+    if python.exists() and pathlib.Path(sys.prefix).resolve() != environment.resolve():
+        os.execv(str(python), [str(python), *sys.argv])
+    raise SystemExit("logic_bench.py: cocotb is not installed; run `make venv` first")
+
+
 def main():
+    project_python()
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", type=pathlib.Path, default=default_folder(),
                         help="build and run folder")
