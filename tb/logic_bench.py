@@ -3,6 +3,7 @@
 # logic_bench.py    Self-checking bench and reset test of the logic
 # ============================================================================
 import argparse
+import importlib.util
 import json
 import os
 import pathlib
@@ -41,11 +42,8 @@ def read_results(path):
 
 def project_python():
     """Runs again under the project's environment when cocotb is not importable here."""
-    try:
-        import cocotb_tools  # noqa: F401
+    if importlib.util.find_spec("cocotb_tools") is not None:
         return
-    except ImportError:
-        pass
     environment = ROOT / ".venv"
     python = environment / "bin" / "python"
     if python.exists() and pathlib.Path(sys.prefix).resolve() != environment.resolve():
