@@ -17,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import channel, lms, measure, pda, prbs, pulses, spice  # noqa: E402
+from tb import train as logic  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Lane constants
@@ -327,20 +328,12 @@ def trim_delay_code(corner):
 LEVEL_REFERENCE = 45      # L_ref register, DAC codes
 
 
-def train(tap_pulses):
-    symbols = prbs.prbs_symbols(7, 127)
-    adaptation = lms.adapt(tap_pulses, symbols, LEVEL_REFERENCE)
-    combined = pulses.combine(tap_pulses, adaptation.weights)
-    return adaptation, combined, pda.budget(combined)
-
-
-def threshold_codes(adaptation):
-    """Slicer codes: three data thresholds, and the error slicer at L+."""
-    low, mid, high = adaptation.threshold_codes
-    error = lms.slicer_code(adaptation.level_high)
-    codes = {"even_low": low, "even_mid": mid, "even_high": high, "even_error": error,
-             "odd_low": low, "odd_mid": mid, "odd_high": high}
-    return codes
+def train(corner, tap_pulses):
+    """Codes found by the logic around the model, and the Python LMS as reference."""
+    reference = lms.adapt(tap_pulses, prbs.prbs_symbols(7, 127), LEVEL_REFERENCE)
+    training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic")
+    combined = pulses.combine(tap_pulses, training.weights)
+    return training, reference, combined, pda.budget(combined)
 
 
 # ----------------------------------------------------------------------------
@@ -458,18 +451,17 @@ def received_symbols(corner, time, clock, outputs):
     return decisions.symbols, decisions.bubble_count
 
 
-def lane_figures(corner, adaptation, combined, delay_code):
+def lane_figures(corner, training, combined, delay_code):
     common_mode = summing_common_mode(corner, delay_code)
     delay = sampling_delay(corner, common_mode)
-    phase = adaptation.phase
+    phase = training.phase
     even_edge = LANE_START + phase - delay
     print(f"sampling_delay_ps = {delay * 1e12:.1f}")
     print(f"clock_even_edge_ps = {even_edge % (2 * UI) * 1e12:.1f}")
 
     symbols = prbs.prbs_symbols(7, SYMBOLS)
-    codes = threshold_codes(adaptation)
     time, summing, clock, current, outputs = lane_run(
-        corner, symbols, adaptation.weights, codes, even_edge, delay_code)
+        corner, symbols, training.weights, training.thresholds, even_edge, delay_code)
 
     received, bubbles = received_symbols(corner, time, clock, outputs)
     result = measure.compare_symbols(symbols.astype(int), received.astype(int),
@@ -542,17 +534,20 @@ def plot_eye(corner, time, summing, reference):
 # ----------------------------------------------------------------------------
 # Bench entry
 # ----------------------------------------------------------------------------
-def model_figures(adaptation, eye):
-    for k, weight in enumerate(adaptation.weights):
+def model_figures(training, reference, eye):
+    for k, weight in enumerate(training.weights):
         print(f"weight_{k} = {weight}")
-    low, mid, high = adaptation.threshold_codes
-    print(f"threshold_low_code = {low}")
-    print(f"threshold_mid_code = {mid}")
-    print(f"threshold_high_code = {high}")
-    print(f"level_mv = {adaptation.level_mv:.2f}")
-    print(f"centre_mv = {adaptation.centre_mv:.2f}")
-    print(f"phase_ps = {adaptation.phase * 1e12:.1f}")
-    print(f"lms_converged = {int(adaptation.converged)}")
+    for name, code in training.thresholds.items():
+        print(f"code_{name} = {code}")
+    print(f"level_mv = {training.level * lms.DAC_STEP * 1e3:.2f}")
+    print(f"centre_mv = {training.centre * lms.DAC_STEP * 1e3:.2f}")
+    print(f"phase_ps = {training.phase * 1e12:.1f}")
+    print(f"lms_converged = {int(training.link_up and not training.flags['lms_timeout'])}")
+    print(f"main_tap_low = {training.main_tap_range[0]}")
+    print(f"main_tap_high = {training.main_tap_range[1]}")
+    for k, weight in enumerate(reference.weights):
+        print(f"reference_weight_{k} = {weight}")
+    print(f"reference_level_mv = {reference.level_mv:.2f}")
     print(f"main_cursor_mv = {eye.main_mv:.2f}")
     print(f"pda_subeye_mv = {eye.worst_height_mv:.2f}")
     print(f"eye_height_1e6_mv = {eye.eye_height_1e6_mv:.2f}")
@@ -570,17 +565,18 @@ def main():
     print(f"tap_delay_mean_ps = {delays[code] * 1e12:.1f}")
     tap_pulses, one_unit = all_tap_pulses(corner, code)
     print(f"pulse_linearity = {pulse_linearity(one_unit, tap_pulses[TAPS - 1]):.4f}")
-    adaptation, combined, eye = train(tap_pulses)
-    if not adaptation.converged:
-        print(f"LMS did not converge: {adaptation.reason}", file=sys.stderr)
-    model_figures(adaptation, eye)
+    training, reference, combined, eye = train(corner, tap_pulses)
+    if not training.link_up:
+        print(f"the logic did not bring the link up: state {training.state}, flags {training.flags}",
+              file=sys.stderr)
+    model_figures(training, reference, eye)
     if options.bench == "lane":
-        lane_figures(corner, adaptation, combined, code)
+        lane_figures(corner, training, combined, code)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, RuntimeError, ValueError) as error:
+    except (spice.SimulationError, logic.simulate.SimulationError, RuntimeError, ValueError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         sys.exit(1)
