@@ -37,6 +37,9 @@ eye: lane
 model: venv
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
+training: model
+	cp build/signoff/crest_delay.sim.model/spec/model/$(CORNER)/training.png doc/training_$(CORNER).png
+
 # make bench BENCH=delay CORNER=ss
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

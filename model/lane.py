@@ -531,6 +531,31 @@ def plot_eye(corner, time, summing, reference):
     pyplot.close(figure)
 
 
+def plot_training(corner, training):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    trace = np.array(training.trace, dtype=float)
+    if trace.ndim != 2 or trace.shape[0] < 2:
+        raise RuntimeError("the logic's training run left no trace to plot")
+    micro = trace[:, 0] * 4e-9 * 1e6
+    figure, (weights, levels) = pyplot.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
+    for k in range(TAPS):
+        weights.plot(micro, trace[:, 1 + k], label=f"tap {k}")
+    weights.set_ylabel("weight (codes)")
+    weights.legend(fontsize=7, ncol=5, loc="center")
+    levels.plot(micro, trace[:, 6] * lms.DAC_STEP * 1e3, label="L+")
+    levels.plot(micro, trace[:, 7] * lms.DAC_STEP * 1e3, label="L-")
+    levels.set_ylabel("level (mV)")
+    levels.set_xlabel("time (us of clk250)")
+    levels.legend(fontsize=7)
+    weights.set_title(f"Training by the logic around the model, {corner.name}")
+    figure.tight_layout()
+    figure.savefig(corner.folder / "training.png")
+    pyplot.close(figure)
+
+
 # ----------------------------------------------------------------------------
 # Bench entry
 # ----------------------------------------------------------------------------
@@ -570,6 +595,7 @@ def main():
         print(f"the logic did not bring the link up: state {training.state}, flags {training.flags}",
               file=sys.stderr)
     model_figures(training, reference, eye)
+    plot_training(corner, training)
     if options.bench == "lane":
         lane_figures(corner, training, combined, code)
 

@@ -36,6 +36,7 @@ class Training:
     flags:          dict
     main_tap_range: tuple
     cycles:         int
+    trace:          tuple      # (cycle, w0..w4, L+, L-) every few hundred cycles
 
     @property
     def level(self):
@@ -111,6 +112,7 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
         flags          = flags,
         main_tap_range = tuple(result["main_tap_range"]),
         cycles         = result["cycles"],
+        trace          = tuple(tuple(row) for row in result["trace"]),
     )
 
 

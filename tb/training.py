@@ -12,6 +12,8 @@ from model.lane import SLICERS
 from tb import loop as bench
 from tb.front_end import FrontEnd
 
+TRACE_CYCLES = 256        # clk250 cycles between two points of the training trace
+
 
 @cocotb.test()
 async def train_case(dut):
@@ -40,8 +42,12 @@ async def train_case(dut):
     # of the open eye of the adapted pulse between rounds, as the model does.
     phases  = [front.phase]
     settled = request["phase"] is not None
+    trace = []
     for round_index in range(request["rounds"]):
-        await lane.run(request["round_cycles"])
+        for _ in range(request["round_cycles"] // TRACE_CYCLES):
+            await lane.run(TRACE_CYCLES)
+            high, low = await lane.levels()
+            trace.append([lane.cycles, *lane.probe.weights, high, low])
         if lane.probe.state == bench.STATES.index("halt") or request["phase"] is not None:
             break
         best = pda.budget(pulses.combine(taps, lane.probe.weights)).centre
@@ -74,6 +80,7 @@ async def train_case(dut):
         "check_timeout":  bool(probe.check_timeout),
         "main_tap_range": [main_low, main_high],
         "cycles":         lane.cycles,
+        "trace":          trace,
     }
     with open(os.path.join(folder, "result.json"), "w") as handle:
         json.dump(result, handle, indent=1)
