@@ -304,20 +304,29 @@ def tap_delays(corner, delay_code):
 def trim_delay_code(corner):
     """Code whose mean tap delay is nearest 375 ps, as a production trim finds it.
 
-    The delay grows with the code, so a binary search finds the first code at
-    or above the target and the code below it is compared."""
-    low, high = 0, 31
+    The delay grows with the code, so a search with WORKERS probes a round
+    finds the first code at or above the target, and the code below it is
+    compared."""
     delays = {}
+
+    def measure_codes(codes):
+        codes = [code for code in codes if 0 <= code <= 31 and code not in delays]
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            means = pool.map(lambda code: float(np.mean(tap_delays(corner, code))), codes)
+            delays.update(zip(codes, means))
+
+    low, high = 0, 31
     while low < high:
-        middle = (low + high) // 2
-        delays[middle] = float(np.mean(tap_delays(corner, middle)))
-        if delays[middle] < TAP_DELAY:
-            low = middle + 1
-        else:
-            high = middle
-    for code in (low - 1, low):
-        if 0 <= code <= 31 and code not in delays:
-            delays[code] = float(np.mean(tap_delays(corner, code)))
+        span = high - low
+        probes = sorted({low + span * (k + 1) // (WORKERS + 1) for k in range(WORKERS)})
+        measure_codes(probes)
+        for probe in probes:
+            if delays[probe] < TAP_DELAY:
+                low = probe + 1
+            else:
+                high = probe
+                break
+    measure_codes([low - 1, low])
     candidates = [code for code in (low - 1, low) if code in delays]
     return min(candidates, key=lambda code: abs(delays[code] - TAP_DELAY)), delays
 

@@ -138,3 +138,18 @@ def test_pulse_linearity_refuses_other_grids():
         lane.pulse_linearity(gaussian_pulse(0.03, step=10e-12), gaussian_pulse(0.03))
     with pytest.raises(ValueError):
         lane.pulse_linearity(gaussian_pulse(0.03), gaussian_pulse(0.0))
+
+
+# ----------------------------------------------------------------------------
+# Delay code search
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("base, slope", [(300e-12, 8e-12), (250e-12, 9e-12), (500e-12, 1e-12),
+                                         (100e-12, 1e-12), (362e-12, 13e-12)])
+def test_trim_finds_the_code_nearest_375_ps(monkeypatch, base, slope):
+    def delays(corner, code):
+        return [base + slope * code] * 4
+    monkeypatch.setattr(lane, "tap_delays", delays)
+    code, measured = lane.trim_delay_code(None)
+    nearest = min(range(32), key=lambda c: abs(base + slope * c - lane.TAP_DELAY))
+    assert code == nearest
+    assert len(measured) <= 12
