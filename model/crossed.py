@@ -115,7 +115,8 @@ def parse_figures(text, bench, corner):
     return None
 
 
-LOG_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)(\s|$)")
+# ngspice's print puts the plot before a name (const.errors, tran2.words_checked)
+LOG_LINE = re.compile(r"^(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)(\s|$)")
 
 
 def parse_log(text):

@@ -34,7 +34,8 @@ smallpp             =  3.001999e-02 from=  3.000000e-09 to=  4.000000e-09
 smallpp             =  2.079700e-02 from=  3.000000e-09 to=  4.000000e-09
 gain_max_db = 4.0718
 delay_code = 0
-errors = 0.000000e+00
+const.errors = 0.0000000000e+00
+tran2.words_checked = 1.2000000000e+01
 kickback_mv = nan
 Error: no such vector
 """
@@ -46,6 +47,7 @@ def test_log_keeps_every_value_of_a_name():
     assert figures["gain_max_db"] == [4.0718]
     assert figures["delay_code"] == [0.0]
     assert figures["errors"] == [0.0]
+    assert figures["words_checked"] == [12.0]
 
 
 def test_log_skips_analysis_lines_and_words():
