@@ -18,22 +18,22 @@ xt1p    s1p       irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=2
 + ad=8.12   as=8.12   pd=56.58  ps=56.58     $ 7x constant-I*R
 xt1n    s1n       irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=28    l=1
 + ad=8.12   as=8.12   pd=56.58  ps=56.58     $ 7x constant-I*R
-xrs1    s1p       s1n       vss                 sky130_fd_pr__res_high_po    w=1     l=8.5      $ 3.14 k, gm1*R = 1 with the pfet output conductance
+xrs1    s1p       s1n       vss                 sky130_fd_pr__res_high_po    w=1     l=11       $ 4.0 k, filtered weight 2 with the pfet output conductance
 xrfp    vdd       filterp   vss                 sky130_fd_pr__res_high_po    w=1     l=8        $ 3.0 k, 0.306*vdd at 183 uA
 xrfn    vdd       filtern   vss                 sky130_fd_pr__res_high_po    w=1     l=8        $ 3.0 k, 0.306*vdd at 183 uA
 
 * ----------------------------------------------------------------------------
 * Gyrator, filtered node to integrator
 * ----------------------------------------------------------------------------
-xg1p    xp        filterp   sg1p      vss       sky130_fd_pr__nfet_01v8      w=16    l=0.3
-+ ad=4.64   as=4.64   pd=32.58  ps=32.58     $ 98 uA, long for the integrator's resistance
-xg1n    xn        filtern   sg1n      vss       sky130_fd_pr__nfet_01v8      w=16    l=0.3
-+ ad=4.64   as=4.64   pd=32.58  ps=32.58     $ 98 uA, long for the integrator's resistance
+xg1p    xp        filterp   sg1p      vss       sky130_fd_pr__nfet_01v8      w=8     l=0.3
++ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 98 uA, small gate on the filtered node
+xg1n    xn        filtern   sg1n      vss       sky130_fd_pr__nfet_01v8      w=8     l=0.3
++ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 98 uA, small gate on the filtered node
 xtg1p   sg1p      gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.5
 + ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 2x constant-gm*R
 xtg1n   sg1n      gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.5
 + ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 2x constant-gm*R
-xrg1    sg1p      sg1n      vss                 sky130_fd_pr__res_high_po    w=1     l=8.7      $ 3.2 k, linear to 250 mV
+xrg1    sg1p      sg1n      vss                 sky130_fd_pr__res_high_po    w=1     l=6.3      $ 2.4 k, sets the shortest delay
 xlp     xp        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=40    l=1
 + ad=1.16   as=1.16   pd=8.58   ps=8.58      $ integrator near 0.95 V
 xln     xn        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=40    l=1
@@ -47,18 +47,18 @@ xrcn    xn        xcm       vss                 sky130_fd_pr__res_high_po    w=0
 * A pseudo-differential pfet pair from the line's regulated supply feeds the
 * filtered nodes. It has no tail to steal the 0.55 V above them, and the
 * line's level loop sets that supply, so the filtered level needs no bleed.
-xg2p    filtern   xp        supply    vdd       sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.35
-+ ad=11.6   as=11.6   pd=80.58  ps=80.58     $ 167 uA
-xg2n    filterp   xn        supply    vdd       sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.35
-+ ad=11.6   as=11.6   pd=80.58  ps=80.58     $ 167 uA
+xg2p    filtern   xp        supply    vdd       sky130_fd_pr__pfet_01v8_lvt  w=28    l=0.35
++ ad=8.12   as=8.12   pd=56.58  ps=56.58     $ 167 uA, small drain on the filtered node
+xg2n    filterp   xn        supply    vdd       sky130_fd_pr__pfet_01v8_lvt  w=28    l=0.35
++ ad=8.12   as=8.12   pd=56.58  ps=56.58     $ 167 uA, small drain on the filtered node
 
 * ----------------------------------------------------------------------------
 * Integrator capacitor bank
 * ----------------------------------------------------------------------------
-* Bits 4 and 3 are a floating capacitor and one switch to the far side. Bits
+* The bank has no fixed capacitor: the devices on the integrator nodes set
+* the shortest delay. Bits 4 and 3 are a floating capacitor and one switch to the far side. Bits
 * 2 to 0 are pfet varactors, inverted when the bit is high, on alternate
 * sides; each counts half on one side.
-xcx     xp        xn                            sky130_fd_pr__cap_mim_m3_1   w=4     l=4        $ shortest delay
 xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=4.6   l=4.6      $ 16 units
 xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.15
 + ad=4.64   as=4.64   pd=32.58  ps=32.58

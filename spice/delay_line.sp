@@ -30,18 +30,21 @@ xcell4  t3p  t3n  t4p  t4n  filter4p  filter4n  dly4 dly3 dly2 dly1 dly0
 * ----------------------------------------------------------------------------
 * The loop compares cell 1's filtered pair with the tap 4 pair, whose level
 * equals every cell's output level, and sets the supply of the gyrators'
-* pfet pairs, which feed the filtered nodes. Its tap 4 devices copy a cell's
-* gm1 devices, so they are also the gm1 half of the dummy load on cell 4.
-xsap    level     t4p       sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ copy of a gm1 device
-xsan    level     t4n       sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ copy of a gm1 device
-xsfp    nb        filter1p  sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ filtered level
-xsfn    nb        filter1n  sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ filtered level
-xst     sc        ibias     vss       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.5
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 2x bias, 100 uA
+* pfet pairs, which feed the filtered nodes. Its tap 4 devices have the gate
+* area of a cell's gm1 devices, so they are also the gm1 half of the dummy
+* load on cell 4. Keep the overdrive of all four near 0.3 V: a pair at low
+* overdrive reads a large tap 4 swing as a level shift, which then moves the
+* filtered nodes with the signal power and compresses the cells.
+xsap    level     t4p       sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=1.5
++ ad=0.29   as=0.29   pd=2.58   ps=2.58      $ gate of a gm1 device, high overdrive
+xsan    level     t4n       sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=1.5
++ ad=0.29   as=0.29   pd=2.58   ps=2.58      $ gate of a gm1 device, high overdrive
+xsfp    nb        filter1p  sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=1.5
++ ad=0.29   as=0.29   pd=2.58   ps=2.58      $ high overdrive
+xsfn    nb        filter1n  sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=1.5
++ ad=0.29   as=0.29   pd=2.58   ps=2.58      $ high overdrive
+xst     sc        ibias     vss       vss       sky130_fd_pr__nfet_01v8      w=4     l=0.5
++ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ 1x bias, 50 uA, low overdrive
 xpb     nb        nb        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=1
 + ad=1.16   as=1.16   pd=8.58   ps=8.58      $ mirror diode
 xpa     level     nb        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=1
