@@ -56,21 +56,23 @@ xg2n    filterp   xn        supply    vdd       sky130_fd_pr__pfet_01v8_lvt  w=2
 * Integrator capacitor bank
 * ----------------------------------------------------------------------------
 * The bank has no fixed capacitor: the devices on the integrator nodes set
-* the shortest delay. Bits 4 and 3 are a floating capacitor and one switch to the far side. Bits
-* 2 to 0 are pfet varactors, inverted when the bit is high, on alternate
-* sides; each counts half on one side.
-xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=4.6   l=4.6      $ 16 units
+* the shortest delay. Bits 4 and 3 are a floating capacitor and one switch
+* to the far side. Bits 2 to 0 are pfet varactors, inverted when the bit is
+* high, on alternate sides; each counts half on one side. A varactor swings
+* about 0.4 of a MIM capacitor of the same area, so the bank is sized from
+* the measured steps, not from the areas.
+xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=4.33  l=4.33     $ 16 units
 xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.15
 + ad=4.64   as=4.64   pd=32.58  ps=32.58
-xcb3    xn        b3                            sky130_fd_pr__cap_mim_m3_1   w=3.2   l=3.2      $ 8 units
+xcb3    xn        b3                            sky130_fd_pr__cap_mim_m3_1   w=3.09  l=3.09     $ 8 units
 xsb3    b3        dly3      xp        vss       sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15
 + ad=2.32   as=2.32   pd=16.58  ps=16.58
-xvb2    dly2      xp        dly2      vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.7   l=2
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ 4 units
-xvb1    dly1      xn        dly1      vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.85  l=2
-+ ad=0.58   as=0.58   pd=4.58   ps=4.58      $ 2 units
-xvb0    dly0      xp        dly0      vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2
-+ ad=0.29   as=0.29   pd=2.58   ps=2.58      $ 1 unit
+xvb2    dly2      xp        dly2      vdd       sky130_fd_pr__pfet_01v8_lvt  w=5     l=2
++ ad=1.45   as=1.45   pd=10.58  ps=10.58     $ 4 units
+xvb1    dly1      xn        dly1      vdd       sky130_fd_pr__pfet_01v8_lvt  w=2.1   l=2
++ ad=0.61   as=0.61   pd=4.78   ps=4.78      $ 2 units
+xvb0    dly0      xp        dly0      vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.05  l=2
++ ad=0.30   as=0.30   pd=2.68   ps=2.68      $ 1 unit
 
 * ----------------------------------------------------------------------------
 * Output subtraction
