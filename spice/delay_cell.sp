@@ -78,15 +78,18 @@ xvb0    dly0      xp        dly0      vdd       sky130_fd_pr__pfet_01v8_lvt  w=1
 * Output subtraction
 * ----------------------------------------------------------------------------
 * Each output takes an input device and a filtered device twice its width on
-* one tail, so the filtered path weighs 2 with gm1*R = 1.
-xoa     outn      inp       so        vss       sky130_fd_pr__nfet_01v8_lvt  w=4.5   l=0.15
-+ ad=1.31   as=1.31   pd=9.58   ps=9.58      $ 250 uA, gm/ID near 5.5
-xob     outn      filtern   so        vss       sky130_fd_pr__nfet_01v8_lvt  w=9     l=0.15
-+ ad=2.61   as=2.61   pd=18.58  ps=18.58     $ 500 uA
-xoc     outp      filterp   so        vss       sky130_fd_pr__nfet_01v8_lvt  w=9     l=0.15
-+ ad=2.61   as=2.61   pd=18.58  ps=18.58     $ 500 uA
-xod     outp      inn       so        vss       sky130_fd_pr__nfet_01v8_lvt  w=4.5   l=0.15
-+ ad=1.31   as=1.31   pd=9.58   ps=9.58      $ 250 uA, gm/ID near 5.5
+* one tail, so the filtered path weighs 2 with gm1*R = 1. The two gates on
+* one output differ by half the input at DC, and that difference, not the
+* mean, sets the quad's compression, so a wider quad buys gain only with
+* more compression. Splitting the tail across a resistor does not remove it.
+xoa     outn      inp       so        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.4   l=0.15
++ ad=1.57   as=1.57   pd=11.38  ps=11.38     $ 250 uA, DC gain 0 dB at tt
+xob     outn      filtern   so        vss       sky130_fd_pr__nfet_01v8_lvt  w=10.8  l=0.15
++ ad=3.13   as=3.13   pd=22.18  ps=22.18     $ 500 uA
+xoc     outp      filterp   so        vss       sky130_fd_pr__nfet_01v8_lvt  w=10.8  l=0.15
++ ad=3.13   as=3.13   pd=22.18  ps=22.18     $ 500 uA
+xod     outp      inn       so        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.4   l=0.15
++ ad=1.57   as=1.57   pd=11.38  ps=11.38     $ 250 uA, DC gain 0 dB at tt
 xto     so        irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=120   l=1
 + ad=34.8   as=34.8   pd=240.58 ps=240.58    $ 30x constant-I*R, 1.5 mA
 xrlp    vdd       outp      vss                 sky130_fd_pr__res_high_po    w=4     l=7.7      $ 0.306*vdd at 0.75 mA

@@ -43,8 +43,8 @@ xsfp    nb        filter1p  sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=1
 + ad=0.29   as=0.29   pd=2.58   ps=2.58      $ high overdrive
 xsfn    nb        filter1n  sc        vss       sky130_fd_pr__nfet_01v8_lvt  w=1     l=1.5
 + ad=0.29   as=0.29   pd=2.58   ps=2.58      $ high overdrive
-xst     sc        ibias     vss       vss       sky130_fd_pr__nfet_01v8      w=4     l=0.5
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ 1x bias, 50 uA, low overdrive
+xst     sc        ibias     vss       vss       sky130_fd_pr__nfet_01v8      w=3     l=0.5
++ ad=0.87   as=0.87   pd=6.58   ps=6.58      $ 0.75x bias, 37 uA, low overdrive
 xpb     nb        nb        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=1
 + ad=1.16   as=1.16   pd=8.58   ps=8.58      $ mirror diode
 xpa     level     nb        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=1
@@ -55,10 +55,10 @@ xpass   supply    level     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=4
 * ----------------------------------------------------------------------------
 * Dummy load on cell 4, output half
 * ----------------------------------------------------------------------------
-xdop    vdd       t4p       sd        vss       sky130_fd_pr__nfet_01v8_lvt  w=3.5   l=0.15
-+ ad=1.02   as=1.02   pd=7.58   ps=7.58      $ copy of an output input device
-xdon    vdd       t4n       sd        vss       sky130_fd_pr__nfet_01v8_lvt  w=3.5   l=0.15
-+ ad=1.02   as=1.02   pd=7.58   ps=7.58      $ copy of an output input device
+xdop    vdd       t4p       sd        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.4   l=0.15
++ ad=1.57   as=1.57   pd=11.38  ps=11.38     $ copy of an output input device
+xdon    vdd       t4n       sd        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.4   l=0.15
++ ad=1.57   as=1.57   pd=11.38  ps=11.38     $ copy of an output input device
 xdto    sd        ibcm      vss       vss       sky130_fd_pr__nfet_01v8      w=40    l=1
 + ad=11.6   as=11.6   pd=80.58  ps=80.58     $ 10x constant-I*R, 250 uA each
 
