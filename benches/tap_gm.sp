@@ -189,10 +189,10 @@ let const.outcm  = (v(sump) + v(sumn))/2
 let const.tapma  = 1000*(i(vsenseop) + i(vsenseon) + i(vdut) + i(vsenseb))
 let const.fullscale = const.gain[62]
 
-* 250 and 200 mV differential either way, against the small-signal gain
+* 200 and 250 mV differential either way, against the small-signal gain
 let const.run = 0
 while const.run lt 2
-  let const.swing = 0.125 - 0.025*const.run
+  let const.swing = 0.1 + 0.025*const.run
   let const.level = const.common + const.swing
   alter vsrcp dc = $&const.level
   let const.level = const.common - const.swing
@@ -276,7 +276,7 @@ end
 echo output_cm_v = $&const.outcm
 echo supply_current_ma = $&const.tapma
 echo compression_pct = $&const.compression
-echo compression_outer_pct = $&const.outer
+echo compression_250_pct = $&const.outer
 echo measure_failures = $&const.failures
 .endc
 

@@ -7,11 +7,13 @@
 * ----------------------------------------------------------------------------
 * Load resistors
 * ----------------------------------------------------------------------------
-* Two 2.85 um legs in parallel on each side keep the five taps' current
-* near 0.2 mA per um of poly width.
-xloadp1  vdd  sump  vss  sky130_fd_pr__res_high_po  w=2.85  l=5.4  mult=1   $ 759 ohm leg, 379 ohm a side
-xloadp2  vdd  sump  vss  sky130_fd_pr__res_high_po  w=2.85  l=5.4  mult=1   $ 759 ohm leg, 379 ohm a side
-xloadn1  vdd  sumn  vss  sky130_fd_pr__res_high_po  w=2.85  l=5.4  mult=1   $ 759 ohm leg, 379 ohm a side
-xloadn2  vdd  sumn  vss  sky130_fd_pr__res_high_po  w=2.85  l=5.4  mult=1   $ 759 ohm leg, 379 ohm a side
+* The pole, not the gain, sets this value: with the slicers' 140 fF, the
+* wiring and five tap outputs, 0.51 k a side leaves the pole above 1.3 GHz at ss.
+* The taps' pfet feeds carry most of the direct current, so each leg carries
+* about 0.3 mA.
+xloadp1  vdd  sump  vss  sky130_fd_pr__res_high_po  w=3  l=8.2  $ 1.02 k leg, 0.51 k a side
+xloadp2  vdd  sump  vss  sky130_fd_pr__res_high_po  w=3  l=8.2  $ 1.02 k leg, 0.51 k a side
+xloadn1  vdd  sumn  vss  sky130_fd_pr__res_high_po  w=3  l=8.2  $ 1.02 k leg, 0.51 k a side
+xloadn2  vdd  sumn  vss  sky130_fd_pr__res_high_po  w=3  l=8.2  $ 1.02 k leg, 0.51 k a side
 
 .ends summer

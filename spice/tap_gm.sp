@@ -5,36 +5,43 @@
 .subckt tap_gm inp inn outp outn w5 w4 w3 w2 w1 w0 ibias vdd vss
 
 * ----------------------------------------------------------------------------
-* Bias mirror
+* Bias mirror and tails
 * ----------------------------------------------------------------------------
-* Unit w=4 l=1. The ratio 26/4 holds each input side (26.0 um) at the
-* replica's density, 318 uA from the 49 uA gm pin at tt.
-mbias     ibias ibias vss   vss sky130_fd_pr__nfet_01v8  w=4  l=1  m=4
-+ ad=1.16  as=1.16  pd=8.58  ps=8.58                  $ 4 units, 0.15 V overdrive
-mtailp    sp    ibias vss   vss sky130_fd_pr__nfet_01v8  w=4  l=1  m=26
-+ ad=1.16  as=1.16  pd=8.58  ps=8.58                  $ 26 units, 318 uA
-mtailn    sn    ibias vss   vss sky130_fd_pr__nfet_01v8  w=4  l=1  m=26
-+ ad=1.16  as=1.16  pd=8.58  ps=8.58                  $ 26 units, 318 uA
+xbias     ibias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=2   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 units, 49 uA from the gm pin
+xtailp    sp     ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=28  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 14 x, 0.66 mA a side at tt
+xtailn    sn     ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=28  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 14 x, 0.66 mA a side at tt
 
 * ----------------------------------------------------------------------------
-* Output bleed
+* Feeds from vdd
 * ----------------------------------------------------------------------------
-* Feed part of each side's current from vdd to lift the summing node. Below
-* about 1.12 V at ss the commutators fall into triode and hang the switch
-* network's capacitance on the summing node.
-mbleedref pbias ibias vss   vss sky130_fd_pr__nfet_01v8  w=4  l=1  m=4
-+ ad=1.16  as=1.16  pd=8.58  ps=8.58                  $ 4 units, 49 uA
-mbleeddio pbias pbias vdd   vdd sky130_fd_pr__pfet_01v8  w=2  l=0.5  m=4
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58                  $ 0.3 V overdrive at 12 uA a unit
-mbleedp   outp  pbias vdd   vdd sky130_fd_pr__pfet_01v8  w=2  l=0.5  m=4
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58                  $ 49 uA
-mbleedn   outn  pbias vdd   vdd sky130_fd_pr__pfet_01v8  w=2  l=0.5  m=4
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58                  $ 49 uA
+* The summing load cannot carry five taps' direct current at the resistance
+* its pole allows, so pfet sources carry most of it. The larger part enters
+* at the cascode sources, where its capacitance is off the summing node. It
+* must stay below the tail current less the largest signal current, or the
+* cascode starves on the outer levels.
+xfeedref  pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=2   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 49 uA
+xfeeddio  pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt for headroom at 1.71 V
+xfeedp    da     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=14    l=0.5   nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ 7 x, 0.34 mA
+xfeedn    db     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=14    l=0.5   nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ 7 x, 0.34 mA
+xbleedp   outp   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 4 x, 0.19 mA, sets the summing level
+xbleedn   outn   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 4 x, 0.19 mA, sets the summing level
 
 * ----------------------------------------------------------------------------
 * Degeneration
 * ----------------------------------------------------------------------------
-xdegen  sp  sn  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.8  mult=1   $ 175 ohm, same poly as the load
+xdegen    sp     sn     vss           sky130_fd_pr__res_high_po    w=4     l=5                                                       $ 0.51 k, compression below 2 % at 200 mV at ff
+
+* ----------------------------------------------------------------------------
+* Sign select
+* ----------------------------------------------------------------------------
+* The sign swaps the inputs at the gates, so the output needs one cascode
+* a side instead of a four-device commutator. A pfet with its gate at vss
+* passes the 0.694*vdd input level, which an nfet gated from vdd passes
+* only weakly.
+xselpp    inp    w5     gatep  vdd    sky130_fd_pr__pfet_01v8      w=5     l=0.15        ad=1.45   as=1.45   pd=10.58  ps=10.58  $ Vsg near 1.25 V when on
+xselnn    inn    w5     gaten  vdd    sky130_fd_pr__pfet_01v8      w=5     l=0.15        ad=1.45   as=1.45   pd=10.58  ps=10.58  $ Vsg near 1.25 V when on
+xselpn    inp    w5b    gaten  vdd    sky130_fd_pr__pfet_01v8      w=5     l=0.15        ad=1.45   as=1.45   pd=10.58  ps=10.58  $ Vsg near 1.25 V when on
+xselnp    inn    w5b    gatep  vdd    sky130_fd_pr__pfet_01v8      w=5     l=0.15        ad=1.45   as=1.45   pd=10.58  ps=10.58  $ Vsg near 1.25 V when on
 
 * ----------------------------------------------------------------------------
 * Input pair, half-unit w=0.42
@@ -42,121 +49,69 @@ xdegen  sp  sn  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.8  mult=1   $ 175 oh
 * Every bit is split into a straight half A and a switched half B. Half A of
 * all bits shares its nodes and is one device. A bit that is off crosses its
 * half B, so the bit's signal cancels while its current stays in both outputs.
-minap     ap    inp   sp    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=31
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ half A, 31 units
-minan     an    inn   sn    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=31
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ half A, 31 units
-minbp4    bp4   inp   sp    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 4 half B
-minbn4    bn4   inn   sn    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 4 half B
-minbp3    bp3   inp   sp    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 3 half B
-minbn3    bn3   inn   sn    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 3 half B
-minbp2    bp2   inp   sp    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=4
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 2 half B
-minbn2    bn2   inn   sn    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=4
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 2 half B
-minbp1    bp1   inp   sp    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=2
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 1 half B
-minbn1    bn1   inn   sn    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=2
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 1 half B
-minbp0    bp0   inp   sp    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 0 half B
-minbn0    bn0   inn   sn    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 0 half B
+* The lvt devices leave the tails 0.3 V at ss.
+xinap     ap     gatep  sp     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=31  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ half A, 31 units
+xinan     an     gaten  sn     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=31  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ half A, 31 units
+xinbp4    bp4    gatep  sp     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=16  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 4 half B
+xinbn4    bn4    gaten  sn     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=16  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 4 half B
+xinbp3    bp3    gatep  sp     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=8   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 3 half B
+xinbn3    bn3    gaten  sn     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=8   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 3 half B
+xinbp2    bp2    gatep  sp     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=4   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 2 half B
+xinbn2    bn2    gaten  sn     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=4   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 2 half B
+xinbp1    bp1    gatep  sp     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=2   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 1 half B
+xinbn1    bn1    gaten  sn     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=2   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 1 half B
+xinbp0    bp0    gatep  sp     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 0 half B
+xinbn0    bn0    gaten  sn     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 0 half B
 
 * ----------------------------------------------------------------------------
 * Bit switches
 * ----------------------------------------------------------------------------
-* Every half-unit drains through its own w=0.42 switch, half A's always on,
-* so that all halves see the same drain drop. Unequal drops move the currents
-* through the short devices' output conductance and spoil code 0.
-monp      ap    vdd   da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=31
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ half A, 31 units
-monn      an    vdd   db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=31
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ half A, 31 units
-msp4      bp4   w4    da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 4, 16 units
-mxp4      bp4   w4b   db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 4, 16 units
-msn4      bn4   w4    db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 4, 16 units
-mxn4      bn4   w4b   da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 4, 16 units
-msp3      bp3   w3    da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 3, 8 units
-mxp3      bp3   w3b   db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 3, 8 units
-msn3      bn3   w3    db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 3, 8 units
-mxn3      bn3   w3b   da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 3, 8 units
-msp2      bp2   w2    da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=4
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 2, 4 units
-mxp2      bp2   w2b   db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=4
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 2, 4 units
-msn2      bn2   w2    db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=4
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 2, 4 units
-mxn2      bn2   w2b   da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=4
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 2, 4 units
-msp1      bp1   w1    da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=2
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 1, 2 units
-mxp1      bp1   w1b   db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=2
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 1, 2 units
-msn1      bn1   w1    db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=2
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 1, 2 units
-mxn1      bn1   w1b   da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=2
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 1, 2 units
-msp0      bp0   w0    da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 0, 1 unit
-mxp0      bp0   w0b   db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 0, 1 unit
-msn0      bn0   w0    db    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 0, 1 unit
-mxn0      bn0   w0b   da    vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ bit 0, 1 unit
+* Every half-unit drains through its own switch, half A's always on, so that
+* all halves see the same drain drop. Unequal drops move the currents through
+* the output conductance of the short devices and spoil code 0.
+xonp      ap     vdd    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=31  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ half A, twice the input width
+xonn      an     vdd    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=31  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ half A, twice the input width
+xsp4      bp4    w4     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=16  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 4, 16 units
+xxp4      bp4    w4b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=16  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 4, 16 units
+xsn4      bn4    w4     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=16  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 4, 16 units
+xxn4      bn4    w4b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=16  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 4, 16 units
+xsp3      bp3    w3     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=8   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 3, 8 units
+xxp3      bp3    w3b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=8   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 3, 8 units
+xsn3      bn3    w3     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=8   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 3, 8 units
+xxn3      bn3    w3b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=8   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 3, 8 units
+xsp2      bp2    w2     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=4   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 2, 4 units
+xxp2      bp2    w2b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=4   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 2, 4 units
+xsn2      bn2    w2     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=4   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 2, 4 units
+xxn2      bn2    w2b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=4   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 2, 4 units
+xsp1      bp1    w1     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=2   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 1, 2 units
+xxp1      bp1    w1b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=2   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 1, 2 units
+xsn1      bn1    w1     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=2   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 1, 2 units
+xxn1      bn1    w1b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=2   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 1, 2 units
+xsp0      bp0    w0     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 0, 1 unit
+xxp0      bp0    w0b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 0, 1 unit
+xsn0      bn0    w0     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 0, 1 unit
+xxn0      bn0    w0b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 0, 1 unit
 
 * ----------------------------------------------------------------------------
-* Sign commutator
+* Output cascodes
 * ----------------------------------------------------------------------------
-* The input pair inverts, so the positive weight routes da to outn.
-mpos1     outn  w5b   da    vss sky130_fd_pr__nfet_01v8  w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.6  ps=10.6                  $ 318 uA, light on the summing node
-mpos2     outp  w5b   db    vss sky130_fd_pr__nfet_01v8  w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.6  ps=10.6                  $ 318 uA, light on the summing node
-mneg1     outp  w5    da    vss sky130_fd_pr__nfet_01v8  w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.6  ps=10.6                  $ 318 uA, light on the summing node
-mneg2     outn  w5    db    vss sky130_fd_pr__nfet_01v8  w=5  l=0.15
-+ ad=1.45  as=1.45  pd=10.6  ps=10.6                  $ 318 uA, light on the summing node
+* The input pair inverts, so da drives outn.
+xcasp     outn   vdd    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.15  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  $ holds da near 0.86 V at ss
+xcasn     outp   vdd    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.15  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  $ holds db near 0.86 V at ss
 
 * ----------------------------------------------------------------------------
 * Weight inverters
 * ----------------------------------------------------------------------------
-mi5n      w5b   w5    vss   vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ static, minimum
-mi5p      w5b   w5    vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
-+ ad=0.244  as=0.244  pd=2.26  ps=2.26                $ static, twice the nfet
-mi4n      w4b   w4    vss   vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ static, minimum
-mi4p      w4b   w4    vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
-+ ad=0.244  as=0.244  pd=2.26  ps=2.26                $ static, twice the nfet
-mi3n      w3b   w3    vss   vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ static, minimum
-mi3p      w3b   w3    vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
-+ ad=0.244  as=0.244  pd=2.26  ps=2.26                $ static, twice the nfet
-mi2n      w2b   w2    vss   vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ static, minimum
-mi2p      w2b   w2    vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
-+ ad=0.244  as=0.244  pd=2.26  ps=2.26                $ static, twice the nfet
-mi1n      w1b   w1    vss   vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ static, minimum
-mi1p      w1b   w1    vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
-+ ad=0.244  as=0.244  pd=2.26  ps=2.26                $ static, twice the nfet
-mi0n      w0b   w0    vss   vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+ ad=0.122  as=0.122  pd=1.42  ps=1.42                $ static, minimum
-mi0p      w0b   w0    vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
-+ ad=0.244  as=0.244  pd=2.26  ps=2.26                $ static, twice the nfet
-
+xi5n      w5b    w5     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ static, minimum
+xi5p      w5b    w5     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ static, twice the nfet
+xi4n      w4b    w4     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ static, minimum
+xi4p      w4b    w4     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ static, twice the nfet
+xi3n      w3b    w3     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ static, minimum
+xi3p      w3b    w3     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ static, twice the nfet
+xi2n      w2b    w2     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ static, minimum
+xi2p      w2b    w2     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ static, twice the nfet
+xi1n      w1b    w1     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ static, minimum
+xi1p      w1b    w1     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ static, twice the nfet
+xi0n      w0b    w0     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ static, minimum
+xi0p      w0b    w0     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ static, twice the nfet
 .ends tap_gm
