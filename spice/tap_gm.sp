@@ -21,10 +21,10 @@ xtailn    sn     ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1  
 * cascode starves on the outer levels.
 xfeedref  pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=2   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 49 uA
 xfeeddio  pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt for headroom at 1.71 V
-xfeedp    da     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=14    l=0.5   nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ 7 x, 0.34 mA
-xfeedn    db     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=14    l=0.5   nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ 7 x, 0.34 mA
-xbleedp   outp   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 4 x, 0.19 mA, sets the summing level
-xbleedn   outn   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 4 x, 0.19 mA, sets the summing level
+xfeedp    da     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=14    l=0.5   nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ 7 x, 0.33 mA
+xfeedn    db     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=14    l=0.5   nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ 7 x, 0.33 mA
+xbleedp   outp   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 0.15 mA at its low Vsd, sets the level
+xbleedn   outn   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 0.15 mA at its low Vsd, sets the level
 
 * ----------------------------------------------------------------------------
 * Degeneration
