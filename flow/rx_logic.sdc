@@ -16,7 +16,9 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk250]
 # Ports
 # ----------------------------------------------------------------------------
 # The demux flip-flops that launch every input are clocked at the root of
-# clk250, so inputs count from the port's edge, not from the tree.
+# clk250, so inputs count from the port's edge, not from the tree. Outputs
+# count to the pin with no margin: the weight and code pins are static, and
+# the digital side's registers see clk250 through a tree of their own.
 set inputs  [delete_from_list [all_inputs] [get_ports clk250]]
 set outputs [all_outputs]
 
@@ -25,7 +27,7 @@ set_load 0.010 $outputs
 
 set_input_delay  -clock clk250 -max 1.00 $inputs
 set_input_delay  -clock clk250 -min 0.20 $inputs
-set_output_delay -clock clk250 -max 1.00 $outputs
+set_output_delay -clock clk250 -max 0.00 $outputs
 set_output_delay -clock clk250 -min 0.00 $outputs
 
 # ----------------------------------------------------------------------------
