@@ -7,7 +7,7 @@ CONFIG  := signoff/crest_delay.toml
 CORNER  ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test lane eye model bench channel sizing crossed signoff clean
+.PHONY: all venv test lane eye model training bench channel sizing crossed signoff clean
 
 all: test
 
