@@ -9,9 +9,25 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(PROJECT_ROOT)/flow/rx_logic.sdc
 
-# Leave adders to ABC: the kit's full-adder cells ripple at 0.75 ns a bit
-# at the slow corner.
+# ----------------------------------------------------------------------------
+# Synthesis
+# ----------------------------------------------------------------------------
+# ABC maps at the typical corner and lets every path slow down to the
+# longest one, which costs 2.3 times as much at the slow corner. Each module
+# is mapped alone, so a short path is held to its own module's longest one.
+export SYNTH_HIERARCHICAL      = 1
+export SYNTH_MINIMUM_KEEP_SIZE = 0
+
+# The kit's full adders ripple at 0.75 ns a bit at the slow corner
 export ADDER_MAP_FILE :=
+
+# Majority and wide OR cells are twice as slow as their NAND forms at the
+# slow corner, and ABC, seeing the typical corner, prefers them on carries.
+SLOW_CELLS = maj3_1 maj3_2 maj3_4 or2_0 or2_1 or2_2 or3_1 or3_2 or3_4 \
+             or3b_1 or3b_2 or3b_4 or4_1 or4_2 or4_4 or4b_1 or4b_2 or4b_4 \
+             or4bb_1 or4bb_2 or4bb_4 a2111oi_0
+
+export DONT_USE_CELLS += $(addprefix sky130_fd_sc_hd__,$(SLOW_CELLS))
 
 # ----------------------------------------------------------------------------
 # Corners

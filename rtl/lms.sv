@@ -29,8 +29,6 @@ module lms (
 
     localparam int TAPS  = 5;
     localparam int MAIN  = 2;
-    localparam int BLANK = 8;                  // cycles from a new error code to its decisions
-
     // ------------------------------------------------------------------------
     // Steps, multiples held in registers
     // ------------------------------------------------------------------------
@@ -104,58 +102,31 @@ module lms (
     end
 
     // ------------------------------------------------------------------------
-    // Windows
+    // Sections
     // ------------------------------------------------------------------------
-    // A down-counter runs from window_cycles - 1 to 0; the window ends in the
-    // cycle after it reads 1.
-    logic [15:0] window_count;
-    logic [15:0] window_first;
-    logic [3:0]  blank;
-    logic        window_end;
-    logic signed [5:0] main_low;
-    logic signed [5:0] main_high;
+    // Each section is a module of its own, so that synthesis times it alone
+    // and does not slow its short paths down to the longest one elsewhere.
+    logic [3:0]        blank;
+    logic              window_end;
     logic signed [5:0] main_weight;
+    logic              level_above;
+    logic              level_below;
+    logic signed [11:0] high_level;
+    logic signed [11:0] low_level;
 
-    always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
-            window_first <= '0;
-            polarity     <= 1'b1;
-            window_count <= '0;
-            window_end   <= 1'b0;
-            blank        <= 4'(BLANK);
-            main_low     <= '0;
-            main_high    <= '0;
-            main_range   <= '0;
-        end else begin
-            window_first <= (window_cycles < 16'd2) ? 16'd1 : window_cycles - 16'd1;
-            if (init) begin
-                polarity     <= 1'b1;
-                window_count <= window_first;
-                window_end   <= 1'b0;
-                blank        <= 4'(BLANK);
-                main_low     <= signed'(start_main);
-                main_high    <= signed'(start_main);
-                main_range   <= {start_main, start_main};
-            end else if (enable) begin
-                window_count <= window_end ? window_first : window_count - 16'd1;
-                window_end   <= !window_end && window_count == 16'd1;
-                if (window_end) begin
-                    polarity   <= ~polarity;
-                    blank      <= 4'(BLANK);
-                    main_range <= {main_high, main_low};
-                    main_low   <= main_weight;
-                    main_high  <= main_weight;
-                end else begin
-                    if (blank != '0)
-                        blank <= blank - 4'd1;
-                    if (main_weight < main_low)
-                        main_low <= main_weight;
-                    if (main_weight > main_high)
-                        main_high <= main_weight;
-                end
-            end
-        end
-    end
+    lms_window windows (
+        .clk           (clk),
+        .rst           (rst),
+        .init          (init),
+        .enable        (enable),
+        .window_cycles (window_cycles),
+        .start_main    (start_main),
+        .main_weight   (main_weight),
+        .polarity      (polarity),
+        .blank         (blank),
+        .window_end    (window_end),
+        .main_range    (main_range)
+    );
 
     // ------------------------------------------------------------------------
     // Stage 1: samples that update, and the sign of each term
@@ -248,10 +219,6 @@ module lms (
     // ------------------------------------------------------------------------
     // Stage 3: signed steps
     // ------------------------------------------------------------------------
-    logic signed [15:0] level_position;
-    logic signed [15:0] level_negative;
-    logic               level_above;
-    logic               level_below;
     logic signed [13:0] delta [TAPS];
     logic signed [11:0] high_delta;
     logic signed [11:0] low_delta;
@@ -288,15 +255,159 @@ module lms (
     end
 
     // ------------------------------------------------------------------------
-    // Stage 4: accumulators
+    // Stage 4 and thresholds
+    // ------------------------------------------------------------------------
+    logic [14*TAPS-1:0] delta_bits;
+
+    for (genvar t = 0; t < TAPS; t++) begin : deltas
+        assign delta_bits[14*t +: 14] = delta[t];
+    end
+
+    lms_accumulate accumulation (
+        .clk             (clk),
+        .rst             (rst),
+        .init            (init),
+        .enable          (enable),
+        .start_main      (start_main),
+        .level_reference (level_reference),
+        .delta_bits      (delta_bits),
+        .high_delta      (high_delta),
+        .low_delta       (low_delta),
+        .weights         (weights),
+        .high_level      (high_level),
+        .low_level       (low_level)
+    );
+
+    assign main_weight = weights[6*MAIN +: 6];
+    assign level_high  = {high_level, 4'b0};
+    assign level_low   = {low_level, 4'b0};
+
+    lms_thresholds levels_to_codes (
+        .clk             (clk),
+        .rst             (rst),
+        .polarity        (polarity),
+        .level_reference (level_reference),
+        .high_level      (high_level),
+        .low_level       (low_level),
+        .level_above     (level_above),
+        .level_below     (level_below),
+        .thresholds      (thresholds)
+    );
+
+endmodule
+
+// The sections stay in this file, as the benches build from one file a module
+/* verilator lint_off DECLFILENAME */
+
+// ============================================================================
+// lms_window    Windows, polarity and main-weight range
+// ============================================================================
+
+module lms_window (
+    input  logic              clk,
+    input  logic              rst,
+    input  logic              init,
+    input  logic              enable,
+    input  logic [15:0]       window_cycles,
+    input  logic [5:0]        start_main,
+    input  logic signed [5:0] main_weight,
+    output logic              polarity,
+    output logic [3:0]        blank,
+    output logic              window_end,
+    output logic [11:0]       main_range
+);
+
+    localparam int BLANK = 8;                  // cycles from a new error code to its decisions
+
+    // ------------------------------------------------------------------------
+    // Windows
+    // ------------------------------------------------------------------------
+    // A down-counter runs from window_cycles - 1 to 0; the window ends in the
+    // cycle after it reads 1.
+    logic [15:0] window_count;
+    logic [15:0] window_first;
+    logic signed [5:0] main_low;
+    logic signed [5:0] main_high;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            window_first <= '0;
+            polarity     <= 1'b1;
+            window_count <= '0;
+            window_end   <= 1'b0;
+            blank        <= 4'(BLANK);
+            main_low     <= '0;
+            main_high    <= '0;
+            main_range   <= '0;
+        end else begin
+            window_first <= (window_cycles < 16'd2) ? 16'd1 : window_cycles - 16'd1;
+            if (init) begin
+                polarity     <= 1'b1;
+                window_count <= window_first;
+                window_end   <= 1'b0;
+                blank        <= 4'(BLANK);
+                main_low     <= signed'(start_main);
+                main_high    <= signed'(start_main);
+                main_range   <= {start_main, start_main};
+            end else if (enable) begin
+                window_count <= window_end ? window_first : window_count - 16'd1;
+                window_end   <= !window_end && window_count == 16'd1;
+                if (window_end) begin
+                    polarity   <= ~polarity;
+                    blank      <= 4'(BLANK);
+                    main_range <= {main_high, main_low};
+                    main_low   <= main_weight;
+                    main_high  <= main_weight;
+                end else begin
+                    if (blank != '0)
+                        blank <= blank - 4'd1;
+                    if (main_weight < main_low)
+                        main_low <= main_weight;
+                    if (main_weight > main_high)
+                        main_high <= main_weight;
+                end
+            end
+        end
+    end
+
+endmodule
+
+// ============================================================================
+// lms_accumulate    Weight and level accumulators
+// ============================================================================
+
+module lms_accumulate (
+    input  logic               clk,
+    input  logic               rst,
+    input  logic               init,
+    input  logic               enable,
+    input  logic [5:0]         start_main,
+    input  logic [6:0]         level_reference,
+    input  logic [69:0]        delta_bits,
+    input  logic signed [11:0] high_delta,
+    input  logic signed [11:0] low_delta,
+    output logic [29:0]        weights,
+    output logic signed [11:0] high_level,
+    output logic signed [11:0] low_level
+);
+
+    localparam int TAPS = 5;
+    localparam int MAIN = 2;
+
+    logic signed [13:0] delta [TAPS];
+
+    for (genvar t = 0; t < TAPS; t++) begin : deltas
+        assign delta[t] = delta_bits[14*t +: 14];
+    end
+
+    // ------------------------------------------------------------------------
+    // Accumulators
     // ------------------------------------------------------------------------
     // Weights saturate by overflow of 14 bits, just short of 32 codes, and
     // the code applied is clamped to 31. Levels keep four fraction bits
     // below 12, saturating by overflow at 128 codes.
     logic signed [13:0] accumulator [TAPS];
     logic signed [14:0] weight_sum  [TAPS];
-    logic signed [11:0] high_level;
-    logic signed [11:0] low_level;
     logic signed [12:0] high_sum;
     logic signed [12:0] low_sum;
 
@@ -335,11 +446,6 @@ module lms (
         end
     end
 
-    assign level_position = {high_level, 4'b0};
-    assign level_negative = {low_level, 4'b0};
-    assign level_high     = level_position;
-    assign level_low      = level_negative;
-
     // ------------------------------------------------------------------------
     // Weights applied, rounded to the nearest code
     // ------------------------------------------------------------------------
@@ -362,10 +468,26 @@ module lms (
                     weights[6*t +: 6] <= rounded[t][5:0];
     end
 
-    assign main_weight = weights[6*MAIN +: 6];
+endmodule
+
+// ============================================================================
+// lms_thresholds    Slicer thresholds from the levels
+// ============================================================================
+
+module lms_thresholds (
+    input  logic               clk,
+    input  logic               rst,
+    input  logic               polarity,
+    input  logic [6:0]         level_reference,
+    input  logic signed [11:0] high_level,
+    input  logic signed [11:0] low_level,
+    output logic               level_above,
+    output logic               level_below,
+    output logic [31:0]        thresholds
+);
 
     // ------------------------------------------------------------------------
-    // Thresholds
+    // Stages
     // ------------------------------------------------------------------------
     // In sixteenths of a code, 2c = L+ + L- and 2L/3 = (L+ - L-)/3, the
     // division taken as x*5*17*257/65536 over three stages. Codes round to
@@ -438,3 +560,5 @@ module lms (
     end
 
 endmodule
+
+/* verilator lint_on DECLFILENAME */

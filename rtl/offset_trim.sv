@@ -98,7 +98,17 @@ module offset_trim (
 
     for (genvar s = 0; s < SLICERS; s++) begin : codes
         assign trial[8*s +: 8] = result[s] ^ 8'h80;
-        assign trim[8*s +: 8]  = done ? result[s] ^ 8'h80 : 8'h00;
+    end
+
+    // The trim loads with done, from a result that holds until the next start
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            trim <= '0;
+        else if (start)
+            trim <= '0;
+        else if (finishing)
+            for (int s = 0; s < SLICERS; s++)
+                trim[8*s +: 8] <= result[s] ^ 8'h80;
     end
 
     // ------------------------------------------------------------------------

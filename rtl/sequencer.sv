@@ -127,6 +127,8 @@ module sequencer (
             next = RESET;
     end
 
+    // Flags of the state are registered from the next one, to keep the
+    // state decode off the paths that they enable.
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             state         <= RESET;
@@ -140,8 +142,12 @@ module sequencer (
             lms_timeout   <= 1'b0;
             check_timeout <= 1'b0;
             done          <= '0;
+            trimming      <= 1'b0;
+            lms_enable    <= 1'b0;
         end else begin
             state         <= next;
+            trimming      <= next == TRIM;
+            lms_enable    <= next == ADAPT || next == CHECK || next == RUN;
             entered       <= next != state || restart;
             trim_start    <= (next != state || restart) && next == TRIM;
             lms_init      <= (next != state || restart) && next == ADAPT;
@@ -176,8 +182,5 @@ module sequencer (
             end
         end
     end
-
-    assign trimming   = state == TRIM;
-    assign lms_enable = state == ADAPT || state == CHECK || state == RUN;
 
 endmodule
