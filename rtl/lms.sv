@@ -394,57 +394,55 @@ module lms_accumulate (
     localparam int TAPS = 5;
     localparam int MAIN = 2;
 
-    logic signed [13:0] delta [TAPS];
-
-    for (genvar t = 0; t < TAPS; t++) begin : deltas
-        assign delta[t] = delta_bits[14*t +: 14];
-    end
-
     // ------------------------------------------------------------------------
     // Accumulators
     // ------------------------------------------------------------------------
-    // Weights saturate by overflow of 14 bits, just short of 32 codes, and
-    // the code applied is clamped to 31. Levels keep four fraction bits
-    // below 12, saturating by overflow at 128 codes.
-    logic signed [13:0] accumulator [TAPS];
-    logic signed [14:0] weight_sum  [TAPS];
-    logic signed [12:0] high_sum;
-    logic signed [12:0] low_sum;
+    // Weights saturate at 14 bits, just short of 32 codes, and the code
+    // applied is clamped to 31. Levels keep four fraction bits below 12,
+    // saturating at 128 codes. Each is a module of its own, so that its
+    // carry is mapped for speed and not slowed to the rounding's length.
+    logic [14*TAPS-1:0] accumulators;
 
     for (genvar t = 0; t < TAPS; t++) begin : accumulate
-        assign weight_sum[t] = 15'(accumulator[t]) + 15'(delta[t]);
+        localparam int BASE = 14 * t;
+
+        logic signed [13:0] start;
+        logic signed [13:0] value;
+
+        assign start = (t == MAIN) ? {start_main, 8'b0} : 14'b0;
+
+        lms_integrator #(.WIDTH(14)) weight (
+            .clk    (clk),
+            .rst    (rst),
+            .init   (init),
+            .enable (enable),
+            .start  (start),
+            .delta  (delta_bits[BASE +: 14]),
+            .value  (value)
+        );
+
+        assign accumulators[BASE +: 14] = value;
     end
 
-    assign high_sum = 13'(high_level) + 13'(high_delta);
-    assign low_sum  = 13'(low_level) + 13'(low_delta);
+    lms_integrator #(.WIDTH(12)) high (
+        .clk    (clk),
+        .rst    (rst),
+        .init   (init),
+        .enable (enable),
+        .start  ( signed'({2'b0, level_reference, 3'b0})),
+        .delta  (high_delta),
+        .value  (high_level)
+    );
 
-    function automatic logic signed [11:0] level_limit(input logic signed [12:0] value);
-        if (value[12] != value[11])
-            return value[12] ? -12'sd2048 : 12'sd2047;
-        return value[11:0];
-    endfunction
-
-    always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
-            for (int t = 0; t < TAPS; t++)
-                accumulator[t] <= '0;
-            high_level <= '0;
-            low_level  <= '0;
-        end else if (init) begin
-            for (int t = 0; t < TAPS; t++)
-                accumulator[t] <= (t == MAIN) ? signed'({start_main, 8'b0}) : 14'sd0;
-            high_level <=  signed'({2'b0, level_reference, 3'b0});
-            low_level  <= -signed'({2'b0, level_reference, 3'b0});
-        end else if (enable) begin
-            for (int t = 0; t < TAPS; t++)
-                if (weight_sum[t][14] != weight_sum[t][13])
-                    accumulator[t] <= weight_sum[t][14] ? -14'sd8192 : 14'sd8191;
-                else
-                    accumulator[t] <= weight_sum[t][13:0];
-            high_level <= level_limit(high_sum);
-            low_level  <= level_limit(low_sum);
-        end
-    end
+    lms_integrator #(.WIDTH(12)) low (
+        .clk    (clk),
+        .rst    (rst),
+        .init   (init),
+        .enable (enable),
+        .start  (-signed'({2'b0, level_reference, 3'b0})),
+        .delta  (low_delta),
+        .value  (low_level)
+    );
 
     // ------------------------------------------------------------------------
     // Weights applied, rounded to the nearest code
@@ -452,7 +450,10 @@ module lms_accumulate (
     logic signed [6:0] rounded [TAPS];
 
     for (genvar t = 0; t < TAPS; t++) begin : applied
-        assign rounded[t] = 7'((15'(accumulator[t]) + 15'sd128) >>> 8);
+        logic signed [13:0] accumulator;
+
+        assign accumulator = accumulators[14*t +: 14];
+        assign rounded[t]  = 7'((15'(accumulator) + 15'sd128) >>> 8);
     end
 
     always_ff @(posedge clk or posedge rst) begin
@@ -466,6 +467,44 @@ module lms_accumulate (
                     weights[6*t +: 6] <= -6'sd31;
                 else
                     weights[6*t +: 6] <= rounded[t][5:0];
+    end
+
+endmodule
+
+// ============================================================================
+// lms_integrator    Saturating accumulator of one weight or level
+// ============================================================================
+
+module lms_integrator #(
+    parameter int WIDTH = 14
+) (
+    input  logic                    clk,
+    input  logic                    rst,
+    input  logic                    init,
+    input  logic                    enable,
+    input  logic signed [WIDTH-1:0] start,
+    input  logic signed [WIDTH-1:0] delta,
+    output logic signed [WIDTH-1:0] value
+);
+
+    localparam logic signed [WIDTH-1:0] LOWEST  = {1'b1, {(WIDTH-1){1'b0}}};
+    localparam logic signed [WIDTH-1:0] HIGHEST = {1'b0, {(WIDTH-1){1'b1}}};
+
+    logic signed [WIDTH:0] sum;
+
+    assign sum = signed'({value[WIDTH-1], value}) + signed'({delta[WIDTH-1], delta});
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            value <= '0;
+        else if (init)
+            value <= start;
+        else if (enable) begin
+            if (sum[WIDTH] != sum[WIDTH-1])
+                value <= sum[WIDTH] ? LOWEST : HIGHEST;
+            else
+                value <= sum[WIDTH-1:0];
+        end
     end
 
 endmodule

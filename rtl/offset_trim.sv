@@ -27,33 +27,40 @@ module offset_trim (
     // Step control
     // ------------------------------------------------------------------------
     // Each step settles, counts, and decides in its last cycle; the search
-    // ends a cycle after its last decision, once the range flags are valid.
+    // ends two cycles after its last decision, once the range flags are
+    // valid and gathered into one.
     logic [2:0] bit_index;
     logic [4:0] cycle;
     logic       counting;
     logic       deciding;
     logic       finishing;
+    logic       closing;
 
-    assign counting = busy && !finishing && cycle >= 5'(SETTLE) && cycle < 5'(STEP - 1);
-    assign deciding = busy && !finishing && cycle == 5'(STEP - 1);
+    assign counting = busy && !finishing && !closing && cycle >= 5'(SETTLE) && cycle < 5'(STEP - 1);
+    assign deciding = busy && !finishing && !closing && cycle == 5'(STEP - 1);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             busy      <= 1'b0;
             done      <= 1'b0;
             finishing <= 1'b0;
+            closing   <= 1'b0;
             bit_index <= 3'd7;
             cycle     <= '0;
         end else if (start) begin
             busy      <= 1'b1;
             done      <= 1'b0;
             finishing <= 1'b0;
+            closing   <= 1'b0;
             bit_index <= 3'd7;
             cycle     <= '0;
         end else if (finishing) begin
+            finishing <= 1'b0;
+            closing   <= 1'b1;
+        end else if (closing) begin
             busy      <= 1'b0;
             done      <= 1'b1;
-            finishing <= 1'b0;
+            closing   <= 1'b0;
         end else if (deciding) begin
             cycle <= '0;
             if (bit_index == 3'd0)
@@ -106,7 +113,7 @@ module offset_trim (
             trim <= '0;
         else if (start)
             trim <= '0;
-        else if (finishing)
+        else if (closing)
             for (int s = 0; s < SLICERS; s++)
                 trim[8*s +: 8] <= result[s] ^ 8'h80;
     end
@@ -162,6 +169,15 @@ module offset_trim (
         end
     end
 
-    assign cal_fail = done && slicer_fail != '0;
+    logic any_fail;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            any_fail <= 1'b0;
+        else
+            any_fail <= slicer_fail != '0;
+    end
+
+    assign cal_fail = done && any_fail;
 
 endmodule
