@@ -8,12 +8,18 @@
 * ----------------------------------------------------------------------------
 * Filter input, gm1
 * ----------------------------------------------------------------------------
-xm1p    filtern   inp       s1        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.15
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ bias replica, 50 uA
-xm1n    filterp   inn       s1        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.15
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ bias replica, 50 uA
-xt1     s1        gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.5
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 2x bias, 100 uA
+* gm1 is a pair on split tails with a poly resistor between the sources, so
+* that the full PAM4 swing stays in its linear range; 2/gm is about a third
+* of the source-to-source resistance.
+xm1p    filtern   inp       s1p       vss       sky130_fd_pr__nfet_01v8      w=12    l=0.15
++ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ 150 uA, a third of the degeneration
+xm1n    filterp   inn       s1n       vss       sky130_fd_pr__nfet_01v8      w=12    l=0.15
++ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ 150 uA, a third of the degeneration
+xt1p    s1p       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=12    l=0.5
++ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ 3x bias, 150 uA
+xt1n    s1n       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=12    l=0.5
++ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ 3x bias, 150 uA
+xrs1    s1p       s1n       vss                 sky130_fd_pr__res_high_po    w=1     l=5.0      $ 1.7 k, gm1*R near 1 with xrfp
 xrfp    vdd       filterp   vss                 sky130_fd_pr__res_high_po    w=1     l=4.5      $ gm1*R near 1
 xrfn    vdd       filtern   vss                 sky130_fd_pr__res_high_po    w=1     l=4.5      $ gm1*R near 1
 
@@ -58,9 +64,9 @@ xtg2    sg2       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=1
 * ----------------------------------------------------------------------------
 * Integrator capacitor bank
 * ----------------------------------------------------------------------------
-* Bits 4 to 1 are a floating capacitor and one switch to the far side. Bit 0
-* is a pfet varactor on xp alone, inverted when dly0 is high, which saves a
-* device a cell.
+* Bits 4 and 3 are a floating capacitor and one switch to the far side. Bits
+* 2 to 0 are pfet varactors, inverted when their bit is high, which saves
+* two devices a cell against a capacitor and switch.
 xcx     xp        xn                            sky130_fd_pr__cap_mim_m3_1   w=6.8   l=6.8      $ shortest delay
 xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=7.1   l=7.1      $ 16 units
 xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.15
@@ -68,12 +74,10 @@ xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=1
 xcb3    xp        b3                            sky130_fd_pr__cap_mim_m3_1   w=5.02  l=5.02     $ 8 units
 xsb3    b3        dly3      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15
 + ad=2.32   as=2.32   pd=16.58  ps=16.58
-xcb2    xp        b2                            sky130_fd_pr__cap_mim_m3_1   w=3.55  l=3.55     $ 4 units
-xsb2    b2        dly2      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58
-xcb1    xp        b1                            sky130_fd_pr__cap_mim_m3_1   w=2.5   l=2.5      $ 2 units
-xsb1    b1        dly1      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15
-+ ad=0.58   as=0.58   pd=4.58   ps=4.58
+xvb2    dly2      xp        dly2      vdd       sky130_fd_pr__pfet_01v8_lvt  w=6     l=1
++ ad=1.74   as=1.74   pd=12.58  ps=12.58     $ 4 units
+xvb1    dly1      xn        dly1      vdd       sky130_fd_pr__pfet_01v8_lvt  w=3     l=1
++ ad=0.87   as=0.87   pd=6.58   ps=6.58      $ 2 units
 xvb0    dly0      xp        dly0      vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1
 + ad=0.44   as=0.44   pd=3.58   ps=3.58      $ 1 unit
 
