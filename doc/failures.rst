@@ -266,3 +266,71 @@ level loop regulates.
 A 4/4 pfet mirror could not carry the level loop pair's 100 uA, its node
 collapsed, and the loop held the filtered nodes at 1.70 V. A 16/1 mirror
 regulates the level within 5 mV (scratch deck, tt, schematic).
+
+31. Common-mode latch of a tailless gyrator stage
+=================================================
+
+A delay cell whose gyrator fed the filtered nodes from a pseudo-differential
+pfet pair on a regulated supply ran cleanly for about 40 ns of PRBS7 in the
+lane and then latched, with the filtered common mode swinging between 0.77 and
+1.7 V and the eye at the summing node closed (run ``signoff sim
+signoff/crest_delay.toml lane --corner tt`` on a scratch copy, 38 errors in
+136 symbols, schematic). The integrator loads take their gates from 120 kohm
+sense resistors and act as fixed currents above a few megahertz, so the
+common-mode loop through the first pair and the pfet pair had a gain above
+one, with a right-half-plane pole pair near 70 MHz. A tail on the pfet pair
+removes the latch in a scratch copy at tt, ss and ff. The line now keeps the
+second pair of the earlier cell, with its tail, and gains linearity from a
+degenerated gm1 instead (note 33).
+
+32. Output quad compression of the delay cell
+=============================================
+
+The cell's output quad adds the input and the filtered copy on one tail, and
+at DC the two gates of one output differ by half the input, so the quad
+compresses by 12 to 18 % at ±250 mV whatever its width (bench ``delay_cell``,
+tt, schematic). Splitting the tail across a resistor did not remove it in a
+scratch copy. Pfet current sources beside the loads would let the quad run at
+a lower gm/ID, and they do not fit the line's device count yet. The row
+``cell_compression`` stays open.
+
+33. Degenerated gm1 in the delay cell
+=====================================
+
+The filter pair of the delay cell was an undegenerated 4/0.15 pair at 50 uA a
+side, which steers fully at about ±0.21 V. As a pair on split 150 uA tails
+with 1.7 kohm between the sources it raised the best sub-eye of the lane's
+front end with fixed weights from 17 to 38 mV and the tap-4 pulse linearity
+from 0.68 to 0.92 (scratch runs and ``signoff sim ... model --corner tt``,
+schematic). Bank bits 2 and 1 became varactors, so the line stays at 148
+devices.
+
+34. Summing-node pole and the cascodes
+======================================
+
+The tap's output cascodes have their gates at vdd, and they entered triode
+once the summing node fell below about 1.25 V, which dropped the pole to
+1.04 GHz at tt and ff at 105 °C (bench ``summer``, schematic). More feed
+current at the cascode sources lifts the node to 1.27 V hot at tt, with
+poles of 1.36 to 1.52 GHz.
+
+35. CTLE bench without KLU
+==========================
+
+With the real delay line and tap 0 on its output, the CTLE bench's step
+transient ran for more than 15 minutes on the default solver. With KLU for
+its transients the whole bench takes 68 s.
+
+36. Weight updates after a halt
+===============================
+
+LMS updates still in the logic's pipeline were applied after the enable
+dropped, so the weights moved after the sequencer had halted. The
+accumulators are gated by the enable (logic bench, case c).
+
+37. Slow Icarus runs from slice writes
+======================================
+
+Loops in ``always_comb`` blocks that wrote vector slices re-triggered every
+block that read them, and a 20,000-cycle Icarus run took 7.5 s. Written as
+generate assigns and whole-vector expressions it takes 1.5 s.
