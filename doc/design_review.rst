@@ -126,27 +126,27 @@ run. Runs named ``signoff sim`` are schematic runs at the corner given.
      - The delay cell's gm1 was an undegenerated pair that steers fully at ±0.21 V, so one-unit and three-unit pulses differed by 34 % at tap 4.
      - Serious
      - gm1 is a pair on split 150 uA tails with 1.7 kohm between the sources.
-     - Row ``pulse_linearity`` on the model bench and row ``cell_compression`` on bench ``delay_cell``. Run (``signoff sim signoff/crest_delay.toml lane --corner tt``): the pulse linearity rose from 0.68 to 0.92, still short of 0.97. The cell's compression at ±250 mV is 17.5 % at tt, set by its output quad (design failures, note 32), so both rows stay open.
+     - Row ``pulse_linearity`` on the model bench and row ``cell_compression`` on bench ``delay_cell``. Run in the sign-off run of commit 4304de4: the pulse linearity rose from 0.68 to 0.92 at tt (0.87 at ss, 0.92 at ff), still short of 0.97. The cell compresses 11 to 21 % at ±250 mV, set by its output quad (design failures, note 32), so both rows stay open.
    * - L2
      - The CTLE handed the line ±184 mV levels and ±270 mV peaks, and the tap compressed about 8 % at ±184 mV.
      - Serious
      - CTLE DC gain −3.9 dB at tt, tap degeneration 0.51 kohm with gate-side sign switches.
-     - Bench ``ctle`` prints its PRBS peak through the channel (158, 194 and 137 mV at tt, ss and ff) and bench ``tap_gm`` its compression at ±200 mV (1.30, 1.06 and 1.86 %). Run on the schematic. The lane's ``level_ratio`` at tt is 0.986.
+     - Bench ``ctle`` prints its PRBS peak through the channel (158, 194 and 137 mV at tt, ss and ff) and bench ``tap_gm`` its compression at ±200 mV (1.30, 1.06 and 1.86 %). Run on the schematic. The lane's ``level_ratio`` is 0.986, 0.911 and 0.981 at tt, ss and ff in the sign-off run of commit 4304de4.
    * - L3
      - The filtered-path weight was 2.32 instead of 2, and the output devices' drain conductance moved the cell gain with temperature.
      - Serious
      - The degenerated gm1 of L1 makes gm1·R closer to a resistor ratio. The output devices are unchanged.
-     - Rows ``cell_gain_high`` and ``cell_gain_low``, bench ``delay_cell``. Run at tt: +1.59 and −2.29 dB against ±1 dB, so both stay open.
+     - Rows ``cell_gain_high`` and ``cell_gain_low``, bench ``delay_cell``. Run in the sign-off run of commit 4304de4: the gain spans −4.50 dB (ff) to +3.55 dB (ss) against ±1 dB, so both stay open.
    * - L4
      - The gyrator's first pair compressed at ±82 mV and its second tail had no headroom at ss and 1.71 V.
      - Serious
      - Not fixed in the design that carries data. A cell with a degenerated first pair and a tailless pfet second pair latched in common mode (design failures, note 31).
-     - Row ``tail_headroom``, bench ``delay_cell``. Run at tt: 85.7 mV against at least 50 mV.
+     - Row ``tail_headroom``, bench ``delay_cell``. Run in the sign-off run of commit 4304de4: 85.7 mV at tt and 123 mV at ff, but −49 mV at ss, so the row stays open.
    * - L5
      - The delay bench measured the tap delay on a CTLE-boosted edge with no channel in front.
      - Serious
      - Bench ``delay`` drives the line through the photoreceiver, the channel, pads, termination and CTLE, on a full −3 to +3 transition.
-     - Rows ``tap_delay_min``, ``tap_delay_max`` and ``tap_spread``. Run in the sign-off run of this revision, figures in the README.
+     - Rows ``tap_delay_min``, ``tap_delay_max`` and ``tap_spread``. Run in the sign-off run of commit 4304de4: the taps lie between 354.6 and 384.3 ps at every corner and temperature end except ss at −40 °C, whose longest tap is 500.5 ps. The mismatch bench gives a figure in 7 of 10 samples. All three rows stay open.
    * - L6
      - Measurements printed figures from cut records, short symbol lists, inverted edge pairs, unsettled pulses and cut or misnamed ngspice tables.
      - Serious
@@ -156,12 +156,12 @@ run. Runs named ``signoff sim`` are schematic runs at the corner given.
      - The lane's CPU time was not visible and its transient took more than 30 CPU minutes.
      - Serious
      - KLU for every transient, 160 symbols sent, and the lane prints ``transient_cpu_s``.
-     - Run at tt: the transient took 1202 CPU s, above the 7-minute budget. The stable first section took 529 s, so the new gm1 costs time in the demultiplexed lane and is not yet understood.
+     - Run in the sign-off run of commit 4304de4: the transient took 1033, 470 and 614 CPU s at tt, ss and ff, above the 7-minute budget at tt and ff. Why tt costs twice as much as ss is not yet understood.
    * - L8
      - The main cursor of 30 mV a unit left the model's 1e-6 eye 4 mV closed.
      - Serious
      - Not met. At 7.5 mA for the five taps, 2 % compression at ±200 mV and a 1.3 GHz pole with seven slicers on the node, the full-weight tap gain is bounded near 1.25 at tt, below what 45 mV a unit needs.
-     - The model bench prints ``main_cursor_mv``: 28.6 mV at tt with the main weight at 31. Rows ``model_eye_height`` (6.03 mV at tt, met) and ``model_eye_width`` (−0.10 UI, open).
+     - The model bench prints ``main_cursor_mv``: 28.6 mV at tt with the main weight at 31, in the sign-off run of commit 4304de4. Rows ``model_eye_height`` (6.03 mV at tt, met) and ``model_eye_width`` (−0.10 UI, open).
 
 4. Project rows
 ===============

@@ -27,45 +27,59 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this revision
-(`signoff run signoff/crest_delay.toml`, as `.ci/run` makes it). Every
-transistor figure is from the schematic, with junction areas and estimated
-wire capacitors, and no figure is from an extracted layout yet. The transistor
-lane simulates 190 Gray-coded PRBS7 symbols at 2 GBd and compares the 142
-after the settling and latency window. A run that short proves no error rate.
+The table gives the figures of one sign-off run of commit 4304de4
+(`signoff run signoff/crest_delay.toml` in a clean checkout, as `.ci/run`
+makes it). Every transistor figure is from the schematic, with junction
+areas and estimated wire capacitors, and no figure is from an extracted
+layout yet. The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd
+through the channel and compares the 136 after the settling and latency
+window, with the weights, slicer codes and sampling phase that the logic
+found by training around the model at the same corner. A run that short
+proves no error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, transistor lane | 99 of 142 | 98 of 142 | 90 of 142 | 0 of at least 127 | schematic |
-| worst sub-eye height at the summing node | −15.5 mV | −20.8 mV | −31.4 mV | at least 36 mV (ss, extracted) | schematic |
-| worst sub-eye width at the summing node | 0 UI | 0 UI | 0 UI | at least 0.30 UI (ss, extracted) | schematic |
-| level-mismatch ratio | 0.840 | 0.841 | 0.826 | at least 0.90 | schematic |
-| supply energy per bit | 9.62 pJ | 8.02 pJ | 11.53 pJ | at most 20 pJ (stretch, tt) | schematic |
-| model against lane, worst sub-eye height | 195 % | 220 % | 212 % | at most 20 % | model and schematic |
-| model eye height at an estimated 1e-6 | −4.1 mV | | | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.19 UI | | | at least 0.01 UI (tt) | model |
+| PRBS7 symbol errors, transistor lane | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | schematic |
+| worst sub-eye height at the summing node | 33.4 mV | 29.0 mV | 31.6 mV | at least 36 mV (ss, extracted) | schematic |
+| worst sub-eye width at the summing node | 0.39 UI | 0.34 UI | 0.40 UI | at least 0.30 UI (ss, extracted) | schematic |
+| worst sub-eye at the sampling phase | 26.9 mV | 8.9 mV | 25.6 mV | | schematic |
+| level-mismatch ratio | 0.986 | 0.911 | 0.981 | at least 0.90 | schematic |
+| shortest and longest tap delay, −40 and 105 °C | 354.6 to 384.0 ps | 362.1 to 500.5 ps | 364.6 to 382.8 ps | 355 to 395 ps | schematic |
 | slicer offset after trim, worst of 20 mismatch samples | 0.87 mV | | | at most 10 mV | schematic |
+| supply energy per bit | 11.25 pJ | 9.54 pJ | 13.21 pJ | at most 20 pJ (stretch, tt) | schematic |
+| CPU time of the lane's transient | 1033 s | 470 s | 614 s | 7 minutes (budget) | schematic |
+| tap-4 pulse linearity | 0.923 | 0.873 | 0.915 | at least 0.97 | schematic |
+| main cursor at the summing node | 28.6 mV | 29.7 mV | 25.5 mV | 45 mV (budget, tt) | model |
+| model eye height at an estimated 1e-6 | 6.03 mV | | | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.10 UI | | | at least 0.01 UI (tt) | model |
+| model against lane, worst sub-eye height | 80 % | 387 % | 81 % | at most 20 % | model and schematic |
+| logic bench, failed checks in 7 cases | 0 | | | 0 | Icarus |
 | channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`) |
 
 The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
 rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
-estimate.
+estimate. At every corner the logic's main weight rests at its full scale of
+31, because the tap's full-weight gain cannot reach the level reference
+within its current and the summing node's pole.
 
-The first lane does not carry data yet. Its weak block is the delay cell, whose
-filter pair is steered by the CTLE's boosted edges, so pulses of one and of
-three PAM4 units differ by 34 % at tap 4 and the eye at the summing node closes
-(`doc/failures.rst`, note 20). The tap-delay rows miss at every corner on the
-same edges. Every unmet row, and every part of the specification not built yet,
-is listed with its reason in `signoff/pending`, which `.ci/run` prints.
+The lane carries PRBS7 without error at tt, ss and ff. Its delay cells are
+linear enough for the eye to open, but the cell's output stage still
+compresses by 11 to 21 % at ±250 mV, which holds the tap-4 pulse linearity
+below 0.97 and keeps the model's superposed pulses far from the lane
+(`doc/failures.rst`, notes 32 and 33). Every unmet row, and every part of the
+specification not built yet, is listed with its reason in `signoff/pending`,
+which `.ci/run` prints.
 
-The plots are `doc/channel_loss.png` (loss of the channel model) and
-`doc/eye_tt.png` (summing node of the transistor lane at tt, from
-`make eye`).
+The plots are `doc/channel_loss.png` (loss of the channel model),
+`doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`)
+and `doc/training_tt.png` (weights and levels of the logic's training around
+the model at tt, from `make training`). Both of the last two are from the run
+of the table above.
 
 ## 3 Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, as well as ngspice, Python 3.11 and the SKY130 kit under `$PDK_ROOT`.
+machine, as well as ngspice, Icarus Verilog, Python 3.11 and the SKY130 kit under `$PDK_ROOT`.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every check that failed is listed in `signoff/pending`.
 
@@ -81,11 +95,13 @@ The table lists the other targets.
 
 | command | what it does |
 |---|---|
-| `make model` | pulse responses, LMS training and the model's eye at the typical corner |
+| `make model` | pulse responses, training by the logic and the model's eye at the typical corner |
+| `make training` | the model bench, then `doc/training_tt.png` from the logic's training trace |
 | `make bench BENCH=delay CORNER=ss` | one block bench at one corner |
 | `make channel` | writes `benches/channel.sp` and `doc/channel_loss.png` from the channel model |
 | `make sizing` | prints the gm/ID and all-pass delay tables |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make crossed` | block benches at crossed corners, into `doc/crossed_corners.rst` (outside CI) |
 
 Continuous integration runs `.ci/run`, which installs what it uses, runs
 `make test` and ends with `signoff run` on each configuration in `signoff/`.
@@ -99,6 +115,9 @@ The folders are laid out as the table shows.
 | `spice/` | one hand-written subcircuit a block |
 | `benches/` | plain ngspice decks, one a block, and the generated channel |
 | `model/` | channel, pulses, peak-distortion analysis, LMS, sizing tables, measurements and `lane.py` |
+| `rtl/` | the logic in SystemVerilog |
+| `tb/` | cocotb bench around the model, Icarus reset test and the training entry |
+| `flow/` | OpenROAD configuration and script of the logic |
 | `signoff/` | configuration, the copy of the locked limits and `pending` |
-| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, design failures and plots |
