@@ -49,12 +49,12 @@ design, and names the run.
      - The slicer trim with the weights at zero cannot see the path offset, and a 4 mV offset moves the lower threshold by 23 mV.
      - Serious
      - The error slicer learns L+ and L− in alternate windows, and the centre absorbs the path offset.
-     - The Python LMS of the model learns both levels (``tests/test_lms.py``, run). The logic-bench case with a path offset and sampled slicer offsets is not built yet.
+     - The Python LMS of the model learns both levels (``tests/test_lms.py``, run). Logic-bench case e trains with a 15 mV path offset and slicer offsets of 8 mV sigma (``signoff sim signoff/crest_delay.toml logic``, run).
    * - R7
      - A 7-bit code at 2 mV reached only ±126 mV, and a wrapped sum locked the loop with the main tap inverted.
      - Serious
      - An 8-bit code of 2.0 mV ± 20 %, range at least ±200 mV, with saturated sums.
-     - Bench ``slicer`` prints the step and range. Run at tt, ss and ff on the schematic: 1.98, 1.77 and 2.22 mV a step, and at least ±225 mV. The logic-bench case that expects ``cal_fail`` is not built yet.
+     - Bench ``slicer`` prints the step and range. Run at tt, ss and ff on the schematic: 1.98, 1.77 and 2.22 mV a step, and at least ±225 mV. Logic-bench case b drives offsets that leave no room for the level and sees ``cal_fail`` (``signoff sim signoff/crest_delay.toml logic``, run).
    * - R8
      - Cell 4 drove only a tap, about 40 fF lighter than cells 1 to 3, and was about 29 ps faster.
      - Serious
@@ -74,17 +74,17 @@ design, and names the run.
      - With equal steps the main tap wandered between 21 and 30.
      - Minor
      - The main tap's step is an eighth of the side taps'.
-     - ``tests/test_lms.py`` checks the main tap's range over the last window (run). The logic bench is not built yet.
+     - ``tests/test_lms.py`` checks the main tap's range over the last window (run). Logic-bench case f prints the main tap's range over the last window, 25 to 25 (``signoff sim signoff/crest_delay.toml logic``, run).
    * - M2
      - A checker seeded with zeros could lock on a constant input.
      - Minor
      - The checker never locks on an all-zero state and needs all four levels in its window.
-     - The lane's comparison refuses a window without all four levels (``tests/test_measure.py``, run). The RTL checker is not built yet.
+     - The lane's comparison refuses a window without all four levels (``tests/test_measure.py``, run). Logic-bench case d feeds constant levels, and the checker never locks (``signoff sim signoff/crest_delay.toml logic``, run).
    * - M3
      - The decode chain could be read as giving the level index instead of the sent bits.
      - Minor
      - Three decisions give the level 0 to 3, and the Gray map gives the two bits.
-     - ``tests/test_prbs.py`` checks the decision-to-level and Gray maps (run). The ``rx_word`` module is not built yet.
+     - ``tests/test_prbs.py`` checks the decision-to-level and Gray maps (run). Logic-bench case g sends a known symbol sequence through ``rx_word`` and gets the expected words (``signoff sim signoff/crest_delay.toml logic``, run).
 
 2. Cases of the second review
 =============================
