@@ -334,3 +334,29 @@ accumulators are gated by the enable (logic bench, case c).
 Loops in ``always_comb`` blocks that wrote vector slices re-triggered every
 block that read them, and a 20,000-cycle Icarus run took 7.5 s. Written as
 generate assigns and whole-vector expressions it takes 1.5 s.
+
+38. Ripple adders from the kit's adder map
+==========================================
+
+The stock flow mapped every adder of the logic to the kit's full-adder cells
+as ripple chains, about 0.75 ns a bit at ss_100C_1v60, and the first routed
+run missed setup at the slow corner by 6.67 ns (``python3 flow/run.py``). The
+flow turns that map off, which left −2.58 ns after the clock tree.
+
+39. Cells chosen at the typical corner
+======================================
+
+The synthesis mapper times with the typical Liberty file and relaxes every
+path to the longest one of its module, with majority and OR cells that are
+about twice as slow at the slow corner. Each module is now synthesised on its
+own without those cells, and the LMS is split into modules, which brought the
+routed setup slack at the slow corner to −1.18 ns (``python3 flow/run.py``).
+It is still negative.
+
+40. Array elements on module ports in Icarus
+============================================
+
+An element of an unpacked array driven by a continuous assign in a generate
+loop read X when passed to a module port in Icarus, and the main tap lost its
+start value, so the logic bench failed 23 checks. The ports take packed
+slices and local nets now.
