@@ -548,7 +548,7 @@ def plot_training(corner, training):
     trace = np.array(training.trace, dtype=float)
     if trace.ndim != 2 or trace.shape[0] < 2:
         raise RuntimeError("the logic's training run left no trace to plot")
-    micro = trace[:, 0] * 4e-9 * 1e6
+    micro = trace[:, 0] * 8 * UI * 1e6
     figure, (weights, levels) = pyplot.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
     for k in range(TAPS):
         weights.plot(micro, trace[:, 1 + k], label=f"tap {k}")

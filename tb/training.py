@@ -44,8 +44,11 @@ async def train_case(dut):
     settled = request["phase"] is not None
     trace = []
     for round_index in range(request["rounds"]):
-        for _ in range(request["round_cycles"] // TRACE_CYCLES):
-            await lane.run(TRACE_CYCLES)
+        remaining = request["round_cycles"]
+        while remaining > 0:
+            cycles = min(TRACE_CYCLES, remaining)
+            await lane.run(cycles)
+            remaining -= cycles
             high, low = await lane.levels()
             trace.append([lane.cycles, *lane.probe.weights, high, low])
         if lane.probe.state == bench.STATES.index("halt") or request["phase"] is not None:
