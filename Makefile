@@ -59,5 +59,13 @@ signoff: venv
 	    signoff run $$config || exit 1; \
 	done
 
+# ----------------------------------------------------------------------------
+# Layout of the delay line
+# ----------------------------------------------------------------------------
+.PHONY: layout layout-png
+
+layout: venv
+	$(PYTHON) layout/delay_line.py build/layout/delay_line.gds
+
 clean:
 	rm -rf build
