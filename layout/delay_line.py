@@ -14,30 +14,30 @@ import gdstk
 # r = res_high_po (segments in series), c = cap_mim_m3_1 (w = l).
 #                kind   w       l       fingers units
 SIZES = {
-    "m1p":     ("n",    12,     0.15,   2,      2),
-    "m1n":     ("n",    12,     0.15,   2,      2),
-    "t1p":     ("n",    12,     0.5,    2,      2),
-    "t1n":     ("n",    12,     0.5,    2,      2),
-    "blp":     ("n",    8,      0.5,    2,      2),
-    "bln":     ("n",    8,      0.5,    2,      2),
-    "g1p":     ("n",    7,      0.3,    2,      2),
-    "g1n":     ("n",    7,      0.3,    2,      2),
-    "tg1":     ("n",    18,     0.5,    4,      1),
-    "lp":      ("pl",   12,     0.5,    2,      2),
-    "ln":      ("pl",   12,     0.5,    2,      2),
-    "g2p":     ("nl",   12,     0.3,    2,      2),
-    "g2n":     ("nl",   12,     0.3,    2,      2),
-    "tg2":     ("n",    18,     0.5,    4,      1),
+    "m1p":     ("n",    12,     0.15,   1,      2),
+    "m1n":     ("n",    12,     0.15,   1,      2),
+    "t1p":     ("n",    12,     0.5,    1,      2),
+    "t1n":     ("n",    12,     0.5,    1,      2),
+    "blp":     ("n",    8,      0.5,    1,      2),
+    "bln":     ("n",    8,      0.5,    1,      2),
+    "g1p":     ("n",    7,      0.3,    1,      2),
+    "g1n":     ("n",    7,      0.3,    1,      2),
+    "tg1":     ("n",    18,     0.5,    3,      1),
+    "lp":      ("pl",   12,     0.5,    1,      2),
+    "ln":      ("pl",   12,     0.5,    1,      2),
+    "g2p":     ("nl",   12,     0.3,    1,      2),
+    "g2n":     ("nl",   12,     0.3,    1,      2),
+    "tg2":     ("n",    18,     0.5,    3,      1),
     "sb4":     ("nl",   16,     0.15,   4,      1),
     "sb3":     ("nl",   8,      0.15,   2,      1),
-    "vb2":     ("pl",   6,      1,      2,      1),
+    "vb2":     ("pl",   6,      1,      1,      1),
     "vb1":     ("pl",   3,      1,      1,      1),
     "vb0":     ("pl",   1.5,    1,      1,      1),
-    "oa":      ("nl",   6,      0.15,   2,      1),
-    "ob":      ("nl",   12,     0.15,   2,      2),
-    "oc":      ("nl",   12,     0.15,   2,      2),
-    "od":      ("nl",   6,      0.15,   2,      1),
-    "to":      ("n",    144,    1,      18,     1),
+    "oa":      ("nl",   6,      0.15,   1,      1),
+    "ob":      ("nl",   12,     0.15,   1,      2),
+    "oc":      ("nl",   12,     0.15,   1,      2),
+    "od":      ("nl",   6,      0.15,   1,      1),
+    "to":      ("n",    144,    1,      24,     1),
     "rs1":     ("r",    1,      5.0,    1,      1),
     "rfp":     ("r",    1,      4.5,    1,      1),
     "rfn":     ("r",    1,      4.5,    1,      1),
@@ -48,18 +48,18 @@ SIZES = {
     "cx":      ("c",    6.8,    6.8,    1,      1),
     "cb4":     ("c",    7.1,    7.1,    1,      1),
     "cb3":     ("c",    5.02,   5.02,   1,      1),
-    "dgm":     ("n",    4,      0.5,    2,      1),
-    "dir":     ("n",    4,      1,      2,      1),
-    "sap":     ("n",    4,      0.15,   2,      1),
-    "san":     ("n",    4,      0.15,   2,      1),
-    "sfp":     ("n",    4,      0.15,   2,      1),
-    "sfn":     ("n",    4,      0.15,   2,      1),
+    "dgm":     ("n",    4,      0.5,    1,      1),
+    "dir":     ("n",    4,      1,      1,      1),
+    "sap":     ("n",    4,      0.15,   1,      1),
+    "san":     ("n",    4,      0.15,   1,      1),
+    "sfp":     ("n",    4,      0.15,   1,      1),
+    "sfn":     ("n",    4,      0.15,   1,      1),
     "st":      ("n",    16,     0.5,    4,      1),
     "pb":      ("pl",   8,      1,      2,      1),
     "pa":      ("pl",   8,      1,      2,      1),
-    "dop":     ("nl",   6,      0.15,   2,      1),
-    "don":     ("nl",   6,      0.15,   2,      1),
-    "dto":     ("n",    48,     1,      6,      1),
+    "dop":     ("nl",   6,      0.15,   1,      1),
+    "don":     ("nl",   6,      0.15,   1,      1),
+    "dto":     ("n",    48,     1,      8,      1),
 }
 
 # ----------------------------------------------------------------------------
@@ -92,27 +92,38 @@ NETS = {
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-# Rows list units left to right: name.unit, "ptap", "ntap", "well" (n-well
-# edge). Pairs are common-centroid (ABBA) or mirrored about their centre.
-CELL_ROW = """ptap m1p.0 m1n.0 m1n.1 m1p.1 ptap oa.0 ob.0 oc.0 oc.1 ob.1 od.0
-    ptap t1p.0 t1n.0 t1n.1 t1p.1 rlp rln rs1 ptap blp.0 bln.0 bln.1 blp.1
-    rfp rfn ptap g1p.0 g1n.0 g1n.1 g1p.1 tg1.0 ptap g2p.0 g2n.0 g2n.1 g2p.1
-    tg2.0 ptap sb4.0 sb3.0 well ntap lp.0 ln.0 ln.1 lp.1 ntap vb2.0 vb1.0
-    vb0.0 ntap well ptap to.0 ptap"""
-HEAD_ROW = "ptap dgm.0 dir.0 ptap sfp.0 sfn.0 ptap"
-TAIL_ROW = """ptap sap.0 dop.0 don.0 san.0 ptap st.0 ptap dto.0 ptap well ntap
-    pb.0 pa.0 ntap well"""
-# MIM capacitors sit over the transistor row, at these left edges
-CAPS_AT = {"cx": 50.0, "cb4": 59.0, "cb3": 68.5}
-# Level-sense resistors lie in lanes above the channel, from this x
-LANES_AT = 6.0
+# Blocks stack upwards: head, four cells, tail. Rows list transistor units
+# left to right, as name.unit, with "ntap" and "well" (an n-well edge); the
+# substrate tap runs under each row. Pairs are common-centroid (ABBA) or
+# mirrored about their centre.
+CELL_ROW = """t1p.0 t1n.0 t1n.1 t1p.1 m1p.0 m1n.0 m1n.1 m1p.1 oa.0 ob.0 oc.0
+    oc.1 ob.1 od.0 blp.0 bln.0 bln.1 blp.1 g1p.0 g1n.0 g1n.1 g1p.1 g2p.0
+    g2n.0 g2n.1 g2p.1 sb4.0 sb3.0 well ntap lp.0 ln.0 ln.1 lp.1 vb2.0 vb1.0
+    vb0.0 ntap well tg1.0 tg2.0 to.0"""
+HEAD_ROW = "dgm.0 dir.0 sfp.0 sfn.0"
+TAIL_ROW = """sap.0 dop.0 don.0 san.0 st.0 dto.0 well ntap pb.0 pa.0 ntap
+    well"""
+# Resistors lie above the channel, left to right, and the level-sense pair
+# in lanes above them, from their right
+RESISTORS = "rs1 rlp rln rfp rfn".split()
+# MIM capacitors sit over the gyrator, left to right from this unit
+CAPS = "cx cb4 cb3".split()
+CAPS_FROM = "g2p.0"
+CAP_SPACE = 1.6
+# The lanes' risers come down between this capacitor's two risers
+LANES_OVER = "cb4"
 
-# Channel tracks from the bottom; the first ones run through every block
-BUSES = "vss vdd ibias ibcm bleed dly0 dly1 dly2 dly3 dly4 sc nb".split()
-LOCALS = """inp inn outp outn filterp filtern s1p s1n sg1 sg2 so b4 b3 xp xn
-    xcm""".split()
-TRACKS = BUSES + LOCALS
-WIDE = {"vss": 2.0, "vdd": 2.0}
+# Channel tracks from the bottom. The nets that set the delay take the
+# shortest risers, and a quiet net lies between the two halves of each pair.
+TRACKS = """xp xcm xn b4 b3 filterp sg1 filtern s1p sg2 s1n so inp ibcm inn
+    outp ibias outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc nb""".split()
+WIDE = {"vdd": 1.5}
+# Buses leave every block on its right and run up in met3 straps
+STRAPS = "vss vdd ibias ibcm bleed dly0 dly1 dly2 dly3 dly4 sc nb".split()
+# In and out links of a cell, p and n; cell 1's filtered pair runs down
+# to the head just right of these units
+LINKS = (0.8, 1.6)
+FILTER_LINKS = (("m1p.1", "filterp"), ("oa.0", "filtern"))
 
 # ----------------------------------------------------------------------------
 # Kit layers and rules
@@ -129,10 +140,13 @@ SD = 0.29           # source or drain strip between gates
 GAP = 0.7           # between units
 WELL_GAP = 1.6      # n-well edge to an n unit
 STRIPE = 0.26       # met1 riser
-ROW_TOP = 9.4       # risers start here
-CHANNEL = 10.6      # first track
+RAIL = (-1.5, -0.35)  # vss rail over the substrate tap
+BOTTOM = -1.6       # block edge
+ROW_TOP = 7.8       # risers start here
+CHANNEL = 8.8       # first track, 1.34 um over the capacitors
 PITCH = 0.44        # track pitch
 TRACK = 0.30        # track width
+RISER3 = 0.4        # met3 riser
 LANE = 1.2          # level-sense resistor pitch
 GRID = 0.005
 
@@ -141,24 +155,44 @@ def snap(v):
     return round(round(v / GRID) * GRID, 4)
 
 
+def track_y(net):
+    """Centre of a net's channel track."""
+    y = CHANNEL
+    for name in TRACKS:
+        w = WIDE.get(name, TRACK)
+        if name == net:
+            return y + w / 2
+        y += w + PITCH - TRACK
+    raise KeyError(net)
+
+
+CHANNEL_TOP = track_y(TRACKS[-1]) + TRACK / 2
+RES_Y = CHANNEL_TOP + 1.2
+LANE_Y = RES_Y + max(SIZES[r][1] for r in RESISTORS) + 1.8
+
+
 class Block:
-    """One drawn cell: shapes, risers to tracks and track spans."""
+    """One drawn cell: shapes, risers to its tracks, and the units' places."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.risers = []    # (x, y, net, layer, from_above)
         self.claims = []    # (layer, x0, y0, x1, y1, net)
-        self.width = 0.0
+        self.places = {}    # unit: (left, right)
+        self.wells = []     # (left, right)
+        self.spans = {}     # net: (left, right) of its track
+        self.row_end = 0.0
+        self.top = CHANNEL_TOP + 0.8
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                                       layer=layer[0], datatype=layer[1]))
 
-    def array(self, layer, x0, y0, x1, y1, size, space, margin_x, margin_y):
+    def array(self, layer, x0, y0, x1, y1, size, space):
         """Cuts of one size centred in a box, as many as fit."""
         pitch = size + space
-        nx = max(1, int((x1 - x0 - 2 * margin_x + space) / pitch + 1e-6))
-        ny = max(1, int((y1 - y0 - 2 * margin_y + space) / pitch + 1e-6))
+        nx = max(1, int((x1 - x0 + space) / pitch + 1e-6))
+        ny = max(1, int((y1 - y0 + space) / pitch + 1e-6))
         sx = x0 + (x1 - x0 - (nx * pitch - space)) / 2
         sy = y0 + (y1 - y0 - (ny * pitch - space)) / 2
         for i in range(nx):
@@ -174,34 +208,22 @@ class Block:
         self.claims.append((layer, x0, y0, x1, y1, net))
 
 
-def track_y(net):
-    """Centre of a net's channel track."""
-    y = CHANNEL
-    for name in TRACKS:
-        w = WIDE.get(name, TRACK)
-        if name == net:
-            return y + w / 2
-        y += w + PITCH - TRACK
-    raise KeyError(net)
-
-
-CHANNEL_TOP = track_y(TRACKS[-1]) + TRACK / 2
-
-
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
 def contact_column(b, xc, y0, y1, net):
-    """licon, li and mcon up a source or drain strip, and its met1 riser."""
-    cuts = b.array(LICON, xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06,
-                   0.17, 0.17, 0, 0)
+    """licon, li and mcon up a source or drain strip, and its met1."""
+    cuts = b.array(LICON, xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06, 0.17, 0.17)
     b.box(LI, xc - 0.085, cuts[1] - 0.08, xc + 0.085, cuts[3] + 0.08)
-    b.array(MCON, xc - 0.085, cuts[1], xc + 0.085, cuts[3], 0.17, 0.19, 0, 0)
-    b.box(MET1, xc - STRIPE / 2, y0, xc + STRIPE / 2, ROW_TOP)
-    b.riser(xc, ROW_TOP, net)
+    b.array(MCON, xc - 0.085, cuts[1], xc + 0.085, cuts[3], 0.17, 0.19)
+    if net == "vss":
+        b.box(MET1, xc - STRIPE / 2, RAIL[1] - 0.1, xc + STRIPE / 2, y1)
+    else:
+        b.box(MET1, xc - STRIPE / 2, y0, xc + STRIPE / 2, ROW_TOP)
+        b.riser(xc, ROW_TOP, net)
 
 
-def transistor(b, x0, name, unit):
+def transistor(b, x0, name):
     kind, w, l, nf, units = SIZES[name]
     drain, gate, source = NETS[name].split()
     wf = snap(w / (nf * units))
@@ -230,32 +252,44 @@ def transistor(b, x0, name, unit):
     return x0 - 0.525, x0 + width
 
 
-def tap(b, x0, kind):
-    net = "vss" if kind == "ptap" else "vdd"
+def ntap(b, x0):
     b.box(TAP, x0, 0, x0 + 0.41, 2.0)
     xc = x0 + 0.205
-    cuts = b.array(LICON, xc - 0.085, 0.12, xc + 0.085, 1.88, 0.17, 0.17, 0, 0)
+    cuts = b.array(LICON, xc - 0.085, 0.12, xc + 0.085, 1.88, 0.17, 0.17)
     b.box(LI, xc - 0.085, cuts[1] - 0.08, xc + 0.085, cuts[3] + 0.08)
-    b.array(MCON, xc - 0.085, cuts[1], xc + 0.085, cuts[3], 0.17, 0.19, 0, 0)
+    b.array(MCON, xc - 0.085, cuts[1], xc + 0.085, cuts[3], 0.17, 0.19)
     b.box(MET1, xc - STRIPE / 2, 0.06, xc + STRIPE / 2, ROW_TOP)
-    b.riser(xc, ROW_TOP, net)
-    implant = PSDM if kind == "ptap" else NSDM
-    b.box(implant, x0 - 0.125, -0.125, x0 + 0.535, 2.125)
+    b.riser(xc, ROW_TOP, "vdd")
+    b.box(NSDM, x0 - 0.125, -0.125, x0 + 0.535, 2.125)
     return x0, x0 + 0.41
 
 
-def resistor_body(b, x0, y0, w, l, vertical=True):
-    """A res_high_po body with its two heads; returns the head centres."""
+def substrate(b, x0, x1):
+    """Substrate tap and vss rail under the row, broken at the n-wells."""
+    b.box(MET1, x0, RAIL[0], x1, RAIL[1])
+    edges = [x0] + [e for left, right in b.wells for e in (left - 1.0, right + 1.0)]
+    edges.append(x1)
+    for a, c in zip(edges[::2], edges[1::2]):
+        if c - a < 1.0:
+            continue
+        b.box(TAP, a + 0.3, -1.0, c - 0.3, -0.59)
+        b.box(PSDM, a + 0.175, -1.125, c - 0.175, -0.465)
+        cuts = b.array(LICON, a + 0.42, -0.88, c - 0.42, -0.71, 0.17, 0.17)
+        b.box(LI, cuts[0] - 0.08, -0.88, cuts[2] + 0.08, -0.71)
+        b.array(MCON, cuts[0], -0.88, cuts[2], -0.71, 0.17, 0.19)
+
+
+def resistor_body(b, x0, y0, w, l, implant=True):
+    """A horizontal res_high_po with its two heads; returns its length."""
     span = l + 4.16
     slots = max(1, int(0.5 + (w - 0.33) / 0.36))
+
     def rect(layer, a0, b0, a1, b1):
-        if vertical:
-            b.box(layer, x0 + a0, y0 + b0, x0 + a1, y0 + b1)
-        else:
-            b.box(layer, x0 + b0, y0 + a0, x0 + b1, y0 + a1)
+        b.box(layer, x0 + b0, y0 + a0, x0 + b1, y0 + a1)
     rect(POLY, 0, 0, w, span)
     rect(POLYRES, 0, 2.08, w, 2.08 + l)
-    rect(RPM, -0.46, -0.2, w + 0.46, span + 0.2)
+    if implant:
+        rect(RPM, -0.46, -0.2, w + 0.46, span + 0.2)
     rect(PSDM, -0.11, -0.11, w + 0.11, span + 0.11)
     rect(NPC, -0.095, -0.095, w + 0.095, span + 0.095)
     s0 = (w - (slots * 0.36 - 0.17)) / 2
@@ -275,44 +309,44 @@ def resistor_body(b, x0, y0, w, l, vertical=True):
     return span
 
 
-def resistor(b, x0, name):
-    kind, w, l, nf, units = SIZES[name]
-    low, high = NETS[name].split()
-    span = resistor_body(b, x0, 0, w, l)
-    xc = x0 + w / 2
-    b.box(MET1, xc - STRIPE / 2, span - 2.0, xc + STRIPE / 2, ROW_TOP)
-    b.riser(xc, ROW_TOP, high)
-    xs = x0 + w + 0.35
-    b.box(MET1, x0, 0.14, xs + STRIPE / 2, 0.6)
-    b.box(MET1, xs - STRIPE / 2, 0.14, xs + STRIPE / 2, ROW_TOP)
-    b.riser(xs, ROW_TOP, low)
-    return x0 - 0.46, xs + STRIPE / 2
+def head_down(b, x, y, net):
+    """Cuts from a resistor head to a met3 riser down to the channel."""
+    b.box(VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    b.box(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    b.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    b.box(MET3, x - RISER3 / 2, y - 0.2, x + RISER3 / 2, y + 0.2)
+    b.riser(x, y + 0.2, net, MET3, above=True)
 
 
-def place_row(b, row, x=0.6):
-    """Units left to right; n-well boxes between 'well' marks."""
-    well_from, last = None, None
-    for item in row.split():
-        if item == "well":
-            if well_from is None:
-                x += WELL_GAP - GAP
-                well_from = x - 0.4
-            else:
-                b.box(NWELL, well_from, -0.6, last + 0.4, ROW_TOP - 0.4)
-                well_from = None
-                x = last + 0.4 + WELL_GAP
-            continue
-        if item in ("ptap", "ntap"):
-            left, right = tap(b, x, item)
-        elif SIZES[item.split(".")[0]][0] == "r":
-            left, right = resistor(b, x + 0.6, item)
-            right += 0.5
-        else:
-            name, unit = item.split(".")
-            left, right = transistor(b, x + 0.525, name, int(unit))
-        last = right
-        x = right + GAP
+def resistors(b, x):
+    """Short resistors in a row above the channel."""
+    for name in RESISTORS:
+        kind, w, l, nf, units = SIZES[name]
+        low, high = NETS[name].split()
+        span = resistor_body(b, x, RES_Y, w, l)
+        yc = RES_Y + w / 2
+        head_down(b, x + 1.0, yc, low)
+        head_down(b, x + span - 1.0, yc, high)
+        x += span + 1.4
     return x
+
+
+def lanes(b, x0):
+    """Level-sense resistors: two series segments each, staggered."""
+    for k, name in enumerate(("rcp", "rcn")):
+        kind, w, l, nf, units = SIZES[name]
+        end, common = NETS[name].split()
+        seg = l / units
+        ys = [LANE_Y + (2 * k + i) * LANE for i in (0, 1)]
+        xs = [x0 - (2 * k + i) * 0.8 for i in (0, 1)]
+        for yy, xx, net in zip(ys, xs, (end, common)):
+            span = resistor_body(b, xx, yy, w, seg, implant=False)
+            head_down(b, xx + 1.0, yy + w / 2, net)
+        right = min(xs) + span
+        b.box(LI, right - 1.2, ys[0], right - 0.4, ys[1] + w)
+    b.box(RPM, x0 - 3 * 0.8 - 0.2, LANE_Y - 0.46, x0 + span + 0.2,
+          LANE_Y + 3 * LANE + w + 0.46)
+    b.top = LANE_Y + 3 * LANE + 0.35 + 1.0
 
 
 def capacitor(b, x0, y0, name):
@@ -321,32 +355,34 @@ def capacitor(b, x0, y0, name):
     top, bottom = NETS[name].split()
     b.box(CAPM, x0, y0, x0 + w, y0 + l)
     b.box(MET3, x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
-    b.array(VIA3, x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, 0.2, 0.2, 0, 0)
+    b.array(VIA3, x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, 0.2, 0.2)
     b.box(MET4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
-    xb = x0 + 0.6
-    b.box(MET3, xb - 0.5, y0 + l, xb + 0.5, track_y(bottom) + 0.5)
-    b.riser(xb, y0 + l, bottom, MET3)
-    xt = x0 + w - 0.8
-    b.box(MET4, xt - 0.5, y0 + l - 0.5, xt + 0.5, track_y(top) + 0.5)
-    b.riser(xt, y0 + l, top, MET4)
+    b.riser(x0 + 0.6, y0 + l, bottom, MET3)
+    b.riser(x0 + w - 0.8, y0 + l - 0.5, top, MET4)
 
 
-def lanes(b, x0):
-    """Level-sense resistors: two series segments each, above the channel."""
-    y = CHANNEL_TOP + 1.2
-    for k, name in enumerate(("rcp", "rcn")):
-        kind, w, l, nf, units = SIZES[name]
-        end, common = NETS[name].split()
-        seg = l / units
-        ys = [y + (2 * k) * LANE, y + (2 * k + 1) * LANE]
-        xs = [x0 - (2 * k) * 0.8, x0 - (2 * k + 1) * 0.8]
-        for yy, xx in zip(ys, xs):
-            resistor_body(b, xx, yy, w, seg, vertical=False)
-        right = [xx + seg + 4.16 for xx in xs]
-        b.box(LI, min(right) - 1.2, ys[0], min(right) - 0.4, ys[1] + w)
-        for yy, xx, net in zip(ys, xs, (end, common)):
-            b.riser(xx + 0.2 + STRIPE / 2, yy + w, net, MET1, above=True)
-    return y + 4 * LANE
+def place_row(b, row, x=2.4):
+    """Units left to right, n-wells between 'well' marks, tap underneath."""
+    well_from, last = None, x
+    for item in row.split():
+        if item == "well":
+            if well_from is None:
+                x += WELL_GAP - GAP
+                well_from = x - 0.4
+            else:
+                b.box(NWELL, well_from, -0.3, last + 0.4, ROW_TOP - 0.4)
+                b.wells.append((well_from, last + 0.4))
+                well_from = None
+                x = last + 0.4 + WELL_GAP
+            continue
+        if item == "ntap":
+            left, right = ntap(b, x)
+        else:
+            left, right = transistor(b, x + 0.525, item.split(".")[0])
+        b.places[item] = (left, right)
+        last = right
+        x = right + GAP
+    b.row_end = x
 
 
 # ----------------------------------------------------------------------------
@@ -359,41 +395,41 @@ def via_stack(b, x, y, upper):
         b.box(MET1, x - STRIPE / 2, y - 0.16, x + STRIPE / 2, y + 0.16)
         return
     b.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    b.box(MET3, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    b.box(MET3, x - 0.2, y - 0.31, x + 0.2, y + 0.31)
     if upper == MET4:
         b.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
-def channel(b, width, left=(), right=()):
+def channel(b, width, spans=None):
     """Risers end on their nets' tracks; tracks span their risers."""
-    spans = {}
+    found = {}
     for x, y0, net, layer, above in b.risers:
         y = track_y(net)
-        if layer == MET1:
-            lo, hi = (y - 0.16, y0) if above else (y0, y + 0.16)
-            b.box(MET1, x - STRIPE / 2, lo, x + STRIPE / 2, hi)
-            b.claim(MET1, x - STRIPE / 2, lo, x + STRIPE / 2, hi, net)
-        else:
-            b.claim(layer, x - 0.5, y0, x + 0.5, y + 0.5, net)
-            b.claim(MET3, x - 0.5, y - 0.5, x + 0.5, y + 0.5, net)
+        lo, hi = (y - 0.2, y0) if above else (y0, y + 0.2)
+        half = STRIPE / 2 if layer == MET1 else RISER3 / 2 + 0.05 * (layer == MET4)
+        b.box(layer, x - half, lo, x + half, hi)
+        b.claim(layer, x - half, lo, x + half, hi, net)
+        if layer == MET4:
+            b.claim(MET3, x - 0.2, y - 0.31, x + 0.2, y + 0.31, net)
         via_stack(b, x, y, layer)
-        lo, hi = spans.get(net, (x, x))
-        spans[net] = (min(lo, x), max(hi, x))
-    for net in TRACKS:
-        if net in BUSES:
-            spans[net] = (0, width)
-        if net not in spans:
-            continue
-        lo, hi = spans[net]
-        lo = 0 if net in left else lo - 0.5
-        hi = width if net in right else hi + 0.5
+        left, right = found.get(net, (x, x))
+        found[net] = (min(left, x), max(right, x))
+    for net, (left, right) in (spans or {}).items():
+        left0, right0 = found.get(net, (left, right))
+        found[net] = (min(left, left0), max(right, right0))
+    for net, (left, right) in found.items():
+        if net in STRAPS:
+            right = strap_places(width)[1]
         y, h = track_y(net), WIDE.get(net, TRACK) / 2
-        b.box(MET2, lo, y - h, hi, y + h)
+        b.box(MET2, left - 0.5, y - h, right + 0.5, y + h)
+        b.spans[net] = (left, right)
+    b.box(MET1, 0, RAIL[0], strap_places(width)[1] + 0.5, RAIL[1])
+    substrate(b, 0, b.row_end)
     check(b)
 
 
 def check(b):
-    """Stop on two nets' risers that meet on one layer."""
+    """Stop on two nets' wires that meet on one layer."""
     space = {MET1: 0.14, MET3: 0.3, MET4: 0.3}
     for i, (layer, x0, y0, x1, y1, net) in enumerate(b.claims):
         for layer2, u0, v0, u1, v1, net2 in b.claims[:i]:
@@ -404,20 +440,13 @@ def check(b):
                          f"x={x0:.2f} y={y0:.2f} on {layer}")
 
 
-def jog(b, x):
-    """Link from the previous block's outputs onto this block's inputs."""
-    for out, inp in (("outp", "inp"), ("outn", "inn")):
-        yo, yi = track_y(out), track_y(inp)
-        b.box(MET2, 0, yo - TRACK / 2, x + 0.5, yo + TRACK / 2)
-        via_stack(b, x, yo, MET1)
-        via_stack(b, x, yi, MET1)
-        b.box(MET1, x - STRIPE / 2, min(yo, yi) - 0.16, x + STRIPE / 2,
-              max(yo, yi) + 0.16)
-        b.claim(MET1, x - STRIPE / 2, min(yo, yi) - 0.16, x + STRIPE / 2,
-                max(yo, yi) + 0.16, inp)
-        b.box(MET2, x - 0.5, yi - TRACK / 2, x + 0.5, yi + TRACK / 2)
-        x += 0.8
-    return (x - 1.6, x - 0.8)
+def link(b, x, net, up):
+    """A met3 link from the block's lower or upper edge to a track."""
+    y = track_y(net)
+    lo, hi = (y - 0.2, b.top) if up else (BOTTOM, y + 0.2)
+    b.box(MET3, x - RISER3 / 2, lo, x + RISER3 / 2, hi)
+    b.claim(MET3, x - RISER3 / 2, lo, x + RISER3 / 2, hi, net)
+    via_stack(b, x, y, MET3)
 
 
 # ----------------------------------------------------------------------------
@@ -425,60 +454,118 @@ def jog(b, x):
 # ----------------------------------------------------------------------------
 def delay_cell():
     b = Block("delay_cell")
-    jog(b, 0.6)
-    for name, x in CAPS_AT.items():
-        capacitor(b, x, 1.0, name)
-    width = place_row(b, CELL_ROW, 2.2)
-    lanes(b, LANES_AT + 3.2)
-    channel(b, width, left=("inp", "inn", "filterp", "filtern"),
-            right=("outp", "outn"))
-    b.width = width
+    place_row(b, CELL_ROW)
+    x, caps = b.places[CAPS_FROM][0], {}
+    for name in CAPS:
+        capacitor(b, x, 0.0, name)
+        caps[name] = x
+        x += SIZES[name][1] + CAP_SPACE
+    resistors(b, 2.4)
+    lanes(b, caps[LANES_OVER] + 3.3)
+    for x, inp, out in zip(LINKS, ("inp", "inn"), ("outp", "outn")):
+        link(b, x, inp, up=False)
+        link(b, x, out, up=True)
     return b
 
 
-def head():
+def filter_links(cell):
+    """Where cell 1's filtered pair runs down to the loop in the head."""
+    return [(cell.places[unit][1] + 0.35, net) for unit, net in FILTER_LINKS]
+
+
+def head(cell):
+    """Bias diodes and the loop's filtered-level pair, under cell 1."""
     b = Block("line_head")
-    width = place_row(b, HEAD_ROW)
-    channel(b, width, right=("filterp", "filtern"))
-    b.width = width
+    place_row(b, HEAD_ROW)
+    for x, out in zip(LINKS, ("outp", "outn")):
+        link(b, x, out, up=True)
     return b
 
 
-def tail():
+def tail(cell):
+    """The loop's tap-4 half, mirror and the dummy load, over cell 4."""
     b = Block("line_tail")
-    jog(b, 0.6)
-    width = place_row(b, TAIL_ROW, 2.2)
-    channel(b, width, left=("inp", "inn"))
-    b.width = width
+    place_row(b, TAIL_ROW)
+    for x, inp in zip(LINKS, ("inp", "inn")):
+        link(b, x, inp, up=False)
     return b
 
 
-def label(top, layer, x, y, text):
-    top.add(gdstk.rectangle((x - 0.07, y - 0.07), (x + 0.07, y + 0.07),
-                            layer=PIN[layer][0], datatype=PIN[layer][1]))
-    top.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0],
-                        texttype=TEXT[layer][1]))
+def label(top, x, y, text):
+    top.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1),
+                            layer=70, datatype=16))
+    top.add(gdstk.Label(text, (x, y), layer=70, texttype=5))
+
+
+def strap_places(width):
+    """Centre and half width of each strap, and the right edge of them all."""
+    places, x = {}, width + 0.3
+    for net in STRAPS:
+        half = 0.5 if net in ("vss", "vdd") else 0.25
+        places[net] = (x + half, half)
+        x += 2 * half + 0.3
+    return places, x
+
+
+def straps(top, stack, bases, width):
+    """Met3 straps up the right side, one a bus, with cuts to each block."""
+    y0, y1 = bases[0] + BOTTOM, bases[-1] + stack[-1].top
+    for net, (x, half) in strap_places(width)[0].items():
+        top.add(gdstk.rectangle((x - half, y0), (x + half, y1), layer=70,
+                                datatype=20))
+        for b, base in zip(stack, bases):
+            if net == "vss":
+                y = base + sum(RAIL) / 2
+                cuts = [(VIA, 0.075, 0.32), (MET2, 0.4, 0.0), (VIA2, 0.1, 0.0)]
+            elif net in b.spans:
+                y = base + track_y(net)
+                cuts = [(VIA2, 0.1, 0.0)]
+            else:
+                continue
+            for layer, size, _ in cuts:
+                for dx in ((-0.25, 0.25) if net == "vss" and layer != MET2 else (0,)):
+                    top.add(gdstk.rectangle((x + dx - size, y - size),
+                                            (x + dx + size, y + size),
+                                            layer=layer[0], datatype=layer[1]))
+        label(top, x, bases[0] + 1.0, net)
 
 
 def build(cells=4):
     lib = gdstk.Library("crest_delay", unit=1e-6, precision=1e-9)
-    blocks = [head(), delay_cell(), tail()]
+    cell = delay_cell()
+    first, last = head(cell), tail(cell)
+    width = max(b.row_end for b in (cell, first, last)) + 0.5
+    down = filter_links(cell)
+    ends = {net: (x, x) for x, net in down}
+    ends.update({net: (x, x) for x, net in zip(LINKS * 2, "inp inn outp outn".split())})
+    channel(cell, width, ends)
+    # Taps see equal wire: the head carries a cell's output track and the
+    # tail a cell's input track.
+    spans = {net: cell.spans[net] for net in ("outp", "outn")}
+    spans.update({net: (x, x) for x, net in down})
+    channel(first, width, spans)
+    channel(last, width, {net: cell.spans[net] for net in ("inp", "inn")})
+
     top = gdstk.Cell("delay_line")
-    x = 0.0
-    sequence = [blocks[0]] + [blocks[1]] * cells + [blocks[2]]
-    taps = ["inp inn", "t1p t1n", "t2p t2n", "t3p t3n", "t4p t4n"]
-    for k, b in enumerate(sequence):
-        top.add(gdstk.Reference(b.cell, (x, 0)))
-        if 0 < k <= len(taps):
-            p, n = taps[k - 1].split()
-            label(top, MET1, x + 0.6, track_y("inp"), p)
-            label(top, MET1, x + 1.4, track_y("inn"), n)
-        x += b.width
-    for net, port in (("vss", "vss"), ("vdd", "vdd"), ("ibias", "ibias"),
-                      ("ibcm", "ibcm"), ("dly0", "dly0"), ("dly1", "dly1"),
-                      ("dly2", "dly2"), ("dly3", "dly3"), ("dly4", "dly4")):
-        label(top, MET2, 0.2, track_y(net), port)
-    for b in blocks:
+    stack, bases, y = [first] + [cell] * cells + [last], [], 0.0
+    for b in stack:
+        bases.append(y - BOTTOM)
+        top.add(gdstk.Reference(b.cell, (0, bases[-1])))
+        y = bases[-1] + b.top
+    for x, text in zip(LINKS, ("inp", "inn")):
+        label(top, x, bases[1] + 0.5, text)
+    for k in range(1, cells + 1):
+        for x, text in zip(LINKS, (f"t{k}p", f"t{k}n")):
+            label(top, x, bases[k] + stack[k].top - 0.6, text)
+    for x, net in down:
+        y0, y1 = bases[0] + track_y(net) - 0.2, bases[1] + track_y(net) + 0.2
+        top.add(gdstk.rectangle((x - RISER3 / 2, y0), (x + RISER3 / 2, y1),
+                                layer=70, datatype=20))
+        for y in (y0 + 0.2, y1 - 0.2):
+            top.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1),
+                                    layer=VIA2[0], datatype=VIA2[1]))
+    straps(top, stack, bases, width)
+    for b in (first, cell, last):
         lib.add(b.cell)
     lib.add(top)
     return lib
@@ -489,6 +576,5 @@ if __name__ == "__main__":
     out.parent.mkdir(parents=True, exist_ok=True)
     lib = build()
     lib.write_gds(out)
-    top = lib.top_level()[0]
-    (x0, y0), (x1, y1) = top.bounding_box()
+    (x0, y0), (x1, y1) = lib.top_level()[0].bounding_box()
     print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
