@@ -67,5 +67,9 @@ signoff: venv
 layout: venv
 	$(PYTHON) layout/delay_line.py build/layout/delay_line.gds
 
+layout-png: layout
+	klayout -b -r layout/plot.py -rd gds=build/layout/delay_line.gds \
+	    -rd png=doc/layout.png -rd width=600
+
 clean:
 	rm -rf build

@@ -106,12 +106,11 @@ TAIL_ROW = """sap.0 dop.0 don.0 san.0 st.0 dto.0 well ntap pb.0 pa.0 ntap
 # Resistors lie above the channel, left to right, and the level-sense pair
 # in lanes above them, from their right
 RESISTORS = "rs1 rlp rln rfp rfn".split()
-# MIM capacitors sit over the gyrator, left to right from this unit
+# MIM capacitors sit over the lanes, left to right from this far past the
+# lanes' risers
 CAPS = "cx cb4 cb3".split()
-CAPS_FROM = "g2p.0"
+CAPS_AFTER = 2.2
 CAP_SPACE = 1.6
-# The lanes' risers come down between this capacitor's two risers
-LANES_OVER = "cb4"
 
 # Channel tracks from the bottom. The nets that set the delay take the
 # shortest risers, and a quiet net lies between the two halves of each pair.
@@ -133,8 +132,7 @@ POLYRES, LI, MCON, MET1, VIA = (66, 13), (67, 20), (67, 44), (68, 20), (68, 44)
 MET2, VIA2, MET3, VIA3, MET4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM, NSDM, PSDM, LVTN, NPC, RPM = ((89, 44), (93, 44), (94, 20), (125, 44),
                                     (95, 20), (86, 20))
-TEXT = {MET1: (68, 5), MET2: (69, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16)}
+PIN, TEXT = (70, 16), (70, 5)
 
 SD = 0.29           # source or drain strip between gates
 GAP = 0.7           # between units
@@ -142,8 +140,8 @@ WELL_GAP = 1.6      # n-well edge to an n unit
 STRIPE = 0.26       # met1 riser
 RAIL = (-1.5, -0.35)  # vss rail over the substrate tap
 BOTTOM = -1.6       # block edge
-ROW_TOP = 7.8       # risers start here
-CHANNEL = 8.8       # first track, 1.34 um over the capacitors
+ROW_TOP = 6.6       # risers start here
+CHANNEL = 7.2       # first track
 PITCH = 0.44        # track pitch
 TRACK = 0.30        # track width
 RISER3 = 0.4        # met3 riser
@@ -153,6 +151,11 @@ GRID = 0.005
 
 def snap(v):
     return round(round(v / GRID) * GRID, 4)
+
+
+def shape(layer, x0, y0, x1, y1):
+    return gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                           layer=layer[0], datatype=layer[1])
 
 
 def track_y(net):
@@ -185,8 +188,7 @@ class Block:
         self.top = CHANNEL_TOP + 0.8
 
     def box(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                                      layer=layer[0], datatype=layer[1]))
+        self.cell.add(shape(layer, x0, y0, x1, y1))
 
     def array(self, layer, x0, y0, x1, y1, size, space):
         """Cuts of one size centred in a box, as many as fit."""
@@ -347,18 +349,19 @@ def lanes(b, x0):
     b.box(RPM, x0 - 3 * 0.8 - 0.2, LANE_Y - 0.46, x0 + span + 0.2,
           LANE_Y + 3 * LANE + w + 0.46)
     b.top = LANE_Y + 3 * LANE + 0.35 + 1.0
+    return x0 + 1.0
 
 
 def capacitor(b, x0, y0, name):
-    """MIM square; bottom plate up in met3, top plate up in met4."""
+    """MIM square; both plates run down to the channel, in met3 and met4."""
     kind, w, l, nf, units = SIZES[name]
     top, bottom = NETS[name].split()
     b.box(CAPM, x0, y0, x0 + w, y0 + l)
     b.box(MET3, x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
     b.array(VIA3, x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, 0.2, 0.2)
     b.box(MET4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
-    b.riser(x0 + 0.6, y0 + l, bottom, MET3)
-    b.riser(x0 + w - 0.8, y0 + l - 0.5, top, MET4)
+    b.riser(x0 + 0.6, y0, bottom, MET3, above=True)
+    b.riser(x0 + w - 0.8, y0 + 0.5, top, MET4, above=True)
 
 
 def place_row(b, row, x=2.4):
@@ -370,7 +373,7 @@ def place_row(b, row, x=2.4):
                 x += WELL_GAP - GAP
                 well_from = x - 0.4
             else:
-                b.box(NWELL, well_from, -0.3, last + 0.4, ROW_TOP - 0.4)
+                b.box(NWELL, well_from, -0.3, last + 0.4, ROW_TOP - 0.2)
                 b.wells.append((well_from, last + 0.4))
                 well_from = None
                 x = last + 0.4 + WELL_GAP
@@ -455,13 +458,10 @@ def link(b, x, net, up):
 def delay_cell():
     b = Block("delay_cell")
     place_row(b, CELL_ROW)
-    x, caps = b.places[CAPS_FROM][0], {}
+    x = lanes(b, resistors(b, 2.4) + 3.0) + CAPS_AFTER
     for name in CAPS:
-        capacitor(b, x, 0.0, name)
-        caps[name] = x
+        capacitor(b, x, CHANNEL_TOP + 1.5, name)
         x += SIZES[name][1] + CAP_SPACE
-    resistors(b, 2.4)
-    lanes(b, caps[LANES_OVER] + 3.3)
     for x, inp, out in zip(LINKS, ("inp", "inn"), ("outp", "outn")):
         link(b, x, inp, up=False)
         link(b, x, out, up=True)
@@ -473,7 +473,7 @@ def filter_links(cell):
     return [(cell.places[unit][1] + 0.35, net) for unit, net in FILTER_LINKS]
 
 
-def head(cell):
+def head():
     """Bias diodes and the loop's filtered-level pair, under cell 1."""
     b = Block("line_head")
     place_row(b, HEAD_ROW)
@@ -482,7 +482,7 @@ def head(cell):
     return b
 
 
-def tail(cell):
+def tail():
     """The loop's tap-4 half, mirror and the dummy load, over cell 4."""
     b = Block("line_tail")
     place_row(b, TAIL_ROW)
@@ -492,9 +492,9 @@ def tail(cell):
 
 
 def label(top, x, y, text):
-    top.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1),
-                            layer=70, datatype=16))
-    top.add(gdstk.Label(text, (x, y), layer=70, texttype=5))
+    """A port on met3, in the top cell."""
+    top.add(shape(PIN, x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.add(gdstk.Label(text, (x, y), layer=TEXT[0], texttype=TEXT[1]))
 
 
 def strap_places(width):
@@ -511,29 +511,26 @@ def straps(top, stack, bases, width):
     """Met3 straps up the right side, one a bus, with cuts to each block."""
     y0, y1 = bases[0] + BOTTOM, bases[-1] + stack[-1].top
     for net, (x, half) in strap_places(width)[0].items():
-        top.add(gdstk.rectangle((x - half, y0), (x + half, y1), layer=70,
-                                datatype=20))
+        top.add(shape(MET3, x - half, y0, x + half, y1))
         for b, base in zip(stack, bases):
             if net == "vss":
                 y = base + sum(RAIL) / 2
-                cuts = [(VIA, 0.075, 0.32), (MET2, 0.4, 0.0), (VIA2, 0.1, 0.0)]
+                top.add(shape(MET2, x - 0.4, y - 0.4, x + 0.4, y + 0.4))
+                for dx in (-0.25, 0.25):
+                    top.add(shape(VIA, x + dx - 0.075, y - 0.075, x + dx + 0.075,
+                                  y + 0.075))
+                    top.add(shape(VIA2, x + dx - 0.1, y - 0.1, x + dx + 0.1,
+                                  y + 0.1))
             elif net in b.spans:
                 y = base + track_y(net)
-                cuts = [(VIA2, 0.1, 0.0)]
-            else:
-                continue
-            for layer, size, _ in cuts:
-                for dx in ((-0.25, 0.25) if net == "vss" and layer != MET2 else (0,)):
-                    top.add(gdstk.rectangle((x + dx - size, y - size),
-                                            (x + dx + size, y + size),
-                                            layer=layer[0], datatype=layer[1]))
+                top.add(shape(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1))
         label(top, x, bases[0] + 1.0, net)
 
 
 def build(cells=4):
     lib = gdstk.Library("crest_delay", unit=1e-6, precision=1e-9)
     cell = delay_cell()
-    first, last = head(cell), tail(cell)
+    first, last = head(), tail()
     width = max(b.row_end for b in (cell, first, last)) + 0.5
     down = filter_links(cell)
     ends = {net: (x, x) for x, net in down}
@@ -559,11 +556,9 @@ def build(cells=4):
             label(top, x, bases[k] + stack[k].top - 0.6, text)
     for x, net in down:
         y0, y1 = bases[0] + track_y(net) - 0.2, bases[1] + track_y(net) + 0.2
-        top.add(gdstk.rectangle((x - RISER3 / 2, y0), (x + RISER3 / 2, y1),
-                                layer=70, datatype=20))
+        top.add(shape(MET3, x - RISER3 / 2, y0, x + RISER3 / 2, y1))
         for y in (y0 + 0.2, y1 - 0.2):
-            top.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1),
-                                    layer=VIA2[0], datatype=VIA2[1]))
+            top.add(shape(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1))
     straps(top, stack, bases, width)
     for b in (first, cell, last):
         lib.add(b.cell)

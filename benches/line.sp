@@ -1,0 +1,200 @@
+line bench
+* ============================================================================
+* line.sp    Tap delays of the drawn line on the lane's PAM4 edge
+* ============================================================================
+
+.include ../spice/delay_line.sp
+.include ../spice/delay_cell.sp
+
+.param vsupply = {vdd}
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+* The gm pin takes the 50 uA that its diode is sized for. The ir pin follows
+* the bias block's law, 0.306*vdd across a res_high_po W=1 L=33, so that
+* each cell's output common mode holds at every resistor corner as in the
+* lane, where the CTLE ahead of cell 1 follows the same law.
+vdd      vdd    0      {vsupply}
+igm      vdd    ibias  50u
+virref   irref  0      {0.306*vsupply}
+virsense irref  irres  0
+xirres   irres  0      0      sky130_fd_pr__res_high_po w=1 l=33
+fir      vdd    ibcm   virsense 1
+
+* ----------------------------------------------------------------------------
+* CTLE as a source
+* ----------------------------------------------------------------------------
+* The full -3 to +3 PAM4 transition as the CTLE delivers it in the lane at
+* tt, behind the channel, pads and termination: settled levels of -120 and
+* +120 mV differential about 0.7215*vdd (1.30 V), and a 20-80 % edge of
+* 332 ps, drawn as a 553 ps ramp. Each side sees the CTLE's 660 ohm load
+* resistor. Edges are centred at 2 and 6 ns.
+.param vcm = {0.7215*vsupply}
+.param vhalf = 0.060
+vsrcp    srcp   0      pwl(0 {vcm-vhalf} 1.7235n {vcm-vhalf} 2.2765n {vcm+vhalf}
++                          5.7235n {vcm+vhalf} 6.2765n {vcm-vhalf})
+vsrcn    srcn   0      pwl(0 {vcm+vhalf} 1.7235n {vcm+vhalf} 2.2765n {vcm-vhalf}
++                          5.7235n {vcm-vhalf} 6.2765n {vcm+vhalf})
+rsrcp    srcp   inp    660
+rsrcn    srcn   inn    660
+
+* ----------------------------------------------------------------------------
+* Line
+* ----------------------------------------------------------------------------
+vd4      dly4   0      0
+vd3      dly3   0      0
+vd2      dly2   0      0
+vd1      dly1   0      0
+vd0      dly0   0      0
+xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0
++        ibcm ibias vdd 0 delay_line
+
+.control
+set num_threads=1
+let vsup = @vdd[dc]
+set vs = "$&vsup"
+option klu noinit
+
+* ----------------------------------------------------------------------------
+* Search for the code nearest 375 ps
+* ----------------------------------------------------------------------------
+* As in the delay bench: five halving passes keep the highest code whose
+* mean section delay stays under 375 ps, then that code and the next one up
+* are compared by their largest distance from 375 ps.
+set code = 0
+set step = 16
+set pass = 0
+set best = -1
+set bestmiss = 1e9
+dowhile $pass < 7
+  if $pass < 5
+    let trial = $code + $step
+  else
+    if $pass = 5
+      let trial = $code
+    else
+      let trial = $code + 1
+    end
+  end
+  if trial gt 31
+    let trial = 31
+  end
+  set trialv = "$&trial"
+  let b4 = floor(trial/16)
+  let b3 = floor(trial/8)-2*floor(trial/16)
+  let b2 = floor(trial/4)-2*floor(trial/8)
+  let b1 = floor(trial/2)-2*floor(trial/4)
+  let b0 = trial-2*floor(trial/2)
+  alter vd4 dc = b4*$vs
+  alter vd3 dc = b3*$vs
+  alter vd2 dc = b2*$vs
+  alter vd1 dc = b1*$vs
+  alter vd0 dc = b0*$vs
+
+  tran 5p 10n 0 20p
+
+  * Edge check
+  * Every tap must cross zero exactly once in each half, in the direction of
+  * the input edge, and settle beyond a quarter of tap 0's level; a tap that
+  * rings through zero, latches or stays near zero stops the bench. The
+  * line's loss is judged by the cell's gain rows, not here.
+  let n = length(time)
+  let tedge = time[1,n-1]
+  let inrise = (tedge ge 1n) and (tedge lt 5.5n)
+  let infall = tedge ge 5.5n
+  let x0 = v(inp)-v(inn)
+  meas tran lvlhigh find x0 at=5.5n
+  meas tran lvllow find x0 at=10n
+  let lvl = 0.5*abs(lvlhigh)
+  if abs(lvllow) lt abs(lvlhigh)
+    let lvl = 0.5*abs(lvllow)
+  end
+  foreach tap 0 1 2 3 4
+    if $tap = 0
+      let x = v(inp)-v(inn)
+    else
+      let x = v(t{$tap}p)-v(t{$tap}n)
+    end
+    let side = x gt 0
+    let turn = side[1,n-1] - side[0,n-2]
+    let up = (turn gt 0.5) and inrise
+    let down = (turn lt -0.5) and inrise
+    let riseup = mean(up)*length(up)
+    let risedown = mean(down)*length(down)
+    let up = (turn gt 0.5) and infall
+    let down = (turn lt -0.5) and infall
+    let fallup = mean(up)*length(up)
+    let falldown = mean(down)*length(down)
+    meas tran xhigh find x at=5.5n
+    meas tran xlow find x at=10n
+    let clean = (riseup = 1) and (risedown = 0) and (fallup = 0) and (falldown = 1)
+    let settled = (xhigh gt 0.5*lvl) and (xlow lt -0.5*lvl)
+    if (clean = 0) or (settled = 0)
+      echo "tap $tap at code $trialv is not a clean edge: $&riseup rising and $&risedown falling crossings from 1 to 5.5 ns, $&fallup rising and $&falldown falling after, levels $&xhigh and $&xlow V against tap 0's $&lvlhigh and $&lvllow V"
+      quit 1
+    end
+    meas tran rise{$tap} when x=0 rise=1 from=1n to=5.5n
+    meas tran fall{$tap} when x=0 fall=1 from=5.5n
+  end
+  let d1 = 0.5e12*((rise1-rise0)+(fall1-fall0))
+  let d2 = 0.5e12*((rise2-rise1)+(fall2-fall1))
+  let d3 = 0.5e12*((rise3-rise2)+(fall3-fall2))
+  let d4 = 0.5e12*((rise4-rise3)+(fall4-fall3))
+  let dtap = vector(4)
+  let dtap[0] = d1
+  let dtap[1] = d2
+  let dtap[2] = d3
+  let dtap[3] = d4
+  let dmid = (vecmin(dtap)+vecmax(dtap))/2
+  let miss = abs(vecmin(dtap)-375)
+  if abs(vecmax(dtap)-375) gt miss
+    let miss = abs(vecmax(dtap)-375)
+  end
+  echo "code $trialv delays $&d1 $&d2 $&d3 $&d4"
+
+  if $pass < 5
+    if dmid lt 375
+      set code = $trialv
+    end
+    let half = $step/2
+    set step = "$&half"
+  else
+    if ($best lt 0) or (miss lt $bestmiss)
+      set best = $trialv
+      set bestmiss = "$&miss"
+      set bd1 = "$&d1"
+      set bd2 = "$&d2"
+      set bd3 = "$&d3"
+      set bd4 = "$&d4"
+      let supply = -1000*vdd#branch[n-1]
+      set bsupply = "$&supply"
+      meas tran t20 when x0=-1.2*lvl rise=1 from=1n to=5.5n
+      meas tran t80 when x0=1.2*lvl rise=1 from=1n to=5.5n
+      let edge = 1e12*(t80-t20)
+      set bedge = "$&edge"
+    end
+  end
+  let next = $pass + 1
+  set pass = "$&next"
+end
+
+* ----------------------------------------------------------------------------
+* Figures at the chosen code
+* ----------------------------------------------------------------------------
+let d = vector(4)
+let d[0] = $bd1
+let d[1] = $bd2
+let d[2] = $bd3
+let d[3] = $bd4
+let dmin = vecmin(d)
+let dmax = vecmax(d)
+echo "line_code = $best"
+echo "delay_min_ps = $&dmin"
+echo "delay_max_ps = $&dmax"
+echo "delay_error_ps = $bestmiss"
+echo "input_edge_ps = $bedge"
+echo "line_current_ma = $bsupply"
+.endc
+
+.end
