@@ -190,9 +190,9 @@ foreach shift 0 1
   end
   if needed
     alterparam code = $trimv
-    set lo = -0.006
-    set hi = 0.006
-    repeat 8
+    set lo = -0.064
+    set hi = 0.064
+    repeat 12
       let mid = ($lo + $hi)/2
       set midv = "$&mid"
       alterparam before = $midv
@@ -208,7 +208,7 @@ foreach shift 0 1
       destroy all
     end
     let residual = ($lo + $hi)/2
-    if abs(residual) > 0.0058
+    if abs(residual) > 0.0635
       let failed = search_at_window_edge
     end
     if $shift = 0
