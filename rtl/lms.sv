@@ -2,8 +2,9 @@
 // lms.sv    Sign-sign LMS of tap weights and levels
 // ============================================================================
 // Weights are held with 8 fraction bits below a code, levels with 4. Each
-// cycle takes the updates of its four even samples together. A stage holds
-// one carry chain at most, to keep paths short at the slow corner.
+// cycle takes the updates of its four even samples together. No stage holds
+// a carry chain longer than about eight bits, to keep paths short at the
+// slow corner.
 
 module lms (
     input  logic        clk,
@@ -177,85 +178,127 @@ module lms (
     end
 
     // ------------------------------------------------------------------------
-    // Stage 2: sums over the four samples
+    // Stage 2: counts of rising and falling terms
     // ------------------------------------------------------------------------
-    // Each sum is twice its count of up terms less the count of samples that
-    // update, taken apart into a magnitude of 0 to 4 and a sign.
-    function automatic logic [3:0] sum_of(input logic [3:0] up, input logic [3:0] all);
-        logic [2:0] rising;
-        logic [2:0] falling;
-        rising  = {2'b0, up[0] & all[0]} + {2'b0, up[1] & all[1]}
-                + {2'b0, up[2] & all[2]} + {2'b0, up[3] & all[3]};
-        falling = {2'b0, ~up[0] & all[0]} + {2'b0, ~up[1] & all[1]}
-                + {2'b0, ~up[2] & all[2]} + {2'b0, ~up[3] & all[3]};
-        return (rising >= falling) ? {1'b0, rising - falling} : {1'b1, falling - rising};
-    endfunction
-
     function automatic logic [2:0] count_of(input logic [3:0] value);
         return {2'b0, value[0]} + {2'b0, value[1]} + {2'b0, value[2]} + {2'b0, value[3]};
+    endfunction
+
+    logic [2:0] level_rising;
+    logic [2:0] level_falling;
+    logic [2:0] side_rising  [TAPS];
+    logic [2:0] side_falling [TAPS];
+    logic [2:0] update_total;
+    logic       polarity_2;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            level_rising  <= '0;
+            level_falling <= '0;
+            update_total  <= '0;
+            polarity_2    <= 1'b1;
+            for (int t = 0; t < TAPS; t++) begin
+                side_rising[t]  <= '0;
+                side_falling[t] <= '0;
+            end
+        end else begin
+            level_rising  <= init ? 3'd0 : count_of( level_up_q & eligible_q);
+            level_falling <= init ? 3'd0 : count_of(~level_up_q & eligible_q);
+            update_total  <= init ? 3'd0 : count_of(eligible_q);
+            polarity_2    <= polarity_1;
+            for (int t = 0; t < TAPS; t++) begin
+                side_rising[t]  <= init ? 3'd0 : count_of( side_up_q[t] & eligible_q);
+                side_falling[t] <= init ? 3'd0 : count_of(~side_up_q[t] & eligible_q);
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 3: sums as magnitude and sign
+    // ------------------------------------------------------------------------
+    // Each sum is its count of up terms less its count of down terms, a
+    // magnitude of 0 to 4 and a sign.
+    function automatic logic [3:0] sum_of(input logic [2:0] rising, input logic [2:0] falling);
+        return (rising >= falling) ? {1'b0, rising - falling} : {1'b1, falling - rising};
     endfunction
 
     logic [3:0] level_sum;
     logic [3:0] side_sum [TAPS];
     logic [2:0] update_count;
-    logic       polarity_2;
+    logic       polarity_3;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             level_sum    <= '0;
             update_count <= '0;
-            polarity_2   <= 1'b1;
+            polarity_3   <= 1'b1;
             for (int t = 0; t < TAPS; t++)
                 side_sum[t] <= '0;
         end else begin
-            level_sum    <= init ? 4'd0 : sum_of(level_up_q, eligible_q);
-            update_count <= init ? 3'd0 : count_of(eligible_q);
-            polarity_2   <= polarity_1;
+            level_sum    <= init ? 4'd0 : sum_of(level_rising, level_falling);
+            update_count <= init ? 3'd0 : update_total;
+            polarity_3   <= polarity_2;
             for (int t = 0; t < TAPS; t++)
-                side_sum[t] <= init ? 4'd0 : sum_of(side_up_q[t], eligible_q);
+                side_sum[t] <= init ? 4'd0 : sum_of(side_rising[t], side_falling[t]);
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 3: signed steps
+    // Stage 4: signed steps
     // ------------------------------------------------------------------------
-    logic signed [13:0] delta [TAPS];
+    // A step down leaves as its ones' complement and a carry, which the
+    // accumulator adds, so that no stage holds the negation's carry chain.
+    logic [13:0]        delta       [TAPS];
+    logic [TAPS-1:0]    delta_carry;
     logic signed [11:0] high_delta;
     logic signed [11:0] low_delta;
+    logic               high_carry;
+    logic               low_carry;
 
-    function automatic logic signed [13:0] signed_step(input logic [10:0] step, input logic down);
-        return down ? -signed'({3'b0, step}) : signed'({3'b0, step});
+    function automatic logic [13:0] signed_step(input logic [10:0] step, input logic down);
+        return down ? ~{3'b0, step} : {3'b0, step};
     endfunction
 
-    function automatic logic signed [11:0] level_step_of(input logic [6:0] step, input logic down);
-        return down ? -signed'({5'b0, step}) : signed'({5'b0, step});
+    function automatic logic [11:0] level_step_of(input logic [6:0] step, input logic down);
+        return down ? ~{5'b0, step} : {5'b0, step};
     endfunction
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            high_delta <= '0;
-            low_delta  <= '0;
+            high_delta  <= '0;
+            low_delta   <= '0;
+            high_carry  <= 1'b0;
+            low_carry   <= 1'b0;
+            delta_carry <= '0;
             for (int t = 0; t < TAPS; t++)
                 delta[t] <= '0;
         end else if (init) begin
-            high_delta <= '0;
-            low_delta  <= '0;
+            high_delta  <= '0;
+            low_delta   <= '0;
+            high_carry  <= 1'b0;
+            low_carry   <= 1'b0;
+            delta_carry <= '0;
             for (int t = 0; t < TAPS; t++)
                 delta[t] <= '0;
         end else begin
-            high_delta <= polarity_2  ? level_step_of(level_multiple[level_sum[2:0]], level_sum[3]) : 12'sd0;
-            low_delta  <= !polarity_2 ? level_step_of(level_multiple[level_sum[2:0]], level_sum[3]) : 12'sd0;
+            high_delta <= polarity_3  ? level_step_of(level_multiple[level_sum[2:0]], level_sum[3]) : 12'd0;
+            low_delta  <= !polarity_3 ? level_step_of(level_multiple[level_sum[2:0]], level_sum[3]) : 12'd0;
+            high_carry <= polarity_3  && level_sum[3];
+            low_carry  <= !polarity_3 && level_sum[3];
             for (int t = 0; t < TAPS; t++)
-                if (t == MAIN)
-                    delta[t] <= (level_above || level_below)
-                              ? signed_step(main_multiple[update_count], level_above) : 14'sd0;
-                else
-                    delta[t] <= signed_step(weight_multiple[side_sum[t][2:0]], side_sum[t][3]);
+                if (t == MAIN) begin
+                    delta[t]       <= (level_above || level_below)
+                                    ? signed_step(main_multiple[update_count], level_above) : 14'd0;
+                    delta_carry[t] <= level_above;
+                end else begin
+                    delta[t]       <= signed_step(weight_multiple[side_sum[t][2:0]], side_sum[t][3]);
+                    delta_carry[t] <= side_sum[t][3];
+                end
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 4 and thresholds
+    // Accumulators and thresholds
     // ------------------------------------------------------------------------
     logic [14*TAPS-1:0] delta_bits;
 
@@ -271,8 +314,11 @@ module lms (
         .start_main      (start_main),
         .level_reference (level_reference),
         .delta_bits      (delta_bits),
+        .delta_carry     (delta_carry),
         .high_delta      (high_delta),
+        .high_carry      (high_carry),
         .low_delta       (low_delta),
+        .low_carry       (low_carry),
         .weights         (weights),
         .high_level      (high_level),
         .low_level       (low_level)
@@ -384,8 +430,11 @@ module lms_accumulate (
     input  logic [5:0]         start_main,
     input  logic [6:0]         level_reference,
     input  logic [69:0]        delta_bits,
+    input  logic [4:0]         delta_carry,
     input  logic signed [11:0] high_delta,
+    input  logic               high_carry,
     input  logic signed [11:0] low_delta,
+    input  logic               low_carry,
     output logic [29:0]        weights,
     output logic signed [11:0] high_level,
     output logic signed [11:0] low_level
@@ -399,8 +448,8 @@ module lms_accumulate (
     // ------------------------------------------------------------------------
     // Weights saturate at 14 bits, just short of 32 codes, and the code
     // applied is clamped to 31. Levels keep four fraction bits below 12,
-    // saturating at 128 codes. Each is a module of its own, so that its
-    // carry is mapped for speed and not slowed to the rounding's length.
+    // saturating at 128 codes. A weight step is 1020 256ths at most, a
+    // level step 60 sixteenths.
     logic [14*TAPS-1:0] accumulators;
 
     for (genvar t = 0; t < TAPS; t++) begin : accumulate
@@ -411,62 +460,65 @@ module lms_accumulate (
 
         assign start = (t == MAIN) ? {start_main, 8'b0} : 14'b0;
 
-        lms_integrator #(.WIDTH(14)) weight (
-            .clk    (clk),
-            .rst    (rst),
-            .init   (init),
-            .enable (enable),
-            .start  (start),
-            .delta  (delta_bits[BASE +: 14]),
-            .value  (value)
+        lms_integrator #(.WIDTH(14), .LOW(10)) weight (
+            .clk      (clk),
+            .rst      (rst),
+            .init     (init),
+            .enable   (enable),
+            .start    (start),
+            .delta    (delta_bits[BASE +: 14]),
+            .carry_in (delta_carry[t]),
+            .value    (value)
         );
 
         assign accumulators[BASE +: 14] = value;
     end
 
-    lms_integrator #(.WIDTH(12)) high (
-        .clk    (clk),
-        .rst    (rst),
-        .init   (init),
-        .enable (enable),
-        .start  ( signed'({2'b0, level_reference, 3'b0})),
-        .delta  (high_delta),
-        .value  (high_level)
+    lms_integrator #(.WIDTH(12), .LOW(6)) high (
+        .clk      (clk),
+        .rst      (rst),
+        .init     (init),
+        .enable   (enable),
+        .start    ( signed'({2'b0, level_reference, 3'b0})),
+        .delta    (high_delta),
+        .carry_in (high_carry),
+        .value    (high_level)
     );
 
-    lms_integrator #(.WIDTH(12)) low (
-        .clk    (clk),
-        .rst    (rst),
-        .init   (init),
-        .enable (enable),
-        .start  (-signed'({2'b0, level_reference, 3'b0})),
-        .delta  (low_delta),
-        .value  (low_level)
+    lms_integrator #(.WIDTH(12), .LOW(6)) low (
+        .clk      (clk),
+        .rst      (rst),
+        .init     (init),
+        .enable   (enable),
+        .start    (-signed'({2'b0, level_reference, 3'b0})),
+        .delta    (low_delta),
+        .carry_in (low_carry),
+        .value    (low_level)
     );
 
     // ------------------------------------------------------------------------
     // Weights applied, rounded to the nearest code
     // ------------------------------------------------------------------------
+    // Rounding and clamping take a stage each. A rounded weight lies within
+    // -32 to 32, so the clamp only moves the two ends.
     logic signed [6:0] rounded [TAPS];
 
-    for (genvar t = 0; t < TAPS; t++) begin : applied
-        logic signed [13:0] accumulator;
-
-        assign accumulator = accumulators[14*t +: 14];
-        assign rounded[t]  = 7'((15'(accumulator) + 15'sd128) >>> 8);
-    end
-
     always_ff @(posedge clk or posedge rst) begin
-        if (rst)
+        if (rst) begin
             weights <= '0;
-        else
             for (int t = 0; t < TAPS; t++)
+                rounded[t] <= '0;
+        end else begin
+            for (int t = 0; t < TAPS; t++) begin
+                rounded[t] <= 7'(signed'(accumulators[14*t + 8 +: 6])) + 7'(accumulators[14*t + 7]);
                 if (rounded[t] > 7'sd31)
                     weights[6*t +: 6] <= 6'sd31;
                 else if (rounded[t] < -7'sd31)
                     weights[6*t +: 6] <= -6'sd31;
                 else
                     weights[6*t +: 6] <= rounded[t][5:0];
+            end
+        end
     end
 
 endmodule
@@ -474,9 +526,13 @@ endmodule
 // ============================================================================
 // lms_integrator    Saturating accumulator of one weight or level
 // ============================================================================
+// The sum is split below bit LOW: the lower part's carry reaches the upper
+// part one cycle later, and the value leaves a cycle after the sum with
+// that carry resolved. Saturation fills the lower part and drops the carry.
 
 module lms_integrator #(
-    parameter int WIDTH = 14
+    parameter int WIDTH = 14,
+    parameter int LOW   = 10
 ) (
     input  logic                    clk,
     input  logic                    rst,
@@ -484,27 +540,64 @@ module lms_integrator #(
     input  logic                    enable,
     input  logic signed [WIDTH-1:0] start,
     input  logic signed [WIDTH-1:0] delta,
+    input  logic                    carry_in,
     output logic signed [WIDTH-1:0] value
 );
 
-    localparam logic signed [WIDTH-1:0] LOWEST  = {1'b1, {(WIDTH-1){1'b0}}};
-    localparam logic signed [WIDTH-1:0] HIGHEST = {1'b0, {(WIDTH-1){1'b1}}};
+    localparam int HIGH = WIDTH - LOW;
 
-    logic signed [WIDTH:0] sum;
+    localparam logic signed [HIGH-1:0] LOWEST  = {1'b1, {(HIGH-1){1'b0}}};
+    localparam logic signed [HIGH-1:0] HIGHEST = {1'b0, {(HIGH-1){1'b1}}};
 
-    assign sum = signed'({value[WIDTH-1], value}) + signed'({delta[WIDTH-1], delta});
+    logic [LOW-1:0]         lower;
+    logic signed [HIGH-1:0] upper;
+    logic                   carry;
+    logic [LOW:0]           lower_sum;
+    logic signed [HIGH-1:0] upper_next;
+    logic                   rising;
+    logic                   falling;
+    logic                   above;
+    logic                   below;
 
+    assign lower_sum = {1'b0, lower} + {1'b0, delta[LOW-1:0]} + {{LOW{1'b0}}, carry_in};
+
+    // A step lies within the lower part, so the upper part moves by one at
+    // most and its saturation needs no sum of its own.
+    assign rising     = carry && !delta[WIDTH-1];
+    assign falling    = delta[WIDTH-1] && !carry;
+    assign upper_next = rising ? upper + 1'b1 : falling ? upper - 1'b1 : upper;
+    assign above      = rising  && upper == HIGHEST;
+    assign below      = falling && upper == LOWEST;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            lower <= '0;
+            upper <= '0;
+            carry <= 1'b0;
+        end else if (init) begin
+            {upper, lower} <= start;
+            carry          <= 1'b0;
+        end else if (enable) begin
+            if (above || below) begin
+                upper <= below ? LOWEST : HIGHEST;
+                lower <= below ? '0 : '1;
+                carry <= 1'b0;
+            end else begin
+                upper <= upper_next;
+                lower <= lower_sum[LOW-1:0];
+                carry <= lower_sum[LOW];
+            end
+        end
+    end
+
+    // Value with the carry resolved
     always_ff @(posedge clk or posedge rst) begin
         if (rst)
             value <= '0;
-        else if (init)
-            value <= start;
-        else if (enable) begin
-            if (sum[WIDTH] != sum[WIDTH-1])
-                value <= sum[WIDTH] ? LOWEST : HIGHEST;
-            else
-                value <= sum[WIDTH-1:0];
-        end
+        else if (carry && upper == HIGHEST)
+            value <= {HIGHEST, {LOW{1'b1}}};
+        else
+            value <= {upper + HIGH'(carry), lower};
     end
 
 endmodule
@@ -526,75 +619,204 @@ module lms_thresholds (
 );
 
     // ------------------------------------------------------------------------
-    // Stages
+    // Error slicer
+    // ------------------------------------------------------------------------
+    // The error slicer's code follows its level in two stages, as it closes
+    // the level loop; the data thresholds follow over twelve.
+    logic signed [11:0] error_level;
+    logic signed [8:0]  error_round;
+    logic [7:0]         error_code;
+
+    assign error_round = 9'((13'(error_level) + 13'sd8) >>> 4);
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            error_level <= '0;
+            error_code  <= '0;
+        end else begin
+            error_level <= polarity ? high_level : low_level;
+            error_code  <= error_round[8] != error_round[7] ? 8'h7F : error_round[7:0];
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Data thresholds
     // ------------------------------------------------------------------------
     // In sixteenths of a code, 2c = L+ + L- and 2L/3 = (L+ - L-)/3, the
-    // division taken as x*5*17*257/65536 over three stages. Codes round to
-    // nearest and saturate. The error slicer's code takes two stages, the
-    // data thresholds six.
-    logic signed [12:0] level_total;
-    logic signed [12:0] level_span;
-    logic signed [11:0] error_level;
-    logic signed [15:0] span_5;
-    logic signed [12:0] centre_2;
-    logic signed [19:0] span_85;
-    logic signed [12:0] centre_3;
-    logic signed [13:0] third;
-    logic signed [12:0] centre_4;
-    logic signed [14:0] high_raw;
-    logic signed [14:0] low_raw;
-    logic signed [14:0] middle_raw;
-    logic signed [12:0] level_target;
+    // division taken as x*5*17*257/65536. Each sum takes two stages. The
+    // centre runs a few stages ahead of the span, which the slow levels
+    // allow.
+    logic [12:0] level_total;
+    logic [12:0] level_span;
+    logic [15:0] span_5;
+    logic [19:0] span_85;
+    logic [20:0] span_sum;
+    logic [14:0] high_raw;
+    logic [14:0] low_raw;
+    logic [14:0] middle_raw;
+    logic [13:0] third;
 
-    function automatic logic [7:0] code_of(input logic signed [14:0] value);
-        logic signed [10:0] code;
-        code = 11'((value + 15'sd8) >>> 4);
+    lms_adder #(.WIDTH(13), .LOW(7)) total_sum (
+        .clk      (clk),
+        .rst      (rst),
+        .a        (13'(high_level)),
+        .b        (13'(low_level)),
+        .carry_in (1'b0),
+        .sum      (level_total)
+    );
+
+    lms_adder #(.WIDTH(13), .LOW(7)) span_difference (
+        .clk      (clk),
+        .rst      (rst),
+        .a        (13'(high_level)),
+        .b        (~13'(low_level)),
+        .carry_in (1'b1),
+        .sum      (level_span)
+    );
+
+    lms_adder #(.WIDTH(16), .LOW(8)) times_5 (
+        .clk      (clk),
+        .rst      (rst),
+        .a        (16'(signed'(level_span))),
+        .b        (16'(signed'(level_span)) << 2),
+        .carry_in (1'b0),
+        .sum      (span_5)
+    );
+
+    lms_adder #(.WIDTH(20), .LOW(10)) times_85 (
+        .clk      (clk),
+        .rst      (rst),
+        .a        (20'(signed'(span_5))),
+        .b        (20'(signed'(span_5)) << 4),
+        .carry_in (1'b0),
+        .sum      (span_85)
+    );
+
+    lms_adder #(.WIDTH(21), .LOW(10)) times_257 (
+        .clk      (clk),
+        .rst      (rst),
+        .a        (21'(signed'(span_85))),
+        .b        (21'(signed'(span_85) >>> 8)),
+        .carry_in (1'b0),
+        .sum      (span_sum)
+    );
+
+    assign third = 14'(signed'(span_sum) >>> 8);
+
+    lms_adder #(.WIDTH(15), .LOW(8)) high_sum (
+        .clk      (clk),
+        .rst      (rst),
+        .a        (15'(signed'(level_total) >>> 1)),
+        .b        (15'(signed'(third))),
+        .carry_in (1'b0),
+        .sum      (high_raw)
+    );
+
+    lms_adder #(.WIDTH(15), .LOW(8)) low_sum (
+        .clk      (clk),
+        .rst      (rst),
+        .a        (15'(signed'(level_total) >>> 1)),
+        .b        (~15'(signed'(third))),
+        .carry_in (1'b1),
+        .sum      (low_raw)
+    );
+
+    // ------------------------------------------------------------------------
+    // Codes
+    // ------------------------------------------------------------------------
+    // Codes round to nearest in one stage and saturate in the next.
+    logic signed [10:0] high_round;
+    logic signed [10:0] low_round;
+    logic signed [10:0] middle_round;
+
+    function automatic logic [7:0] saturated(input logic signed [10:0] code);
         if (code[10:7] != 4'b0000 && code[10:7] != 4'b1111)
             return code[10] ? 8'h80 : 8'h7F;
         return code[7:0];
     endfunction
 
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            middle_raw   <= '0;
+            high_round   <= '0;
+            low_round    <= '0;
+            middle_round <= '0;
+            thresholds   <= '0;
+        end else begin
+            middle_raw   <= 15'(signed'(level_total) >>> 1);
+            high_round   <= 11'((signed'(high_raw)   + 15'sd8) >>> 4);
+            low_round    <= 11'((signed'(low_raw)    + 15'sd8) >>> 4);
+            middle_round <= 11'((signed'(middle_raw) + 15'sd8) >>> 4);
+            thresholds   <= {error_code, saturated(high_round), saturated(middle_round),
+                             saturated(low_round)};
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Level against L_ref
+    // ------------------------------------------------------------------------
+    // Upper and lower parts compare apart, and join in the next stage.
+    logic signed [12:0] level_target;
+    logic               upper_above;
+    logic               upper_below;
+    logic               lower_above;
+    logic               lower_below;
+
     assign level_target = signed'({1'b0, level_reference, 5'b0});
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            level_total <= '0;
-            level_span  <= '0;
-            error_level <= '0;
+            upper_above <= 1'b0;
+            upper_below <= 1'b0;
+            lower_above <= 1'b0;
+            lower_below <= 1'b0;
             level_above <= 1'b0;
             level_below <= 1'b0;
-            span_5      <= '0;
-            centre_2    <= '0;
-            span_85     <= '0;
-            centre_3    <= '0;
-            third       <= '0;
-            centre_4    <= '0;
-            high_raw    <= '0;
-            low_raw     <= '0;
-            middle_raw  <= '0;
-            thresholds  <= '0;
         end else begin
-            level_total <= 13'(high_level) + 13'(low_level);
-            level_span  <= 13'(high_level) - 13'(low_level);
-            error_level <= polarity ? high_level : low_level;
+            upper_above <= signed'(level_span[12:7]) > signed'(level_target[12:7]);
+            upper_below <= signed'(level_span[12:7]) < signed'(level_target[12:7]);
+            lower_above <= level_span[6:0] > level_target[6:0];
+            lower_below <= level_span[6:0] < level_target[6:0];
+            level_above <= upper_above || (!upper_below && lower_above);
+            level_below <= upper_below || (!upper_above && lower_below);
+        end
+    end
 
-            level_above <= level_span > level_target;
-            level_below <= level_span < level_target;
-            span_5      <= 16'(level_span) + (16'(level_span) <<< 2);
-            centre_2    <= level_total;
+endmodule
 
-            span_85     <= 20'(span_5) + (20'(span_5) <<< 4);
-            centre_3    <= centre_2;
+// ============================================================================
+// lms_adder    Sum over two stages
+// ============================================================================
+// The lower LOW bits add in the first stage, the upper bits and the carry
+// in the second.
 
-            third       <= 14'((21'(span_85) + 21'(span_85 >>> 8)) >>> 8);
-            centre_4    <= centre_3;
+module lms_adder #(
+    parameter int WIDTH = 13,
+    parameter int LOW   = 7
+) (
+    input  logic             clk,
+    input  logic             rst,
+    input  logic [WIDTH-1:0] a,
+    input  logic [WIDTH-1:0] b,
+    input  logic             carry_in,
+    output logic [WIDTH-1:0] sum
+);
 
-            high_raw    <= (15'(centre_4) >>> 1) + 15'(third);
-            low_raw     <= (15'(centre_4) >>> 1) - 15'(third);
-            middle_raw  <= 15'(centre_4) >>> 1;
+    logic [LOW:0]         lower;
+    logic [WIDTH-LOW-1:0] upper_a;
+    logic [WIDTH-LOW-1:0] upper_b;
 
-            thresholds  <= {code_of(15'(error_level)), code_of(high_raw),
-                            code_of(middle_raw), code_of(low_raw)};
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            lower   <= '0;
+            upper_a <= '0;
+            upper_b <= '0;
+            sum     <= '0;
+        end else begin
+            lower   <= {1'b0, a[LOW-1:0]} + {1'b0, b[LOW-1:0]} + {{LOW{1'b0}}, carry_in};
+            upper_a <= a[WIDTH-1:LOW];
+            upper_b <= b[WIDTH-1:LOW];
+            sum     <= {upper_a + upper_b + (WIDTH-LOW)'(lower[LOW]), lower[LOW-1:0]};
         end
     end
 

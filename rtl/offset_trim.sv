@@ -19,7 +19,7 @@ module offset_trim (
 
     localparam int SLICERS = 7;
     localparam int ERROR   = 3;
-    localparam int SETTLE  = 4;      // cycles from a code to its decisions
+    localparam int SETTLE  = 5;      // cycles from a code to its counted ones
     localparam int COUNT   = 16;     // cycles of four decisions, 64 in all
     localparam int STEP    = SETTLE + COUNT + 1;
 
@@ -28,7 +28,8 @@ module offset_trim (
     // ------------------------------------------------------------------------
     // Each step settles, counts, and decides in its last cycle; the search
     // ends two cycles after its last decision, once the range flags are
-    // valid and gathered into one.
+    // valid and gathered into one. The counting and deciding flags are
+    // registered a cycle ahead, as they fan out to every slicer's count.
     logic [2:0] bit_index;
     logic [4:0] cycle;
     logic       counting;
@@ -36,15 +37,14 @@ module offset_trim (
     logic       finishing;
     logic       closing;
 
-    assign counting = busy && !finishing && !closing && cycle >= 5'(SETTLE) && cycle < 5'(STEP - 1);
-    assign deciding = busy && !finishing && !closing && cycle == 5'(STEP - 1);
-
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             busy      <= 1'b0;
             done      <= 1'b0;
             finishing <= 1'b0;
             closing   <= 1'b0;
+            counting  <= 1'b0;
+            deciding  <= 1'b0;
             bit_index <= 3'd7;
             cycle     <= '0;
         end else if (start) begin
@@ -52,6 +52,8 @@ module offset_trim (
             done      <= 1'b0;
             finishing <= 1'b0;
             closing   <= 1'b0;
+            counting  <= 1'b0;
+            deciding  <= 1'b0;
             bit_index <= 3'd7;
             cycle     <= '0;
         end else if (finishing) begin
@@ -62,21 +64,37 @@ module offset_trim (
             done      <= 1'b1;
             closing   <= 1'b0;
         end else if (deciding) begin
-            cycle <= '0;
+            cycle    <= '0;
+            deciding <= 1'b0;
             if (bit_index == 3'd0)
                 finishing <= 1'b1;
             else
                 bit_index <= bit_index - 3'd1;
         end else if (busy) begin
-            cycle <= cycle + 5'd1;
+            cycle    <= cycle + 5'd1;
+            counting <= cycle >= 5'(SETTLE - 1) && cycle < 5'(STEP - 2);
+            deciding <= cycle == 5'(STEP - 2);
         end
     end
 
     // ------------------------------------------------------------------------
     // Search, offset binary
     // ------------------------------------------------------------------------
+    // Ones are counted a cycle after their decisions, so the count holds
+    // the decisions of cycles SETTLE - 1 to STEP - 3.
     logic [7:0] result [SLICERS];
     logic [6:0] ones   [SLICERS];
+    logic [2:0] seen   [SLICERS];
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            for (int s = 0; s < SLICERS; s++)
+                seen[s] <= '0;
+        end else begin
+            for (int s = 0; s < SLICERS; s++)
+                seen[s] <= 3'($countones(decisions[4*s +: 4]));
+        end
+    end
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -99,7 +117,7 @@ module offset_trim (
             end
         end else if (counting) begin
             for (int s = 0; s < SLICERS; s++)
-                ones[s] <= ones[s] + 7'($countones(decisions[4*s +: 4]));
+                ones[s] <= ones[s] + 7'(seen[s]);
         end
     end
 
@@ -122,27 +140,37 @@ module offset_trim (
     // Range check
     // ------------------------------------------------------------------------
     // The error slicer needs room for L_ref on either side of its trim, the
-    // data slicers for 2*L_ref/3, rounded up and taken as (2L + 2)*171/512.
-    logic [8:0]  doubled;
-    logic [15:0] margin_high;
-    logic [15:0] margin_low;
-    logic [15:0] margin_sum;
-    logic [7:0]  data_margin;
-    logic [6:0]  slicer_fail;
+    // data slicers for 2*L_ref/3 rounded up, (2L + 2)/3. The division runs
+    // a bit a cycle and starts again after each quotient, as L_ref is a
+    // register that changes long before a trim.
+    logic [8:0] dividend;
+    logic [1:0] remainder;
+    logic [7:0] quotient;
+    logic [3:0] position;
+    logic [2:0] partial;
+    logic [7:0] data_margin;
+    logic [6:0] slicer_fail;
+
+    assign partial = {remainder, dividend[8]};
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            doubled     <= '0;
-            margin_high <= '0;
-            margin_low  <= '0;
-            margin_sum  <= '0;
+            dividend    <= '0;
+            remainder   <= '0;
+            quotient    <= '0;
+            position    <= '0;
             data_margin <= '0;
+        end else if (position == '0) begin
+            dividend    <= {1'b0, level_reference, 1'b0} + 9'd2;
+            remainder   <= '0;
+            quotient    <= '0;
+            position    <= 4'd9;
+            data_margin <= quotient;
         end else begin
-            doubled     <= {1'b0, level_reference, 1'b0} + 9'd2;
-            margin_high <= ({7'b0, doubled} << 7) + ({7'b0, doubled} << 5);
-            margin_low  <= ({7'b0, doubled} << 3) + ({7'b0, doubled} << 1) + {7'b0, doubled};
-            margin_sum  <= margin_high + margin_low;
-            data_margin <= 8'(margin_sum >> 9);
+            dividend    <= dividend << 1;
+            position    <= position - 4'd1;
+            quotient    <= {quotient[6:0], partial >= 3'd3};
+            remainder   <= partial >= 3'd3 ? 2'(partial - 3'd3) : partial[1:0];
         end
     end
 

@@ -72,19 +72,30 @@ module prbs (
     end
 
     // ------------------------------------------------------------------------
-    // Checker, stage 1: errors against the received history
+    // Checker, stage 1: the word checked
     // ------------------------------------------------------------------------
     logic [31:0] checked;
     logic        checked_valid;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            checked       <= '0;
+            checked_valid <= 1'b0;
+        end else begin
+            checked       <= loopback ? pattern : word;
+            checked_valid <= loopback ? pattern_valid : word_valid;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checker, stage 2: errors against the received history
+    // ------------------------------------------------------------------------
     logic [14:0] history;
     logic [46:6] stream;
     logic [31:0] predicted;
     logic [3:0]  present;
 
-    assign checked       = loopback ? pattern : word;
-    assign checked_valid = loopback ? pattern_valid : word_valid;
-    assign stream        = {history, checked[31:6]};
-
+    assign stream    = {history, checked[31:6]};
     assign predicted = long_sequence ? stream[46:15] ^ stream[45:14] : stream[38:7] ^ stream[37:6];
 
     // Gray pairs 00, 01, 11, 10 are levels 0 to 3; bit 2m of each term
@@ -124,20 +135,40 @@ module prbs (
     end
 
     // ------------------------------------------------------------------------
-    // Checker, stage 2: lock and counts
+    // Checker, stage 3: word verdict and bit counts
     // ------------------------------------------------------------------------
     // An all-zero word satisfies both recurrences, so it counts as an error
     // word, and lock needs all four levels: a stuck input never locks.
     logic       good;
+    logic       verdict_valid;
+    logic [3:0] verdict_levels;
+    logic [3:0] count_part [4];
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            good           <= 1'b0;
+            verdict_valid  <= 1'b0;
+            verdict_levels <= '0;
+            for (int q = 0; q < 4; q++)
+                count_part[q] <= '0;
+        end else begin
+            good           <= mismatch == '0 && !zero_word;
+            verdict_valid  <= stage_valid;
+            verdict_levels <= word_levels;
+            for (int q = 0; q < 4; q++)
+                count_part[q] <= (stage_valid && lock) ? 4'($countones(mismatch[8*q +: 8])) : 4'd0;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checker, stage 4: lock and counts
+    // ------------------------------------------------------------------------
     logic [3:0] run;
     logic [3:0] hunt_levels;
     logic [3:0] clean_levels;
     logic [2:0] bad_run;
     logic       count_word;
     logic       count_error;
-    logic [3:0] count_part [4];
-
-    assign good = (mismatch == '0) && !zero_word;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -149,22 +180,18 @@ module prbs (
             clean_run    <= '0;
             count_word   <= 1'b0;
             count_error  <= 1'b0;
-            for (int q = 0; q < 4; q++)
-                count_part[q] <= '0;
         end else begin
-            count_word  <= stage_valid && lock && !clear;
-            count_error <= stage_valid && lock && !clear && !good;
-            for (int q = 0; q < 4; q++)
-                count_part[q] <= (stage_valid && lock) ? 4'($countones(mismatch[8*q +: 8])) : 4'd0;
+            count_word  <= verdict_valid && lock && !clear;
+            count_error <= verdict_valid && lock && !clear && !good;
             if (clear) begin
                 clean_run    <= '0;
                 clean_levels <= '0;
-            end else if (stage_valid && !lock) begin
+            end else if (verdict_valid && !lock) begin
                 if (good) begin
                     if (run != 4'(LOCK_WORDS))
                         run <= run + 4'd1;
-                    hunt_levels <= hunt_levels | word_levels;
-                    if (run >= 4'(LOCK_WORDS - 1) && (hunt_levels | word_levels) == 4'hF) begin
+                    hunt_levels <= hunt_levels | verdict_levels;
+                    if (run >= 4'(LOCK_WORDS - 1) && (hunt_levels | verdict_levels) == 4'hF) begin
                         lock         <= 1'b1;
                         bad_run      <= '0;
                         clean_run    <= '0;
@@ -174,10 +201,10 @@ module prbs (
                     run         <= '0;
                     hunt_levels <= '0;
                 end
-            end else if (stage_valid) begin
+            end else if (verdict_valid) begin
                 if (good) begin
                     bad_run      <= '0;
-                    clean_levels <= clean_levels | word_levels;
+                    clean_levels <= clean_levels | verdict_levels;
                     if (clean_run != '1)
                         clean_run <= clean_run + 16'd1;
                 end else begin
@@ -202,23 +229,15 @@ module prbs (
     end
 
     // ------------------------------------------------------------------------
-    // Counters, stages 3 to 5
+    // Counters
     // ------------------------------------------------------------------------
-    // Each count carries from its low half into its high half one cycle
-    // later, and the high half stops at all ones, so a saturated count reads
-    // 0xFFFF0000 or more. Bit errors are summed over two stages first.
-    logic [4:0]  count_pair [2];
-    logic [5:0]  count_bits;
-    logic        word_1;
-    logic        word_2;
-    logic        error_1;
-    logic        error_2;
-    logic [16:0] words_low;
-    logic [16:0] errors_low;
-    logic [16:0] bits_low;
-    logic [15:0] words_high;
-    logic [15:0] errors_high;
-    logic [15:0] bits_high;
+    // Bit errors are summed over two stages first.
+    logic [4:0] count_pair [2];
+    logic [5:0] count_bits;
+    logic       word_1;
+    logic       word_2;
+    logic       error_1;
+    logic       error_2;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -240,36 +259,78 @@ module prbs (
         end
     end
 
+    prbs_counter words (
+        .clk   (clk),
+        .rst   (rst),
+        .clear (clear),
+        .step  ({5'b0, word_2}),
+        .count (checked_words)
+    );
+
+    prbs_counter errors (
+        .clk   (clk),
+        .rst   (rst),
+        .clear (clear),
+        .step  ({5'b0, error_2}),
+        .count (error_words)
+    );
+
+    prbs_counter bits (
+        .clk   (clk),
+        .rst   (rst),
+        .clear (clear),
+        .step  (count_bits),
+        .count (error_bits)
+    );
+
+endmodule
+
+// The counter stays in this file, as the benches build from one file a module
+/* verilator lint_off DECLFILENAME */
+
+// ============================================================================
+// prbs_counter    Saturating 32-bit count in bytes
+// ============================================================================
+// Each byte carries into the next one cycle later, and the top byte stops
+// at all ones, so a saturated count reads 0xFF000000 or more.
+
+module prbs_counter (
+    input  logic        clk,
+    input  logic        rst,
+    input  logic        clear,
+    input  logic [5:0]  step,
+    output logic [31:0] count
+);
+
+    logic [7:0] part  [4];
+    logic [2:0] carry;
+    logic [8:0] lowest;
+
+    assign lowest = {1'b0, part[0]} + {3'b0, step};
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            words_low   <= '0;
-            errors_low  <= '0;
-            bits_low    <= '0;
-            words_high  <= '0;
-            errors_high <= '0;
-            bits_high   <= '0;
+            carry <= '0;
+            for (int b = 0; b < 4; b++)
+                part[b] <= '0;
         end else if (clear) begin
-            words_low   <= '0;
-            errors_low  <= '0;
-            bits_low    <= '0;
-            words_high  <= '0;
-            errors_high <= '0;
-            bits_high   <= '0;
+            carry <= '0;
+            for (int b = 0; b < 4; b++)
+                part[b] <= '0;
         end else begin
-            words_low  <= {1'b0, words_low[15:0]}  + {16'b0, word_2};
-            errors_low <= {1'b0, errors_low[15:0]} + {16'b0, error_2};
-            bits_low   <= {1'b0, bits_low[15:0]}   + {11'b0, count_bits};
-            if (words_low[16] && words_high != '1)
-                words_high <= words_high + 16'd1;
-            if (errors_low[16] && errors_high != '1)
-                errors_high <= errors_high + 16'd1;
-            if (bits_low[16] && bits_high != '1)
-                bits_high <= bits_high + 16'd1;
+            part[0]  <= lowest[7:0];
+            carry[0] <= lowest[8];
+            for (int b = 1; b < 3; b++) begin
+                part[b]  <= part[b] + 8'(carry[b-1]);
+                carry[b] <= carry[b-1] && part[b] == 8'hFF;
+            end
+            if (carry[2] && part[3] != 8'hFF)
+                part[3] <= part[3] + 8'd1;
         end
     end
 
-    assign checked_words = {words_high, words_low[15:0]};
-    assign error_words   = {errors_high, errors_low[15:0]};
-    assign error_bits    = {bits_high, bits_low[15:0]};
+    assign count = {part[3], part[2], part[1], part[0]};
 
 endmodule
+
+/* verilator lint_on DECLFILENAME */

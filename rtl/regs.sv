@@ -133,24 +133,26 @@ module regs (
     // ------------------------------------------------------------------------
     // Reads, one cycle after the address
     // ------------------------------------------------------------------------
-    function automatic logic [31:0] weight_of(input logic [5:0] weight);
-        return {{26{weight[5]}}, weight};
-    endfunction
-
-    function automatic logic [31:0] byte_of(input logic [7:0] value);
-        return {{24{value[7]}}, value};
-    endfunction
+    // A signed field is read with its sign apart, which fills the upper bits
+    // after the register, so that no field's sign bit drives the whole word.
+    localparam logic [31:0] WEIGHT_FILL = 32'hFFFF_FFC0;
+    localparam logic [31:0] BYTE_FILL   = 32'hFFFF_FF00;
+    localparam logic [31:0] LEVEL_FILL  = 32'hFFFF_0000;
 
     logic [31:0] selected;
+    logic        sign;
+    logic [31:0] fill;
 
     always_comb begin
+        sign = 1'b0;
+        fill = '0;
         case (address)
             CONTROL:           selected = {28'b0, loopback, freeze, long_sequence, auto_start};
             STATUS:            selected = {16'b0, status};
             LEVEL_REFERENCE:   selected = {25'b0, level_reference};
             STEPS:             selected = {12'b0, level_step, main_step, weight_step};
             WINDOW:            selected = {16'b0, window_cycles};
-            START_MAIN:        selected = weight_of(start_main);
+            START_MAIN:        begin selected = {26'b0, start_main};     sign = start_main[5];     fill = WEIGHT_FILL; end
             RESET_CYCLES:      selected = {16'b0, reset_cycles};
             BIAS_CYCLES:       selected = {8'b0, bias_cycles};
             TRIM_LIMIT:        selected = {8'b0, trim_limit};
@@ -159,27 +161,27 @@ module regs (
             CHECK_LIMIT:       selected = {8'b0, check_limit};
             CHECK_WORDS:       selected = {16'b0, check_words};
             SCRATCH:           selected = scratch;
-            WEIGHT_BASE:       selected = weight_of(weights[5:0]);
-            WEIGHT_BASE + 1:   selected = weight_of(weights[11:6]);
-            WEIGHT_BASE + 2:   selected = weight_of(weights[17:12]);
-            WEIGHT_BASE + 3:   selected = weight_of(weights[23:18]);
-            WEIGHT_BASE + 4:   selected = weight_of(weights[29:24]);
-            CODE_BASE:         selected = byte_of(codes[7:0]);
-            CODE_BASE + 1:     selected = byte_of(codes[15:8]);
-            CODE_BASE + 2:     selected = byte_of(codes[23:16]);
-            CODE_BASE + 3:     selected = byte_of(codes[31:24]);
-            CODE_BASE + 4:     selected = byte_of(codes[39:32]);
-            CODE_BASE + 5:     selected = byte_of(codes[47:40]);
-            CODE_BASE + 6:     selected = byte_of(codes[55:48]);
-            TRIM_BASE:         selected = byte_of(trims[7:0]);
-            TRIM_BASE + 1:     selected = byte_of(trims[15:8]);
-            TRIM_BASE + 2:     selected = byte_of(trims[23:16]);
-            TRIM_BASE + 3:     selected = byte_of(trims[31:24]);
-            TRIM_BASE + 4:     selected = byte_of(trims[39:32]);
-            TRIM_BASE + 5:     selected = byte_of(trims[47:40]);
-            TRIM_BASE + 6:     selected = byte_of(trims[55:48]);
-            LEVEL_HIGH:        selected = {{16{level_high[15]}}, level_high};
-            LEVEL_LOW:         selected = {{16{level_low[15]}}, level_low};
+            WEIGHT_BASE:       begin selected = {26'b0, weights[5:0]};   sign = weights[5];        fill = WEIGHT_FILL; end
+            WEIGHT_BASE + 1:   begin selected = {26'b0, weights[11:6]};  sign = weights[11];       fill = WEIGHT_FILL; end
+            WEIGHT_BASE + 2:   begin selected = {26'b0, weights[17:12]}; sign = weights[17];       fill = WEIGHT_FILL; end
+            WEIGHT_BASE + 3:   begin selected = {26'b0, weights[23:18]}; sign = weights[23];       fill = WEIGHT_FILL; end
+            WEIGHT_BASE + 4:   begin selected = {26'b0, weights[29:24]}; sign = weights[29];       fill = WEIGHT_FILL; end
+            CODE_BASE:         begin selected = {24'b0, codes[7:0]};     sign = codes[7];          fill = BYTE_FILL;   end
+            CODE_BASE + 1:     begin selected = {24'b0, codes[15:8]};    sign = codes[15];         fill = BYTE_FILL;   end
+            CODE_BASE + 2:     begin selected = {24'b0, codes[23:16]};   sign = codes[23];         fill = BYTE_FILL;   end
+            CODE_BASE + 3:     begin selected = {24'b0, codes[31:24]};   sign = codes[31];         fill = BYTE_FILL;   end
+            CODE_BASE + 4:     begin selected = {24'b0, codes[39:32]};   sign = codes[39];         fill = BYTE_FILL;   end
+            CODE_BASE + 5:     begin selected = {24'b0, codes[47:40]};   sign = codes[47];         fill = BYTE_FILL;   end
+            CODE_BASE + 6:     begin selected = {24'b0, codes[55:48]};   sign = codes[55];         fill = BYTE_FILL;   end
+            TRIM_BASE:         begin selected = {24'b0, trims[7:0]};     sign = trims[7];          fill = BYTE_FILL;   end
+            TRIM_BASE + 1:     begin selected = {24'b0, trims[15:8]};    sign = trims[15];         fill = BYTE_FILL;   end
+            TRIM_BASE + 2:     begin selected = {24'b0, trims[23:16]};   sign = trims[23];         fill = BYTE_FILL;   end
+            TRIM_BASE + 3:     begin selected = {24'b0, trims[31:24]};   sign = trims[31];         fill = BYTE_FILL;   end
+            TRIM_BASE + 4:     begin selected = {24'b0, trims[39:32]};   sign = trims[39];         fill = BYTE_FILL;   end
+            TRIM_BASE + 5:     begin selected = {24'b0, trims[47:40]};   sign = trims[47];         fill = BYTE_FILL;   end
+            TRIM_BASE + 6:     begin selected = {24'b0, trims[55:48]};   sign = trims[55];         fill = BYTE_FILL;   end
+            LEVEL_HIGH:        begin selected = {16'b0, level_high};     sign = level_high[15];    fill = LEVEL_FILL;  end
+            LEVEL_LOW:         begin selected = {16'b0, level_low};      sign = level_low[15];     fill = LEVEL_FILL;  end
             MAIN_RANGE:        selected = {{10{main_range[11]}}, main_range[11:6], {10{main_range[5]}}, main_range[5:0]};
             CHECKED_WORDS:     selected = checked_words;
             ERROR_WORDS:       selected = error_words;
@@ -190,11 +192,22 @@ module regs (
         endcase
     end
 
+    logic [31:0] read_value;
+    logic        read_sign;
+    logic [31:0] read_fill;
+
     always_ff @(posedge clk or posedge rst) begin
-        if (rst)
-            read_data <= '0;
-        else
-            read_data <= selected;
+        if (rst) begin
+            read_value <= '0;
+            read_sign  <= 1'b0;
+            read_fill  <= '0;
+        end else begin
+            read_value <= selected;
+            read_sign  <= sign;
+            read_fill  <= fill;
+        end
     end
+
+    assign read_data = read_value | (read_sign ? read_fill : 32'b0);
 
 endmodule

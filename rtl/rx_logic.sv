@@ -37,8 +37,6 @@ module rx_logic (
     output logic [31:0] reg_read_data
 );
 
-    localparam logic [2:0] RUN = 3'd5;
-
     // ------------------------------------------------------------------------
     // Demux capture
     // ------------------------------------------------------------------------
@@ -191,6 +189,7 @@ module rx_logic (
         .trim_fail     (trim_fail),
         .checker_clean (checker_clean),
         .state         (state),
+        .running       (link_up),
         .trim_start    (trim_start),
         .lms_init      (lms_init),
         .lms_enable    (lms_enable),
@@ -239,7 +238,6 @@ module rx_logic (
         .polarity        (polarity)
     );
 
-    assign link_up = state == RUN;
     assign status  = {trim_busy, polarity, done, checker_clean, prbs_lock,
                       check_timeout, lms_timeout, trim_timeout, cal_fail, state};
 
@@ -247,18 +245,34 @@ module rx_logic (
     // Slicer codes
     // ------------------------------------------------------------------------
     // Slicers 0 to 6 take the low, mid, high and error thresholds, then low,
-    // mid and high again; each adds its own trim and saturates.
-    logic signed [8:0] code_sum [7];
+    // mid and high again; each adds its own trim and saturates. The lower
+    // nibbles add in the first stage, the upper ones in the second.
+    logic [4:0] lower_sum   [7];
+    logic [3:0] upper_level [7];
+    logic [3:0] upper_trim  [7];
 
     always_ff @(posedge clk250 or posedge rst) begin
         if (rst) begin
-            for (int s = 0; s < 7; s++)
-                code_sum[s] <= '0;
+            for (int s = 0; s < 7; s++) begin
+                lower_sum[s]   <= '0;
+                upper_level[s] <= '0;
+                upper_trim[s]  <= '0;
+            end
         end else begin
-            for (int s = 0; s < 7; s++)
-                code_sum[s] <= 9'(signed'(taps_on ? thresholds[8*(s % 4) +: 8] : 8'h00))
-                             + 9'(signed'(trims[8*s +: 8]));
+            for (int s = 0; s < 7; s++) begin
+                lower_sum[s]   <= {1'b0, taps_on ? thresholds[8*(s % 4) +: 4] : 4'h0}
+                                + {1'b0, trims[8*s +: 4]};
+                upper_level[s] <= taps_on ? thresholds[8*(s % 4) + 4 +: 4] : 4'h0;
+                upper_trim[s]  <= trims[8*s + 4 +: 4];
+            end
         end
+    end
+
+    logic signed [4:0] upper_sum [7];
+
+    for (genvar s = 0; s < 7; s++) begin : code_sums
+        assign upper_sum[s] = 5'(signed'(upper_level[s])) + 5'(signed'(upper_trim[s]))
+                            + 5'(lower_sum[s][4]);
     end
 
     // Tap weights leave as sign and magnitude
@@ -277,10 +291,10 @@ module rx_logic (
             for (int s = 0; s < 7; s++)
                 if (trimming)
                     codes[8*s +: 8] <= trial[8*s +: 8];
-                else if (code_sum[s][8] != code_sum[s][7])
-                    codes[8*s +: 8] <= code_sum[s][8] ? 8'h80 : 8'h7F;
+                else if (upper_sum[s][4] != upper_sum[s][3])
+                    codes[8*s +: 8] <= upper_sum[s][4] ? 8'h80 : 8'h7F;
                 else
-                    codes[8*s +: 8] <= code_sum[s][7:0];
+                    codes[8*s +: 8] <= {upper_sum[s][3:0], lower_sum[s][3:0]};
             weights <= taps_on ? lms_weights : '0;
             for (int t = 0; t < 5; t++)
                 weight_bits[6*t +: 6] <= taps_on ? sign_magnitude(lms_weights[6*t +: 6]) : 6'b0;

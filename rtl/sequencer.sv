@@ -19,6 +19,7 @@ module sequencer (
     input  logic        trim_fail,
     input  logic        checker_clean,
     output logic [2:0]  state,
+    output logic        running,
     output logic        trim_start,
     output logic        lms_init,
     output logic        lms_enable,
@@ -99,39 +100,80 @@ module sequencer (
     end
 
     // ------------------------------------------------------------------------
-    // States
+    // Events
     // ------------------------------------------------------------------------
-    logic [2:0] next;
-    logic       counted;
+    // Each way out of a state is an event of its own, decoded from one-hot
+    // copies of the state, so that the flags set on leaving a state do not
+    // wait for the next state's encoding. A state judges its time-out from
+    // its second cycle, once its counter holds its own limit.
+    logic in_reset;
+    logic in_bias;
+    logic in_trim;
+    logic in_adapt;
+    logic in_check;
+    logic counted;
+    logic trim_over;
+    logic adapt_passed;
+    logic check_passed;
+    logic reset_end;
+    logic bias_end;
+    logic trim_end;
+    logic trim_expired;
+    logic adapt_end;
+    logic adapt_expired;
+    logic check_end;
+    logic check_expired;
+    logic leaving;
 
-    // A state judges its time-out from its second cycle, once its counter
-    // holds its own limit.
-    assign counted = !entered;
+    assign counted       = !entered;
+    assign trim_over     = trim_done && !trim_start;
+    assign adapt_passed  = counted && minimum_met && checker_clean && !checker_clear;
+    assign check_passed  = counted && checker_clean && !checker_clear;
+
+    assign reset_end     = in_reset && counted && expired;
+    assign bias_end      = in_bias  && counted && expired;
+    assign trim_end      = in_trim  && trim_over;
+    assign trim_expired  = in_trim  && !trim_over && counted && expired;
+    assign adapt_end     = in_adapt && adapt_passed;
+    assign adapt_expired = in_adapt && !adapt_passed && counted && expired;
+    assign check_end     = in_check && check_passed;
+    assign check_expired = in_check && !check_passed && counted && expired;
+
+    assign leaving = reset_end || bias_end || trim_end || trim_expired || adapt_end
+                  || adapt_expired || check_end || check_expired;
+
+    logic [2:0] next;
 
     always_comb begin
         next = state;
-        case (state)
-            RESET:   if (counted && expired)             next = auto_start ? BIAS : IDLE;
-            BIAS:    if (counted && expired)             next = TRIM;
-            TRIM:    if (trim_done && !trim_start)       next = trim_fail ? HALT : ADAPT;
-                     else if (counted && expired)        next = HALT;
-            ADAPT:   if (counted && minimum_met && checker_clean && !checker_clear)
-                                                         next = CHECK;
-                     else if (counted && expired)        next = HALT;
-            CHECK:   if (counted && checker_clean && !checker_clear)
-                                                         next = RUN;
-                     else if (counted && expired)        next = HALT;
-            default: ;
-        endcase
+        if (reset_end)
+            next = auto_start ? BIAS : IDLE;
+        if (bias_end)
+            next = TRIM;
+        if (trim_end)
+            next = trim_fail ? HALT : ADAPT;
+        if (adapt_end)
+            next = CHECK;
+        if (check_end)
+            next = RUN;
+        if (trim_expired || adapt_expired || check_expired)
+            next = HALT;
         if (restart)
             next = RESET;
     end
 
-    // Flags of the state are registered from the next one, to keep the
-    // state decode off the paths that they enable.
+    // ------------------------------------------------------------------------
+    // States and flags
+    // ------------------------------------------------------------------------
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             state         <= RESET;
+            in_reset      <= 1'b1;
+            in_bias       <= 1'b0;
+            in_trim       <= 1'b0;
+            in_adapt      <= 1'b0;
+            in_check      <= 1'b0;
+            running       <= 1'b0;
             entered       <= 1'b1;
             trim_start    <= 1'b0;
             lms_init      <= 1'b0;
@@ -146,12 +188,18 @@ module sequencer (
             lms_enable    <= 1'b0;
         end else begin
             state         <= next;
+            in_reset      <= next == RESET;
+            in_bias       <= next == BIAS;
+            in_trim       <= next == TRIM;
+            in_adapt      <= next == ADAPT;
+            in_check      <= next == CHECK;
+            running       <= next == RUN;
             trimming      <= next == TRIM;
             lms_enable    <= next == ADAPT || next == CHECK || next == RUN;
-            entered       <= next != state || restart;
-            trim_start    <= (next != state || restart) && next == TRIM;
-            lms_init      <= (next != state || restart) && next == ADAPT;
-            checker_clear <= (next != state || restart) && (next == ADAPT || next == CHECK);
+            entered       <= leaving || restart;
+            trim_start    <= !restart && bias_end;
+            lms_init      <= !restart && trim_end && !trim_fail;
+            checker_clear <= !restart && ((trim_end && !trim_fail) || adapt_end);
             if (restart) begin
                 taps_on       <= 1'b0;
                 cal_fail      <= 1'b0;
@@ -159,26 +207,25 @@ module sequencer (
                 lms_timeout   <= 1'b0;
                 check_timeout <= 1'b0;
                 done          <= '0;
-            end else if (next != state) begin
-                case (state)
-                    RESET:   done[0] <= 1'b1;
-                    BIAS:    done[1] <= 1'b1;
-                    TRIM:    begin
-                                 done[2]      <= next == ADAPT;
-                                 cal_fail     <= next == HALT && trim_done;
-                                 trim_timeout <= next == HALT && !trim_done;
-                                 taps_on      <= next == ADAPT;
-                             end
-                    ADAPT:   begin
-                                 done[3]     <= next == CHECK;
-                                 lms_timeout <= next == HALT;
-                             end
-                    CHECK:   begin
-                                 done[4]       <= next == RUN;
-                                 check_timeout <= next == HALT;
-                             end
-                    default: ;
-                endcase
+            end else begin
+                if (reset_end)
+                    done[0] <= 1'b1;
+                if (bias_end)
+                    done[1] <= 1'b1;
+                if (trim_end || trim_expired) begin
+                    done[2]      <= trim_end && !trim_fail;
+                    cal_fail     <= trim_done && (trim_expired || trim_fail);
+                    trim_timeout <= !trim_done;
+                    taps_on      <= trim_end && !trim_fail;
+                end
+                if (adapt_end || adapt_expired) begin
+                    done[3]     <= adapt_end;
+                    lms_timeout <= adapt_expired;
+                end
+                if (check_end || check_expired) begin
+                    done[4]       <= check_end;
+                    check_timeout <= check_expired;
+                end
             end
         end
     end
