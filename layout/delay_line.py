@@ -113,8 +113,9 @@ CAPS_AFTER = 2.2
 CAP_SPACE = 1.6
 
 # Channel tracks from the bottom. The nets that set the delay take the
-# shortest risers, and a quiet net lies between the two halves of each pair.
-TRACKS = """xp xcm xn b4 b3 filterp sg1 filtern s1p sg2 s1n so inp ibcm inn
+# shortest risers, the filtered pair first, and a quiet net lies between
+# the two halves of each pair.
+TRACKS = """filterp sg1 filtern xp xcm xn b4 b3 s1p sg2 s1n so inp ibcm inn
     outp ibias outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc nb""".split()
 WIDE = {"vdd": 1.5}
 # Buses leave every block on its right and run up in met3 straps
@@ -137,10 +138,11 @@ PIN, TEXT = (70, 16), (70, 5)
 SD = 0.29           # source or drain strip between gates
 GAP = 0.7           # between units
 WELL_GAP = 1.6      # n-well edge to an n unit
-STRIPE = 0.26       # met1 riser
+STRIPE = 0.26       # met1 over contacts and cuts
+RISER = 0.14        # met1 riser above the row
 RAIL = (-1.5, -0.35)  # vss rail over the substrate tap
 BOTTOM = -1.6       # block edge
-ROW_TOP = 6.6       # risers start here
+ROW_TOP = 6.6       # top of the row
 CHANNEL = 7.2       # first track
 PITCH = 0.44        # track pitch
 TRACK = 0.30        # track width
@@ -221,8 +223,8 @@ def contact_column(b, xc, y0, y1, net):
     if net == "vss":
         b.box(MET1, xc - STRIPE / 2, RAIL[1] - 0.1, xc + STRIPE / 2, y1)
     else:
-        b.box(MET1, xc - STRIPE / 2, y0, xc + STRIPE / 2, ROW_TOP)
-        b.riser(xc, ROW_TOP, net)
+        b.box(MET1, xc - STRIPE / 2, y0, xc + STRIPE / 2, cuts[3] + 0.06)
+        b.riser(xc, cuts[3], net)
 
 
 def transistor(b, x0, name):
@@ -245,8 +247,8 @@ def transistor(b, x0, name):
     b.box(NPC, hx - 0.185, hy - 0.185, hx + 0.185, hy + 0.185)
     b.box(LI, hx - 0.085, hy - 0.165, hx + 0.085, hy + 0.165)
     b.box(MCON, hx - 0.085, hy - 0.085, hx + 0.085, hy + 0.085)
-    b.box(MET1, hx - STRIPE / 2, hy - 0.145, hx + STRIPE / 2, ROW_TOP)
-    b.riser(hx, ROW_TOP, gate)
+    b.box(MET1, hx - STRIPE / 2, hy - 0.145, hx + STRIPE / 2, hy + 0.145)
+    b.riser(hx, hy, gate)
     implant = PSDM if kind == "pl" else NSDM
     b.box(implant, x0 - 0.125, -0.125, x0 + width + 0.125, wf + 0.125)
     if kind in ("nl", "pl"):
@@ -260,8 +262,8 @@ def ntap(b, x0):
     cuts = b.array(LICON, xc - 0.085, 0.12, xc + 0.085, 1.88, 0.17, 0.17)
     b.box(LI, xc - 0.085, cuts[1] - 0.08, xc + 0.085, cuts[3] + 0.08)
     b.array(MCON, xc - 0.085, cuts[1], xc + 0.085, cuts[3], 0.17, 0.19)
-    b.box(MET1, xc - STRIPE / 2, 0.06, xc + STRIPE / 2, ROW_TOP)
-    b.riser(xc, ROW_TOP, "vdd")
+    b.box(MET1, xc - STRIPE / 2, 0.06, xc + STRIPE / 2, cuts[3] + 0.06)
+    b.riser(xc, cuts[3], "vdd")
     b.box(NSDM, x0 - 0.125, -0.125, x0 + 0.535, 2.125)
     return x0, x0 + 0.41
 
@@ -409,7 +411,7 @@ def channel(b, width, spans=None):
     for x, y0, net, layer, above in b.risers:
         y = track_y(net)
         lo, hi = (y - 0.2, y0) if above else (y0, y + 0.2)
-        half = STRIPE / 2 if layer == MET1 else RISER3 / 2 + 0.05 * (layer == MET4)
+        half = RISER / 2 if layer == MET1 else RISER3 / 2 + 0.05 * (layer == MET4)
         b.box(layer, x - half, lo, x + half, hi)
         b.claim(layer, x - half, lo, x + half, hi, net)
         if layer == MET4:
