@@ -368,18 +368,26 @@ module lms_window (
     // ------------------------------------------------------------------------
     // Windows
     // ------------------------------------------------------------------------
+    // The main weight's range follows a registered copy, a cycle late.
     // A down-counter runs from window_cycles - 1 to 0; the window ends in the
-    // cycle after it reads 1.
-    logic [15:0] window_count;
+    // cycle after it reads 1. Its upper byte takes the lower byte's borrow a
+    // cycle later.
+    logic [7:0]  count_low;
+    logic [7:0]  count_high;
+    logic        count_borrow;
     logic [15:0] window_first;
+    logic signed [5:0] main_seen;
     logic signed [5:0] main_low;
     logic signed [5:0] main_high;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             window_first <= '0;
+            main_seen    <= '0;
             polarity     <= 1'b1;
-            window_count <= '0;
+            count_low    <= '0;
+            count_high   <= '0;
+            count_borrow <= 1'b0;
             window_end   <= 1'b0;
             blank        <= 4'(BLANK);
             main_low     <= '0;
@@ -387,30 +395,41 @@ module lms_window (
             main_range   <= '0;
         end else begin
             window_first <= (window_cycles < 16'd2) ? 16'd1 : window_cycles - 16'd1;
+            main_seen    <= main_weight;
             if (init) begin
                 polarity     <= 1'b1;
-                window_count <= window_first;
+                count_low    <= window_first[7:0];
+                count_high   <= window_first[15:8];
+                count_borrow <= 1'b0;
                 window_end   <= 1'b0;
                 blank        <= 4'(BLANK);
                 main_low     <= signed'(start_main);
                 main_high    <= signed'(start_main);
                 main_range   <= {start_main, start_main};
             end else if (enable) begin
-                window_count <= window_end ? window_first : window_count - 16'd1;
-                window_end   <= !window_end && window_count == 16'd1;
+                if (window_end) begin
+                    count_low    <= window_first[7:0];
+                    count_high   <= window_first[15:8];
+                    count_borrow <= 1'b0;
+                end else begin
+                    count_low    <= count_low - 8'd1;
+                    count_high   <= count_high - 8'(count_borrow);
+                    count_borrow <= count_low == '0;
+                end
+                window_end   <= !window_end && count_low == 8'd1 && count_high == '0 && !count_borrow;
                 if (window_end) begin
                     polarity   <= ~polarity;
                     blank      <= 4'(BLANK);
                     main_range <= {main_high, main_low};
-                    main_low   <= main_weight;
-                    main_high  <= main_weight;
+                    main_low   <= main_seen;
+                    main_high  <= main_seen;
                 end else begin
                     if (blank != '0)
                         blank <= blank - 4'd1;
-                    if (main_weight < main_low)
-                        main_low <= main_weight;
-                    if (main_weight > main_high)
-                        main_high <= main_weight;
+                    if (main_seen < main_low)
+                        main_low <= main_seen;
+                    if (main_seen > main_high)
+                        main_high <= main_seen;
                 end
             end
         end
@@ -451,12 +470,18 @@ module lms_accumulate (
     // saturating at 128 codes. A weight step is 1020 256ths at most, a
     // level step 60 sixteenths.
     logic [14*TAPS-1:0] accumulators;
+    logic [TAPS-1:0]    carries;
+    logic signed [11:0] high_value;
+    logic signed [11:0] low_value;
+    logic               high_pending;
+    logic               low_pending;
 
     for (genvar t = 0; t < TAPS; t++) begin : accumulate
         localparam int BASE = 14 * t;
 
         logic signed [13:0] start;
         logic signed [13:0] value;
+        logic               carry;
 
         assign start = (t == MAIN) ? {start_main, 8'b0} : 14'b0;
 
@@ -468,10 +493,12 @@ module lms_accumulate (
             .start    (start),
             .delta    (delta_bits[BASE +: 14]),
             .carry_in (delta_carry[t]),
-            .value    (value)
+            .value    (value),
+            .carry    (carry)
         );
 
         assign accumulators[BASE +: 14] = value;
+        assign carries[t]               = carry;
     end
 
     lms_integrator #(.WIDTH(12), .LOW(6)) high (
@@ -482,7 +509,8 @@ module lms_accumulate (
         .start    ( signed'({2'b0, level_reference, 3'b0})),
         .delta    (high_delta),
         .carry_in (high_carry),
-        .value    (high_level)
+        .value    (high_value),
+        .carry    (high_pending)
     );
 
     lms_integrator #(.WIDTH(12), .LOW(6)) low (
@@ -493,14 +521,35 @@ module lms_accumulate (
         .start    (-signed'({2'b0, level_reference, 3'b0})),
         .delta    (low_delta),
         .carry_in (low_carry),
-        .value    (low_level)
+        .value    (low_value),
+        .carry    (low_pending)
     );
+
+    // ------------------------------------------------------------------------
+    // Levels with the carry resolved
+    // ------------------------------------------------------------------------
+    function automatic logic [11:0] resolved(input logic [11:0] value, input logic carry);
+        if (carry && value[11:6] == 6'b011111)
+            return 12'h7FF;
+        return {value[11:6] + 6'(carry), value[5:0]};
+    endfunction
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            high_level <= '0;
+            low_level  <= '0;
+        end else begin
+            high_level <= resolved(high_value, high_pending);
+            low_level  <= resolved(low_value, low_pending);
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Weights applied, rounded to the nearest code
     // ------------------------------------------------------------------------
-    // Rounding and clamping take a stage each. A rounded weight lies within
-    // -32 to 32, so the clamp only moves the two ends.
+    // Rounding takes the pending carry in and clamping takes a stage of its
+    // own. A rounded weight lies within -32 to 36, so the clamp only moves
+    // the two ends.
     logic signed [6:0] rounded [TAPS];
 
     always_ff @(posedge clk or posedge rst) begin
@@ -510,7 +559,8 @@ module lms_accumulate (
                 rounded[t] <= '0;
         end else begin
             for (int t = 0; t < TAPS; t++) begin
-                rounded[t] <= 7'(signed'(accumulators[14*t + 8 +: 6])) + 7'(accumulators[14*t + 7]);
+                rounded[t] <= 7'(signed'(accumulators[14*t + 8 +: 6])) + 7'({carries[t], 2'b00})
+                            + 7'(accumulators[14*t + 7]);
                 if (rounded[t] > 7'sd31)
                     weights[6*t +: 6] <= 6'sd31;
                 else if (rounded[t] < -7'sd31)
@@ -527,8 +577,8 @@ endmodule
 // lms_integrator    Saturating accumulator of one weight or level
 // ============================================================================
 // The sum is split below bit LOW: the lower part's carry reaches the upper
-// part one cycle later, and the value leaves a cycle after the sum with
-// that carry resolved. Saturation fills the lower part and drops the carry.
+// part one cycle later, and the value leaves with that carry still apart.
+// Saturation fills the lower part and drops the carry.
 
 module lms_integrator #(
     parameter int WIDTH = 14,
@@ -541,7 +591,8 @@ module lms_integrator #(
     input  logic signed [WIDTH-1:0] start,
     input  logic signed [WIDTH-1:0] delta,
     input  logic                    carry_in,
-    output logic signed [WIDTH-1:0] value
+    output logic signed [WIDTH-1:0] value,
+    output logic                    carry
 );
 
     localparam int HIGH = WIDTH - LOW;
@@ -551,7 +602,6 @@ module lms_integrator #(
 
     logic [LOW-1:0]         lower;
     logic signed [HIGH-1:0] upper;
-    logic                   carry;
     logic [LOW:0]           lower_sum;
     logic signed [HIGH-1:0] upper_next;
     logic                   rising;
@@ -590,15 +640,7 @@ module lms_integrator #(
         end
     end
 
-    // Value with the carry resolved
-    always_ff @(posedge clk or posedge rst) begin
-        if (rst)
-            value <= '0;
-        else if (carry && upper == HIGHEST)
-            value <= {HIGHEST, {LOW{1'b1}}};
-        else
-            value <= {upper + HIGH'(carry), lower};
-    end
+    assign value = {upper, lower};
 
 endmodule
 
@@ -622,7 +664,7 @@ module lms_thresholds (
     // Error slicer
     // ------------------------------------------------------------------------
     // The error slicer's code follows its level in two stages, as it closes
-    // the level loop; the data thresholds follow over twelve.
+    // the level loop; the data thresholds follow within about thirty.
     logic signed [11:0] error_level;
     logic signed [8:0]  error_round;
     logic [7:0]         error_code;
@@ -642,19 +684,17 @@ module lms_thresholds (
     // ------------------------------------------------------------------------
     // Data thresholds
     // ------------------------------------------------------------------------
-    // In sixteenths of a code, 2c = L+ + L- and 2L/3 = (L+ - L-)/3, the
-    // division taken as x*5*17*257/65536. Each sum takes two stages. The
-    // centre runs a few stages ahead of the span, which the slow levels
-    // allow.
+    // In sixteenths of a code, 2c = L+ + L- and 2L/3 = (L+ - L-)/3. Each sum
+    // takes two stages; the division by three runs a bit a cycle and starts
+    // again after each quotient, which the slow levels allow. A negative
+    // span enters as its ones' complement, a sixteenth short. The third
+    // leaves for each threshold with its sign applied, as a ones'
+    // complement where it subtracts, and the adder takes the carry.
     logic [12:0] level_total;
     logic [12:0] level_span;
-    logic [15:0] span_5;
-    logic [19:0] span_85;
-    logic [20:0] span_sum;
     logic [14:0] high_raw;
     logic [14:0] low_raw;
     logic [14:0] middle_raw;
-    logic [13:0] third;
 
     lms_adder #(.WIDTH(13), .LOW(7)) total_sum (
         .clk      (clk),
@@ -674,41 +714,51 @@ module lms_thresholds (
         .sum      (level_span)
     );
 
-    lms_adder #(.WIDTH(16), .LOW(8)) times_5 (
-        .clk      (clk),
-        .rst      (rst),
-        .a        (16'(signed'(level_span))),
-        .b        (16'(signed'(level_span)) << 2),
-        .carry_in (1'b0),
-        .sum      (span_5)
-    );
+    logic [11:0] dividend;
+    logic [1:0]  remainder;
+    logic [10:0] quotient;
+    logic [3:0]  position;
+    logic [2:0]  partial;
+    logic        dividend_negative;
+    logic [14:0] third_up;
+    logic [14:0] third_down;
+    logic        third_negative;
 
-    lms_adder #(.WIDTH(20), .LOW(10)) times_85 (
-        .clk      (clk),
-        .rst      (rst),
-        .a        (20'(signed'(span_5))),
-        .b        (20'(signed'(span_5)) << 4),
-        .carry_in (1'b0),
-        .sum      (span_85)
-    );
+    assign partial = {remainder, dividend[11]};
 
-    lms_adder #(.WIDTH(21), .LOW(10)) times_257 (
-        .clk      (clk),
-        .rst      (rst),
-        .a        (21'(signed'(span_85))),
-        .b        (21'(signed'(span_85) >>> 8)),
-        .carry_in (1'b0),
-        .sum      (span_sum)
-    );
-
-    assign third = 14'(signed'(span_sum) >>> 8);
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            dividend          <= '0;
+            dividend_negative <= 1'b0;
+            remainder         <= '0;
+            quotient          <= '0;
+            position          <= '0;
+            third_up          <= '0;
+            third_down        <= '1;
+            third_negative    <= 1'b0;
+        end else if (position == '0) begin
+            dividend          <= level_span[12] ? ~level_span[11:0] : level_span[11:0];
+            dividend_negative <= level_span[12];
+            remainder         <= '0;
+            quotient          <= '0;
+            position          <= 4'd12;
+            third_up          <= dividend_negative ? ~{4'b0, quotient} : {4'b0, quotient};
+            third_down        <= dividend_negative ? {4'b0, quotient} : ~{4'b0, quotient};
+            third_negative    <= dividend_negative;
+        end else begin
+            dividend          <= dividend << 1;
+            position          <= position - 4'd1;
+            quotient          <= {quotient[9:0], partial >= 3'd3};
+            remainder         <= partial >= 3'd3 ? 2'(partial - 3'd3) : partial[1:0];
+        end
+    end
 
     lms_adder #(.WIDTH(15), .LOW(8)) high_sum (
         .clk      (clk),
         .rst      (rst),
         .a        (15'(signed'(level_total) >>> 1)),
-        .b        (15'(signed'(third))),
-        .carry_in (1'b0),
+        .b        (third_up),
+        .carry_in (third_negative),
         .sum      (high_raw)
     );
 
@@ -716,8 +766,8 @@ module lms_thresholds (
         .clk      (clk),
         .rst      (rst),
         .a        (15'(signed'(level_total) >>> 1)),
-        .b        (~15'(signed'(third))),
-        .carry_in (1'b1),
+        .b        (third_down),
+        .carry_in (!third_negative),
         .sum      (low_raw)
     );
 

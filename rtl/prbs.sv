@@ -142,21 +142,21 @@ module prbs (
     logic       good;
     logic       verdict_valid;
     logic [3:0] verdict_levels;
-    logic [3:0] count_part [4];
+    logic [2:0] count_part [8];
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             good           <= 1'b0;
             verdict_valid  <= 1'b0;
             verdict_levels <= '0;
-            for (int q = 0; q < 4; q++)
+            for (int q = 0; q < 8; q++)
                 count_part[q] <= '0;
         end else begin
             good           <= mismatch == '0 && !zero_word;
             verdict_valid  <= stage_valid;
             verdict_levels <= word_levels;
-            for (int q = 0; q < 4; q++)
-                count_part[q] <= (stage_valid && lock) ? 4'($countones(mismatch[8*q +: 8])) : 4'd0;
+            for (int q = 0; q < 8; q++)
+                count_part[q] <= (stage_valid && lock) ? 3'($countones(mismatch[4*q +: 4])) : 3'd0;
         end
     end
 
@@ -164,11 +164,19 @@ module prbs (
     // Checker, stage 4: lock and counts
     // ------------------------------------------------------------------------
     logic [3:0] run;
+    logic [7:0] clean_low;
+    logic [7:0] clean_high;
+    logic       clean_carry;
+    logic       clean_top;
     logic [3:0] hunt_levels;
     logic [3:0] clean_levels;
     logic [2:0] bad_run;
     logic       count_word;
     logic       count_error;
+
+    // The clean run counts in two bytes, the upper a cycle behind the
+    // lower's carry, and stops at all ones.
+    assign clean_top = clean_high == 8'hFF || (clean_high == 8'hFE && clean_carry);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -177,14 +185,19 @@ module prbs (
             hunt_levels  <= '0;
             clean_levels <= '0;
             bad_run      <= '0;
-            clean_run    <= '0;
+            clean_low    <= '0;
+            clean_high   <= '0;
+            clean_carry  <= 1'b0;
             count_word   <= 1'b0;
             count_error  <= 1'b0;
         end else begin
             count_word  <= verdict_valid && lock && !clear;
             count_error <= verdict_valid && lock && !clear && !good;
+            clean_high  <= clean_high + 8'(clean_carry);
+            clean_carry <= 1'b0;
             if (clear) begin
-                clean_run    <= '0;
+                clean_low    <= '0;
+                clean_high   <= '0;
                 clean_levels <= '0;
             end else if (verdict_valid && !lock) begin
                 if (good) begin
@@ -194,7 +207,8 @@ module prbs (
                     if (run >= 4'(LOCK_WORDS - 1) && (hunt_levels | verdict_levels) == 4'hF) begin
                         lock         <= 1'b1;
                         bad_run      <= '0;
-                        clean_run    <= '0;
+                        clean_low    <= '0;
+                        clean_high   <= '0;
                         clean_levels <= '0;
                     end
                 end else begin
@@ -205,10 +219,13 @@ module prbs (
                 if (good) begin
                     bad_run      <= '0;
                     clean_levels <= clean_levels | verdict_levels;
-                    if (clean_run != '1)
-                        clean_run <= clean_run + 16'd1;
+                    if (!(clean_top && clean_low == 8'hFF)) begin
+                        clean_low   <= clean_low + 8'd1;
+                        clean_carry <= clean_low == 8'hFF;
+                    end
                 end else begin
-                    clean_run    <= '0;
+                    clean_low    <= '0;
+                    clean_high   <= '0;
                     clean_levels <= '0;
                     bad_run      <= bad_run + 3'd1;
                     if (bad_run == 3'(LOSE_WORDS - 1)) begin
@@ -221,6 +238,8 @@ module prbs (
         end
     end
 
+    assign clean_run = {clean_high, clean_low};
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst)
             clean <= 1'b0;
@@ -231,7 +250,8 @@ module prbs (
     // ------------------------------------------------------------------------
     // Counters
     // ------------------------------------------------------------------------
-    // Bit errors are summed over two stages first.
+    // Bit errors are summed over three stages first.
+    logic [3:0] count_quad [4];
     logic [4:0] count_pair [2];
     logic [5:0] count_bits;
     logic       word_1;
@@ -241,6 +261,8 @@ module prbs (
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
+            for (int q = 0; q < 4; q++)
+                count_quad[q] <= '0;
             count_pair[0] <= '0;
             count_pair[1] <= '0;
             count_bits    <= '0;
@@ -249,8 +271,10 @@ module prbs (
             error_1       <= 1'b0;
             error_2       <= 1'b0;
         end else begin
-            count_pair[0] <= {1'b0, count_part[0]} + {1'b0, count_part[1]};
-            count_pair[1] <= {1'b0, count_part[2]} + {1'b0, count_part[3]};
+            for (int q = 0; q < 4; q++)
+                count_quad[q] <= {1'b0, count_part[2*q]} + {1'b0, count_part[2*q + 1]};
+            count_pair[0] <= {1'b0, count_quad[0]} + {1'b0, count_quad[1]};
+            count_pair[1] <= {1'b0, count_quad[2]} + {1'b0, count_quad[3]};
             count_bits    <= {1'b0, count_pair[0]} + {1'b0, count_pair[1]};
             word_1        <= count_word;
             word_2        <= word_1;

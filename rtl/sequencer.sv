@@ -45,15 +45,9 @@ module sequencer (
     // ------------------------------------------------------------------------
     // Time-out counters
     // ------------------------------------------------------------------------
-    // A count is a low byte that runs down every cycle and a high part that
-    // steps once the byte is empty, so that no carry runs the full width.
     // Counters load in the first cycle of a state, from its own limit.
     logic        entered;
     logic [23:0] load_value;
-    logic [7:0]  remaining_low;
-    logic [15:0] remaining_high;
-    logic [7:0]  minimum_low;
-    logic [15:0] minimum_high;
     logic        expired;
     logic        minimum_met;
 
@@ -68,36 +62,21 @@ module sequencer (
         endcase
     end
 
-    always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
-            remaining_low  <= '0;
-            remaining_high <= '0;
-            minimum_low    <= '0;
-            minimum_high   <= '0;
-            expired        <= 1'b0;
-            minimum_met    <= 1'b0;
-        end else if (entered) begin
-            {remaining_high, remaining_low} <= load_value;
-            {minimum_high, minimum_low}     <= adapt_minimum;
-            expired     <= 1'b0;
-            minimum_met <= 1'b0;
-        end else begin
-            if (remaining_low != '0) begin
-                remaining_low <= remaining_low - 8'd1;
-            end else if (remaining_high != '0) begin
-                remaining_low  <= 8'hFF;
-                remaining_high <= remaining_high - 16'd1;
-            end
-            if (minimum_low != '0) begin
-                minimum_low <= minimum_low - 8'd1;
-            end else if (minimum_high != '0) begin
-                minimum_low  <= 8'hFF;
-                minimum_high <= minimum_high - 16'd1;
-            end
-            expired     <= remaining_high == '0 && remaining_low[7:1] == '0;
-            minimum_met <= minimum_high == '0 && minimum_low[7:1] == '0;
-        end
-    end
+    sequencer_timer limit (
+        .clk     (clk),
+        .rst     (rst),
+        .load    (entered),
+        .value   (load_value),
+        .expired (expired)
+    );
+
+    sequencer_timer minimum (
+        .clk     (clk),
+        .rst     (rst),
+        .load    (entered),
+        .value   (adapt_minimum),
+        .expired (minimum_met)
+    );
 
     // ------------------------------------------------------------------------
     // Events
@@ -231,3 +210,55 @@ module sequencer (
     end
 
 endmodule
+
+// The timer stays in this file, as the benches build from one file a module
+/* verilator lint_off DECLFILENAME */
+
+// ============================================================================
+// sequencer_timer    Down-counter of one time-out in bytes
+// ============================================================================
+// The lowest byte runs down every cycle and borrows from the bytes above,
+// which take the borrow a cycle later, so that no carry runs the full
+// width. The count still falls by one a cycle, and expired is set in the
+// cycle after the count reads 1 or 0.
+
+module sequencer_timer (
+    input  logic        clk,
+    input  logic        rst,
+    input  logic        load,
+    input  logic [23:0] value,
+    output logic        expired
+);
+
+    logic [7:0] part [3];
+    logic [1:0] borrow;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            borrow  <= '0;
+            expired <= 1'b0;
+            for (int b = 0; b < 3; b++)
+                part[b] <= '0;
+        end else if (load) begin
+            borrow  <= '0;
+            expired <= 1'b0;
+            for (int b = 0; b < 3; b++)
+                part[b] <= value[8*b +: 8];
+        end else begin
+            borrow[0] <= 1'b0;
+            if (part[0] != '0) begin
+                part[0] <= part[0] - 8'd1;
+            end else if (part[1] != '0 || part[2] != '0) begin
+                part[0]   <= 8'hFF;
+                borrow[0] <= 1'b1;
+            end
+            part[1]   <= part[1] - 8'(borrow[0]);
+            borrow[1] <= borrow[0] && part[1] == '0;
+            part[2]   <= part[2] - 8'(borrow[1]);
+            expired   <= part[0][7:1] == '0 && part[1] == '0 && part[2] == '0 && borrow == '0;
+        end
+    end
+
+endmodule
+
+/* verilator lint_on DECLFILENAME */
