@@ -54,7 +54,7 @@ sizing: venv
 crossed: venv
 	$(PYTHON) model/crossed.py
 
-signoff: venv
+signoff: venv layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || exit 1; \
 	done

@@ -360,3 +360,29 @@ An element of an unpacked array driven by a continuous assign in a generate
 loop read X when passed to a module port in Icarus, and the main tap lost its
 start value, so the logic bench failed 23 checks. The ports take packed
 slices and local nets now.
+
+41. Model pulses with the slicers stopped
+=========================================
+
+The model measured each tap's pulse with the slicer clocks held low, while the
+lane runs them. A clocked slicer's input pair loads the summing node more, and
+the lane's summing node lagged the model's pulses by about 35 ps at tt. A
+linear fit of the lane's summing-node samples against the sent symbols gave
+cursors of −0.9 and +2.1 mV a unit on either side of the main one, where the
+model's pulses gave +0.6 and 0.0 mV, and the model overstated the lane's
+sampled sub-eye by 80 % (signoff run of commit 4304de4, tt, schematic). With
+the clocks running at the lane's edge, the model's pulses agreed with that fit
+within 0.3 mV over the main cursor's half-width (scratch model run, tt). The
+model now trains once on stopped-clock pulses for a first phase, measures the
+pulses again with the slicers clocked at that phase, and trains on those.
+
+42. Clock breakpoints 0.03 ps apart
+===================================
+
+The bench clocks were written in seconds to five digits, so the even clock
+started at 863.53 ps and the odd one at 1363.5 ps. The odd clock's fall and
+the even clock's rise, meant to coincide, lay 0.03 ps apart, and the transient
+crawled between the two breakpoints. A clocked pulse that ran in 45 CPU
+seconds with the edge at 863.50 ps ran for more than 14 CPU minutes with the
+edge at 863.53 ps (ngspice by hand on the model's deck, tt). The clocks are
+now written in ps on one 0.1 ps grid.

@@ -202,11 +202,15 @@ def clock_lines(corner, even_edge, stop=False):
     if stop:
         return ["vcke ckes 0 0", "vcko ckos 0 0",
                 "rcke ckes cke 50", "rcko ckos cko 50"]
-    period = 2 * UI
-    edge = 50e-12 / 0.6
-    first = even_edge % period
-    return [f"vcke ckes 0 pulse(0 {corner.vdd} {first:.4e} {edge:.3e} {edge:.3e} {UI - edge:.4e} {period:.4e})",
-            f"vcko ckos 0 pulse(0 {corner.vdd} {first + UI:.4e} {edge:.3e} {edge:.3e} {UI - edge:.4e} {period:.4e})",
+    # Write every time in ps on one 0.1 ps grid. Rounded apart, the odd clock's
+    # fall and the even clock's rise, meant to coincide, lay 0.03 ps apart,
+    # and the transient crawled between the two breakpoints (note 42).
+    period = 2 * UI * 1e12
+    edge = 50 / 0.6
+    first = round(even_edge * 1e12 % period, 1)
+    pulse = f"{edge:.4f}p {edge:.4f}p {UI * 1e12 - edge:.4f}p {period:.1f}p"
+    return [f"vcke ckes 0 pulse(0 {corner.vdd} {first:.1f}p {pulse})",
+            f"vcko ckos 0 pulse(0 {corner.vdd} {first + UI * 1e12:.1f}p {pulse})",
             "rcke ckes cke 50",
             "rcko ckos cko 50"]
 
@@ -235,21 +239,26 @@ PULSE_AFTER   = 7e-9      # record after it
 PULSE_UNITS   = 3         # symbol of the isolated pulses, in units
 
 
-def tap_pulse(corner, tap, delay_code, units=PULSE_UNITS):
+def tap_pulse(corner, tap, delay_code, units=PULSE_UNITS, even_edge=None):
     """Pulse of one unit at the summing node with tap `tap` at +31, others 0.
 
     A symbol of +units and one of -units go through the lane one after the
     other; half their difference, divided by the size, cancels the offsets and
-    the even-order terms."""
+    the even-order terms. With even_edge the slicers are clocked as in the
+    lane, at that edge relative to the lane's first symbol."""
     weights = [0] * TAPS
     weights[tap] = FULL_SCALE
     codes = {name: 0 for name in SLICERS}
     events = [(PULSE_FIRST, units), (PULSE_FIRST + PULSE_SPACING, -units)]
     stop = PULSE_FIRST + PULSE_SPACING + PULSE_AFTER
-    deck = netlist(corner, weights, codes, pulse_sources(events),
-                   clock_lines(corner, 0, stop=True), delay_code, demux=False)
+    if even_edge is None:
+        clocks, name = clock_lines(corner, 0, stop=True), f"pulse{tap}_{units}"
+    else:
+        clocks, name = clock_lines(corner, even_edge), f"clocked{tap}_{units}"
+    deck = netlist(corner, weights, codes, pulse_sources(events), clocks, delay_code,
+                   demux=False)
     deck += [TRANSIENT_OPTIONS, f".tran {STEP} {stop} 0 {MAX_STEP}"]
-    time, (summing,) = spice.run(corner.folder, f"pulse{tap}_{units}", "\n".join(deck),
+    time, (summing,) = spice.run(corner.folder, name, "\n".join(deck),
                                  ["v(sump)-v(sumn)"], saves=["v(sump)", "v(sumn)"])
     grid = np.arange(-PULSE_BEFORE, PULSE_AFTER, STEP)
     first  = np.interp(PULSE_FIRST + grid, time, summing)
@@ -277,6 +286,21 @@ def all_tap_pulses(corner, delay_code):
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda run: tap_pulse(corner, run[0], delay_code, run[1]), runs))
     return results[:TAPS], results[TAPS]
+
+
+def clocked_tap_pulses(corner, delay_code, even_edge):
+    """Pulses of the five taps with the slicers clocked at the lane's edge.
+
+    A clocked slicer loads the summing node more than a stopped one, and the
+    lane's summing node lagged the stopped-clock pulses by about 35 ps at tt
+    (design failures, note 41). The pulse symbols lie whole clock periods
+    after the lane's first symbol, so the edge keeps its place."""
+    periods = np.array([PULSE_FIRST - LANE_START, PULSE_SPACING]) / (2 * UI)
+    if np.any(np.abs(periods - np.round(periods)) > 1e-6):
+        raise ValueError("the pulse symbols must lie whole clock periods from the lane's start")
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda tap: tap_pulse(corner, tap, delay_code, even_edge=even_edge),
+                             range(TAPS)))
 
 
 # ----------------------------------------------------------------------------
@@ -343,6 +367,15 @@ def train(corner, tap_pulses):
     training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic")
     combined = pulses.combine(tap_pulses, training.weights)
     return training, reference, combined, pda.budget(combined)
+
+
+def first_phase(corner, tap_pulses):
+    """Sampling phase the logic finds on the stopped-clock pulses."""
+    training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic_unclocked")
+    if not training.link_up:
+        raise RuntimeError(f"the logic did not bring the link up on the stopped-clock pulses: "
+                           f"state {training.state}, flags {training.flags}")
+    return training.phase
 
 
 # ----------------------------------------------------------------------------
@@ -460,12 +493,9 @@ def received_symbols(corner, time, clock, outputs):
     return decisions.symbols, decisions.bubble_count
 
 
-def lane_figures(corner, training, combined, delay_code):
-    common_mode = summing_common_mode(corner, delay_code)
-    delay = sampling_delay(corner, common_mode)
+def lane_figures(corner, training, combined, delay_code, delay):
     phase = training.phase
     even_edge = LANE_START + phase - delay
-    print(f"sampling_delay_ps = {delay * 1e12:.1f}")
     print(f"clock_even_edge_ps = {even_edge % (2 * UI) * 1e12:.1f}")
 
     symbols = prbs.prbs_symbols(7, SYMBOLS)
@@ -597,8 +627,13 @@ def main():
     code, delays = trim_delay_code(corner)
     print(f"delay_code = {code}")
     print(f"tap_delay_mean_ps = {delays[code] * 1e12:.1f}")
-    tap_pulses, one_unit = all_tap_pulses(corner, code)
-    print(f"pulse_linearity = {pulse_linearity(one_unit, tap_pulses[TAPS - 1]):.4f}")
+    stopped, one_unit = all_tap_pulses(corner, code)
+    print(f"pulse_linearity = {pulse_linearity(one_unit, stopped[TAPS - 1]):.4f}")
+    phase = first_phase(corner, stopped)
+    delay = sampling_delay(corner, summing_common_mode(corner, code))
+    print(f"first_phase_ps = {phase * 1e12:.1f}")
+    print(f"sampling_delay_ps = {delay * 1e12:.1f}")
+    tap_pulses = clocked_tap_pulses(corner, code, LANE_START + phase - delay)
     training, reference, combined, eye = train(corner, tap_pulses)
     if not training.link_up:
         print(f"the logic did not bring the link up: state {training.state}, flags {training.flags}",
@@ -606,7 +641,7 @@ def main():
     model_figures(training, reference, eye)
     plot_training(corner, training)
     if options.bench == "lane":
-        lane_figures(corner, training, combined, code)
+        lane_figures(corner, training, combined, code, delay)
 
 
 if __name__ == "__main__":

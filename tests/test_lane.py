@@ -40,6 +40,19 @@ def test_code_pins_saturate():
 
 
 # ----------------------------------------------------------------------------
+# Bench clocks
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("edge", [4.86353e-9, 2e-9, 3.99997e-9])
+def test_clock_edges_share_one_grid(edge):
+    even, odd = lane.clock_lines(Corner, edge)[:2]
+    even_start = float(even.split()[5].rstrip("p"))
+    odd_start = float(odd.split()[5].rstrip("p"))
+    assert odd_start - even_start == pytest.approx(500.0, abs=1e-9)
+    assert even_start == pytest.approx(round(edge * 1e12 % 1000, 1), abs=1e-9)
+    assert even.split()[6:] == odd.split()[6:]
+
+
+# ----------------------------------------------------------------------------
 # Sources
 # ----------------------------------------------------------------------------
 def pwl_points(lines):
