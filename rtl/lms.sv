@@ -368,7 +368,6 @@ module lms_window (
     // ------------------------------------------------------------------------
     // Windows
     // ------------------------------------------------------------------------
-    // The main weight's range follows a registered copy, a cycle late.
     // A down-counter runs from window_cycles - 1 to 0; the window ends in the
     // cycle after it reads 1. Its upper byte takes the lower byte's borrow a
     // cycle later.
@@ -376,26 +375,18 @@ module lms_window (
     logic [7:0]  count_high;
     logic        count_borrow;
     logic [15:0] window_first;
-    logic signed [5:0] main_seen;
-    logic signed [5:0] main_low;
-    logic signed [5:0] main_high;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             window_first <= '0;
-            main_seen    <= '0;
             polarity     <= 1'b1;
             count_low    <= '0;
             count_high   <= '0;
             count_borrow <= 1'b0;
             window_end   <= 1'b0;
             blank        <= 4'(BLANK);
-            main_low     <= '0;
-            main_high    <= '0;
-            main_range   <= '0;
         end else begin
             window_first <= (window_cycles < 16'd2) ? 16'd1 : window_cycles - 16'd1;
-            main_seen    <= main_weight;
             if (init) begin
                 polarity     <= 1'b1;
                 count_low    <= window_first[7:0];
@@ -403,9 +394,6 @@ module lms_window (
                 count_borrow <= 1'b0;
                 window_end   <= 1'b0;
                 blank        <= 4'(BLANK);
-                main_low     <= signed'(start_main);
-                main_high    <= signed'(start_main);
-                main_range   <= {start_main, start_main};
             end else if (enable) begin
                 if (window_end) begin
                     count_low    <= window_first[7:0];
@@ -418,19 +406,47 @@ module lms_window (
                 end
                 window_end   <= !window_end && count_low == 8'd1 && count_high == '0 && !count_borrow;
                 if (window_end) begin
-                    polarity   <= ~polarity;
-                    blank      <= 4'(BLANK);
-                    main_range <= {main_high, main_low};
-                    main_low   <= main_seen;
-                    main_high  <= main_seen;
-                end else begin
-                    if (blank != '0)
-                        blank <= blank - 4'd1;
-                    if (main_seen < main_low)
-                        main_low <= main_seen;
-                    if (main_seen > main_high)
-                        main_high <= main_seen;
+                    polarity <= ~polarity;
+                    blank    <= 4'(BLANK);
+                end else if (blank != '0) begin
+                    blank    <= blank - 4'd1;
                 end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Main weight's range
+    // ------------------------------------------------------------------------
+    // The range follows a registered copy of the main weight, a cycle late.
+    // It runs whether or not the loop is enabled, as a halted loop holds
+    // its weights.
+    logic signed [5:0] main_seen;
+    logic signed [5:0] main_low;
+    logic signed [5:0] main_high;
+    logic              window_closing;
+
+    assign window_closing = enable && window_end;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            main_seen  <= '0;
+            main_low   <= '0;
+            main_high  <= '0;
+            main_range <= '0;
+        end else begin
+            main_seen <= main_weight;
+            if (init) begin
+                main_low   <= signed'(start_main);
+                main_high  <= signed'(start_main);
+                main_range <= {start_main, start_main};
+            end else begin
+                if (window_closing)
+                    main_range <= {main_high, main_low};
+                if (window_closing || main_seen < main_low)
+                    main_low <= main_seen;
+                if (window_closing || main_seen > main_high)
+                    main_high <= main_seen;
             end
         end
     end

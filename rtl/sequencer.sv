@@ -45,22 +45,21 @@ module sequencer (
     // ------------------------------------------------------------------------
     // Time-out counters
     // ------------------------------------------------------------------------
-    // Counters load in the first cycle of a state, from its own limit.
+    // Counters load in the first cycle of a state, from its own limit,
+    // chosen by one-hot copies of the state.
+    logic        in_reset;
+    logic        in_bias;
+    logic        in_trim;
+    logic        in_adapt;
+    logic        in_check;
     logic        entered;
     logic [23:0] load_value;
     logic        expired;
     logic        minimum_met;
 
-    always_comb begin
-        case (state)
-            RESET:   load_value = {8'b0, reset_cycles};
-            BIAS:    load_value = bias_cycles;
-            TRIM:    load_value = trim_limit;
-            ADAPT:   load_value = adapt_limit;
-            CHECK:   load_value = check_limit;
-            default: load_value = '0;
-        endcase
-    end
+    assign load_value = ({24{in_reset}} & {8'b0, reset_cycles}) | ({24{in_bias}}  & bias_cycles)
+                      | ({24{in_trim}}  & trim_limit)            | ({24{in_adapt}} & adapt_limit)
+                      | ({24{in_check}} & check_limit);
 
     sequencer_timer limit (
         .clk     (clk),
@@ -81,15 +80,10 @@ module sequencer (
     // ------------------------------------------------------------------------
     // Events
     // ------------------------------------------------------------------------
-    // Each way out of a state is an event of its own, decoded from one-hot
-    // copies of the state, so that the flags set on leaving a state do not
-    // wait for the next state's encoding. A state judges its time-out from
-    // its second cycle, once its counter holds its own limit.
-    logic in_reset;
-    logic in_bias;
-    logic in_trim;
-    logic in_adapt;
-    logic in_check;
+    // Each way out of a state is an event of its own, decoded from the
+    // one-hot copies, so that the flags of the next state do not wait for
+    // its encoding. A state judges its time-out from its second cycle, once
+    // its counter holds its own limit.
     logic counted;
     logic trim_over;
     logic adapt_passed;
@@ -167,14 +161,15 @@ module sequencer (
             lms_enable    <= 1'b0;
         end else begin
             state         <= next;
-            in_reset      <= next == RESET;
-            in_bias       <= next == BIAS;
-            in_trim       <= next == TRIM;
-            in_adapt      <= next == ADAPT;
-            in_check      <= next == CHECK;
-            running       <= next == RUN;
-            trimming      <= next == TRIM;
-            lms_enable    <= next == ADAPT || next == CHECK || next == RUN;
+            in_reset      <= restart || (in_reset && !reset_end);
+            in_bias       <= !restart && ((reset_end && auto_start) || (in_bias && !bias_end));
+            in_trim       <= !restart && (bias_end || (in_trim && !trim_end && !trim_expired));
+            in_adapt      <= !restart && ((trim_end && !trim_fail) || (in_adapt && !adapt_end && !adapt_expired));
+            in_check      <= !restart && (adapt_end || (in_check && !check_end && !check_expired));
+            running       <= !restart && (check_end || running);
+            trimming      <= !restart && (bias_end || (in_trim && !trim_end && !trim_expired));
+            lms_enable    <= !restart && ((trim_end && !trim_fail) || (in_adapt && !adapt_expired)
+                                          || (in_check && !check_expired) || running);
             entered       <= leaving || restart;
             trim_start    <= !restart && bias_end;
             lms_init      <= !restart && trim_end && !trim_fail;
