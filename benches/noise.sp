@@ -1,0 +1,108 @@
+noise bench
+* ============================================================================
+* noise.sp    Integrated noise at the summing node
+* ============================================================================
+
+.include ../spice/delay_line.sp
+.include channel.sp
+
+.param vsupply = {vdd}
+.param vmid    = 0.9
+
+* ----------------------------------------------------------------------------
+* Supply and bias, as the lane connects them
+* ----------------------------------------------------------------------------
+vdd      vdd    0      {vsupply}
+iref     vdd    iref   20u
+xbias    iref   gm0 gm1 gm2 gm3 gm4 gm5 gm6 gm7 gm8 gm9 gm10 gm11
++        ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 vdd 0 bias
+rspare0  ir4    0      10k
+rspare1  ir5    0      10k
+rspare2  ir6    0      10k
+rspare3  ir7    0      10k
+
+* ----------------------------------------------------------------------------
+* Photoreceiver at the mid level, into the channel
+* ----------------------------------------------------------------------------
+* The channel reads only the difference of its inputs, so one floating
+* source carries the whole signal and serves as the noise input.
+vsrcn    srcn   0      {vmid}
+vsrcd    srcp   srcn   dc 0 ac 1
+xchannel srcp   srcn   padp   padn   channel
+
+* ----------------------------------------------------------------------------
+* Pads, termination and CTLE
+* ----------------------------------------------------------------------------
+xpadp    padp   corep  vdd    0      pad_esd
+xpadn    padn   coren  vdd    0      pad_esd
+xterm    corep  coren  vcm    vdd    0      term
+xctle    corep  coren  inp    inn    ir0    gm0    vdd    0      ctle
+
+* ----------------------------------------------------------------------------
+* Line at code 12
+* ----------------------------------------------------------------------------
+xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n 0 vdd vdd 0 0
++        ir1 gm1 vdd 0 delay_line
+
+* ----------------------------------------------------------------------------
+* Taps at the trained weights 1, -10, 31, 1, 2
+* ----------------------------------------------------------------------------
+* Pins are sign first (vdd for a negative weight), then the magnitude from
+* its most significant bit.
+xtap0    inp  inn  sump sumn 0   0   0   0   0   vdd gm2 vdd 0 tap_gm
+xtap1    t1p  t1n  sump sumn vdd 0   vdd 0   vdd 0   gm3 vdd 0 tap_gm
+xtap2    t2p  t2n  sump sumn 0   vdd vdd vdd vdd vdd gm4 vdd 0 tap_gm
+xtap3    t3p  t3n  sump sumn 0   0   0   0   0   vdd gm5 vdd 0 tap_gm
+xtap4    t4p  t4n  sump sumn 0   0   0   0   vdd 0   gm6 vdd 0 tap_gm
+xsum     sump sumn vdd 0 summer
+
+* ----------------------------------------------------------------------------
+* Seven slicers in reset
+* ----------------------------------------------------------------------------
+* Every slicer is held in reset, the lighter of its two static loads, so the
+* summing node keeps its widest noise bandwidth.
+xslicer0 sump sumn 0 0 0 0 0 0 0 0 0 q0 qb0 gm7  vdd 0 slicer
+xslicer1 sump sumn 0 0 0 0 0 0 0 0 0 q1 qb1 gm8  vdd 0 slicer
+xslicer2 sump sumn 0 0 0 0 0 0 0 0 0 q2 qb2 gm9  vdd 0 slicer
+xslicer3 sump sumn 0 0 0 0 0 0 0 0 0 q3 qb3 gm10 vdd 0 slicer
+xslicer4 sump sumn 0 0 0 0 0 0 0 0 0 q4 qb4 gm11 vdd 0 slicer
+xslicer5 sump sumn 0 0 0 0 0 0 0 0 0 q5 qb5 ir2  vdd 0 slicer
+xslicer6 sump sumn 0 0 0 0 0 0 0 0 0 q6 qb6 ir3  vdd 0 slicer
+cloadq0  q0     0      5f
+cloadq1  q1     0      5f
+cloadq2  q2     0      5f
+cloadq3  q3     0      5f
+cloadq4  q4     0      5f
+cloadq5  q5     0      5f
+cloadq6  q6     0      5f
+
+* ----------------------------------------------------------------------------
+* Wire loads, as in the lane
+* ----------------------------------------------------------------------------
+cwcp     corep  0      10f
+cwcn     coren  0      10f
+cw0p     inp    0      15f
+cw0n     inn    0      15f
+cwsp     sump   0      30f
+cwsn     sumn   0      30f
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Noise from 10 MHz to 2 GHz
+* ----------------------------------------------------------------------------
+* The default solver stays, because KLU breaks .noise. The summary point
+* count of 1 makes ngspice keep each device's share in the noise2 plot.
+noise v(sump,sumn) vsrcd dec 40 10meg 2g 1
+setplot noise1
+let above = real(frequency) ge 1g
+let first = length(above) - floor(mean(above)*length(above) + 0.5)
+let density_nv = onoise_spectrum[first]*1e9
+echo "noise_density_1ghz_nv = $&density_nv"
+
+setplot noise2
+let total_mv = onoise_total*1e3
+echo "noise_mvrms = $&total_mv"
+.endc
+.end
