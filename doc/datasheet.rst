@@ -1,0 +1,943 @@
+=====================
+crest-delay datasheet
+=====================
+
+1. Description
+==============
+
+crest-delay is a PAM4 receive slice for the linear receiver of a multimode-fibre
+optical module. It takes Gray-coded PAM4 at 2 GBd (4 Gb/s) from two pads and
+delivers a 32-bit word at 125 MHz. It is built on SKY130 at 1.8 V ±5 % for a
+junction temperature of −40 to 105 °C.
+
+The differential input is terminated in 100 Ω of poly and equalised by a fixed
+source-degenerated CTLE. A continuous-time 5-tap FIR filter follows, whose taps
+sit on a tunable active delay line of four peaked second-order all-pass cells,
+375 ps (3/4 UI) apart. Five signed 6-bit tap transconductors sum their currents
+into a poly load. Seven StrongARM slicers, three data slicers on each half-rate
+clock phase and one error slicer on the even phase, resolve the summing node,
+each with its own 8-bit threshold DAC. A demultiplexer of kit flip-flops brings
+the decisions to 250 MHz, and the logic assembles the word, trims the slicers,
+adapts the tap weights by sign-sign LMS and checks a PRBS.
+
+Every figure in this document says whether it comes from the link model, from
+the schematic (with junction areas and estimated wire capacitors) or from an
+extracted layout, and names the run that made it. A commit is given where the
+run was made on a known one.
+
+2. Pins and ports
+=================
+
+2.1 Lane pins
+-------------
+
+The lane connects to the outside through the pins in the following table. The
+two clock phases and the reference current are supplied by the test bench in
+every simulation, as the analog front end of the module would supply them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - padp, padn
+     - in
+     - Differential PAM4 input from the channel, 2 GBd, with 200 fF of pad and ESD per side
+   * - cke, cko
+     - in
+     - Half-rate clock phases, 1 GHz and 180° apart, for the even and odd slicers
+   * - iref
+     - in
+     - Reference current of 20 µA into the bias block
+   * - rst
+     - in
+     - Asynchronous reset of the demultiplexer and the logic, active high
+   * - vdd, vss
+     - supply
+     - 1.8 V ±5 % supply and ground
+   * - word, word_valid
+     - out
+     - 32-bit received word, valid on every second edge of clk250
+   * - clk250
+     - out
+     - 250 MHz word clock from the demultiplexer's divider
+   * - reg_*
+     - in, out
+     - Register port of the logic (section 3)
+
+2.2 Analog blocks
+-----------------
+
+Each analog block is one subcircuit in ``spice/``. The following table gives the
+port order of every subcircuit and the number of instances in the lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 6 78
+
+   * - Subcircuit
+     - Count
+     - Ports
+   * - pad_esd
+     - 2
+     - pad core vdd vss
+   * - term
+     - 1
+     - inp inn vcm vdd vss
+   * - ctle
+     - 1
+     - inp inn outp outn ibcm ibias vdd vss
+   * - delay_line
+     - 1
+     - inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0 ibcm ibias vdd vss
+   * - tap_gm
+     - 5
+     - inp inn outp outn w5 w4 w3 w2 w1 w0 ibias vdd vss
+   * - summer
+     - 1
+     - sump sumn vdd vss
+   * - slicer
+     - 7
+     - inp inn clk code7 code6 code5 code4 code3 code2 code1 code0 q qb ibias vdd vss
+   * - clock_buffer
+     - 1
+     - cke cko cke_slc cko_slc cke_dmx vdd vss
+   * - demux
+     - 1
+     - d0 to d6, clk, rst, out0 to out27, clk250, vdd, vss
+   * - bias
+     - 1
+     - iref gm0 to gm11 ir0 to ir7 vdd vss
+
+The delay line contains four ``delay_cell`` sections sharing the 5-bit delay
+code ``dly``. A tap's weight pin w5 is the sign (high for a negative weight) and
+w4 to w0 are the magnitude from its most significant bit, so a tap spans −31 to
++31. A slicer's code is an 8-bit two's-complement threshold, most significant
+bit first. The bias block gives two kinds of current, constant gm·R on the gm
+outputs and constant I·R on the ir outputs. The following table gives the bias
+outputs that each block takes in the lane. Outputs ir4 to ir7 are spare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Block
+     - Bias outputs, in port order
+   * - ctle
+     - ir0 gm0
+   * - delay_line
+     - ir1 gm1
+   * - tap_gm 0 to 4
+     - gm2, gm3, gm4, gm5, gm6
+   * - slicer 0 to 6
+     - gm7, gm8, gm9, gm10, gm11, ir2, ir3
+
+The slicers are connected to the demultiplexer inputs d0 to d6 in the order even
+low, even middle, even high, even error, odd low, odd middle and odd high.
+
+2.3 Logic ports
+---------------
+
+The logic is the module ``rx_logic`` in ``rtl/``, on the single clock clk250. Its
+ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 56
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk250
+     - in
+     - 1
+     - Word clock from the demultiplexer
+   * - rst
+     - in
+     - 1
+     - Asynchronous reset, active high
+   * - demux
+     - in
+     - 28
+     - Slicer decisions of four half-rate cycles from the demultiplexer
+   * - weight_0 to weight_4
+     - out
+     - 6 each
+     - Tap weights as sign and magnitude, bit 5 set for a negative weight
+   * - code_even_low, code_even_mid, code_even_high, code_even_error
+     - out
+     - 8 each
+     - Two's-complement thresholds of the even slicers, trim included
+   * - code_odd_low, code_odd_mid, code_odd_high
+     - out
+     - 8 each
+     - Two's-complement thresholds of the odd slicers, trim included
+   * - word
+     - out
+     - 32
+     - Received word of 16 symbols, first symbol in the top bits
+   * - word_valid
+     - out
+     - 1
+     - Marks the cycles in which word is new, every second clk250 cycle
+   * - state
+     - out
+     - 3
+     - Bring-up state (section 4)
+   * - cal_fail, trim_timeout, lms_timeout, check_timeout
+     - out
+     - 1 each
+     - Failure flags of the bring-up stages
+   * - prbs_lock, link_up
+     - out
+     - 1 each
+     - Checker locked, and link running after an error-free window
+   * - reg_address
+     - in
+     - 6
+     - Register address
+   * - reg_write_data
+     - in
+     - 32
+     - Write data
+   * - reg_write_enable
+     - in
+     - 1
+     - Writes reg_write_data to reg_address on the rising clock edge
+   * - reg_read_data
+     - out
+     - 32
+     - Read data, one cycle after the address
+
+3. Registers
+============
+
+3.1 Register map
+----------------
+
+The registers of ``rtl/regs.sv`` are listed in the following table. Counts and
+limits are in clk250 cycles unless the table says otherwise. A signed field is
+read back sign-extended to 32 bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 10 12 50
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0x00
+     - CONTROL
+     - 4:0
+     - 0x01
+     - Bit 0 starts the bring-up after reset (auto_start). Bit 1 selects PRBS15 in place of PRBS7. Bit 2 freezes the tap weights and levels. Bit 3 makes the checker check the generator's own pattern (loopback). Bit 4 restarts the bring-up and clears itself.
+   * - 0x01
+     - STATUS
+     - 15:0
+     - 0
+     - Read only, see section 3.2
+   * - 0x02
+     - LEVEL_REFERENCE
+     - 6:0
+     - 45
+     - Outer level that the main weight is trained towards, in slicer DAC steps
+   * - 0x03
+     - STEPS
+     - 19:0
+     - 0x20210
+     - Side-tap weight step in bits 7:0 (256ths of a weight code), main-tap step in bits 15:8, held to an eighth of the side-tap step at most, and level step in bits 19:16 (16ths of a DAC step)
+   * - 0x04
+     - WINDOW
+     - 15:0
+     - 64
+     - Length of one LMS window, in which the error slicer learns one outer level
+   * - 0x05
+     - START_MAIN
+     - 5:0
+     - 16
+     - Main weight at the start of adaptation, sign and magnitude
+   * - 0x06
+     - RESET_CYCLES
+     - 15:0
+     - 16
+     - Length of the reset state
+   * - 0x07
+     - BIAS_CYCLES
+     - 23:0
+     - 2500
+     - Wait for the bias to settle
+   * - 0x08
+     - TRIM_LIMIT
+     - 23:0
+     - 4096
+     - Time-out of the offset trim
+   * - 0x09
+     - ADAPT_MINIMUM
+     - 23:0
+     - 8192
+     - Shortest adaptation before the checker may end it
+   * - 0x0A
+     - ADAPT_LIMIT
+     - 23:0
+     - 262143
+     - Time-out of the adaptation
+   * - 0x0B
+     - CHECK_LIMIT
+     - 23:0
+     - 16384
+     - Time-out of the PRBS check
+   * - 0x0C
+     - CHECK_WORDS
+     - 15:0
+     - 256
+     - Error-free words that the checker needs for a clean window
+   * - 0x0D
+     - SCRATCH
+     - 31:0
+     - 0
+     - Scratch register
+   * - 0x10 to 0x14
+     - WEIGHT 0 to 4
+     - 5:0
+     - 0
+     - Read only, present tap weights, signed
+   * - 0x18 to 0x1E
+     - CODE 0 to 6
+     - 7:0
+     - 0
+     - Read only, present slicer codes in the demultiplexer's slicer order, signed
+   * - 0x20 to 0x26
+     - TRIM 0 to 6
+     - 7:0
+     - 0
+     - Read only, offset trims found by the calibration, signed
+   * - 0x28
+     - LEVEL_HIGH
+     - 15:0
+     - 0
+     - Read only, learnt upper outer level L+, signed, with 4 fraction bits
+   * - 0x29
+     - LEVEL_LOW
+     - 15:0
+     - 0
+     - Read only, learnt lower outer level L−, signed, with 4 fraction bits
+   * - 0x2A
+     - MAIN_RANGE
+     - 31:0
+     - 0
+     - Read only, highest (bits 31:16) and lowest (bits 15:0) main weight over the last LMS window, each signed
+   * - 0x2B
+     - CHECKED_WORDS
+     - 31:0
+     - 0
+     - Read only, words compared by the checker
+   * - 0x2C
+     - ERROR_WORDS
+     - 31:0
+     - 0
+     - Read only, words with at least one bit error
+   * - 0x2D
+     - ERROR_BITS
+     - 31:0
+     - 0
+     - Read only, bit errors counted
+   * - 0x2E
+     - PATTERN
+     - 31:0
+     - 0
+     - Read only, last word of the PRBS generator
+   * - 0x2F
+     - CLEAN_RUN
+     - 15:0
+     - 0
+     - Read only, error-free words since the last error
+
+3.2 Status register
+-------------------
+
+The bits of STATUS are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 66
+
+   * - Bits
+     - Name
+     - Meaning
+   * - 2:0
+     - state
+     - Bring-up state (section 4)
+   * - 3
+     - cal_fail
+     - The offset trim left a slicer's code range
+   * - 4
+     - trim_timeout
+     - The offset trim did not end within TRIM_LIMIT
+   * - 5
+     - lms_timeout
+     - The adaptation did not reach a clean window within ADAPT_LIMIT
+   * - 6
+     - check_timeout
+     - The PRBS check did not reach a clean window within CHECK_LIMIT
+   * - 7
+     - prbs_lock
+     - The checker is locked to the received sequence
+   * - 8
+     - checker_clean
+     - The last window of CHECK_WORDS words was free of errors
+   * - 13:9
+     - done
+     - One bit for each finished stage, reset, bias, trim, adapt and check, from bit 9
+   * - 14
+     - polarity
+     - Outer level that the error slicer learns in the present window, set for +3
+   * - 15
+     - trim_busy
+     - The offset trim is running
+
+4. Operation
+============
+
+After reset the sequencer runs through its states in the order of the
+following table. Each state loads its own limit into a time-out counter when
+it is entered. A failed stage sets its flag and stops the sequence in the halt
+state. A write of bit 4 of CONTROL starts the sequence again from reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - state
+     - Name
+     - Action
+   * - 0
+     - RESET
+     - Holds the lane for RESET_CYCLES
+   * - 1
+     - BIAS
+     - Waits BIAS_CYCLES for the bias to settle
+   * - 2
+     - TRIM
+     - With every tap weight at 0, finds each slicer's 50 % code by successive approximation
+   * - 3
+     - ADAPT
+     - Adapts the five weights and the outer levels by sign-sign LMS on the even phase, for at least ADAPT_MINIMUM and until the checker reports a clean window
+   * - 4
+     - CHECK
+     - Checks the PRBS until a window of CHECK_WORDS error-free words
+   * - 5
+     - RUN
+     - Link up, adaptation continues unless frozen
+   * - 6
+     - HALT
+     - Stopped after a failure flag
+   * - 7
+     - IDLE
+     - Waiting after reset with auto_start clear
+
+The data slicers of each phase sit at c and c ± 2L/3, where c = (L+ + L−)/2 and
+L = (L+ − L−)/2 are learnt by the error slicer in alternate windows. The centre
+c therefore absorbs the DC offset of the CTLE, the delay cells and the taps.
+The delay code ``dly`` is set from outside the logic. At the typical corner the
+link model picks code 12.
+
+5. Link budget
+==============
+
+The link budget at the typical corner is given in the following table, from
+the photoreceiver to the slicer. The channel's figures come from the channel
+model (``model/channel.py``, shown in ``doc/channel_loss.png``) on commit
+d150023. The block figures come from the block benches at tt on commit d150023
+(``signoff sim signoff/crest_delay.toml BENCH --corner tt``) on the schematics.
+The summing-node and 1e-6 figures come from the sign-off run of commit 4304de4
+in the project README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Stage
+     - Figure at tt
+     - Source
+   * - Photoreceiver
+     - 400 mVppd into 100 Ω, outer levels ±200 mV, 80 ps 20–80 % edges
+     - Bench source of the channel model
+   * - Channel
+     - 9.02 dB loss at 1 GHz, of which 6.99 dB is the fibre's mode groups and 2.00 dB the module trace, and 16.6 dB at 2 GHz
+     - Model, ``model/channel.py``
+   * - Channel pulse at the pads
+     - Pre-cursor 0.285 and post-cursor 0.116 of the main cursor, at 500 ps spacing
+     - Model, ``model/channel.py``
+   * - CTLE
+     - −3.89 dB at DC, +1.79 dB at 1 GHz (5.67 dB of boost), peak +3.29 dB at 2.11 GHz, PRBS peaks of ±158 mV behind the channel
+     - Schematic, bench ``ctle``
+   * - Delay cell
+     - +0.02 dB at DC, 360 ps of group delay at DC and 416 ps at 1 GHz at code 15, gain from −2.29 to +1.59 dB up to 1.2 GHz over −40 to 105 °C
+     - Schematic, bench ``delay_cell``
+   * - Tap transconductor
+     - Full-scale gain 0.819 into the loaded summing node, bandwidth 1.29 GHz, compression 1.30 % at ±200 mV
+     - Schematic, bench ``tap_gm``
+   * - FIR weights
+     - 1, −10, 31, 1 and 2 for taps 0 to 4, delay code 12
+     - Model, logic trained around the link model
+   * - Summing node
+     - Pole at 1.50 GHz with five taps, seven slicers and wiring
+     - Schematic, bench ``summer``
+   * - Main cursor
+     - 28.6 mV a unit at the summing node
+     - Model, sign-off run of commit 4304de4
+   * - Worst sub-eye, transistor lane
+     - 33.4 mV high and 0.39 UI wide
+     - Schematic, sign-off run of commit 4304de4
+   * - Slicer
+     - Offset after trim 0.87 mV, worst of 20 mismatch samples
+     - Schematic, sign-off run of commit 4304de4
+   * - Model eye at an estimated 1e-6
+     - 6.03 mV high and −0.10 UI wide
+     - Model, sign-off run of commit 4304de4
+
+The model's budget at 1e-6 takes Q = 4.75 on both sides of each sub-eye
+(``model/pda.py``). Its noise of 2 mVrms at the summing node takes 19 mV of
+height, the worst trimmed offset of 10 mV takes 20 mV, and 0.02 UI rms of
+jitter takes 0.19 UI of width. The 6.03 mV eye at 1e-6 therefore rests on a
+peak-distortion sub-eye of 45.0 mV. The integrated noise that the noise bench
+finds at tt, 1.90 mVrms (section 6), would take 18.1 mV instead of 19 mV, and
+the trimmed offset of the slicers is well inside the 10 mV that the budget
+assumes. At every corner the logic's main weight rests at its full scale of 31,
+because the tap's full-weight gain cannot reach the level reference within its
+current and the summing node's pole. The width at 1e-6 is negative, so the
+model's eye is not open in time at 1e-6 at tt.
+
+6. Noise
+========
+
+The noise bench ``benches/noise.sp`` runs ``.noise`` on the lane's front end
+from the photoreceiver source to the summing node, v(sump, sumn). It contains
+the channel, pads, termination, CTLE, delay line, five taps, summing load, seven
+slicers held in reset and the bias block, with the lane's wire capacitors. The
+taps are at the weights of the typical corner, 1, −10, 31, 1 and 2, and the
+delay code is 12 at every corner. The slicers are held in reset because that is
+the lighter of their two static loads, which leaves the summing node its
+widest noise bandwidth. The default sparse solver is used, because KLU gives
+wrong results in ``.noise``. The following table gives the output noise
+integrated from 10 MHz to 2 GHz and its density at 1 GHz, from
+``signoff sim signoff/crest_delay.toml noise --corner X`` on commit d150023,
+on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - Integrated noise, 10 MHz to 2 GHz (mVrms)
+     - 1.90
+     - 1.88
+     - 1.65
+     - 2.0 at tt
+   * - Noise density at 1 GHz (nV/√Hz)
+     - 52.7
+     - 54.6
+     - 38.4
+     -
+
+The noise stays within the 2 mVrms that the link model assumes at every
+corner, but with only 5 % of margin at tt. The contributions were summed by
+block from the per-device integrated noise that ngspice keeps in the noise2
+plot of the same runs. They are given in the following table as the rms noise
+of each block alone, so that their squares add up to the square of the total.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Block
+     - tt (mVrms)
+     - ss (mVrms)
+     - ff (mVrms)
+     - Share at tt
+   * - Delay line
+     - 1.77
+     - 1.72
+     - 1.53
+     - 86.0 %
+   * - Five tap transconductors
+     - 0.63
+     - 0.67
+     - 0.54
+     - 10.9 %
+   * - CTLE
+     - 0.29
+     - 0.29
+     - 0.29
+     - 2.4 %
+   * - Summing load
+     - 0.11
+     - 0.13
+     - 0.10
+     - 0.4 %
+   * - Channel model's resistors
+     - 0.10
+     - 0.11
+     - 0.09
+     - 0.3 %
+   * - Bias, termination, pads and slicers
+     - 0.04
+     - 0.03
+     - 0.04
+     - 0.05 %
+
+The delay line dominates. Within it, cells 1 and 2 give 1.32 and 1.16 mVrms at
+tt, and cells 3 and 4 less than 0.08 mVrms each, because the main tap of weight
+31 reads the output of cell 2 and amplifies the noise of both cells ahead of
+it. The largest single sources are the gyrator pairs of cells 1 and 2, above
+all the pair that drives the filtered nodes from the integrator (0.68 and
+0.67 mVrms for its two halves, summed over the four cells at tt), then the split tails of the gm1 pairs and
+the bleed sources that set the filtered level. Because these reach the summing
+node through the main tap, the output noise follows the main weight more than
+the number of cells.
+
+7. Power
+========
+
+The supply current of each block at tt is given in the following table. Each
+figure is printed by the block's own bench on commit d150023
+(``signoff sim signoff/crest_delay.toml BENCH --corner tt``), on the schematic.
+The current of each tap includes the current that its feeds and tail draw
+through the summing load, so the summing load has no entry of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 14 14 22 20
+
+   * - Block
+     - Count
+     - mA each
+     - mA in all
+     - Bench figure
+     - Budget (mA)
+   * - CTLE
+     - 1
+     - 0.94
+     - 0.94
+     - ``ctle.supply_current_ma``
+     - 2.5 with the termination
+   * - Delay line
+     - 1
+     - 11.30
+     - 11.30
+     - ``delay_cell.line_current_ma``
+     - 14
+   * - Tap transconductors
+     - 5
+     - 1.42
+     - 7.08
+     - ``tap_gm.supply_current_ma``
+     - 7.5
+   * - Slicers and DACs
+     - 7
+     - 0.35
+     - 2.43
+     - ``slicer.slicer_current_ua``
+     - 2.5
+   * - Clock buffer
+     - 1
+     - 1.68
+     - 1.68
+     - ``clock_buffer.current_ua``
+     - 2.5
+   * - Demultiplexer and divider
+     - 1
+     - 0.91
+     - 0.91
+     - ``demux.current_ma``
+     - 1
+   * - Bias
+     - 1
+     - 1.26
+     - 1.26
+     - ``bias.supply_current_ma``
+     -
+   * - Sum of the blocks
+     -
+     -
+     - 25.60
+     -
+     - 30
+
+The sum of the block benches is 46.1 mW at 1.8 V, or 11.5 pJ/bit at 4 Gb/s.
+The lane bench measures the whole lane's supply current over its PRBS run,
+clocks, slicers and demultiplexer included. Its energy per bit at each corner is
+given in the following table, from the sign-off run of commit 4304de4 in the
+project README's results table, on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Supply energy per bit (pJ)
+     - 11.25
+     - 9.54
+     - 13.21
+     - 20 at tt (stretch)
+   * - Supply current, from the energy (mA)
+     - 25.0
+     - 22.3
+     - 28.0
+     -
+   * - Supply energy per bit on the final design (pJ)
+     - to be filled from the final sign-off run
+     - to be filled from the final sign-off run
+     - to be filled from the final sign-off run
+     - 20 at tt (stretch)
+
+8. Area
+=======
+
+Only the delay line is drawn. Its extracted area is 24025 µm², with 1948 fF of
+extracted wiring capacitance, from ``signoff run signoff/delay_line.toml`` on
+commit ccf73b8. Every other block is estimated from its devices. The device
+area counts each transistor's gates and diffusions with a 0.25 µm surround,
+each poly resistor's body and heads, each MIM capacitor's plate with 0.5 µm
+around it, and each kit standard cell's footprint. Passive devices are assumed
+to take twice their device area once drawn. The transistor factor of 7.4 is
+then the one that makes the same estimate of the delay line equal its drawn
+area, and standard cells are placed at 70 % density. The following table gives
+the device areas and the estimates. The bond pads are not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 17 17 17 17
+
+   * - Block
+     - Count
+     - Transistors (µm²)
+     - Passives (µm²)
+     - Area (µm²)
+     - Source
+   * - Pad ESD
+     - 2
+     - 0
+     - 387
+     - 770
+     - Estimate
+   * - Termination
+     - 1
+     - 0
+     - 1686
+     - 3370
+     - Estimate
+   * - CTLE
+     - 1
+     - 389
+     - 355
+     - 3580
+     - Estimate
+   * - Delay line
+     - 1
+     - 2748
+     - 1885
+     - 24025
+     - Extracted
+   * - Tap transconductors
+     - 5
+     - 4325
+     - 210
+     - 32300
+     - Estimate
+   * - Summing load
+     - 1
+     - 0
+     - 175
+     - 350
+     - Estimate
+   * - Slicers and DACs
+     - 7
+     - 1990
+     - 43874
+     - 102420
+     - Estimate
+   * - Clock buffer
+     - 1
+     - 446
+     - 0
+     - 3290
+     - Estimate
+   * - Demultiplexer
+     - 1
+     - 1284 in kit cells
+     - 0
+     - 1830
+     - Estimate
+   * - Bias
+     - 1
+     - 1308
+     - 1859
+     - 13360
+     - Estimate
+   * - Analog slice
+     - 
+     - 
+     - 
+     - 185300
+     - Estimate
+
+The slice is therefore near 0.19 mm² without its pads and without the logic,
+which has no placed area yet. The slicers' R-2R DACs, with their 107 kΩ unit
+resistors, take more than half of it.
+
+9. Results
+==========
+
+The lane's results at tt, ss and ff are given in the following table. They are
+the figures of the sign-off run of commit 4304de4
+(``signoff run signoff/crest_delay.toml`` in a clean checkout), as the project
+README gives them. Every transistor figure is from the schematic, with junction
+areas and estimated wire capacitors, and none is from an extracted layout. The
+transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the channel
+and compares the 136 after the settling and latency window, so it proves no
+error rate. The rows that must come from the final sign-off run, with the drawn
+delay line extracted into the lane, are marked for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Source
+   * - PRBS7 symbol errors, transistor lane
+     - 0 of 136
+     - 0 of 136
+     - 0 of 136
+     - 0 of at least 127
+     - Schematic
+   * - Worst sub-eye height at the summing node
+     - 33.4 mV
+     - 29.0 mV
+     - 31.6 mV
+     - at least 36 mV (ss, extracted)
+     - Schematic
+   * - Worst sub-eye width at the summing node
+     - 0.39 UI
+     - 0.34 UI
+     - 0.40 UI
+     - at least 0.30 UI (ss, extracted)
+     - Schematic
+   * - Worst sub-eye height and width, delay line extracted
+     - to be filled from the final sign-off run
+     - to be filled from the final sign-off run
+     - to be filled from the final sign-off run
+     - at least 36 mV and 0.30 UI (ss)
+     - Extracted
+   * - Worst sub-eye at the sampling phase
+     - 26.9 mV
+     - 8.9 mV
+     - 25.6 mV
+     -
+     - Schematic
+   * - Level-mismatch ratio
+     - 0.986
+     - 0.911
+     - 0.981
+     - at least 0.90
+     - Schematic
+   * - Shortest and longest tap delay, −40 and 105 °C
+     - 354.6 to 384.0 ps
+     - 362.1 to 500.5 ps
+     - 364.6 to 382.8 ps
+     - 355 to 395 ps
+     - Schematic
+   * - Slicer offset after trim, worst of 20 mismatch samples
+     - 0.87 mV
+     -
+     -
+     - at most 10 mV
+     - Schematic
+   * - Supply energy per bit
+     - 11.25 pJ
+     - 9.54 pJ
+     - 13.21 pJ
+     - at most 20 pJ (stretch, tt)
+     - Schematic
+   * - PRBS7 errors at 2.4 GBd
+     - to be filled from the final sign-off run
+     -
+     -
+     - 0 (stretch, tt)
+     - Schematic
+   * - Tap-4 pulse linearity
+     - 0.923
+     - 0.873
+     - 0.915
+     - at least 0.97
+     - Schematic
+   * - Main cursor at the summing node
+     - 28.6 mV
+     - 29.7 mV
+     - 25.5 mV
+     - 45 mV (budget, tt)
+     - Model
+   * - Model eye height at an estimated 1e-6
+     - 6.03 mV
+     -
+     -
+     - at least 1 mV (tt)
+     - Model
+   * - Model eye width at an estimated 1e-6
+     - −0.10 UI
+     -
+     -
+     - at least 0.01 UI (tt)
+     - Model
+   * - Model against lane, worst sub-eye height
+     - 80 %
+     - 387 %
+     - 81 %
+     - at most 20 %
+     - Model and schematic
+   * - Integrated noise at the summing node, 10 MHz to 2 GHz
+     - 1.90 mVrms
+     - 1.88 mVrms
+     - 1.65 mVrms
+     - 2 mVrms (budget, tt)
+     - Schematic, commit d150023
+   * - Logic bench, failed checks in 7 cases
+     - 0
+     -
+     -
+     - 0
+     - Icarus
+   * - Channel loss at 1 GHz
+     - 9.02 dB
+     -
+     -
+     - 9 dB
+     - Model
+
+The model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
+summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV. The
+lane carries PRBS7 without error at tt, ss and ff, but the following rows of
+the specification are unmet in this run. The worst sub-eye misses 36 mV at ss,
+the tap delay leaves 355 to 395 ps at ss and −40 °C and, by 0.4 ps, at tt and
+−40 °C, the tap-4 pulse linearity misses 0.97 at every corner, the model's eye
+is not open in width at 1e-6, and the model misses the lane by more than 20 %.
+The delay cell's output stage compresses by 11 to 21 % at ±250 mV, which holds
+the pulse linearity down and keeps the model's superposed pulses far from the
+lane. Each unmet row stands with its reason in ``signoff/pending``.
