@@ -22,7 +22,7 @@ from tb import train as logic  # noqa: E402
 # ----------------------------------------------------------------------------
 # Lane constants
 # ----------------------------------------------------------------------------
-UI          = 500e-12
+UI          = pulses.UI
 TAPS        = 5
 FULL_SCALE  = 31
 SETTLE      = 24          # symbols skipped before comparison
@@ -30,7 +30,7 @@ SYMBOLS     = 160         # symbols sent in the lane run
 STEP        = 5e-12       # transient print step
 MAX_STEP    = 20e-12      # transient time step limit
 REFERENCE   = 20e-6       # bench reference current into the bias block
-TAP_DELAY   = 375e-12     # tap spacing the delay code is trimmed to
+TAP_DELAY   = pulses.TAP_SPACING  # tap spacing the delay code is trimmed to
 WORKERS     = 3           # ngspice runs at once inside one bench run
 
 # KLU runs the lane's transients about 1.8 times faster than the default solver
@@ -232,14 +232,14 @@ def pulse_sources(events, common_mode=channel.COMMON_MODE):
 # ----------------------------------------------------------------------------
 # Tap pulses
 # ----------------------------------------------------------------------------
-PULSE_FIRST   = 4e-9      # first isolated symbol
-PULSE_SPACING = 9e-9      # whole clock periods, so periodic disturbances cancel
+PULSE_FIRST   = 3e-9 + 2 * UI * np.ceil(1e-9 / (2 * UI) - 1e-6)  # whole clock periods after the lane's start, 4 ns or more
+PULSE_SPACING = 2 * UI * round(9e-9 / (2 * UI))   # whole clock periods, so periodic disturbances cancel
 PULSE_BEFORE  = 1e-9      # record before the symbol starts
 PULSE_AFTER   = 7e-9      # record after it
 PULSE_UNITS   = 3         # symbol of the isolated pulses, in units
 
 
-def tap_pulse(corner, tap, delay_code, units=PULSE_UNITS, even_edge=None):
+def tap_pulse(corner, tap, delay_code, units=PULSE_UNITS, even_edge=None, codes=None):
     """Pulse of one unit at the summing node with tap `tap` at +31, others 0.
 
     A symbol of +units and one of -units go through the lane one after the
@@ -248,7 +248,7 @@ def tap_pulse(corner, tap, delay_code, units=PULSE_UNITS, even_edge=None):
     lane, at that edge relative to the lane's first symbol."""
     weights = [0] * TAPS
     weights[tap] = FULL_SCALE
-    codes = {name: 0 for name in SLICERS}
+    codes = codes or {name: 0 for name in SLICERS}
     events = [(PULSE_FIRST, units), (PULSE_FIRST + PULSE_SPACING, -units)]
     stop = PULSE_FIRST + PULSE_SPACING + PULSE_AFTER
     if even_edge is None:
@@ -288,19 +288,21 @@ def all_tap_pulses(corner, delay_code):
     return results[:TAPS], results[TAPS]
 
 
-def clocked_tap_pulses(corner, delay_code, even_edge):
+def clocked_tap_pulses(corner, delay_code, even_edge, codes):
     """Pulses of the five taps with the slicers clocked at the lane's edge.
 
     A clocked slicer loads the summing node more than a stopped one, and the
     lane's summing node lagged the stopped-clock pulses by about 35 ps at tt
     (design failures, note 41). The pulse symbols lie whole clock periods
-    after the lane's first symbol, so the edge keeps its place."""
+    after the lane's first symbol, so the edge keeps its place. The slicers
+    hold the first training's codes, so that their kickback follows the
+    lane's decisions."""
     periods = np.array([PULSE_FIRST - LANE_START, PULSE_SPACING]) / (2 * UI)
     if np.any(np.abs(periods - np.round(periods)) > 1e-6):
         raise ValueError("the pulse symbols must lie whole clock periods from the lane's start")
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda tap: tap_pulse(corner, tap, delay_code, even_edge=even_edge),
-                             range(TAPS)))
+        return list(pool.map(lambda tap: tap_pulse(corner, tap, delay_code, even_edge=even_edge,
+                                                   codes=codes), range(TAPS)))
 
 
 # ----------------------------------------------------------------------------
@@ -369,13 +371,13 @@ def train(corner, tap_pulses):
     return training, reference, combined, pda.budget(combined)
 
 
-def first_phase(corner, tap_pulses):
-    """Sampling phase the logic finds on the stopped-clock pulses."""
+def first_training(corner, tap_pulses):
+    """Phase and codes the logic finds on the stopped-clock pulses."""
     training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic_unclocked")
     if not training.link_up:
         print(f"the logic did not bring the link up on the stopped-clock pulses: "
               f"state {training.state}, flags {training.flags}", file=sys.stderr)
-    return training.phase
+    return training
 
 
 # ----------------------------------------------------------------------------
@@ -524,7 +526,7 @@ def lane_figures(corner, training, combined, delay_code, delay):
     window = time > LANE_START + SETTLE * UI
     power = corner.vdd * float(np.mean(current[window]))
     print(f"supply_current_ma = {power / corner.vdd * 1e3:.2f}")
-    print(f"energy_pj_per_bit = {power / 4e9 * 1e12:.2f}")
+    print(f"energy_pj_per_bit = {power / (2 * pulses.BAUD) * 1e12:.2f}")
 
     model = pulses.waveform(combined, symbols)
     predicted = measure.eye_at_phase(model.time, model.volts, symbols, phase, UI, 0.0, SETTLE)
@@ -629,11 +631,12 @@ def main():
     print(f"tap_delay_mean_ps = {delays[code] * 1e12:.1f}")
     stopped, one_unit = all_tap_pulses(corner, code)
     print(f"pulse_linearity = {pulse_linearity(one_unit, stopped[TAPS - 1]):.4f}")
-    phase = first_phase(corner, stopped)
+    first = first_training(corner, stopped)
     delay = sampling_delay(corner, summing_common_mode(corner, code))
-    print(f"first_phase_ps = {phase * 1e12:.1f}")
+    print(f"first_phase_ps = {first.phase * 1e12:.1f}")
     print(f"sampling_delay_ps = {delay * 1e12:.1f}")
-    tap_pulses = clocked_tap_pulses(corner, code, LANE_START + phase - delay)
+    tap_pulses = clocked_tap_pulses(corner, code, LANE_START + first.phase - delay,
+                                    first.thresholds)
     training, reference, combined, eye = train(corner, tap_pulses)
     if not training.link_up:
         print(f"the logic did not bring the link up: state {training.state}, flags {training.flags}",

@@ -26,12 +26,16 @@ and a symbol stream a_n launched at n*UI gives
 with c_i = p(phase + i*UI) the cursors.
 """
 
+import os
 from dataclasses import dataclass
 
 import numpy as np
 
-UI          = 500e-12       # 2 GBd
-TAP_SPACING = 375e-12       # 3/4 UI
+# The symbol rate is 2 GBd; the stretch bench runs the lane at 2.4 GBd by
+# setting LANE_BAUD for the whole process, so every module sees one UI.
+BAUD        = float(os.environ.get("LANE_BAUD", "2e9"))
+UI          = 1 / BAUD
+TAP_SPACING = 0.75 * UI
 TAPS        = 5
 MAIN_TAP    = 2
 FULL_SCALE  = 31
