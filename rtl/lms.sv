@@ -114,6 +114,10 @@ module lms (
     logic              level_below;
     logic signed [11:0] high_level;
     logic signed [11:0] low_level;
+    logic signed [11:0] high_state;
+    logic signed [11:0] low_state;
+    logic               high_pending;
+    logic               low_pending;
 
     lms_window windows (
         .clk           (clk),
@@ -135,13 +139,15 @@ module lms (
     // A sample updates when its data decision is +3 in a positive window or
     // -3 in a negative one. Taps 0, 1, 3 and 4 are forced on cursors -2, -1,
     // +1 and +2, the decision two or one symbols later or earlier. A term is
-    // up when the tap or level is to rise.
+    // up when the tap or level is to rise. The stages are not cleared at
+    // init, as the loop is disabled through the trim before it, which
+    // leaves every stage empty.
     logic        active;
     logic [3:0]  eligible;
     logic [3:0]  level_up;
     logic [3:0]  side_up [TAPS];
 
-    assign active = enable && !freeze && blank == '0 && !window_end;
+    assign active = enable && !freeze && !init && blank == '0 && !window_end;
 
     for (genvar k = 0; k < 4; k++) begin : samples
         localparam int N = 2 + 2*k;
@@ -169,7 +175,7 @@ module lms (
             for (int t = 0; t < TAPS; t++)
                 side_up_q[t] <= '0;
         end else begin
-            eligible_q <= init ? 4'b0 : eligible;
+            eligible_q <= eligible;
             level_up_q <= level_up;
             polarity_1 <= polarity;
             for (int t = 0; t < TAPS; t++)
@@ -202,13 +208,13 @@ module lms (
                 side_falling[t] <= '0;
             end
         end else begin
-            level_rising  <= init ? 3'd0 : count_of( level_up_q & eligible_q);
-            level_falling <= init ? 3'd0 : count_of(~level_up_q & eligible_q);
-            update_total  <= init ? 3'd0 : count_of(eligible_q);
+            level_rising  <= count_of( level_up_q & eligible_q);
+            level_falling <= count_of(~level_up_q & eligible_q);
+            update_total  <= count_of(eligible_q);
             polarity_2    <= polarity_1;
             for (int t = 0; t < TAPS; t++) begin
-                side_rising[t]  <= init ? 3'd0 : count_of( side_up_q[t] & eligible_q);
-                side_falling[t] <= init ? 3'd0 : count_of(~side_up_q[t] & eligible_q);
+                side_rising[t]  <= count_of( side_up_q[t] & eligible_q);
+                side_falling[t] <= count_of(~side_up_q[t] & eligible_q);
             end
         end
     end
@@ -235,11 +241,11 @@ module lms (
             for (int t = 0; t < TAPS; t++)
                 side_sum[t] <= '0;
         end else begin
-            level_sum    <= init ? 4'd0 : sum_of(level_rising, level_falling);
-            update_count <= init ? 3'd0 : update_total;
+            level_sum    <= sum_of(level_rising, level_falling);
+            update_count <= update_total;
             polarity_3   <= polarity_2;
             for (int t = 0; t < TAPS; t++)
-                side_sum[t] <= init ? 4'd0 : sum_of(side_rising[t], side_falling[t]);
+                side_sum[t] <= sum_of(side_rising[t], side_falling[t]);
         end
     end
 
@@ -265,14 +271,6 @@ module lms (
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            high_delta  <= '0;
-            low_delta   <= '0;
-            high_carry  <= 1'b0;
-            low_carry   <= 1'b0;
-            delta_carry <= '0;
-            for (int t = 0; t < TAPS; t++)
-                delta[t] <= '0;
-        end else if (init) begin
             high_delta  <= '0;
             low_delta   <= '0;
             high_carry  <= 1'b0;
@@ -321,7 +319,11 @@ module lms (
         .low_carry       (low_carry),
         .weights         (weights),
         .high_level      (high_level),
-        .low_level       (low_level)
+        .low_level       (low_level),
+        .high_state      (high_state),
+        .low_state       (low_state),
+        .high_pending    (high_pending),
+        .low_pending     (low_pending)
     );
 
     assign main_weight = weights[6*MAIN +: 6];
@@ -335,6 +337,10 @@ module lms (
         .level_reference (level_reference),
         .high_level      (high_level),
         .low_level       (low_level),
+        .high_state      (high_state),
+        .low_state       (low_state),
+        .high_pending    (high_pending),
+        .low_pending     (low_pending),
         .level_above     (level_above),
         .level_below     (level_below),
         .thresholds      (thresholds)
@@ -365,6 +371,18 @@ module lms_window (
 
     localparam int BLANK = 8;                  // cycles from a new error code to its decisions
 
+    // The window takes init a cycle late from a register of its own, as the
+    // sequencer's init fans out across the whole loop. Only the blanking
+    // starts at init itself, so that no sample updates in between.
+    logic starting;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            starting <= 1'b0;
+        else
+            starting <= init;
+    end
+
     // ------------------------------------------------------------------------
     // Windows
     // ------------------------------------------------------------------------
@@ -387,7 +405,7 @@ module lms_window (
             blank        <= 4'(BLANK);
         end else begin
             window_first <= (window_cycles < 16'd2) ? 16'd1 : window_cycles - 16'd1;
-            if (init) begin
+            if (starting) begin
                 polarity     <= 1'b1;
                 count_low    <= window_first[7:0];
                 count_high   <= window_first[15:8];
@@ -412,6 +430,8 @@ module lms_window (
                     blank    <= blank - 4'd1;
                 end
             end
+            if (init)
+                blank <= 4'(BLANK);
         end
     end
 
@@ -436,7 +456,7 @@ module lms_window (
             main_range <= '0;
         end else begin
             main_seen <= main_weight;
-            if (init) begin
+            if (starting) begin
                 main_low   <= signed'(start_main);
                 main_high  <= signed'(start_main);
                 main_range <= {start_main, start_main};
@@ -472,11 +492,26 @@ module lms_accumulate (
     input  logic               low_carry,
     output logic [29:0]        weights,
     output logic signed [11:0] high_level,
-    output logic signed [11:0] low_level
+    output logic signed [11:0] low_level,
+    output logic signed [11:0] high_state,
+    output logic signed [11:0] low_state,
+    output logic               high_pending,
+    output logic               low_pending
 );
 
     localparam int TAPS = 5;
     localparam int MAIN = 2;
+
+    // The accumulators take init a cycle late from a register of their
+    // own; the steps reaching them in that cycle are all zero.
+    logic starting;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            starting <= 1'b0;
+        else
+            starting <= init;
+    end
 
     // ------------------------------------------------------------------------
     // Accumulators
@@ -487,10 +522,6 @@ module lms_accumulate (
     // level step 60 sixteenths.
     logic [14*TAPS-1:0] accumulators;
     logic [TAPS-1:0]    carries;
-    logic signed [11:0] high_value;
-    logic signed [11:0] low_value;
-    logic               high_pending;
-    logic               low_pending;
 
     for (genvar t = 0; t < TAPS; t++) begin : accumulate
         localparam int BASE = 14 * t;
@@ -504,7 +535,7 @@ module lms_accumulate (
         lms_integrator #(.WIDTH(14), .LOW(10)) weight (
             .clk      (clk),
             .rst      (rst),
-            .init     (init),
+            .init     (starting),
             .enable   (enable),
             .start    (start),
             .delta    (delta_bits[BASE +: 14]),
@@ -520,24 +551,24 @@ module lms_accumulate (
     lms_integrator #(.WIDTH(12), .LOW(6)) high (
         .clk      (clk),
         .rst      (rst),
-        .init     (init),
+        .init     (starting),
         .enable   (enable),
         .start    ( signed'({2'b0, level_reference, 3'b0})),
         .delta    (high_delta),
         .carry_in (high_carry),
-        .value    (high_value),
+        .value    (high_state),
         .carry    (high_pending)
     );
 
     lms_integrator #(.WIDTH(12), .LOW(6)) low (
         .clk      (clk),
         .rst      (rst),
-        .init     (init),
+        .init     (starting),
         .enable   (enable),
         .start    (-signed'({2'b0, level_reference, 3'b0})),
         .delta    (low_delta),
         .carry_in (low_carry),
-        .value    (low_value),
+        .value    (low_state),
         .carry    (low_pending)
     );
 
@@ -555,8 +586,8 @@ module lms_accumulate (
             high_level <= '0;
             low_level  <= '0;
         end else begin
-            high_level <= resolved(high_value, high_pending);
-            low_level  <= resolved(low_value, low_pending);
+            high_level <= resolved(high_state, high_pending);
+            low_level  <= resolved(low_state, low_pending);
         end
     end
 
@@ -671,6 +702,10 @@ module lms_thresholds (
     input  logic [6:0]         level_reference,
     input  logic signed [11:0] high_level,
     input  logic signed [11:0] low_level,
+    input  logic signed [11:0] high_state,
+    input  logic signed [11:0] low_state,
+    input  logic               high_pending,
+    input  logic               low_pending,
     output logic               level_above,
     output logic               level_below,
     output logic [31:0]        thresholds
@@ -680,20 +715,25 @@ module lms_thresholds (
     // Error slicer
     // ------------------------------------------------------------------------
     // The error slicer's code follows its level in two stages, as it closes
-    // the level loop; the data thresholds follow within about thirty.
+    // the level loop, and so takes the accumulator's state with its pending
+    // carry rather than the resolved level. The data thresholds follow
+    // within about thirty.
     logic signed [11:0] error_level;
+    logic               error_pending;
     logic signed [8:0]  error_round;
     logic [7:0]         error_code;
 
-    assign error_round = 9'((13'(error_level) + 13'sd8) >>> 4);
+    assign error_round = 9'((13'(error_level) + 13'({error_pending, 6'b0}) + 13'sd8) >>> 4);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            error_level <= '0;
-            error_code  <= '0;
+            error_level   <= '0;
+            error_pending <= 1'b0;
+            error_code    <= '0;
         end else begin
-            error_level <= polarity ? high_level : low_level;
-            error_code  <= error_round[8] != error_round[7] ? 8'h7F : error_round[7:0];
+            error_level   <= polarity ? high_state : low_state;
+            error_pending <= polarity ? high_pending : low_pending;
+            error_code    <= error_round[8] != error_round[7] ? 8'h7F : error_round[7:0];
         end
     end
 

@@ -281,6 +281,11 @@ module rx_logic (
     endfunction
 
     logic [29:0] weight_bits;
+    logic        halted;
+
+    // Codes hold once the loop has halted with its taps on, as the data
+    // thresholds trail the levels by some thirty cycles.
+    assign halted = taps_on && !lms_enable;
 
     always_ff @(posedge clk250 or posedge rst) begin
         if (rst) begin
@@ -291,6 +296,8 @@ module rx_logic (
             for (int s = 0; s < 7; s++)
                 if (trimming)
                     codes[8*s +: 8] <= trial[8*s +: 8];
+                else if (halted)
+                    codes[8*s +: 8] <= codes[8*s +: 8];
                 else if (upper_sum[s][4] != upper_sum[s][3])
                     codes[8*s +: 8] <= upper_sum[s][4] ? 8'h80 : 8'h7F;
                 else
