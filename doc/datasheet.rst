@@ -31,9 +31,9 @@ run was made on a known one.
 2.1 Lane pins
 -------------
 
-The lane connects to the outside through the pins in the following table. The
-two clock phases and the reference current are supplied by the test bench in
-every simulation, as the analog front end of the module would supply them.
+The lane connects to the outside through the pins in the following table. In
+every simulation the test bench supplies the two clock phases, through 50 Ω
+with 50 ps edges, and the reference current.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,7 @@ read back sign-extended to 32 bits.
      - START_MAIN
      - 5:0
      - 16
-     - Main weight at the start of adaptation, sign and magnitude
+     - Main weight at the start of adaptation, two's complement
    * - 0x06
      - RESET_CYCLES
      - 15:0
@@ -305,7 +305,7 @@ read back sign-extended to 32 bits.
      - WEIGHT 0 to 4
      - 5:0
      - 0
-     - Read only, present tap weights, signed
+     - Read only, present tap weights in two's complement, which the weight pins carry as sign and magnitude
    * - 0x18 to 0x1E
      - CODE 0 to 6
      - 7:0
@@ -320,12 +320,12 @@ read back sign-extended to 32 bits.
      - LEVEL_HIGH
      - 15:0
      - 0
-     - Read only, learnt upper outer level L+, signed, with 4 fraction bits
+     - Read only, learnt upper outer level L+, signed, in 256ths of a DAC step
    * - 0x29
      - LEVEL_LOW
      - 15:0
      - 0
-     - Read only, learnt lower outer level L−, signed, with 4 fraction bits
+     - Read only, learnt lower outer level L−, signed, in 256ths of a DAC step
    * - 0x2A
      - MAIN_RANGE
      - 31:0
@@ -389,7 +389,7 @@ The bits of STATUS are given in the following table.
      - The checker is locked to the received sequence
    * - 8
      - checker_clean
-     - The last window of CHECK_WORDS words was free of errors
+     - The checker is locked and has counted CHECK_WORDS error-free words in a row with all four levels seen
    * - 13:9
      - done
      - One bit for each finished stage, reset, bias, trim, adapt and check, from bit 9
@@ -454,8 +454,9 @@ the photoreceiver to the slicer. The channel's figures come from the channel
 model (``model/channel.py``, shown in ``doc/channel_loss.png``) on commit
 d150023. The block figures come from the block benches at tt on commit d150023
 (``signoff sim signoff/crest_delay.toml BENCH --corner tt``) on the schematics.
-The summing-node and 1e-6 figures come from the sign-off run of commit 4304de4
-in the project README's results table.
+The slicer's figures come from its 20 mismatch samples at tt in the same kind
+of run. The summing-node and 1e-6 figures come from the sign-off run of commit
+4304de4 in the project README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -495,8 +496,8 @@ in the project README's results table.
      - 33.4 mV high and 0.39 UI wide
      - Schematic, sign-off run of commit 4304de4
    * - Slicer
-     - Offset after trim 0.87 mV, worst of 20 mismatch samples
-     - Schematic, sign-off run of commit 4304de4
+     - Offset of 7.3 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.96 to 2.03 mV, decision time at most 278 ps with 1 mV of overdrive, kickback at most 4.2 mV, over 20 mismatch samples
+     - Schematic, bench ``slicer``
    * - Model eye at an estimated 1e-6
      - 6.03 mV high and −0.10 UI wide
      - Model, sign-off run of commit 4304de4
@@ -608,74 +609,82 @@ the number of cells.
 7. Power
 ========
 
-The supply current of each block at tt is given in the following table. Each
-figure is printed by the block's own bench on commit d150023
-(``signoff sim signoff/crest_delay.toml BENCH --corner tt``), on the schematic.
-The current of each tap includes the current that its feeds and tail draw
-through the summing load, so the summing load has no entry of its own.
+The supply current of each block is given in the following table for the
+three corners. Each figure is printed by the block's own bench on commit
+d150023 (``signoff sim signoff/crest_delay.toml BENCH --corner X``), on the
+schematic. The current of each tap includes the current that its feeds and
+tail draw through the summing load, so the summing load has no entry of its
+own. The slicer's current is that of its first mismatch sample, of 20 at tt and
+of 2 at ss and ff (``--samples 2``), and its samples differ by less than 1 µA. The budget column gives the current
+allotted to each block at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 14 14 22 20
+   :widths: 24 8 12 12 12 32
 
    * - Block
      - Count
-     - mA each
-     - mA in all
-     - Bench figure
-     - Budget (mA)
+     - tt (mA)
+     - ss (mA)
+     - ff (mA)
+     - Bench figure and budget at tt
    * - CTLE
      - 1
      - 0.94
-     - 0.94
-     - ``ctle.supply_current_ma``
-     - 2.5 with the termination
+     - 0.75
+     - 1.20
+     - ``ctle.supply_current_ma``, 2.5 mA with the termination
    * - Delay line
      - 1
      - 11.30
-     - 11.30
-     - ``delay_cell.line_current_ma``
-     - 14
+     - 9.27
+     - 13.83
+     - ``delay_cell.line_current_ma``, 14 mA
    * - Tap transconductors
      - 5
-     - 1.42
      - 7.08
-     - ``tap_gm.supply_current_ma``
-     - 7.5
+     - 6.91
+     - 6.88
+     - ``tap_gm.supply_current_ma`` of one tap (1.42 mA at tt) times five, 7.5 mA
    * - Slicers and DACs
      - 7
-     - 0.35
      - 2.43
-     - ``slicer.slicer_current_ua``
-     - 2.5
+     - 2.39
+     - 2.51
+     - ``slicer.slicer_current_ua`` of one slicer (0.35 mA at tt) times seven, 2.5 mA
    * - Clock buffer
      - 1
      - 1.68
-     - 1.68
-     - ``clock_buffer.current_ua``
-     - 2.5
+     - 1.64
+     - 1.73
+     - ``clock_buffer.current_ua``, 2.5 mA
    * - Demultiplexer and divider
      - 1
      - 0.91
-     - 0.91
-     - ``demux.current_ma``
-     - 1
+     - 0.85
+     - 0.97
+     - ``demux.current_ma``, 1 mA
    * - Bias
      - 1
      - 1.26
-     - 1.26
+     - 1.17
+     - 1.36
      - ``bias.supply_current_ma``
-     -
    * - Sum of the blocks
      -
-     -
-     - 25.60
-     -
-     - 30
+     - 25.61
+     - 22.96
+     - 28.47
+     - 30 mA
 
-The sum of the block benches is 46.1 mW at 1.8 V, or 11.5 pJ/bit at 4 Gb/s.
+The sum of the block benches at tt is 46.1 mW at 1.8 V, or 11.5 pJ/bit at
+4 Gb/s. At ss it is 39.3 mW at 1.71 V (9.8 pJ/bit), and at ff 53.8 mW at
+1.89 V (13.5 pJ/bit). The block benches measure each block on its own, with
+static or bench-driven inputs, so their sum is an estimate of the lane's
+current.
+
 The lane bench measures the whole lane's supply current over its PRBS run,
-clocks, slicers and demultiplexer included. Its energy per bit at each corner is
+with the clock buffer, slicers and demultiplexer included. Its energy per bit at each corner is
 given in the following table, from the sign-off run of commit 4304de4 in the
 project README's results table, on the schematics.
 
