@@ -718,14 +718,16 @@ project README's results table, on the schematics.
 
 Only the delay line is drawn. Its extracted area is 24025 µm², with 1948 fF of
 extracted wiring capacitance, from ``signoff run signoff/delay_line.toml`` on
-commit ccf73b8. Every other block is estimated from its devices. The device
-area counts each transistor's gates and diffusions with a 0.25 µm surround,
-each poly resistor's body and heads, each MIM capacitor's plate with 0.5 µm
-around it, and each kit standard cell's footprint. Passive devices are assumed
-to take twice their device area once drawn. The transistor factor of 7.4 is
-then the one that makes the same estimate of the delay line equal its drawn
-area, and standard cells are placed at 70 % density. The following table gives
-the device areas and the estimates. The bond pads are not included.
+commit ccf73b8. Every other block is estimated from the device sizes in its
+subcircuit. The device area counts each transistor's gates and diffusions with
+0.25 µm at each end, each poly resistor's body and heads with 0.25 µm at each
+side, each MIM capacitor's plate with 0.5 µm around it, and each ESD diode's
+junction. Passive devices are assumed to take twice their device area once
+drawn. Transistors are then taken at 7.4 times their device area, the factor
+that makes the same estimate of the delay line equal its drawn area. The kit
+standard cells of the demultiplexer are taken at their footprint placed at
+70 % density. The following table gives the device areas and the estimates.
+The bond pads are not included.
 
 .. list-table::
    :header-rows: 1
@@ -818,8 +820,9 @@ README gives them. Every transistor figure is from the schematic, with junction
 areas and estimated wire capacitors, and none is from an extracted layout. The
 transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the channel
 and compares the 136 after the settling and latency window, so it proves no
-error rate. The rows that must come from the final sign-off run, with the drawn
-delay line extracted into the lane, are marked for it.
+error rate. The noise row alone comes from the noise bench of section 6, on
+commit d150023. The rows that must come from the final sign-off run, with the
+drawn delay line extracted into the lane, are marked for it.
 
 .. list-table::
    :header-rows: 1
