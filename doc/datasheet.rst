@@ -412,7 +412,7 @@ state. A write of bit 4 of CONTROL starts the sequence again from reset.
    :header-rows: 1
    :widths: 10 12 78
 
-   * - state
+   * - State
      - Name
      - Action
    * - 0
@@ -601,8 +601,9 @@ tt, and cells 3 and 4 less than 0.08 mVrms each, because the main tap of weight
 31 reads the output of cell 2 and amplifies the noise of both cells ahead of
 it. The largest single sources are the gyrator pairs of cells 1 and 2, above
 all the pair that drives the filtered nodes from the integrator (0.68 and
-0.67 mVrms for its two halves, summed over the four cells at tt), then the split tails of the gm1 pairs and
-the bleed sources that set the filtered level. Because these reach the summing
+0.67 mVrms for its two halves, summed over the four cells at tt), then the
+split tails of the gm1 pairs and the bleed sources that set the filtered
+level. Because these reach the summing
 node through the main tap, the output noise follows the main weight more than
 the number of cells.
 
