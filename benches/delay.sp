@@ -85,17 +85,18 @@ let vsup = @vdd[dc]
 set vs = "$&vsup"
 
 * ----------------------------------------------------------------------------
-* Search for the code nearest 375 ps
+* Search for the code that centres the taps on 375 ps
 * ----------------------------------------------------------------------------
 * Each pass sets the code, runs the edge pair and leaves the four section
-* delays in d1..d4 (ps). The search keeps the highest code whose mean delay
-* stays under 375 ps, then compares it with the next code up. Take the last
-* crossing of each half, so that ringing ahead of an edge is not taken.
+* delays in d1..d4 (ps). Five halving passes find the highest code whose
+* mid-range, the mean of the shortest and longest tap, stays under 375 ps.
+* The last two passes compare that code with the next one up by the larger
+* distance of the shortest and longest tap from 375 ps.
 set code = 0
 set step = 16
 set pass = 0
 set best = -1
-set bestmean = 0
+set bestmiss = 0
 option klu
 dowhile $pass < 7
   if $pass < 5
@@ -124,65 +125,76 @@ dowhile $pass < 7
 
   tran 5p 16n 0 20p
 
+  * Edge check
+  * Every tap must cross zero exactly once in each half, in the direction of
+  * the input edge, and settle beyond a fifth of tap 0's level on the far side.
+  * A tap that rings through zero, latches or stays near zero stops the bench,
+  * because any crossing taken from it would be a wrong delay. The margin is
+  * small on purpose: offsets add up along the line and shift the levels.
+  let n = length(time)
+  let tedge = time[1,n-1]
+  let inrise = (tedge ge 5n) and (tedge lt 10.5n)
+  let infall = tedge ge 10.5n
   let x0 = v(inp)-v(inn)
-  let x1 = v(t1p)-v(t1n)
-  let x2 = v(t2p)-v(t2n)
-  let x3 = v(t3p)-v(t3n)
-  let x4 = v(t4p)-v(t4n)
-  let r0 = -1
-  let r1 = -1
-  let r2 = -1
-  let r3 = -1
-  let r4 = -1
-  let f0 = -1
-  let f1 = -1
-  let f2 = -1
-  let f3 = -1
-  let f4 = -1
-  meas tran r0 when x0=0 rise=last from=5n to=10.5n
-  meas tran r1 when x1=0 rise=last from=5n to=10.5n
-  meas tran r2 when x2=0 rise=last from=5n to=10.5n
-  meas tran r3 when x3=0 rise=last from=5n to=10.5n
-  meas tran r4 when x4=0 rise=last from=5n to=10.5n
-  meas tran f0 when x0=0 fall=last from=10.5n
-  meas tran f1 when x1=0 fall=last from=10.5n
-  meas tran f2 when x2=0 fall=last from=10.5n
-  meas tran f3 when x3=0 fall=last from=10.5n
-  meas tran f4 when x4=0 fall=last from=10.5n
-  let crossings = vector(10)
-  let crossings[0] = r0
-  let crossings[1] = r1
-  let crossings[2] = r2
-  let crossings[3] = r3
-  let crossings[4] = r4
-  let crossings[5] = f0
-  let crossings[6] = f1
-  let crossings[7] = f2
-  let crossings[8] = f3
-  let crossings[9] = f4
-  if vecmin(crossings) lt 0
-    echo "a zero crossing was not found at code $trialv"
-    quit 1
+  meas tran lvlhigh find x0 at=10.5n
+  meas tran lvllow find x0 at=16n
+  let lvl = 0.2*abs(lvlhigh)
+  if abs(lvllow) lt abs(lvlhigh)
+    let lvl = 0.2*abs(lvllow)
   end
-  let d1 = 0.5e12*((r1-r0)+(f1-f0))
-  let d2 = 0.5e12*((r2-r1)+(f2-f1))
-  let d3 = 0.5e12*((r3-r2)+(f3-f2))
-  let d4 = 0.5e12*((r4-r3)+(f4-f3))
-  let dmean = (d1+d2+d3+d4)/4
+  foreach tap 0 1 2 3 4
+    if $tap = 0
+      let x = v(inp)-v(inn)
+    else
+      let x = v(t{$tap}p)-v(t{$tap}n)
+    end
+    let side = x gt 0
+    let turn = side[1,n-1] - side[0,n-2]
+    let up = (turn gt 0.5) and inrise
+    let down = (turn lt -0.5) and inrise
+    let riseup = floor(mean(up)*length(up)+0.5)
+    let risedown = floor(mean(down)*length(down)+0.5)
+    let up = (turn gt 0.5) and infall
+    let down = (turn lt -0.5) and infall
+    let fallup = floor(mean(up)*length(up)+0.5)
+    let falldown = floor(mean(down)*length(down)+0.5)
+    meas tran xhigh find x at=10.5n
+    meas tran xlow find x at=16n
+    let clean = (riseup = 1) and (risedown = 0) and (fallup = 0) and (falldown = 1)
+    let settled = (xhigh gt lvl) and (xlow lt -lvl)
+    if (clean = 0) or (settled = 0)
+      echo "tap $tap at code $trialv is not a clean edge: $&riseup rising and $&risedown falling crossings from 5 to 10.5 ns, $&fallup rising and $&falldown falling after, levels $&xhigh and $&xlow V against tap 0's $&lvlhigh and $&lvllow V"
+      quit 1
+    end
+    meas tran rise{$tap} when x=0 rise=1 from=5n to=10.5n
+    meas tran fall{$tap} when x=0 fall=1 from=10.5n
+  end
+  let d1 = 0.5e12*((rise1-rise0)+(fall1-fall0))
+  let d2 = 0.5e12*((rise2-rise1)+(fall2-fall1))
+  let d3 = 0.5e12*((rise3-rise2)+(fall3-fall2))
+  let d4 = 0.5e12*((rise4-rise3)+(fall4-fall3))
+  let dtap = vector(4)
+  let dtap[0] = d1
+  let dtap[1] = d2
+  let dtap[2] = d3
+  let dtap[3] = d4
+  let dmid = (vecmin(dtap)+vecmax(dtap))/2
+  let miss = abs(vecmin(dtap)-375)
+  if abs(vecmax(dtap)-375) gt miss
+    let miss = abs(vecmax(dtap)-375)
+  end
   echo "code $trialv delays $&d1 $&d2 $&d3 $&d4"
 
   if $pass < 5
-    if dmean lt 375
+    if dmid lt 375
       set code = $trialv
     end
     let half = $step/2
     set step = "$&half"
   else
-    let miss = abs(dmean-375)
-    let prev = $bestmean
-    if ($best lt 0) or (miss lt abs(prev - 375))
+    if ($best lt 0) or (miss lt $bestmiss)
       set best = $trialv
-      set bestmean = "$&dmean"
+      set bestmiss = "$&miss"
       set bd1 = "$&d1"
       set bd2 = "$&d2"
       set bd3 = "$&d3"
@@ -208,11 +220,12 @@ let spread[2] = abs(d[3]-d[2])
 let dmin = vecmin(d)
 let dmax = vecmax(d)
 let smax = vecmax(spread)
+let dmean = mean(d)
 echo "dly_code = $best"
 echo "tap_delay_min_ps = $&dmin"
 echo "tap_delay_max_ps = $&dmax"
 echo "tap_spread_ps = $&smax"
-echo "tap_delay_mean_ps = $bestmean"
+echo "tap_delay_mean_ps = $&dmean"
 echo "tap1_delay_ps = $bd1"
 echo "tap2_delay_ps = $bd2"
 echo "tap3_delay_ps = $bd3"

@@ -260,15 +260,16 @@ foreach index 0 1 2
 
   * Least Vds - Vdsat of the tails and current sources of section 2
   op
-  let vds = vector(8)
+  let vds = vector(9)
   let vds[0] = abs(@m.xline.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vdsat])
   let vds[1] = abs(@m.xline.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vdsat])
   let vds[2] = abs(@m.xline.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vdsat])
   let vds[3] = abs(@m.xline.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[4] = abs(@m.xline.xcell2.xto.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xto.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[5] = abs(@m.xline.xcell2.xblp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xblp.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[6] = abs(@m.xline.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let vds[7] = abs(@m.xline.xst.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xst.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[4] = abs(@m.xline.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[5] = abs(@m.xline.xcell2.xtof.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtof.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[6] = abs(@m.xline.xcell2.xblp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xblp.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[7] = abs(@m.xline.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds[8] = abs(@m.xline.xst.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xst.msky130_fd_pr__nfet_01v8[vdsat])
   let room = 1000*vecmin(vds)
   set room_$tc = "$&room"
   if room lt $roomall
