@@ -371,16 +371,20 @@ module lms_window (
 
     localparam int BLANK = 8;                  // cycles from a new error code to its decisions
 
-    // The window takes init a cycle late from a register of its own, as the
-    // sequencer's init fans out across the whole loop. Only the blanking
-    // starts at init itself, so that no sample updates in between.
+    // The window takes init and enable a cycle late from registers of its
+    // own, as the sequencer's flags fan out across the whole loop. Only the
+    // blanking starts at init itself, so that no sample updates in between.
     logic starting;
+    logic running;
 
     always_ff @(posedge clk or posedge rst) begin
-        if (rst)
+        if (rst) begin
             starting <= 1'b0;
-        else
+            running  <= 1'b0;
+        end else begin
             starting <= init;
+            running  <= enable;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -412,7 +416,7 @@ module lms_window (
                 count_borrow <= 1'b0;
                 window_end   <= 1'b0;
                 blank        <= 4'(BLANK);
-            end else if (enable) begin
+            end else if (running) begin
                 if (window_end) begin
                     count_low    <= window_first[7:0];
                     count_high   <= window_first[15:8];
@@ -446,7 +450,7 @@ module lms_window (
     logic signed [5:0] main_high;
     logic              window_closing;
 
-    assign window_closing = enable && window_end;
+    assign window_closing = running && window_end;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -502,15 +506,20 @@ module lms_accumulate (
     localparam int TAPS = 5;
     localparam int MAIN = 2;
 
-    // The accumulators take init a cycle late from a register of their
-    // own; the steps reaching them in that cycle are all zero.
+    // The accumulators take init and enable a cycle late from registers of
+    // their own. The steps reaching them in the cycle after init are all
+    // zero, and those of the cycle after a halt are the last in flight.
     logic starting;
+    logic running;
 
     always_ff @(posedge clk or posedge rst) begin
-        if (rst)
+        if (rst) begin
             starting <= 1'b0;
-        else
+            running  <= 1'b0;
+        end else begin
             starting <= init;
+            running  <= enable;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -536,7 +545,7 @@ module lms_accumulate (
             .clk      (clk),
             .rst      (rst),
             .init     (starting),
-            .enable   (enable),
+            .enable   (running),
             .start    (start),
             .delta    (delta_bits[BASE +: 14]),
             .carry_in (delta_carry[t]),
@@ -552,7 +561,7 @@ module lms_accumulate (
         .clk      (clk),
         .rst      (rst),
         .init     (starting),
-        .enable   (enable),
+        .enable   (running),
         .start    ( signed'({2'b0, level_reference, 3'b0})),
         .delta    (high_delta),
         .carry_in (high_carry),
@@ -564,7 +573,7 @@ module lms_accumulate (
         .clk      (clk),
         .rst      (rst),
         .init     (starting),
-        .enable   (enable),
+        .enable   (running),
         .start    (-signed'({2'b0, level_reference, 3'b0})),
         .delta    (low_delta),
         .carry_in (low_carry),

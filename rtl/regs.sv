@@ -133,8 +133,8 @@ module regs (
     // ------------------------------------------------------------------------
     // Reads, one cycle after the address
     // ------------------------------------------------------------------------
-    // A signed field is read with its sign apart, which fills the upper bits
-    // after the register, so that no field's sign bit drives the whole word.
+    // A signed field is read with its sign apart, which fills the upper bits,
+    // so that no field's sign bit drives the whole word.
     localparam logic [31:0] WEIGHT_FILL = 32'hFFFF_FFC0;
     localparam logic [31:0] BYTE_FILL   = 32'hFFFF_FF00;
     localparam logic [31:0] LEVEL_FILL  = 32'hFFFF_0000;
@@ -192,22 +192,11 @@ module regs (
         endcase
     end
 
-    logic [31:0] read_value;
-    logic        read_sign;
-    logic [31:0] read_fill;
-
     always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
-            read_value <= '0;
-            read_sign  <= 1'b0;
-            read_fill  <= '0;
-        end else begin
-            read_value <= selected;
-            read_sign  <= sign;
-            read_fill  <= fill;
-        end
+        if (rst)
+            read_data <= '0;
+        else
+            read_data <= selected | (sign ? fill : 32'b0);
     end
-
-    assign read_data = read_value | (read_sign ? read_fill : 32'b0);
 
 endmodule

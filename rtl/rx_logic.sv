@@ -283,9 +283,14 @@ module rx_logic (
     logic [29:0] weight_bits;
     logic        halted;
 
-    // Codes hold once the loop has halted with its taps on, as the data
-    // thresholds trail the levels by some thirty cycles.
-    assign halted = taps_on && !lms_enable;
+    // Codes hold from the cycle after the loop halts with its taps on, as
+    // the data thresholds trail the levels by some thirty cycles.
+    always_ff @(posedge clk250 or posedge rst) begin
+        if (rst)
+            halted <= 1'b0;
+        else
+            halted <= taps_on && !lms_enable;
+    end
 
     always_ff @(posedge clk250 or posedge rst) begin
         if (rst) begin
