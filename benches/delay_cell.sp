@@ -3,7 +3,8 @@ delay_cell bench
 * delay_cell.sp    AC, level and linearity bench of one delay section
 * ============================================================================
 
-.include ../spice/delay_line.sp
+.include ../spice/delay_cell.sp
+.include ../spice/line_common.sp
 
 .param vsupply = {vdd}
 .param vcm     = {0.694*vdd}
@@ -38,8 +39,17 @@ vd3      dly3   0      0
 vd2      dly2   0      0
 vd1      dly1   0      0
 vd0      dly0   0      0
-xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0
-+        ir0 gm0 vddl 0 delay_line
+* The sections are instantiated here rather than as the line, because the
+* line is a drawn cell and its devices lose their names when extracted.
+xcell1   inp  inn  t1p  t1n  filter1p  filter1n  dly4 dly3 dly2 dly1 dly0
++        ir0  ir0  bleed  vddl  0  delay_cell
+xcell2   t1p  t1n  t2p  t2n  filter2p  filter2n  dly4 dly3 dly2 dly1 dly0
++        ir0  ir0  bleed  vddl  0  delay_cell
+xcell3   t2p  t2n  t3p  t3n  filter3p  filter3n  dly4 dly3 dly2 dly1 dly0
++        ir0  ir0  bleed  vddl  0  delay_cell
+xcell4   t3p  t3n  t4p  t4n  filter4p  filter4n  dly4 dly3 dly2 dly1 dly0
++        ir0  ir0  bleed  vddl  0  delay_cell
+xcommon  filter1p  filter1n  t4p  t4n  bleed  ir0  vddl  0  line_common
 
 * ----------------------------------------------------------------------------
 * Five tap transconductors into the summer
@@ -140,10 +150,10 @@ foreach index 0 1 2
   alter vinn dc = $vm
   op
   let incm = (v(inp)+v(inn))/2
-  let e1 = (v(xline.filter1p)+v(xline.filter1n))/2 - incm
-  let e2 = (v(xline.filter2p)+v(xline.filter2n))/2 - (v(t1p)+v(t1n))/2
-  let e3 = (v(xline.filter3p)+v(xline.filter3n))/2 - (v(t2p)+v(t2n))/2
-  let e4 = (v(xline.filter4p)+v(xline.filter4n))/2 - (v(t3p)+v(t3n))/2
+  let e1 = (v(filter1p)+v(filter1n))/2 - incm
+  let e2 = (v(filter2p)+v(filter2n))/2 - (v(t1p)+v(t1n))/2
+  let e3 = (v(filter3p)+v(filter3n))/2 - (v(t2p)+v(t2n))/2
+  let e4 = (v(filter4p)+v(filter4n))/2 - (v(t3p)+v(t3n))/2
   let lvl = e1
   if abs(e2) gt abs(lvl)
     let lvl = e2
@@ -155,7 +165,7 @@ foreach index 0 1 2
     let lvl = e4
   end
   let lvlmv = 1000*lvl
-  let flt = (v(xline.filter1p)+v(xline.filter1n))/2
+  let flt = (v(filter1p)+v(filter1n))/2
   let ocm = (v(t2p)+v(t2n))/2
   let ocmerr = 1000*(ocm - 0.694*v(vdd))
   let cur = -1000*i(vddl)/4
@@ -261,15 +271,15 @@ foreach index 0 1 2
   * Least Vds - Vdsat of the tails and current sources of section 2
   op
   let vds = vector(9)
-  let vds[0] = abs(@m.xline.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[1] = abs(@m.xline.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[2] = abs(@m.xline.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[3] = abs(@m.xline.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[4] = abs(@m.xline.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[5] = abs(@m.xline.xcell2.xtof.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xtof.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[6] = abs(@m.xline.xcell2.xblp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell2.xblp.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[7] = abs(@m.xline.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let vds[8] = abs(@m.xline.xst.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xst.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[0] = abs(@m.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[1] = abs(@m.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[2] = abs(@m.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[3] = abs(@m.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[4] = abs(@m.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[5] = abs(@m.xcell2.xtof.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtof.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[6] = abs(@m.xcell2.xblp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xblp.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[7] = abs(@m.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds[8] = abs(@m.xcommon.xst.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcommon.xst.msky130_fd_pr__nfet_01v8[vdsat])
   let room = 1000*vecmin(vds)
   set room_$tc = "$&room"
   if room lt $roomall

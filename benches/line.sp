@@ -5,6 +5,7 @@ line bench
 
 .include ../spice/delay_line.sp
 .include ../spice/delay_cell.sp
+.include ../spice/line_common.sp
 
 .param vsupply = {vdd}
 

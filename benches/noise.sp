@@ -4,6 +4,8 @@ noise bench
 * ============================================================================
 
 .include ../spice/delay_line.sp
+.include ../spice/delay_cell.sp
+.include ../spice/line_common.sp
 .include channel.sp
 
 .param vsupply = {vdd}
