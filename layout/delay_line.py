@@ -16,50 +16,49 @@ import gdstk
 SIZES = {
     "m1p":     ("n",    12,     0.15,   1,      2),
     "m1n":     ("n",    12,     0.15,   1,      2),
-    "t1p":     ("n",    12,     0.5,    1,      2),
-    "t1n":     ("n",    12,     0.5,    1,      2),
+    "t1p":     ("n",    24,     1,      2,      2),
+    "t1n":     ("n",    24,     1,      2,      2),
     "blp":     ("n",    8,      0.5,    1,      2),
     "bln":     ("n",    8,      0.5,    1,      2),
     "g1p":     ("n",    7,      0.3,    1,      2),
     "g1n":     ("n",    7,      0.3,    1,      2),
-    "tg1":     ("n",    18,     0.5,    3,      1),
+    "tg1":     ("n",    36,     1,      6,      1),
     "lp":      ("pl",   12,     0.5,    1,      2),
     "ln":      ("pl",   12,     0.5,    1,      2),
-    "g2p":     ("nl",   12,     0.3,    1,      2),
-    "g2n":     ("nl",   12,     0.3,    1,      2),
-    "tg2":     ("n",    18,     0.5,    3,      1),
-    "sb4":     ("nl",   16,     0.15,   4,      1),
-    "sb3":     ("nl",   8,      0.15,   2,      1),
-    "vb2":     ("pl",   6,      1,      1,      1),
-    "vb1":     ("pl",   3,      1,      1,      1),
-    "vb0":     ("pl",   1.5,    1,      1,      1),
-    "oa":      ("nl",   6,      0.15,   1,      1),
-    "ob":      ("nl",   12,     0.15,   1,      2),
-    "oc":      ("nl",   12,     0.15,   1,      2),
-    "od":      ("nl",   6,      0.15,   1,      1),
-    "to":      ("n",    144,    1,      24,     1),
-    "rs1":     ("r",    1,      5.0,    1,      1),
-    "rfp":     ("r",    1,      4.5,    1,      1),
-    "rfn":     ("r",    1,      4.5,    1,      1),
-    "rlp":     ("r",    2.85,   4.15,   1,      1),
-    "rln":     ("r",    2.85,   4.15,   1,      1),
+    "g2p":     ("nl",   24,     0.3,    2,      2),
+    "g2n":     ("nl",   24,     0.3,    2,      2),
+    "tg2":     ("n",    36,     1,      6,      1),
+    "sb4":     ("nl",   48,     0.15,   8,      1),
+    "sb3":     ("nl",   24,     0.15,   4,      1),
+    "vb2":     ("pl",   17,     1,      3,      1),
+    "vb1":     ("pl",   12.5,   1,      3,      1),
+    "vb0":     ("pl",   4.3,    1,      1,      1),
+    "oa":      ("nl",   8,      0.3,    2,      1),
+    "ob":      ("nl",   16,     0.3,    2,      2),
+    "oc":      ("nl",   16,     0.3,    2,      2),
+    "od":      ("nl",   8,      0.3,    2,      1),
+    "toa":     ("n",    96,     1,      16,     1),
+    "tof":     ("n",    192,    1,      32,     1),
+    "rs1":     ("r",    2,      10,     1,      1),
+    "rfp":     ("r",    2,      9,      1,      1),
+    "rfn":     ("r",    2,      9,      1,      1),
+    "rlp":     ("r",    2.85,   4.34,   1,      1),
+    "rln":     ("r",    2.85,   4.34,   1,      1),
     "rcp":     ("r",    0.35,   120,    1,      2),
     "rcn":     ("r",    0.35,   120,    1,      2),
-    "cx":      ("c",    6.8,    6.8,    1,      1),
-    "cb4":     ("c",    7.1,    7.1,    1,      1),
-    "cb3":     ("c",    5.02,   5.02,   1,      1),
-    "dgm":     ("n",    4,      0.5,    1,      1),
-    "dir":     ("n",    4,      1,      1,      1),
+    "cx":      ("c",    5.2,    5.2,    1,      1),
+    "cb4":     ("c",    7.25,   7.25,   1,      1),
+    "cb3":     ("c",    5.18,   5.18,   1,      1),
+    "dir":     ("n",    8,      1,      2,      1),
     "sap":     ("n",    4,      0.15,   1,      1),
     "san":     ("n",    4,      0.15,   1,      1),
     "sfp":     ("n",    4,      0.15,   1,      1),
     "sfn":     ("n",    4,      0.15,   1,      1),
-    "st":      ("n",    16,     0.5,    4,      1),
+    "st":      ("n",    32,     1,      6,      1),
     "pb":      ("pl",   8,      1,      2,      1),
     "pa":      ("pl",   8,      1,      2,      1),
     "dop":     ("nl",   6,      0.15,   1,      1),
     "don":     ("nl",   6,      0.15,   1,      1),
-    "dto":     ("n",    48,     1,      8,      1),
 }
 
 # ----------------------------------------------------------------------------
@@ -69,24 +68,25 @@ SIZES = {
 # (a capacitor's top plate first). Bodies are vss, or vdd in the n-well.
 NETS = {
     "m1p": "filtern inp s1p",     "m1n": "filterp inn s1n",
-    "t1p": "s1p ibias vss",       "t1n": "s1n ibias vss",
+    "t1p": "s1p ibcm vss",        "t1n": "s1n ibcm vss",
     "rs1": "s1p s1n",             "rfp": "vdd filterp",     "rfn": "vdd filtern",
     "blp": "filterp bleed vss",   "bln": "filtern bleed vss",
-    "g1p": "xp filterp sg1",      "g1n": "xn filtern sg1",  "tg1": "sg1 ibias vss",
+    "g1p": "xp filterp sg1",      "g1n": "xn filtern sg1",  "tg1": "sg1 ibcm vss",
     "lp":  "xp xcm vdd",          "ln":  "xn xcm vdd",
     "rcp": "xp xcm",              "rcn": "xn xcm",
-    "g2p": "filtern xp sg2",      "g2n": "filterp xn sg2",  "tg2": "sg2 ibias vss",
+    "g2p": "filtern xp sg2",      "g2n": "filterp xn sg2",  "tg2": "sg2 ibcm vss",
     "cx":  "xp xn",               "cb4": "xp b4",           "cb3": "xp b3",
     "sb4": "b4 dly4 xn",          "sb3": "b3 dly3 xn",
     "vb2": "dly2 xp dly2",        "vb1": "dly1 xn dly1",    "vb0": "dly0 xp dly0",
-    "oa":  "outn inp so",         "ob":  "outn filtern so",
-    "oc":  "outp filterp so",     "od":  "outp inn so",     "to":  "so ibcm vss",
+    "oa":  "outn inp sa",         "ob":  "outn filtern sf",
+    "oc":  "outp filterp sf",     "od":  "outp inn sa",
+    "toa": "sa ibcm vss",         "tof": "sf ibcm vss",
     "rlp": "vdd outp",            "rln": "vdd outn",
-    "dgm": "ibias ibias vss",     "dir": "ibcm ibcm vss",
+    "dir": "ibcm ibcm vss",
     "sfp": "nb filterp sc",       "sfn": "nb filtern sc",
-    "sap": "bleed inp sc",        "san": "bleed inn sc",    "st":  "sc ibias vss",
+    "sap": "bleed inp sc",        "san": "bleed inn sc",    "st":  "sc ibcm vss",
     "pb":  "nb nb vdd",           "pa":  "bleed nb vdd",
-    "dop": "vdd inp so",          "don": "vdd inn so",      "dto": "so ibcm vss",
+    "dop": "vss inp vss",         "don": "vss inn vss",
 }
 
 # ----------------------------------------------------------------------------
@@ -99,10 +99,9 @@ NETS = {
 CELL_ROW = """t1p.0 t1n.0 t1n.1 t1p.1 m1p.0 m1n.0 m1n.1 m1p.1 oa.0 ob.0 oc.0
     oc.1 ob.1 od.0 blp.0 bln.0 bln.1 blp.1 g1p.0 g1n.0 g1n.1 g1p.1 g2p.0
     g2n.0 g2n.1 g2p.1 sb4.0 sb3.0 well ntap lp.0 ln.0 ln.1 lp.1 vb2.0 vb1.0
-    vb0.0 ntap well tg1.0 tg2.0 to.0"""
-HEAD_ROW = "dgm.0 dir.0 sfp.0 sfn.0"
-TAIL_ROW = """sap.0 dop.0 don.0 san.0 st.0 dto.0 well ntap pb.0 pa.0 ntap
-    well"""
+    vb0.0 ntap well tg1.0 tg2.0 toa.0 tof.0"""
+HEAD_ROW = "dir.0 sfp.0 sfn.0"
+TAIL_ROW = """sap.0 dop.0 don.0 san.0 st.0 well ntap pb.0 pa.0 ntap well"""
 # Resistors lie above the channel, left to right, and the level-sense pair
 # in lanes above them, from their right
 RESISTORS = "rs1 rlp rln rfp rfn".split()
@@ -115,8 +114,8 @@ CAP_SPACE = 1.6
 # Channel tracks from the bottom. The nets that set the delay take the
 # shortest risers, the filtered pair first, and a quiet net lies between
 # the two halves of each pair.
-TRACKS = """filterp sg1 filtern xp xcm xn b4 b3 s1p sg2 s1n so inp ibcm inn
-    outp ibias outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc nb""".split()
+TRACKS = """filterp sg1 filtern xp xcm xn b4 b3 s1p sg2 s1n sa inp ibcm inn
+    outp sf outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc nb""".split()
 WIDE = {"vdd": 1.5}
 # Buses leave every block on its right and run up in met3 straps
 STRAPS = "vss vdd ibias ibcm bleed dly0 dly1 dly2 dly3 dly4 sc nb".split()
@@ -197,8 +196,8 @@ class Block:
         pitch = size + space
         nx = max(1, int((x1 - x0 + space) / pitch + 1e-6))
         ny = max(1, int((y1 - y0 + space) / pitch + 1e-6))
-        sx = x0 + (x1 - x0 - (nx * pitch - space)) / 2
-        sy = y0 + (y1 - y0 - (ny * pitch - space)) / 2
+        sx = snap(x0 + (x1 - x0 - (nx * pitch - space)) / 2)
+        sy = snap(y0 + (y1 - y0 - (ny * pitch - space)) / 2)
         for i in range(nx):
             for j in range(ny):
                 self.box(layer, sx + i * pitch, sy + j * pitch,
