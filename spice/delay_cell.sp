@@ -73,10 +73,10 @@ xtg2    sg2       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=3
 * counts a quarter of its capacitance across the integrator, and it inverts
 * less at ss and 105 C, so the varactors are sized from simulated steps.
 xcx     xp        xn                            sky130_fd_pr__cap_mim_m3_1   w=5.2   l=5.2      $ shortest delay
-xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=7.25  l=7.25     $ 16 units
+xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=7.6   l=7.6      $ 16 units
 xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=48    l=0.15
 + ad=13.92  as=13.92  pd=96.58  ps=96.58     $ wide, little resistance in series
-xcb3    xp        b3                            sky130_fd_pr__cap_mim_m3_1   w=5.18  l=5.18     $ 8 units
+xcb3    xp        b3                            sky130_fd_pr__cap_mim_m3_1   w=5.35  l=5.35     $ 8 units
 xsb3    b3        dly3      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.15
 + ad=6.96   as=6.96   pd=48.58  ps=48.58     $ wide, little resistance in series
 xvb2    dly2      xp        dly2      vdd       sky130_fd_pr__pfet_01v8_lvt  w=17    l=1
@@ -93,15 +93,17 @@ xvb0    dly0      xp        dly0      vdd       sky130_fd_pr__pfet_01v8_lvt  w=4
 * difference between the input and filtered common modes cannot shift the
 * weights. On one tail, 25 mV of difference moved a section's delay by 23 ps.
 * The filtered pair runs at twice the input pair's width and current, so the
-* filtered path weighs 2 and gm1*R is 1.
-xoa     outn      inp       sa        vss       sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.3
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 300 uA, L=0.3 for matching
-xob     outn      filtern   sf        vss       sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.3
-+ ad=4.64   as=4.64   pd=32.58  ps=32.58     $ 600 uA
-xoc     outp      filterp   sf        vss       sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.3
-+ ad=4.64   as=4.64   pd=32.58  ps=32.58     $ 600 uA
-xod     outp      inn       sa        vss       sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.3
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 300 uA, L=0.3 for matching
+* filtered path weighs 2 and gm1*R is 1. Keep the filtered pair short: its
+* gates load the filtered nodes, and the section's Q grows with the square
+* root of that capacitance, which makes the group delay peak near 900 MHz.
+xoa     outn      inp       sa        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.5   l=0.2
++ ad=1.6    as=1.6    pd=11.58  ps=11.58     $ 300 uA, near 0 dB at tt, L=0.2 for matching
+xob     outn      filtern   sf        vss       sky130_fd_pr__nfet_01v8_lvt  w=11    l=0.2
++ ad=3.19   as=3.19   pd=22.58  ps=22.58     $ 600 uA
+xoc     outp      filterp   sf        vss       sky130_fd_pr__nfet_01v8_lvt  w=11    l=0.2
++ ad=3.19   as=3.19   pd=22.58  ps=22.58     $ 600 uA
+xod     outp      inn       sa        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.5   l=0.2
++ ad=1.6    as=1.6    pd=11.58  ps=11.58     $ 300 uA, near 0 dB at tt, L=0.2 for matching
 xtoa    sa        irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=96    l=1
 + ad=27.84  as=27.84  pd=192.58 ps=192.58    $ 12x constant-I*R, 600 uA
 xtof    sf        irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=192   l=1
