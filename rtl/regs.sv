@@ -133,15 +133,16 @@ module regs (
     // ------------------------------------------------------------------------
     // Reads, one cycle after the address
     // ------------------------------------------------------------------------
-    // A signed field is read with its sign apart, which fills the upper bits,
-    // so that no field's sign bit drives the whole word.
-    localparam logic [31:0] WEIGHT_FILL = 32'hFFFF_FFC0;
-    localparam logic [31:0] BYTE_FILL   = 32'hFFFF_FF00;
-    localparam logic [31:0] LEVEL_FILL  = 32'hFFFF_0000;
+    // A signed field is read with its sign apart, which fills the upper bits
+    // after the register, so that no field's sign bit drives the whole word.
+    // Spans that a sign fills: bits 31 to 16, 15 to 8 and 7 to 6
+    localparam logic [2:0] WEIGHT_FILL = 3'b111;
+    localparam logic [2:0] BYTE_FILL   = 3'b110;
+    localparam logic [2:0] LEVEL_FILL  = 3'b100;
 
     logic [31:0] selected;
     logic        sign;
-    logic [31:0] fill;
+    logic [2:0]  fill;
 
     always_comb begin
         sign = 1'b0;
@@ -192,11 +193,27 @@ module regs (
         endcase
     end
 
+    // Each span of upper bits takes its own registered fill, so that no
+    // register drives the whole word on its way to the pins.
+    logic [31:0] read_value;
+    logic        fill_upper;
+    logic        fill_middle;
+    logic        fill_lower;
+
     always_ff @(posedge clk or posedge rst) begin
-        if (rst)
-            read_data <= '0;
-        else
-            read_data <= selected | (sign ? fill : 32'b0);
+        if (rst) begin
+            read_value  <= '0;
+            fill_upper  <= 1'b0;
+            fill_middle <= 1'b0;
+            fill_lower  <= 1'b0;
+        end else begin
+            read_value  <= selected;
+            fill_upper  <= sign && fill[2];
+            fill_middle <= sign && fill[1];
+            fill_lower  <= sign && fill[0];
+        end
     end
+
+    assign read_data = read_value | {{16{fill_upper}}, {8{fill_middle}}, {2{fill_lower}}, 6'b0};
 
 endmodule
