@@ -33,10 +33,10 @@ SIZES = {
     "vb2":     ("pl",   17,     1,      3,      1),
     "vb1":     ("pl",   12.5,   1,      3,      1),
     "vb0":     ("pl",   4.3,    1,      1,      1),
-    "oa":      ("nl",   8,      0.3,    2,      1),
-    "ob":      ("nl",   16,     0.3,    2,      2),
-    "oc":      ("nl",   16,     0.3,    2,      2),
-    "od":      ("nl",   8,      0.3,    2,      1),
+    "oa":      ("nl",   5.5,    0.2,    1,      1),
+    "ob":      ("nl",   11,     0.2,    1,      2),
+    "oc":      ("nl",   11,     0.2,    1,      2),
+    "od":      ("nl",   5.5,    0.2,    1,      1),
     "toa":     ("n",    96,     1,      16,     1),
     "tof":     ("n",    192,    1,      32,     1),
     "rs1":     ("r",    2,      10,     1,      1),
@@ -47,8 +47,8 @@ SIZES = {
     "rcp":     ("r",    0.35,   120,    1,      2),
     "rcn":     ("r",    0.35,   120,    1,      2),
     "cx":      ("c",    5.2,    5.2,    1,      1),
-    "cb4":     ("c",    7.25,   7.25,   1,      1),
-    "cb3":     ("c",    5.18,   5.18,   1,      1),
+    "cb4":     ("c",    7.6,    7.6,    1,      1),
+    "cb3":     ("c",    5.35,   5.35,   1,      1),
     "dir":     ("n",    8,      1,      2,      1),
     "sap":     ("n",    4,      0.15,   1,      1),
     "san":     ("n",    4,      0.15,   1,      1),
@@ -96,8 +96,8 @@ NETS = {
 # left to right, as name.unit, with "ntap" and "well" (an n-well edge); the
 # substrate tap runs under each row. Pairs are common-centroid (ABBA) or
 # mirrored about their centre.
-CELL_ROW = """t1p.0 t1n.0 t1n.1 t1p.1 m1p.0 m1n.0 m1n.1 m1p.1 oa.0 ob.0 oc.0
-    oc.1 ob.1 od.0 blp.0 bln.0 bln.1 blp.1 g1p.0 g1n.0 g1n.1 g1p.1 g2p.0
+CELL_ROW = """t1p.0 t1n.0 t1n.1 t1p.1 oa.0 od.0 m1p.0 m1n.0 m1n.1 m1p.1 ob.0 oc.0
+    oc.1 ob.1 blp.0 bln.0 bln.1 blp.1 g1p.0 g1n.0 g1n.1 g1p.1 g2p.0
     g2n.0 g2n.1 g2p.1 sb4.0 sb3.0 well ntap lp.0 ln.0 ln.1 lp.1 vb2.0 vb1.0
     vb0.0 ntap well tg1.0 tg2.0 toa.0 tof.0"""
 HEAD_ROW = "dir.0 sfp.0 sfn.0"
@@ -122,7 +122,7 @@ STRAPS = "vss vdd ibias ibcm bleed dly0 dly1 dly2 dly3 dly4 sc nb".split()
 # In and out links of a cell, p and n; cell 1's filtered pair runs down
 # to the head just right of these units
 LINKS = (0.8, 1.6)
-FILTER_LINKS = (("m1p.1", "filterp"), ("oa.0", "filtern"))
+FILTER_LINKS = (("m1p.1", "filterp"), ("ob.0", "filtern"))
 
 # ----------------------------------------------------------------------------
 # Kit layers and rules
