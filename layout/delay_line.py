@@ -114,7 +114,7 @@ CAP_SPACE = 1.6
 # Channel tracks from the bottom. The nets that set the delay take the
 # shortest risers, the filtered pair first, and a quiet net lies between
 # the two halves of each pair.
-TRACKS = """filterp sg1 filtern xp xcm xn b4 b3 s1p sg2 s1n sa inp ibcm inn
+TRACKS = """filterp sg1 filtern sg2 xp xcm xn b4 b3 s1p sa s1n inp ibcm inn
     outp sf outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc nb""".split()
 WIDE = {"vdd": 1.5}
 # Buses leave every block on its right and run up in met3 straps
@@ -123,6 +123,7 @@ STRAPS = "vss vdd ibias ibcm bleed dly0 dly1 dly2 dly3 dly4 sc nb".split()
 # to the head just right of these units
 LINKS = (0.8, 1.6)
 FILTER_LINKS = (("m1p.1", "filterp"), ("ob.0", "filtern"))
+HEAD_BEFORE = 4.0
 
 # ----------------------------------------------------------------------------
 # Kit layers and rules
@@ -474,10 +475,10 @@ def filter_links(cell):
     return [(cell.places[unit][1] + 0.35, net) for unit, net in FILTER_LINKS]
 
 
-def head():
-    """Bias diodes and the loop's filtered-level pair, under cell 1."""
+def head(x):
+    """Bias diode and the loop's filtered-level pair, under cell 1."""
     b = Block("line_head")
-    place_row(b, HEAD_ROW)
+    place_row(b, HEAD_ROW, x)
     for x, out in zip(LINKS, ("outp", "outn")):
         link(b, x, out, up=True)
     return b
@@ -531,9 +532,10 @@ def straps(top, stack, bases, width):
 def build(cells=4):
     lib = gdstk.Library("crest_delay", unit=1e-6, precision=1e-9)
     cell = delay_cell()
-    first, last = head(), tail()
-    width = max(b.row_end for b in (cell, first, last)) + 0.5
     down = filter_links(cell)
+    # Keep the head's filtered tracks short: its pair sits under the links
+    first, last = head(min(x for x, net in down) - HEAD_BEFORE), tail()
+    width = max(b.row_end for b in (cell, first, last)) + 0.5
     ends = {net: (x, x) for x, net in down}
     ends.update({net: (x, x) for x, net in zip(LINKS * 2, "inp inn outp outn".split())})
     channel(cell, width, ends)
