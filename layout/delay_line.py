@@ -121,7 +121,7 @@ WIDE = {"vdd": 1.5}
 STRAPS = "vss vdd ibias ibcm bleed dly0 dly1 dly2 dly3 dly4 sc nb".split()
 # In and out links of a cell, p and n; cell 1's filtered pair runs down
 # to the head just right of these units
-LINKS = (0.8, 1.6)
+LINKS = (0.5, 2.0)
 FILTER_LINKS = (("m1p.1", "filterp"), ("ob.0", "filtern"))
 HEAD_BEFORE = 4.0
 
