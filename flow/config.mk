@@ -23,9 +23,13 @@ export ADDER_MAP_FILE :=
 
 # Majority and wide OR cells are twice as slow as their NAND forms at the
 # slow corner, and ABC, seeing the typical corner, prefers them on carries.
+# The five-input AND-OR cells, with four devices in series, and the
+# four-way multiplexers are as slow, and ended the register read paths.
 SLOW_CELLS = maj3_1 maj3_2 maj3_4 or2_0 or2_1 or2_2 or3_1 or3_2 or3_4 \
              or3b_1 or3b_2 or3b_4 or4_1 or4_2 or4_4 or4b_1 or4b_2 or4b_4 \
-             or4bb_1 or4bb_2 or4bb_4 a2111oi_0
+             or4bb_1 or4bb_2 or4bb_4 a2111oi_0 a2111oi_1 a2111oi_2 a2111oi_4 \
+             a2111o_1 a2111o_2 a2111o_4 o2111a_1 o2111a_2 o2111a_4 \
+             o2111ai_1 o2111ai_2 o2111ai_4 mux4_1 mux4_2 mux4_4
 
 export DONT_USE_CELLS += $(addprefix sky130_fd_sc_hd__,$(SLOW_CELLS))
 
@@ -46,11 +50,34 @@ export TNS_END_PERCENT    = 100
 # ----------------------------------------------------------------------------
 # Floorplan and placement
 # ----------------------------------------------------------------------------
+# A site of padding either side of each cell keeps neighbouring pins apart.
+# Pin access, which runs in both global and detailed routing, then takes a
+# third of its time, and the detailed router starts with fewer shorts.
 export CORE_UTILIZATION = 40
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 export NUM_CORES = 2
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+# The stock antenna repair after global routing adds layer jumps, which the
+# detailed router does not keep, and each violation left after detailed
+# routing costs another routing pass. Diodes with a margin replace it.
+export FASTROUTE_TCL         = $(PROJECT_ROOT)/flow/fastroute.tcl
+export SKIP_ANTENNA_REPAIR   = 1
+export POST_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/antenna.tcl
+
+# ----------------------------------------------------------------------------
+# Run time
+# ----------------------------------------------------------------------------
+# The stage metrics repeat the timing reports after every step, which
+# the bench does not read.
+export SKIP_REPORT_METRICS = 1
 
 # ----------------------------------------------------------------------------
 # Report

@@ -2,15 +2,16 @@
 # ============================================================================
 # run.py    Receive logic through the stock OpenROAD flow
 # ============================================================================
-# Run from the project's root. Works in $SIGNOFF_DIR when set, else in
-# build/flow, and prints the routed design's slack and violations as read
-# from the flow's own reports.
+# Run from the project's root. Works in $SIGNOFF_DIR when set, else in a
+# new folder under build/flow, and prints the routed design's slack and
+# violations as read from the flow's own reports.
 
 import json
 import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT     = Path.cwd()
@@ -114,8 +115,14 @@ def read_route_metrics(logs, reports):
 # Main
 # ----------------------------------------------------------------------------
 def main():
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
-    work.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        work.mkdir(parents=True, exist_ok=True)
+    else:
+        # Each run takes a folder of its own, so that two runs never share one
+        (ROOT / "build" / "flow").mkdir(parents=True, exist_ok=True)
+        work = Path(tempfile.mkdtemp(prefix="run-", dir=ROOT / "build" / "flow")).resolve()
+        print(f"flow: working in {work}", file=sys.stderr)
     run_flow(work)
 
     tail    = Path(PLATFORM) / DESIGN / "base"
