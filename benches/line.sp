@@ -12,12 +12,12 @@ line bench
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
-* The gm pin takes the 50 uA that its diode is sized for. The ir pin follows
-* the bias block's law, 0.306*vdd across a res_high_po W=1 L=33, so that
-* each cell's output common mode holds at every resistor corner as in the
-* lane, where the CTLE ahead of cell 1 follows the same law.
+* The line leaves the gm pin unconnected, so a resistor holds it. The ir
+* pin follows the bias block's law, 0.306*vdd across a res_high_po W=1 L=33,
+* so that each cell's output common mode holds at every resistor corner as
+* in the lane, where the CTLE ahead of cell 1 follows the same law.
 vdd      vdd    0      {vsupply}
-igm      vdd    ibias  50u
+rgm      ibias  0      10k
 virref   irref  0      {0.306*vsupply}
 virsense irref  irres  0
 xirres   irres  0      0      sky130_fd_pr__res_high_po w=1 l=33

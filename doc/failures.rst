@@ -386,3 +386,71 @@ crawled between the two breakpoints. A clocked pulse that ran in 45 CPU
 seconds with the edge at 863.50 ps ran for more than 14 CPU minutes with the
 edge at 863.53 ps (ngspice by hand on the model's deck, tt). The clocks are
 now written in ps on one 0.1 ps grid.
+
+43. Line latched under mismatch
+===============================
+
+The line's gm-kind bias current, from the bias block's constant-gm servo,
+ran from 10 to 109 uA over the ten mismatch samples at tt against 47 uA,
+while the I·R kind stayed within 47 to 51 uA. At 87 uA and above the filtered
+nodes fell to 0.72 to 1.0 V, the level loop could not lift them, each cell
+gained about 1.45 and the line rang or latched. At 10 to 15 uA the gyrator was
+too slow for a crossing (bench ``delay``, samples 1 to 10, schematic). Every
+tail of the line now takes the I·R input, and all ten samples give figures.
+The servo's spread still reaches the taps, which take the gm kind.
+
+44. Section delay set by a level difference
+===========================================
+
+With the output quad on one tail, a difference between a section's filtered
+level and its input level moved current between the two pairs and the
+section's delay by about 1.2 ps a millivolt, 23 ps for cell 1 at tt, whose
+input sits on the CTLE's level (AC runs of the delay bench's netlist, tt,
+samples 0 and 3). The input pair and the filtered pair now have tails of
+their own, and the output loads put the sections' level on the CTLE's.
+
+45. Starved bank switches
+=========================
+
+Wider integrator loads lifted the integrator above about 1.05 V for the
+second gyrator tail's headroom, but the bank's nfet switches then barely
+turned on, and at ss and 105 °C code 8 gave a shorter delay than code 0
+(scratch AC runs, schematic). The loads stay at 12/0.5, and the second
+gyrator pair is widened instead.
+
+46. Group-delay peaking from the filtered pair's gates
+======================================================
+
+The section's Q grows with the capacitance on its filtered nodes, and larger
+output-pair gates there pushed the group delay from 353 to 571 ps at 910 MHz
+(scratch AC runs, tt). The filtered output pair is kept at L = 0.2.
+
+47. Mismatch and device multipliers
+===================================
+
+The kit's mismatch term does not shrink with ``m``: a bias replica at m = 8
+spread as much as one at m = 1 over ten samples, while the same replica drawn
+eight times wider narrowed the spread from 10 to 109 uA to 31 to 74 uA
+(scratch operating-point survey). Devices that must match are made wider,
+not multiplied.
+
+48. Cut arrays off the grid
+===========================
+
+After a resize, some finger widths of the drawn line fell off the 0.01 um
+grid, and contact arrays centred on them put cuts on half-grid points, which
+snapping shrank to 0.165 um. DRC failed licon, mcon and ct rules in both decks
+(``signoff run signoff/delay_line.toml --only drc,lvs,pex``). The script now
+snaps the corner of the first cut to the grid, so every cut keeps its size and
+pitch.
+
+49. Wiring on the filtered nodes of the drawn line
+==================================================
+
+A first floor plan with the four cells side by side put about 65 fF of wiring
+on each filtered node and missed 375 ps by 145 ps at tt and 105 °C on the
+extracted line (``signoff run signoff/delay_line.toml``). Stacked cells with
+short met3 links, resistors above the channel and the filtered pair on the
+lowest tracks brought it to 22 to 29 fF. Removing only the extracted
+filtered-node capacitors from one run brought the sections within 7 ps of
+each other, so the remaining wiring still slows the drawn line.

@@ -116,8 +116,6 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
         f"* crest-delay lane, {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT / 'spice' / 'delay_line.sp'}",
-        f".include {ROOT / 'spice' / 'line_common.sp'}",
         f".include {ROOT / 'benches' / 'channel.sp'}",
         "",
     ]

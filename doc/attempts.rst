@@ -1,0 +1,179 @@
+========================
+crest-delay rows unmet
+========================
+
+A row of the specification that stays unmet after analysis and three
+recorded attempts stays in ``signoff/pending`` with its best figure. This
+document keeps those attempts, one section a row. Each attempt names the
+change, the run that judged it and its figure, and says whether the change
+was kept. Runs named ``signoff sim`` are schematic runs of one bench at the
+corner given, in a copy of the tree with only that change.
+
+1. Model eye height and width at 1e-6
+=====================================
+
+The row ``model_eye_width`` asks for a worst sub-eye at least 0.01 UI wide
+at an estimated 1e-6 at tt, with 2 mVrms noise, 0.02 UI rms jitter and
+10 mV offset, and ``model_eye_height`` for at least 1 mV. The jitter alone
+takes about 0.19 UI off the width at that rate, so the sub-eye must be open
+by well over the offset and noise before any width remains. The main cursor
+is bounded by the taps' current and the summing node's pole (design review,
+L8). With the slicers clocked in the model's pulses (design failures, note
+41) the model gave −0.143 UI and 2.69 mV at tt on commit fcb06f0. The line
+that followed, whose tails run on the I·R current (note 43), gives a main
+cursor of 24.1 mV a unit and −0.19 UI and −3.7 mV on its extracted layout
+(``signoff sim signoff/crest_delay.toml model --corner tt``, commit 38a228b
+with the drawn line listed), and −2.8 mV on its schematic.
+
+The table lists the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 30 20
+
+   * - Attempt
+     - Change
+     - Run
+     - Width, height
+   * - 1
+     - Summing load raised from 0.51 to 0.62 kohm a side, for more gain a unit at a lower pole
+     - ``signoff sim signoff/crest_delay.toml model --corner tt``, commit 8cb6027 with the change
+     - −0.121 UI, 9.20 mV, not kept
+   * - 2
+     - Summing load raised to 0.75 kohm a side
+     - the same run
+     - −0.103 UI, 5.74 mV, not kept
+   * - 3
+     - CTLE peaking capacitor raised from 0.25 to 0.35 pF, for more boost ahead of the line
+     - the same run
+     - −0.189 UI, 0.09 mV, not kept
+   * - 4
+     - Summing load 0.62 kohm a side with the present line extracted
+     - ``signoff sim signoff/crest_delay.toml model`` at tt and ``lane`` at ss, commit 38a228b with the change
+     - −0.156 UI and 4.0 mV at tt, but the logic did not bring the link up at ss, not kept
+
+Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
+at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
+ss``), neither opens the width, and the larger load lost the link at ss, so
+the load stays at 0.51 kohm. More boost closes the eye, because the line and
+the taps then see larger peaks. The best width is −0.103 UI with the
+0.75 kohm load on the earlier line.
+
+2. Model agreement
+==================
+
+The row ``model_agreement`` asks that the model's sampled worst sub-eye lie
+within 20 % of the transistor lane's, at the same corner with the same
+codes. A linear fit of the lane's summing-node samples against the symbols
+sent separates the part that superposed pulses can hold from the rest. The
+table lists the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 30 20
+
+   * - Attempt
+     - Change
+     - Run
+     - Error at tt
+   * - 1
+     - Pulses of the tap chain with the slicers stopped, superposed on the lane's own symbols and phase
+     - sign-off run of commit 4304de4
+     - 80 %, 387 % at ss
+   * - 2
+     - Pulses measured again with the slicers clocked at the first trained phase (note 41)
+     - ``signoff sim signoff/crest_delay.toml lane --corner tt``, commit fcb06f0
+     - 52 %, kept
+   * - 3
+     - Clocked pulses taken with the slicers at the first training's codes, so that their kickback follows the lane's decisions
+     - ``signoff sim signoff/crest_delay.toml lane --corner tt``, commit c6e071c
+     - 20.35 %, kept
+
+In the run of attempt 2 the model gave 45.8 mV, a linear fit of the lane
+37.7 mV, and the lane's sampled sub-eye 30.2 mV. The model's clocked pulses
+agreed with the fitted pulse of the lane within 0.5 mV over the main
+cursor's half-width, and the lane's residual after the fit reached 11.4 mV
+at 2.5 mV rms. With the slicers clocked at the codes they hold in the lane,
+the trained phase moved to within 0.02 UI of the lane's best phase, the
+lane's sampled sub-eye rose to 36.4 mV and the model gave 43.8 mV. The rest
+of the error comes from the chain's compression (row ``pulse_linearity``,
+0.92 at tt), which superposed pulses cannot hold.
+
+3. Tap delays and the drawn line
+================================
+
+The rows ``tap_delay_min`` and ``tap_delay_max`` ask for every tap-to-tap
+delay within 355 to 395 ps at tt, ss and ff and both temperature ends,
+``tap_spread`` for adjacent taps within 25 ps over ten mismatch samples, and
+``line_delay_error`` for every tap of the extracted line within 20 ps of
+375 ps. The table lists the attempts on the line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 30 20
+
+   * - Attempt
+     - Change
+     - Run
+     - Result
+   * - 1
+     - Every tail of the line on the I·R input instead of the gm kind, whose current spread from 10 to 109 uA over the samples (note 43)
+     - bench ``delay``, ten samples at tt, scratch decks, schematic
+     - all ten samples give figures, spread 9.5 to 28.9 ps, five over 25 ps
+   * - 2
+     - Tails at four times the area, the output pairs on tails of their own, output loads that put the sections on the CTLE's level (notes 44 and 47)
+     - the same
+     - spread 5.4 to 31.3 ps, one sample over 25 ps
+   * - 3
+     - Capacitor bank rebalanced, output pairs at L = 0.2, bank bits 4 and 3 at 7.6 and 5.35 um square, committed as abb26f9
+     - ``signoff sim signoff/crest_delay.toml delay --schematic``
+     - taps 359.4 to 400.0 ps over the six points, 400.0 ps at ss and −40 °C, spread 5.4 to 27.6 ps with one sample over 25 ps
+   * - 4
+     - Line drawn, then redrawn with stacked cells and the filtered pair on the lowest tracks (note 49)
+     - ``signoff run signoff/delay_line.toml``, commit 3ce4d79
+     - 22 to 29 fF on each filtered node, error 9.5 to 51.4 ps, no value at ss and −40 °C
+
+On the schematic the line meets ``tap_delay_min`` and misses ``tap_delay_max``
+by 5 ps at ss and −40 °C, where the step from code 7 to code 8 is about
+60 ps on an edge. Sample 8 of the mismatch run keeps its sections' small-signal
+delays within 9 ps, but offsets that build up to −52 mV by tap 3 move its
+edge crossings by about 30 ps. Drawn, the line is too slow at ss even at its
+bottom code (438 ps in the lane's trim at ss, extracted) and too fast at ff
+and −40 °C even at its top code, so the bank needs more range before the
+drawn wiring can be absorbed.
+
+4. Delay-cell gain, level, linearity and headroom
+=================================================
+
+The project rows ``cell_gain_high``, ``cell_gain_low``, ``filtered_level``,
+``cell_compression``, ``tail_headroom`` and ``pulse_linearity`` hold the
+design review's L1, L3, L4 and R2 on the schematic of one cell. The table
+lists the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 30 20
+
+   * - Attempt
+     - Change
+     - Run
+     - Result
+   * - 1
+     - gm1 as a degenerated pair on split tails (design review, L1)
+     - sign-off run of commit 4304de4
+     - gain −4.5 to +3.5 dB, compression 11 to 21 %, headroom −49 mV at ss, linearity 0.87 to 0.92
+   * - 2
+     - A pseudo-differential pfet gyrator on a regulated supply (note 31)
+     - lane at tt, schematic
+     - latched in common mode after about 40 ns of PRBS, not kept
+   * - 3
+     - Output pairs on tails of their own at L = 0.2, every tail on the I·R input, second gyrator pair at 24/0.3
+     - ``signoff sim signoff/crest_delay.toml delay_cell`` at tt, ss and ff, commit abb26f9
+     - gain −5.0 to +2.2 dB, filtered level −30.3 to +22.6 mV, compression 9.0 to 16.4 %, headroom −35 mV at ss, linearity 0.93 at tt
+
+The output pairs still compress because each pair steers its whole tail
+over the ±250 mV swing, and the gain follows the I·R current, which does not
+track the gyrator's gm over process and temperature. A cell that meets these
+rows needs degenerated output and gyrator pairs on a bias that tracks gm and
+holds under mismatch, which did not fit the line's 150 devices in these
+attempts.

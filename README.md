@@ -79,7 +79,8 @@ of the table above.
 ## 3 Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, as well as ngspice, Icarus Verilog, Python 3.11 and the SKY130 kit under `$PDK_ROOT`.
+machine, as well as ngspice, Icarus Verilog, Magic, netgen, KLayout, Python
+3.11 and the SKY130 kit under `$PDK_ROOT`.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every check that failed is listed in `signoff/pending`.
 
@@ -102,9 +103,13 @@ The table lists the other targets.
 | `make sizing` | prints the gm/ID and all-pass delay tables |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make crossed` | block benches at crossed corners, into `doc/crossed_corners.rst` (outside CI) |
+| `make layout` | draws the delay line into `build/layout/delay_line.gds` with gdstk |
+| `make layout-png` | the layout, then `doc/layout.png` from it with KLayout |
 
 Continuous integration runs `.ci/run`, which installs what it uses, runs
-`make test` and ends with `signoff run` on each configuration in `signoff/`.
+`make test`, draws the delay line and ends with `signoff run` on each
+configuration in `signoff/`: `crest_delay.toml` for the lane and
+`delay_line.toml` for the drawn line.
 
 ## 4 Repository
 
@@ -118,6 +123,7 @@ The folders are laid out as the table shows.
 | `rtl/` | the logic in SystemVerilog |
 | `tb/` | cocotb bench around the model, Icarus reset test and the training entry |
 | `flow/` | OpenROAD configuration and script of the logic |
+| `layout/` | the gdstk script of the drawn delay line and its plot |
 | `signoff/` | configuration, the copy of the locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, design failures and plots |
+| `doc/` | datasheet, design review, design failures, rows unmet and plots |
