@@ -708,24 +708,26 @@ project README's results table, on the schematics.
      - 22.3
      - 28.0
      -
-   * - Supply energy per bit on the final design (pJ)
-     - to be filled from the final sign-off run
-     - to be filled from the final sign-off run
-     - to be filled from the final sign-off run
+   * - Supply energy per bit, sign-off run of commit b657488, line extracted (pJ)
+     - 10.99
+     - 9.26
+     - 13.03
      - 20 at tt (stretch)
 
 8. Area
 =======
 
-Only the delay line is drawn. Its extracted area is 24025 µm², with 1948 fF of
-extracted wiring capacitance, from ``signoff run signoff/delay_line.toml`` on
-commit ccf73b8. Every other block is estimated from the device sizes in its
+Only the delay line is drawn. Its extracted area is 34686 µm², with 2505 fF of
+extracted wiring capacitance, from ``signoff run signoff/delay_line.toml`` in
+the sign-off run of commit b657488. An earlier drawing of the line, on commit
+ccf73b8, took 24025 µm² with 1948 fF of wiring. Every other block is estimated from the device sizes in its
 subcircuit. The device area counts each transistor's gates and diffusions with
 0.25 µm at each end, each poly resistor's body and heads with 0.25 µm at each
 side, each MIM capacitor's plate with 0.5 µm around it, and each ESD diode's
 junction. Passive devices are assumed to take twice their device area once
 drawn. Transistors are then taken at 7.4 times their device area, the factor
-that makes the same estimate of the delay line equal its drawn area. The kit
+that made the same estimate of the delay line equal its earlier drawn area of
+commit ccf73b8. The kit
 standard cells of the demultiplexer are taken at their footprint placed at
 70 % density. The following table gives the device areas and the estimates.
 The bond pads are not included.
@@ -762,7 +764,7 @@ The bond pads are not included.
      - 1
      - 2748
      - 1885
-     - 24025
+     - 34686
      - Extracted
    * - Tap transconductors
      - 5
@@ -804,10 +806,10 @@ The bond pads are not included.
      - 
      - 
      - 
-     - 185300
+     - 195961
      - Estimate
 
-The slice is therefore near 0.19 mm² without its pads and without the logic,
+The slice is therefore near 0.20 mm² without its pads and without the logic,
 which has no placed area yet. The slicers' R-2R DACs, with their 107 kΩ unit
 resistors, take more than half of it.
 
@@ -815,15 +817,15 @@ resistors, take more than half of it.
 ==========
 
 The lane's results at tt, ss and ff are given in the following table. They are
-the figures of the sign-off run of commit 4304de4
-(``signoff run signoff/crest_delay.toml`` in a clean checkout), as the project
-README gives them. Every transistor figure is from the schematic, with junction
-areas and estimated wire capacitors, and none is from an extracted layout. The
-transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the channel
-and compares the 136 after the settling and latency window, so it proves no
-error rate. The noise row alone comes from the noise bench of section 6, on
-commit d150023. The rows that must come from the final sign-off run, with the
-drawn delay line extracted into the lane, are marked for it.
+the figures of the sign-off run of commit b657488 (``signoff run
+signoff/crest_delay.toml`` and ``signoff run signoff/delay_line.toml`` in a
+clean clone, as ``.ci/run`` makes them). The delay line is simulated from its
+extracted layout, with capacitances only, and every other block from its
+schematic with junction areas and estimated wire capacitors. The transistor
+lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the channel and
+compares the 136 after the settling and latency window, so it proves no error
+rate. Where a row has one figure, it is the worst over the corners that its
+bench runs.
 
 .. list-table::
    :header-rows: 1
@@ -840,97 +842,103 @@ drawn delay line extracted into the lane, are marked for it.
      - 0 of 136
      - 0 of 136
      - 0 of at least 127
-     - Schematic
+     - Extracted line
    * - Worst sub-eye height at the summing node
-     - 33.4 mV
-     - 29.0 mV
-     - 31.6 mV
-     - at least 36 mV (ss, extracted)
-     - Schematic
+     - 32.7 mV
+     - 19.4 mV
+     - 39.6 mV
+     - at least 36 mV (ss)
+     - Extracted line
    * - Worst sub-eye width at the summing node
-     - 0.39 UI
-     - 0.34 UI
+     - 0.37 UI
+     - 0.23 UI
      - 0.40 UI
-     - at least 0.30 UI (ss, extracted)
-     - Schematic
-   * - Worst sub-eye height and width, delay line extracted
-     - to be filled from the final sign-off run
-     - to be filled from the final sign-off run
-     - to be filled from the final sign-off run
-     - at least 36 mV and 0.30 UI (ss)
-     - Extracted
+     - at least 0.30 UI (ss)
+     - Extracted line
    * - Worst sub-eye at the sampling phase
-     - 26.9 mV
-     - 8.9 mV
-     - 25.6 mV
+     - 30.4 mV
+     - 16.3 mV
+     - 36.2 mV
      -
-     - Schematic
+     - Extracted line
    * - Level-mismatch ratio
-     - 0.986
-     - 0.911
-     - 0.981
+     - 0.985
+     - 0.978
+     - 0.990
      - at least 0.90
-     - Schematic
-   * - Shortest and longest tap delay, −40 and 105 °C
-     - 354.6 to 384.0 ps
-     - 362.1 to 500.5 ps
-     - 364.6 to 382.8 ps
-     - 355 to 395 ps
-     - Schematic
+     - Extracted line
+   * - Shortest tap delay, −40 and 105 °C
+     - 357.5 ps at worst
+     -
+     -
+     - at least 355 ps
+     - Extracted line
+   * - Longest tap delay, −40 and 105 °C
+     -
+     - 473.8 ps at worst
+     -
+     - at most 395 ps
+     - Extracted line
+   * - Tap-to-tap spread, 10 mismatch samples
+     - 50.6 ps at worst
+     -
+     -
+     - at most 25 ps
+     - Extracted line
    * - Slicer offset after trim, worst of 20 mismatch samples
-     - 0.87 mV
+     - 0.86 mV
      -
      -
      - at most 10 mV
      - Schematic
    * - Supply energy per bit
-     - 11.25 pJ
-     - 9.54 pJ
-     - 13.21 pJ
+     - 10.99 pJ
+     - 9.26 pJ
+     - 13.03 pJ
      - at most 20 pJ (stretch, tt)
-     - Schematic
-   * - PRBS7 errors at 2.4 GBd
-     - to be filled from the final sign-off run
-     -
-     -
-     - 0 (stretch, tt)
-     - Schematic
+     - Extracted line
    * - Tap-4 pulse linearity
-     - 0.923
-     - 0.873
-     - 0.915
+     - 0.931
+     - 0.883
+     -
      - at least 0.97
-     - Schematic
+     - Extracted line
    * - Main cursor at the summing node
-     - 28.6 mV
-     - 29.7 mV
-     - 25.5 mV
+     - 24.1 mV
+     - 24.6 mV
+     - 27.6 mV
      - 45 mV (budget, tt)
      - Model
    * - Model eye height at an estimated 1e-6
-     - 6.03 mV
+     - −3.72 mV
      -
      -
      - at least 1 mV (tt)
      - Model
    * - Model eye width at an estimated 1e-6
-     - −0.10 UI
+     - −0.19 UI
      -
      -
      - at least 0.01 UI (tt)
      - Model
    * - Model against lane, worst sub-eye height
-     - 80 %
-     - 387 %
-     - 81 %
+     - 16.5 %
+     - 137.7 %
+     - 5.5 %
      - at most 20 %
-     - Model and schematic
+     - Model and extracted line
    * - Integrated noise at the summing node, 10 MHz to 2 GHz
-     - 1.90 mVrms
-     - 1.88 mVrms
-     - 1.65 mVrms
-     - 2 mVrms (budget, tt)
-     - Schematic, commit d150023
+     - 1.68 mVrms
+     - 1.61 mVrms
+     - 1.63 mVrms
+     - at most 2 mVrms
+     - Extracted line
+   * - Largest distance of a drawn tap from 375 ps, both temperature ends
+     - 19.9 to 38.5 ps
+     - 20.2 to 102.4 ps
+     - 14.1 to 35.9 ps
+     - at most 20 ps
+     - Extracted line alone
    * - Logic bench, failed checks in 7 cases
      - 0
      -
@@ -946,11 +954,13 @@ drawn delay line extracted into the lane, are marked for it.
 
 The model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
 summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV. The
-lane carries PRBS7 without error at tt, ss and ff, but the following rows of
-the specification are unmet in this run. The worst sub-eye misses 36 mV at ss,
-the tap delay leaves 355 to 395 ps at ss and −40 °C and, by 0.4 ps, at tt and
-−40 °C, the tap-4 pulse linearity misses 0.97 at every corner, the model's eye
-is not open in width at 1e-6, and the model misses the lane by more than 20 %.
-The delay cell's output stage compresses by 11 to 21 % at ±250 mV, which holds
-the pulse linearity down and keeps the model's superposed pulses far from the
-lane. Each unmet row stands with its reason in ``signoff/pending``.
+lane carries PRBS7 without error at tt, ss and ff on the extracted line, but
+several rows of the specification are unmet in this run. At ss the drawn line
+sits at its bottom delay code with taps of about 438 ps, because the wiring on
+its filtered nodes slows it, and the worst sub-eye there misses 36 mV and
+0.30 UI. The tap-4 pulse linearity misses 0.97, the model's eye at 1e-6 is
+closed at tt, and the model misses the lane by more than 20 % at ss. At
+2.4 GBd the stretch bench gave no figure on the extracted line, because a
+clocked tap pulse had not settled within 2 % at the end of its record. Each
+unmet row stands with its reason in ``signoff/pending``, and the attempts made
+on each are kept in ``doc/attempts.rst``.

@@ -27,34 +27,48 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The table gives the figures of one sign-off run of commit 4304de4
-(`signoff run signoff/crest_delay.toml` in a clean checkout, as `.ci/run`
-makes it). Every transistor figure is from the schematic, with junction
-areas and estimated wire capacitors, and no figure is from an extracted
-layout yet. The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd
-through the channel and compares the 136 after the settling and latency
-window, with the weights, slicer codes and sampling phase that the logic
-found by training around the model at the same corner. A run that short
-proves no error rate.
+The table gives the figures of one sign-off run of commit b657488
+(`signoff run signoff/crest_delay.toml` and `signoff run
+signoff/delay_line.toml` in a clean clone, as `.ci/run` makes them). The
+delay line is simulated from its extracted layout (drawn by
+`layout/delay_line.py`, capacitances only); every other block is its
+schematic with junction areas and estimated wire capacitors. The transistor
+lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the channel and
+compares the 136 after the settling and latency window, with the weights,
+slicer codes and sampling phase that the logic found by training around the
+model at the same corner. A run that short proves no error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, transistor lane | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | schematic |
-| worst sub-eye height at the summing node | 33.4 mV | 29.0 mV | 31.6 mV | at least 36 mV (ss, extracted) | schematic |
-| worst sub-eye width at the summing node | 0.39 UI | 0.34 UI | 0.40 UI | at least 0.30 UI (ss, extracted) | schematic |
-| worst sub-eye at the sampling phase | 26.9 mV | 8.9 mV | 25.6 mV | | schematic |
-| level-mismatch ratio | 0.986 | 0.911 | 0.981 | at least 0.90 | schematic |
-| shortest and longest tap delay, −40 and 105 °C | 354.6 to 384.0 ps | 362.1 to 500.5 ps | 364.6 to 382.8 ps | 355 to 395 ps | schematic |
-| slicer offset after trim, worst of 20 mismatch samples | 0.87 mV | | | at most 10 mV | schematic |
-| supply energy per bit | 11.25 pJ | 9.54 pJ | 13.21 pJ | at most 20 pJ (stretch, tt) | schematic |
-| CPU time of the lane's transient | 1033 s | 470 s | 614 s | 7 minutes (budget) | schematic |
-| tap-4 pulse linearity | 0.923 | 0.873 | 0.915 | at least 0.97 | schematic |
-| main cursor at the summing node | 28.6 mV | 29.7 mV | 25.5 mV | 45 mV (budget, tt) | model |
-| model eye height at an estimated 1e-6 | 6.03 mV | | | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.10 UI | | | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 80 % | 387 % | 81 % | at most 20 % | model and schematic |
+| PRBS7 symbol errors, transistor lane | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | extracted line |
+| worst sub-eye height at the summing node | 32.7 mV | 19.4 mV | 39.6 mV | at least 36 mV (ss) | extracted line |
+| worst sub-eye width at the summing node | 0.37 UI | 0.23 UI | 0.40 UI | at least 0.30 UI (ss) | extracted line |
+| worst sub-eye at the sampling phase | 30.4 mV | 16.3 mV | 36.2 mV | | extracted line |
+| level-mismatch ratio | 0.985 | 0.978 | 0.990 | at least 0.90 | extracted line |
+| slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
+| integrated noise at the summing node, 10 MHz to 2 GHz | 1.68 mV | 1.61 mV | 1.63 mV | at most 2 mV | extracted line |
+| supply energy per bit | 10.99 pJ | 9.26 pJ | 13.03 pJ | at most 20 pJ (stretch, tt) | extracted line |
+| PRBS7 symbol errors at 2.4 GBd | not measured | | | 0 (stretch, tt) | extracted line |
+| CPU time of the lane's transient | 483 s | 485 s | 632 s | 7 minutes (budget) | extracted line |
+| shortest and longest tap delay, −40 and 105 °C | shortest 357.5 ps (105 °C) | longest 473.8 ps (105 °C) | | 355 to 395 ps | extracted line |
+| largest tap-to-tap spread, 10 mismatch samples | 50.6 ps | | | at most 25 ps | extracted line |
+| main cursor at the summing node | 24.1 mV | | | 45 mV (budget, tt) | model |
+| model eye height at an estimated 1e-6 | −3.72 mV | | | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.19 UI | | | at least 0.01 UI (tt) | model |
+| model against lane, worst sub-eye height | 16.5 % | 137.7 % | 5.5 % | at most 20 % | model and extracted line |
 | logic bench, failed checks in 7 cases | 0 | | | 0 | Icarus |
 | channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`) |
+
+The drawn line itself is judged alone by `signoff/delay_line.toml`. The
+table gives its figures from the same run.
+
+| figure | value | limit | source |
+|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | clean | clean | layout |
+| LVS against the schematic, 150 devices | match | match | layout |
+| area | 34,686 um² | | extracted |
+| wiring capacitance | 2,505 fF | | extracted |
+| largest distance of a tap from 375 ps, six points | 14.1 to 102.4 ps | at most 20 ps | extracted |
 
 The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
 rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
@@ -62,19 +76,24 @@ estimate. At every corner the logic's main weight rests at its full scale of
 31, because the tap's full-weight gain cannot reach the level reference
 within its current and the summing node's pole.
 
-The lane carries PRBS7 without error at tt, ss and ff. Its delay cells are
-linear enough for the eye to open, but the cell's output stage still
-compresses by 11 to 21 % at ±250 mV, which holds the tap-4 pulse linearity
-below 0.97 and keeps the model's superposed pulses far from the lane
-(`doc/failures.rst`, notes 32 and 33). Every unmet row, and every part of the
-specification not built yet, is listed with its reason in `signoff/pending`,
-which `.ci/run` prints.
+The lane carries PRBS7 without error at tt, ss and ff on the extracted line.
+At 2.4 GBd the stretch bench gave no figure on the extracted line, because
+a clocked tap pulse had not settled to 2 % of its peak at the end of its
+record (2.3 %); on the schematic line of commit 7825227 it made no error in
+136 symbols at tt (`signoff sim signoff/crest_delay.toml lane_2g4 --corner
+tt`).
+The drawn line's filtered nodes carry 22 to 29 fF of wiring, which slows it
+beyond the reach of its bank at ss (438 ps taps at code 0), and the cell's
+output pairs still compress by 9 to 16 % at ±250 mV. Every unmet row, and
+every part of the specification not built yet, is listed with its reason in
+`signoff/pending`, which `.ci/run` prints, and `doc/attempts.rst` keeps the
+attempts made on each.
 
 The plots are `doc/channel_loss.png` (loss of the channel model),
-`doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`)
-and `doc/training_tt.png` (weights and levels of the logic's training around
-the model at tt, from `make training`). Both of the last two are from the run
-of the table above.
+`doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`),
+`doc/training_tt.png` (weights and levels of the logic's training around the
+model at tt, from `make training`), both from the run of the table, and
+`doc/layout.png` (the drawn delay line, from `make layout-png`).
 
 ## 3 Use
 
