@@ -454,3 +454,61 @@ short met3 links, resistors above the channel and the filtered pair on the
 lowest tracks brought it to 22 to 29 fF. Removing only the extracted
 filtered-node capacitors from one run brought the sections within 7 ps of
 each other, so the remaining wiring still slows the drawn line.
+
+50. Carry chains at the slow corner
+===================================
+
+A 13-bit adder of the LMS alone missed setup by 1 ns at ss_100C_1v60 before
+placement. Sums are now split over two stages with delayed carries, the
+division by three runs one bit a clock, counters and timers count by bytes,
+and the sequencer's and trim's flags are registered. The routed setup slack
+at the slow corner went from −1.18 ns to −0.23 ns (``python3 flow/run.py``).
+
+51. Slow cells on the register read path
+========================================
+
+A mux4_2 alone took 1.14 ns of the register read path at the slow corner.
+Synthesis now leaves out mux4 and the four-input AND-OR cells a2111 and
+o2111, which left −0.19 ns (``python3 flow/run.py``).
+
+52. High-fanout enables on a late clock leaf
+============================================
+
+The LMS's init and enable nets fanned out to every window and accumulator
+register from a late clock leaf and ended the worst paths at −0.19 ns. The
+window and accumulators now take both a cycle late from registers of their
+own, and the routed slow-corner setup slack became +0.025 ns
+(``python3 flow/run.py``). It moves by 0.1 to 0.2 ns from run to run.
+
+53. Logic bench after a level-loop cycle
+========================================
+
+An intermediate version of the pipelined logic failed two logic-bench checks
+(``python3 tb/logic_bench.py``). The data thresholds trailed the levels by
+about 30 cycles, so the codes moved after the halt, and the PRBS7 centre sat
+at 5.1 mV against 4 mV once the level loop gained a cycle. The codes now hold
+once the loop halts with its taps on, and the error code is taken from the
+accumulator with its pending carry.
+
+54. Pin access and antenna repair in the flow
+=============================================
+
+Pin access took about 150 s in both global and detailed routing, and one site
+of cell padding cut it to about 55 s. Antenna repair after global routing
+used layer jumps that the detailed router did not keep, which left 13
+violations and a second routing pass of about 6 minutes. Repair by diodes
+alone, with a margin, leaves 2 to 4 violations and one pass of about
+2.5 minutes, never none (``python3 flow/run.py``).
+
+55. Clocked pulses at 2.4 GBd
+=============================
+
+At 2.4 GBd a clocked tap pulse held the slicers' kickback offset of about
+±4.6 mV from whichever way the middle slicers had last decided, so the
+difference of the two pulse windows left 6 % of the peak at the start of the
+record (``signoff sim signoff/crest_delay.toml lane_2g4 --corner tt``). With
+the first training's codes on the slicers it settled on the schematic line,
+but on the extracted line it left 2.3 % at the end of its record, and the
+stretch bench gave no figure in the sign-off run of commit b657488. The
+settling limit stays at 2 %; the pulse measurement needs the slicers' memory
+set alike in both windows.
