@@ -121,12 +121,12 @@ dowhile $pass < 7
     let turn = side[1,n-1] - side[0,n-2]
     let up = (turn gt 0.5) and inrise
     let down = (turn lt -0.5) and inrise
-    let riseup = mean(up)*length(up)
-    let risedown = mean(down)*length(down)
+    let riseup = floor(mean(up)*length(up)+0.5)
+    let risedown = floor(mean(down)*length(down)+0.5)
     let up = (turn gt 0.5) and infall
     let down = (turn lt -0.5) and infall
-    let fallup = mean(up)*length(up)
-    let falldown = mean(down)*length(down)
+    let fallup = floor(mean(up)*length(up)+0.5)
+    let falldown = floor(mean(down)*length(down)+0.5)
     meas tran xhigh find x at=5.5n
     meas tran xlow find x at=10n
     let clean = (riseup = 1) and (risedown = 0) and (fallup = 0) and (falldown = 1)
