@@ -30,9 +30,9 @@ SIZES = {
     "tg2":     ("n",    36,     1,      6,      1),
     "sb4":     ("nl",   48,     0.15,   8,      1),
     "sb3":     ("nl",   24,     0.15,   4,      1),
-    "vb2":     ("pl",   17,     1,      3,      1),
-    "vb1":     ("pl",   12.5,   1,      3,      1),
-    "vb0":     ("pl",   4.3,    1,      1,      1),
+    "sb2":     ("nl",   12,     0.15,   2,      1),
+    "sb1":     ("nl",   6,      0.15,   1,      1),
+    "sb0":     ("nl",   3,      0.15,   1,      1),
     "oa":      ("nl",   5.5,    0.2,    1,      1),
     "ob":      ("nl",   11,     0.2,    1,      2),
     "oc":      ("nl",   11,     0.2,    1,      2),
@@ -46,9 +46,12 @@ SIZES = {
     "rln":     ("r",    2.85,   4.34,   1,      1),
     "rcp":     ("r",    0.35,   120,    1,      2),
     "rcn":     ("r",    0.35,   120,    1,      2),
-    "cx":      ("c",    5.2,    5.2,    1,      1),
-    "cb4":     ("c",    7.6,    7.6,    1,      1),
-    "cb3":     ("c",    5.35,   5.35,   1,      1),
+    "cx":      ("c",    3.2,    3.2,    1,      1),
+    "cb4":     ("c",    8.6,    8.6,    1,      1),
+    "cb3":     ("c",    6.1,    6.1,    1,      1),
+    "cb2":     ("c",    4.3,    4.3,    1,      1),
+    "cb1":     ("c",    3.05,   3.05,   1,      1),
+    "cb0":     ("c",    2.15,   2.15,   1,      1),
     "dir":     ("n",    8,      1,      2,      1),
     "sap":     ("n",    4,      0.15,   1,      1),
     "san":     ("n",    4,      0.15,   1,      1),
@@ -76,8 +79,9 @@ NETS = {
     "rcp": "xp xcm",              "rcn": "xn xcm",
     "g2p": "filtern xp sg2",      "g2n": "filterp xn sg2",  "tg2": "sg2 ibcm vss",
     "cx":  "xp xn",               "cb4": "xp b4",           "cb3": "xp b3",
-    "sb4": "b4 dly4 xn",          "sb3": "b3 dly3 xn",
-    "vb2": "dly2 xp dly2",        "vb1": "dly1 xn dly1",    "vb0": "dly0 xp dly0",
+    "cb2": "xp b2",               "cb1": "xp b1",           "cb0": "xp b0",
+    "sb4": "b4 dly4 xn",          "sb3": "b3 dly3 xn",      "sb2": "b2 dly2 xn",
+    "sb1": "b1 dly1 xn",          "sb0": "b0 dly0 xn",
     "oa":  "outn inp sa",         "ob":  "outn filtern sf",
     "oc":  "outp filterp sf",     "od":  "outp inn sa",
     "toa": "sa ibcm vss",         "tof": "sf ibcm vss",
@@ -98,8 +102,8 @@ NETS = {
 # mirrored about their centre.
 CELL_ROW = """t1p.0 t1n.0 t1n.1 t1p.1 oa.0 od.0 m1p.0 m1n.0 m1n.1 m1p.1 ob.0 oc.0
     oc.1 ob.1 blp.0 bln.0 bln.1 blp.1 g1p.0 g1n.0 g1n.1 g1p.1 g2p.0
-    g2n.0 g2n.1 g2p.1 sb4.0 sb3.0 well ntap lp.0 ln.0 ln.1 lp.1 vb2.0 vb1.0
-    vb0.0 ntap well tg1.0 tg2.0 toa.0 tof.0"""
+    g2n.0 g2n.1 g2p.1 sb4.0 sb3.0 sb2.0 sb1.0 sb0.0 well ntap lp.0 ln.0 ln.1
+    lp.1 ntap well tg1.0 tg2.0 toa.0 tof.0"""
 HEAD_ROW = "dir.0 sfp.0 sfn.0"
 TAIL_ROW = """sap.0 dop.0 don.0 san.0 st.0 well ntap pb.0 pa.0 ntap well"""
 # Resistors lie above the channel, left to right, and the level-sense pair
@@ -107,14 +111,14 @@ TAIL_ROW = """sap.0 dop.0 don.0 san.0 st.0 well ntap pb.0 pa.0 ntap well"""
 RESISTORS = "rs1 rlp rln rfp rfn".split()
 # MIM capacitors sit over the lanes, left to right from this far past the
 # lanes' risers
-CAPS = "cx cb4 cb3".split()
+CAPS = "cx cb4 cb3 cb2 cb1 cb0".split()
 CAPS_AFTER = 2.2
 CAP_SPACE = 1.6
 
 # Channel tracks from the bottom. The nets that set the delay take the
 # shortest risers, the filtered pair first, and a quiet net lies between
 # the two halves of each pair.
-TRACKS = """filterp sg1 filtern sg2 xp xcm xn b4 b3 s1p sa s1n inp ibcm inn
+TRACKS = """filterp sg1 filtern sg2 xp xcm xn b4 b3 b2 b1 b0 s1p sa s1n inp ibcm inn
     outp sf outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc nb""".split()
 WIDE = {"vdd": 1.5}
 # Buses leave every block on its right and run up in met3 straps

@@ -43,8 +43,8 @@ xg1n    xn        filtern   sg1       vss       sky130_fd_pr__nfet_01v8      w=7
 + ad=2.03   as=2.03   pd=14.58  ps=14.58     $ high overdrive, no slewing on edges
 xtg1    sg1       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=36    l=1
 + ad=10.44  as=10.44  pd=72.58  ps=72.58     $ 4.5x bias, 225 uA
-* Keep the integrator near 1.0 V: above it the bank's nfet switches and the
-* varactors turn on too weakly, and the bit steps collapse at ss and 105 C.
+* Keep the integrator near 1.0 V: above it the bank's nfet switches turn on
+* too weakly, and the bit steps collapse at ss and 105 C.
 xlp     xp        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.5
 + ad=3.48   as=3.48   pd=24.58  ps=24.58     $ integrator near 1.0 V
 xln     xn        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.5
@@ -67,24 +67,27 @@ xtg2    sg2       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=3
 * ----------------------------------------------------------------------------
 * Integrator capacitor bank
 * ----------------------------------------------------------------------------
-* Bits 4 and 3 are a floating capacitor and one switch to the far side. Bits
-* 2 to 0 are pfet varactors, inverted when their bit is high, which saves
-* two devices a cell against a capacitor and switch. A varactor on one side
-* counts a quarter of its capacitance across the integrator, and it inverts
-* less at ss and 105 C, so the varactors are sized from simulated steps.
-xcx     xp        xn                            sky130_fd_pr__cap_mim_m3_1   w=5.2   l=5.2      $ shortest delay
-xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=7.6   l=7.6      $ 16 units
+* Every bit is a floating capacitor and one switch to the far side, so each
+* step is linear and keeps its weight at every corner. Varactors on one side
+* counted less than a quarter and depended on what the other side held, which
+* made the codes non-monotonic. The switches are 3 um a unit: wider ones add
+* junction capacitance that stays on the integrator with the bit off.
+xcx     xp        xn                            sky130_fd_pr__cap_mim_m3_1   w=3.2   l=3.2      $ code 0 under 355 ps at ss and 105 C
+xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=8.6   l=8.6      $ 16 units
 xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=48    l=0.15
-+ ad=13.92  as=13.92  pd=96.58  ps=96.58     $ wide, little resistance in series
-xcb3    xp        b3                            sky130_fd_pr__cap_mim_m3_1   w=5.35  l=5.35     $ 8 units
++ ad=13.92  as=13.92  pd=96.58  ps=96.58     $ 16 units of switch
+xcb3    xp        b3                            sky130_fd_pr__cap_mim_m3_1   w=6.1   l=6.1      $ 8 units
 xsb3    b3        dly3      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.15
-+ ad=6.96   as=6.96   pd=48.58  ps=48.58     $ wide, little resistance in series
-xvb2    dly2      xp        dly2      vdd       sky130_fd_pr__pfet_01v8_lvt  w=17    l=1
-+ ad=4.93   as=4.93   pd=34.58  ps=34.58     $ 4 units
-xvb1    dly1      xn        dly1      vdd       sky130_fd_pr__pfet_01v8_lvt  w=12.5  l=1
-+ ad=3.63   as=3.63   pd=25.58  ps=25.58     $ 2 units, larger than half of bit 2 on this side
-xvb0    dly0      xp        dly0      vdd       sky130_fd_pr__pfet_01v8_lvt  w=4.3   l=1
-+ ad=1.25   as=1.25   pd=9.18   ps=9.18      $ 1 unit
++ ad=6.96   as=6.96   pd=48.58  ps=48.58     $ 8 units of switch
+xcb2    xp        b2                            sky130_fd_pr__cap_mim_m3_1   w=4.3   l=4.3      $ 4 units
+xsb2    b2        dly2      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=12    l=0.15
++ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ 4 units of switch
+xcb1    xp        b1                            sky130_fd_pr__cap_mim_m3_1   w=3.05  l=3.05     $ 2 units
+xsb1    b1        dly1      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15
++ ad=1.74   as=1.74   pd=12.58  ps=12.58     $ 2 units of switch
+xcb0    xp        b0                            sky130_fd_pr__cap_mim_m3_1   w=2.15  l=2.15     $ 1 unit, perimeter included
+xsb0    b0        dly0      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15
++ ad=0.87   as=0.87   pd=6.58   ps=6.58      $ 1 unit of switch
 
 * ----------------------------------------------------------------------------
 * Output subtraction
