@@ -117,10 +117,15 @@ CAP_SPACE = 1.6
 
 # Channel tracks from the bottom. The nets that set the delay take the
 # shortest risers, the filtered pair first, and a quiet net lies between
-# the two halves of each pair.
-TRACKS = """filterp sg1 filtern sg2 xp xcm xn b4 b3 b2 b1 b0 s1p sa s1n inp ibcm inn
-    outp sf outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc nb""".split()
+# the two halves of each pair. An empty track ("gap") on each side of a
+# filtered track: every femtofarad there widens the spread of the sections.
+TRACKS = """filterp gap sg1 gap filtern gap sg2 xp xcm xn b4 b3 b2 b1 b0 s1p sa
+    s1n inp ibcm inn outp sf outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc
+    nb""".split()
 WIDE = {"vdd": 1.5}
+# Drain strips of the filtered pair carry li alone below their top cut: met1
+# down the strip added about 2 fF a node against the sources beside it.
+LIGHT = {"filterp", "filtern"}
 # Buses leave every block on its right and run up in met3 straps
 STRAPS = "vss vdd ibias ibcm bleed dly0 dly1 dly2 dly3 dly4 sc nb".split()
 # In and out links of a cell, p and n; cell 1's filtered pair runs down
@@ -223,6 +228,12 @@ def contact_column(b, xc, y0, y1, net):
     """licon, li and mcon up a source or drain strip, and its met1."""
     cuts = b.array(LICON, xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06, 0.17, 0.17)
     b.box(LI, xc - 0.085, cuts[1] - 0.08, xc + 0.085, cuts[3] + 0.08)
+    if net in LIGHT:
+        # li alone down the strip, met1 from its top cut
+        b.box(MCON, xc - 0.085, cuts[3] - 0.17, xc + 0.085, cuts[3])
+        b.box(MET1, xc - STRIPE / 2, cuts[3] - 0.23, xc + STRIPE / 2, cuts[3] + 0.06)
+        b.riser(xc, cuts[3], net)
+        return
     b.array(MCON, xc - 0.085, cuts[1], xc + 0.085, cuts[3], 0.17, 0.19)
     if net == "vss":
         b.box(MET1, xc - STRIPE / 2, RAIL[1] - 0.1, xc + STRIPE / 2, y1)
