@@ -509,16 +509,24 @@ module lms_accumulate (
     // The accumulators take init and enable a cycle late from registers of
     // their own. The steps reaching them in the cycle after init are all
     // zero, and those of the cycle after a halt are the last in flight.
-    logic starting;
-    logic running;
+    // The level starts are held in registers, as the negation's carry
+    // would otherwise run from the register file into the accumulator.
+    logic               starting;
+    logic               running;
+    logic signed [11:0] high_start;
+    logic signed [11:0] low_start;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            starting <= 1'b0;
-            running  <= 1'b0;
+            starting   <= 1'b0;
+            running    <= 1'b0;
+            high_start <= '0;
+            low_start  <= '0;
         end else begin
-            starting <= init;
-            running  <= enable;
+            starting   <= init;
+            running    <= enable;
+            high_start <=  signed'({2'b0, level_reference, 3'b0});
+            low_start  <= -signed'({2'b0, level_reference, 3'b0});
         end
     end
 
@@ -541,7 +549,7 @@ module lms_accumulate (
 
         assign start = (t == MAIN) ? {start_main, 8'b0} : 14'b0;
 
-        lms_integrator #(.WIDTH(14), .LOW(10)) weight (
+        lms_integrator #(.WIDTH(14), .LOW(10), .SPLIT(5)) weight (
             .clk      (clk),
             .rst      (rst),
             .init     (starting),
@@ -562,7 +570,7 @@ module lms_accumulate (
         .rst      (rst),
         .init     (starting),
         .enable   (running),
-        .start    ( signed'({2'b0, level_reference, 3'b0})),
+        .start    (high_start),
         .delta    (high_delta),
         .carry_in (high_carry),
         .value    (high_state),
@@ -574,7 +582,7 @@ module lms_accumulate (
         .rst      (rst),
         .init     (starting),
         .enable   (running),
-        .start    (-signed'({2'b0, level_reference, 3'b0})),
+        .start    (low_start),
         .delta    (low_delta),
         .carry_in (low_carry),
         .value    (low_state),
@@ -634,11 +642,14 @@ endmodule
 // ============================================================================
 // The sum is split below bit LOW: the lower part's carry reaches the upper
 // part one cycle later, and the value leaves with that carry still apart.
-// Saturation fills the lower part and drops the carry.
+// Saturation fills the lower part and drops the carry. With SPLIT set, the
+// lower part adds in two halves the same way, and the value leaves without
+// the halves' carry, which is worth less than its lowest rounded bit.
 
 module lms_integrator #(
     parameter int WIDTH = 14,
-    parameter int LOW   = 10
+    parameter int LOW   = 10,
+    parameter int SPLIT = 0
 ) (
     input  logic                    clk,
     input  logic                    rst,
@@ -665,7 +676,28 @@ module lms_integrator #(
     logic                   above;
     logic                   below;
 
-    assign lower_sum = {1'b0, lower} + {1'b0, delta[LOW-1:0]} + {{LOW{1'b0}}, carry_in};
+    if (SPLIT == 0) begin : whole
+        assign lower_sum = {1'b0, lower} + {1'b0, delta[LOW-1:0]} + {{LOW{1'b0}}, carry_in};
+    end else begin : halves
+        logic                 middle_carry;
+        logic [SPLIT:0]       low_sum;
+        logic [LOW-SPLIT:0]   high_sum;
+
+        assign low_sum   = {1'b0, lower[SPLIT-1:0]} + {1'b0, delta[SPLIT-1:0]}
+                         + {{SPLIT{1'b0}}, carry_in};
+        assign high_sum  = {1'b0, lower[LOW-1:SPLIT]} + {1'b0, delta[LOW-1:SPLIT]}
+                         + {{(LOW-SPLIT){1'b0}}, middle_carry};
+        assign lower_sum = {high_sum, low_sum[SPLIT-1:0]};
+
+        always_ff @(posedge clk or posedge rst) begin
+            if (rst)
+                middle_carry <= 1'b0;
+            else if (init)
+                middle_carry <= 1'b0;
+            else if (enable)
+                middle_carry <= !(above || below) && low_sum[SPLIT];
+        end
+    end
 
     // A step lies within the lower part, so the upper part moves by one at
     // most and its saturation needs no sum of its own.

@@ -144,6 +144,21 @@ module regs (
     logic        sign;
     logic [2:0]  fill;
 
+    // Fields of the weight, code and trim arrays, by the address's low bits
+    logic [47:0] weight_fields;
+    logic [63:0] code_bytes;
+    logic [63:0] trim_bytes;
+    logic [5:0]  weight_field;
+    logic [7:0]  code_byte;
+    logic [7:0]  trim_byte;
+
+    assign weight_fields = {18'b0, weights};
+    assign code_bytes    = {8'b0, codes};
+    assign trim_bytes    = {8'b0, trims};
+    assign weight_field  = weight_fields[6*address[2:0] +: 6];
+    assign code_byte     = code_bytes[8*address[2:0] +: 8];
+    assign trim_byte     = trim_bytes[8*address[2:0] +: 8];
+
     always_comb begin
         sign = 1'b0;
         fill = '0;
@@ -162,25 +177,15 @@ module regs (
             CHECK_LIMIT:       selected = {8'b0, check_limit};
             CHECK_WORDS:       selected = {16'b0, check_words};
             SCRATCH:           selected = scratch;
-            WEIGHT_BASE:       begin selected = {26'b0, weights[5:0]};   sign = weights[5];        fill = WEIGHT_FILL; end
-            WEIGHT_BASE + 1:   begin selected = {26'b0, weights[11:6]};  sign = weights[11];       fill = WEIGHT_FILL; end
-            WEIGHT_BASE + 2:   begin selected = {26'b0, weights[17:12]}; sign = weights[17];       fill = WEIGHT_FILL; end
-            WEIGHT_BASE + 3:   begin selected = {26'b0, weights[23:18]}; sign = weights[23];       fill = WEIGHT_FILL; end
-            WEIGHT_BASE + 4:   begin selected = {26'b0, weights[29:24]}; sign = weights[29];       fill = WEIGHT_FILL; end
-            CODE_BASE:         begin selected = {24'b0, codes[7:0]};     sign = codes[7];          fill = BYTE_FILL;   end
-            CODE_BASE + 1:     begin selected = {24'b0, codes[15:8]};    sign = codes[15];         fill = BYTE_FILL;   end
-            CODE_BASE + 2:     begin selected = {24'b0, codes[23:16]};   sign = codes[23];         fill = BYTE_FILL;   end
-            CODE_BASE + 3:     begin selected = {24'b0, codes[31:24]};   sign = codes[31];         fill = BYTE_FILL;   end
-            CODE_BASE + 4:     begin selected = {24'b0, codes[39:32]};   sign = codes[39];         fill = BYTE_FILL;   end
-            CODE_BASE + 5:     begin selected = {24'b0, codes[47:40]};   sign = codes[47];         fill = BYTE_FILL;   end
-            CODE_BASE + 6:     begin selected = {24'b0, codes[55:48]};   sign = codes[55];         fill = BYTE_FILL;   end
-            TRIM_BASE:         begin selected = {24'b0, trims[7:0]};     sign = trims[7];          fill = BYTE_FILL;   end
-            TRIM_BASE + 1:     begin selected = {24'b0, trims[15:8]};    sign = trims[15];         fill = BYTE_FILL;   end
-            TRIM_BASE + 2:     begin selected = {24'b0, trims[23:16]};   sign = trims[23];         fill = BYTE_FILL;   end
-            TRIM_BASE + 3:     begin selected = {24'b0, trims[31:24]};   sign = trims[31];         fill = BYTE_FILL;   end
-            TRIM_BASE + 4:     begin selected = {24'b0, trims[39:32]};   sign = trims[39];         fill = BYTE_FILL;   end
-            TRIM_BASE + 5:     begin selected = {24'b0, trims[47:40]};   sign = trims[47];         fill = BYTE_FILL;   end
-            TRIM_BASE + 6:     begin selected = {24'b0, trims[55:48]};   sign = trims[55];         fill = BYTE_FILL;   end
+            WEIGHT_BASE,     WEIGHT_BASE + 1, WEIGHT_BASE + 2, WEIGHT_BASE + 3,
+            WEIGHT_BASE + 4:
+                begin selected = {26'b0, weight_field}; sign = weight_field[5]; fill = WEIGHT_FILL; end
+            CODE_BASE,       CODE_BASE + 1,   CODE_BASE + 2,   CODE_BASE + 3,
+            CODE_BASE + 4,   CODE_BASE + 5,   CODE_BASE + 6:
+                begin selected = {24'b0, code_byte};    sign = code_byte[7];    fill = BYTE_FILL;   end
+            TRIM_BASE,       TRIM_BASE + 1,   TRIM_BASE + 2,   TRIM_BASE + 3,
+            TRIM_BASE + 4,   TRIM_BASE + 5,   TRIM_BASE + 6:
+                begin selected = {24'b0, trim_byte};    sign = trim_byte[7];    fill = BYTE_FILL;   end
             LEVEL_HIGH:        begin selected = {16'b0, level_high};     sign = level_high[15];    fill = LEVEL_FILL;  end
             LEVEL_LOW:         begin selected = {16'b0, level_low};      sign = level_low[15];     fill = LEVEL_FILL;  end
             MAIN_RANGE:        selected = {{10{main_range[11]}}, main_range[11:6], {10{main_range[5]}}, main_range[5:0]};

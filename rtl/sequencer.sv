@@ -52,6 +52,7 @@ module sequencer (
     logic        in_trim;
     logic        in_adapt;
     logic        in_check;
+    logic        counted;
     logic        entered;
     logic [23:0] load_value;
     logic        expired;
@@ -84,7 +85,6 @@ module sequencer (
     // one-hot copies, so that the flags of the next state do not wait for
     // its encoding. A state judges its time-out from its second cycle, once
     // its counter holds its own limit.
-    logic counted;
     logic trim_over;
     logic adapt_passed;
     logic check_passed;
@@ -98,7 +98,7 @@ module sequencer (
     logic check_expired;
     logic leaving;
 
-    assign counted       = !entered;
+    assign entered       = !counted;
     assign trim_over     = trim_done && !trim_start;
     assign adapt_passed  = counted && minimum_met && checker_clean && !checker_clear;
     assign check_passed  = counted && checker_clean && !checker_clear;
@@ -147,7 +147,7 @@ module sequencer (
             in_adapt      <= 1'b0;
             in_check      <= 1'b0;
             running       <= 1'b0;
-            entered       <= 1'b1;
+            counted       <= 1'b0;
             trim_start    <= 1'b0;
             lms_init      <= 1'b0;
             checker_clear <= 1'b0;
@@ -170,7 +170,7 @@ module sequencer (
             trimming      <= !restart && (bias_end || (in_trim && !trim_end && !trim_expired));
             lms_enable    <= !restart && ((trim_end && !trim_fail) || (in_adapt && !adapt_expired)
                                           || (in_check && !check_expired) || running);
-            entered       <= leaving || restart;
+            counted       <= !leaving && !restart;
             trim_start    <= !restart && bias_end;
             lms_init      <= !restart && trim_end && !trim_fail;
             checker_clear <= !restart && ((trim_end && !trim_fail) || adapt_end);

@@ -242,6 +242,10 @@ async def case_c_lms_timeout(dut):
     checks.check("weights held after the halt", lane.probe.weights == frozen,
                  f"{frozen} then {lane.probe.weights}")
     checks.check("codes held after the halt", lane.probe.codes == codes)
+    read_weights = tuple([await lane.read(bench.WEIGHT_BASE + t, 32) for t in range(5)])
+    read_codes   = tuple([await lane.read(bench.CODE_BASE + s, 32) for s in range(7)])
+    checks.check("weights and codes read back", read_weights == frozen and read_codes == codes,
+                 f"weights {read_weights}, codes {read_codes}")
     checks.check("still halted", lane.probe.state == HALT and lane.probe.lms_timeout == 1)
     checks.finish()
 
