@@ -9,30 +9,33 @@
 * Filter input, gm1
 * ----------------------------------------------------------------------------
 * gm1 is a pair on split tails with a poly resistor between the sources, so
-* that the full PAM4 swing stays in its linear range; 2/gm is about a third
-* of the source-to-source resistance. The line feeds gmbias from its I*R
-* input, and every tail mirrors a diode at 6.25 uA a square.
-xm1p    filtern   inp       s1p       vss       sky130_fd_pr__nfet_01v8      w=12    l=0.15
-+ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ 150 uA, a third of the degeneration
-xm1n    filterp   inn       s1n       vss       sky130_fd_pr__nfet_01v8      w=12    l=0.15
-+ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ 150 uA, a third of the degeneration
-xt1p    s1p       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=24    l=1
-+ ad=6.96   as=6.96   pd=48.58  ps=48.58     $ 3x bias, 150 uA
-xt1n    s1n       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=24    l=1
-+ ad=6.96   as=6.96   pd=48.58  ps=48.58     $ 3x bias, 150 uA
-xrs1    s1p       s1n       vss                 sky130_fd_pr__res_high_po    w=2     l=10       $ 1.7 k, wide for matching
-xrfp    vdd       filterp   vss                 sky130_fd_pr__res_high_po    w=2     l=9        $ gm1*R near 1, wide for matching
-xrfn    vdd       filtern   vss                 sky130_fd_pr__res_high_po    w=2     l=9        $ gm1*R near 1, wide for matching
+* that the full PAM4 swing stays in its linear range. The line feeds gmbias
+* from its I*R input, and every tail mirrors a diode at 6.25 uA a square.
+* Keep R*C of the filtered node low: the section's Q is about
+* sqrt(2*R*C/delay), and a higher Q peaks the group delay near 1 GHz, which
+* makes the first section, driven by the CTLE's edge, slower than the rest.
+* R is therefore short and gm1 strong, and the filtered drains are narrow.
+xm1p    filtern   inp       s1p       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.15
++ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 190 uA, narrow drain on the filtered node
+xm1n    filterp   inn       s1n       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.15
++ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 190 uA, narrow drain on the filtered node
+xt1p    s1p       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=30    l=1
++ ad=8.7    as=8.7    pd=60.58  ps=60.58     $ 3.75x bias, 190 uA
+xt1n    s1n       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=30    l=1
++ ad=8.7    as=8.7    pd=60.58  ps=60.58     $ 3.75x bias, 190 uA
+xrs1    s1p       s1n       vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ 1.3 k, gm1*R near 1 with the narrow pair
+xrfp    vdd       filterp   vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ low R*C on the filtered node, wide for matching
+xrfn    vdd       filtern   vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ low R*C on the filtered node, wide for matching
 
 * ----------------------------------------------------------------------------
 * Filtered-level bleed
 * ----------------------------------------------------------------------------
 * The line's loop sets bleed to bring the filtered level onto the output
 * common mode.
-xblp    filterp   bleed     vss       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.5
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ about 80 uA at tt
-xbln    filtern   bleed     vss       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.5
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ about 80 uA at tt
+xblp    filterp   bleed     vss       vss       sky130_fd_pr__nfet_01v8      w=4     l=0.25
++ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ set by the loop, small drain
+xbln    filtern   bleed     vss       vss       sky130_fd_pr__nfet_01v8      w=4     l=0.25
++ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ set by the loop, small drain
 
 * ----------------------------------------------------------------------------
 * Gyrator, filtered node to integrator
@@ -72,7 +75,7 @@ xtg2    sg2       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=3
 * counted less than a quarter and depended on what the other side held, which
 * made the codes non-monotonic. The switches are 3 um a unit: wider ones add
 * junction capacitance that stays on the integrator with the bit off.
-xcx     xp        xn                            sky130_fd_pr__cap_mim_m3_1   w=3.2   l=3.2      $ code 0 under 355 ps at ss and 105 C
+xcx     xp        xn                            sky130_fd_pr__cap_mim_m3_1   w=2     l=2        $ code 0 under 355 ps at ss and 105 C
 xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=8.6   l=8.6      $ 16 units
 xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=48    l=0.15
 + ad=13.92  as=13.92  pd=96.58  ps=96.58     $ 16 units of switch
