@@ -46,7 +46,6 @@ SIZES = {
     "rln":     ("r",    2.85,   4.34,   1,      1),
     "rcp":     ("r",    0.35,   120,    1,      2),
     "rcn":     ("r",    0.35,   120,    1,      2),
-    "cx":      ("c",    2,      2,      1,      1),
     "cb4":     ("c",    8.6,    8.6,    1,      1),
     "cb3":     ("c",    6.1,    6.1,    1,      1),
     "cb2":     ("c",    4.3,    4.3,    1,      1),
@@ -78,8 +77,8 @@ NETS = {
     "lp":  "xp xcm vdd",          "ln":  "xn xcm vdd",
     "rcp": "xp xcm",              "rcn": "xn xcm",
     "g2p": "filtern xp sg2",      "g2n": "filterp xn sg2",  "tg2": "sg2 ibcm vss",
-    "cx":  "xp xn",               "cb4": "xp b4",           "cb3": "xp b3",
-    "cb2": "xp b2",               "cb1": "xp b1",           "cb0": "xp b0",
+    "cb4": "xp b4",               "cb3": "xp b3",           "cb2": "xp b2",
+    "cb1": "xp b1",               "cb0": "xp b0",
     "sb4": "b4 dly4 xn",          "sb3": "b3 dly3 xn",      "sb2": "b2 dly2 xn",
     "sb1": "b1 dly1 xn",          "sb0": "b0 dly0 xn",
     "oa":  "outn inp sa",         "ob":  "outn filtern sf",
@@ -111,7 +110,7 @@ TAIL_ROW = """sap.0 dop.0 don.0 san.0 st.0 well ntap pb.0 pa.0 ntap well"""
 RESISTORS = "rs1 rlp rln rfp rfn".split()
 # MIM capacitors sit over the lanes, left to right from this far past the
 # lanes' risers
-CAPS = "cx cb4 cb3 cb2 cb1 cb0".split()
+CAPS = "cb4 cb3 cb2 cb1 cb0".split()
 CAPS_AFTER = 2.2
 CAP_SPACE = 1.6
 

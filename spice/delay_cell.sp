@@ -74,8 +74,8 @@ xtg2    sg2       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=3
 * step is linear and keeps its weight at every corner. Varactors on one side
 * counted less than a quarter and depended on what the other side held, which
 * made the codes non-monotonic. The switches are 3 um a unit: wider ones add
-* junction capacitance that stays on the integrator with the bit off.
-xcx     xp        xn                            sky130_fd_pr__cap_mim_m3_1   w=2     l=2        $ code 0 under 355 ps at ss and 105 C
+* junction capacitance that stays on the integrator with the bit off. There
+* is no fixed capacitor: the gyrator and switch parasitics alone set code 0.
 xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=8.6   l=8.6      $ 16 units
 xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=48    l=0.15
 + ad=13.92  as=13.92  pd=96.58  ps=96.58     $ 16 units of switch
