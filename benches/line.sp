@@ -26,19 +26,27 @@ fir      vdd    ibcm   virsense 1
 * ----------------------------------------------------------------------------
 * CTLE as a source
 * ----------------------------------------------------------------------------
-* The full -3 to +3 PAM4 transition as the CTLE delivers it in the lane at
-* tt, behind the channel, pads and termination: settled levels of -120 and
-* +120 mV differential about 0.7215*vdd (1.30 V), and a 20-80 % edge of
-* 332 ps, drawn as a 553 ps ramp. Each side sees the CTLE's 660 ohm load
-* resistor. Edges are centred at 2 and 6 ns.
+* The full -3 to +3 PAM4 transition as the line receives it in the lane,
+* behind the channel, pads, termination and CTLE, about 0.7215*vdd (1.30 V).
+* Use the recorded edge, not a ramp: the channel's slower mode groups leave a
+* shelf near -33 mV and the CTLE overshoots by 15 %, and on a 553 ps ramp
+* with the same 20-80 % time cell 1 ran 25 to 30 ps slower than the others
+* at 105 C. The points are the line input of the delay bench at tt, 105 C
+* and code 6, every 50 ps through each edge (run of commit 0d262f0). Edges
+* cross zero near 2 and 6 ns.
 .param vcm = {0.7215*vsupply}
-.param vhalf = 0.060
-vsrcp    srcp   0      pwl(0 {vcm-vhalf} 1.7235n {vcm-vhalf} 2.2765n {vcm+vhalf}
-+                          5.7235n {vcm+vhalf} 6.2765n {vcm-vhalf})
-vsrcn    srcn   0      pwl(0 {vcm+vhalf} 1.7235n {vcm+vhalf} 2.2765n {vcm-vhalf}
-+                          5.7235n {vcm-vhalf} 6.2765n {vcm+vhalf})
-rsrcp    srcp   inp    660
-rsrcn    srcn   inn    660
+vedge    edge   0      pwl(0.00n -0.1185 1.48n -0.1185 1.53n -0.1184 1.58n -0.1174 1.63n -0.1131 1.68n -0.1020
++                          1.73n -0.0838 1.78n -0.0646 1.83n -0.0510 1.88n -0.0430 1.93n -0.0330 1.98n -0.0117
++                          2.03n +0.0227 2.08n +0.0597 2.13n +0.0880 2.18n +0.1086 2.23n +0.1276 2.28n +0.1432
++                          2.33n +0.1507 2.38n +0.1507 2.43n +0.1469 2.48n +0.1413 2.53n +0.1353 2.58n +0.1298
++                          2.63n +0.1253 2.68n +0.1220 2.73n +0.1195 2.98n +0.1140 3.38n +0.1132 3.98n +0.1144
++                          5.48n +0.1176 5.53n +0.1175 5.58n +0.1165 5.63n +0.1123 5.68n +0.1011 5.73n +0.0830
++                          5.78n +0.0637 5.83n +0.0501 5.88n +0.0422 5.93n +0.0322 5.98n +0.0109 6.03n -0.0235
++                          6.08n -0.0605 6.13n -0.0887 6.18n -0.1093 6.23n -0.1283 6.28n -0.1439 6.33n -0.1514
++                          6.38n -0.1513 6.43n -0.1475 6.48n -0.1419 6.53n -0.1359 6.58n -0.1304 6.63n -0.1259
++                          6.68n -0.1225 6.73n -0.1200 6.98n -0.1145 7.38n -0.1137 7.98n -0.1147)
+binp     inp    0      v = {vcm} + 0.5*v(edge)
+binn     inn    0      v = {vcm} - 0.5*v(edge)
 
 * ----------------------------------------------------------------------------
 * Line
