@@ -8,8 +8,8 @@
 * Bias mirror and tails
 * ----------------------------------------------------------------------------
 xbias     ibias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=2   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 units, 49 uA from the gm pin
-xtailp    sp     ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=28  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 14 x, 0.66 mA a side at tt
-xtailn    sn     ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=28  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 14 x, 0.66 mA a side at tt
+xtailp    sp     ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=30  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 15 x, 0.70 mA a side at tt
+xtailn    sn     ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=30  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 15 x, 0.70 mA a side at tt
 
 * ----------------------------------------------------------------------------
 * Feeds from vdd
@@ -19,17 +19,17 @@ xtailn    sn     ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1  
 * at the cascode sources, where its capacitance is off the summing node. It
 * must stay below the tail current less the largest signal current, or the
 * cascode starves on the outer levels.
-xfeedref  pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=2   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 49 uA
-xfeeddio  pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt for headroom at 1.71 V
-xfeedp    da     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=14    l=0.5   nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ 7 x, 0.33 mA
-xfeedn    db     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=14    l=0.5   nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ 7 x, 0.33 mA
-xbleedp   outp   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 0.15 mA at its low Vsd, sets the level
-xbleedn   outn   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 0.15 mA at its low Vsd, sets the level
+xfeedref  pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     m=1   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 25 uA, half the bias leg
+xfeeddio  pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt for headroom at 1.71 V
+xfeedp    da     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16  $ 16 x, 0.39 mA
+xfeedn    db     pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16  $ 16 x, 0.39 mA
+xbleedp   outp   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 0.17 mA at its low Vsd, sets the level
+xbleedn   outn   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 0.17 mA at its low Vsd, sets the level
 
 * ----------------------------------------------------------------------------
 * Degeneration
 * ----------------------------------------------------------------------------
-xdegen    sp     sn     vss           sky130_fd_pr__res_high_po    w=4     l=5                                                       $ 0.51 k, compression below 2 % at 200 mV at ff
+xdegen    sp     sn     vss           sky130_fd_pr__res_high_po    w=4     l=5.6                                                     $ 0.56 k, compression below 2 % at 200 mV at ff
 
 * ----------------------------------------------------------------------------
 * Sign select
@@ -69,28 +69,31 @@ xinbn0    bn0    gaten  sn     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.1
 * Every half-unit drains through its own switch, half A's always on, so that
 * all halves see the same drain drop. Unequal drops move the currents through
 * the output conductance of the short devices and spoil code 0.
-xonp      ap     vdd    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=31  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ half A, twice the input width
-xonn      an     vdd    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=31  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ half A, twice the input width
-xsp4      bp4    w4     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=16  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 4, 16 units
-xxp4      bp4    w4b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=16  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 4, 16 units
-xsn4      bn4    w4     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=16  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 4, 16 units
-xxn4      bn4    w4b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=16  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 4, 16 units
-xsp3      bp3    w3     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=8   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 3, 8 units
-xxp3      bp3    w3b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=8   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 3, 8 units
-xsn3      bn3    w3     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=8   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 3, 8 units
-xxn3      bn3    w3b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=8   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 3, 8 units
-xsp2      bp2    w2     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=4   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 2, 4 units
-xxp2      bp2    w2b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=4   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 2, 4 units
-xsn2      bn2    w2     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=4   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 2, 4 units
-xxn2      bn2    w2b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=4   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 2, 4 units
-xsp1      bp1    w1     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=2   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 1, 2 units
-xxp1      bp1    w1b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=2   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 1, 2 units
-xsn1      bn1    w1     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=2   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 1, 2 units
-xxn1      bn1    w1b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  m=2   ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 1, 2 units
-xsp0      bp0    w0     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 0, 1 unit
-xxp0      bp0    w0b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 0, 1 unit
-xsn0      bn0    w0     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 0, 1 unit
-xxn0      bn0    w0b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26   $ bit 0, 1 unit
+* Keep the switches at the input width. Their capacitance at the cascode
+* source reaches the summing node through the cascode's drain conductance,
+* and at twice the width it cost about 10 % of the summing pole.
+xonp      ap     vdd    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=31  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ half A, the input width
+xonn      an     vdd    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=31  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ half A, the input width
+xsp4      bp4    w4     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=16  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 4, 16 units
+xxp4      bp4    w4b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=16  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 4, 16 units
+xsn4      bn4    w4     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=16  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 4, 16 units
+xxn4      bn4    w4b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=16  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 4, 16 units
+xsp3      bp3    w3     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=8   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 3, 8 units
+xxp3      bp3    w3b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=8   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 3, 8 units
+xsn3      bn3    w3     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=8   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 3, 8 units
+xxn3      bn3    w3b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=8   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 3, 8 units
+xsp2      bp2    w2     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=4   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 2, 4 units
+xxp2      bp2    w2b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=4   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 2, 4 units
+xsn2      bn2    w2     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=4   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 2, 4 units
+xxn2      bn2    w2b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=4   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 2, 4 units
+xsp1      bp1    w1     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=2   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 1, 2 units
+xxp1      bp1    w1b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=2   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 1, 2 units
+xsn1      bn1    w1     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=2   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 1, 2 units
+xxn1      bn1    w1b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  m=2   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 1, 2 units
+xsp0      bp0    w0     da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 0, 1 unit
+xxp0      bp0    w0b    db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 0, 1 unit
+xsn0      bn0    w0     db     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 0, 1 unit
+xxn0      bn0    w0b    da     vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42   $ bit 0, 1 unit
 
 * ----------------------------------------------------------------------------
 * Output cascodes
