@@ -512,3 +512,75 @@ but on the extracted line it left 2.3 % at the end of its record, and the
 stretch bench gave no figure in the sign-off run of commit b657488. The
 settling limit stays at 2 %; the pulse measurement needs the slicers' memory
 set alike in both windows.
+
+56. Range of the drawn line's bank
+==================================
+
+Drawn, the line sat at code 0 with 434 ps taps at ss and 105 °C and fell
+short of 375 ps at its top code at ff and −40 °C. The fixed capacitor and the
+off-state capacitance of the varactor bits set too much of code 0. A bank of
+switched MIM bits with a smaller fixed capacitor gave 267 to 415 ps, and the
+row ``line_delay_error`` went from 102.4 to 46.6 ps (``signoff run
+signoff/delay_line.toml``, commit df39d36). The fixed capacitor then went
+altogether (commit 0d262f0), so the parasitics alone set code 0.
+
+57. Varactor bits that depend on the other bits
+===============================================
+
+With the top bits enlarged, a varactor bit's weight changed with the state
+of the switched bits beside it, and code 4 gave 172.6 ps against 179.7 ps at
+code 3 at ff and −40 °C (line bench on a resized extracted netlist, scratch
+runs). Every bit is now a MIM capacitor and an nfet switch.
+
+58. Filtered-node wiring and the spread of the sections
+=======================================================
+
+Removing only the filtered-node wiring from the extracted netlist cut the
+spread of the sections at ss and 105 °C from 83 to about 30 ps, so the
+layout was changed. Drain strips of the filtered pair in li below their top
+cut, and empty tracks beside the filtered tracks, took about 5 fF off each
+filtered node and the row from 46.6 to 37.5 ps (``signoff run
+signoff/delay_line.toml``, commit c33ad2f).
+
+59. Group-delay peaking from the filtered node's R·C
+====================================================
+
+The first section ran 30 to 45 ps slower than the others at 105 °C. Shorter
+filtered resistors with a stronger and narrower gm1 pair and smaller bleeders
+lowered the filtered node's R·C, and the delay bench's taps came to 369.8 to
+388.5 ps with a spread of 3.0 to 15.8 ps (``signoff sim
+signoff/crest_delay.toml delay`` at tt, ss and ff, commit 66ee1eb).
+
+60. MIM capacitors below 2 um
+=============================
+
+A 1.6 um MIM capacitor put the layout script's two risers 0.3 um apart, which
+failed m3.2 in the KLayout deck and met3.2 in Magic. Every capacitor of the
+bank stays at 2 um or larger.
+
+61. A ramp for the line bench's source
+======================================
+
+On a 553 ps ramp with the lane's 20-80 % time, cell 1 of the drawn line ran
+25 to 30 ps slower than cells 2 to 4 at 105 °C, while the delay bench, which
+feeds the line through the channel and the CTLE, showed almost none of it.
+The lane's edge has a shelf near −33 mV from the channel's slower mode groups
+and a 15 % overshoot from the CTLE. The line bench now drives the line with
+the edge recorded at the line input of the delay bench at tt and 105 °C, and
+the row ``line_delay_error`` went from 26.1 ps at ss and 105 °C to 9.1 ps,
+the worst of the six points (``signoff run signoff/delay_line.toml``,
+commit 8003c6b).
+
+62. Idle level of the clocked pulses
+====================================
+
+Idling the clocked pulses half a unit above zero, stepped in after the
+operating point, made the middle slicers decide alike in both windows. The
+pulses then settled at 2.4 GBd on the extracted line, and the stretch bench
+made no error in 136 symbols at tt (``signoff sim signoff/crest_delay.toml
+lane_2g4 --corner tt``, commit 427b2a8 with the change). At 2 GBd the same
+change moved the model's worst sub-eye at tt to 40.6 mV against the lane's
+31.0 mV, an error of 31.1 % against 16.5 % before (``signoff sim
+signoff/crest_delay.toml lane --corner tt``), so it was not kept. The first
+try stepped the idle level in only 2.5 ns before the record, and tap 4's
+step had not settled when its record began.
