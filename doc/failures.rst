@@ -478,7 +478,7 @@ The LMS's init and enable nets fanned out to every window and accumulator
 register from a late clock leaf and ended the worst paths at −0.19 ns. The
 window and accumulators now take both a cycle late from registers of their
 own, and the routed slow-corner setup slack became +0.025 ns
-(``python3 flow/run.py``). It moves by 0.1 to 0.2 ns from run to run.
+(``python3 flow/run.py``).
 
 53. Logic bench after a level-loop cycle
 ========================================
@@ -584,3 +584,41 @@ change moved the model's worst sub-eye at tt to 40.6 mV against the lane's
 signoff/crest_delay.toml lane --corner tt``), so it was not kept. The first
 try stepped the idle level in only 2.5 ns before the record, and tap 4's
 step had not settled when its record began.
+
+63. Slack that seemed to move between runs
+==========================================
+
+The slow-corner setup slack had seemed to move by 0.1 to 0.2 ns from run to
+run, but the runs compared had different RTL or flow settings. Two runs of
+one commit in separate folders gave the same databases after synthesis,
+placement, clock tree and detailed routing, and the same six figures
+(``python3 flow/run.py``, commit 29fb0dc). Each change of the netlist moves
+the worst slack by about 0.1 to 0.2 ns, so repair now aims 0.3 ns past the
+setup limit and 0.1 ns past the hold limit.
+
+64. Ten-bit accumulator sums at the slow corner
+===============================================
+
+The lower sum of the weight accumulators ended the worst path at +0.025 ns,
+with one a222oi_1 cell taking 0.82 ns of it. The sum now adds in two 5-bit
+halves with the carry between them a cycle late, and no accumulator path is
+left among those under 0.32 ns (``python3 flow/run.py``, commit ea8f917,
++0.207 ns).
+
+65. Slow cells on the read and accumulator paths
+================================================
+
+An a222oi_1 cell took 1.22 ns on the register read path and four-input NOR
+cells 0.8 to 1.0 ns each, which left −0.042 ns at the slow corner. Synthesis
+now leaves these cells and the set flip-flops out, whose clock-to-output
+time is up to 0.3 ns longer than that of the reset ones, and registers that
+reset to one use reset flip-flops with inverters (``python3 flow/run.py``,
+commit ea8f917, +0.207 ns in two runs).
+
+66. Carry-select slicer codes
+=============================
+
+Both upper sums of the slicer codes computed in the first stage gave
+−0.148 ns, because the new netlist drew a 1.26 ns hold buffer onto a register
+address path, and the codes were not the worst paths. The change was
+reverted (``python3 flow/run.py``, scratch tree).
