@@ -51,6 +51,18 @@ The table lists the attempts.
      - Summing load 0.62 kohm a side with the present line extracted
      - ``signoff sim signoff/crest_delay.toml model`` at tt and ``lane`` at ss, commit 38a228b with the change
      - −0.156 UI and 4.0 mV at tt, but the logic did not bring the link up at ss, not kept
+   * - 5
+     - Degeneration 0.51 kohm and summing load 0.57 kohm a side, on the line of commit c33ad2f
+     - ``signoff sim signoff/crest_delay.toml model --corner tt``, scratch tree
+     - −5.63 mV against −8.78 mV on that line, but tap compression 1.91 % at ff, not kept
+   * - 6
+     - Degeneration 0.56 kohm and summing load 0.61 kohm a side
+     - the same, and ``summer`` at ss
+     - −2.98 mV at tt, but the summing pole 1.298 GHz at ss and −40 °C, not kept
+   * - 7
+     - Bit switches at the input width, tails at 0.70 mA a side, degeneration 0.56 kohm, summing load 0.59 kohm a side (note 68)
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt and ss, commit 7867e89
+     - −0.19 UI and −9.38 mV at tt against −7.67 mV on the same line before, main cursor 21.0 to 22.1 mV, kept
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
 at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
@@ -58,6 +70,19 @@ ss``), neither opens the width, and the larger load lost the link at ss, so
 the load stays at 0.51 kohm. More boost closes the eye, because the line and
 the taps then see larger peaks. The best width is −0.103 UI with the
 0.75 kohm load on the earlier line.
+
+The 0.62 kohm load lost the link at ss because the logic, with the slicers
+clocked, trained to a phase about 85 ps early, where the model's sub-eye was
+−15.2 mV and the checker never ran clean (note 67). Attempt 7 raised the
+main cursor and the summing pole (1.48 GHz at ss), yet the model's eye at tt
+closed further, because the weights that the logic trains decide the eye
+more than the taps do. Re-scored with ``model/pda.py`` on the bench's own
+pulses at tt, the trained weights (2, −12, 31, −2, 3) gave −9.38 mV and the
+weights (2, −13, 31, −1, 2), one code away on three side taps, gave −1.69 mV.
+On the best weights of a small grid the sub-eye rose from 35.6 to 37.3 mV
+with attempt 7, about −1.7 mV at 1e-6. Sign-sign LMS settles at the least
+error at its sampling phase, which is not the widest eye, so the rows need a
+weight search in the logic beyond its present training.
 
 2. Model agreement
 ==================

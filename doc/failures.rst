@@ -622,3 +622,33 @@ Both upper sums of the slicer codes computed in the first stage gave
 −0.148 ns, because the new netlist drew a 1.26 ns hold buffer onto a register
 address path, and the codes were not the worst paths. The change was
 reverted (``python3 flow/run.py``, scratch tree).
+
+67. Training lost at ss with a larger summing load
+==================================================
+
+With a 0.62 kohm summing load the logic did not bring the link up at ss. The
+cause was neither headroom nor a time-out: with the slicers clocked, it
+trained to weights (2, −10, 31, −7, 10) at a phase about 85 ps early, where
+the model's sub-eye was −15.2 mV, so the checker never ran clean and the
+sequencer stayed in adapt. The same pulses allowed a 33.9 mV sub-eye with
+other weights at a later phase (``signoff sim signoff/crest_delay.toml model
+--corner ss``, line of commit 427b2a8). The summing pole is now raised first,
+and the load only while the pole stays above 1.35 GHz at ss.
+
+68. Cascode-source capacitance at the summing node
+==================================================
+
+About 19 fF of each tap's output was the capacitance of its bit switches and
+feeds at the cascode source, seen at the summing node through the short
+cascode. The switches now have the input devices' width, and the summing
+pole rose from 1.54 to 1.69 GHz at tt and from 1.39 to 1.53 GHz at ss
+(scratch decks of the tap and summing benches, commit 7867e89).
+
+69. Model eye and the trained side taps
+=======================================
+
+One code on three side taps moved the model's eye at 1e-6 at tt by 7.7 mV,
+from −9.38 mV with the trained weights to −1.69 mV, re-scored with
+``model/pda.py`` on the bench's own clocked pulses (commit 7867e89). The
+logic's sign-sign training settles at the least error at its phase, not at
+the widest eye. Not mended.
