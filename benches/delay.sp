@@ -99,7 +99,8 @@ set step = 16
 set pass = 0
 set best = -1
 set bestmiss = 0
-option klu
+* Keep the default solver here: under KLU the search's repeated transients
+* twice broke ngspice's heap at random (note 70), and KLU is no faster here.
 dowhile $pass < 7
   if $pass < 5
     let trial = $code + $step

@@ -63,7 +63,9 @@ xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0
 set num_threads=1
 let vsup = @vdd[dc]
 set vs = "$&vsup"
-option klu noinit
+* Keep the default solver here: under KLU the same search in the delay bench
+* broke ngspice's heap at random (note 70), and KLU is no faster here.
+option noinit
 
 * ----------------------------------------------------------------------------
 * Search for the code nearest 375 ps

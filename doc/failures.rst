@@ -652,3 +652,15 @@ from −9.38 mV with the trained weights to −1.69 mV, re-scored with
 ``model/pda.py`` on the bench's own clocked pulses (commit 7867e89). The
 logic's sign-sign training settles at the least error at its phase, not at
 the widest eye. Not mended.
+
+70. Heap corruption under KLU in the delay search
+=================================================
+
+In the sign-off run of commit a49caba both ss points of the delay bench
+stopped with ngspice aborting on a corrupted heap ("corrupted size vs.
+prev_size" and "free(): invalid next size") after several passes of the
+code search. The same decks ran to the end when rerun alone, so the fault is
+not repeatable. Without ``option klu`` the ss and −40 °C deck gave the same
+four delays to the last digit in 48 s against 85 s, so the delay and line
+benches now keep ngspice's default solver. The lane keeps KLU for its long
+transients, where it is 1.8 times faster.
