@@ -73,6 +73,11 @@ class Corner:
                    float(os.environ.get("SIGNOFF_TEMP", "25")), os.environ["SIGNOFF_DIR"],
                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
+    def line_view(self):
+        """How the cell netlist gives the delay line, for plot titles."""
+        text = pathlib.Path(self.netlist).read_text(errors="replace")
+        return "line extracted" if "delay_line, extracted" in text else "schematic"
+
 
 # ----------------------------------------------------------------------------
 # Netlist
@@ -565,7 +570,7 @@ def plot_eye(corner, time, summing, reference):
     axes.axvline(UI * 1e12, color="grey", linewidth=0.6)
     axes.set_xlabel("time from sampling instant (ps)")
     axes.set_ylabel("summing node (mV)")
-    axes.set_title(f"Summing node, {corner.name}, schematic")
+    axes.set_title(f"Summing node, {corner.name}, {corner.line_view()}")
     figure.tight_layout()
     figure.savefig(corner.folder / "eye.png")
     pyplot.close(figure)
