@@ -65,7 +65,7 @@ with 50 ps edges, and the reference current.
      - 250 MHz word clock from the demultiplexer's divider
    * - reg_*
      - in, out
-     - Register port of the logic (section 3)
+     - Register port of the logic (``doc/attempts.rst``, section 3)
 
 2.2 Analog blocks
 -----------------
@@ -186,7 +186,7 @@ ports are listed in the following table.
    * - state
      - out
      - 3
-     - Bring-up state (section 4)
+     - Bring-up state (``doc/attempts.rst``, section 4)
    * - cal_fail, trim_timeout, lms_timeout, check_timeout
      - out
      - 1 each
@@ -371,7 +371,7 @@ The bits of STATUS are given in the following table.
      - Meaning
    * - 2:0
      - state
-     - Bring-up state (section 4)
+     - Bring-up state (``doc/attempts.rst``, section 4)
    * - 3
      - cal_fail
      - The offset trim left a slicer's code range
@@ -455,8 +455,10 @@ model (``model/channel.py``, shown in ``doc/channel_loss.png``) on commit
 d150023. The block figures come from the block benches at tt on commit d150023
 (``signoff sim signoff/crest_delay.toml BENCH --corner tt``) on the schematics.
 The slicer's figures come from its 20 mismatch samples at tt in the same kind
-of run. The summing-node and 1e-6 figures come from the sign-off run of commit
-4304de4 in the project README's results table.
+of run. The delay cell, the FIR weights, the main cursor, the lane's sub-eye
+and the 1e-6 figures come from the release sign-off run of commit bc45bc8
+(``signoff run signoff/crest_delay.toml --release``), with the delay line
+extracted, as in the project README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -478,41 +480,47 @@ of run. The summing-node and 1e-6 figures come from the sign-off run of commit
      - −3.89 dB at DC, +1.79 dB at 1 GHz (5.67 dB of boost), peak +3.29 dB at 2.11 GHz, PRBS peaks of ±158 mV behind the channel
      - Schematic, bench ``ctle``
    * - Delay cell
-     - +0.02 dB at DC, 360 ps of group delay at DC and 416 ps at 1 GHz at code 15, gain from −2.29 to +1.59 dB up to 1.2 GHz over −40 to 105 °C
-     - Schematic, bench ``delay_cell``
+     - −0.23 dB at DC, 352 ps of group delay at DC and 369 ps at 1 GHz at code 13, gain from −6.22 to +0.86 dB up to 1.2 GHz over −40 to 105 °C
+     - Schematic, bench ``delay_cell``, release run of commit bc45bc8
    * - Tap transconductor
      - Full-scale gain 0.819 into the loaded summing node, bandwidth 1.29 GHz, compression 1.30 % at ±200 mV
      - Schematic, bench ``tap_gm``
    * - FIR weights
-     - 1, −10, 31, 1 and 2 for taps 0 to 4, delay code 12
-     - Model, logic trained around the link model
+     - 2, −12, 31, −2 and 3 for taps 0 to 4, delay code 9
+     - Model, logic trained around the link model, release run of commit bc45bc8
    * - Summing node
      - Pole at 1.50 GHz with five taps, seven slicers and wiring
      - Schematic, bench ``summer``
    * - Main cursor
-     - 28.6 mV a unit at the summing node
-     - Model, sign-off run of commit 4304de4
+     - 22.1 mV a unit at the summing node
+     - Model, release run of commit bc45bc8
    * - Worst sub-eye, transistor lane
-     - 33.4 mV high and 0.39 UI wide
-     - Schematic, sign-off run of commit 4304de4
+     - 28.0 mV high and 0.41 UI wide
+     - Extracted line, release run of commit bc45bc8
    * - Slicer
      - Offset of 7.3 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.96 to 2.03 mV, decision time at most 278 ps with 1 mV of overdrive, kickback at most 4.2 mV, over 20 mismatch samples
      - Schematic, bench ``slicer``
    * - Model eye at an estimated 1e-6
-     - 6.03 mV high and −0.10 UI wide
-     - Model, sign-off run of commit 4304de4
+     - −9.38 mV high and −0.19 UI wide
+     - Model, release run of commit bc45bc8
 
 The model's budget at 1e-6 takes Q = 4.75 on both sides of each sub-eye
 (``model/pda.py``). Its noise of 2 mVrms at the summing node takes 19 mV of
 height, the worst trimmed offset of 10 mV takes 20 mV, and 0.02 UI rms of
-jitter takes 0.19 UI of width. The 6.03 mV eye at 1e-6 therefore rests on a
-peak-distortion sub-eye of 45.0 mV. The integrated noise that the noise bench
-finds at tt, 1.90 mVrms (section 6), would take 18.1 mV instead of 19 mV, and
+jitter takes 0.19 UI of width. The −9.38 mV eye at 1e-6 therefore rests on a
+peak-distortion sub-eye of 29.6 mV, which would need to reach about 40 mV to
+open the eye. The integrated noise that the noise bench finds at tt in the same
+run, 1.65 mVrms on the extracted line, would take 15.7 mV instead of 19 mV, and
 the trimmed offset of the slicers is well inside the 10 mV that the budget
 assumes. At every corner the logic's main weight rests at its full scale of 31,
 because the tap's full-weight gain cannot reach the level reference within its
 current and the summing node's pole. The width at 1e-6 is negative, so the
-model's eye is not open in time at 1e-6 at tt.
+model's eye is not open in time at 1e-6 at tt. The tap and summing figures
+above are those of commit d150023. The taps were changed on commit 7867e89 to
+bit switches at the input width, tails of 0.70 mA a side, a degeneration of
+0.56 kΩ and a summing load of 0.59 kΩ a side (``doc/failures.rst``, note 68,
+and ``doc/attempts.rst``, section 1), and their block benches were not rerun
+in the release run.
 
 6. Noise
 ========
@@ -678,6 +686,13 @@ allotted to each block at tt.
      - 28.47
      - 30 mA
 
+The delay line's current was rerun in the release sign-off run of commit
+bc45bc8 on the schematic of one cell (``delay_cell.line_current_ma``), and
+gives 11.03 mA at tt, 8.86 mA at ss and 13.80 mA at ff for the four cells. The
+tap change of commit 7867e89 raised the five taps to 7.42 mA at tt
+(``doc/failures.rst``, note 68). The table keeps the figures of commit d150023
+for both, because the other blocks were not rerun with them.
+
 The sum of the block benches at tt is 46.1 mW at 1.8 V, or 11.5 pJ/bit at
 4 Gb/s. At ss it is 39.3 mW at 1.71 V (9.8 pJ/bit), and at ff 53.8 mW at
 1.89 V (13.5 pJ/bit). The block benches measure each block on its own, with
@@ -685,9 +700,11 @@ static or bench-driven inputs, so their sum is an estimate of the lane's
 current.
 
 The lane bench measures the whole lane's supply current over its PRBS run,
-with the clock buffer, slicers and demultiplexer included. Its energy per bit at each corner is
-given in the following table, from the sign-off run of commit 4304de4 in the
-project README's results table, on the schematics.
+with the clock buffer, slicers and demultiplexer included. Its energy per bit
+and supply current at each corner are given in the following table, from the
+release sign-off run of commit bc45bc8 (``signoff run
+signoff/crest_delay.toml --release``), with the delay line extracted and the
+other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -699,27 +716,29 @@ project README's results table, on the schematics.
      - ff
      - Limit
    * - Supply energy per bit (pJ)
-     - 11.25
-     - 9.54
-     - 13.21
+     - 11.34
+     - 9.55
+     - 13.40
      - 20 at tt (stretch)
-   * - Supply current, from the energy (mA)
-     - 25.0
-     - 22.3
-     - 28.0
+   * - Supply current (mA)
+     - 25.20
+     - 22.35
+     - 28.36
      -
-   * - Supply energy per bit, sign-off run of commit b657488, line extracted (pJ)
-     - 10.99
-     - 9.26
-     - 13.03
-     - 20 at tt (stretch)
+   * - Supply energy per bit at 2.4 GBd (pJ)
+     - 9.78
+     -
+     -
+     -
 
 8. Area
 =======
 
-Only the delay line is drawn. Its extracted area is 34686 µm², with 2505 fF of
-extracted wiring capacitance, from ``signoff run signoff/delay_line.toml`` in
-the sign-off run of commit b657488. An earlier drawing of the line, on commit
+Only the delay line is drawn. Its extracted area is 37227 µm², with 2591 fF of
+extracted wiring capacitance and 158 devices, from the release run
+``signoff run signoff/delay_line.toml --release`` of commit 8b780c2. The
+specification asks for under 150 devices, and the row stays open in
+``signoff/pending`` (``doc/attempts.rst``, section 3). An earlier drawing of the line, on commit
 ccf73b8, took 24025 µm² with 1948 fF of wiring. Every other block is estimated from the device sizes in its
 subcircuit. The device area counts each transistor's gates and diffusions with
 0.25 µm at each end, each poly resistor's body and heads with 0.25 µm at each
@@ -764,7 +783,7 @@ The bond pads are not included.
      - 1
      - 2748
      - 1885
-     - 34686
+     - 37227
      - Extracted
    * - Tap transconductors
      - 5
@@ -806,10 +825,12 @@ The bond pads are not included.
      - 
      - 
      - 
-     - 195961
+     - 198502
      - Estimate
 
-The slice is therefore near 0.20 mm² without its pads and without the logic,
+The device areas of the delay line in the table are those of the drawing of
+commit b657488 and were not recomputed for the present bank of five switched
+MIM bits. The slice is therefore near 0.20 mm² without its pads and without the logic,
 which has no placed area yet. The slicers' R-2R DACs, with their 107 kΩ unit
 resistors, take more than half of it.
 
@@ -817,15 +838,19 @@ resistors, take more than half of it.
 ==========
 
 The lane's results at tt, ss and ff are given in the following table. They are
-the figures of the sign-off run of commit b657488 (``signoff run
-signoff/crest_delay.toml`` and ``signoff run signoff/delay_line.toml`` in a
-clean clone, as ``.ci/run`` makes them). The delay line is simulated from its
-extracted layout, with capacitances only, and every other block from its
-schematic with junction areas and estimated wire capacitors. The transistor
-lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the channel and
-compares the 136 after the settling and latency window, so it proves no error
-rate. Where a row has one figure, it is the worst over the corners that its
-bench runs.
+the figures of the release sign-off run of commit bc45bc8 (``signoff run
+signoff/crest_delay.toml --release`` in a clean clone) and of the release run
+of the drawn line on commit 8b780c2 (``signoff run signoff/delay_line.toml
+--release``). The delay line is simulated from its extracted layout, with
+capacitances only, and every other block from its schematic with junction
+areas and estimated wire capacitors. The transistor lane sends 160 Gray-coded
+PRBS7 symbols at 2 GBd through the channel and compares the 136 after the
+settling and latency window, so it proves no error rate. In the release run
+the delay bench's two ss points stopped on an ngspice heap fault
+(``doc/failures.rst``, note 70), so its ss figures come from a rerun of that
+bench on commit 8b780c2 with the extracted line (``signoff sim
+signoff/crest_delay.toml delay --corner ss``). Where a row has one figure, it
+is the worst over the corners that its bench runs.
 
 .. list-table::
    :header-rows: 1
@@ -844,43 +869,37 @@ bench runs.
      - 0 of at least 127
      - Extracted line
    * - Worst sub-eye height at the summing node
-     - 32.7 mV
-     - 19.4 mV
-     - 39.6 mV
+     - 28.0 mV
+     - 20.9 mV
+     - 37.2 mV
      - at least 36 mV (ss)
      - Extracted line
    * - Worst sub-eye width at the summing node
-     - 0.37 UI
-     - 0.23 UI
-     - 0.40 UI
+     - 0.41 UI
+     - 0.36 UI
+     - 0.43 UI
      - at least 0.30 UI (ss)
      - Extracted line
    * - Worst sub-eye at the sampling phase
-     - 30.4 mV
-     - 16.3 mV
-     - 36.2 mV
+     - 27.2 mV
+     - 16.5 mV
+     - 35.6 mV
      -
      - Extracted line
    * - Level-mismatch ratio
-     - 0.985
-     - 0.978
-     - 0.990
+     - 0.992
+     - 0.992
+     - 0.986
      - at least 0.90
      - Extracted line
-   * - Shortest tap delay, −40 and 105 °C
-     - 357.5 ps at worst
-     -
-     -
-     - at least 355 ps
-     - Extracted line
-   * - Longest tap delay, −40 and 105 °C
-     -
-     - 473.8 ps at worst
-     -
-     - at most 395 ps
+   * - Shortest and longest tap delay, −40 and 105 °C
+     - 369.6 to 383.3 ps
+     - 367.7 to 385.8 ps, rerun
+     - 371.4 to 382.5 ps
+     - 355 to 395 ps
      - Extracted line
    * - Tap-to-tap spread, 10 mismatch samples
-     - 50.6 ps at worst
+     - 15.4 ps at worst
      -
      -
      - at most 25 ps
@@ -892,75 +911,132 @@ bench runs.
      - at most 10 mV
      - Schematic
    * - Supply energy per bit
-     - 10.99 pJ
-     - 9.26 pJ
-     - 13.03 pJ
+     - 11.34 pJ
+     - 9.55 pJ
+     - 13.40 pJ
      - at most 20 pJ (stretch, tt)
      - Extracted line
-   * - Tap-4 pulse linearity
-     - 0.931
-     - 0.883
+   * - PRBS7 symbol errors at 2.4 GBd
+     - 0 of 136
      -
+     -
+     - 0 (stretch, tt)
+     - Extracted line
+   * - Tap-4 pulse linearity
+     - 0.922
+     - 0.912
+     - 0.913
      - at least 0.97
      - Extracted line
    * - Main cursor at the summing node
-     - 24.1 mV
-     - 24.6 mV
+     - 22.1 mV
+     - 21.3 mV
      - 27.6 mV
      - 45 mV (budget, tt)
      - Model
    * - Model eye height at an estimated 1e-6
-     - −3.72 mV
-     -
-     -
+     - −9.38 mV
+     - −8.08 mV
+     - −2.70 mV
      - at least 1 mV (tt)
      - Model
    * - Model eye width at an estimated 1e-6
      - −0.19 UI
-     -
-     -
+     - −0.19 UI
+     - −0.19 UI
      - at least 0.01 UI (tt)
      - Model
    * - Model against lane, worst sub-eye height
-     - 16.5 %
-     - 137.7 %
-     - 5.5 %
+     - 12.0 %
+     - 114.7 %
+     - 6.8 %
      - at most 20 %
      - Model and extracted line
    * - Integrated noise at the summing node, 10 MHz to 2 GHz
-     - 1.68 mVrms
-     - 1.61 mVrms
-     - 1.63 mVrms
+     - 1.65 mVrms
+     - 1.46 mVrms
+     - 1.64 mVrms
      - at most 2 mVrms
      - Extracted line
-   * - Largest distance of a drawn tap from 375 ps, both temperature ends
-     - 19.9 to 38.5 ps
-     - 20.2 to 102.4 ps
-     - 14.1 to 35.9 ps
+   * - Delay-cell gain from DC to 1.2 GHz, −40 and 105 °C
+     - −6.22 to 0.86 dB
+     - −4.57 to 1.43 dB
+     - −6.27 to 0.55 dB
+     - within ±1 dB
+     - Schematic
+   * - Delay-cell filtered level less input common mode
+     - 18.8 mV
+     - 26.2 mV
+     - −21.5 mV
+     - within ±20 mV
+     - Schematic
+   * - Delay-cell compression at ±250 mV
+     - 11.4 %
+     - 17.0 %
+     - 7.5 %
+     - at most 2 %
+     - Schematic
+   * - Delay-cell least Vds − Vdsat of tails and sources
+     - 85.8 mV
+     - −35.3 mV
+     - 147.7 mV
+     - at least 50 mV
+     - Schematic
+   * - Largest distance of a drawn tap from 375 ps, six points
+     - 3.8 to 9.1 ps
+     -
+     -
      - at most 20 ps
      - Extracted line alone
+   * - Devices of the drawn line
+     - 158
+     -
+     -
+     - under 150
+     - Layout
    * - Logic bench, failed checks in 7 cases
      - 0
      -
      -
      - 0
      - Icarus
+   * - Worst setup and hold slack of the routed logic, slow corner
+     - 0.207 and 0.197 ns
+     -
+     -
+     - at least 0
+     - OpenROAD
+   * - Worst setup and hold slack of the routed logic, fast corner
+     - 2.055 and 0.100 ns
+     -
+     -
+     - at least 0
+     - OpenROAD
+   * - Detailed-route and antenna violations of the routed logic
+     - 0 and 0
+     -
+     -
+     - 0
+     - OpenROAD
    * - Channel loss at 1 GHz
      - 9.02 dB
      -
      -
      - 9 dB
-     - Model
+     - Model, not rerun
 
 The model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
 summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV. The
-lane carries PRBS7 without error at tt, ss and ff on the extracted line, but
-several rows of the specification are unmet in this run. At ss the drawn line
-sits at its bottom delay code with taps of about 438 ps, because the wiring on
-its filtered nodes slows it, and the worst sub-eye there misses 36 mV and
-0.30 UI. The tap-4 pulse linearity misses 0.97, the model's eye at 1e-6 is
-closed at tt, and the model misses the lane by more than 20 % at ss. At
-2.4 GBd the stretch bench gave no figure on the extracted line, because a
-clocked tap pulse had not settled within 2 % at the end of its record. Each
-unmet row stands with its reason in ``signoff/pending``, and the attempts made
-on each are kept in ``doc/attempts.rst``.
+lane carries PRBS7 without error at tt, ss and ff on the extracted line, and
+at 2.4 GBd at tt. The drawn line now holds its taps within 355 to 395 ps at
+every corner and temperature, with its bank at code 2 at ss, and its mismatch
+spread within 15.4 ps. Several rows of the specification are still unmet. The
+worst sub-eye at ss misses 36 mV, and the model's eye at 1e-6 is closed at
+every corner, because the main cursor of 21 to 28 mV falls short of the 45 mV
+budget (``doc/attempts.rst``, section 1). The model misses the lane by 114.7 %
+at ss (``doc/attempts.rst``, section 2). The delay cell misses its gain, level, compression and
+headroom rows, and the tap-4 pulse linearity misses 0.97 (``doc/attempts.rst``, section 4). The
+drawn line has 158 devices against the specification's under 150 (``doc/attempts.rst``, section 3).
+The release run of the slice ended SIGNOFF FAIL with both planted faults
+caught, and the release run of the drawn line ended SIGNOFF PASS. Each unmet
+row stands with its reason in ``signoff/pending``.

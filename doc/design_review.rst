@@ -24,12 +24,12 @@ design, and names the run.
      - The delay-cell equation as first written counted the filtered branch twice, which gave +8.8 dB at 1 GHz and 750 ps of delay.
      - Serious
      - The cell subtracts one filtered copy, H = 1 − gm1·Z, with the filtered devices weighted to keep gm1·R equivalent to 2.
-     - Bench ``delay_cell`` prints gain flatness from DC to 1.2 GHz. Run at tt, ss and ff on the schematic of one cell in the sign-off run of commit b657488: the gain spans −5.0 to +2.2 dB over the corners and temperature ends, so flatness still misses its ±1 dB budget (rows ``cell_gain_high`` and ``cell_gain_low``, section 4).
+     - Bench ``delay_cell`` prints gain flatness from DC to 1.2 GHz. Run at tt, ss and ff on the schematic of one cell in the release sign-off run of commit bc45bc8: the gain spans −6.27 to +1.43 dB over the corners and temperature ends, so flatness still misses its ±1 dB budget (rows ``cell_gain_high`` and ``cell_gain_low``, section 4).
    * - R2
      - A grounded active inductor held the filtered node near 1.0 V while the cell input sat at 1.25 V.
      - Serious
      - A floating differential gyrator with no common-mode path, and a replica loop that bleeds equal currents from both filtered nodes to hold their level at the cell's input level.
-     - Bench ``delay_cell`` prints the filtered-node level against the input common mode (row ``filtered_level``). Run at tt, ss and ff on the schematic in the sign-off run of commit b657488: 13.8 mV at tt, 22.6 mV at ss and −30.3 mV at ff against ±20 mV, since the line's tails now run on the I·R current (design failures, note 43).
+     - Bench ``delay_cell`` prints the filtered-node level against the input common mode (row ``filtered_level``). Run at tt, ss and ff on the schematic in the release sign-off run of commit bc45bc8: 18.8 mV at tt, 26.2 mV at ss and −21.5 mV at ff against ±20 mV, so the row stays open, since the line's tails now run on the I·R current (design failures, note 43).
    * - R3
      - A fixed mirrored current gave gm1·R of 2.62 at ss and −40 °C and 1.52 at ff and 105 °C.
      - Serious
@@ -44,7 +44,7 @@ design, and names the run.
      - Sixteen delay codes of at most 15 ps could not cover the kit's spread of R·C.
      - Serious
      - A 5-bit delay code, with the tap delay measured on edges.
-     - Locked rows ``tap_delay_min`` and ``tap_delay_max``, bench ``delay``, with the chosen code printed. On the schematic (commit abb26f9) the taps lay within 359.4 to 400.0 ps at the six points. On the extracted line in the sign-off run of commit b657488 the shortest tap is 357.5 ps and meets its row, but the longest is 473.8 ps at ss and 105 °C, where the bank sits at code 0, so ``tap_delay_max`` stays open (``doc/attempts.rst``, section 3).
+     - Locked rows ``tap_delay_min`` and ``tap_delay_max``, bench ``delay``, with the chosen code printed. On the schematic (commit abb26f9) the taps lay within 359.4 to 400.0 ps at the six points. On the extracted line in the release sign-off run of commit bc45bc8 the taps lay within 369.6 to 383.3 ps at tt and 371.4 to 382.5 ps at ff. Both ss points of that run stopped on an ngspice heap fault (design failures, note 70), so the rows ended in error there. The delay bench rerun at ss on commit 8b780c2 with the extracted line (``signoff sim signoff/crest_delay.toml delay --corner ss``) gave 367.7 to 385.8 ps, with the bank at codes 5 and 2, so both rows are met at the six points, run.
    * - R6
      - The slicer trim with the weights at zero cannot see the path offset, and a 4 mV offset moves the lower threshold by 23 mV.
      - Serious
@@ -59,12 +59,12 @@ design, and names the run.
      - Cell 4 drove only a tap, about 40 fF lighter than cells 1 to 3, and was about 29 ps faster.
      - Serious
      - A dummy input load on cell 4.
-     - Locked row ``tap_spread`` over ten mismatch samples, bench ``delay``. On the schematic (commit abb26f9) all ten samples gave figures and nine stayed within 25 ps (27.6 ps in the tenth). The dummy load is now a pair of gate capacitors. On the extracted line in the sign-off run of commit b657488 four of ten samples exceed 25 ps, up to 50.6 ps, so the row stays open.
+     - Locked row ``tap_spread`` over ten mismatch samples, bench ``delay``. On the schematic (commit abb26f9) all ten samples gave figures and nine stayed within 25 ps (27.6 ps in the tenth). The dummy load is now a pair of gate capacitors. On the extracted line in the release sign-off run of commit bc45bc8 every sample stays within 25 ps, the worst at 15.4 ps, so the row is met, run.
    * - R9
      - Peak-distortion analysis and a 127-symbol lane run measure different things, 44 % apart.
      - Serious
      - For the agreement row the model superposes its pulses on the lane's own symbols and sampling phase.
-     - ``lane.py`` prints ``model_error_pct``. Run in the sign-off run of commit b657488 on the extracted line: 16.5 % at tt and 5.5 % at ff, met, and 138 % at ss, where the lane's sub-eye is small (``doc/attempts.rst``, section 2).
+     - ``lane.py`` prints ``model_error_pct``. Run in the release sign-off run of commit bc45bc8 on the extracted line: 12.0 % at tt and 6.8 % at ff, met, and 114.7 % at ss, where the lane's sub-eye is 20.9 mV against the model's 35.4 mV, so the row stays open (``doc/attempts.rst``, section 2).
    * - R10
      - The model's eye centre and the slicers' sampling instant had no common time reference.
      - Serious
@@ -126,27 +126,27 @@ run. Runs named ``signoff sim`` are schematic runs at the corner given.
      - The delay cell's gm1 was an undegenerated pair that steers fully at ±0.21 V, so one-unit and three-unit pulses differed by 34 % at tap 4.
      - Serious
      - gm1 is a pair on split 150 uA tails with 1.7 kohm between the sources.
-     - Rows ``pulse_linearity`` and ``cell_compression``. Run in the sign-off run of commit b657488: the linearity is near 0.93 at tt and 0.88 at ss against 0.97, and the cell compresses 9 to 16 % at ±250 mV in its output pairs, so both rows stay open (``doc/attempts.rst``, section 4).
+     - Rows ``pulse_linearity`` and ``cell_compression``. Run in the release sign-off run of commit bc45bc8: the linearity is 0.922 at tt, 0.912 at ss and 0.913 at ff on the extracted line against 0.97, and the cell compresses 7.5 to 17.0 % at ±250 mV on its schematic, so both rows stay open (``doc/attempts.rst``, section 4).
    * - L2
      - The CTLE handed the line ±184 mV levels and ±270 mV peaks, and the tap compressed about 8 % at ±184 mV.
      - Serious
      - CTLE DC gain −3.9 dB at tt, tap degeneration 0.51 kohm with gate-side sign switches.
-     - Bench ``ctle`` prints its PRBS peak through the channel (158, 194 and 137 mV at tt, ss and ff) and bench ``tap_gm`` its compression at ±200 mV (1.30, 1.06 and 1.86 %). Run on the schematic. The lane's ``level_ratio`` is 0.986, 0.911 and 0.981 at tt, ss and ff in the sign-off run of commit 4304de4.
+     - Bench ``ctle`` prints its PRBS peak through the channel (158, 194 and 137 mV at tt, ss and ff) and bench ``tap_gm`` its compression at ±200 mV (1.30, 1.06 and 1.86 %). Run on the schematic. The lane's ``level_ratio`` is 0.992, 0.992 and 0.986 at tt, ss and ff on the extracted line in the release sign-off run of commit bc45bc8, run.
    * - L3
      - The filtered-path weight was 2.32 instead of 2, and the output devices' drain conductance moved the cell gain with temperature.
      - Serious
      - The degenerated gm1 of L1 makes gm1·R closer to a resistor ratio. The output devices are unchanged.
-     - Rows ``cell_gain_high`` and ``cell_gain_low``, bench ``delay_cell``. Run in the sign-off run of commit b657488: the gain spans −5.0 to +2.2 dB against ±1 dB, so both stay open.
+     - Rows ``cell_gain_high`` and ``cell_gain_low``, bench ``delay_cell``. Run in the release sign-off run of commit bc45bc8 on the schematic: the gain spans −6.27 to +1.43 dB against ±1 dB, so both stay open.
    * - L4
      - The gyrator's first pair compressed at ±82 mV and its second tail had no headroom at ss and 1.71 V.
      - Serious
      - The second gyrator pair is widened to 24/0.3 and every tail runs on the I·R input. A cell with a tailless pfet second pair latched in common mode (design failures, note 31).
-     - Row ``tail_headroom``, bench ``delay_cell``. Run in the sign-off run of commit b657488: 86 mV at tt and 142 mV at ff, but −35 mV at ss and −40 °C in the second gyrator tail, so the row stays open.
+     - Row ``tail_headroom``, bench ``delay_cell``. Run in the release sign-off run of commit bc45bc8 on the schematic: 85.8 mV at tt and 147.7 mV at ff, but −35.3 mV at ss and −40 °C, so the row stays open.
    * - L5
      - The delay bench measured the tap delay on a CTLE-boosted edge with no channel in front.
      - Serious
      - Bench ``delay`` drives the line through the photoreceiver, the channel, pads, termination and CTLE, on a full −3 to +3 transition.
-     - Rows ``tap_delay_min``, ``tap_delay_max`` and ``tap_spread``, run on the extracted line in the sign-off run of commit b657488. Every mismatch sample now gives a figure. The shortest tap, 357.5 ps, meets its row. The longest, 473.8 ps at ss and 105 °C, and the spread, 50.6 ps, stay open for the bank's range and the drawn wiring (``doc/attempts.rst``, section 3).
+     - Rows ``tap_delay_min``, ``tap_delay_max`` and ``tap_spread``, run on the extracted line in the release sign-off run of commit bc45bc8, with the ss points rerun on commit 8b780c2 after a heap fault (design failures, note 70). Every mismatch sample gives a figure. The taps lie within 367.7 to 385.8 ps at the six points and the spread is at most 15.4 ps, so the three rows are met. The line bench now drives the line with the edge recorded at the line input in the lane (design failures, note 61).
    * - L6
      - Measurements printed figures from cut records, short symbol lists, inverted edge pairs, unsettled pulses and cut or misnamed ngspice tables.
      - Serious
@@ -156,12 +156,12 @@ run. Runs named ``signoff sim`` are schematic runs at the corner given.
      - The lane's CPU time was not visible and its transient took more than 30 CPU minutes.
      - Serious
      - KLU for every transient, 160 symbols sent, and the lane prints ``transient_cpu_s``.
-     - Run in the sign-off run of commit b657488 on the extracted line: the transient took 483, 485 and 632 CPU s at tt, ss and ff, against the 7-minute budget. The tt figure fell from 1033 s to 372 s on the schematic once the bench clocks were written on one grid (design failures, note 42).
+     - Run in the release sign-off run of commit bc45bc8 on the extracted line: the transient took 435, 409 and 505 CPU s at tt, ss and ff, against the 7-minute budget, which tt and ff still exceed. The tt figure fell from 1033 s to 372 s on the schematic once the bench clocks were written on one grid (design failures, note 42).
    * - L8
      - The main cursor of 30 mV a unit left the model's 1e-6 eye 4 mV closed.
      - Serious
-     - Not met. At 7.5 mA for the five taps, 2 % compression at ±200 mV and a 1.3 GHz pole with seven slicers on the node, the full-weight tap gain is bounded near 1.25 at tt, below what 45 mV a unit needs.
-     - The model bench prints ``main_cursor_mv``: 24.1 mV at tt on the extracted line in the sign-off run of commit b657488, with the main weight at 31. Rows ``model_eye_height`` (−3.7 mV) and ``model_eye_width`` (−0.19 UI) at tt are open; a larger summing load opened the height at tt but lost the link at ss (``doc/attempts.rst``, section 1).
+     - Not met. At 7.42 mA for the five taps at tt (commit 7867e89, design failures, note 68), 2 % compression at ±200 mV and a 1.3 GHz pole with seven slicers on the node, the full-weight tap gain is bounded near 1.25 at tt, below what 45 mV a unit needs.
+     - The model bench prints ``main_cursor_mv``: 22.1 mV at tt on the extracted line in the release sign-off run of commit bc45bc8, with the main weight at 31. Rows ``model_eye_height`` (−9.38 mV) and ``model_eye_width`` (−0.19 UI) at tt are open. A larger summing load opened the height at tt but lost the link at ss, and the trained side taps decide the eye more than the taps' gain (``doc/attempts.rst``, section 1, and design failures, note 69).
 
 4. Project rows
 ===============

@@ -27,48 +27,79 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The table gives the figures of one sign-off run of commit b657488
-(`signoff run signoff/crest_delay.toml` and `signoff run
-signoff/delay_line.toml` in a clean clone, as `.ci/run` makes them). The
-delay line is simulated from its extracted layout (drawn by
-`layout/delay_line.py`, capacitances only); every other block is its
-schematic with junction areas and estimated wire capacitors. The transistor
-lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the channel and
-compares the 136 after the settling and latency window, with the weights,
-slicer codes and sampling phase that the logic found by training around the
-model at the same corner. A run that short proves no error rate.
+The first table gives the figures of the release sign-off run of commit
+bc45bc8 (`signoff run signoff/crest_delay.toml --release` in a clean
+clone). The delay line is simulated from its extracted layout (drawn by
+`layout/delay_line.py`, capacitances only), and every other block is its
+schematic with junction areas and estimated wire capacitors. The
+transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
+channel and compares the 136 after the settling and latency window, with
+the weights, slicer codes and sampling phase that the logic found by
+training around the model at the same corner. A run that short proves no
+error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistor lane | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | extracted line |
-| worst sub-eye height at the summing node | 32.7 mV | 19.4 mV | 39.6 mV | at least 36 mV (ss) | extracted line |
-| worst sub-eye width at the summing node | 0.37 UI | 0.23 UI | 0.40 UI | at least 0.30 UI (ss) | extracted line |
-| worst sub-eye at the sampling phase | 30.4 mV | 16.3 mV | 36.2 mV | | extracted line |
-| level-mismatch ratio | 0.985 | 0.978 | 0.990 | at least 0.90 | extracted line |
+| worst sub-eye height at the summing node | 28.0 mV | 20.9 mV | 37.2 mV | at least 36 mV (ss) | extracted line |
+| worst sub-eye width at the summing node | 0.41 UI | 0.36 UI | 0.43 UI | at least 0.30 UI (ss) | extracted line |
+| worst sub-eye at the sampling phase | 27.2 mV | 16.5 mV | 35.6 mV | | extracted line |
+| level-mismatch ratio | 0.992 | 0.992 | 0.986 | at least 0.90 | extracted line |
+| one-unit against three-unit pulse at tap 4 | 0.922 | 0.912 | 0.913 | at least 0.97 | extracted line |
+| delay code set by the training | 9 | 2 | 23 | | extracted line |
 | slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
-| integrated noise at the summing node, 10 MHz to 2 GHz | 1.68 mV | 1.61 mV | 1.63 mV | at most 2 mV | extracted line |
-| supply energy per bit | 10.99 pJ | 9.26 pJ | 13.03 pJ | at most 20 pJ (stretch, tt) | extracted line |
-| PRBS7 symbol errors at 2.4 GBd | not measured | | | 0 (stretch, tt) | extracted line |
-| CPU time of the lane's transient | 483 s | 485 s | 632 s | 7 minutes (budget) | extracted line |
-| shortest and longest tap delay, −40 and 105 °C | shortest 357.5 ps (105 °C) | longest 473.8 ps (105 °C) | | 355 to 395 ps | extracted line |
-| largest tap-to-tap spread, 10 mismatch samples | 50.6 ps | | | at most 25 ps | extracted line |
-| main cursor at the summing node | 24.1 mV | | | 45 mV (budget, tt) | model |
-| model eye height at an estimated 1e-6 | −3.72 mV | | | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.19 UI | | | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 16.5 % | 137.7 % | 5.5 % | at most 20 % | model and extracted line |
+| integrated noise at the summing node, 10 MHz to 2 GHz | 1.65 mV | 1.46 mV | 1.64 mV | at most 2 mV | extracted line |
+| supply current of the slice | 25.2 mA | 22.4 mA | 28.4 mA | | extracted line |
+| supply energy per bit | 11.34 pJ | 9.55 pJ | 13.40 pJ | at most 20 pJ (stretch, tt) | extracted line |
+| PRBS7 symbol errors at 2.4 GBd | 0 of 136 | | | 0 (stretch, tt) | extracted line |
+| CPU time of the lane's transient | 435 s | 409 s | 505 s | 7 minutes (budget) | extracted line |
+| shortest and longest tap delay, −40 and 105 °C | 369.6 to 383.3 ps | 367.7 to 385.8 ps, rerun | 371.4 to 382.5 ps | 355 to 395 ps | extracted line |
+| largest tap-to-tap spread, 10 mismatch samples | 15.4 ps | | | at most 25 ps | extracted line |
+| main cursor at the summing node | 22.1 mV | 21.3 mV | 27.6 mV | 45 mV (budget, tt) | model |
+| model eye height at an estimated 1e-6 | −9.38 mV | −8.08 mV | −2.70 mV | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.19 UI | −0.19 UI | −0.19 UI | at least 0.01 UI (tt) | model |
+| model against lane, worst sub-eye height | 12.0 % | 114.7 % | 6.8 % | at most 20 % | model and extracted line |
 | logic bench, failed checks in 7 cases | 0 | | | 0 | Icarus |
-| channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`) |
+| output bits unknown after reset | 0 | | | 0 | Icarus |
+| channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`, not rerun) |
+
+The delay cell is judged alone by the bench `delay_cell`, on its
+schematic, at each corner and at −40 and 105 °C. The next table gives the
+worst of the three temperatures from the same run.
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| highest gain, DC to 1.2 GHz | 0.86 dB | 1.43 dB | 0.55 dB | at most 1 dB | schematic |
+| lowest gain, DC to 1.2 GHz | −6.22 dB | −4.57 dB | −6.27 dB | at least −1 dB | schematic |
+| filtered-node level less input common mode | 18.8 mV | 26.2 mV | −21.5 mV | within ±20 mV | schematic |
+| compression at ±250 mV, DC and 1 GHz | 11.4 % | 17.0 % | 7.5 % | at most 2 % | schematic |
+| least Vds − Vdsat of tails and sources | 85.8 mV | −35.3 mV | 147.7 mV | at least 50 mV | schematic |
+| current of one cell | 2.76 mA | 2.21 mA | 3.45 mA | | schematic |
+
+The logic's routed flow is the bench `flow` of the same run, and the next
+table gives its six figures. Synthesis gives 10,106 cells.
+
+| figure | value | limit | source |
+|---|---|---|---|
+| worst setup slack, slow corner | 0.207 ns | at least 0 | OpenROAD |
+| worst hold slack, slow corner | 0.197 ns | at least 0 | OpenROAD |
+| worst setup slack, fast corner | 2.055 ns | at least 0 | OpenROAD |
+| worst hold slack, fast corner | 0.100 ns | at least 0 | OpenROAD |
+| detailed-route violations | 0 | 0 | OpenROAD |
+| antenna violations | 0 | 0 | OpenROAD |
 
 The drawn line itself is judged alone by `signoff/delay_line.toml`. The
-table gives its figures from the same run.
+last table gives its figures from the release run of commit 8b780c2
+(`signoff run signoff/delay_line.toml --release`).
 
 | figure | value | limit | source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | clean | clean | layout |
-| LVS against the schematic, 150 devices | match | match | layout |
-| area | 34,686 um² | | extracted |
-| wiring capacitance | 2,505 fF | | extracted |
-| largest distance of a tap from 375 ps, six points | 14.1 to 102.4 ps | at most 20 ps | extracted |
+| LVS against the schematic | 158 devices, match | match | layout |
+| devices | 158 | under 150 | layout |
+| area | 37,227 um² | | extracted |
+| wiring capacitance | 2,591 fF | | extracted |
+| largest distance of a tap from 375 ps, six points | 3.8 to 9.1 ps | at most 20 ps | extracted |
 
 The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
 rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
@@ -76,24 +107,39 @@ estimate. At every corner the logic's main weight rests at its full scale of
 31, because the tap's full-weight gain cannot reach the level reference
 within its current and the summing node's pole.
 
-The lane carries PRBS7 without error at tt, ss and ff on the extracted line.
-At 2.4 GBd the stretch bench gave no figure on the extracted line, because
-a clocked tap pulse had not settled to 2 % of its peak at the end of its
-record (2.3 %); on the schematic line of commit 7825227 it made no error in
-136 symbols at tt (`signoff sim signoff/crest_delay.toml lane_2g4 --corner
-tt`).
-The drawn line's filtered nodes carry 22 to 29 fF of wiring, which slows it
-beyond the reach of its bank at ss (438 ps taps at code 0), and the cell's
-output pairs still compress by 9 to 16 % at ±250 mV. Every unmet row, and
-every part of the specification not built yet, is listed with its reason in
-`signoff/pending`, which `.ci/run` prints, and `doc/attempts.rst` keeps the
-attempts made on each.
+The lane carries PRBS7 without error at tt, ss and ff on the extracted line,
+and at 2.4 GBd it made no error in 136 symbols at tt. The taps lie within
+355 to 395 ps at every corner and temperature, with the lane's bank
+at code 2 at ss where it sat at code 0 before, and its mismatch spread stays
+within 15.4 ps. Four parts stay open. The lane's worst sub-eye at ss is
+20.9 mV against 36 mV, and the model's eye at 1e-6 stays closed at every
+corner, because the main cursor of 21 to 28 mV falls short of the 45 mV
+budget (`doc/attempts.rst`, section 1). The model stands 114.7 % from the
+lane at ss, where the chain's compression shrinks the lane's eye and not
+the model's (`doc/attempts.rst`, section 2). The delay cell misses its gain, level,
+compression and headroom rows, and the pulses at tap 4 stay near 0.91
+against 0.97 (`doc/attempts.rst`, section 4). The drawn line has 158 devices against the
+specification's under 150 (`doc/attempts.rst`, section 3). Every unmet row, and every part of
+the specification not built yet, is listed with its reason in
+`signoff/pending`, which `.ci/run` prints.
+
+Each configuration was also run with `signoff run --release`. The slice,
+`signoff run signoff/crest_delay.toml --release` on commit bc45bc8, ended
+SIGNOFF FAIL, with the spec rows above open and both planted faults caught.
+In that run the delay bench's two ss points stopped on an ngspice heap
+fault (`doc/failures.rst`, note 70), so the tap-delay rows had no ss figure
+there. The delay bench was rerun at ss on commit 8b780c2, on the
+default solver and the extracted line (`signoff sim signoff/crest_delay.toml
+delay --corner ss`), and gave 367.7 to 385.8 ps, the figures of the ss
+column above. The drawn line, `signoff run signoff/delay_line.toml
+--release` on commit 8b780c2, ended SIGNOFF PASS, with its device count kept
+open in `signoff/pending` as the row `delay_line_devices`.
 
 The plots are `doc/channel_loss.png` (loss of the channel model),
 `doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`),
 `doc/training_tt.png` (weights and levels of the logic's training around the
-model at tt, from `make training`), both from the run of the table, and
-`doc/layout.png` (the drawn delay line, from `make layout-png`).
+model at tt, from `make training`), both from the release run of commit
+bc45bc8, and `doc/layout.png` (the drawn delay line, from `make layout-png`).
 
 ## 3 Use
 
