@@ -1,6 +1,6 @@
-========================
+=========================
 crest-delay design review
-========================
+=========================
 
 1. Findings of the plan review
 ==============================
