@@ -656,7 +656,7 @@ the widest eye. Not mended.
 70. Heap corruption under KLU in the delay search
 =================================================
 
-In the sign-off run of commit a49caba both ss points of the delay bench
+In the sign-off run of commit bc45bc8 both ss points of the delay bench
 stopped with ngspice aborting on a corrupted heap ("corrupted size vs.
 prev_size" and "free(): invalid next size") after several passes of the
 code search. The same decks ran to the end when rerun alone, so the fault is

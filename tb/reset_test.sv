@@ -15,60 +15,26 @@ module reset_test;
     logic [31:0] reg_write_data   = 'x;
     logic        reg_write_enable = 1'b0;
 
-    logic [5:0]  weight [5];
-    logic [7:0]  code   [7];
-    logic [31:0] word;
-    logic        word_valid;
-    logic [2:0]  state;
-    logic        cal_fail;
-    logic        trim_timeout;
-    logic        lms_timeout;
-    logic        check_timeout;
-    logic        prbs_lock;
-    logic        link_up;
-    logic [31:0] reg_read_data;
+    logic [31:0]  reg_read_data;
+    logic [127:0] probe;
 
-    rx_logic logic_under_test (
+    bench_top logic_under_test (
         .clk250           (clk250),
         .rst              (rst),
         .demux            (demux),
-        .weight_0         (weight[0]),
-        .weight_1         (weight[1]),
-        .weight_2         (weight[2]),
-        .weight_3         (weight[3]),
-        .weight_4         (weight[4]),
-        .code_even_low    (code[0]),
-        .code_even_mid    (code[1]),
-        .code_even_high   (code[2]),
-        .code_even_error  (code[3]),
-        .code_odd_low     (code[4]),
-        .code_odd_mid     (code[5]),
-        .code_odd_high    (code[6]),
-        .word             (word),
-        .word_valid       (word_valid),
-        .state            (state),
-        .cal_fail         (cal_fail),
-        .trim_timeout     (trim_timeout),
-        .lms_timeout      (lms_timeout),
-        .check_timeout    (check_timeout),
-        .prbs_lock        (prbs_lock),
-        .link_up          (link_up),
         .reg_address      (reg_address),
         .reg_write_data   (reg_write_data),
         .reg_write_enable (reg_write_enable),
-        .reg_read_data    (reg_read_data)
+        .reg_read_data    (reg_read_data),
+        .probe            (probe)
     );
 
-    localparam int WIDTH = 5*6 + 7*8 + 32 + 1 + 3 + 6 + 32;
+    localparam int WIDTH = $bits(probe) + $bits(reg_read_data);
 
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown;
 
-    assign outputs = {weight[0], weight[1], weight[2], weight[3], weight[4],
-                      code[0], code[1], code[2], code[3], code[4], code[5], code[6],
-                      word, word_valid, state,
-                      cal_fail, trim_timeout, lms_timeout, check_timeout, prbs_lock, link_up,
-                      reg_read_data};
+    assign outputs = {probe, reg_read_data};
 
     always #2 clk250 = ~clk250;
 

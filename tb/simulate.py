@@ -54,7 +54,8 @@ def run_reset_test(folder):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset_test.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
-                            str(ROOT / "tb" / "reset_test.sv"), *map(str, SOURCES)],
+                            str(ROOT / "tb" / "reset_test.sv"), str(ROOT / "tb" / "bench_top.sv"),
+                            *map(str, SOURCES)],
                            capture_output=True, text=True)
     if build.returncode:
         raise SimulationError(f"reset test did not build:\n{build.stderr}")
