@@ -135,6 +135,16 @@ column above. The drawn line, `signoff run signoff/delay_line.toml
 --release` on commit 8b780c2, ended SIGNOFF PASS, with its device count kept
 open in `signoff/pending` as the row `delay_line_devices`.
 
+Four faults are planted, each as a patch applied to a copy of the project.
+The slice's configuration catches a series slip in the slicer's DAC ladder
+(row `slicer_offset`) and an inverted sign of tap 3's update in the logic
+(row `logic_bench`), and the drawn line's configuration catches its dummy
+load left out of the layout (LVS). The fourth, the CTLE's peaking capacitor
+drawn at a tenth of its size (`tests/faults/ctle_peaking_small.patch`), has
+no row to catch it, because `model_eye_height` misses without it and no
+other model row passes at every corner, so it stands in `signoff/pending`
+as `fault_circuit_model`.
+
 The plots are `doc/channel_loss.png` (loss of the channel model),
 `doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`),
 `doc/training_tt.png` (weights and levels of the logic's training around the
