@@ -169,7 +169,8 @@ run. Runs named ``signoff sim`` are schematic runs at the corner given.
 Six rows of the project's own configuration hold the fixes of R1, R3, L1, L4
 and the second review's first case at every corner. Five read the
 ``delay_cell`` bench, which measures at the corner's temperature and at both
-ends of the range, and one reads the model bench. The table lists them.
+ends of the range, and one reads the lane bench, which measures the tap
+pulses before it runs the lane. The table lists them.
 
 .. list-table::
    :header-rows: 1
