@@ -452,8 +452,9 @@ link model picks code 12.
 The link budget at the typical corner is given in the following table, from
 the photoreceiver to the slicer. The channel's figures come from the channel
 model (``model/channel.py``, shown in ``doc/channel_loss.png``) on commit
-d150023. The block figures come from the block benches at tt on commit d150023
-(``signoff sim signoff/crest_delay.toml BENCH --corner tt``) on the schematics.
+d150023. The CTLE's figures come from its block bench at tt on commit d150023,
+and the tap's and summing node's from theirs on commit d51eb0d (``signoff sim
+signoff/crest_delay.toml BENCH --corner tt``), on the schematics.
 The slicer's figures come from its 20 mismatch samples at tt in the same kind
 of run. The delay cell, the FIR weights, the main cursor, the lane's sub-eye
 and the 1e-6 figures come from the release sign-off run of commit bc45bc8
@@ -483,14 +484,14 @@ extracted, as in the project README's results table.
      - −0.23 dB at DC, 352 ps of group delay at DC and 369 ps at 1 GHz at code 13, gain from −6.22 to +0.86 dB up to 1.2 GHz over −40 to 105 °C
      - Schematic, bench ``delay_cell``, release run of commit bc45bc8
    * - Tap transconductor
-     - Full-scale gain 0.819 into the loaded summing node, bandwidth 1.29 GHz, compression 1.30 % at ±200 mV
-     - Schematic, bench ``tap_gm``
+     - Full-scale gain 0.855 into the loaded summing node, bandwidth 1.37 GHz, compression 1.25 % at ±200 mV, 1.48 mA a tap
+     - Schematic, bench ``tap_gm`` on commit d51eb0d
    * - FIR weights
      - 2, −12, 31, −2 and 3 for taps 0 to 4, delay code 9
      - Model, logic trained around the link model, release run of commit bc45bc8
    * - Summing node
-     - Pole at 1.50 GHz with five taps, seven slicers and wiring
-     - Schematic, bench ``summer``
+     - Pole at 1.49 GHz with five taps, seven slicers and wiring, 1.44 GHz at −40 °C and 1.45 GHz at 105 °C
+     - Schematic, bench ``summer`` on commit d51eb0d
    * - Main cursor
      - 22.1 mV a unit at the summing node
      - Model, release run of commit bc45bc8
@@ -516,11 +517,12 @@ assumes. At every corner the logic's main weight rests at its full scale of 31,
 because the tap's full-weight gain cannot reach the level reference within its
 current and the summing node's pole. The width at 1e-6 is negative, so the
 model's eye is not open in time at 1e-6 at tt. The tap and summing figures
-above are those of commit d150023. The taps were changed on commit 7867e89 to
-bit switches at the input width, tails of 0.70 mA a side, a degeneration of
-0.56 kΩ and a summing load of 0.59 kΩ a side (``doc/failures.rst``, note 68,
-and ``doc/attempts.rst``, section 1), and their block benches were not rerun
-in the release run.
+above come from their block benches at tt on commit d51eb0d (``signoff sim
+signoff/crest_delay.toml tap_gm --corner tt`` and the same for ``summer``),
+after the taps were changed on commit 7867e89 to bit switches at the input
+width, tails of 0.70 mA a side, a degeneration of 0.56 kΩ and a summing load
+of 0.59 kΩ a side (``doc/failures.rst``, note 68, and ``doc/attempts.rst``,
+section 1).
 
 6. Noise
 ========
