@@ -664,3 +664,12 @@ not repeatable. Without ``option klu`` the ss and −40 °C deck gave the same
 four delays to the last digit in 48 s against 85 s, so the delay and line
 benches now keep ngspice's default solver. The lane keeps KLU for its long
 transients, where it is 1.8 times faster.
+
+71. Eye plot titled schematic on the extracted line
+===================================================
+
+The lane bench titled its eye plot "schematic" in every run, though the lane
+has simulated the extracted delay line since commit b657488. The title now
+reads the delay line's view from the head of the cell netlist, and
+``doc/eye_tt.png`` was drawn again from the lane data of the sign-off run of
+commit bc45bc8.
