@@ -5,6 +5,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/crest_delay.toml
 CORNER  ?= tt
+LAYOUT  := build/layout/delay_line.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv test lane eye model training bench channel sizing crossed signoff clean
@@ -28,20 +29,21 @@ venv: $(VENV)/.installed
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-lane: venv
+# The configuration simulates the drawn delay line, so each bench needs it
+lane: venv layout
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 eye: lane
 	cp build/signoff/crest_delay.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
 
-model: venv
+model: venv layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 training: model
 	cp build/signoff/crest_delay.sim.model/spec/model/$(CORNER)/training.png doc/training_$(CORNER).png
 
 # make bench BENCH=delay CORNER=ss
-bench: venv
+bench: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 channel: venv
@@ -50,9 +52,10 @@ channel: venv
 sizing: venv
 	$(PYTHON) model/sizing.py --corner $(CORNER)
 
-# Outside CI: block benches at crossed corners into doc/crossed_corners.rst
-crossed: venv
-	$(PYTHON) model/crossed.py
+# Outside CI: block benches and the lane at crossed corners into
+# doc/crossed_corners.rst, JOBS benches at once (make crossed JOBS=4)
+crossed: venv layout
+	$(PYTHON) model/crossed.py $(if $(JOBS),--jobs $(JOBS))
 
 signoff: venv layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -64,11 +67,13 @@ signoff: venv layout
 # ----------------------------------------------------------------------------
 .PHONY: layout layout-png
 
-layout: venv
-	$(PYTHON) layout/delay_line.py build/layout/delay_line.gds
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/delay_line.py $(VENV)/.installed
+	$(PYTHON) layout/delay_line.py $@
 
 layout-png: layout
-	klayout -b -r layout/plot.py -rd gds=build/layout/delay_line.gds \
+	klayout -b -r layout/plot.py -rd gds=$(LAYOUT) \
 	    -rd png=doc/layout.png -rd width=600
 
 clean:

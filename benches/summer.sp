@@ -66,6 +66,7 @@ let pole      = 0
 let level     = 0
 let failures  = 0
 let run       = 0
+let lowest    = 0
 
 while run lt 3
   if run eq 1
@@ -96,6 +97,12 @@ while run lt 3
     let failures = failures + 1
   end
   if run eq 0
+    let lowest = pole
+  end
+  if pole lt lowest
+    let lowest = pole
+  end
+  if run eq 0
     if pole gt 0
       echo pole_ghz = $&pole
     end
@@ -114,6 +121,9 @@ while run lt 3
     echo sum_cm_hot_v = $&level
   end
   let run = run + 1
+end
+if lowest gt 0
+  echo pole_lowest_ghz = $&lowest
 end
 echo measure_failures = $&failures
 .endc

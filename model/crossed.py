@@ -19,6 +19,11 @@ OUTPUT = "doc/crossed_corners.rst"
 BUILD  = "build/crossed"
 JOBS   = 2
 
+# The lane runs at the crossed temperature corners alone: a run costs about
+# as much as every block bench at one corner, and the passives move the
+# blocks' own figures, which their benches judge at all four.
+BENCH_CORNERS = {"lane": ("ss_cold", "ff_hot")}
+
 # ----------------------------------------------------------------------------
 # Budgets of the plan
 # ----------------------------------------------------------------------------
@@ -87,6 +92,19 @@ BUDGETS = {
         ("errors",                     None,   0,     "bench"),
     ],
     "bias": [],
+    "lane": [
+        ("prbs_errors",                None,   0,     "specification"),
+        ("symbols_checked",            127,    None,  "specification"),
+        ("subeye_height_mv",           36,     None,  "specification"),
+        ("subeye_width_ui",            0.30,   None,  "specification"),
+        ("level_ratio",                0.90,   None,  "specification"),
+        ("eye_height_1e6_mv",          1,      None,  "specification"),
+        ("eye_width_1e6_ui",           0.01,   None,  "specification"),
+        ("model_error_pct",            None,   20,    "specification"),
+        ("pulse_linearity",            0.97,   None,  "plan 6"),
+        ("tap_delay_mean_ps",          355,    395,   "plan 3"),
+        ("transient_cpu_s",            None,   420,   "plan 7"),
+    ],
 }
 
 # Judged by size, not sign
@@ -216,6 +234,8 @@ def run_one(bench, corner):
     text = done.stdout + "\n" + done.stderr
     summary = parse_figures(done.stdout, bench, corner)
     log = out / "spec" / bench / corner / "run.log"
+    if not log.exists():
+        log = log.with_name("command.log")
     figures = parse_log(log.read_text(errors="replace")) if log.exists() else {}
     result = {"bench": bench, "corner": corner, "seconds": seconds,
               "figures": figures, "reason": None}
@@ -228,9 +248,15 @@ def run_one(bench, corner):
     return result
 
 
-def run_all(benches, corners):
-    pairs = [(bench, corner) for bench in benches for corner in corners]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+def bench_corners(bench, corners):
+    return [corner for corner in corners if corner in BENCH_CORNERS.get(bench, corners)]
+
+
+def run_all(benches, corners, jobs=JOBS):
+    pairs = [(bench, corner) for bench in benches for corner in bench_corners(bench, corners)]
+    # The lane runs first, as the longest, so that it does not end the run alone
+    pairs.sort(key=lambda pair: pair[0] != "lane")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_one, bench, corner) for bench, corner in pairs]
         results = []
         for future in futures:
@@ -301,7 +327,7 @@ def block_summary(bench, rows, failed):
     return " ".join(words)
 
 
-def write_document(path, config, results, commit, changed, minutes):
+def write_document(path, config, results, commit, changed, minutes, jobs):
     corners = [c["name"] for c in config["corner"]]
     benches = [b["name"] for b in config["bench"]]
     title = "Crossed corners of crest-delay"
@@ -317,10 +343,14 @@ def write_document(path, config, results, commit, changed, minutes):
         "",
         "=" * len(title), title, "=" * len(title), "",
         "1 Scope", "=======", "",
-        f"These tables were made on commit {commit}, on the schematics of the blocks. {tree} "
-        "Each block bench ran once at each crossed corner, without mismatch samples, "
-        f"and the whole run took {minutes:.0f} minutes of wall time with two "
-        "simulations at once. The crossed corners lie outside the specification's three "
+        f"These tables were made on commit {commit}, on the schematics of the blocks and "
+        f"the extracted delay line. {tree} "
+        "Each block bench ran once at each crossed corner, without mismatch samples, and "
+        f"the transistor lane ran at {' and '.join(BENCH_CORNERS['lane'])} alone. "
+        "The lane trains around the "
+        "model at its corner before it sends PRBS7, as in sign-off. "
+        f"The whole run took {minutes:.0f} minutes of wall time with {jobs} "
+        "benches at once. The crossed corners lie outside the specification's three "
         "and gate nothing. They show where a block leans when temperature, supply or the "
         "passive devices move apart from its transistors.",
         "",
@@ -352,11 +382,12 @@ def write_document(path, config, results, commit, changed, minutes):
         heading = f"3.{number} {bench}"
         lines += [heading, "-" * len(heading), ""]
         failed = [r["corner"] for r in results if r["bench"] == bench and r["reason"]]
-        rows = block_rows(bench, corners, results)
+        ran = bench_corners(bench, corners)
+        rows = block_rows(bench, ran, results)
         lines += [f"The {bench} bench gave the figures in the following table. "
                   + block_summary(bench, rows, failed), ""]
-        lines += list_table(["figure", *corners, "budget", "met"], rows,
-                            [28, *[14] * len(corners), 18, 16])
+        lines += list_table(["figure", *ran, "budget", "met"], rows,
+                            [28, *[14] * len(ran), 18, 16])
         lines.append("")
     pathlib.Path(path).write_text("\n".join(lines))
 
@@ -378,6 +409,7 @@ def main():
     parser.add_argument("--bench", action="append", help="these benches alone")
     parser.add_argument("--output", default=OUTPUT)
     parser.add_argument("--commit", help="the commit of an exported tree that has no .git")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="benches at once")
     args = parser.parse_args()
 
     config = tomllib.loads((ROOT / CONFIG).read_text())
@@ -391,9 +423,9 @@ def main():
     changed = changed_design_files()
 
     start = time.monotonic()
-    results = run_all(benches, corners)
+    results = run_all(benches, corners, args.jobs)
     minutes = (time.monotonic() - start)/60
-    write_document(ROOT / args.output, config, results, commit, changed, minutes)
+    write_document(ROOT / args.output, config, results, commit, changed, minutes, args.jobs)
     failed = sum(1 for r in results if r["reason"])
     print(f"{len(results)} runs, {failed} failed, {minutes:.1f} min; wrote {args.output}")
 

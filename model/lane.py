@@ -33,9 +33,9 @@ REFERENCE   = 20e-6       # bench reference current into the bias block
 TAP_DELAY   = pulses.TAP_SPACING  # tap spacing the delay code is trimmed to
 WORKERS     = 3           # ngspice runs at once inside one bench run
 
-# KLU runs the lane's transients about 1.8 times faster than the default solver
-# with the same waveforms; operating points keep the default, as KLU can fail there.
-TRANSIENT_OPTIONS = ".options klu"
+# Keep the default solver. Under KLU the trim transients stalled at ss with
+# -40 C and at ff with 105 C and 1.71 V, with steps near 0.18 ps (note 72).
+TRANSIENT_OPTIONS = ""
 
 # Bias outputs of `bias` by block, and each block's bias pins in port order
 BIAS_PINS = {
@@ -445,6 +445,8 @@ RESET_END   = 4e-9        # demux reset released
 LANE_TAIL   = 9e-9        # last words out of the demux, one word spare
 LANE_STEP   = 5e-12
 MAX_LATENCY = 24          # symbols
+WORD_PERIOD = 8 * UI      # clk250, four even and four odd symbols a word
+WORD_JITTER = 0.05        # largest spacing error of its falls, of a period
 MODEL_FLOOR = 0.1e-3      # least lane sub-eye the model's error is taken against, volts
 
 
@@ -487,6 +489,15 @@ def received_symbols(corner, time, clock, outputs):
     falling = falling[time[falling] > RESET_END]
     if falling.size < 4:
         raise RuntimeError(f"clk250 fell {falling.size} times after reset")
+    # Refuse a word clock that skipped or doubled an edge: the reading would
+    # drop or repeat eight symbols, which the latency search then hides.
+    spacing = np.diff(time[falling])
+    uneven = np.abs(spacing - WORD_PERIOD) > WORD_JITTER * WORD_PERIOD
+    if np.any(uneven):
+        first = int(np.argmax(uneven))
+        raise RuntimeError(f"clk250 falls are not evenly spaced: {spacing[first] * 1e9:.3f} ns "
+                           f"after the fall at {time[falling][first] * 1e9:.3f} ns, "
+                           f"against {WORD_PERIOD * 1e9:.3f} ns")
     stream = []
     for index in falling:
         word = [outputs[k][index] > threshold for k in range(28)]

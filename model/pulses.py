@@ -43,9 +43,15 @@ PAM4_LEVELS = (-3.0, -1.0, 1.0, 3.0)
 
 # A pulse must have settled to this fraction of its peak at the first and
 # last sample of its record, since the cursors beyond it are taken as zero.
-# The channel's pulse at the pads falls to 0.35 % of its peak 4 ns after it,
-# and a lane tap pulse is recorded from 1 ns before its symbol to 7 ns after.
+# Its tail must also stay within the bound over the record's last nanosecond,
+# taken as the cursors of that nanosecond summed and averaged over the phase:
+# a slow tail just inside the bound at the last sample otherwise makes the eye
+# depend on where the record stops. The average keeps a clocked slicer's
+# kickback, a few picoseconds wide, from deciding. The channel's pulse at the
+# pads falls to 0.35 % of its peak 4 ns after it, and a lane tap pulse is
+# recorded from 1 ns before its symbol to 7 ns after.
 SETTLED     = 0.02
+SETTLE_SPAN = 1e-9        # seconds at each end of the record
 
 
 # ----------------------------------------------------------------------------
@@ -146,13 +152,14 @@ def check_taps(tap_pulses):
             raise ValueError("tap pulses must be Waveform objects")
     first = tap_pulses[0]
     for pulse in tap_pulses[1:]:
-        if (pulse.volts.size != first.volts.size or not np.isclose(pulse.step, first.step)
+        if (pulse.volts.size != first.volts.size
+                or not np.isclose(pulse.step, first.step, rtol=1e-6, atol=0)
                 or not np.isclose(pulse.start, first.start, rtol=0, atol=1e-3 * first.step)):
             raise ValueError("tap pulses must share one time grid")
     return list(tap_pulses)
 
 
-def check_settled(pulse):
+def check_settled(pulse, ui=UI):
     """Refuses a pulse whose record starts or ends before it has settled."""
     if not isinstance(pulse, Waveform):
         raise ValueError("expected a Waveform pulse")
@@ -164,6 +171,14 @@ def check_settled(pulse):
                              f"{value * 1e3:.3g} mV at {time * 1e12:.0f} ps is "
                              f"{abs(value) / peak:.1%} of its {peak * 1e3:.3g} mV peak, "
                              f"more than {SETTLED:.0%}")
+    span = min(pulse.volts.size, int(round(SETTLE_SPAN / pulse.step)))
+    tail = float(np.abs(pulse.volts[-span:]).mean()) * span * pulse.step / ui
+    if tail > SETTLED * peak:
+        raise ValueError(f"pulse has not settled at the end of its record: its cursors "
+                         f"over the last {span * pulse.step * 1e9:.3g} ns sum to "
+                         f"{tail * 1e3:.3g} mV on average over the phase, "
+                         f"{tail / peak:.1%} of its {peak * 1e3:.3g} mV peak, "
+                         f"more than {SETTLED:.0%}")
     return pulse
 
 

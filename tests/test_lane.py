@@ -115,6 +115,22 @@ def test_received_symbols_count_a_bubble():
     assert received[0] == 1
 
 
+@pytest.mark.parametrize("fault", ["missing", "extra"])
+def test_received_symbols_refuse_an_uneven_word_clock(fault):
+    symbols = [-3, -1, 1, 3, 3, 1, -1, -3] * 8
+    time, clock, outputs = synthetic_words(symbols, Corner.vdd)
+    if fault == "missing":
+        clock[5] = Corner.vdd
+    else:
+        time = np.insert(time, 4, time[3] + 1e-9)
+        clock = np.insert(clock, 4, 0.0)
+        clock = np.insert(clock, 4, Corner.vdd)
+        time = np.insert(time, 4, time[3] + 0.5e-9)
+        outputs = [np.insert(np.insert(column, 4, column[3]), 4, column[3]) for column in outputs]
+    with pytest.raises(RuntimeError, match="not evenly spaced"):
+        lane.received_symbols(Corner, time, clock, outputs)
+
+
 def test_received_symbols_need_clock_edges():
     time = np.linspace(0, 50e-9, 100)
     clock = np.zeros_like(time)

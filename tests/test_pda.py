@@ -11,7 +11,9 @@ STEP = 5e-12
 
 
 def cursor_pulse(values, first):
-    """Piecewise-linear pulse through baud-spaced cursor values (V)."""
+    """Piecewise-linear pulse through baud-spaced cursor values (V), then a
+    settled nanosecond of zero cursors."""
+    values = list(values) + [0.0] * int(np.ceil(pulses.SETTLE_SPAN / UI))
     time = (first + np.arange(len(values))) * UI
     grid = np.arange(time[0], time[-1] + 1e-15, STEP)
     return Waveform(np.interp(grid, time, values), STEP, time[0])

@@ -66,25 +66,25 @@ def test_cursors_and_peak():
 # Superposition on symbols
 # ----------------------------------------------------------------------------
 def test_waveform_matches_hand_sum():
-    pulse = Waveform([0.0, 1e-3, 0.5e-3, 0.0], STEP)
+    pulse = Waveform([0.0, 1e-3, 0.5e-3, 0.0, 0.0, 0.0, 0.0, 0.0], STEP)
     wave  = pulses.waveform(pulse, [1, -3, 3])
     # y = p(t) - 3 p(t - T) + 3 p(t - 2T), T two samples
-    expected = np.array([0, 1, 0.5, -3, -1.5, 3, 1.5, 0]) * 1e-3
+    expected = np.array([0, 1, 0.5, -3, -1.5, 3, 1.5, 0, 0, 0, 0, 0]) * 1e-3
     assert np.allclose(wave.volts, expected, rtol=0, atol=1e-15)
 
 
 def test_waveform_off_grid_matches_hand_sum():
-    pulse = Waveform([0.0, 1e-3, 0.0, 0.0, 0.0], 200e-12)
+    pulse = Waveform([0.0, 1e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], 200e-12)
     wave  = pulses.waveform(pulse, [1, -1])
     # second pulse peaks at 700 ps: samples at 600 and 800 ps read half of it
-    expected = np.array([0, 1, 0, -0.5, -0.5, 0, 0, 0]) * 1e-3
+    expected = np.array([0, 1, 0, -0.5, -0.5, 0, 0, 0, 0, 0, 0]) * 1e-3
     assert np.allclose(wave.volts, expected, rtol=0, atol=1e-15)
 
 
 def test_samples_match_waveform_at_phase():
     rng     = np.random.default_rng(3)
     symbols = rng.choice([-3, -1, 1, 3], 40)
-    time    = np.arange(0, 4 * UI, 50e-12)
+    time    = np.arange(0, 7 * UI, 50e-12)
     pulse   = Waveform(np.exp(-0.5 * ((time - 1.2 * UI) / (0.4 * UI)) ** 2) * 40e-3, 50e-12)
     phase   = 1.2 * UI
     wave    = pulses.waveform(pulse, symbols)
@@ -94,7 +94,7 @@ def test_samples_match_waveform_at_phase():
 
 def test_periodic_samples_wrap():
     time   = np.arange(-2, 3) * UI
-    pulse  = Waveform(np.interp(np.arange(-2 * UI, 2 * UI + 1e-15, 50e-12), time, [0, 0.2, 1.0, 0.3, 0]),
+    pulse  = Waveform(np.interp(np.arange(-2 * UI, 4 * UI + 1e-15, 50e-12), time, [0, 0.2, 1.0, 0.3, 0]),
                       50e-12, -2 * UI)
     y = pulses.samples(pulse, [1, 3, -1], 0.0, periodic=True)
     # y_n = 0.2 a_(n+1) + a_n + 0.3 a_(n-1), indices modulo 3
@@ -130,6 +130,13 @@ def test_taps_on_different_grids_rejected():
         pulses.combine(taps, [0, 0, 31, 0, 0])
     with pytest.raises(ValueError):
         pulses.combine([], [])
+
+
+def test_taps_on_different_steps_rejected():
+    taps = [Waveform(np.zeros(40), 5e-12) for _ in range(5)]
+    taps[1] = Waveform(np.zeros(40), 10e-12)
+    with pytest.raises(ValueError, match="one time grid"):
+        pulses.combine(taps, [0, -3, 31, 0, 0])
 
 
 @pytest.mark.parametrize("symbols", [[], [1, 2, 3], [1, np.nan], [[1, 3], [3, 1]]])
@@ -200,3 +207,16 @@ def test_channel_pulse_cut_after_its_peak_is_refused():
         pulses.cursors(channel_pulse(1e-9, peak + 1.5 * UI), peak)
     with pytest.raises(ValueError, match="not settled at the start"):
         pulses.cursors(channel_pulse(-peak + 0.5 * UI, 7e-9), peak)
+
+
+@pytest.mark.parametrize("end", [7e-9, 14e-9, 28e-9])
+def test_pulse_with_a_slow_tail_is_refused(end):
+    # a tail held at 1.9 % of the peak passes a check of the last sample
+    # alone, while its summed cursors make the eye depend on the record's end
+    pulse = channel_pulse(1e-9, end)
+    tail  = pulse.time > pulses.peak_time(pulse) + 2 * UI
+    volts = np.where(tail, np.maximum(pulse.volts, 0.019 * pulse.volts.max()), pulse.volts)
+    slow  = Waveform(volts, pulse.step, pulse.start)
+    assert abs(slow.volts[-1]) < pulses.SETTLED * np.abs(slow.volts).max()
+    with pytest.raises(ValueError, match="not settled at the end"):
+        pulses.cursors(slow, pulses.peak_time(slow))
