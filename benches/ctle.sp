@@ -330,8 +330,8 @@ alter vcmsrc dc = $cmnominal
 option reltol=1e-3 vntol=1e-6
 
 * step through pads and termination, 400 mV differential, 80 ps 20-80 percent
-* KLU for the transients, which the default solver takes many minutes over
-option klu
+* Keep the default solver: under KLU the PRBS transient did not finish in
+* 30 minutes at ff with 105 C, and at tt it was no faster (note 72)
 tran 2p 4n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)

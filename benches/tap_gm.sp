@@ -157,6 +157,8 @@ while const.k lt 63
   ac lin 1 1meg 1meg
   let const.gain[const.k] = real((v(sump) - v(sumn))/(v(inp) - v(inn)))
   let const.k = const.k + 1
+  * Drop the sweep's plots as it goes: kept, its 126 analyses held 4 GB (note 76)
+  destroy all
 end
 
 let const.lsb = (const.gain[62] - const.gain[0])/62

@@ -163,14 +163,96 @@ run. Runs named ``signoff sim`` are schematic runs at the corner given.
      - Not met. At 7.42 mA for the five taps at tt (commit 7867e89, design failures, note 68), 2 % compression at ±200 mV and a 1.3 GHz pole with seven slicers on the node, the full-weight tap gain is bounded near 1.25 at tt, below what 45 mV a unit needs.
      - The model bench prints ``main_cursor_mv``: 22.1 mV at tt on the extracted line in the release sign-off run of commit bc45bc8, with the main weight at 31. Rows ``model_eye_height`` (−9.38 mV) and ``model_eye_width`` (−0.19 UI) at tt are open. A larger summing load opened the height at tt but lost the link at ss, and the trained side taps decide the eye more than the taps' gain (``doc/attempts.rst``, section 1, and design failures, note 69).
 
-4. Project rows
+4. Findings of the built lane's review
+======================================
+
+The built lane was reviewed again once every part of the specification stood.
+The review reran CI on a clean clone, read the blocks, re-scored the typical
+corner's tap pulses in the model and fed the measurements inputs that their
+tests did not name. The table keeps each finding with its fix and the test or
+run that must show it, marked run with the run named, or not yet run. The
+measuring run is ``.ci/run`` in a clean clone of commit @MEASURE@ with an
+empty HOME, on 8 cores that also carried other simulations for part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - B1
+     - The margin is bounded by the line's signal-to-noise ratio. The main cursor of 22.1 mV a unit left the model's 1e-6 eye at −9.38 mV and −0.19 UI at tt, and the line gives 86 % of the summing node's noise.
+     - Serious
+     - Not built yet. Plan section 8 sets the budget on the line's signal-to-noise ratio, with line current, the main tap's position and equalisation as the levers.
+     - Not yet run for the fix. The rows ``model_eye_height`` and ``model_eye_width`` and the model bench's ``main_cursor_mv`` ran in the measuring run: @B1@.
+   * - B2
+     - The slow corner loses 41 % of its sub-eye to compression, and one gyrator tail keeps −35 mV of Vds − Vdsat at ss and −40 °C.
+     - Serious
+     - Not built yet. The cell's linear range and headroom are to hold at ss within the device count (plan sections 3 and 8).
+     - Not yet run for the fix. The rows ``subeye_height``, ``model_agreement``, ``cell_compression``, ``tail_headroom`` and ``pulse_linearity`` ran in the measuring run and stay open: @B2@.
+   * - B3
+     - The training leaves height behind. Weights one code from the trained ones gave −1.69 mV at 1e-6 at tt against −9.38 mV, and at ss with a 0.62 kohm summing load the loop never brought the link up.
+     - Serious
+     - Not built yet. Plan section 5 keeps the one sign-sign loop and sets its cursor map, steps and hand-over.
+     - Not yet run. The test that scores the logic's weights against the best within two codes, and the logic-bench case on the pulses that lost the link, are not written yet.
+   * - B4
+     - A clean clone's ``.ci/run`` ended SIGNOFF FAIL after 77 minutes on 8 cores. The flow bench was stopped at its 20-minute time-out and ``lane_2g4`` ended near its 40-minute one.
+     - Serious
+     - Every bench's ``minutes`` is at least twice its time in the measuring run and names that run, and ``.ci/run`` runs both configurations at once (design failures, note 74).
+     - Run in the measuring run: @B4@.
+   * - B5
+     - The lane's demux reading took a word clock with one edge missing, ``pulses.combine`` combined a 10 ps tap with 5 ps taps, and the settling check passed a tail held at 1.9 % of the peak.
+     - Serious
+     - The reading refuses word-clock falls that are not one period apart, tap steps must agree to one part in a million, and the cursors of the record's last nanosecond are summed against the settling bound (design failures, note 73).
+     - ``test_received_symbols_refuse_an_uneven_word_clock`` in ``tests/test_lane.py``, ``test_taps_on_different_steps_rejected`` and ``test_pulse_with_a_slow_tail_is_refused`` in ``tests/test_pulses.py``. Run in ``make test`` in the measuring run.
+   * - B6
+     - The CTLE, tap and summing-load benches never ran in CI, so the budgets that the margin rests on could move without a failure.
+     - Serious
+     - Project rows ``summing_pole``, ``tap_compression`` and ``ctle_peak`` at every corner (section 5).
+     - Run in the measuring run at tt, ss and ff: @B6@.
+   * - B7
+     - The noise bench integrates to 2 GHz, leaves out the slicers' own noise and takes tt's weights and code 12 at every corner.
+     - Serious
+     - Not built yet. Plan section 8 integrates from 10 MHz to 20 GHz with the slicers' noise at each corner's trained weights and code.
+     - Not yet run. The row ``summing_noise`` still reads the bench that integrates to 2 GHz.
+   * - B8
+     - The drawn line has 158 devices against the specification's under 150, and degenerating its pairs would add about 32.
+     - Serious
+     - Not built yet. A device table that sums to at most 149 is to come before the schematic changes (plan section 8).
+     - Not yet run. The LVS device count of the drawn line is 158 in the measuring run, listed as ``delay_line_devices``.
+   * - B9
+     - The first power table of plan section 8 summed to 41 mA, with tap 3 between two cursors when the main cursor sits on tap 1, and the lane's transient took 435 to 505 CPU s against its 7-minute budget.
+     - Minor
+     - The plan's table is corrected to 38.5 mA. The cursor map for each main position belongs with B3. The lane now runs on the default solver (B11).
+     - Run for the CPU time: @B9@. The cursor map is not yet run.
+   * - B10
+     - The line bench drives the line from two behavioural sources with no source impedance.
+     - Minor
+     - Not built yet. A source with the CTLE's output resistance and capacitance whose loaded edge reproduces the recorded one.
+     - Not yet run.
+   * - B11
+     - The lane could not be simulated at ss with −40 °C or at ff with 105 °C and 1.71 V: under KLU its first trim transients ran 13 to 16 CPU minutes without finishing.
+     - Serious
+     - The lane's decks keep ngspice's default solver, which was measured to run at both crossed corners, while KLU stalled there on the lane's own deck (design failures, note 72).
+     - Run by ``make crossed JOBS=4`` on commit 041aa3a: @B11@ (``doc/crossed_corners.rst``).
+   * - B12
+     - ``make lane`` stopped on a fresh clone with an empty HOME, because the bench targets did not depend on the drawn line.
+     - Minor
+     - The ``lane``, ``model``, ``bench`` and ``crossed`` targets draw the line first, and the README says what ``make lane`` prints and why it ends in make's error while rows are pending (design failures, note 75).
+     - Run: @B12@.
+
+5. Project rows
 ===============
 
-Six rows of the project's own configuration hold the fixes of R1, R3, L1, L4
-and the second review's first case at every corner. Five read the
+Nine rows of the project's own configuration hold the fixes of R1, R3, L1, L2,
+L4, B6 and the second review's first case at every corner. Five read the
 ``delay_cell`` bench, which measures at the corner's temperature and at both
 ends of the range, and one reads the lane bench, which measures the tap
-pulses before it runs the lane. The table lists them.
+pulses before it runs the lane. The last three read the summing-load, tap and
+CTLE benches. The table lists them.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +286,15 @@ pulses before it runs the lane. The table lists them.
      - one-unit pulse against a third of the three-unit pulse at tap 4
      - at least 0.97
      - L1
+   * - ``summing_pole``
+     - pole of the loaded summing node, lowest of the corner and both temperature ends
+     - at least 1.3 GHz
+     - B6
+   * - ``tap_compression``
+     - full-scale tap gain at ±200 mV against its small-signal gain, either way
+     - within ±2 %
+     - L2, B6
+   * - ``ctle_peak``
+     - largest CTLE output on PRBS7 through the channel and pads
+     - at most 200 mV
+     - L2, B6

@@ -673,3 +673,97 @@ has simulated the extracted delay line since commit b657488. The title now
 reads the delay line's view from the head of the cell netlist, and
 ``doc/eye_tt.png`` was drawn again from the lane data of the sign-off run of
 commit bc45bc8.
+
+72. KLU stalls the lane at the crossed temperature corners
+==========================================================
+
+Under ``.options klu`` the lane bench stalled in its first delay-trim round at
+ss with −40 °C and at ff with 105 °C and 1.71 V, with time steps near 0.18 ps.
+The lane's own transient deck, cut to its first 2 ns, showed the same in the
+crossed-corner run of commit 041aa3a. On the default solver the 2 ns took 64
+CPU s at ss_cold and 55 CPU s at ff_hot. Under KLU neither deck had finished
+when both were stopped after about six minutes, and KLU's operating point at
+ss_cold needed true gmin stepping after dynamic gmin stepping failed. The
+lane, model and pulse decks now keep ngspice's default solver, on which the
+lane bench ran to its figures at both crossed corners
+(``doc/crossed_corners.rst``).
+
+The default solver costs the lane about half again as much CPU time. The
+following table gives the CPU time of the lane's 92 ns transient at each
+corner on both solvers, on the same decks (``signoff sim
+signoff/crest_delay.toml lane`` at each corner on commit 041aa3a, then the
+same lane deck rerun with ``.options klu`` added). Other simulations shared
+the machine in both runs. At tt the two solvers gave the same summing node
+within 0.19 mV over the whole record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25
+
+   * - Corner
+     - Default solver
+     - KLU
+   * - tt
+     - 923 CPU s
+     - 633 CPU s
+   * - ss
+     - 972 CPU s
+     - 557 CPU s
+   * - ff
+     - 1292 CPU s
+     - 770 CPU s
+
+The CTLE bench's PRBS transient stalled the same way under KLU at ff_hot in
+that crossed-corner run, which stopped it at its 30-minute time-out. On the
+default solver the same deck ran in 248 CPU s, and at tt it took 300 CPU s
+against 331 under KLU with the same step, rise and PRBS peak, so the CTLE
+bench now keeps the default solver too.
+
+A 12 ns profile of the tt deck on the default solver spent 90 of its 165 s
+in loading the device models and 41 s in factoring, with about five Newton
+iterations at each of its 961 time points, so a faster solver would win at
+most the factoring share.
+
+73. Three measurements that accepted bad input
+==============================================
+
+The review of the built lane fed three measurements inputs that their tests
+did not name. The lane's reading of the demux took the 250 MHz word clock's
+falling edges as they came, so a clock with one edge missing dropped eight
+symbols without a word, and the latency search hid the loss. The reading now
+refuses a clock whose falls are not one word period apart within 5 %. The
+grid check of ``pulses.combine`` compared time steps with numpy's default
+absolute tolerance of 10 ns, so a 10 ps tap was combined with 5 ps taps. Steps
+now agree to one part in a million. The settling check read the last sample
+of a pulse alone, so a tail held at 1.9 % of the peak passed, and its eye
+depended on where the record stopped. The check now also sums the cursors of
+the record's last nanosecond, averaged over the phase, against the same 2 %.
+A clocked slicer's kickback leaves spikes of up to 2.7 % of the peak in the
+last nanosecond of the ss pulses, which a check at the worst phase refused,
+so the average is taken. The lane's pulses of commit 041aa3a give at most
+1.27 % at ss and 0.85 % at tt and ff. Each input has its own case in ``make
+test``, and the synthetic pulses of the older tests now end in a settled
+nanosecond.
+
+74. Time-outs shorter than the lane's whole run
+===============================================
+
+A clean clone's ``.ci/run`` on 8 cores ended SIGNOFF FAIL in the review of the
+built lane. The flow bench, about 15 minutes alone on two threads, was
+stopped at its 20-minute time-out while the three lane benches held the
+other cores, and ``lane_2g4`` ended near its 40-minute time-out. Each
+time-out had been set from a bench's time alone on an idle machine. Every
+bench's ``minutes`` is now at least twice its time in a whole CI run, taken
+from the bench logs of the run that its comment names, and ``.ci/run`` runs
+both configurations at once so that the drawn line's checks overlap the
+lane's transients.
+
+75. The README's first command on a fresh clone
+===============================================
+
+``make lane`` on a fresh clone stopped in every row with no
+``build/layout/delay_line.gds``, because the bench targets did not depend on
+the drawn line that the configuration lists with its layout. The ``lane``,
+``model``, ``bench`` and ``crossed`` targets now draw the line first, and the
+README says what ``make lane`` prints and why it ends in make's error while
+rows of the lane stand in ``signoff/pending``.

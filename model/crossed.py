@@ -147,7 +147,9 @@ def parse_log(text):
     return figures
 
 
-ERROR = re.compile(r"error|fail|not found|cannot|can't|abort|timestep|singular", re.I)
+# Whole words, so that a figure such as output_cm_error_mv is not taken for one
+ERROR = re.compile(r"\b(error|fail|failed|not found|cannot|can't|abort|aborted|timestep|"
+                   r"singular|time-out|timed out)\b", re.I)
 
 
 def failure_reason(text, returncode):
@@ -232,6 +234,7 @@ def run_one(bench, corner):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
     text = done.stdout + "\n" + done.stderr
+    (out / "signoff.log").write_text(text)
     summary = parse_figures(done.stdout, bench, corner)
     log = out / "spec" / bench / corner / "run.log"
     if not log.exists():

@@ -112,6 +112,13 @@ def test_failure_reason_keeps_error_lines():
     assert "measure kick1 failed" in reason
 
 
+def test_failure_reason_skips_a_figure_named_error():
+    text = "output_cm_error_mv = -13.4\nctle ff_hot: the run timed out after 30 minutes\n"
+    reason = crossed.failure_reason(text, 1)
+    assert "timed out" in reason
+    assert "output_cm_error_mv" not in reason
+
+
 def test_failure_reason_is_short():
     reason = crossed.failure_reason("error " * 200, 2)
     assert len(reason) <= 240

@@ -164,8 +164,17 @@ environment in `.venv` first.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the transistor lane at the typical corner (`signoff sim`) |
+| `make lane` | draws the delay line, then runs the transistor lane at the typical corner (`signoff sim`) |
 | `make test` | runs the tests (`pytest`) |
+
+`make lane` prints one summary line of the lane's figures, then a line for
+each row that reads the lane bench, saying whether the row is met and by what
+figure. It takes about @LANE_MINUTES@ minutes on an idle 8-core machine, of which
+the lane's 92 ns transient on ngspice's default solver is about 15. The
+command ends in make's error whenever a row misses, and two rows of the lane,
+`subeye_height` and `pulse_linearity`, miss at the typical corner and stand in
+`signoff/pending` with their reasons. Only `signoff run` reads that list, so
+the error of `make lane` then says no more than that those rows are still open.
 
 The table lists the other targets.
 
@@ -177,14 +186,17 @@ The table lists the other targets.
 | `make channel` | writes `benches/channel.sp` and `doc/channel_loss.png` from the channel model |
 | `make sizing` | prints the gm/ID and all-pass delay tables |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
-| `make crossed` | block benches at crossed corners, into `doc/crossed_corners.rst` (outside CI) |
+| `make crossed JOBS=4` | block benches at four crossed corners and the lane at two, into `doc/crossed_corners.rst` (outside CI) |
 | `make layout` | draws the delay line into `build/layout/delay_line.gds` with gdstk |
 | `make layout-png` | the layout, then `doc/layout.png` from it with KLayout |
 
 Continuous integration runs `.ci/run`, which installs what it uses, runs
-`make test`, draws the delay line and ends with `signoff run` on each
-configuration in `signoff/`: `crest_delay.toml` for the lane and
-`delay_line.toml` for the drawn line.
+`make test`, draws the delay line, prints `signoff/pending` and ends with
+`signoff run` on each configuration in `signoff/`: `crest_delay.toml` for the
+lane and `delay_line.toml` for the drawn line. The two runs start together and
+each log is printed whole when its run ends. Each bench's time-out in the
+configurations is at least twice its time in a whole CI run, and its comment
+names the run that set it.
 
 ## 4 Repository
 
