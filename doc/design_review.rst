@@ -171,7 +171,7 @@ The review reran CI on a clean clone, read the blocks, re-scored the typical
 corner's tap pulses in the model and fed the measurements inputs that their
 tests did not name. The table keeps each finding with its fix and the test or
 run that must show it, marked run with the run named, or not yet run. The
-measuring run is ``.ci/run`` in a clean clone of commit @MEASURE@ with an
+measuring run is ``.ci/run`` in a clean clone of commit 2a3113a with an
 empty HOME, on 8 cores that also carried other simulations for part of it.
 
 .. list-table::
@@ -187,12 +187,12 @@ empty HOME, on 8 cores that also carried other simulations for part of it.
      - The margin is bounded by the line's signal-to-noise ratio. The main cursor of 22.1 mV a unit left the model's 1e-6 eye at −9.38 mV and −0.19 UI at tt, and the line gives 86 % of the summing node's noise.
      - Serious
      - Not built yet. Plan section 8 sets the budget on the line's signal-to-noise ratio, with line current, the main tap's position and equalisation as the levers.
-     - Not yet run for the fix. The rows ``model_eye_height`` and ``model_eye_width`` and the model bench's ``main_cursor_mv`` ran in the measuring run: @B1@.
+     - Not yet run for the fix. The rows ``model_eye_height`` and ``model_eye_width`` and the model bench's ``main_cursor_mv`` ran in the measuring run: the main cursor is 22.3 mV a unit at tt, and the model's eye at 1e-6 is −6.55 mV and −0.19 UI, so both rows stay open.
    * - B2
      - The slow corner loses 41 % of its sub-eye to compression, and one gyrator tail keeps −35 mV of Vds − Vdsat at ss and −40 °C.
      - Serious
      - Not built yet. The cell's linear range and headroom are to hold at ss within the device count (plan sections 3 and 8).
-     - Not yet run for the fix. The rows ``subeye_height``, ``model_agreement``, ``cell_compression``, ``tail_headroom`` and ``pulse_linearity`` ran in the measuring run and stay open: @B2@.
+     - Not yet run for the fix. The rows ``subeye_height``, ``model_agreement``, ``cell_compression``, ``tail_headroom`` and ``pulse_linearity`` ran in the measuring run and stay open: the ss sub-eye is 20.1 mV against 36 mV, the model stands 29.9 % from the lane at ss, the cell compresses up to 17.0 %, its second gyrator tail keeps −35.3 mV at ss and −40 °C, and the pulse linearity is 0.911 to 0.922.
    * - B3
      - The training leaves height behind. Weights one code from the trained ones gave −1.69 mV at 1e-6 at tt against −9.38 mV, and at ss with a 0.62 kohm summing load the loop never brought the link up.
      - Serious
@@ -202,7 +202,7 @@ empty HOME, on 8 cores that also carried other simulations for part of it.
      - A clean clone's ``.ci/run`` ended SIGNOFF FAIL after 77 minutes on 8 cores. The flow bench was stopped at its 20-minute time-out and ``lane_2g4`` ended near its 40-minute one.
      - Serious
      - Every bench's ``minutes`` is at least twice its time in the measuring run and names that run, and ``.ci/run`` runs both configurations at once (design failures, note 74).
-     - Run in the measuring run: @B4@.
+     - Run in the measuring run: it ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line after 69 minutes, with the longest runs 54.8 minutes for the lane at ff, 26.6 for the flow and 14.7 for the model, and ``lane_2g4``, a stretch bench that gates nothing, stopped at its former 40-minute time-out. The present time-outs were set from it. A clean-clone run with them is not recorded here.
    * - B5
      - The lane's demux reading took a word clock with one edge missing, ``pulses.combine`` combined a 10 ps tap with 5 ps taps, and the settling check passed a tail held at 1.9 % of the peak.
      - Serious
@@ -212,7 +212,7 @@ empty HOME, on 8 cores that also carried other simulations for part of it.
      - The CTLE, tap and summing-load benches never ran in CI, so the budgets that the margin rests on could move without a failure.
      - Serious
      - Project rows ``summing_pole``, ``tap_compression`` and ``ctle_peak`` at every corner (section 5).
-     - Run in the measuring run at tt, ss and ff: @B6@.
+     - Run in the measuring run at tt, ss and ff: the pole is 1.44, 1.35 and 1.41 GHz, the compression 1.25, 1.12 and 1.78 % and the CTLE's peak 154.8, 189.8 and 133.9 mV at tt, ss and ff, so the three rows are met.
    * - B7
      - The noise bench integrates to 2 GHz, leaves out the slicers' own noise and takes tt's weights and code 12 at every corner.
      - Serious
@@ -227,7 +227,7 @@ empty HOME, on 8 cores that also carried other simulations for part of it.
      - The first power table of plan section 8 summed to 41 mA, with tap 3 between two cursors when the main cursor sits on tap 1, and the lane's transient took 435 to 505 CPU s against its 7-minute budget.
      - Minor
      - The plan's table is corrected to 38.5 mA. The cursor map for each main position belongs with B3. The lane now runs on the default solver (B11).
-     - Run for the CPU time: @B9@. The cursor map is not yet run.
+     - Run for the CPU time: the lane's transient took 1113, 1053 and 1357 CPU s at tt, ss and ff in the measuring run on the default solver, against the 7-minute budget, which stays missed (design failures, note 72). The cursor map is not yet run.
    * - B10
      - The line bench drives the line from two behavioural sources with no source impedance.
      - Minor
@@ -237,7 +237,7 @@ empty HOME, on 8 cores that also carried other simulations for part of it.
      - The lane could not be simulated at ss with −40 °C or at ff with 105 °C and 1.71 V: under KLU its first trim transients ran 13 to 16 CPU minutes without finishing.
      - Serious
      - The lane's decks keep ngspice's default solver, which was measured to run at both crossed corners, while KLU stalled there on the lane's own deck (design failures, note 72).
-     - Run by ``make crossed JOBS=4`` on commit 041aa3a: @B11@ (``doc/crossed_corners.rst``).
+     - Run by ``make crossed JOBS=4`` on commit 041aa3a: the lane ran to its figures at both crossed corners on the default solver, but made 1 error in 136 symbols at ss_cold with a pulse linearity of 0.63, and 70 errors at ff_hot, where the main cursor fell to 6.4 mV and the logic did not bring the link up (``doc/crossed_corners.rst``).
    * - B12
      - ``make lane`` stopped on a fresh clone with an empty HOME, because the bench targets did not depend on the drawn line.
      - Minor

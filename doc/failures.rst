@@ -767,3 +767,18 @@ the drawn line that the configuration lists with its layout. The ``lane``,
 ``model``, ``bench`` and ``crossed`` targets now draw the line first, and the
 README says what ``make lane`` prints and why it ends in make's error while
 rows of the lane stand in ``signoff/pending``.
+
+76. Tap bench killed for memory
+===============================
+
+In the crossed-corner run of commit 041aa3a the tap bench's run at ss_rc_low
+ended without figures. The kernel had killed its ngspice for want of memory,
+at 4.0 GB resident, while the lanes and other benches filled the machine. The
+bench's code sweep runs 63 operating points and 63 AC points, and ngspice
+kept every plot of the sweep. The sweep now destroys its plots as it goes,
+which lowered the bench's peak from 4.07 to 0.83 GB and its time from 182 to
+112 s at tt with the same figures (``signoff sim signoff/crest_delay.toml
+tap_gm --corner tt``, before and after). Run alone afterwards, the bench at
+ss_rc_low gave its figures. The tap bench runs in CI since the row
+``tap_compression`` reads it, so the fix also keeps CI's three tap runs from
+filling the memory beside the lanes.

@@ -50,8 +50,8 @@ xkick    pgm    kick   vss    vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5
 * ----------------------------------------------------------------------------
 * Constant-I*R loop
 * ----------------------------------------------------------------------------
-* The divider is res_high_po: the voltage term of res_xhigh_po overflows in
-* the operating point that KLU starts the lane's transients from.
+* The divider is res_high_po: the voltage term of res_xhigh_po overflowed in
+* the lane's operating point under KLU (note 27).
 xdivtop0 vdd    div1   vss            sky130_fd_pr__res_high_po_0p35 l=30.8                                                           $ 9 of 13 units, 31 k each
 xdivtop1 div1   div2   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
 xdivtop2 div2   div3   vss            sky130_fd_pr__res_high_po_0p35 l=30.8

@@ -13,8 +13,8 @@ xlegn    inn    vcm    vss            sky130_fd_pr__res_high_po    w=20    l=1.6
 * ----------------------------------------------------------------------------
 * Centre-tap divider
 * ----------------------------------------------------------------------------
-* The divider is res_high_po: the voltage term of res_xhigh_po overflows in
-* the operating point that KLU starts the lane's transients from.
+* The divider is res_high_po: the voltage term of res_xhigh_po overflowed in
+* the lane's operating point under KLU (note 27).
 xdivtop0 vdd    div1   vss            sky130_fd_pr__res_high_po_0p35 l=30.8          $ 4 of 13 units, 31 k each
 xdivtop1 div1   div2   vss            sky130_fd_pr__res_high_po_0p35 l=30.8
 xdivtop2 div2   div3   vss            sky130_fd_pr__res_high_po_0p35 l=30.8

@@ -27,11 +27,12 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The first table gives the figures of the release sign-off run of commit
-bc45bc8 (`signoff run signoff/crest_delay.toml --release` in a clean
-clone). The delay line is simulated from its extracted layout (drawn by
-`layout/delay_line.py`, capacitances only), and every other block is its
-schematic with junction areas and estimated wire capacitors. The
+The first table gives the figures of the CI run of commit 2a3113a
+(`.ci/run` in a clean clone with an empty HOME, on 8 cores that other
+simulations shared for part of the run). The delay line is simulated from
+its extracted layout (drawn by `layout/delay_line.py`, capacitances only),
+and every other block is its schematic with junction areas and estimated
+wire capacitors. The lane's transients run on ngspice's default solver. The
 transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
 channel and compares the 136 after the settling and latency window, with
 the weights, slicer codes and sampling phase that the logic found by
@@ -41,24 +42,28 @@ error rate.
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistor lane | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | extracted line |
-| worst sub-eye height at the summing node | 28.0 mV | 20.9 mV | 37.2 mV | at least 36 mV (ss) | extracted line |
-| worst sub-eye width at the summing node | 0.41 UI | 0.36 UI | 0.43 UI | at least 0.30 UI (ss) | extracted line |
-| worst sub-eye at the sampling phase | 27.2 mV | 16.5 mV | 35.6 mV | | extracted line |
-| level-mismatch ratio | 0.992 | 0.992 | 0.986 | at least 0.90 | extracted line |
-| one-unit against three-unit pulse at tap 4 | 0.922 | 0.912 | 0.913 | at least 0.97 | extracted line |
+| worst sub-eye height at the summing node | 29.3 mV | 20.1 mV | 39.5 mV | at least 36 mV (ss) | extracted line |
+| worst sub-eye width at the summing node | 0.42 UI | 0.36 UI | 0.41 UI | at least 0.30 UI (ss) | extracted line |
+| worst sub-eye at the sampling phase | 29.0 mV | 18.2 mV | 38.7 mV | | extracted line |
+| level-mismatch ratio | 0.992 | 0.989 | 0.991 | at least 0.90 | extracted line |
+| one-unit against three-unit pulse at tap 4 | 0.922 | 0.911 | 0.913 | at least 0.97 | extracted line |
 | delay code set by the training | 9 | 2 | 23 | | extracted line |
+| trained weights, taps 0 to 4 | 3, −13, 31, −1, 2 | 2, −13, 31, 0, 5 | 2, −11, 31, 1, 0 | | extracted line |
 | slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
 | integrated noise at the summing node, 10 MHz to 2 GHz | 1.65 mV | 1.46 mV | 1.64 mV | at most 2 mV | extracted line |
-| supply current of the slice | 25.2 mA | 22.4 mA | 28.4 mA | | extracted line |
+| summing-node pole, lowest of −40, 25 and 105 °C | 1.44 GHz | 1.35 GHz | 1.41 GHz | at least 1.3 GHz | schematic |
+| tap compression at ±200 mV | 1.25 % | 1.12 % | 1.78 % | within ±2 % | schematic |
+| CTLE output peak on PRBS7 behind the channel | 154.8 mV | 189.8 mV | 133.9 mV | at most 200 mV | schematic |
+| supply current of the slice | 25.2 mA | 22.3 mA | 28.4 mA | | extracted line |
 | supply energy per bit | 11.34 pJ | 9.55 pJ | 13.40 pJ | at most 20 pJ (stretch, tt) | extracted line |
-| PRBS7 symbol errors at 2.4 GBd | 0 of 136 | | | 0 (stretch, tt) | extracted line |
-| CPU time of the lane's transient | 435 s | 409 s | 505 s | 7 minutes (budget) | extracted line |
-| shortest and longest tap delay, −40 and 105 °C | 369.6 to 383.3 ps | 367.7 to 385.8 ps, rerun | 371.4 to 382.5 ps | 355 to 395 ps | extracted line |
+| PRBS7 symbol errors at 2.4 GBd | not measured | | | 0 (stretch, tt) | extracted line |
+| CPU time of the lane's transient | 1113 s | 1053 s | 1357 s | 7 minutes (budget) | extracted line |
+| shortest and longest tap delay, −40 and 105 °C | 369.6 to 383.3 ps | 367.7 to 385.8 ps | 371.4 to 382.5 ps | 355 to 395 ps | extracted line |
 | largest tap-to-tap spread, 10 mismatch samples | 15.4 ps | | | at most 25 ps | extracted line |
-| main cursor at the summing node | 22.1 mV | 21.3 mV | 27.6 mV | 45 mV (budget, tt) | model |
-| model eye height at an estimated 1e-6 | −9.38 mV | −8.08 mV | −2.70 mV | at least 1 mV (tt) | model |
+| main cursor at the summing node | 22.3 mV | 18.4 mV | 25.9 mV | 45 mV (budget, tt) | model |
+| model eye height at an estimated 1e-6 | −6.55 mV | −11.63 mV | −4.72 mV | at least 1 mV (tt) | model |
 | model eye width at an estimated 1e-6 | −0.19 UI | −0.19 UI | −0.19 UI | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 12.0 % | 114.7 % | 6.8 % | at most 20 % | model and extracted line |
+| model against lane, worst sub-eye height | 10.9 % | 29.9 % | 0.4 % | at most 20 % | model and extracted line |
 | logic bench, failed checks in 7 cases | 0 | | | 0 | Icarus |
 | output bits unknown after reset | 0 | | | 0 | Icarus |
 | channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`, not rerun) |
@@ -88,9 +93,10 @@ table gives its six figures. Synthesis gives 10,106 cells.
 | detailed-route violations | 0 | 0 | OpenROAD |
 | antenna violations | 0 | 0 | OpenROAD |
 
-The drawn line itself is judged alone by `signoff/delay_line.toml`. The
-last table gives its figures from the release run of commit 8b780c2
-(`signoff run signoff/delay_line.toml --release`).
+The drawn line itself is judged alone by `signoff/delay_line.toml`, which
+ended SIGNOFF PASS in the same CI run. The last table gives its figures from
+the release run of commit 8b780c2 (`signoff run signoff/delay_line.toml
+--release`), and the line has not changed since.
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -107,23 +113,33 @@ estimate. At every corner the logic's main weight rests at its full scale of
 31, because the tap's full-weight gain cannot reach the level reference
 within its current and the summing node's pole.
 
-The lane carries PRBS7 without error at tt, ss and ff on the extracted line,
-and at 2.4 GBd it made no error in 136 symbols at tt. The taps lie within
-355 to 395 ps at every corner and temperature, with the lane's bank
-at code 2 at ss where it sat at code 0 before, and its mismatch spread stays
-within 15.4 ps. Four parts stay open. The lane's worst sub-eye at ss is
-20.9 mV against 36 mV, and the model's eye at 1e-6 stays closed at every
-corner, because the main cursor of 21 to 28 mV falls short of the 45 mV
-budget (`doc/attempts.rst`, section 1). The model stands 114.7 % from the
-lane at ss, where the chain's compression shrinks the lane's eye and not
-the model's (`doc/attempts.rst`, section 2). The delay cell misses its gain, level,
+The lane carries PRBS7 without error at tt, ss and ff on the extracted line.
+The 2.4 GBd stretch bench gave no figure in that run, because it was stopped
+at its former 40-minute time-out (`doc/failures.rst`, note 74). The taps lie
+within 355 to 395 ps at every corner and temperature, and the mismatch
+spread stays within 15.4 ps. The three block rows under the margin, the
+summing node's pole, the tap's compression and the CTLE's peak, are met at
+every corner. Four parts stay open. The lane's worst sub-eye at ss is 20.1 mV
+against 36 mV, and the model's eye at 1e-6 stays closed at every corner,
+because the main cursor of 18 to 26 mV falls short of the 45 mV budget
+(`doc/attempts.rst`, section 1). The model stands 29.9 % from the lane at ss,
+where the chain's compression shrinks the lane's eye and not the model's
+(`doc/attempts.rst`, section 2). The delay cell misses its gain, level,
 compression and headroom rows, and the pulses at tap 4 stay near 0.91
-against 0.97 (`doc/attempts.rst`, section 4). The drawn line has 158 devices against the
-specification's under 150 (`doc/attempts.rst`, section 3). Every unmet row, and every part of
-the specification not built yet, is listed with its reason in
-`signoff/pending`, which `.ci/run` prints.
+against 0.97 (`doc/attempts.rst`, section 4). The drawn line has 158 devices
+against the specification's under 150 (`doc/attempts.rst`, section 3).
+Every unmet row, and every part of the specification not built yet, is
+listed with its reason in `signoff/pending`, which `.ci/run` prints.
 
-Each configuration was also run with `signoff run --release`. The slice,
+The lane also ran at two crossed corners, ss with −40 °C and ff with 105 °C
+and 1.71 V, through `make crossed` on commit 041aa3a, outside CI. Both runs
+ended, but neither carried PRBS7 cleanly. At ss and −40 °C the lane made 1
+error in 136 symbols with a 0.63 pulse linearity, and at ff and 105 °C it
+made 70 errors with a main cursor of 6.4 mV, where the logic did not bring
+the link up (`doc/crossed_corners.rst`).
+
+Each configuration was also run with `signoff run --release` on earlier
+commits, with KLU on the lane's transients. The slice,
 `signoff run signoff/crest_delay.toml --release` on commit bc45bc8, ended
 SIGNOFF FAIL, with the spec rows above open and both planted faults caught.
 In that run the delay bench's two ss points stopped on an ngspice heap
