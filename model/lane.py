@@ -33,9 +33,9 @@ REFERENCE   = 20e-6       # bench reference current into the bias block
 TAP_DELAY   = pulses.TAP_SPACING  # tap spacing the delay code is trimmed to
 WORKERS     = 3           # ngspice runs at once inside one bench run
 
-# Keep the default solver. Under KLU the trim transients stalled at ss with
-# -40 C and at ff with 105 C and 1.71 V, with steps near 0.18 ps (note 72).
-TRANSIENT_OPTIONS = ""
+# Every deck keeps ngspice's default solver. Under KLU the trim transients
+# stalled at ss with -40 C and at ff with 105 C and 1.71 V, with steps near
+# 0.18 ps (note 72).
 
 # Bias outputs of `bias` by block, and each block's bias pins in port order
 BIAS_PINS = {
@@ -261,7 +261,7 @@ def tap_pulse(corner, tap, delay_code, units=PULSE_UNITS, even_edge=None, codes=
         clocks, name = clock_lines(corner, even_edge), f"clocked{tap}_{units}"
     deck = netlist(corner, weights, codes, pulse_sources(events), clocks, delay_code,
                    demux=False)
-    deck += [TRANSIENT_OPTIONS, f".tran {STEP} {stop} 0 {MAX_STEP}"]
+    deck += [f".tran {STEP} {stop} 0 {MAX_STEP}"]
     time, (summing,) = spice.run(corner.folder, name, "\n".join(deck),
                                  ["v(sump)-v(sumn)"], saves=["v(sump)", "v(sumn)"])
     grid = np.arange(-PULSE_BEFORE, PULSE_AFTER, STEP)
@@ -322,7 +322,7 @@ def tap_delays(corner, delay_code):
                    source_lines(pattern, 1e-9), clock_lines(corner, 0, stop=True),
                    delay_code, demux=False)
     stop = 1e-9 + len(pattern) * UI
-    deck += [TRANSIENT_OPTIONS, f".tran {STEP} {stop:.4e} 0 {MAX_STEP}"]
+    deck += [f".tran {STEP} {stop:.4e} 0 {MAX_STEP}"]
     nodes = [("ctp", "ctn")] + [(f"t{k}p", f"t{k}n") for k in range(1, TAPS)]
     time, taps = spice.run(corner.folder, f"delay{delay_code}", "\n".join(deck),
                            [f"v({p})-v({n})" for p, n in nodes],
@@ -414,7 +414,6 @@ def aperture_decision(corner, common_mode, offset, index):
             "cq q 0 5f",
             "cqb qb 0 5f",
             "cdmx cke_dmx 0 30f",
-            TRANSIENT_OPTIONS,
             f".tran {STEP} {APERTURE_EDGE + 700e-12} 0 {STEP}"]
     time, (q,) = spice.run(corner.folder, f"aperture{index}", "\n".join(deck), ["v(q)"],
                            saves=["v(q)"])
@@ -462,7 +461,6 @@ def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
                    clock_lines(corner, even_edge), delay_code)
     deck += [f"vreset rst 0 pwl(0 {corner.vdd} {release:.4e} {corner.vdd} "
              f"{release + edge:.4e} 0)",
-             TRANSIENT_OPTIONS,
              f".tran {LANE_STEP} {stop:.5e} 0 {MAX_STEP}"]
     outputs = [f"v(out{k})" for k in range(28)]
     vectors = ["v(sump)-v(sumn)", "v(clk250)", "i(vsupply)"] + outputs

@@ -51,7 +51,7 @@ PAM4_LEVELS = (-3.0, -1.0, 1.0, 3.0)
 # pads falls to 0.35 % of its peak 4 ns after it, and a lane tap pulse is
 # recorded from 1 ns before its symbol to 7 ns after.
 SETTLED     = 0.02
-SETTLE_SPAN = 1e-9        # seconds at each end of the record
+SETTLE_SPAN = 1e-9        # seconds at the record's end whose cursors are summed
 
 
 # ----------------------------------------------------------------------------
@@ -200,7 +200,7 @@ def peak_time(pulse):
 
 def cursors(pulse, phase, ui=UI):
     """Cursors c_i = p(phase + i*UI) over the whole record of the pulse."""
-    check_settled(pulse)
+    check_settled(pulse, ui)
     if not np.isfinite(phase):
         raise ValueError("phase must be finite")
     first = int(np.ceil((pulse.start - phase) / ui - 1e-9))
@@ -217,7 +217,7 @@ def cursors(pulse, phase, ui=UI):
 def waveform(pulse, symbols, ui=UI):
     """y(t) = sum_n a_n p(t - n*UI) on the pulse's grid, until the last tail ends."""
     symbols = check_symbols(symbols)
-    check_settled(pulse)
+    check_settled(pulse, ui)
     shift   = ui / pulse.step
     length  = pulse.volts.size + int(np.ceil((symbols.size - 1) * shift - 1e-9))
     if np.isclose(shift, round(shift), rtol=0, atol=1e-6):
