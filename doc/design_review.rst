@@ -242,7 +242,7 @@ empty HOME, on 8 cores that also carried other simulations for part of it.
      - ``make lane`` stopped on a fresh clone with an empty HOME, because the bench targets did not depend on the drawn line.
      - Minor
      - The ``lane``, ``model``, ``bench`` and ``crossed`` targets draw the line first, and the README says what ``make lane`` prints and why it ends in make's error while rows are pending (design failures, note 75).
-     - Run: @B12@.
+     - Run: ``make lane`` on a fresh clone of commit 9f6fcf7 with an empty HOME drew the line, ran the lane at tt to its figures in 20 minutes (0 errors in 136 symbols, sub-eye 29.3 mV) and ended in make's error on the two pending rows ``subeye_height`` and ``pulse_linearity``, as the README says.
 
 5. Project rows
 ===============

@@ -185,8 +185,10 @@ environment in `.venv` first.
 
 `make lane` prints one summary line of the lane's figures, then a line for
 each row that reads the lane bench, saying whether the row is met and by what
-figure. It takes about @LANE_MINUTES@ minutes on an idle 8-core machine, of which
-the lane's 92 ns transient on ngspice's default solver is about 15. The
+figure. On a fresh clone of commit 9f6fcf7 with an empty HOME and an idle
+8-core machine it took 20 minutes, the Python environment and the drawn line
+included, of which the lane's 92 ns transient on ngspice's default solver
+took 785 CPU s, about 13 minutes. The
 command ends in make's error whenever a row misses, and two rows of the lane,
 `subeye_height` and `pulse_linearity`, miss at the typical corner and stand in
 `signoff/pending` with their reasons. Only `signoff run` reads that list, so
