@@ -782,3 +782,17 @@ tap_gm --corner tt``, before and after). Run alone afterwards, the bench at
 ss_rc_low gave its figures. The tap bench runs in CI since the row
 ``tap_compression`` reads it, so the fix also keeps CI's three tap runs from
 filling the memory beside the lanes.
+
+77. The 2.4 GBd clocks crawled on the default solver
+====================================================
+
+In the CI run of commit faac4c6 the stretch bench ``lane_2g4`` spent 3 to
+20 minutes on each clocked tap pulse, and the pulse of tap 1 had run 26
+minutes without finishing when the run was stopped, against about a minute
+at 2 GBd. The bench clocks wrote the odd clock's start on a 0.1 ps grid but
+the even clock's width to 0.1 fs, so at 2.4 GBd the odd clock's rise and the
+even clock's fall, meant to coincide, lay 0.033 ps apart, the fault of note
+42 at another rate. At 2 GBd the two roundings happen to agree. Every clock
+time is now built from the edge and width as written, and the same tap-1
+deck with the clocks so written ran in 81 CPU s. The 2 GBd clocks are the
+same numbers as before.

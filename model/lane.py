@@ -206,15 +206,18 @@ def clock_lines(corner, even_edge, stop=False):
     if stop:
         return ["vcke ckes 0 0", "vcko ckos 0 0",
                 "rcke ckes cke 50", "rcko ckos cko 50"]
-    # Write every time in ps on one 0.1 ps grid. Rounded apart, the odd clock's
-    # fall and the even clock's rise, meant to coincide, lay 0.03 ps apart,
-    # and the transient crawled between the two breakpoints (note 42).
-    period = 2 * UI * 1e12
-    edge = 50 / 0.6
-    first = round(even_edge * 1e12 % period, 1)
-    pulse = f"{edge:.4f}p {edge:.4f}p {UI * 1e12 - edge:.4f}p {period:.1f}p"
-    return [f"vcke ckes 0 pulse(0 {corner.vdd} {first:.1f}p {pulse})",
-            f"vcko ckos 0 pulse(0 {corner.vdd} {first + UI * 1e12:.1f}p {pulse})",
+    # Build every time in ps from the edge and width as written, so that the
+    # odd clock rises exactly as the even clock falls. Rounded apart, the two
+    # edges lay 0.03 ps apart, and the transient crawled between the two
+    # breakpoints (notes 42 and 77).
+    edge   = round(50 / 0.6, 4)
+    width  = round(UI * 1e12 - edge, 4)
+    half   = edge + width
+    period = 2 * half
+    first  = round(even_edge * 1e12 % period, 1)
+    pulse  = f"{edge:.4f}p {edge:.4f}p {width:.4f}p {period:.4f}p"
+    return [f"vcke ckes 0 pulse(0 {corner.vdd} {first:.4f}p {pulse})",
+            f"vcko ckos 0 pulse(0 {corner.vdd} {first + half:.4f}p {pulse})",
             "rcke ckes cke 50",
             "rcko ckos cko 50"]
 
