@@ -173,6 +173,10 @@ tests did not name. The table keeps each finding with its fix and the test or
 run that must show it, marked run with the run named, or not yet run. The
 measuring run is ``.ci/run`` in a clean clone of commit 2a3113a with an
 empty HOME, on 8 cores that also carried other simulations for part of it.
+In that run and in the crossed-corner and ``make lane`` runs named below, the
+lane's figures are extracted (the drawn delay line extracted, every other
+block schematic), the 1e-6 eye and main cursor are the model's on those
+pulses, and the pole, compression and CTLE figures of B6 are schematic.
 
 .. list-table::
    :header-rows: 1

@@ -690,7 +690,7 @@ lane bench ran to its figures at both crossed corners
 
 The default solver costs the lane about half again as much CPU time. The
 following table gives the CPU time of the lane's 92 ns transient at each
-corner on both solvers, on the same decks (``signoff sim
+corner on both solvers, on the same decks with the delay line extracted (``signoff sim
 signoff/crest_delay.toml lane`` at each corner on commit 041aa3a, then the
 same lane deck rerun with ``.options klu`` added). Other simulations shared
 the machine in both runs. At tt the two solvers gave the same summing node
@@ -715,7 +715,7 @@ within 0.19 mV over the whole record.
 
 The CTLE bench's PRBS transient stalled the same way under KLU at ff_hot in
 that crossed-corner run, which stopped it at its 30-minute time-out. On the
-default solver the same deck ran in 248 CPU s, and at tt it took 300 CPU s
+default solver the same schematic deck ran in 248 CPU s, and at tt it took 300 CPU s
 against 331 under KLU with the same step, rise and PRBS peak, so the CTLE
 bench now keeps the default solver too.
 
@@ -740,8 +740,8 @@ depended on where the record stopped. The check now also sums the cursors of
 the record's last nanosecond, averaged over the phase, against the same 2 %.
 A clocked slicer's kickback leaves spikes of up to 2.7 % of the peak in the
 last nanosecond of the ss pulses, which a check at the worst phase refused,
-so the average is taken. The lane's pulses of commit 041aa3a give at most
-1.27 % at ss and 0.85 % at tt and ff. Each input has its own case in ``make
+so the average is taken. The lane's pulses of commit 041aa3a, on the extracted
+line, give at most 1.27 % at ss and 0.85 % at tt and ff. Each input has its own case in ``make
 test``, and the synthetic pulses of the older tests now end in a settled
 nanosecond.
 
@@ -778,7 +778,12 @@ bench's code sweep runs 63 operating points and 63 AC points, and ngspice
 kept every plot of the sweep. The sweep now destroys its plots as it goes,
 which lowered the bench's peak from 4.07 to 0.83 GB and its time from 182 to
 112 s at tt with the same figures (``signoff sim signoff/crest_delay.toml
-tap_gm --corner tt``, before and after). Run alone afterwards, the bench at
+tap_gm --corner tt`` on the schematic, before and after). The table cell of
+that run in ``doc/crossed_corners.rst`` gives the log's last lines as the
+reason, and the CTLE's cell at ff_hot gives a figure named ``output_cm_error_mv``,
+because ``model/crossed.py`` kept no output of signoff and its error pattern
+matched inside figure names. It now keeps signoff's output beside each run and
+matches whole words, but that document was not made again. Run alone afterwards, the bench at
 ss_rc_low gave its figures. The tap bench runs in CI since the row
 ``tap_compression`` reads it, so the fix also keeps CI's three tap runs from
 filling the memory beside the lanes.
@@ -794,5 +799,5 @@ the even clock's width to 0.1 fs, so at 2.4 GBd the odd clock's rise and the
 even clock's fall, meant to coincide, lay 0.033 ps apart, the fault of note
 42 at another rate. At 2 GBd the two roundings happen to agree. Every clock
 time is now built from the edge and width as written, and the same tap-1
-deck with the clocks so written ran in 81 CPU s. The 2 GBd clocks are the
+deck, on the extracted line, with the clocks so written ran in 81 CPU s. The 2 GBd clocks are the
 same numbers as before.
