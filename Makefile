@@ -8,7 +8,7 @@ CORNER  ?= tt
 LAYOUT  := build/layout/delay_line.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test lane eye model training bench channel sizing crossed signoff clean
+.PHONY: all venv test lane eye model training bathtub bench channel sizing crossed signoff clean
 
 all: test
 
@@ -41,6 +41,9 @@ model: venv layout
 
 training: model
 	cp build/signoff/crest_delay.sim.model/spec/model/$(CORNER)/training.png doc/training_$(CORNER).png
+
+bathtub: model
+	cp build/signoff/crest_delay.sim.model/spec/model/$(CORNER)/bathtub.png doc/bathtub_$(CORNER).png
 
 # make bench BENCH=delay CORNER=ss
 bench: venv layout

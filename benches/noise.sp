@@ -41,21 +41,22 @@ xterm    corep  coren  vcm    vdd    0      term
 xctle    corep  coren  inp    inn    ir0    gm0    vdd    0      ctle
 
 * ----------------------------------------------------------------------------
-* Line at code 12
+* Line at code 9, the trim's code at tt in the CI run of commit 7478bdc
 * ----------------------------------------------------------------------------
-xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n 0 vdd vdd 0 0
+xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n 0 vdd 0 0 vdd
 +        ir1 gm1 vdd 0 delay_line
 
 * ----------------------------------------------------------------------------
-* Taps at the trained weights 1, -10, 31, 1, 2
+* Taps at the weights -8, 31, -3, 1, 0 that the logic trains with the main
+* tap on tap 1 on the tt pulses of that run
 * ----------------------------------------------------------------------------
 * Pins are sign first (vdd for a negative weight), then the magnitude from
 * its most significant bit.
-xtap0    inp  inn  sump sumn 0   0   0   0   0   vdd gm2 vdd 0 tap_gm
-xtap1    t1p  t1n  sump sumn vdd 0   vdd 0   vdd 0   gm3 vdd 0 tap_gm
-xtap2    t2p  t2n  sump sumn 0   vdd vdd vdd vdd vdd gm4 vdd 0 tap_gm
+xtap0    inp  inn  sump sumn vdd 0   vdd 0   0   0   gm2 vdd 0 tap_gm
+xtap1    t1p  t1n  sump sumn 0   vdd vdd vdd vdd vdd gm3 vdd 0 tap_gm
+xtap2    t2p  t2n  sump sumn vdd 0   0   0   vdd vdd gm4 vdd 0 tap_gm
 xtap3    t3p  t3n  sump sumn 0   0   0   0   0   vdd gm5 vdd 0 tap_gm
-xtap4    t4p  t4n  sump sumn 0   0   0   0   vdd 0   gm6 vdd 0 tap_gm
+xtap4    t4p  t4n  sump sumn 0   0   0   0   0   0   gm6 vdd 0 tap_gm
 xsum     sump sumn vdd 0 summer
 
 * ----------------------------------------------------------------------------

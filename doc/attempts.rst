@@ -63,6 +63,14 @@ The table lists the attempts.
      - Bit switches at the input width, tails at 0.70 mA a side, degeneration 0.56 kohm, summing load 0.59 kohm a side (note 68)
      - ``signoff sim signoff/crest_delay.toml lane`` at tt and ss, commit 7867e89
      - −0.19 UI and −9.38 mV at tt against −7.67 mV on the same line before, main cursor 21.0 to 22.1 mV, kept
+   * - 8
+     - Main tap on tap 1 with a cursor of its own for every side tap, and the hand-over of the rounded mean weights (section 5, attempts 2 and 4)
+     - the logic on the clocked pulses of the CI run of commit 7478bdc, scratch study
+     - −0.175 UI and 0.50 mV at tt, against −0.19 UI and −2.04 mV with the main on tap 2, kept
+   * - 9
+     - The same, with the tap pulses simulated again around the new training
+     - ``signoff sim signoff/crest_delay.toml model --corner tt``, this change before the phase search took the mean weights
+     - −0.19 UI and −3.30 mV, main cursor 24.0 mV, weights (−9, 31, −1, 2, 0), while (−8, 31, −2, 2, 0) give 2.70 mV
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
 at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
@@ -83,6 +91,15 @@ On the best weights of a small grid the sub-eye rose from 35.6 to 37.3 mV
 with attempt 7, about −1.7 mV at 1e-6. Sign-sign LMS settles at the least
 error at its sampling phase, which is not the widest eye, so the rows need a
 weight search in the logic beyond its present training.
+
+Attempts 8 and 9 move the main tap to tap 1, which leaves only the first delay
+cell's noise behind the main weight, and hand over the mean of the loop's
+weights. At tt the height then depends on which codes the loop lands on as
+much as on the position: the same training on pulses simulated again around
+it landed 6.0 mV below the best weights within two codes (section 5). The
+main cursor of 24 mV a unit leaves the best of those weights 2.7 to 3.2 mV
+open at tt, so the row needs the larger main cursor of the plan's section 8
+as well as a closer training.
 
 2. Model agreement
 ==================
@@ -223,3 +240,59 @@ rows needs degenerated output and gyrator pairs on a bias that tracks gm and
 holds under mismatch, for which a line already over the specification's 150
 devices has no room. The bank's switches add their on-resistance at 105 °C,
 which lowers the low gain further.
+
+5. Training to the widest eye
+=============================
+
+The project row ``training_gap`` scores the weights that the logic holds
+after training against the best weights within two codes of them on every
+tap, found by search on the same pulses (``model/pda.py``, ``best_near``).
+It asks that their heights at an estimated 1e-6 differ by at most 2 mV at
+each corner. The lane bench prints the difference as ``training_gap_mv``.
+The attempts below were judged on the clocked tap pulses of the CI run of
+commit 7478bdc, read from that run's folders, with the logic of each change
+trained around the model on them (scratch study) or with the Python loop of
+``model/lms.py`` where the table says so. The figures are model figures on
+the extracted line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 30 20
+
+   * - Attempt
+     - Change
+     - Run
+     - Gap at tt, ss, ff
+   * - 1
+     - None, main tap on tap 2, the last weights of the loop
+     - CI run of commit 7478bdc, trained weights re-scored
+     - 4.37, 2.30, 10.34 mV
+   * - 2
+     - Main tap on tap 1 with a cursor of its own for every side tap, the last weights of the loop
+     - ``model/lms.py`` on those pulses
+     - 2.90, 2.80, 5.04 mV, kept
+   * - 3
+     - The loop adapts at the phase of the highest sub-eye, or at the peak of the adapted pulse, in place of the centre of the open eye
+     - ``model/lms.py`` on those pulses
+     - 6.19, 3.58, 5.14 mV and 4.72, 3.40, 6.82 mV, not kept
+   * - 4
+     - The rounded mean of the weights over the last 4096 cycles handed over and held through check and run
+     - the logic on those pulses
+     - 2.67, 0.00, 6.48 mV, kept
+   * - 5
+     - A last 10240 cycles of adaptation at a weight step of 1/32 or 1/64 of a code, against 1/16
+     - the logic on those pulses, its phase search then on the last weights
+     - 3.81 or 2.67 mV at tt and 6.29 mV at ff for both, against 2.67 and 6.29 mV at 1/16 in the same runs, not kept
+   * - 6
+     - After the hand-over, each side tap tried one code either way, keeping the code whose outer samples fall least often into the inner 8, 12 or 16 % of their level, as an eye monitor on the error slicer would count them
+     - ``model/pda.py`` on those pulses and the logic's weights of attempt 4, PRBS7 at the trained phase
+     - unchanged at tt and ss, and at ff 4.66 mV at 8 % and 6.48 mV otherwise, not kept
+
+A sign-sign loop forces each side tap's cursor to zero, which is not the
+widest eye: the peak-distortion height sums every cursor of the record,
+including those beyond the taps' reach, and the best weights trade a little
+residual on the forced cursors for less elsewhere. At ff the mean of the
+loop's last block lies two codes from the best weights on tap 3. The gap
+stays open at tt and ff. A weight search by the logic itself, by an eye
+monitor on the error slicer, would take hardware that the plan does not yet
+hold.

@@ -235,7 +235,7 @@ read back sign-extended to 32 bits.
      - CONTROL
      - 4:0
      - 0x01
-     - Bit 0 starts the bring-up after reset (auto_start). Bit 1 selects PRBS15 in place of PRBS7. Bit 2 freezes the tap weights and levels. Bit 3 makes the checker check the generator's own pattern (loopback). Bit 4 restarts the bring-up and clears itself.
+     - Bit 0 starts the bring-up after reset (auto_start). Bit 1 selects PRBS15 in place of PRBS7. Bit 2 freezes the tap weights and levels during adaptation. Bit 3 makes the checker check the generator's own pattern (loopback). Bit 4 restarts the bring-up and clears itself.
    * - 0x01
      - STATUS
      - 15:0
@@ -280,7 +280,7 @@ read back sign-extended to 32 bits.
      - ADAPT_MINIMUM
      - 23:0
      - 8192
-     - Shortest adaptation before the checker may end it
+     - Shortest adaptation before the checker may end it, at least 4096 for the hand-over of section 4
    * - 0x0A
      - ADAPT_LIMIT
      - 23:0
@@ -301,6 +301,11 @@ read back sign-extended to 32 bits.
      - 31:0
      - 0
      - Scratch register
+   * - 0x0E
+     - MAIN_TAP
+     - 2:0
+     - 1
+     - Position of the main tap, tap 1 or tap 2, taken when adaptation starts. A write of any other value is ignored. Each position gives every side tap a cursor of its own, as section 4 describes.
    * - 0x10 to 0x14
      - WEIGHT 0 to 4
      - 5:0
@@ -426,13 +431,13 @@ state. A write of bit 4 of CONTROL starts the sequence again from reset.
      - With every tap weight at 0, finds each slicer's 50 % code by successive approximation
    * - 3
      - ADAPT
-     - Adapts the five weights and the outer levels by sign-sign LMS on the even phase, for at least ADAPT_MINIMUM and until the checker reports a clean window
+     - Adapts the five weights and the outer levels by sign-sign LMS on the even phase, for at least ADAPT_MINIMUM and until the checker reports a clean window, then hands over the weights
    * - 4
      - CHECK
-     - Checks the PRBS until a window of CHECK_WORDS error-free words
+     - Checks the PRBS on the weights handed over until a window of CHECK_WORDS error-free words
    * - 5
      - RUN
-     - Link up, adaptation continues unless frozen
+     - Link up, weights, levels and slicer codes held
    * - 6
      - HALT
      - Stopped after a failure flag
@@ -443,8 +448,47 @@ state. A write of bit 4 of CONTROL starts the sequence again from reset.
 The data slicers of each phase sit at c and c ± 2L/3, where c = (L+ + L−)/2 and
 L = (L+ − L−)/2 are learnt by the error slicer in alternate windows. The centre
 c therefore absorbs the DC offset of the CTLE, the delay cells and the taps.
-The delay code ``dly`` is set from outside the logic. At the typical corner the
-link model picks code 12.
+The delay code ``dly`` is set from outside the logic, by the trim of the
+tap delay to 375 ps.
+
+The main tap is tap 1 or tap 2, as MAIN_TAP sets it. The main weight is the
+loop's gain and follows L towards LEVEL_REFERENCE. Each side tap is forced to
+zero on a baud-spaced cursor of its own, by the decision of the symbol that
+cursor carries into the sample, as the following table gives. With the main
+on tap 1, tap 3 sits 1.5 UI after it, between cursors +1 and +2, and tap 2
+already holds cursor +1, so tap 3 takes cursor +2 and tap 4 cursor +3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Main tap
+     - Tap 0
+     - Tap 1
+     - Tap 2
+     - Tap 3
+     - Tap 4
+   * - Tap 1
+     - −1
+     - main
+     - +1
+     - +2
+     - +3
+   * - Tap 2
+     - −2
+     - −1
+     - main
+     - +1
+     - +2
+
+On quantised weights the loop settles into a dither between codes on each
+side tap, and one code on three side taps moved the model's eye at 1e-6 at
+tt by 7.7 mV on the pulses of an earlier lane (design review, B3). The loop
+therefore does not hand its last value to
+run. It sums the weights it applies over blocks of 4096 cycles, and when
+adaptation ends the taps take the rounded mean of the last whole block. The
+check and run hold those weights, the levels and the slicer codes. A write of
+bit 4 of CONTROL trains again.
 
 5. Link budget
 ==============
@@ -523,6 +567,98 @@ after the taps were changed on commit 7867e89 to bit switches at the input
 width, tails of 0.70 mA a side, a degeneration of 0.56 kΩ and a summing load
 of 0.59 kΩ a side (``doc/failures.rst``, note 68, and ``doc/attempts.rst``,
 section 1).
+
+5.1 Main tap's position
+-----------------------
+
+The main tap can sit on tap 1 or tap 2 (section 4). Both positions were
+compared on the clocked tap pulses of the CI run of commit 7478bdc at tt, ss
+and ff, read from that run's folders, with the weights that the logic of the
+present design trains around the model on them, one training for each
+position (scratch study, extracted line). The noise is that of the noise
+bench's deck of the same run, with the taps at each position's weights and
+the line at each corner's trimmed code (9, 2 and 23), integrated from 10 MHz
+to 2 GHz as the bench does and to 20 GHz. The last column takes the
+peak-distortion sub-eye less the budget of section 5 with the 20 GHz noise
+in place of 2 mVrms. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 20 10 10 10 14 10 10
+
+   * - Main
+     - Corner
+     - Weights, taps 0 to 4
+     - Sub-eye (mV)
+     - Width (UI)
+     - Height at 1e-6 (mV)
+     - Noise to 2 and 20 GHz (mVrms)
+     - Height with that noise (mV)
+     - Best within two codes (mV)
+   * - Tap 1
+     - tt
+     - −8, 31, −3, 1, 0
+     - 39.50
+     - 0.348
+     - 0.50
+     - 1.29, 1.48
+     - 5.46
+     - 3.17
+   * - Tap 1
+     - ss
+     - −9, 31, −1, 2, 1
+     - 33.72
+     - 0.337
+     - −5.28
+     - 1.24, 1.41
+     - 0.31
+     - −5.28
+   * - Tap 1
+     - ff
+     - −9, 31, −3, 5, −3
+     - 36.06
+     - 0.316
+     - −2.94
+     - 1.35, 1.54
+     - 1.41
+     - 3.54
+   * - Tap 2
+     - tt
+     - 2, −13, 31, 0, 2
+     - 36.96
+     - 0.405
+     - −2.04
+     - 1.65, 1.81
+     - −0.27
+     - 0.50
+   * - Tap 2
+     - ss
+     - 2, −14, 31, 0, 4
+     - 23.63
+     - 0.384
+     - −15.37
+     - 1.56, 1.71
+     - −12.66
+     - −9.33
+   * - Tap 2
+     - ff
+     - 2, −10, 31, 1, −1
+     - 37.42
+     - 0.370
+     - −1.58
+     - 1.68, 1.87
+     - −0.35
+     - 3.30
+
+The width is that of the worst peak-distortion sub-eye above zero, and the
+width at 1e-6 is −0.175 UI with the main on tap 1 at tt and −0.19 UI in every
+other case. With the main on tap 1 only the first delay cell's noise reaches
+the slicers through the main weight, so the summing node's noise falls by
+about a fifth at every corner. The sub-eye rises by 2.5 mV at tt and by
+10.1 mV at ss, and falls by 1.4 mV at ff, where the logic's weights lie
+6.5 mV from the best within two codes. The eye is narrower, 0.32 to 0.35 UI
+against 0.37 to 0.41 UI, above the 0.30 UI that the plan asks of the ss lane.
+The main tap therefore sits on tap 1, the reset value of MAIN_TAP.
 
 6. Noise
 ========

@@ -801,3 +801,20 @@ even clock's fall, meant to coincide, lay 0.033 ps apart, the fault of note
 time is now built from the edge and width as written, and the same tap-1
 deck, on the extracted line, with the clocks so written ran in 81 CPU s. The 2 GBd clocks are the
 same numbers as before.
+
+78. The trained weights were one sample of the loop's dither
+============================================================
+
+On quantised taps the sign-sign loop does not stop at its fixed point. Each
+side tap steps between the codes on either side of it, and the logic kept
+adapting in run, so the weights that the lane and the model were given were
+whichever codes the loop held when the training stopped. On the clocked tap
+pulses of the CI run of commit 7478bdc, the weights that the loop visited over
+its last 64 windows spanned 7.1 to 9.4 mV of the model's worst sub-eye at each
+corner (``model/lms.py`` on those pulses, scratch study). The logic now sums
+the weights that it applies over blocks of 4096 cycles, and when adaptation
+ends it hands the taps the rounded mean of the last whole block and holds
+them, with the levels and codes, through check and run. The bench's phase
+search takes the same mean, because the centre taken from the last weights
+moved 15 ps and back between rounds on the nine-dB pulses of the logic's
+unit test and never settled.

@@ -368,19 +368,21 @@ def trim_delay_code(corner):
 # Training on the model
 # ----------------------------------------------------------------------------
 LEVEL_REFERENCE = 45      # L_ref register, DAC codes
+MAIN_TAP        = lms.MAIN_TAP   # main tap register, left at its reset value
 
 
 def train(corner, tap_pulses):
     """Codes found by the logic around the model, and the Python LMS as reference."""
-    reference = lms.adapt(tap_pulses, prbs.prbs_symbols(7, 127), LEVEL_REFERENCE)
-    training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic")
+    reference = lms.adapt(tap_pulses, prbs.prbs_symbols(7, 127), LEVEL_REFERENCE, main=MAIN_TAP)
+    training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic", main=MAIN_TAP)
     combined = pulses.combine(tap_pulses, training.weights)
     return training, reference, combined, pda.budget(combined)
 
 
 def first_training(corner, tap_pulses):
     """Phase and codes the logic finds on the stopped-clock pulses."""
-    training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic_unclocked")
+    training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic_unclocked",
+                           main=MAIN_TAP)
     if not training.link_up:
         print(f"the logic did not bring the link up on the stopped-clock pulses: "
               f"state {training.state}, flags {training.flags}", file=sys.stderr)
@@ -559,7 +561,9 @@ def lane_figures(corner, training, combined, delay_code, delay):
 
 def summing_common_mode(corner, delay_code):
     """Summing-node common mode at the operating point with the pulses' set-up."""
-    deck = netlist(corner, [0, 0, FULL_SCALE, 0, 0], {name: 0 for name in SLICERS},
+    weights = [0] * TAPS
+    weights[MAIN_TAP] = FULL_SCALE
+    deck = netlist(corner, weights, {name: 0 for name in SLICERS},
                    pulse_sources([]), clock_lines(corner, 0, stop=True), delay_code,
                    demux=False)
     deck += [".op"]
@@ -585,6 +589,26 @@ def plot_eye(corner, time, summing, reference):
     axes.set_title(f"Summing node, {corner.name}, {corner.line_view()}")
     figure.tight_layout()
     figure.savefig(corner.folder / "eye.png")
+    pyplot.close(figure)
+
+
+def plot_bathtub(corner, combined):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    eye = pda.budget(combined)
+    phases, heights = pda.scan(combined)
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
+    axes.plot((phases - eye.phase) / UI, (heights * 1e3 - eye.margin_mv), color="tab:blue")
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.set_xlim(-0.5, 0.5)
+    axes.set_ylim(-60, max(10, eye.eye_height_1e6_mv + 5))
+    axes.set_xlabel("sampling phase from the best (UI)")
+    axes.set_ylabel("worst sub-eye at 1e-6 (mV)")
+    axes.set_title(f"Model eye at 1e-6, {corner.name}, {corner.line_view()}")
+    figure.tight_layout()
+    figure.savefig(corner.folder / "bathtub.png")
     pyplot.close(figure)
 
 
@@ -616,7 +640,8 @@ def plot_training(corner, training):
 # ----------------------------------------------------------------------------
 # Bench entry
 # ----------------------------------------------------------------------------
-def model_figures(training, reference, eye):
+def model_figures(training, reference, eye, tap_pulses):
+    print(f"main_tap = {MAIN_TAP}")
     for k, weight in enumerate(training.weights):
         print(f"weight_{k} = {weight}")
     for name, code in training.thresholds.items():
@@ -634,6 +659,11 @@ def model_figures(training, reference, eye):
     print(f"pda_subeye_mv = {eye.worst_height_mv:.2f}")
     print(f"eye_height_1e6_mv = {eye.eye_height_1e6_mv:.2f}")
     print(f"eye_width_1e6_ui = {eye.eye_width_1e6_ui:.3f}")
+    nearby, best = pda.best_near(tap_pulses, training.weights, span=2)
+    for k, weight in enumerate(nearby):
+        print(f"nearby_weight_{k} = {weight}")
+    print(f"nearby_height_1e6_mv = {best.eye_height_1e6_mv:.2f}")
+    print(f"training_gap_mv = {best.eye_height_1e6_mv - eye.eye_height_1e6_mv:.2f}")
 
 
 def main():
@@ -657,8 +687,9 @@ def main():
     if not training.link_up:
         print(f"the logic did not bring the link up: state {training.state}, flags {training.flags}",
               file=sys.stderr)
-    model_figures(training, reference, eye)
+    model_figures(training, reference, eye, tap_pulses)
     plot_training(corner, training)
+    plot_bathtub(corner, combined)
     if options.bench == "lane":
         lane_figures(corner, training, combined, code, delay)
 

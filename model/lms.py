@@ -9,11 +9,14 @@ is that symbol
 
     e     = sign(y_n - L)                      L = L+ or L-, the window's level
     L    <- L + mu_L * e
-    w_k  <- w_k - mu * e * sign(d_(n-j))       tap k on cursor j
-    w_2  <- w_2 + mu_2 * sign(L_ref - (L+ - L-)/2)
+    w_k  <- w_k - mu * e * sign(d_(n-j))       side tap k on cursor j
+    w_m  <- w_m + mu_2 * sign(L_ref - (L+ - L-)/2)    main tap m
 
-with cursor j = -2, -1, +1, +2 for taps 0, 1, 3, 4 and d the data decision of
-the symbol that cursor j carries into sample n. The data slicers compare with
+with d the data decision of the symbol that cursor j carries into sample n.
+The main tap is tap 1 or tap 2, and each position gives every side tap a
+cursor of its own (CURSOR_MAPS): with the main on tap 2, cursors -2, -1, +1,
++2 for taps 0, 1, 3, 4; with the main on tap 1, cursors -1, +1, +2, +3 for
+taps 0, 2, 3, 4. The data slicers compare with
 c and c +- 2L/3, where c = (L+ + L-)/2 and L = (L+ - L-)/2.
 
 Units and number formats
@@ -28,11 +31,16 @@ Units and number formats
 
 The symbol sequence repeats without end, as a PRBS generator's does. The
 sampling phase starts at the main tap's peak. After each round of adaptation
-it moves to the centre of the phases where the adapted pulse's worst sub-eye
-is open (pda.Budget.centre), and the next round adapts there, until the phase
-moves by no more than one time step or the count of rounds runs out. The
-centre is steadier than the phase of the highest sub-eye, whose flat top
-follows each dither of the weights.
+it moves to the centre of the phases where the worst sub-eye is open
+(pda.Budget.centre), on the weights that the hand-over would take, and the
+next round adapts there, until the phase moves by no more than one time step
+or the count of rounds runs out. The centre is steadier than the phase of the
+highest sub-eye, whose flat top follows each dither of the weights.
+
+Hand-over: on quantised taps the loop settles into a dither between two codes
+on each side tap, and one code moves the 1e-6 eye by several millivolts. The
+weights handed over, and held from then on, are the mean of those applied
+over the last HAND_OVER windows, each rounded to the nearest code.
 """
 
 from dataclasses import dataclass, field
@@ -40,13 +48,17 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import pda, pulses
-from model.pulses import FULL_SCALE, MAIN_TAP, TAPS, UI
+from model.pulses import FULL_SCALE, TAPS, UI
 
 DAC_STEP        = 2.0e-3        # V a slicer code
 CODE_MIN        = -128
 CODE_MAX        = 127
 FRACTION        = 256           # 8 fraction bits a weight
-TAP_CURSOR      = {0: -2, 1: -1, 3: 1, 4: 2}
+MAIN_TAP        = 1             # main tap's position at reset, tap 1 or tap 2
+CURSOR_MAPS     = {
+    1: {0: -1, 2: 1, 3: 2, 4: 3},
+    2: {0: -2, 1: -1, 3: 1, 4: 2},
+}
 
 WEIGHT_STEP     = 1 / 16        # mu, weight codes an update
 MAIN_STEP       = 1 / 128       # mu_2 = mu/8 (M1)
@@ -55,6 +67,7 @@ WINDOW          = 256           # even samples a window
 WINDOWS         = 160           # windows a round
 ROUNDS          = 3             # phase searches
 START_MAIN      = 16
+HAND_OVER       = 64            # windows whose weights are averaged, 4096 clk250 cycles
 LEVEL_TOLERANCE = 2.0           # codes between L and L_ref at convergence
 
 
@@ -95,7 +108,8 @@ class Adaptation:
     phase_settled:   bool       # last phase search did not move the phase
     converged:       bool
     reason:          str        # empty when converged
-    main_tap_range:  tuple      # lowest and highest w_2 over the last window
+    main_tap_range:  tuple      # lowest and highest main weight over the last window
+    main_tap:        int        # position of the main tap
     errors_last:     int        # symbol errors over the last two windows
     trace:           Trace
 
@@ -142,6 +156,8 @@ def adapt_round(tap_samples, symbols, state, level_reference, windows, window, s
                 trace, round_index, phase):
     """Runs the loop for a count of windows at one phase, updating state in place."""
     weight_step, main_step, level_step = steps
+    main         = state["main"]
+    cursor_map   = CURSOR_MAPS[main]
     accumulators = state["accumulators"]
     levels       = state["levels"]      # L+ and L-, keyed by polarity
     count        = symbols.size
@@ -154,7 +170,7 @@ def adapt_round(tap_samples, symbols, state, level_reference, windows, window, s
         polarity = 1 if state["window"] % 2 == 0 else -1
         weights  = [applied(a) for a in accumulators]
         y        = combined(weights)
-        main_low = main_high = weights[MAIN_TAP]
+        main_low = main_high = weights[main]
         first    = sample
         updates  = 0
         for _ in range(window):
@@ -167,19 +183,19 @@ def adapt_round(tap_samples, symbols, state, level_reference, windows, window, s
             error_code = slicer_code(levels[polarity])
             error      = 1 if y[n] > DAC_STEP * error_code else -1
             levels[polarity] += level_step * error
-            for tap, cursor in TAP_CURSOR.items():
+            for tap, cursor in cursor_map.items():
                 d = slice_one(y[(n - cursor) % count], bounds)
                 accumulators[tap] -= weight_step * error * (1 if d > 0 else -1)
             level = 0.5 * (levels[1] - levels[-1])
-            accumulators[MAIN_TAP] += main_step * float(np.sign(level_reference - level))
+            accumulators[main] += main_step * float(np.sign(level_reference - level))
             for tap in range(TAPS):
                 accumulators[tap] = min(float(FULL_SCALE), max(-float(FULL_SCALE), accumulators[tap]))
             new = [applied(a) for a in accumulators]
             if new != weights:
                 weights = new
                 y       = combined(weights)
-                main_low  = min(main_low, weights[MAIN_TAP])
-                main_high = max(main_high, weights[MAIN_TAP])
+                main_low  = min(main_low, weights[main])
+                main_high = max(main_high, weights[main])
         seen   = ((2 * np.arange(first, sample)[:, None] + np.arange(2)) % count).ravel()
         codes  = threshold_codes(levels[1], levels[-1])
         errors = int(np.count_nonzero(decide(y[seen], codes) != symbols[seen]))
@@ -197,16 +213,32 @@ def adapt_round(tap_samples, symbols, state, level_reference, windows, window, s
     state["sample"] = sample
 
 
+def main_start(main):
+    """Start weights: the main tap at START_MAIN, the rest at 0."""
+    start = [0] * TAPS
+    start[main] = START_MAIN
+    return start
+
+
+def hand_over(window_weights, windows=HAND_OVER):
+    """Mean of the weights applied over the last windows, rounded to the nearest code."""
+    recent = np.asarray(window_weights[-windows:], dtype=float)
+    if recent.ndim != 2 or recent.shape[1] != TAPS:
+        raise ValueError("no windows of weights to hand over")
+    return tuple(applied(value) for value in recent.mean(axis=0))
+
+
 # ----------------------------------------------------------------------------
 # Adaptation with phase search
 # ----------------------------------------------------------------------------
 def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, window=WINDOW,
           rounds=ROUNDS, weight_step=WEIGHT_STEP, main_step=MAIN_STEP, level_step=LEVEL_STEP,
-          ui=UI, level_tolerance=LEVEL_TOLERANCE, start_level=None):
+          ui=UI, level_tolerance=LEVEL_TOLERANCE, start_level=None, main=MAIN_TAP):
     """Adapts weights, L+ and L- on the periodic symbol sequence; see the module docstring.
 
-    level_reference is L_ref in DAC codes; start gives the initial weight codes
-    (default the main tap at 16, the rest at 0). L+ and L- start at
+    level_reference is L_ref in DAC codes; main is the main tap's position;
+    start gives the initial weight codes (default the main tap at 16, the
+    rest at 0). L+ and L- start at
     +-start_level codes, by default L_ref/2. Started above the channel's outer
     level, c + 2L/3 lies above every sample, no symbol is decided +3 and nothing
     updates; started at 0, a level can rest between the +1 and +3 clusters of a
@@ -233,13 +265,16 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
         raise ValueError(f"start level must lie within 0..{CODE_MAX} codes")
     if not (np.isfinite(level_step) and level_step > 0):
         raise ValueError("level step must be positive")
-    start = [0, 0, START_MAIN, 0, 0] if start is None else list(pulses.check_weights(start))
+    if main not in CURSOR_MAPS:
+        raise ValueError(f"the main tap is tap 1 or tap 2, not {main}")
+    start = main_start(main) if start is None else list(pulses.check_weights(start))
 
     state = {
         "accumulators": [float(w) for w in start],
         "levels":       {1: float(start_level), -1: -float(start_level)},
         "sample":       0,
         "window":       0,
+        "main":         main,
     }
     trace   = Trace()
     steps   = (weight_step, main_step, level_step)
@@ -249,15 +284,14 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
         tap_samples = np.array([pulses.samples(p, symbols, phase, ui, periodic=True) for p in taps])
         adapt_round(tap_samples, symbols, state, level_reference, int(windows), int(window),
                     steps, trace, round_index, phase)
-        weights = [applied(a) for a in state["accumulators"]]
-        best    = pda.budget(pulses.combine(taps, weights), ui).centre
+        best    = pda.budget(pulses.combine(taps, hand_over(trace.weights)), ui).centre
         settled = abs(best - phase) <= taps[0].step
         if settled:
             break
         if round_index < rounds - 1:
             phase = best
 
-    weights = tuple(applied(a) for a in state["accumulators"])
+    weights = hand_over(trace.weights)
     high    = state["levels"][1]
     low     = state["levels"][-1]
     codes   = threshold_codes(high, low)
@@ -286,6 +320,7 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
         converged       = not problems,
         reason          = "; ".join(problems),
         main_tap_range  = (trace.main_low[-1], trace.main_high[-1]),
+        main_tap        = main,
         errors_last     = errors,
         trace           = trace,
     )

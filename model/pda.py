@@ -211,3 +211,53 @@ def budget(pulse, ui=UI, levels=PAM4_LEVELS, noise=NOISE_RMS, jitter=JITTER_RMS,
         margin_mv             = 1e3 * margin,
         open_1e6              = bool(height_1e6 > 0 and width_1e6 > 0),
     )
+
+
+# ----------------------------------------------------------------------------
+# Best weights near a set
+# ----------------------------------------------------------------------------
+SHORTLIST = 8             # candidates scored again by budget()
+
+
+def best_near(tap_pulses, weights, span=2, ui=UI, levels=PAM4_LEVELS):
+    """Weights within span codes of weights, on every tap, with the highest 1e-6 eye.
+
+    At one phase each cursor is linear in the weights, so every candidate is
+    ranked at once on a phase grid one UI either side of the given weights'
+    peak. The best few, and the given weights, are then scored again by
+    budget(), which scans each pulse's own phases. Returns the weights and
+    their Budget."""
+    taps    = pulses.check_taps(tap_pulses)
+    weights = pulses.check_weights(weights, len(taps))
+    levels  = check_levels(levels)
+    if int(span) != span or span < 0:
+        raise ValueError("span must be a whole count of codes")
+    for pulse in taps:
+        pulses.check_settled(pulse, ui)
+
+    ranges = [np.arange(max(-pulses.FULL_SCALE, w - span), min(pulses.FULL_SCALE, w + span) + 1)
+              for w in weights]
+    grid   = np.stack(np.meshgrid(*ranges, indexing="ij"), axis=-1).reshape(-1, len(taps))
+    centre = pulses.peak_time(pulses.combine(taps, weights))
+    step   = taps[0].step
+    count  = int(np.ceil(ui / step))
+    index  = np.arange(int(np.floor((taps[0].start - centre) / ui)) - 2,
+                       int(np.ceil((taps[0].end - centre) / ui)) + 3)
+    main   = index == 0
+    gaps   = np.diff(levels)
+    spread = levels[-1] - levels[0]
+    best   = np.full(len(grid), -np.inf)
+    for phase in centre + step * np.arange(-count, count + 1):
+        per_tap = np.array([p.at(phase + index * ui) for p in taps]) / pulses.FULL_SCALE
+        values  = grid @ per_tap
+        h0      = values[:, main][:, 0]
+        isi     = np.abs(values[:, ~main]).sum(axis=1)
+        worst   = np.min(gaps[None, :] * h0[:, None], axis=1) - spread * isi
+        best    = np.maximum(best, worst)
+
+    shortlist = {tuple(int(v) for v in grid[i]) for i in np.argsort(best)[::-1][:SHORTLIST]}
+    shortlist.add(tuple(int(v) for v in weights))
+    scored = [(budget(pulses.combine(taps, candidate), ui, levels), candidate)
+              for candidate in sorted(shortlist)]
+    eye, chosen = max(scored, key=lambda item: item[0].eye_height_1e6_mv)
+    return chosen, eye

@@ -14,7 +14,7 @@ Conventions
               pre-cursors. A sequence whose symbol 0 is launched as the
               isolated symbol was is sampled at n*UI + phase on that axis.
 
-Five taps k = 0..4 sit 375 ps apart with tap 2 the main tap. For weights w
+Five taps k = 0..4 sit 375 ps apart, the main one tap 1 or tap 2. For weights w
 the combined pulse is the linear superposition
 
     p(t) = sum_k (w_k / 31) * p_k(t)
@@ -37,7 +37,6 @@ BAUD        = float(os.environ.get("LANE_BAUD", "2e9"))
 UI          = 1 / BAUD
 TAP_SPACING = 0.75 * UI
 TAPS        = 5
-MAIN_TAP    = 2
 FULL_SCALE  = 31
 PAM4_LEVELS = (-3.0, -1.0, 1.0, 3.0)
 

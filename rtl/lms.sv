@@ -20,6 +20,8 @@ module lms (
     input  logic [3:0]  level_step,
     input  logic [15:0] window_cycles,
     input  logic [5:0]  start_main,
+    input  logic [2:0]  main_tap,
+    input  logic        hand_over,
     output logic [29:0] weights,
     output logic [31:0] thresholds,
     output logic [15:0] level_high,
@@ -29,7 +31,24 @@ module lms (
 );
 
     localparam int TAPS  = 5;
-    localparam int MAIN  = 2;
+
+    // ------------------------------------------------------------------------
+    // Main tap's position
+    // ------------------------------------------------------------------------
+    // The position is taken at init and holds until the next, so that a
+    // register write never moves the main tap under a running loop.
+    logic            early;
+    logic [TAPS-1:0] main_select;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            early       <= 1'b1;
+            main_select <= 5'b00010;
+        end else if (init) begin
+            early       <= main_tap == 3'd1;
+            main_select <= main_tap == 3'd1 ? 5'b00010 : 5'b00100;
+        end
+    end
     // ------------------------------------------------------------------------
     // Steps, multiples held in registers
     // ------------------------------------------------------------------------
@@ -79,14 +98,13 @@ module lms (
     // ------------------------------------------------------------------------
     // Symbol window
     // ------------------------------------------------------------------------
-    // Twelve symbols, the first in the top bits: two of the cycle before last,
-    // the eight of the last cycle and two of this one. Even sample k of the
-    // last cycle is symbol 2 + 2k, with two symbols either side for cursors
-    // -2 to +2.
+    // Thirteen symbols, the first in the top bits: three of the cycle before
+    // last, the eight of the last cycle and two of this one. Even sample k of
+    // the last cycle is symbol 3 + 2k, with cursors -2 to +3 inside.
     logic [15:0] previous_levels;
     logic [3:0]  previous_errors;
-    logic [3:0]  older_levels;
-    logic [23:0] window;
+    logic [5:0]  older_levels;
+    logic [25:0] window;
 
     assign window = {older_levels, previous_levels, levels[15:12]};
 
@@ -98,7 +116,7 @@ module lms (
         end else begin
             previous_levels <= levels;
             previous_errors <= errors;
-            older_levels    <= previous_levels[3:0];
+            older_levels    <= previous_levels[5:0];
         end
     end
 
@@ -137,11 +155,15 @@ module lms (
     // Stage 1: samples that update, and the sign of each term
     // ------------------------------------------------------------------------
     // A sample updates when its data decision is +3 in a positive window or
-    // -3 in a negative one. Taps 0, 1, 3 and 4 are forced on cursors -2, -1,
-    // +1 and +2, the decision two or one symbols later or earlier. A term is
-    // up when the tap or level is to rise. The stages are not cleared at
-    // init, as the loop is disabled through the trim before it, which
-    // leaves every stage empty.
+    // -3 in a negative one. Each side tap is forced on a cursor of its own,
+    // the decision that many symbols earlier (later for a pre-cursor):
+    //
+    //   main on tap 2    taps 0, 1, 3, 4 on cursors -2, -1, +1, +2
+    //   main on tap 1    taps 0, 2, 3, 4 on cursors -1, +1, +2, +3
+    //
+    // A term is up when the tap or level is to rise. The stages are not
+    // cleared at init, as the loop is disabled through the trim before it,
+    // which leaves every stage empty.
     logic        active;
     logic [3:0]  eligible;
     logic [3:0]  level_up;
@@ -150,17 +172,28 @@ module lms (
     assign active = enable && !freeze && !init && blank == '0 && !window_end;
 
     for (genvar k = 0; k < 4; k++) begin : samples
-        localparam int N = 2 + 2*k;
+        localparam int N = 3 + 2*k;
 
-        assign eligible[k]   = active && window[23 - 2*N -: 2] == (polarity ? 2'd3 : 2'd0);
+        logic before_two;
+        logic before_one;
+        logic after_one;
+        logic after_two;
+        logic after_three;
+
+        assign before_two  = window[25 - 2*(N + 2)];
+        assign before_one  = window[25 - 2*(N + 1)];
+        assign after_one   = window[25 - 2*(N - 1)];
+        assign after_two   = window[25 - 2*(N - 2)];
+        assign after_three = window[25 - 2*(N - 3)];
+
+        assign eligible[k]   = active && window[25 - 2*N -: 2] == (polarity ? 2'd3 : 2'd0);
         assign level_up[k]   = previous_errors[k];
-        assign side_up[0][k] = previous_errors[k] != window[23 - 2*(N + 2)];
-        assign side_up[1][k] = previous_errors[k] != window[23 - 2*(N + 1)];
-        assign side_up[3][k] = previous_errors[k] != window[23 - 2*(N - 1)];
-        assign side_up[4][k] = previous_errors[k] != window[23 - 2*(N - 2)];
+        assign side_up[0][k] = previous_errors[k] != (early ? before_one  : before_two);
+        assign side_up[1][k] = previous_errors[k] != before_one;
+        assign side_up[2][k] = previous_errors[k] != after_one;
+        assign side_up[3][k] = previous_errors[k] != (early ? after_two   : after_one);
+        assign side_up[4][k] = previous_errors[k] != (early ? after_three : after_two);
     end
-
-    assign side_up[MAIN] = '0;
 
     logic [3:0] eligible_q;
     logic [3:0] level_up_q;
@@ -284,7 +317,7 @@ module lms (
             high_carry <= polarity_3  && level_sum[3];
             low_carry  <= !polarity_3 && level_sum[3];
             for (int t = 0; t < TAPS; t++)
-                if (t == MAIN) begin
+                if (main_select[t]) begin
                     delta[t]       <= (level_above || level_below)
                                     ? signed_step(main_multiple[update_count], level_above) : 14'd0;
                     delta_carry[t] <= level_above;
@@ -310,6 +343,8 @@ module lms (
         .init            (init),
         .enable          (enable),
         .start_main      (start_main),
+        .main_select     (main_select),
+        .hand_over       (hand_over),
         .level_reference (level_reference),
         .delta_bits      (delta_bits),
         .delta_carry     (delta_carry),
@@ -326,7 +361,7 @@ module lms (
         .low_pending     (low_pending)
     );
 
-    assign main_weight = weights[6*MAIN +: 6];
+    assign main_weight = early ? weights[6 +: 6] : weights[12 +: 6];
     assign level_high  = {high_level, 4'b0};
     assign level_low   = {low_level, 4'b0};
 
@@ -487,6 +522,8 @@ module lms_accumulate (
     input  logic               init,
     input  logic               enable,
     input  logic [5:0]         start_main,
+    input  logic [4:0]         main_select,
+    input  logic               hand_over,
     input  logic [6:0]         level_reference,
     input  logic [69:0]        delta_bits,
     input  logic [4:0]         delta_carry,
@@ -504,7 +541,6 @@ module lms_accumulate (
 );
 
     localparam int TAPS = 5;
-    localparam int MAIN = 2;
 
     // The accumulators take init and enable a cycle late from registers of
     // their own. The steps reaching them in the cycle after init are all
@@ -513,22 +549,43 @@ module lms_accumulate (
     // would otherwise run from the register file into the accumulator.
     logic               starting;
     logic               running;
+    logic               handing;
     logic signed [11:0] high_start;
     logic signed [11:0] low_start;
+    logic [29:0]        means;
+    logic               means_valid;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             starting   <= 1'b0;
             running    <= 1'b0;
+            handing    <= 1'b0;
             high_start <= '0;
             low_start  <= '0;
         end else begin
             starting   <= init;
             running    <= enable;
+            handing    <= hand_over && means_valid;
             high_start <=  signed'({2'b0, level_reference, 3'b0});
             low_start  <= -signed'({2'b0, level_reference, 3'b0});
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Hand-over
+    // ------------------------------------------------------------------------
+    // The loop hands its taps the rounded mean of the weights applied over
+    // the last whole block, not its last value, which is one sample of its
+    // dither between two codes on each side tap.
+    lms_mean block_means (
+        .clk     (clk),
+        .rst     (rst),
+        .init    (starting),
+        .enable  (running),
+        .weights (weights),
+        .means   (means),
+        .valid   (means_valid)
+    );
 
     // ------------------------------------------------------------------------
     // Accumulators
@@ -547,12 +604,13 @@ module lms_accumulate (
         logic signed [13:0] value;
         logic               carry;
 
-        assign start = (t == MAIN) ? {start_main, 8'b0} : 14'b0;
+        assign start = handing        ? {means[6*t +: 6], 8'b0}
+                     : main_select[t] ? {start_main, 8'b0} : 14'b0;
 
         lms_integrator #(.WIDTH(14), .LOW(10), .SPLIT(5)) weight (
             .clk      (clk),
             .rst      (rst),
-            .init     (starting),
+            .init     (starting || handing),
             .enable   (running),
             .start    (start),
             .delta    (delta_bits[BASE +: 14]),
@@ -633,6 +691,105 @@ module lms_accumulate (
                     weights[6*t +: 6] <= rounded[t][5:0];
             end
         end
+    end
+
+endmodule
+
+// ============================================================================
+// lms_mean    Rounded mean of the applied weights over a block
+// ============================================================================
+// A block is 4096 cycles. Each tap's sum starts at 2048, so that bits 17 to
+// 12 of the sum, its pending carry resolved, are the block's mean rounded
+// to the nearest code. The sum restarts in a block's last cycle and drops
+// that cycle's weight, a 4096th of a code.
+
+module lms_mean (
+    input  logic        clk,
+    input  logic        rst,
+    input  logic        init,
+    input  logic        enable,
+    input  logic [29:0] weights,
+    output logic [29:0] means,
+    output logic        valid
+);
+
+    localparam int TAPS = 5;
+
+    logic [5:0] count_low;
+    logic [5:0] count_high;
+    logic       block_end;
+    logic       block_ended;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            count_low   <= '0;
+            count_high  <= '0;
+            block_end   <= 1'b0;
+            block_ended <= 1'b0;
+            valid       <= 1'b0;
+        end else if (init) begin
+            count_low   <= '0;
+            count_high  <= '0;
+            block_end   <= 1'b0;
+            block_ended <= 1'b0;
+            valid       <= 1'b0;
+        end else begin
+            block_ended <= enable && block_end;
+            if (block_ended)
+                valid <= 1'b1;
+            if (enable) begin
+                count_low <= count_low + 6'd1;
+                if (count_low == 6'd63)
+                    count_high <= count_high + 6'd1;
+                block_end <= count_low == 6'd62 && count_high == 6'd63;
+            end
+        end
+    end
+
+    for (genvar t = 0; t < TAPS; t++) begin : taps
+        logic               carry;
+        logic [7:0]         upper;
+        logic               upper_carry;
+        logic [5:0]         mean;
+
+        // Only the bits of whole codes leave
+        /* verilator lint_off UNUSEDSIGNAL */
+        logic signed [17:0] sum;
+        logic [7:0]         resolved;
+        /* verilator lint_on UNUSEDSIGNAL */
+
+        lms_integrator #(.WIDTH(18), .LOW(10), .SPLIT(5)) total (
+            .clk      (clk),
+            .rst      (rst),
+            .init     (init || (enable && block_end)),
+            .enable   (enable),
+            .start    (18'sd2048),
+            .delta    (18'(signed'(weights[6*t +: 6]))),
+            .carry_in (1'b0),
+            .value    (sum),
+            .carry    (carry)
+        );
+
+        // The block's sum is caught in its last cycle and its carry resolved
+        // in the next, when the mean leaves.
+        assign resolved = upper + 8'(upper_carry);
+
+        always_ff @(posedge clk or posedge rst) begin
+            if (rst) begin
+                upper       <= '0;
+                upper_carry <= 1'b0;
+                mean        <= '0;
+            end else begin
+                if (enable && block_end) begin
+                    upper       <= sum[17:10];
+                    upper_carry <= carry;
+                end
+                if (block_ended)
+                    mean <= resolved[7:2];
+            end
+        end
+
+        assign means[6*t +: 6] = mean;
     end
 
 endmodule

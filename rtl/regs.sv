@@ -21,6 +21,7 @@ module regs (
     output logic [3:0]  level_step,
     output logic [15:0] window_cycles,
     output logic [5:0]  start_main,
+    output logic [2:0]  main_tap,
     output logic [15:0] reset_cycles,
     output logic [23:0] bias_cycles,
     output logic [23:0] trim_limit,
@@ -60,6 +61,7 @@ module regs (
     localparam logic [5:0] CHECK_LIMIT     = 6'h0B;
     localparam logic [5:0] CHECK_WORDS     = 6'h0C;
     localparam logic [5:0] SCRATCH         = 6'h0D;
+    localparam logic [5:0] MAIN_TAP        = 6'h0E;
     localparam logic [5:0] WEIGHT_BASE     = 6'h10;
     localparam logic [5:0] CODE_BASE       = 6'h18;
     localparam logic [5:0] TRIM_BASE       = 6'h20;
@@ -90,6 +92,7 @@ module regs (
             level_step      <= 4'd2;
             window_cycles   <= 16'd64;
             start_main      <= 6'd16;
+            main_tap        <= 3'd1;
             reset_cycles    <= 16'd16;
             bias_cycles     <= 24'd2500;
             trim_limit      <= 24'd4096;
@@ -125,6 +128,9 @@ module regs (
                     CHECK_LIMIT:     check_limit   <= write_data[23:0];
                     CHECK_WORDS:     check_words   <= write_data[15:0];
                     SCRATCH:         scratch       <= write_data;
+                    // Only taps 1 and 2 have a cursor map; other values are ignored
+                    MAIN_TAP:        if (write_data[2:0] == 3'd1 || write_data[2:0] == 3'd2)
+                                         main_tap <= write_data[2:0];
                     default: ;
                 endcase
         end
@@ -177,6 +183,7 @@ module regs (
             CHECK_LIMIT:       selected = {8'b0, check_limit};
             CHECK_WORDS:       selected = {16'b0, check_words};
             SCRATCH:           selected = scratch;
+            MAIN_TAP:          selected = {29'b0, main_tap};
             WEIGHT_BASE,     WEIGHT_BASE + 1, WEIGHT_BASE + 2, WEIGHT_BASE + 3,
             WEIGHT_BASE + 4:
                 begin selected = {26'b0, weight_field}; sign = weight_field[5]; fill = WEIGHT_FILL; end

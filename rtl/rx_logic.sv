@@ -63,6 +63,7 @@ module rx_logic (
     logic [3:0]  level_step;
     logic [15:0] window_cycles;
     logic [5:0]  start_main;
+    logic [2:0]  main_tap;
     logic [15:0] reset_cycles;
     logic [23:0] bias_cycles;
     logic [23:0] trim_limit;
@@ -102,6 +103,7 @@ module rx_logic (
         .level_step      (level_step),
         .window_cycles   (window_cycles),
         .start_main      (start_main),
+        .main_tap        (main_tap),
         .reset_cycles    (reset_cycles),
         .bias_cycles     (bias_cycles),
         .trim_limit      (trim_limit),
@@ -167,6 +169,7 @@ module rx_logic (
     logic [55:0] trial;
     logic        lms_init;
     logic        lms_enable;
+    logic        lms_hand_over;
     logic        taps_on;
     logic        trimming;
     logic [4:0]  done;
@@ -193,6 +196,7 @@ module rx_logic (
         .trim_start    (trim_start),
         .lms_init      (lms_init),
         .lms_enable    (lms_enable),
+        .lms_hand_over (lms_hand_over),
         .checker_clear (checker_clear),
         .taps_on       (taps_on),
         .trimming      (trimming),
@@ -230,6 +234,8 @@ module rx_logic (
         .level_step      (level_step),
         .window_cycles   (window_cycles),
         .start_main      (start_main),
+        .main_tap        (main_tap),
+        .hand_over       (lms_hand_over),
         .weights         (lms_weights),
         .thresholds      (thresholds),
         .level_high      (level_high),

@@ -23,6 +23,7 @@ module sequencer (
     output logic        trim_start,
     output logic        lms_init,
     output logic        lms_enable,
+    output logic        lms_hand_over,
     output logic        checker_clear,
     output logic        taps_on,
     output logic        trimming,
@@ -159,6 +160,7 @@ module sequencer (
             done          <= '0;
             trimming      <= 1'b0;
             lms_enable    <= 1'b0;
+            lms_hand_over <= 1'b0;
         end else begin
             state         <= next;
             in_reset      <= restart || (in_reset && !reset_end);
@@ -168,8 +170,10 @@ module sequencer (
             in_check      <= !restart && (adapt_end || (in_check && !check_end && !check_expired));
             running       <= !restart && (check_end || running);
             trimming      <= !restart && (bias_end || (in_trim && !trim_end && !trim_expired));
-            lms_enable    <= !restart && ((trim_end && !trim_fail) || (in_adapt && !adapt_expired)
-                                          || (in_check && !check_expired) || running);
+            // The loop adapts in adapt alone and hands over its weights as
+            // adapt ends; check and run hold them.
+            lms_enable    <= !restart && ((trim_end && !trim_fail) || (in_adapt && !adapt_end && !adapt_expired));
+            lms_hand_over <= !restart && adapt_end;
             counted       <= !leaving && !restart;
             trim_start    <= !restart && bias_end;
             lms_init      <= !restart && trim_end && !trim_fail;

@@ -3,11 +3,12 @@
 # ============================================================================
 import json
 import os
+import pathlib
 
 import cocotb
 import numpy as np
 
-from model import lms as reference, prbs, pulses
+from model import lms as reference, pda, prbs, pulses
 from model.pulses import UI
 from tb import loop as bench, taps
 from tb.front_end import DAC_STEP, FrontEnd, demux_word, symbol_errors
@@ -19,11 +20,15 @@ SEED            = 7
 RUN_CYCLES      = 2048         # cycles judged after the link is up
 TRAIN_LIMIT     = 40000
 ZERO_FORCE      = 1.5          # weight codes of the tap's own gain at its cursor
+LANE_REFERENCE  = 45           # codes, L_ref of the lane's training
+LOST_PULSES     = pathlib.Path(__file__).resolve().parents[1] / "tests" / "cases" / "summing_load_ss.npz"
+ROUND_CYCLES    = 10240        # cycles at each phase, as the lane's training runs
+ROUNDS          = 3
 
 BENCH = {
     bench.LEVEL_REFERENCE: LEVEL_REFERENCE,
     bench.BIAS_CYCLES:     64,
-    bench.ADAPT_MINIMUM:   4096,
+    bench.ADAPT_MINIMUM:   8192,     # two blocks of the hand-over mean
     bench.ADAPT_LIMIT:     TRAIN_LIMIT,
     bench.CHECK_LIMIT:     8192,
 }
@@ -91,9 +96,14 @@ async def judge_run(lane, checks, label):
     """Runs the link for RUN_CYCLES and checks the checker's and the bench's counts."""
     before_words  = await lane.read(bench.CHECKED_WORDS)
     before_errors = await lane.read(bench.ERROR_WORDS)
+    held_weights  = lane.probe.weights
+    held_codes    = lane.probe.codes
     lane.record, lane.history = True, []
     await lane.run(RUN_CYCLES)
     lane.record = False
+    checks.check(f"{label} weights and codes held in run",
+                 lane.probe.weights == held_weights and lane.probe.codes == held_codes,
+                 f"{held_weights} then {lane.probe.weights}")
     words  = await lane.read(bench.CHECKED_WORDS) - before_words
     errors = await lane.read(bench.ERROR_WORDS) - before_errors
     sent   = lane.front_end.levels
@@ -106,11 +116,11 @@ async def judge_run(lane, checks, label):
                  f"state {lane.probe.state_name}")
 
 
-def residual_cursors(tap_pulses, weights, phase):
+def residual_cursors(tap_pulses, weights, phase, main):
     """Combined pulse at each side tap's cursor against that tap's own gain."""
     combined = pulses.combine(tap_pulses, weights)
     rows = []
-    for tap, cursor in reference.TAP_CURSOR.items():
+    for tap, cursor in reference.CURSOR_MAPS[main].items():
         residual = combined.at(phase + cursor * UI)
         gain     = abs(tap_pulses[tap].at(phase + cursor * UI)) / 31
         rows.append((tap, cursor, float(residual), float(gain)))
@@ -132,8 +142,9 @@ async def check_training(lane, checks, label, tap_pulses, centre_expected=0.0):
                  f"L {level:.2f} codes against {LEVEL_REFERENCE}")
     checks.check(f"{label} centre", abs(DAC_STEP * centre - centre_expected) <= 4e-3,
                  f"c {1e3 * DAC_STEP * centre:.2f} mV against {1e3 * centre_expected:.2f} mV")
-    checks.check(f"{label} main weight in range", 0 < weights[2] < 31, f"w2 {weights[2]}")
-    for tap, cursor, residual, gain in residual_cursors(tap_pulses, weights, lane.front_end.phase):
+    main = lane.front_end.main
+    checks.check(f"{label} main weight in range", 0 < weights[main] < 31, f"tap {main} at {weights[main]}")
+    for tap, cursor, residual, gain in residual_cursors(tap_pulses, weights, lane.front_end.phase, main):
         checks.check(f"{label} tap {tap} forces cursor {cursor:+d}", abs(residual) <= ZERO_FORCE * gain,
                      f"{1e3 * residual:.2f} mV, tap gain {1e3 * gain:.2f} mV a code")
     return weights
@@ -167,7 +178,7 @@ async def main_tap_range(lane, dut):
     seen = []
     for _ in range(window):
         probe = await lane.tick()
-        seen.append(probe.weights[2])
+        seen.append(probe.weights[lane.front_end.main])
     low, high = await lane.main_range()
     checks.note(f"main tap range over the last window {low} to {high} (register), "
                 f"{min(seen)} to {max(seen)} (outputs)")
@@ -406,4 +417,62 @@ async def case_g_words(dut):
         checks.check(f"PRBS{order} generator equals the model", found in text,
                      f"words {' '.join(f'{w:08x}' for w in words)}")
         checks.check(f"PRBS{order} checker locks on the generator", lane.probe.prbs_lock == 1)
+    checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (h) main tap on tap 2
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def case_h_main_tap(dut):
+    checks = Checks(dut, "h", "main tap on tap 2 trains with its own cursor map")
+    tap_pulses = taps.nine_db()
+    lane = bench.Loop(dut, FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127), main=2))
+    await lane.reset()
+    checks.check("main tap at reset is tap 1", await lane.read(bench.MAIN_TAP) == 1)
+    for value in (0, 3, 7):
+        await lane.write(bench.MAIN_TAP, value)
+        checks.check(f"write of {value} ignored", await lane.read(bench.MAIN_TAP) == 1)
+    await bring_up(lane, {**BENCH, bench.MAIN_TAP: 2})
+    checks.check("main tap reads 2", await lane.read(bench.MAIN_TAP) == 2)
+    await check_training(lane, checks, "tap 2", tap_pulses)
+    await judge_run(lane, checks, "tap 2")
+    checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (i) pulses on which the link was lost at ss
+# ----------------------------------------------------------------------------
+# The clocked ss pulses with a 0.62 kohm summing load (design failures, note
+# 67), trained as the lane trains: rounds at one phase each, the phase moved
+# to the centre of the adapted pulse's open eye between rounds.
+@cocotb.test()
+async def case_i_lost_link(dut):
+    checks = Checks(dut, "i", "ss pulses that once lost the link come up or flag")
+    stored = np.load(LOST_PULSES)
+    tap_pulses = [pulses.Waveform(volts, float(stored["step"]), float(stored["start"]))
+                  for volts in stored["volts"]]
+    front_end = FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127))
+    lane = bench.Loop(dut, front_end)
+    limit = ROUNDS * ROUND_CYCLES + 4 * 4096
+    settings = {**BENCH, bench.LEVEL_REFERENCE: LANE_REFERENCE,
+                bench.ADAPT_MINIMUM: ROUNDS * ROUND_CYCLES, bench.ADAPT_LIMIT: limit}
+    await start(lane, settings)
+    await lane.run(4000, until=lambda p: p.state >= ADAPT)
+    for _ in range(ROUNDS):
+        await lane.run(ROUND_CYCLES, until=stopped)
+        if stopped(lane.probe):
+            break
+        front_end.set_phase(pda.budget(pulses.combine(tap_pulses, lane.probe.weights)).centre)
+    cycles = await lane.run(limit + BENCH[bench.CHECK_LIMIT], until=stopped)
+    probe = lane.probe
+    flagged = probe.lms_timeout or probe.check_timeout
+    eye = pda.budget(pulses.combine(tap_pulses, probe.weights))
+    checks.note(f"state {probe.state_name}, weights {probe.weights}, phase "
+                f"{1e12 * front_end.phase:.1f} ps, sub-eye {eye.worst_height_mv:.2f} mV")
+    checks.check("link up, or halted on its flag", (probe.state == RUN and probe.link_up)
+                 or (probe.state == HALT and flagged), f"state {probe.state_name}")
+    checks.check("stopped within the time-outs", stopped(probe), f"{cycles} cycles after the rounds")
+    if probe.state == RUN:
+        await judge_run(lane, checks, "ss load")
     checks.finish()

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import prbs, pulses  # noqa: E402
+from model import lms, prbs, pulses  # noqa: E402
 from model.lane import SLICERS  # noqa: E402
 from model.pulses import FULL_SCALE, TAPS, UI  # noqa: E402
 
@@ -67,7 +67,7 @@ class FrontEnd:
     is absent while the weights are 0."""
 
     def __init__(self, tap_pulses, symbols, phase=None, slicer_offsets=None,
-                 path_offset=0.0, noise=0.0, seed=1):
+                 path_offset=0.0, noise=0.0, seed=1, main=lms.MAIN_TAP):
         self.taps     = pulses.check_taps(tap_pulses)
         if len(self.taps) != TAPS:
             raise ValueError(f"expected {TAPS} tap pulses")
@@ -79,7 +79,8 @@ class FrontEnd:
         self.random   = np.random.default_rng(seed)
         self.position = 0
         self.sent     = []
-        self.set_phase(pulses.peak_time(pulses.combine(self.taps, [0, 0, 16, 0, 0]))
+        self.main     = main
+        self.set_phase(pulses.peak_time(pulses.combine(self.taps, lms.main_start(main)))
                        if phase is None else phase)
         self.update(0, 0)
 

@@ -23,6 +23,8 @@ CASES = {
     "e": "path offset and slicer offsets still train",
     "f": "main tap range over the last window",
     "g": "known symbols give the expected words",
+    "h": "main tap on tap 2 trains with its own cursor map",
+    "i": "ss pulses that once lost the link come up or flag",
 }
 
 

@@ -25,6 +25,7 @@ ADAPT_LIMIT     = 0x0A
 CHECK_LIMIT     = 0x0B
 CHECK_WORDS     = 0x0C
 SCRATCH         = 0x0D
+MAIN_TAP        = 0x0E
 WEIGHT_BASE     = 0x10
 CODE_BASE       = 0x18
 TRIM_BASE       = 0x20

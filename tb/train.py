@@ -13,13 +13,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import pulses  # noqa: E402
+from model import lms, pulses  # noqa: E402
 from tb import simulate  # noqa: E402
 
 ROUND_CYCLES  = 10240          # 160 windows of 256 even samples, as a round of the model
 ROUNDS        = 3
 TRIM_CYCLES   = 2000
 ADAPT_MINIMUM = 4096
+CHECK_LIMIT   = 16384
 
 
 @dataclass(frozen=True)
@@ -53,14 +54,16 @@ class Training:
 
 
 def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
-          round_cycles=ROUND_CYCLES, slicer_offsets=None, path_offset=0.0, folder=None):
+          round_cycles=ROUND_CYCLES, slicer_offsets=None, path_offset=0.0, folder=None,
+          main=lms.MAIN_TAP):
     """Runs the logic around the model on tap_pulses and returns what it found.
 
     level_reference is L_ref in DAC codes. Without a phase the sampling phase
     starts at the peak of the main tap at 16 and moves to the centre of the
     adapted pulse's open eye between rounds, as model.lms.adapt does; a given
     phase holds for one round. Codes include each slicer's trim on the model's
-    offsets, and Training.thresholds gives them without."""
+    offsets, and Training.thresholds gives them without. main is the main
+    tap's position, written to its register."""
     taps = pulses.check_taps(tap_pulses)
     if len(taps) != pulses.TAPS:
         raise ValueError(f"expected {pulses.TAPS} tap pulses, got {len(taps)}")
@@ -80,8 +83,10 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
         "round_cycles":    int(round_cycles),
         "trim_cycles":     TRIM_CYCLES,
         "bias_cycles":     64,
-        "adapt_minimum":   ADAPT_MINIMUM,
+        "adapt_minimum":   int(rounds) * int(round_cycles),
         "adapt_limit":     int(rounds) * int(round_cycles) + 4 * ADAPT_MINIMUM,
+        "check_limit":     CHECK_LIMIT,
+        "main_tap":        int(main),
         "slicer_offsets":  offsets,
         "path_offset":     float(path_offset),
     }

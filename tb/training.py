@@ -7,12 +7,13 @@ import os
 import cocotb
 import numpy as np
 
-from model import pda, prbs, pulses
+from model import lms, pda, prbs, pulses
 from model.lane import SLICERS
 from tb import loop as bench
 from tb.front_end import FrontEnd
 
-TRACE_CYCLES = 256        # clk250 cycles between two points of the training trace
+TRACE_CYCLES     = 256    # clk250 cycles between two points of the training trace
+HAND_OVER_CYCLES = 4096   # block of the logic's hand-over mean
 
 
 @cocotb.test()
@@ -25,7 +26,7 @@ async def train_case(dut):
     symbols  = prbs.prbs_symbols(request["order"], 2 ** request["order"] - 1)
     offsets  = request["slicer_offsets"]
     front    = FrontEnd(taps, symbols, phase=request["phase"], slicer_offsets=offsets,
-                        path_offset=request["path_offset"])
+                        path_offset=request["path_offset"], main=request["main_tap"])
     lane     = bench.Loop(dut, front)
 
     await lane.reset()
@@ -34,7 +35,9 @@ async def train_case(dut):
     await lane.configure({bench.LEVEL_REFERENCE: request["level_reference"],
                           bench.BIAS_CYCLES:     request["bias_cycles"],
                           bench.ADAPT_MINIMUM:   request["adapt_minimum"],
-                          bench.ADAPT_LIMIT:     request["adapt_limit"]})
+                          bench.CHECK_LIMIT:     request["check_limit"],
+                          bench.ADAPT_LIMIT:     request["adapt_limit"],
+                          bench.MAIN_TAP:        request["main_tap"]})
     await lane.write(bench.CONTROL, control | bench.RESTART)
     await lane.run(request["trim_cycles"], until=lambda p: p.state >= bench.STATES.index("adapt"))
 
@@ -43,23 +46,36 @@ async def train_case(dut):
     phases  = [front.phase]
     settled = request["phase"] is not None
     trace = []
-    for round_index in range(request["rounds"]):
-        remaining = request["round_cycles"]
-        while remaining > 0:
-            cycles = min(TRACE_CYCLES, remaining)
-            await lane.run(cycles)
-            remaining -= cycles
+
+    async def traced(cycles, until=None):
+        while cycles > 0:
+            cycles -= await lane.run(min(TRACE_CYCLES, cycles), until=until)
             high, low = await lane.levels()
             trace.append([lane.cycles, *lane.probe.weights, high, low])
+            if until is not None and until(lane.probe):
+                break
+
+    for round_index in range(request["rounds"]):
+        await traced(request["round_cycles"])
         if lane.probe.state == bench.STATES.index("halt") or request["phase"] is not None:
             break
-        best = pda.budget(pulses.combine(taps, lane.probe.weights)).centre
+        # The phase follows the mean weights of the round's last 4096 cycles,
+        # as the hand-over takes them. Taken from the last weights, the centre
+        # moved 15 ps and back between rounds on the nine-dB pulses.
+        recent = [row[1:6] for row in trace[-(HAND_OVER_CYCLES // TRACE_CYCLES):]]
+        best = pda.budget(pulses.combine(taps, lms.hand_over(recent))).centre
         settled = abs(best - front.phase) <= taps[0].step
         if settled:
             break
         if round_index < request["rounds"] - 1:
             front.set_phase(best)
             phases.append(best)
+
+    # Adapt lasts its minimum, which spans the rounds, and ends once the
+    # checker runs clean; the loop then hands over the mean of its weights,
+    # which the check and run hold.
+    await traced(request["adapt_limit"] + request["check_limit"],
+                 until=lambda p: p.state in (bench.STATES.index("run"), bench.STATES.index("halt")))
 
     probe = lane.probe
     high, low = await lane.levels()

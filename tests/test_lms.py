@@ -35,7 +35,7 @@ def symbols(seed=5, count=1023):
 @pytest.fixture(scope="module")
 def adapted():
     taps = channel_taps(CHANNEL, 60e-3)
-    return taps, lms.adapt(taps, symbols(), REFERENCE)
+    return taps, lms.adapt(taps, symbols(), REFERENCE, main=2)
 
 
 # ----------------------------------------------------------------------------
@@ -53,7 +53,7 @@ def test_weights_take_the_cancelling_signs(adapted):
 def test_side_cursors_zero_forced(adapted):
     taps, result = adapted
     pulse = pulses.combine(taps, result.weights)
-    for tap, cursor in lms.TAP_CURSOR.items():
+    for tap, cursor in lms.CURSOR_MAPS[2].items():
         residual = pulse.at(result.phase + cursor * UI)
         gain     = abs(taps[tap].at(result.phase + cursor * UI)) / 31
         assert abs(residual) <= TOLERANCE * gain, (tap, cursor, residual, gain)
@@ -91,10 +91,41 @@ def test_trace_has_one_row_a_window(adapted):
     assert all(len(values) == rows for values in trace.values())
 
 
+def test_main_on_tap_one_forces_its_own_cursors():
+    taps   = channel_taps(CHANNEL, 60e-3)
+    result = lms.adapt(taps, symbols(), REFERENCE)
+    assert lms.MAIN_TAP == 1 and result.main_tap == 1
+    assert result.converged, result.reason
+    assert result.weights[0] < 0 and result.weights[2] < 0
+    assert 0 < result.weights[1] < 31
+    pulse = pulses.combine(taps, result.weights)
+    for tap, cursor in lms.CURSOR_MAPS[1].items():
+        residual = pulse.at(result.phase + cursor * UI)
+        gain     = abs(taps[tap].at(result.phase + cursor * UI)) / 31
+        assert abs(residual) <= TOLERANCE * gain, (tap, cursor, residual, gain)
+
+
+def test_cursor_maps_give_each_side_tap_its_own_cursor():
+    for main, cursor_map in lms.CURSOR_MAPS.items():
+        assert sorted(cursor_map) == [tap for tap in range(5) if tap != main]
+        assert len(set(cursor_map.values())) == 4 and 0 not in cursor_map.values()
+    with pytest.raises(ValueError):
+        lms.adapt(channel_taps(CHANNEL, 60e-3), symbols(), REFERENCE, main=3)
+
+
+def test_hand_over_rounds_the_mean_of_recent_windows():
+    windows = [(0, -8, 31, 1, 0)] * 10 + [(0, -7, 31, 0, 0)] * 30 + [(0, -8, 31, 0, 1)] * 34
+    assert lms.hand_over(windows) == (0, -8, 31, 0, 1)
+    assert lms.hand_over(windows, windows=30) == (0, -8, 31, 0, 1)
+    assert lms.hand_over(windows, windows=74) == (0, -8, 31, 0, 0)
+    with pytest.raises(ValueError):
+        lms.hand_over([])
+
+
 def test_adaptation_repeats_with_one_seed():
     taps   = channel_taps(CHANNEL, 60e-3)
-    first  = lms.adapt(taps, symbols(9), REFERENCE, windows=40, rounds=1)
-    second = lms.adapt(taps, symbols(9), REFERENCE, windows=40, rounds=1)
+    first  = lms.adapt(taps, symbols(9), REFERENCE, windows=40, rounds=1, main=2)
+    second = lms.adapt(taps, symbols(9), REFERENCE, windows=40, rounds=1, main=2)
     assert first.weights == second.weights
     assert first.level_high == second.level_high
 
@@ -104,7 +135,7 @@ def test_adaptation_repeats_with_one_seed():
 # ----------------------------------------------------------------------------
 def test_small_pulse_ends_unconverged():
     # full scale gives 3 * 30 mV = 45 codes of outer level, short of 55
-    result = lms.adapt(channel_taps(CHANNEL, 30e-3), symbols(), REFERENCE)
+    result = lms.adapt(channel_taps(CHANNEL, 30e-3), symbols(), REFERENCE, main=2)
     assert not result.converged
     assert "level" in result.reason
     assert "tap 2 at full scale" in result.reason
@@ -112,7 +143,7 @@ def test_small_pulse_ends_unconverged():
 
 
 def test_tiny_pulse_never_updates_and_says_so():
-    result = lms.adapt(channel_taps(CHANNEL, 10e-3), symbols(), REFERENCE, windows=20)
+    result = lms.adapt(channel_taps(CHANNEL, 10e-3), symbols(), REFERENCE, windows=20, main=2)
     assert not result.converged
     assert "no sample decided" in result.reason
     assert result.weights == (0, 0, lms.START_MAIN, 0, 0)

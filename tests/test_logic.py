@@ -120,7 +120,7 @@ def test_rtl_training_searches_the_phase():
     logic = train(pulses, 55)
     assert logic.link_up and logic.phase_settled
     combined = combine(pulses, logic.weights)
-    for tap, cursor in lms.TAP_CURSOR.items():
+    for tap, cursor in lms.CURSOR_MAPS[lms.MAIN_TAP].items():
         residual = combined.at(logic.phase + cursor * UI)
         gain = abs(pulses[tap].at(logic.phase + cursor * UI)) / 31
         assert abs(residual) <= 1.5 * gain, (tap, cursor, residual, gain)
