@@ -656,9 +656,14 @@ other case. With the main on tap 1 only the first delay cell's noise reaches
 the slicers through the main weight, so the summing node's noise falls by
 about a fifth at every corner. The sub-eye rises by 2.5 mV at tt and by
 10.1 mV at ss, and falls by 1.4 mV at ff, where the logic's weights lie
-6.5 mV from the best within two codes. The eye is narrower, 0.32 to 0.35 UI
-against 0.37 to 0.41 UI, above the 0.30 UI that the plan asks of the ss lane.
-The main tap therefore sits on tap 1, the reset value of MAIN_TAP.
+6.5 mV from the best within two codes. The model's eye is narrower, 0.32 to
+0.35 UI against 0.37 to 0.41 UI. The plan takes tap 1 only where the
+transistor lane at ss keeps 0.30 UI, and the lane bench at ss with the main
+on tap 1 (``signoff sim signoff/crest_delay.toml lane --corner ss`` on this
+design, extracted line) kept 0.358 UI and 27.0 mV with no error in 136
+symbols, against 0.36 UI and 20.1 mV with the main on tap 2 in the CI run of
+commit 2a3113a. The main tap therefore sits on tap 1, the reset value of
+MAIN_TAP.
 
 6. Noise
 ========

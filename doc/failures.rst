@@ -818,3 +818,18 @@ them, with the levels and codes, through check and run. The bench's phase
 search takes the same mean, because the centre taken from the last weights
 moved 15 ps and back between rounds on the nine-dB pulses of the logic's
 unit test and never settled.
+
+79. The hand-over's sums and the logic's slack
+==============================================
+
+The block sums of the hand-over (note 78) added five 18-bit accumulators to
+the logic. Routed by the flow bench, the logic kept 0.054 ns of setup slack
+at the slow corner and 0.034 ns of hold slack at the fast one, against
+0.207 and 0.100 ns before (``signoff sim signoff/crest_delay.toml flow`` on
+this change, and the CI run of commit 2a3113a). A version whose sums split at
+bit 12 rather than bit 10 and whose block restart came from a register with
+no gate behind it routed with −0.035 ns of setup slack at the slow corner and
+−0.028 ns of hold slack at the fast one (the same bench, scratch tree), so the
+first version stays. Its margin is thin, and the next change to the logic
+should take the sums off the routed paths, for example by sharing one
+accumulator among the five taps.

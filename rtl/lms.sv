@@ -701,7 +701,8 @@ endmodule
 // A block is 4096 cycles. Each tap's sum starts at 2048, so that bits 17 to
 // 12 of the sum, its pending carry resolved, are the block's mean rounded
 // to the nearest code. The sum restarts in a block's last cycle and drops
-// that cycle's weight, a 4096th of a code.
+// that cycle's weight, and it leaves without its halves' carry, so a mean
+// within a fortieth of a code below a rounding boundary may round down.
 
 module lms_mean (
     input  logic        clk,

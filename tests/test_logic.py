@@ -2,6 +2,7 @@
 # test_logic.py    Logic bench helpers and RTL training against the model
 # ============================================================================
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -69,6 +70,19 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     unknown, checked = simulate.run_reset_test(tmp_path)
     assert checked == 160
     assert unknown == 0
+
+
+@needs_icarus
+def test_hand_over_means_round_to_the_nearest_code(tmp_path):
+    image = tmp_path / "mean_test.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "mean_test",
+                            str(simulate.ROOT / "tb" / "mean_test.sv"), str(simulate.ROOT / "rtl" / "lms.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+    assert figures.get("mean_valid") == "1", run.stdout
+    assert [int(figures[f"mean_{t}"]) for t in range(5)] == [-8, 31, -2, -1, 1]
 
 
 def synthetic_taps(scale=60e-3, step=5e-12):
