@@ -69,8 +69,8 @@ The table lists the attempts.
      - −0.175 UI and 0.50 mV at tt, against −0.19 UI and −2.04 mV with the main on tap 2, kept
    * - 9
      - The same, with the tap pulses simulated again around the new training
-     - ``signoff sim signoff/crest_delay.toml model --corner tt``, this change before the phase search took the mean weights
-     - −0.19 UI and −3.30 mV, main cursor 24.0 mV, weights (−9, 31, −1, 2, 0), while (−8, 31, −2, 2, 0) give 2.70 mV
+     - CI run of commit 53e5405
+     - −0.19 UI and −3.11 mV, main cursor 24.3 mV, weights (−9, 31, 0, 2, 0), while (−8, 31, −2, 2, 0) give 2.36 mV
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
 at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
@@ -96,8 +96,8 @@ Attempts 8 and 9 move the main tap to tap 1, which leaves only the first delay
 cell's noise behind the main weight, and hand over the mean of the loop's
 weights. At tt the height then depends on which codes the loop lands on as
 much as on the position: the same training on pulses simulated again around
-it landed 6.0 mV below the best weights within two codes (section 5). The
-main cursor of 24 mV a unit leaves the best of those weights 2.7 to 3.2 mV
+it landed 5.47 mV below the best weights within two codes (section 5). The
+main cursor of 24 mV a unit leaves the best of those weights 2.4 to 3.2 mV
 open at tt, so the row needs the larger main cursor of the plan's section 8
 as well as a closer training.
 
@@ -292,7 +292,9 @@ A sign-sign loop forces each side tap's cursor to zero, which is not the
 widest eye: the peak-distortion height sums every cursor of the record,
 including those beyond the taps' reach, and the best weights trade a little
 residual on the forced cursors for less elsewhere. At ff the mean of the
-loop's last block lies two codes from the best weights on tap 3. The gap
-stays open at tt and ff. A weight search by the logic itself, by an eye
+loop's last block lies two codes from the best weights on tap 3. In the CI
+run of commit 53e5405, on tap pulses simulated again around this training,
+the gap is 5.47, 4.90 and 0.00 mV at tt, ss and ff, so it stays open at tt
+and ss. A weight search by the logic itself, by an eye
 monitor on the error slicer, would take hardware that the plan does not yet
 hold.

@@ -500,9 +500,10 @@ d150023. The CTLE's figures come from its block bench at tt on commit d150023,
 and the tap's and summing node's from theirs on commit d51eb0d (``signoff sim
 signoff/crest_delay.toml BENCH --corner tt``), on the schematics.
 The slicer's figures come from its 20 mismatch samples at tt in the same kind
-of run. The delay cell, the FIR weights, the main cursor, the lane's sub-eye
-and the 1e-6 figures come from the release sign-off run of commit bc45bc8
-(``signoff run signoff/crest_delay.toml --release``), with the delay line
+of run. The delay cell's figures come from the release sign-off run of commit
+bc45bc8 (``signoff run signoff/crest_delay.toml --release``). The FIR
+weights, the main cursor, the lane's sub-eye and the 1e-6 figures come from
+the CI run of commit 53e5405, with the main tap on tap 1 and the delay line
 extracted, as in the project README's results table.
 
 .. list-table::
@@ -531,33 +532,34 @@ extracted, as in the project README's results table.
      - Full-scale gain 0.855 into the loaded summing node, bandwidth 1.37 GHz, compression 1.25 % at ±200 mV, 1.48 mA a tap
      - Schematic, bench ``tap_gm`` on commit d51eb0d
    * - FIR weights
-     - 2, −12, 31, −2 and 3 for taps 0 to 4, delay code 9
-     - Model, logic trained around the link model, release run of commit bc45bc8
+     - −9, 31, 0, 2 and 0 for taps 0 to 4, main tap on tap 1, delay code 9
+     - Model, logic trained around the link model, CI run of commit 53e5405
    * - Summing node
      - Pole at 1.49 GHz with five taps, seven slicers and wiring, 1.44 GHz at −40 °C and 1.45 GHz at 105 °C
      - Schematic, bench ``summer`` on commit d51eb0d
    * - Main cursor
-     - 22.1 mV a unit at the summing node
-     - Model, release run of commit bc45bc8
+     - 24.3 mV a unit at the summing node
+     - Model, CI run of commit 53e5405
    * - Worst sub-eye, transistor lane
-     - 28.0 mV high and 0.41 UI wide
-     - Extracted line, release run of commit bc45bc8
+     - 38.7 mV high and 0.41 UI wide
+     - Extracted line, CI run of commit 53e5405
    * - Slicer
      - Offset of 7.3 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.96 to 2.03 mV, decision time at most 278 ps with 1 mV of overdrive, kickback at most 4.2 mV, over 20 mismatch samples
      - Schematic, bench ``slicer``
    * - Model eye at an estimated 1e-6
-     - −9.38 mV high and −0.19 UI wide
-     - Model, release run of commit bc45bc8
+     - −3.11 mV high and −0.19 UI wide
+     - Model, CI run of commit 53e5405
 
 The model's budget at 1e-6 takes Q = 4.75 on both sides of each sub-eye
 (``model/pda.py``). Its noise of 2 mVrms at the summing node takes 19 mV of
 height, the worst trimmed offset of 10 mV takes 20 mV, and 0.02 UI rms of
-jitter takes 0.19 UI of width. The −9.38 mV eye at 1e-6 therefore rests on a
-peak-distortion sub-eye of 29.6 mV, which would need to reach about 40 mV to
-open the eye. The integrated noise that the noise bench finds at tt in the same
-run, 1.65 mVrms on the extracted line, would take 15.7 mV instead of 19 mV, and
-the trimmed offset of the slicers is well inside the 10 mV that the budget
-assumes. At every corner the logic's main weight rests at its full scale of 31,
+jitter takes 0.19 UI of width. The −3.11 mV eye at 1e-6 therefore rests on a
+peak-distortion sub-eye of 35.9 mV, which would need to reach about 40 mV to
+open the eye. The best weights within two codes of the trained ones give
+2.36 mV (row ``training_gap``, section 5.1). The integrated noise that the
+noise bench finds at tt in the same run, 1.31 mVrms on the extracted line,
+would take 12.4 mV instead of 19 mV, and the trimmed offset of the slicers is
+well inside the 10 mV that the budget assumes. At every corner the logic's main weight rests at its full scale of 31,
 because the tap's full-weight gain cannot reach the level reference within its
 current and the summing node's pole. The width at 1e-6 is negative, so the
 model's eye is not open in time at 1e-6 at tt. The tap and summing figures
@@ -659,10 +661,9 @@ about a fifth at every corner. The sub-eye rises by 2.5 mV at tt and by
 6.5 mV from the best within two codes. The model's eye is narrower, 0.32 to
 0.35 UI against 0.37 to 0.41 UI. The plan takes tap 1 only where the
 transistor lane at ss keeps 0.30 UI, and the lane bench at ss with the main
-on tap 1 (``signoff sim signoff/crest_delay.toml lane --corner ss`` on this
-design, extracted line) kept 0.358 UI and 27.0 mV with no error in 136
-symbols, against 0.36 UI and 20.1 mV with the main on tap 2 in the CI run of
-commit 2a3113a. The main tap therefore sits on tap 1, the reset value of
+on tap 1 kept 0.358 UI and 26.9 mV with no error in 136 symbols in the CI run
+of commit 53e5405 (extracted line), against 0.36 UI and 20.1 mV with the main
+on tap 2 in the CI run of commit 2a3113a. The main tap therefore sits on tap 1, the reset value of
 MAIN_TAP.
 
 6. Noise
@@ -672,14 +673,19 @@ The noise bench ``benches/noise.sp`` runs ``.noise`` on the lane's front end
 from the photoreceiver source to the summing node, v(sump, sumn). It contains
 the channel, pads, termination, CTLE, delay line, five taps, summing load, seven
 slicers held in reset and the bias block, with the lane's wire capacitors. The
-taps are at the weights of the typical corner, 1, −10, 31, 1 and 2, and the
-delay code is 12 at every corner. The slicers are held in reset because that is
+taps are at the weights that the logic trains at the typical corner with the
+main tap on tap 1, −8, 31, −3, 1 and 0, and the delay code is 9, the typical
+corner's trim, at every corner. The slicers are held in reset because that is
 the lighter of their two static loads, which leaves the summing node its
 widest noise bandwidth. The default sparse solver is used, because KLU gives
-wrong results in ``.noise``. The following table gives the output noise
-integrated from 10 MHz to 2 GHz and its density at 1 GHz, from
-``signoff sim signoff/crest_delay.toml noise --corner X`` on commit d150023,
-on the schematics.
+wrong results in ``.noise``. In the CI run of commit 53e5405, with the line
+extracted, the bench gave 1.31, 1.23 and 1.22 mVrms from 10 MHz to 2 GHz at
+tt, ss and ff. Section 5.1 gives the noise of both main positions, to 2 and
+to 20 GHz. The following tables are from an earlier state of the bench, with
+the main tap on tap 2 at the weights 1, −10, 31, 1 and 2 and code 12. The
+first gives the output noise integrated from 10 MHz to 2 GHz and its density
+at 1 GHz, from ``signoff sim signoff/crest_delay.toml noise --corner X`` on
+commit d150023, on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -701,8 +707,8 @@ on the schematics.
      - 38.4
      -
 
-The noise stays within the 2 mVrms that the link model assumes at every
-corner, but with only 5 % of margin at tt. The contributions were summed by
+In that state the noise stayed within the 2 mVrms that the link model
+assumes at every corner, but with only 5 % of margin at tt. The contributions were summed by
 block from the per-device integrated noise that ngspice keeps in the noise2
 plot of the same runs. They are given in the following table as the rms noise
 of each block alone, so that their squares add up to the square of the total.
@@ -756,7 +762,9 @@ all the pair that drives the filtered nodes from the integrator (0.68 and
 split tails of the gm1 pairs and the bleed sources that set the filtered
 level. Because these reach the summing
 node through the main tap, the output noise follows the main weight more than
-the number of cells.
+the number of cells. With the main on tap 1, only cell 1 lies ahead of it,
+and the noise at tt fell from 1.65 to 1.29 mVrms on the same extracted line
+(section 5.1).
 
 7. Power
 ========
@@ -981,19 +989,16 @@ resistors, take more than half of it.
 ==========
 
 The lane's results at tt, ss and ff are given in the following table. They are
-the figures of the release sign-off run of commit bc45bc8 (``signoff run
-signoff/crest_delay.toml --release`` in a clean clone) and of the release run
-of the drawn line on commit 8b780c2 (``signoff run signoff/delay_line.toml
---release``). The delay line is simulated from its extracted layout, with
-capacitances only, and every other block from its schematic with junction
-areas and estimated wire capacitors. The transistor lane sends 160 Gray-coded
-PRBS7 symbols at 2 GBd through the channel and compares the 136 after the
-settling and latency window, so it proves no error rate. In the release run
-the delay bench's two ss points stopped on an ngspice heap fault
-(``doc/failures.rst``, note 70), so its ss figures come from a rerun of that
-bench on commit 8b780c2 with the extracted line (``signoff sim
-signoff/crest_delay.toml delay --corner ss``). Where a row has one figure, it
-is the worst over the corners that its bench runs.
+the figures of the CI run of commit 53e5405 (``.ci/run`` in a clean clone,
+which runs ``signoff run`` on each configuration), with the main tap on tap 1,
+and, for the drawn line alone, of its release run on commit 8b780c2
+(``signoff run signoff/delay_line.toml --release``). The delay line is
+simulated from its extracted layout, with capacitances only, and every other
+block from its schematic with junction areas and estimated wire capacitors.
+The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
+channel and compares the 136 after the settling and latency window, so it
+proves no error rate. Where a row has one figure, it is the worst over the
+corners that its bench runs.
 
 .. list-table::
    :header-rows: 1
@@ -1012,32 +1017,32 @@ is the worst over the corners that its bench runs.
      - 0 of at least 127
      - Extracted line
    * - Worst sub-eye height at the summing node
-     - 28.0 mV
-     - 20.9 mV
-     - 37.2 mV
+     - 38.7 mV
+     - 26.9 mV
+     - 45.1 mV
      - at least 36 mV (ss)
      - Extracted line
    * - Worst sub-eye width at the summing node
      - 0.41 UI
      - 0.36 UI
-     - 0.43 UI
+     - 0.46 UI
      - at least 0.30 UI (ss)
      - Extracted line
    * - Worst sub-eye at the sampling phase
-     - 27.2 mV
-     - 16.5 mV
-     - 35.6 mV
+     - 38.1 mV
+     - 25.4 mV
+     - 45.1 mV
      -
      - Extracted line
    * - Level-mismatch ratio
-     - 0.992
-     - 0.992
-     - 0.986
+     - 0.996
+     - 0.977
+     - 0.993
      - at least 0.90
      - Extracted line
    * - Shortest and longest tap delay, −40 and 105 °C
      - 369.6 to 383.3 ps
-     - 367.7 to 385.8 ps, rerun
+     - 367.7 to 385.8 ps
      - 371.4 to 382.5 ps
      - 355 to 395 ps
      - Extracted line
@@ -1056,7 +1061,7 @@ is the worst over the corners that its bench runs.
    * - Supply energy per bit
      - 11.34 pJ
      - 9.55 pJ
-     - 13.40 pJ
+     - 13.41 pJ
      - at most 20 pJ (stretch, tt)
      - Extracted line
    * - PRBS7 symbol errors at 2.4 GBd
@@ -1067,38 +1072,44 @@ is the worst over the corners that its bench runs.
      - Extracted line
    * - Tap-4 pulse linearity
      - 0.922
-     - 0.912
+     - 0.911
      - 0.913
      - at least 0.97
      - Extracted line
    * - Main cursor at the summing node
-     - 22.1 mV
-     - 21.3 mV
-     - 27.6 mV
+     - 24.3 mV
+     - 24.0 mV
+     - 27.1 mV
      - 45 mV (budget, tt)
      - Model
    * - Model eye height at an estimated 1e-6
-     - −9.38 mV
-     - −8.08 mV
-     - −2.70 mV
+     - −3.11 mV
+     - −5.57 mV
+     - 7.47 mV
      - at least 1 mV (tt)
      - Model
    * - Model eye width at an estimated 1e-6
      - −0.19 UI
      - −0.19 UI
-     - −0.19 UI
+     - −0.11 UI
      - at least 0.01 UI (tt)
      - Model
    * - Model against lane, worst sub-eye height
-     - 12.0 %
-     - 114.7 %
-     - 6.8 %
+     - 0.1 %
+     - 30.6 %
+     - 7.0 %
      - at most 20 %
      - Model and extracted line
+   * - Best weights within two codes less the trained ones, height at 1e-6
+     - 5.47 mV
+     - 4.90 mV
+     - 0.00 mV
+     - at most 2 mV
+     - Model
    * - Integrated noise at the summing node, 10 MHz to 2 GHz
-     - 1.65 mVrms
-     - 1.46 mVrms
-     - 1.64 mVrms
+     - 1.31 mVrms
+     - 1.23 mVrms
+     - 1.22 mVrms
      - at most 2 mVrms
      - Extracted line
    * - Delay-cell gain from DC to 1.2 GHz, −40 and 105 °C
@@ -1137,20 +1148,20 @@ is the worst over the corners that its bench runs.
      -
      - under 150
      - Layout
-   * - Logic bench, failed checks in 7 cases
+   * - Logic bench, failed checks in 9 cases
      - 0
      -
      -
      - 0
      - Icarus
    * - Worst setup and hold slack of the routed logic, slow corner
-     - 0.207 and 0.197 ns
+     - 0.054 and 0.146 ns
      -
      -
      - at least 0
      - OpenROAD
    * - Worst setup and hold slack of the routed logic, fast corner
-     - 2.055 and 0.100 ns
+     - 2.160 and 0.034 ns
      -
      -
      - at least 0
@@ -1174,12 +1185,15 @@ lane carries PRBS7 without error at tt, ss and ff on the extracted line, and
 at 2.4 GBd at tt. The drawn line now holds its taps within 355 to 395 ps at
 every corner and temperature, with its bank at code 2 at ss, and its mismatch
 spread within 15.4 ps. Several rows of the specification are still unmet. The
-worst sub-eye at ss misses 36 mV, and the model's eye at 1e-6 is closed at
-every corner, because the main cursor of 21 to 28 mV falls short of the 45 mV
-budget (``doc/attempts.rst``, section 1). The model misses the lane by 114.7 %
-at ss (``doc/attempts.rst``, section 2). The delay cell misses its gain, level, compression and
+worst sub-eye at ss misses 36 mV, and the model's eye at 1e-6 is closed at tt
+and ss and too narrow at ff, because the main cursor of 24 to 27 mV falls
+short of the 45 mV budget (``doc/attempts.rst``, section 1). The logic's
+trained weights lie 5.47 mV below the best within two codes at tt
+(``doc/attempts.rst``, section 5). The model misses the lane by 30.6 % at ss
+(``doc/attempts.rst``, section 2). The delay cell misses its gain, level, compression and
 headroom rows, and the tap-4 pulse linearity misses 0.97 (``doc/attempts.rst``, section 4). The
 drawn line has 158 devices against the specification's under 150 (``doc/attempts.rst``, section 3).
-The release run of the slice ended SIGNOFF FAIL with both planted faults
-caught, and the release run of the drawn line ended SIGNOFF PASS. Each unmet
+The CI run ended SIGNOFF OPEN for the slice, with both of its planted faults
+caught, and SIGNOFF PASS for the drawn line. The earlier release run of the
+slice, on commit bc45bc8, ended SIGNOFF FAIL. Each unmet
 row stands with its reason in ``signoff/pending``.

@@ -191,22 +191,22 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
      - The margin is bounded by the line's signal-to-noise ratio. The main cursor of 22.1 mV a unit left the model's 1e-6 eye at −9.38 mV and −0.19 UI at tt, and the line gives 86 % of the summing node's noise.
      - Serious
      - Not built yet. Plan section 8 sets the budget on the line's signal-to-noise ratio, with line current, the main tap's position and equalisation as the levers.
-     - Not yet run for the fix. The rows ``model_eye_height`` and ``model_eye_width`` and the model bench's ``main_cursor_mv`` ran in the measuring run: the main cursor is 22.3 mV a unit at tt, and the model's eye at 1e-6 is −6.55 mV and −0.19 UI, so both rows stay open.
+     - Not yet run for the line's current. The main tap's position, one of the levers, moved to tap 1 (B3), which lowered the noise bench's figure at tt from 1.65 to 1.31 mVrms. In the CI run of commit 53e5405 the main cursor is 24.3 mV a unit at tt and the model's eye at 1e-6 −3.11 mV and −0.19 UI, so both rows stay open.
    * - B2
      - The slow corner loses 41 % of its sub-eye to compression, and one gyrator tail keeps −35 mV of Vds − Vdsat at ss and −40 °C.
      - Serious
      - Not built yet. The cell's linear range and headroom are to hold at ss within the device count (plan sections 3 and 8).
-     - Not yet run for the fix. The rows ``subeye_height``, ``model_agreement``, ``cell_compression``, ``tail_headroom`` and ``pulse_linearity`` ran in the measuring run and stay open: the ss sub-eye is 20.1 mV against 36 mV, the model stands 29.9 % from the lane at ss, the cell compresses up to 17.0 %, its second gyrator tail keeps −35.3 mV at ss and −40 °C, and the pulse linearity is 0.911 to 0.922.
+     - Not yet run for the fix. With the main tap on tap 1 the ss sub-eye rose to 26.9 mV in the CI run of commit 53e5405, and the model stands 30.6 % from the lane there. The rows ``subeye_height``, ``model_agreement``, ``cell_compression``, ``tail_headroom`` and ``pulse_linearity`` ran in the measuring run and stay open: the ss sub-eye is 20.1 mV against 36 mV, the model stands 29.9 % from the lane at ss, the cell compresses up to 17.0 %, its second gyrator tail keeps −35.3 mV at ss and −40 °C, and the pulse linearity is 0.911 to 0.922.
    * - B3
      - The training leaves height behind. Weights one code from the trained ones gave −1.69 mV at 1e-6 at tt against −9.38 mV, and at ss with a 0.62 kohm summing load the loop never brought the link up.
      - Serious
-     - Not built yet. Plan section 5 keeps the one sign-sign loop and sets its cursor map, steps and hand-over.
-     - Not yet run. The test that scores the logic's weights against the best within two codes, and the logic-bench case on the pulses that lost the link, are not written yet.
+     - The main tap sits on tap 1 by the register MAIN_TAP, with a cursor map for each position that gives every side tap a cursor of its own, and the loop hands over the rounded mean of its weights over 4096 cycles and holds them in run (design failures, note 78). The lane bench prints ``training_gap_mv``, the 1e-6 height of the best weights within two codes less that of the trained ones, read by the project row ``training_gap``.
+     - Run in the CI run of commit 53e5405: the gap is 5.47, 4.90 and 0.00 mV at tt, ss and ff against 2 mV, so the row stands in ``signoff/pending`` with five recorded attempts (``doc/attempts.rst``, section 5). The model's eye at 1e-6 at tt is −3.11 mV, and 2.36 mV with the best weights within two codes. The logic-bench case i trains on the ss pulses with a 0.62 kohm summing load, simulated again (``tests/cases/summing_load_ss.npz``), and the link came up with a 39.7 mV sub-eye; case h trains with the main on tap 2.
    * - B4
      - A clean clone's ``.ci/run`` ended SIGNOFF FAIL after 77 minutes on 8 cores. The flow bench was stopped at its 20-minute time-out and ``lane_2g4`` ended near its 40-minute one.
      - Serious
      - Every bench's ``minutes`` is at least twice its time in the measuring run and names that run, and ``.ci/run`` runs both configurations at once (design failures, note 74).
-     - Run in the measuring run: it ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line after 69 minutes, with the longest runs 54.8 minutes for the lane at ff, 26.6 for the flow and 14.7 for the model, and ``lane_2g4``, a stretch bench that gates nothing, stopped at its former 40-minute time-out. The present time-outs were set from it. A clean-clone run with them is not recorded here.
+     - Run in the measuring run: it ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line after 69 minutes, with the longest runs 54.8 minutes for the lane at ff, 26.6 for the flow and 14.7 for the model, and ``lane_2g4``, a stretch bench that gates nothing, stopped at its former 40-minute time-out. The present time-outs were set from it. The CI run of commit 53e5405, in a clean clone on an otherwise idle 8-core machine, ran with them to SIGNOFF OPEN and SIGNOFF PASS in 50 minutes, its longest runs 39.8 minutes for the lane at ff, 28.0 for ``lane_2g4`` and 25.2 for the flow, each under half its time-out.
    * - B5
      - The lane's demux reading took a word clock with one edge missing, ``pulses.combine`` combined a 10 ps tap with 5 ps taps, and the settling check passed a tail held at 1.9 % of the peak.
      - Serious
@@ -231,7 +231,7 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
      - The first power table of plan section 8 summed to 41 mA, with tap 3 between two cursors when the main cursor sits on tap 1, and the lane's transient took 435 to 505 CPU s against its 7-minute budget.
      - Minor
      - The plan's table is corrected to 38.5 mA. The cursor map for each main position belongs with B3. The lane now runs on the default solver (B11).
-     - Run for the CPU time: the lane's transient took 1113, 1053 and 1357 CPU s at tt, ss and ff in the measuring run on the default solver, against the 7-minute budget, which stays missed (design failures, note 72). The cursor map is not yet run.
+     - Run for the CPU time: the lane's transient took 1113, 1053 and 1357 CPU s at tt, ss and ff in the measuring run on the default solver, against the 7-minute budget, which stays missed (design failures, note 72). The cursor map for each main position is run in the logic bench's cases a and h in the CI run of commit 53e5405.
    * - B10
      - The line bench drives the line from two behavioural sources with no source impedance.
      - Minor
@@ -251,12 +251,12 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
 5. Project rows
 ===============
 
-Nine rows of the project's own configuration hold the fixes of R1, R3, L1, L2,
-L4, B6 and the second review's first case at every corner. Five read the
+Ten rows of the project's own configuration hold the fixes of R1, R3, L1, L2,
+L4, B3, B6 and the second review's first case at every corner. Five read the
 ``delay_cell`` bench, which measures at the corner's temperature and at both
-ends of the range, and one reads the lane bench, which measures the tap
-pulses before it runs the lane. The last three read the summing-load, tap and
-CTLE benches. The table lists them.
+ends of the range, and two read the lane bench, which measures the tap
+pulses and trains before it runs the lane. The last three read the
+summing-load, tap and CTLE benches. The table lists them.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,7 @@ CTLE benches. The table lists them.
      - largest CTLE output on PRBS7 through the channel and pads
      - at most 200 mV
      - L2, B6
+   * - ``training_gap``
+     - 1e-6 height of the best weights within two codes of the trained ones, less that of the trained ones
+     - at most 2 mV
+     - B3

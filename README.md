@@ -27,44 +27,45 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The first table gives the figures of the CI run of commit 2a3113a
-(`.ci/run` in a clean clone with an empty HOME, on 8 cores that other
-simulations shared for part of the run). The delay line is simulated from
+The first table gives the figures of the CI run of commit 53e5405
+(`.ci/run` in a clean clone with an empty HOME, on an otherwise idle 8-core
+machine, 50 minutes). The delay line is simulated from
 its extracted layout (drawn by `layout/delay_line.py`, capacitances only),
 and every other block is its schematic with junction areas and estimated
 wire capacitors. The lane's transients run on ngspice's default solver. The
 transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
 channel and compares the 136 after the settling and latency window, with
 the weights, slicer codes and sampling phase that the logic found by
-training around the model at the same corner. A run that short proves no
-error rate.
+training around the model at the same corner, with the main tap on tap 1.
+A run that short proves no error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistor lane | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | extracted line |
-| worst sub-eye height at the summing node | 29.3 mV | 20.1 mV | 39.5 mV | at least 36 mV (ss) | extracted line |
-| worst sub-eye width at the summing node | 0.42 UI | 0.36 UI | 0.41 UI | at least 0.30 UI (ss) | extracted line |
-| worst sub-eye at the sampling phase | 29.0 mV | 18.2 mV | 38.7 mV | | extracted line |
-| level-mismatch ratio | 0.992 | 0.989 | 0.991 | at least 0.90 | extracted line |
+| worst sub-eye height at the summing node | 38.7 mV | 26.9 mV | 45.1 mV | at least 36 mV (ss) | extracted line |
+| worst sub-eye width at the summing node | 0.41 UI | 0.36 UI | 0.46 UI | at least 0.30 UI (ss) | extracted line |
+| worst sub-eye at the sampling phase | 38.1 mV | 25.4 mV | 45.1 mV | | extracted line |
+| level-mismatch ratio | 0.996 | 0.977 | 0.993 | at least 0.90 | extracted line |
 | one-unit against three-unit pulse at tap 4 | 0.922 | 0.911 | 0.913 | at least 0.97 | extracted line |
 | delay code set by the training | 9 | 2 | 23 | | extracted line |
-| trained weights, taps 0 to 4 | 3, −13, 31, −1, 2 | 2, −13, 31, 0, 5 | 2, −11, 31, 1, 0 | | extracted line |
+| trained weights, taps 0 to 4 | −9, 31, 0, 2, 0 | −10, 31, 1, 2, 2 | −7, 31, −2, 1, −1 | | extracted line |
 | slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
-| integrated noise at the summing node, 10 MHz to 2 GHz | 1.65 mV | 1.46 mV | 1.64 mV | at most 2 mV | extracted line |
+| integrated noise at the summing node, 10 MHz to 2 GHz | 1.31 mV | 1.23 mV | 1.22 mV | at most 2 mV | extracted line |
 | summing-node pole, lowest of −40, 25 and 105 °C | 1.44 GHz | 1.35 GHz | 1.41 GHz | at least 1.3 GHz | schematic |
 | tap compression at ±200 mV | 1.25 % | 1.12 % | 1.78 % | within ±2 % | schematic |
 | CTLE output peak on PRBS7 behind the channel | 154.8 mV | 189.8 mV | 133.9 mV | at most 200 mV | schematic |
 | supply current of the slice | 25.2 mA | 22.3 mA | 28.4 mA | | extracted line |
-| supply energy per bit | 11.34 pJ | 9.55 pJ | 13.40 pJ | at most 20 pJ (stretch, tt) | extracted line |
-| PRBS7 symbol errors at 2.4 GBd | not measured | | | 0 (stretch, tt) | extracted line |
-| CPU time of the lane's transient | 1113 s | 1053 s | 1357 s | 7 minutes (budget) | extracted line |
+| supply energy per bit | 11.34 pJ | 9.55 pJ | 13.41 pJ | at most 20 pJ (stretch, tt) | extracted line |
+| PRBS7 symbol errors at 2.4 GBd | 0 of 136 | | | 0 (stretch, tt) | extracted line |
+| CPU time of the lane's transient | 1087 s | 1046 s | 1298 s | 7 minutes (budget) | extracted line |
 | shortest and longest tap delay, −40 and 105 °C | 369.6 to 383.3 ps | 367.7 to 385.8 ps | 371.4 to 382.5 ps | 355 to 395 ps | extracted line |
 | largest tap-to-tap spread, 10 mismatch samples | 15.4 ps | | | at most 25 ps | extracted line |
-| main cursor at the summing node | 22.3 mV | 18.4 mV | 25.9 mV | 45 mV (budget, tt) | model |
-| model eye height at an estimated 1e-6 | −6.55 mV | −11.63 mV | −4.72 mV | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.19 UI | −0.19 UI | −0.19 UI | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 10.9 % | 29.9 % | 0.4 % | at most 20 % | model and extracted line |
-| logic bench, failed checks in 7 cases | 0 | | | 0 | Icarus |
+| main cursor at the summing node | 24.3 mV | 24.0 mV | 27.1 mV | 45 mV (budget, tt) | model |
+| model eye height at an estimated 1e-6 | −3.11 mV | −5.57 mV | 7.47 mV | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.19 UI | −0.19 UI | −0.11 UI | at least 0.01 UI (tt) | model |
+| model against lane, worst sub-eye height | 0.1 % | 30.6 % | 7.0 % | at most 20 % | model and extracted line |
+| best weights within two codes less the trained ones, height at 1e-6 | 5.47 mV | 4.90 mV | 0.00 mV | at most 2 mV | model |
+| logic bench, failed checks in 9 cases | 0 | | | 0 | Icarus |
 | output bits unknown after reset | 0 | | | 0 | Icarus |
 | channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`, not rerun) |
 
@@ -82,14 +83,14 @@ worst of the three temperatures from the same run.
 | current of one cell | 2.76 mA | 2.21 mA | 3.45 mA | | schematic |
 
 The logic's routed flow is the bench `flow` of the same run, and the next
-table gives its six figures. Synthesis gives 10,106 cells.
+table gives its six figures. Synthesis gives 116,295 µm² of standard cells.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| worst setup slack, slow corner | 0.207 ns | at least 0 | OpenROAD |
-| worst hold slack, slow corner | 0.197 ns | at least 0 | OpenROAD |
-| worst setup slack, fast corner | 2.055 ns | at least 0 | OpenROAD |
-| worst hold slack, fast corner | 0.100 ns | at least 0 | OpenROAD |
+| worst setup slack, slow corner | 0.054 ns | at least 0 | OpenROAD |
+| worst hold slack, slow corner | 0.146 ns | at least 0 | OpenROAD |
+| worst setup slack, fast corner | 2.160 ns | at least 0 | OpenROAD |
+| worst hold slack, fast corner | 0.034 ns | at least 0 | OpenROAD |
 | detailed-route violations | 0 | 0 | OpenROAD |
 | antenna violations | 0 | 0 | OpenROAD |
 
@@ -114,17 +115,25 @@ estimate. At every corner the logic's main weight rests at its full scale of
 within its current and the summing node's pole.
 
 The lane carries PRBS7 without error at tt, ss and ff on the extracted line.
-The 2.4 GBd stretch bench gave no figure in that run, because it was stopped
-at its former 40-minute time-out (`doc/failures.rst`, note 74). The taps lie
-within 355 to 395 ps at every corner and temperature, and the mismatch
-spread stays within 15.4 ps. The three block rows under the margin, the
-summing node's pole, the tap's compression and the CTLE's peak, are met at
-every corner. Four parts stay open. The lane's worst sub-eye at ss is 20.1 mV
-against 36 mV, and the model's eye at 1e-6 stays closed at every corner,
-because the main cursor of 18 to 26 mV falls short of the 45 mV budget
-(`doc/attempts.rst`, section 1). The model stands 29.9 % from the lane at ss,
-where the chain's compression shrinks the lane's eye and not the model's
-(`doc/attempts.rst`, section 2). The delay cell misses its gain, level,
+At 2.4 GBd the stretch bench also made no error in 136 symbols, with a worst
+sub-eye of 13.9 mV. The taps lie within 355 to 395 ps at every corner and
+temperature, and the mismatch spread stays within 15.4 ps. The three block
+rows under the margin, the summing node's pole, the tap's compression and
+the CTLE's peak, are met at every corner. The main tap now sits on tap 1,
+where only the first delay cell's noise reaches it through the main weight,
+and the loop hands over the rounded mean of its weights. With both, the
+lane's worst sub-eye rose from 29.3, 20.1 and 39.5 mV (CI run of commit
+2a3113a, main on tap 2) to 38.7, 26.9 and 45.1 mV at tt, ss and ff
+(`doc/datasheet.rst`, section 5.1). Five parts stay open. The lane's worst
+sub-eye at ss is 26.9 mV against 36 mV, and the model's eye at 1e-6 is
+closed at tt and ss and 7.47 mV high but −0.11 UI wide at ff, because the
+main cursor of 24 to 27 mV falls short of the 45 mV budget (`doc/attempts.rst`,
+section 1). The weights that the logic holds after training lie 5.47 mV at
+tt and 4.90 mV at ss below the best weights within two codes, against 2 mV,
+because its sign-sign zero forcing is not the widest eye (`doc/attempts.rst`,
+section 5). The model stands 30.6 % from the lane at ss, where the chain's
+compression shrinks the lane's eye and not the model's (`doc/attempts.rst`,
+section 2). The delay cell misses its gain, level,
 compression and headroom rows, and the pulses at tap 4 stay near 0.91
 against 0.97 (`doc/attempts.rst`, section 4). The drawn line has 158 devices
 against the specification's under 150 (`doc/attempts.rst`, section 3).
@@ -157,15 +166,17 @@ The slice's configuration catches a series slip in the slicer's DAC ladder
 (row `logic_bench`), and the drawn line's configuration catches its dummy
 load left out of the layout (LVS). The fourth, the CTLE's peaking capacitor
 drawn at a tenth of its size (`tests/faults/ctle_peaking_small.patch`), has
-no row to catch it, because `model_eye_height` misses without it and no
-other model row passes at every corner, so it stands in `signoff/pending`
-as `fault_circuit_model`.
+no row to catch it, because `model_eye_height` misses without it (−3.11 mV
+at tt) and no other model row passes at every corner, so it stands in
+`signoff/pending` as `fault_circuit_model`.
 
 The plots are `doc/channel_loss.png` (loss of the channel model),
 `doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`),
 `doc/training_tt.png` (weights and levels of the logic's training around the
-model at tt, from `make training`), both from the release run of commit
-bc45bc8, and `doc/layout.png` (the drawn delay line, from `make layout-png`).
+model at tt, from `make training`), `doc/bathtub_tt.png` (the model's worst
+sub-eye at 1e-6 against the sampling phase at tt, from `make bathtub`), the
+last three from the CI run of commit 53e5405, and `doc/layout.png` (the drawn
+delay line, from `make layout-png`).
 
 ## 3 Use
 
@@ -189,8 +200,9 @@ figure. On a fresh clone of commit 9f6fcf7 with an empty HOME and an idle
 8-core machine it took 20 minutes, the Python environment and the drawn line
 included, of which the lane's 92 ns transient on ngspice's default solver
 took 785 CPU s, about 13 minutes. The
-command ends in make's error whenever a row misses, and two rows of the lane,
-`subeye_height` and `pulse_linearity`, miss at the typical corner and stand in
+command ends in make's error whenever a row misses. In the CI run of commit
+53e5405 two rows that read the lane bench, `pulse_linearity` and
+`training_gap`, missed at the typical corner, and both stand in
 `signoff/pending` with their reasons. Only `signoff run` reads that list, so
 the error of `make lane` then says no more than that those rows are still open.
 
