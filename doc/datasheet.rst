@@ -280,7 +280,7 @@ read back sign-extended to 32 bits.
      - ADAPT_MINIMUM
      - 23:0
      - 8192
-     - Shortest adaptation before the checker may end it, at least 4096 for the hand-over of section 4
+     - Shortest adaptation before the checker may end it, above 4096 so that the hand-over of section 4 has a whole block
    * - 0x0A
      - ADAPT_LIMIT
      - 23:0
@@ -486,8 +486,9 @@ side tap, and one code on three side taps moved the model's eye at 1e-6 at
 tt by 7.7 mV on the pulses of an earlier lane (design review, B3). The loop
 therefore does not hand its last value to
 run. It sums the weights it applies over blocks of 4096 cycles, and when
-adaptation ends the taps take the rounded mean of the last whole block. The
-check and run hold those weights, the levels and the slicer codes. A write of
+adaptation ends the taps take the rounded mean of the last whole block, or
+keep their last weights if no block has ended. The check and run hold those
+weights, the levels and the slicer codes. A write of
 bit 4 of CONTROL trains again.
 
 5. Link budget
