@@ -592,12 +592,11 @@ def plot_eye(corner, time, summing, reference):
     pyplot.close(figure)
 
 
-def plot_bathtub(corner, combined):
+def plot_bathtub(corner, combined, eye):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    eye = pda.budget(combined)
     phases, heights = pda.scan(combined)
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
     axes.plot((phases - eye.phase) / UI, (heights * 1e3 - eye.margin_mv), color="tab:blue")
@@ -689,7 +688,7 @@ def main():
               file=sys.stderr)
     model_figures(training, reference, eye, tap_pulses)
     plot_training(corner, training)
-    plot_bathtub(corner, combined)
+    plot_bathtub(corner, combined, eye)
     if options.bench == "lane":
         lane_figures(corner, training, combined, code, delay)
 

@@ -228,6 +228,11 @@ def hand_over(window_weights, windows=HAND_OVER):
     return tuple(applied(value) for value in recent.mean(axis=0))
 
 
+def phase_centre(tap_pulses, window_weights, ui=UI):
+    """Centre of the open eye on the weights that the hand-over would take."""
+    return pda.budget(pulses.combine(tap_pulses, hand_over(window_weights)), ui).centre
+
+
 # ----------------------------------------------------------------------------
 # Adaptation with phase search
 # ----------------------------------------------------------------------------
@@ -284,7 +289,7 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
         tap_samples = np.array([pulses.samples(p, symbols, phase, ui, periodic=True) for p in taps])
         adapt_round(tap_samples, symbols, state, level_reference, int(windows), int(window),
                     steps, trace, round_index, phase)
-        best    = pda.budget(pulses.combine(taps, hand_over(trace.weights)), ui).centre
+        best    = phase_centre(taps, trace.weights, ui)
         settled = abs(best - phase) <= taps[0].step
         if settled:
             break

@@ -24,6 +24,7 @@ LANE_REFERENCE  = 45           # codes, L_ref of the lane's training
 LOST_PULSES     = pathlib.Path(__file__).resolve().parents[1] / "tests" / "cases" / "summing_load_ss.npz"
 ROUND_CYCLES    = 10240        # cycles at each phase, as the lane's training runs
 ROUNDS          = 3
+SAMPLE_CYCLES   = 256          # cycles between two samples of the weights in a round
 
 BENCH = {
     bench.LEVEL_REFERENCE: LEVEL_REFERENCE,
@@ -445,7 +446,8 @@ async def case_h_main_tap(dut):
 # ----------------------------------------------------------------------------
 # The clocked ss pulses with a 0.62 kohm summing load (design failures, note
 # 67), trained as the lane trains: rounds at one phase each, the phase moved
-# to the centre of the adapted pulse's open eye between rounds.
+# between rounds to the centre of the open eye on the mean weights of the
+# round's last block, as the hand-over takes them.
 @cocotb.test()
 async def case_i_lost_link(dut):
     checks = Checks(dut, "i", "ss pulses that once lost the link come up or flag")
@@ -460,10 +462,16 @@ async def case_i_lost_link(dut):
     await start(lane, settings)
     await lane.run(4000, until=lambda p: p.state >= ADAPT)
     for _ in range(ROUNDS):
-        await lane.run(ROUND_CYCLES, until=stopped)
+        weights = []
+        for _ in range(ROUND_CYCLES // SAMPLE_CYCLES):
+            await lane.run(SAMPLE_CYCLES, until=stopped)
+            weights.append(lane.probe.weights)
+            if stopped(lane.probe):
+                break
         if stopped(lane.probe):
             break
-        front_end.set_phase(pda.budget(pulses.combine(tap_pulses, lane.probe.weights)).centre)
+        recent = weights[-(bench.HAND_OVER_CYCLES // SAMPLE_CYCLES):]
+        front_end.set_phase(reference.phase_centre(tap_pulses, recent))
     cycles = await lane.run(limit + BENCH[bench.CHECK_LIMIT], until=stopped)
     probe = lane.probe
     flagged = probe.lms_timeout or probe.check_timeout

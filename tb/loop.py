@@ -6,7 +6,8 @@ from cocotb.triggers import FallingEdge
 
 from tb.front_end import TAPS, from_sign_magnitude, signed
 
-CLOCK_NS = 4
+CLOCK_NS         = 4
+HAND_OVER_CYCLES = 4096   # block of the logic's hand-over mean
 
 # ----------------------------------------------------------------------------
 # Register map

@@ -7,13 +7,12 @@ import os
 import cocotb
 import numpy as np
 
-from model import lms, pda, prbs, pulses
+from model import lms, prbs, pulses
 from model.lane import SLICERS
 from tb import loop as bench
 from tb.front_end import FrontEnd
 
-TRACE_CYCLES     = 256    # clk250 cycles between two points of the training trace
-HAND_OVER_CYCLES = 4096   # block of the logic's hand-over mean
+TRACE_CYCLES = 256        # clk250 cycles between two points of the training trace
 
 
 @cocotb.test()
@@ -62,8 +61,8 @@ async def train_case(dut):
         # The phase follows the mean weights of the round's last 4096 cycles,
         # as the hand-over takes them. Taken from the last weights, the centre
         # moved 15 ps and back between rounds on the nine-dB pulses.
-        recent = [row[1:6] for row in trace[-(HAND_OVER_CYCLES // TRACE_CYCLES):]]
-        best = pda.budget(pulses.combine(taps, lms.hand_over(recent))).centre
+        recent = [row[1:6] for row in trace[-(bench.HAND_OVER_CYCLES // TRACE_CYCLES):]]
+        best = lms.phase_centre(taps, recent)
         settled = abs(best - front.phase) <= taps[0].step
         if settled:
             break
