@@ -986,6 +986,65 @@ MIM bits. The slice is therefore near 0.20 mm² without its pads and without the
 which has no placed area yet. The slicers' R-2R DACs, with their 107 kΩ unit
 resistors, take more than half of it.
 
+8.1 Delay-line devices
+----------------------
+
+The specification asks for a delay line of under 150 devices, the dummy load
+and the level loop included. The following table gives the line's devices
+by group, as the LVS count gives them after parallel fingers are merged, and
+the reason for each group. They sum to 149. A device added to a cell costs
+four, so any change to the cell is taken from this table first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 58
+
+   * - Group
+     - Each cell
+     - Line
+     - Reason
+   * - Capacitor bank
+     - 10
+     - 40
+     - Five switched MIM bits, each a capacitor and one switch, keep every step linear and monotonic at every corner. A bank with varactor bits stepped backwards at ss and 105 °C (``doc/attempts.rst``, section 3).
+   * - Filter input gm1
+     - 5
+     - 20
+     - One pair on split tails with a resistor between the sources, so that the full PAM4 swing stays in its linear range.
+   * - Filtered loads
+     - 2
+     - 8
+     - Two resistors from the shared header node set the section's R·C and gm1·R.
+   * - First gyrator half
+     - 7
+     - 28
+     - One pair, one tail, two pfet loads and two level-sense resistors, which hold the integrator near 1.0 V without a bias line.
+   * - Second gyrator half
+     - 3
+     - 12
+     - One low-threshold pair and one tail.
+   * - Output subtraction
+     - 8
+     - 32
+     - The input and filtered pairs on tails of their own, so that their common modes cannot shift the weights, and two load resistors.
+   * - Level loop and header
+     - 
+     - 8
+     - Tap-4 pair, filtered pair, tail, mirror diode and output, and one header that lowers the filtered loads of all four cells. The tap-4 pair, three times the filtered pair, also stands for the next section's input load on cell 4, so the line has no separate dummy load.
+   * - Bias input
+     - 
+     - 1
+     - The diode that every tail of the line mirrors.
+   * - Total
+     - 35
+     - 149
+     - 
+
+The line of the release run had 158 devices. Its filtered-level bleeders, two
+in each cell, are replaced by the one header, which carries common-mode
+current alone and so adds no differential noise, and its two-device dummy
+load by the larger tap-4 pair of the loop.
+
 9. Results
 ==========
 
