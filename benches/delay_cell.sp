@@ -42,14 +42,14 @@ vd0      dly0   0      0
 * The sections are instantiated here rather than as the line, because the
 * line is a drawn cell and its devices lose their names when extracted.
 xcell1   inp  inn  t1p  t1n  filter1p  filter1n  dly4 dly3 dly2 dly1 dly0
-+        ir0  ir0  bleed  vddl  0  delay_cell
++        ir0  ir0  ftop   vddl  0  delay_cell
 xcell2   t1p  t1n  t2p  t2n  filter2p  filter2n  dly4 dly3 dly2 dly1 dly0
-+        ir0  ir0  bleed  vddl  0  delay_cell
++        ir0  ir0  ftop   vddl  0  delay_cell
 xcell3   t2p  t2n  t3p  t3n  filter3p  filter3n  dly4 dly3 dly2 dly1 dly0
-+        ir0  ir0  bleed  vddl  0  delay_cell
++        ir0  ir0  ftop   vddl  0  delay_cell
 xcell4   t3p  t3n  t4p  t4n  filter4p  filter4n  dly4 dly3 dly2 dly1 dly0
-+        ir0  ir0  bleed  vddl  0  delay_cell
-xcommon  filter1p  filter1n  t4p  t4n  bleed  ir0  vddl  0  line_common
++        ir0  ir0  ftop   vddl  0  delay_cell
+xcommon  filter1p  filter1n  t4p  t4n  ftop   ir0  vddl  0  line_common
 
 * ----------------------------------------------------------------------------
 * Five tap transconductors into the summer
@@ -277,7 +277,7 @@ foreach index 0 1 2
   let vds[3] = abs(@m.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vdsat])
   let vds[4] = abs(@m.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vdsat])
   let vds[5] = abs(@m.xcell2.xtof.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtof.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[6] = abs(@m.xcell2.xblp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xblp.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[6] = abs(@m.xcommon.xpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcommon.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let vds[7] = abs(@m.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let vds[8] = abs(@m.xcommon.xst.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcommon.xst.msky130_fd_pr__nfet_01v8[vdsat])
   let room = 1000*vecmin(vds)

@@ -18,8 +18,6 @@ SIZES = {
     "m1n":     ("n",    8,      0.15,   1,      2),
     "t1p":     ("n",    30,     1,      3,      2),
     "t1n":     ("n",    30,     1,      3,      2),
-    "blp":     ("n",    4,      0.25,   1,      2),
-    "bln":     ("n",    4,      0.25,   1,      2),
     "g1p":     ("n",    7,      0.3,    1,      2),
     "g1n":     ("n",    7,      0.3,    1,      2),
     "tg1":     ("n",    36,     1,      6,      1),
@@ -52,15 +50,14 @@ SIZES = {
     "cb1":     ("c",    3.05,   3.05,   1,      1),
     "cb0":     ("c",    2.15,   2.15,   1,      1),
     "dir":     ("n",    8,      1,      2,      1),
-    "sap":     ("n",    4,      0.15,   1,      1),
-    "san":     ("n",    4,      0.15,   1,      1),
+    "sap":     ("n",    12,     0.15,   1,      3),
+    "san":     ("n",    12,     0.15,   1,      3),
     "sfp":     ("n",    4,      0.15,   1,      1),
     "sfn":     ("n",    4,      0.15,   1,      1),
     "st":      ("n",    32,     1,      6,      1),
     "pb":      ("pl",   8,      1,      2,      1),
-    "pa":      ("pl",   8,      1,      2,      1),
-    "dop":     ("nl",   6,      0.15,   1,      1),
-    "don":     ("nl",   6,      0.15,   1,      1),
+    "pa":      ("pl",   24,     1,      2,      3),
+    "hd":      ("pl",   200,    0.35,   40,     1),
 }
 
 # ----------------------------------------------------------------------------
@@ -71,8 +68,7 @@ SIZES = {
 NETS = {
     "m1p": "filtern inp s1p",     "m1n": "filterp inn s1n",
     "t1p": "s1p ibcm vss",        "t1n": "s1n ibcm vss",
-    "rs1": "s1p s1n",             "rfp": "vdd filterp",     "rfn": "vdd filtern",
-    "blp": "filterp bleed vss",   "bln": "filtern bleed vss",
+    "rs1": "s1p s1n",             "rfp": "ftop filterp",    "rfn": "ftop filtern",
     "g1p": "xp filterp sg1",      "g1n": "xn filtern sg1",  "tg1": "sg1 ibcm vss",
     "lp":  "xp xcm vdd",          "ln":  "xn xcm vdd",
     "rcp": "xp xcm",              "rcn": "xn xcm",
@@ -87,9 +83,8 @@ NETS = {
     "rlp": "vdd outp",            "rln": "vdd outn",
     "dir": "ibcm ibcm vss",
     "sfp": "nb filterp sc",       "sfn": "nb filtern sc",
-    "sap": "bleed inp sc",        "san": "bleed inn sc",    "st":  "sc ibcm vss",
-    "pb":  "nb nb vdd",           "pa":  "bleed nb vdd",
-    "dop": "vss inp vss",         "don": "vss inn vss",
+    "sap": "level inp sc",        "san": "level inn sc",    "st":  "sc ibcm vss",
+    "pb":  "nb nb vdd",           "pa":  "level nb vdd",    "hd":  "ftop level vdd",
 }
 
 # ----------------------------------------------------------------------------
@@ -100,11 +95,12 @@ NETS = {
 # substrate tap runs under each row. Pairs are common-centroid (ABBA) or
 # mirrored about their centre.
 CELL_ROW = """t1p.0 t1n.0 t1n.1 t1p.1 oa.0 od.0 m1p.0 m1n.0 m1n.1 m1p.1 ob.0 oc.0
-    oc.1 ob.1 blp.0 bln.0 bln.1 blp.1 g1p.0 g1n.0 g1n.1 g1p.1 g2p.0
+    oc.1 ob.1 g1p.0 g1n.0 g1n.1 g1p.1 g2p.0
     g2n.0 g2n.1 g2p.1 sb4.0 sb3.0 sb2.0 sb1.0 sb0.0 well ntap lp.0 ln.0 ln.1
     lp.1 ntap well tg1.0 tg2.0 toa.0 tof.0"""
 HEAD_ROW = "dir.0 sfp.0 sfn.0"
-TAIL_ROW = """sap.0 dop.0 don.0 san.0 st.0 well ntap pb.0 pa.0 ntap well"""
+TAIL_ROW = """sap.0 san.0 san.1 sap.1 sap.2 san.2 st.0 well ntap pa.0 pa.1 pb.0 pa.2 ntap
+    hd.0 ntap well"""
 # Resistors lie above the channel, left to right, and the level-sense pair
 # in lanes above them, from their right
 RESISTORS = "rs1 rlp rln rfp rfn".split()
@@ -119,14 +115,14 @@ CAP_SPACE = 1.6
 # the two halves of each pair. An empty track ("gap") on each side of a
 # filtered track: every femtofarad there widens the spread of the sections.
 TRACKS = """filterp gap sg1 gap filtern gap sg2 xp xcm xn b4 b3 b2 b1 b0 s1p sa
-    s1n inp ibcm inn outp sf outn bleed dly0 dly1 dly2 dly3 dly4 vdd sc
-    nb""".split()
+    s1n inp ibcm inn outp sf outn ftop dly0 dly1 dly2 dly3 dly4 vdd sc
+    nb level""".split()
 WIDE = {"vdd": 1.5}
 # Drain strips of the filtered pair carry li alone below their top cut: met1
 # down the strip added about 2 fF a node against the sources beside it.
 LIGHT = {"filterp", "filtern"}
 # Buses leave every block on its right and run up in met3 straps
-STRAPS = "vss vdd ibias ibcm bleed dly0 dly1 dly2 dly3 dly4 sc nb".split()
+STRAPS = "vss vdd ibias ibcm ftop dly0 dly1 dly2 dly3 dly4 sc nb".split()
 # In and out links of a cell, p and n; cell 1's filtered pair runs down
 # to the head just right of these units
 LINKS = (0.5, 2.0)
@@ -499,7 +495,7 @@ def head(x):
 
 
 def tail():
-    """The loop's tap-4 half, mirror and the dummy load, over cell 4."""
+    """The loop's tap-4 half, its mirror and the header, over cell 4."""
     b = Block("line_tail")
     place_row(b, TAIL_ROW)
     for x, inp in zip(LINKS, ("inp", "inn")):

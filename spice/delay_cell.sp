@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt delay_cell inp inn outp outn filterp filtern dly4 dly3 dly2 dly1 dly0
-+ gmbias irbias bleed vdd vss
++ gmbias irbias ftop vdd vss
 
 * ----------------------------------------------------------------------------
 * Filter input, gm1
@@ -15,6 +15,9 @@
 * sqrt(2*R*C/delay), and a higher Q peaks the group delay near 1 GHz, which
 * makes the first section, driven by the CTLE's edge, slower than the rest.
 * R is therefore short and gm1 strong, and the filtered drains are narrow.
+* The load resistors hang from ftop, which the line's level loop lowers
+* through one header for all cells: it carries common-mode current only, so
+* the header and the loop add no differential noise, as bleeders did.
 xm1p    filtern   inp       s1p       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.15
 + ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 190 uA, narrow drain on the filtered node
 xm1n    filterp   inn       s1n       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.15
@@ -24,18 +27,8 @@ xt1p    s1p       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=3
 xt1n    s1n       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=30    l=1
 + ad=8.7    as=8.7    pd=60.58  ps=60.58     $ 3.75x bias, 190 uA
 xrs1    s1p       s1n       vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ 1.3 k, gm1*R near 1 with the narrow pair
-xrfp    vdd       filterp   vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ low R*C on the filtered node, wide for matching
-xrfn    vdd       filtern   vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ low R*C on the filtered node, wide for matching
-
-* ----------------------------------------------------------------------------
-* Filtered-level bleed
-* ----------------------------------------------------------------------------
-* The line's loop sets bleed to bring the filtered level onto the output
-* common mode.
-xblp    filterp   bleed     vss       vss       sky130_fd_pr__nfet_01v8      w=4     l=0.25
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ set by the loop, small drain
-xbln    filtern   bleed     vss       vss       sky130_fd_pr__nfet_01v8      w=4     l=0.25
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ set by the loop, small drain
+xrfp    ftop      filterp   vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ low R*C on the filtered node, wide for matching
+xrfn    ftop      filtern   vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ low R*C on the filtered node, wide for matching
 
 * ----------------------------------------------------------------------------
 * Gyrator, filtered node to integrator

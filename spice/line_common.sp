@@ -1,8 +1,8 @@
 * ============================================================================
-* line_common.sp    Bias input, level loop and dummy load of the line
+* line_common.sp    Bias input, level loop and header of the line
 * ============================================================================
 
-.subckt line_common filterp filtern t4p t4n bleed ibcm vdd vss
+.subckt line_common filterp filtern t4p t4n ftop ibcm vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias input
@@ -15,32 +15,32 @@ xdir    ibcm      ibcm      vss       vss       sky130_fd_pr__nfet_01v8      w=8
 * Filtered-level loop
 * ----------------------------------------------------------------------------
 * The loop compares cell 1's filtered pair with the tap 4 pair, whose level
-* equals every cell's output level, and drives the bleeders of all cells.
-* Its tap 4 devices also stand for part of the next section's gm1 pair in
-* the load on cell 4.
-xsap    bleed     t4p       sc        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.15
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ gm1-like load on tap 4
-xsan    bleed     t4n       sc        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.15
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ gm1-like load on tap 4
+* equals every cell's output level, and lowers ftop through the header until
+* they agree. Its tap 4 pair also stands for the next section's input pairs
+* in the load on cell 4, so it is three of the filtered pair's devices, and
+* the mirror three of its diode. Keep them as multiples, not one wide device:
+* three 4 um fingers drawn as one 12 um device carried 3.45 times the
+* current, and the loop kept 10 to 14 mV of offset.
+xsap    level     t4p       sc        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.15  m=3
++ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ gm1 and output-pair load on tap 4
+xsan    level     t4n       sc        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.15  m=3
++ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ gm1 and output-pair load on tap 4
 xsfp    nb        filterp   sc        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.15
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ filtered level
++ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ filtered level, light on the node
 xsfn    nb        filtern   sc        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.15
-+ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ filtered level
++ ad=1.16   as=1.16   pd=8.58   ps=8.58      $ filtered level, light on the node
 xst     sc        ibcm      vss       vss       sky130_fd_pr__nfet_01v8      w=32    l=1
 + ad=9.28   as=9.28   pd=64.58  ps=64.58     $ 4x bias, 200 uA
 xpb     nb        nb        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=1
 + ad=2.32   as=2.32   pd=16.58  ps=16.58     $ mirror diode
-xpa     bleed     nb        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=1
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ mirror output
+xpa     level     nb        vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     m=3
++ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ mirror output, three diodes
 
 * ----------------------------------------------------------------------------
-* Dummy load on cell 4
+* Header
 * ----------------------------------------------------------------------------
-* The dummy is a pair of gate capacitors, the rest of the input load that a
-* following section would put on tap 4.
-xdop    vss       t4p       vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15
-+ ad=1.74   as=1.74   pd=12.58  ps=12.58     $ gate capacitance only
-xdon    vss       t4n       vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15
-+ ad=1.74   as=1.74   pd=12.58  ps=12.58     $ gate capacitance only
-
+* One header feeds the filtered loads of all four cells. Its gate is the
+* loop's output and a large capacitance, which sets the loop's dominant pole.
+xhd     ftop      level     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=200   l=0.35
++ ad=58     as=58     pd=400.58 ps=400.58    $ 1.5 mA at 0.15 V with its gate mid-rail
 .ends line_common
