@@ -5,6 +5,10 @@
 .subckt delay_cell inp inn outp outn filterp filtern dly4 dly3 dly2 dly1 dly0
 + gmbias irbias ftop vdd vss
 
+* Every width, current and capacitor of the cell is 1.85 times that of the
+* first line, which lowers the cell's noise by the square root of 1.85 at the
+* same delay and levels.
+
 * ----------------------------------------------------------------------------
 * Filter input, gm1
 * ----------------------------------------------------------------------------
@@ -18,33 +22,33 @@
 * The load resistors hang from ftop, which the line's level loop lowers
 * through one header for all cells: it carries common-mode current only, so
 * the header and the loop add no differential noise, as bleeders did.
-xm1p    filtern   inp       s1p       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.15
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 190 uA, narrow drain on the filtered node
-xm1n    filterp   inn       s1n       vss       sky130_fd_pr__nfet_01v8      w=8     l=0.15
-+ ad=2.32   as=2.32   pd=16.58  ps=16.58     $ 190 uA, narrow drain on the filtered node
-xt1p    s1p       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=30    l=1
-+ ad=8.7    as=8.7    pd=60.58  ps=60.58     $ 3.75x bias, 190 uA
-xt1n    s1n       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=30    l=1
-+ ad=8.7    as=8.7    pd=60.58  ps=60.58     $ 3.75x bias, 190 uA
-xrs1    s1p       s1n       vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ 1.3 k, gm1*R near 1 with the narrow pair
-xrfp    ftop      filterp   vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ low R*C on the filtered node, wide for matching
-xrfn    ftop      filtern   vss                 sky130_fd_pr__res_high_po    w=2     l=7.5      $ low R*C on the filtered node, wide for matching
+xm1p    filtern   inp       s1p       vss       sky130_fd_pr__nfet_01v8      w=15    l=0.15
++ ad=4.35   as=4.35   pd=30.58  ps=30.58     $ 350 uA, narrow drain on the filtered node
+xm1n    filterp   inn       s1n       vss       sky130_fd_pr__nfet_01v8      w=15    l=0.15
++ ad=4.35   as=4.35   pd=30.58  ps=30.58     $ 350 uA, narrow drain on the filtered node
+xt1p    s1p       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=55.5  l=1
++ ad=16.09  as=16.09  pd=111.58 ps=111.58    $ 6.9x bias, 350 uA
+xt1n    s1n       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=55.5  l=1
++ ad=16.09  as=16.09  pd=111.58 ps=111.58    $ 6.9x bias, 350 uA
+xrs1    s1p       s1n       vss                 sky130_fd_pr__res_high_po    w=3.7   l=7.5      $ 0.7 k, gm1*R near 1 with the narrow pair
+xrfp    ftop      filterp   vss                 sky130_fd_pr__res_high_po    w=3.7   l=7.5      $ low R*C on the filtered node, wide for matching
+xrfn    ftop      filtern   vss                 sky130_fd_pr__res_high_po    w=3.7   l=7.5      $ low R*C on the filtered node, wide for matching
 
 * ----------------------------------------------------------------------------
 * Gyrator, filtered node to integrator
 * ----------------------------------------------------------------------------
-xg1p    xp        filterp   sg1       vss       sky130_fd_pr__nfet_01v8      w=7     l=0.3
-+ ad=2.03   as=2.03   pd=14.58  ps=14.58     $ high overdrive, no slewing on edges
-xg1n    xn        filtern   sg1       vss       sky130_fd_pr__nfet_01v8      w=7     l=0.3
-+ ad=2.03   as=2.03   pd=14.58  ps=14.58     $ high overdrive, no slewing on edges
-xtg1    sg1       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=36    l=1
-+ ad=10.44  as=10.44  pd=72.58  ps=72.58     $ 4.5x bias, 225 uA
+xg1p    xp        filterp   sg1       vss       sky130_fd_pr__nfet_01v8      w=13    l=0.3
++ ad=3.77   as=3.77   pd=26.58  ps=26.58     $ high overdrive, no slewing on edges
+xg1n    xn        filtern   sg1       vss       sky130_fd_pr__nfet_01v8      w=13    l=0.3
++ ad=3.77   as=3.77   pd=26.58  ps=26.58     $ high overdrive, no slewing on edges
+xtg1    sg1       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=66.5  l=1
++ ad=19.29  as=19.29  pd=133.58 ps=133.58    $ 8.3x bias, 415 uA
 * Keep the integrator near 1.0 V: above it the bank's nfet switches turn on
 * too weakly, and the bit steps collapse at ss and 105 C.
-xlp     xp        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.5
-+ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ integrator near 1.0 V
-xln     xn        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.5
-+ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ integrator near 1.0 V
+xlp     xp        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=22    l=0.5
++ ad=6.38   as=6.38   pd=44.58  ps=44.58     $ integrator near 1.0 V
+xln     xn        xcm       vdd       vdd       sky130_fd_pr__pfet_01v8_lvt  w=22    l=0.5
++ ad=6.38   as=6.38   pd=44.58  ps=44.58     $ integrator near 1.0 V
 * Keep the level sense in res_high_po: the voltage term of res_xhigh_po
 * overflows in ngspice's gmin stepping and voids the run.
 xrcp    xp        xcm       vss                 sky130_fd_pr__res_high_po    w=0.35  l=120      $ 120 k level sense
@@ -53,12 +57,12 @@ xrcn    xn        xcm       vss                 sky130_fd_pr__res_high_po    w=0
 * ----------------------------------------------------------------------------
 * Gyrator, integrator to filtered node
 * ----------------------------------------------------------------------------
-xg2p    filtern   xp        sg2       vss       sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.3
-+ ad=6.96   as=6.96   pd=48.58  ps=48.58     $ wide and low threshold, for the tail's headroom
-xg2n    filterp   xn        sg2       vss       sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.3
-+ ad=6.96   as=6.96   pd=48.58  ps=48.58     $ wide and low threshold, for the tail's headroom
-xtg2    sg2       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=36    l=1
-+ ad=10.44  as=10.44  pd=72.58  ps=72.58     $ 4.5x bias, 225 uA
+xg2p    filtern   xp        sg2       vss       sky130_fd_pr__nfet_01v8_lvt  w=44.5  l=0.3
++ ad=12.9   as=12.9   pd=89.58  ps=89.58     $ wide and low threshold, for the tail's headroom
+xg2n    filterp   xn        sg2       vss       sky130_fd_pr__nfet_01v8_lvt  w=44.5  l=0.3
++ ad=12.9   as=12.9   pd=89.58  ps=89.58     $ wide and low threshold, for the tail's headroom
+xtg2    sg2       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=66.5  l=1
++ ad=19.29  as=19.29  pd=133.58 ps=133.58    $ 8.3x bias, 415 uA
 
 * ----------------------------------------------------------------------------
 * Integrator capacitor bank
@@ -66,24 +70,24 @@ xtg2    sg2       gmbias    vss       vss       sky130_fd_pr__nfet_01v8      w=3
 * Every bit is a floating capacitor and one switch to the far side, so each
 * step is linear and keeps its weight at every corner. Varactors on one side
 * counted less than a quarter and depended on what the other side held, which
-* made the codes non-monotonic. The switches are 3 um a unit: wider ones add
+* made the codes non-monotonic. The switches are 5.55 um a unit: wider ones add
 * junction capacitance that stays on the integrator with the bit off. There
 * is no fixed capacitor: the gyrator and switch parasitics alone set code 0.
-xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=8.6   l=8.6      $ 16 units
-xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=48    l=0.15
-+ ad=13.92  as=13.92  pd=96.58  ps=96.58     $ 16 units of switch
-xcb3    xp        b3                            sky130_fd_pr__cap_mim_m3_1   w=6.1   l=6.1      $ 8 units
-xsb3    b3        dly3      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.15
-+ ad=6.96   as=6.96   pd=48.58  ps=48.58     $ 8 units of switch
-xcb2    xp        b2                            sky130_fd_pr__cap_mim_m3_1   w=4.3   l=4.3      $ 4 units
-xsb2    b2        dly2      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=12    l=0.15
-+ ad=3.48   as=3.48   pd=24.58  ps=24.58     $ 4 units of switch
-xcb1    xp        b1                            sky130_fd_pr__cap_mim_m3_1   w=3.05  l=3.05     $ 2 units
-xsb1    b1        dly1      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15
-+ ad=1.74   as=1.74   pd=12.58  ps=12.58     $ 2 units of switch
-xcb0    xp        b0                            sky130_fd_pr__cap_mim_m3_1   w=2.15  l=2.15     $ 1 unit, perimeter included
-xsb0    b0        dly0      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15
-+ ad=0.87   as=0.87   pd=6.58   ps=6.58      $ 1 unit of switch
+xcb4    xp        b4                            sky130_fd_pr__cap_mim_m3_1   w=11.7  l=11.7     $ 16 units
+xsb4    b4        dly4      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=89    l=0.15
++ ad=25.81  as=25.81  pd=178.58 ps=178.58    $ 16 units of switch
+xcb3    xp        b3                            sky130_fd_pr__cap_mim_m3_1   w=8.3   l=8.3      $ 8 units
+xsb3    b3        dly3      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=44.5  l=0.15
++ ad=12.9   as=12.9   pd=89.58  ps=89.58     $ 8 units of switch
+xcb2    xp        b2                            sky130_fd_pr__cap_mim_m3_1   w=5.85  l=5.85     $ 4 units
+xsb2    b2        dly2      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=22    l=0.15
++ ad=6.38   as=6.38   pd=44.58  ps=44.58     $ 4 units of switch
+xcb1    xp        b1                            sky130_fd_pr__cap_mim_m3_1   w=4.15  l=4.15     $ 2 units
+xsb1    b1        dly1      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=11    l=0.15
++ ad=3.19   as=3.19   pd=22.58  ps=22.58     $ 2 units of switch
+xcb0    xp        b0                            sky130_fd_pr__cap_mim_m3_1   w=2.92  l=2.92     $ 1 unit, perimeter included
+xsb0    b0        dly0      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.55  l=0.15
++ ad=1.61   as=1.61   pd=11.68  ps=11.68     $ 1 unit of switch
 
 * ----------------------------------------------------------------------------
 * Output subtraction
@@ -95,19 +99,19 @@ xsb0    b0        dly0      xn        vss       sky130_fd_pr__nfet_01v8_lvt  w=3
 * filtered path weighs 2 and gm1*R is 1. Keep the filtered pair short: its
 * gates load the filtered nodes, and the section's Q grows with the square
 * root of that capacitance, which makes the group delay peak near 900 MHz.
-xoa     outn      inp       sa        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.5   l=0.2
-+ ad=1.6    as=1.6    pd=11.58  ps=11.58     $ 300 uA, near 0 dB at tt, L=0.2 for matching
-xob     outn      filtern   sf        vss       sky130_fd_pr__nfet_01v8_lvt  w=11    l=0.2
-+ ad=3.19   as=3.19   pd=22.58  ps=22.58     $ 600 uA
-xoc     outp      filterp   sf        vss       sky130_fd_pr__nfet_01v8_lvt  w=11    l=0.2
-+ ad=3.19   as=3.19   pd=22.58  ps=22.58     $ 600 uA
-xod     outp      inn       sa        vss       sky130_fd_pr__nfet_01v8_lvt  w=5.5   l=0.2
-+ ad=1.6    as=1.6    pd=11.58  ps=11.58     $ 300 uA, near 0 dB at tt, L=0.2 for matching
-xtoa    sa        irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=96    l=1
-+ ad=27.84  as=27.84  pd=192.58 ps=192.58    $ 12x constant-I*R, 600 uA
-xtof    sf        irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=192   l=1
-+ ad=55.68  as=55.68  pd=384.58 ps=384.58    $ 24x constant-I*R, 1.2 mA
-xrlp    vdd       outp      vss                 sky130_fd_pr__res_high_po    w=2.85  l=4.34     $ output level on the CTLE's
-xrln    vdd       outn      vss                 sky130_fd_pr__res_high_po    w=2.85  l=4.34     $ output level on the CTLE's
+xoa     outn      inp       sa        vss       sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.2
++ ad=2.9    as=2.9    pd=20.58  ps=20.58     $ 555 uA, near 0 dB at tt, L=0.2 for matching
+xob     outn      filtern   sf        vss       sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.2
++ ad=5.8    as=5.8    pd=40.58  ps=40.58     $ 1.1 mA
+xoc     outp      filterp   sf        vss       sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.2
++ ad=5.8    as=5.8    pd=40.58  ps=40.58     $ 1.1 mA
+xod     outp      inn       sa        vss       sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.2
++ ad=2.9    as=2.9    pd=20.58  ps=20.58     $ 555 uA, near 0 dB at tt, L=0.2 for matching
+xtoa    sa        irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=177.5 l=1
++ ad=51.47  as=51.47  pd=355.58 ps=355.58    $ 22x constant-I*R, 1.1 mA
+xtof    sf        irbias    vss       vss       sky130_fd_pr__nfet_01v8      w=355   l=1
++ ad=102.95 as=102.95 pd=710.58 ps=710.58    $ 44x constant-I*R, 2.2 mA
+xrlp    vdd       outp      vss                 sky130_fd_pr__res_high_po    w=5.25  l=4.34     $ output level on the CTLE's
+xrln    vdd       outn      vss                 sky130_fd_pr__res_high_po    w=5.25  l=4.34     $ output level on the CTLE's
 
 .ends delay_cell
