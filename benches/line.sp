@@ -6,6 +6,7 @@ line bench
 .include ../spice/delay_line.sp
 .include ../spice/delay_cell.sp
 .include ../spice/line_common.sp
+.include ../spice/ctle.sp
 
 .param vsupply = {vdd}
 
@@ -45,8 +46,41 @@ vedge    edge   0      pwl(0.00n -0.1185 1.48n -0.1185 1.53n -0.1184 1.58n -0.11
 +                          6.08n -0.0605 6.13n -0.0887 6.18n -0.1093 6.23n -0.1283 6.28n -0.1439 6.33n -0.1514
 +                          6.38n -0.1513 6.43n -0.1475 6.48n -0.1419 6.53n -0.1359 6.58n -0.1304 6.63n -0.1259
 +                          6.68n -0.1225 6.73n -0.1200 6.98n -0.1145 7.38n -0.1137 7.98n -0.1147)
-binp     inp    0      v = {vcm} + 0.5*v(edge)
-binn     inn    0      v = {vcm} - 0.5*v(edge)
+
+* The CTLE drives the line through its output resistance and capacitance on
+* each side, so that the line's input current and kickback meet a soft node
+* as in the lane. The control section measures both on the CTLE below, at
+* the run's corner and on its bias law, and sets the source with them. Over
+* the six points of the line row (signoff sim at tt, ss and ff with -40 and
+* 105 C, extracted line, schematic CTLE) R came to 524 to 757 ohm against
+* the 660 ohm poly load of spice/ctle.sp, and C to 20.7 to 29.3 fF.
+* The open-circuit edge leads the recorded one by tau, R times the C of the
+* whole node, the CTLE's output and the line's input together, so that the
+* loaded input follows the recorded edge. In those runs the node held 59 to
+* 71 fF, tau was 37 to 45 ps and the input stayed within 1.2 mV of the edge.
+* Tap 0 and the wire that share the node in the lane are left out.
+* Take the slope from a capacitor's current, not from ddt(): in ngspice 45
+* ddt() in a B source gave no slope after the first transient of the search.
+* Its value in farads is tau in seconds, so its current in amperes reads as
+* tau times the slope in volts.
+cslope   edge     slope    1p        $ tau, set in the control section
+vslope   slope    0        0
+bopenp   openp    0        v = {vcm} + 0.5*(v(edge) + i(vslope))
+bopenn   openn    0        v = {vcm} - 0.5*(v(edge) + i(vslope))
+rsourcep openp    inp      660       $ set in the control section
+rsourcen openn    inn      660       $ set in the control section
+csourcep inp      0        25f       $ set in the control section
+csourcen inn      0        25f       $ set in the control section
+iinput   inn      inp      dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* CTLE for its output impedance
+* ----------------------------------------------------------------------------
+* Inputs at the termination's centre tap, tails on the bias block's I*R law
+vctlecm  ctlecm   0        {9/13*vsupply}
+fctle    vdd      ctleibcm virsense 1
+xctle    ctlecm   ctlecm   ctleoutp ctleoutn ctleibcm ibias vdd 0 ctle
+ioutput  ctleoutn ctleoutp dc 0 ac 1
 
 * ----------------------------------------------------------------------------
 * Line
@@ -66,6 +100,36 @@ set vs = "$&vsup"
 * Keep the default solver here: under KLU the same search in the delay bench
 * broke ngspice's heap at random (note 70), and KLU is no faster here.
 option noinit
+
+* ----------------------------------------------------------------------------
+* Source impedance
+* ----------------------------------------------------------------------------
+* R is the real part of the CTLE's output impedance at 1 MHz and C its
+* output susceptance over 2*pi*f at 1 GHz, each side of the pair. The
+* node's C is read the same way at code 0 once R and C are in place.
+ac lin 1 1meg 1meg
+let rsource = real(v(ctleoutp)-v(ctleoutn))/2
+set rsource = "$&rsource"
+ac lin 1 1g 1g
+let csource = imag(2/(v(ctleoutp)-v(ctleoutn)))/(2*pi*1e9)
+set csource = "$&csource"
+alter rsourcep = $rsource
+alter rsourcen = $rsource
+alter csourcep = $csource
+alter csourcen = $csource
+ac lin 1 1g 1g
+let cnode = imag(2/(v(inp)-v(inn)))/(2*pi*1e9)
+let tau = $rsource*cnode
+alter cslope = tau
+let ohm = $rsource
+let femto = 1e15*$csource
+let nodefemto = 1e15*cnode
+let pico = 1e12*tau
+echo "ctle_output_ohm = $&ohm"
+echo "ctle_output_ff = $&femto"
+echo "input_node_ff = $&nodefemto"
+echo "source_tau_ps = $&pico"
+set worstinput = 0
 
 * ----------------------------------------------------------------------------
 * Search for the code nearest 375 ps
@@ -104,6 +168,14 @@ dowhile $pass < 7
   alter vd0 dc = b0*$vs
 
   tran 5p 10n 0 20p
+
+  * Input against the recorded edge
+  let inputerror = 1000*vecmax(abs(v(inp)-v(inn)-v(edge)))
+  if inputerror gt $worstinput
+    set worstinput = "$&inputerror"
+  end
+  let edgeswing = 1000*(vecmax(v(edge))-vecmin(v(edge)))
+  set edgeswing = "$&edgeswing"
 
   * Edge check
   * Every tap must cross zero exactly once in each half, in the direction of
@@ -188,6 +260,17 @@ dowhile $pass < 7
   end
   let next = $pass + 1
   set pass = "$&next"
+end
+
+* ----------------------------------------------------------------------------
+* Input check
+* ----------------------------------------------------------------------------
+* The loaded input must follow the recorded edge within 3 mV and within 3 %
+* of its swing at every code tried, or the line is judged on another edge.
+echo "input_error_mv = $worstinput"
+if ($worstinput gt 3) or ($worstinput gt 0.03*$edgeswing)
+  echo "the loaded input strays $worstinput mV from the recorded edge, against 3 mV and 3 % of its $edgeswing mV swing"
+  quit 1
 end
 
 * ----------------------------------------------------------------------------
