@@ -93,16 +93,21 @@ cwsn     sumn   0      30f
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Noise from 10 MHz to 2 GHz
+* Noise from 10 MHz to 20 GHz
 * ----------------------------------------------------------------------------
 * The default solver stays, because KLU breaks .noise. The summary point
 * count of 1 makes ngspice keep each device's share in the noise2 plot.
-noise v(sump,sumn) vsrcd dec 40 10meg 2g 1
+noise v(sump,sumn) vsrcd dec 40 10meg 20g 1
 setplot noise1
 let above = real(frequency) ge 1g
 let first = length(above) - floor(mean(above)*length(above) + 0.5)
 let density_nv = onoise_spectrum[first]*1e9
 echo "noise_density_1ghz_nv = $&density_nv"
+
+* The sweep's last point lies at 19.95 GHz
+let last = length(onoise_spectrum) - 1
+let density_end_nv = onoise_spectrum[last]*1e9
+echo "noise_density_20ghz_nv = $&density_end_nv"
 
 setplot noise2
 let total_mv = onoise_total*1e3

@@ -30,6 +30,10 @@ SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tg
                           re.IGNORECASE)
 
 
+# Files a run leaves, removed before the next run in the same folder
+RESULTS = ["vectors.txt", "levels.txt", "spectrum.txt", "totals.raw"]
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -49,14 +53,8 @@ def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
     vectors = check_vectors(vectors)
     transient = transient_card(deck)
 
-    folder = pathlib.Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
+    folder = prepare(folder, name)
     table = folder / "vectors.txt"
-    if table.exists():
-        table.unlink()
-
     control = ["* control",
                ".control",
                "set num_threads=1",
@@ -69,6 +67,88 @@ def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
                "quit",
                ".endc",
                ".end"]
+    execute(folder, name, deck, control, [table], timeout)
+
+    if transient is None:
+        return read_table(table, len(vectors), names=vectors)
+    step, stop = transient
+    tolerance = (UNIFORM_END if uniform else RAW_END) * step
+    return read_table(table, len(vectors), names=vectors, scale="time", stop=stop,
+                      tolerance=tolerance)
+
+
+class Noise:
+    """Densities of a .noise run, its integrated totals and operating levels."""
+
+    def __init__(self, frequency, output, input, totals, levels):
+        self.frequency = frequency    # Hz
+        self.output    = output       # V/sqrt(Hz) at the output
+        self.input     = input        # referred to the input source
+        self.totals    = totals       # noise2 vector name to volts rms
+        self.levels    = levels       # operating-point expression to value
+
+
+def noise(folder, name, deck, output, source, start, stop, points=40, levels=(),
+          timeout=3600):
+    """Run .noise from start to stop with one summary point.
+
+    A summary point count of 1 makes ngspice keep each device's integrated
+    share in the noise2 plot, written whole into totals.raw. levels are
+    operating-point expressions read before the sweep. The default solver
+    must stay, because KLU breaks .noise."""
+    levels = check_vectors(list(levels)) if levels else []
+    folder = prepare(folder, name)
+    spectrum, totals, table = (folder / "spectrum.txt", folder / "totals.raw",
+                               folder / "levels.txt")
+    control = ["* control",
+               ".control",
+               "set num_threads=1",
+               "set wr_singlescale",
+               "set wr_vecnames",
+               "set filetype=ascii",
+               "op" if levels else "",
+               f"wrdata {table.name} {' '.join(levels)}" if levels else "",
+               f"noise {output} {source} dec {points} {start:.6e} {stop:.6e} 1",
+               "setplot noise1",
+               f"wrdata {spectrum.name} onoise_spectrum inoise_spectrum",
+               "setplot noise2",
+               f"write {totals.name}",
+               "quit",
+               ".endc",
+               ".end"]
+    execute(folder, name, deck, control, [spectrum, totals] + ([table] if levels else []),
+            timeout)
+
+    frequency, (onoise, inoise) = read_table(spectrum, 2,
+                                             names=["onoise_spectrum", "inoise_spectrum"],
+                                             scale="frequency")
+    if frequency[0] > start * (1 + 1e-6) or frequency[-1] < stop * 10 ** (-1.01 / points):
+        raise SimulationError(f"{spectrum} spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                              f"not the sweep of {start:.4g} to {stop:.4g} Hz asked for")
+    values = read_raw(totals)
+    for vector in ("onoise_total", "inoise_total"):
+        if vector not in values:
+            raise SimulationError(f"{totals} holds no {vector}")
+    found = {}
+    if levels:
+        _, columns = read_table(table, len(levels), names=levels)
+        found = {level: float(column[0]) for level, column in zip(levels, columns)}
+    return Noise(frequency, onoise, inoise, values, found)
+
+
+def prepare(folder, name):
+    """The run's own folder, with the project's .spiceinit and no earlier results."""
+    folder = pathlib.Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    for product in RESULTS:
+        if (folder / product).exists():
+            (folder / product).unlink()
+    return folder
+
+
+def execute(folder, name, deck, control, products, timeout):
+    """Run deck.sp with its control block; any error or missing product fails."""
     text = deck.rstrip() + "\n\n" + "\n".join(line for line in control if line) + "\n"
     (folder / "deck.sp").write_text(text)
 
@@ -81,16 +161,9 @@ def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
               if line.lower().startswith(("error", "fatal"))
               or "timestep too small" in line.lower()
               or "simulation(s) aborted" in line.lower()]
-    if result.returncode != 0 or failed or not table.exists():
+    if result.returncode != 0 or failed or not all(path.exists() for path in products):
         tail = "\n".join(log_text.splitlines()[-30:])
         raise SimulationError(f"ngspice run {name} failed in {folder}:\n{tail}")
-
-    if transient is None:
-        return read_table(table, len(vectors), names=vectors)
-    step, stop = transient
-    tolerance = (UNIFORM_END if uniform else RAW_END) * step
-    return read_table(table, len(vectors), names=vectors, scale="time", stop=stop,
-                      tolerance=tolerance)
 
 
 def check_vectors(vectors):
@@ -204,3 +277,38 @@ def read_table(path, count, names=None, scale=None, stop=None, tolerance=0.0):
         raise SimulationError(f"{path} ends at {time[-1]:.6g} after {time.size} rows, not at "
                               f"the stop time {stop:.6g} asked for; the table is cut short")
     return time, [data[:, 1 + k] for k in range(count)]
+
+
+def read_raw(path):
+    """Vectors of one point from an ASCII raw file, by name.
+
+    ngspice writes names as v(NAME); the wrapper is dropped."""
+    lines = pathlib.Path(path).read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path} is not an ASCII raw file") from None
+    if points != 1:
+        raise SimulationError(f"{path} holds {points} points, expected 1")
+    names = []
+    for line in lines[first:first + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise SimulationError(f"{path} has a malformed variable line {line!r}")
+        name = fields[1]
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    numbers = " ".join(lines[values:]).split()
+    if len(numbers) != count + 1:
+        raise SimulationError(f"{path} holds {len(numbers) - 1} values for {count} variables")
+    try:
+        data = [float(number) for number in numbers[1:]]
+    except ValueError as error:
+        raise SimulationError(f"{path} holds a value that is not a number: {error}") from None
+    if not all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds non-finite values")
+    return dict(zip(names, data))

@@ -182,3 +182,113 @@ def test_trim_finds_the_code_nearest_375_ps(monkeypatch, base, slope):
     nearest = min(range(32), key=lambda c: abs(base + slope * c - lane.TAP_DELAY))
     assert code == nearest
     assert len(measured) <= 12
+
+
+# ----------------------------------------------------------------------------
+# Noise groups
+# ----------------------------------------------------------------------------
+TAP_NFET = "m.xtap1.xinap.msky130_fd_pr__nfet_01v8_lvt"
+LOAD     = "r.xsummer.xloadp1.rbody"
+
+NOISE2 = {
+    "onoise_total":                      5e-3,
+    f"onoise_total.{TAP_NFET}":          3e-3,
+    f"onoise_total.{TAP_NFET}.id":       2.9e-3,
+    f"onoise_total.{TAP_NFET}.1overf":   0.7e-3,
+    f"onoise_total_{LOAD}":              4e-3,
+    f"onoise_total_{LOAD}_thermal":      4e-3,
+    "onoise_total_rspare0":              1e-6,
+    "inoise_total":                      1.0,
+    f"inoise_total.{TAP_NFET}":          0.6,
+}
+
+
+def test_device_shares_keep_devices_and_drop_generators():
+    shares = lane.device_shares(NOISE2)
+    assert shares == {TAP_NFET: 3e-3, LOAD: 4e-3, "rspare0": 1e-6}
+
+
+@pytest.mark.parametrize("device, group", [
+    ("r.xchannel.rskinp3", "channel"),
+    ("d.xpadn.xdncore.xd1.dsky130_fd_pr__diode_pw2nd_05v5", "pads"),
+    ("r.xterm.xlegp.rbody", "termination"),
+    ("m.xctle.xinp.msky130_fd_pr__nfet_01v8", "ctle"),
+    ("m.xline.xcell2.xm1p.msky130_fd_pr__nfet_01v8", "cell2"),
+    ("r.xline.xcommon.xrs.rbody", "line_common"),
+    ("m.xline.x17.msky130_fd_pr__nfet_01v8", "cell4"),
+    (TAP_NFET, "tap1"),
+    (LOAD, "summing_load"),
+    ("m.xslicer6.xlnp.msky130_fd_pr__nfet_01v8", "slicers"),
+    ("m.xclock.xeven.xsl2n.msky130_fd_pr__nfet_01v8", "clocks"),
+    ("rcke", "clocks"),
+    ("m.xbias.xgm3.msky130_fd_pr__pfet_01v8_lvt", "bias"),
+    ("rspare2", "bias"),
+    ("m.xline.x99.msky130_fd_pr__nfet_01v8", None),
+    ("m.xdemux.xff0.msky130_fd_pr__nfet_01v8", None),
+    ("rsomething", None),
+])
+def test_noise_group_of_each_block(device, group):
+    assert lane.noise_group(device, {"x17": "cell4"}) == group
+
+
+def test_noise_groups_add_power():
+    power = lane.noise_groups({TAP_NFET: 3e-3, "m.xtap1.xtailp.msky130_fd_pr__nfet_01v8": 4e-3,
+                               LOAD: 1e-3})
+    assert power["tap1"] == pytest.approx(25e-6)
+    assert power["summing_load"] == pytest.approx(1e-6)
+    assert sum(power.values()) == pytest.approx(26e-6)
+    assert set(power) == set(lane.NOISE_GROUPS)
+
+
+def test_noise_groups_refuse_a_device_in_no_group():
+    with pytest.raises(ValueError, match="no noise group"):
+        lane.noise_groups({TAP_NFET: 3e-3, "m.xmystery.xm1.msky130_fd_pr__nfet_01v8": 1e-3})
+
+
+EXTRACTED_LINE = """* delay_line, extracted
+.subckt delay_line inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0 ibcm ibias vdd vss
+X0 xcell1_sg2 xcell1_xp filter1n vss sky130_fd_pr__nfet_01v8_lvt ad=1.74 w=6 l=0.3
+X1 bleed t4n xcommon_sc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X2 vdd filter3p vss sky130_fd_pr__res_high_po w=2 l=7.5
+X3 vdd t2n vss sky130_fd_pr__res_high_po_2p85 l=4.34
+X4 vss t4p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
+X5 vss ibcm ibcm vss sky130_fd_pr__nfet_01v8 w=4 l=1
+X6 xcell2_xp net_1 vss sky130_fd_pr__res_high_po_0p35 l=60
+X7 net_1 net_2 vss sky130_fd_pr__res_high_po_0p35 l=60
+X8 net_2 xcell2_xcm vss
++ sky130_fd_pr__res_high_po_0p35 l=60
+X9 xcell1_xp xcell1_b4 sky130_fd_pr__cap_mim_m3_1 l=8.6 w=8.6
+C0 xcell1_xp xcell2_xn 1e-17
+.ends delay_line
+"""
+
+
+def test_line_devices_by_their_nets():
+    assert lane.line_devices(EXTRACTED_LINE) == {
+        "x0": "cell1", "x1": "line_common", "x2": "cell3", "x3": "cell2", "x4": "line_common",
+        "x5": "line_common", "x6": "cell2", "x7": "cell2", "x8": "cell2", "x9": "cell1"}
+
+
+def test_line_devices_of_the_schematic_are_named_by_section():
+    schematic = (".subckt delay_line inp inn t1p t1n\n"
+                 "xcell1 inp inn t1p t1n f1p f1n dly4 dly3 dly2 dly1 dly0 ibcm ibcm bleed vdd vss\n"
+                 "+ delay_cell\n"
+                 ".ends delay_line\n")
+    assert lane.line_devices(schematic) == {}
+
+
+def test_line_devices_refuse_two_sections():
+    with pytest.raises(ValueError, match="touches"):
+        lane.line_devices(EXTRACTED_LINE.replace("X0 xcell1_sg2", "X0 xcell2_sg2"))
+
+
+def test_line_devices_refuse_an_isolated_piece():
+    with pytest.raises(ValueError, match="no section"):
+        lane.line_devices(EXTRACTED_LINE.replace("X7 net_1 net_2", "X7 net_8 net_9"))
+
+
+def test_density_at_follows_a_power_law():
+    frequency = np.logspace(7, np.log10(19.95e9), 60)
+    density = 3e-9 * (frequency / 1e9) ** -1.5
+    assert lane.density_at(frequency, density, 20e9) == pytest.approx(3e-9 * 20 ** -1.5, rel=1e-9)
+    assert lane.density_at(frequency, density, 1e9) == pytest.approx(3e-9, rel=1e-9)

@@ -175,3 +175,49 @@ def test_failed_run_raises(tmp_path):
     deck = DIVIDER + "xmissing in out nokit_cell\n.tran 10p 4n\n"
     with pytest.raises(spice.SimulationError):
         spice.run(tmp_path, "broken", deck, ["v(out)"])
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+BOLTZMANN = 1.380649e-23
+
+
+def test_noise_of_a_divider(tmp_path):
+    """Output noise of 1 k parallel 2 k into 1 pF against its closed form at 27 C."""
+    deck = DIVIDER.replace("pwl(0 0 1n 0 1.01n 1)", "dc 0 ac 1")
+    result = spice.noise(tmp_path, "noise", deck, "v(out)", "vin", 10e6, 1e9, 40,
+                         levels=["v(out)"])
+    parallel = 1e3 * 2e3 / 3e3
+    pole = 1 / (2 * np.pi * parallel * 1e-12)
+    power = 4 * BOLTZMANN * 300.15 * parallel * pole * (np.arctan(result.frequency[-1] / pole)
+                                                        - np.arctan(10e6 / pole))
+    assert result.totals["onoise_total"] == pytest.approx(np.sqrt(power), rel=0.01)
+    assert result.totals["onoise_total_r1"] ** 2 + result.totals["onoise_total_r2"] ** 2 \
+        == pytest.approx(result.totals["onoise_total"] ** 2, rel=1e-6)
+    assert result.frequency[0] == pytest.approx(10e6)
+    assert result.frequency[-1] == pytest.approx(1e9)
+    gain = (2 / 3) / np.sqrt(1 + (result.frequency / pole) ** 2)
+    assert result.input == pytest.approx(result.output / gain, rel=1e-3)
+    assert result.levels == {"v(out)": pytest.approx(0.0, abs=1e-12)}
+
+
+def test_noise_refuses_a_missing_source(tmp_path):
+    deck = DIVIDER.replace("pwl(0 0 1n 0 1.01n 1)", "dc 0 ac 1")
+    with pytest.raises(spice.SimulationError):
+        spice.noise(tmp_path, "noise", deck, "v(out)", "vmissing", 10e6, 1e9)
+
+
+def test_raw_file_of_one_point(tmp_path):
+    raw = tmp_path / "totals.raw"
+    raw.write_text("Title: * divider noise\nPlotname: Integrated Noise\nFlags: real\n"
+                   "No. Variables: 3\nNo. Points: 1\nVariables:\n"
+                   "\t0\tv(onoise_total_r2_thermal)\tvoltage\n"
+                   "\t1\tv(inoise_total)\tvoltage\n"
+                   "\t2\tonoise_total\tvoltage\n"
+                   "Values:\n 0\t3.2e-05\n\t2.3e-04\n\t5.6e-05\n")
+    assert spice.read_raw(raw) == {"onoise_total_r2_thermal": 3.2e-05, "inoise_total": 2.3e-04,
+                                   "onoise_total": 5.6e-05}
+    raw.write_text(raw.read_text().replace("\t5.6e-05\n", ""))
+    with pytest.raises(spice.SimulationError, match="2 values for 3 variables"):
+        spice.read_raw(raw)

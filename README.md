@@ -210,7 +210,7 @@ The table lists the other targets.
 
 | command | what it does |
 |---|---|
-| `make model` | pulse responses, training by the logic and the model's eye at the typical corner |
+| `make model` | pulse responses, training by the logic, the model's eye and the summing node's noise at the typical corner |
 | `make training` | the model bench, then `doc/training_tt.png` from the logic's training trace |
 | `make bathtub` | the model bench, then `doc/bathtub_tt.png`, the model's worst sub-eye at 1e-6 against the sampling phase |
 | `make bench BENCH=delay CORNER=ss` | one block bench at one corner |
