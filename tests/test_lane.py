@@ -292,3 +292,21 @@ def test_density_at_follows_a_power_law():
     density = 3e-9 * (frequency / 1e9) ** -1.5
     assert lane.density_at(frequency, density, 20e9) == pytest.approx(3e-9 * 20 ** -1.5, rel=1e-9)
     assert lane.density_at(frequency, density, 1e9) == pytest.approx(3e-9, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Noise above the band
+# ----------------------------------------------------------------------------
+def test_noise_above_band_of_a_single_pole():
+    pole, floor = 1.5e9, 40e-9
+    frequency = np.logspace(7, np.log10(20e9), 133)
+    density = floor / np.sqrt(1 + (frequency / pole) ** 2)
+    tail = lane.noise_above_band(frequency, density, 20e9, 10e9)
+    exact = floor * np.sqrt(pole * (np.pi / 2 - np.arctan(20e9 / pole)))
+    assert tail == pytest.approx(exact, rel=0.02)
+
+
+def test_noise_above_band_refuses_a_flat_density():
+    frequency = np.logspace(7, np.log10(20e9), 133)
+    with pytest.raises(RuntimeError):
+        lane.noise_above_band(frequency, np.full_like(frequency, 1e-9), 20e9, 10e9)
