@@ -833,3 +833,41 @@ no gate behind it routed with −0.035 ns of setup slack at the slow corner and
 first version stays. Its margin is thin, and the next change to the logic
 should take the sums off the routed paths, for example by sharing one
 accumulator among the five taps.
+
+80. A wide finger is not three narrow ones
+==========================================
+
+The level loop of the 149-device line (``spice/line_common.sp``) compares
+cell 1's filtered pair with a tap-4 pair three times its size, which also
+stands for the next section's input load on cell 4, through a mirror of the
+same ratio. Written as one 12 µm device against the filtered pair's 4 µm,
+the tap-4 pair carried 3.45 times the filtered pair's current at the same
+bias, not 3, and the loop settled with the filtered level 10 to 14 mV above
+the output level at tt and ss (operating points of the line on its
+schematic, scratch decks). The extracted line would have held another
+ratio, because Magic extracts every finger as a device of its own. The
+tap-4 pair and the mirror's output are now written as three of the filtered
+pair's device and three of the diode, ``m=3``, as the layout draws them, and
+the loop's offset fell to −3.2 to +1.7 mV over tt, ss and ff.
+
+81. The header's middle lay too far from a tap
+==============================================
+
+The header that replaced the bleeders was first drawn as one unit of forty
+fingers with an n-well tap on one side, and Magic's DRC found its far
+fingers more than 15 µm from the tap (rule LU.3). With a tap on each side it
+passed, until the header grew with the cells to 370 µm and sixty-two fingers,
+whose middle lay more than 15 µm from both. The header is now two units with
+a tap between them and one at each end.
+
+82. ddt() in a B source forgets its slope after the first transient
+===================================================================
+
+The line bench leads the recorded edge by the node's time constant, so that
+the edge at the line's input, behind the CTLE's output resistance and
+capacitance, is the recorded one. Written with ``ddt()`` in a B source, the
+lead held in the bench's first transient only: in ngspice 45 the later
+transients of the same run, six more in the code search, ran with no slope
+and the input strayed about 29 mV from the recorded edge (a small test deck
+showed the same). The slope now comes from the current of a capacitor
+driven by the recorded edge, which held over every transient of the run.
