@@ -679,13 +679,16 @@ def device_shares(totals):
 
     noise2 holds onoise_total, each device's share and each of its
     generators' shares, named after the device's with a dot or underscore.
-    A device's share is the name that extends no other."""
+    A device's share is the name that extends no other. Only the shares are
+    used, and each must be finite, while a generator's may be NaN."""
     names = {name for name in totals if name.startswith("onoise_total") and name != "onoise_total"}
     shares = {}
     for name in names:
         parent = any(name[:k] in names for k in range(len("onoise_total") + 1, len(name))
                      if name[k] in "._")
         if not parent:
+            if not np.isfinite(totals[name]):
+                raise ValueError(f"the noise share of {name} is {totals[name]}")
             shares[name[len("onoise_total") + 1:]] = totals[name]
     return shares
 

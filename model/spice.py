@@ -126,9 +126,13 @@ def noise(folder, name, deck, output, source, start, stop, points=40, levels=(),
         raise SimulationError(f"{spectrum} spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
                               f"not the sweep of {start:.4g} to {stop:.4g} Hz asked for")
     values = read_raw(totals)
+    # A generator's share can be NaN where the kit's model divides by a zero
+    # current, as in the stopped clock buffer's nfets at ff.
     for vector in ("onoise_total", "inoise_total"):
         if vector not in values:
             raise SimulationError(f"{totals} holds no {vector}")
+        if not np.isfinite(values[vector]):
+            raise SimulationError(f"{totals} holds a non-finite {vector}")
     found = {}
     if levels:
         _, columns = read_table(table, len(levels), names=levels)
@@ -282,7 +286,8 @@ def read_table(path, count, names=None, scale=None, stop=None, tolerance=0.0):
 def read_raw(path):
     """Vectors of one point from an ASCII raw file, by name.
 
-    ngspice writes names as v(NAME); the wrapper is dropped."""
+    ngspice writes names as v(NAME); the wrapper is dropped. A value may be
+    NaN, so the caller checks each vector that it uses."""
     lines = pathlib.Path(path).read_text(errors="replace").splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -309,6 +314,4 @@ def read_raw(path):
         data = [float(number) for number in numbers[1:]]
     except ValueError as error:
         raise SimulationError(f"{path} holds a value that is not a number: {error}") from None
-    if not all(np.isfinite(data)):
-        raise SimulationError(f"{path} holds non-finite values")
     return dict(zip(names, data))

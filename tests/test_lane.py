@@ -208,6 +208,15 @@ def test_device_shares_keep_devices_and_drop_generators():
     assert shares == {TAP_NFET: 3e-3, LOAD: 4e-3, "rspare0": 1e-6}
 
 
+def test_device_shares_pass_a_nan_generator_but_not_a_nan_share():
+    totals = dict(NOISE2)
+    totals[f"onoise_total.{TAP_NFET}.id"] = float("nan")
+    assert lane.device_shares(totals)[TAP_NFET] == 3e-3
+    totals[f"onoise_total.{TAP_NFET}"] = float("nan")
+    with pytest.raises(ValueError):
+        lane.device_shares(totals)
+
+
 @pytest.mark.parametrize("device, group", [
     ("r.xchannel.rskinp3", "channel"),
     ("d.xpadn.xdncore.xd1.dsky130_fd_pr__diode_pw2nd_05v5", "pads"),
