@@ -120,10 +120,10 @@ xbias ibias ibias vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5       ad=0.58
 
 * input and auxiliary pairs
 xtail tail  clk   vss   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.15      ad=5.80 as=5.80 pd=40.58 ps=40.58 $ integration nodes fall 0.9 V in 40 ps
-xinp  dp    inp   tail  vss   sky130_fd_pr__nfet_01v8 w=16   l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 3.8 mV sigma of the pair
-xinn  dn    inn   tail  vss   sky130_fd_pr__nfet_01v8 w=16   l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 3.8 mV sigma of the pair
-xauxp dp    auxp  tail  vss   sky130_fd_pr__nfet_01v8 w=16   l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the input pair, so the DAC is linear
-xauxn dn    auxn  tail  vss   sky130_fd_pr__nfet_01v8 w=16   l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the input pair, so the DAC is linear
+xinp  dp    inp   tail  vss   sky130_fd_pr__nfet_01v8 w=8    l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16 $ 5.4 mV sigma of the pair, a light summing node
+xinn  dn    inn   tail  vss   sky130_fd_pr__nfet_01v8 w=8    l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16 $ 5.4 mV sigma of the pair, a light summing node
+xauxp dp    auxp  tail  vss   sky130_fd_pr__nfet_01v8 w=8    l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16 $ copy of the input pair, so the DAC is linear
+xauxn dn    auxn  tail  vss   sky130_fd_pr__nfet_01v8 w=8    l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16 $ copy of the input pair, so the DAC is linear
 
 * regenerative latch
 xlnp  outm  outp  dp    vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16 $ 0.7 of its mismatch reaches the input
