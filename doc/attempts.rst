@@ -71,6 +71,22 @@ The table lists the attempts.
      - The same, with the tap pulses simulated again around the new training
      - CI run of commit 53e5405
      - −0.19 UI and −3.11 mV, main cursor 24.3 mV, weights (−9, 31, 0, 2, 0), while (−8, 31, −2, 2, 0) give 2.36 mV
+   * - 10
+     - Delay cells at 1.85 times the current, widths and capacitors, 4.7 mA a cell at tt (section 3, attempt 9)
+     - ``signoff sim signoff/crest_delay.toml model --corner tt``, commit 4946a64
+     - −0.19 UI and −2.63 mV, main cursor 24.1 mV, kept for the noise
+   * - 11
+     - Slicer input and auxiliary pairs at half width and the summing load at 0.71 kohm a side, for 1.2 times the taps' gain at the same pole
+     - ``signoff sim`` of ``summer``, ``slicer`` and ``tap_gm`` at ff and ``lane`` at ss, scratch tree on commit 4946a64
+     - summing pole 1.39 GHz at ff and 105 °C, trimmed offset at most 0.86 mV, main cursor 24.8 mV at ss against 21.3 mV, but tap compression 2.26 % at ff against 2 %, not kept
+   * - 12
+     - Attempt 11 with the taps at 1.5 times the current, widths and feeds, the degeneration at 0.37 kohm and the bleeders at twice the width
+     - ``signoff sim`` of ``tap_gm`` and ``summer`` at ff, scratch tree
+     - full-scale gain 1.38 at −40 °C against 0.97, but 0.78 at 105 °C and tap compression 3.39 %, not kept
+   * - 13
+     - Attempt 11 with the summing load at 0.65 kohm a side, where the taps compress 1.98 % at ff
+     - CI run of commit 390f632
+     - −0.056 UI and 3.18 mV at tt, main cursor 29.3 mV, kept
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
 at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
@@ -96,10 +112,35 @@ Attempts 8 and 9 move the main tap to tap 1, which leaves only the first delay
 cell's noise behind the main weight, and hand over the mean of the loop's
 weights. At tt the height then depends on which codes the loop lands on as
 much as on the position: the same training on pulses simulated again around
-it landed 5.47 mV below the best weights within two codes (section 5). The
-main cursor of 24 mV a unit leaves the best of those weights 2.4 to 3.2 mV
-open at tt, so the row needs the larger main cursor of the plan's section 8
-as well as a closer training.
+it landed 5.47 mV below the best weights within two codes (section 5).
+
+Attempts 10 to 13 follow plan section 8. The cells' current lowers the line's
+noise but not the main cursor, and the gain into the summing node is bounded
+by the taps' compression: the slicers at half width leave the node light
+enough for a 0.71 kohm load above the pole's limit, but the taps then
+compress 2.26 % at ff, and taps with more current compress more. At 0.65 kohm
+the main cursor rose from 24.1 to 29.3 mV at tt and ``model_eye_height``
+is met with 3.18 mV, but the width stays closed at −0.056 UI.
+
+The measured noise bounds the main cursor that more tap gain could buy. In
+the CI run of commit 390f632 the lane bench gives 1.64 mVrms at a decision at
+tt, of which 0.96 mVrms comes from the blocks ahead of the taps, 1.09 mVrms
+from the five taps and 0.77 mVrms from the summing load and the slicer. If
+the taps' gain rises by a factor g through their current at an unchanged
+linear range, the first part grows with g and the taps' own part with the
+square root of g, and the noise reaches the budget's 2 mVrms at g = 1.38, a
+main cursor of 40.5 mV a unit. On the tt pulses of the same run, with the
+trained weights (−8, 31, 0, 2, 0) scaled as a whole (``model/pda.py``,
+scratch study), the model's width at 1e-6 opens at g = 1.3, 38.1 mV, with
+0.011 UI, and at g = 1.38 it is 0.023 UI wide and 19.2 mV high, with the
+budget's 2 mVrms. The row therefore needs 1.3 to 1.38 times the taps'
+full-scale gain at the same compression and pole. Holding the linear range
+at 1.38 times the gain takes 1.38 times each tap's current, about 2.8 mA more
+for the five taps at tt, and the pole then needs the node's capacitance
+held, which the taps' larger output devices do not allow (attempt 12). The
+other way is a tap design whose output swing does not compress it, for
+example a cascode with more headroom at the summing node's common mode,
+which the plan does not yet hold.
 
 2. Model agreement
 ==================
@@ -117,7 +158,7 @@ table lists the attempts.
    * - Attempt
      - Change
      - Run
-     - Error at tt
+     - Error
    * - 1
      - Pulses of the tap chain with the slicers stopped, superposed on the lane's own symbols and phase
      - sign-off run of commit 4304de4
@@ -130,6 +171,14 @@ table lists the attempts.
      - Clocked pulses taken with the slicers at the first training's codes, so that their kickback follows the lane's decisions
      - ``signoff sim signoff/crest_delay.toml lane --corner tt``, commit c6e071c
      - 20.35 %, kept
+   * - 4
+     - Delay cells at 1.85 times the current, widths and capacitors (section 3, attempt 9)
+     - ``signoff sim signoff/crest_delay.toml lane --corner ss``, commit 4946a64
+     - 21.5 % at ss against 30.6 % in the CI run of commit 53e5405, kept
+   * - 5
+     - Slicers at half width and the summing load at 0.65 kohm a side (section 1, attempt 13)
+     - CI run of commit 390f632
+     - 15.3 % at ss, kept
 
 In the run of attempt 2 the model gave 45.8 mV, a linear fit of the lane
 37.7 mV, and the lane's sampled sub-eye 30.2 mV. The model's clocked pulses
@@ -187,14 +236,28 @@ table lists the attempts on the line.
      - Line bench fed with the edge recorded at the line input in the lane instead of a ramp (note 61)
      - ``signoff run signoff/delay_line.toml``, commit 8003c6b
      - error 3.8 to 9.1 ps at the six points, kept
+   * - 8
+     - One header under the filtered loads of all four cells in place of the eight bleeders, and the level loop's tap-4 pair at three times the filtered pair in place of the dummy load, 149 devices
+     - ``signoff run signoff/delay_line.toml``, commit 90d52e2
+     - error 5.2 to 17.0 ps at the six points, LVS match with 149 devices, kept
+   * - 9
+     - Cells at 1.85 times the current, widths and capacitors, with the header and the loop's pairs scaled with them
+     - ``signoff run signoff/delay_line.toml``, commit 4946a64
+     - codes 4 to 28, error 4.6 to 16.2 ps at the six points, 149 devices, kept
+   * - 10
+     - Line bench driven through the CTLE's output resistance and capacitance, measured at each point (design review, B10)
+     - ``signoff run signoff/delay_line.toml``, commit 8ed8250
+     - error 4.4 to 16.3 ps, loaded input within 1.6 mV of the recorded edge, kept
 
-With attempt 6 the drawn line meets ``tap_delay_min``, ``tap_delay_max``,
-``tap_spread`` and ``line_delay_error``, with codes from 3 at ss and 105 °C to
-24 at ff and −40 °C, but it has 158 devices against the specification's
-under 150. At ss and 105 °C a varactor bit kept about its weight at ff while
-a MIM bit counted 2.5 to 3.1 times as much, so no sizing of a mixed bank
-suits every corner, and a bank of five switched bits needs ten devices a
-cell. The steps reach about 27 ps at ss and 105 °C between codes 2 and 3.
+With attempt 6 the drawn line met ``tap_delay_min``, ``tap_delay_max``,
+``tap_spread`` and ``line_delay_error`` with 158 devices. At ss and 105 °C a
+varactor bit kept about its weight at ff while a MIM bit counted 2.5 to 3.1
+times as much, so no sizing of a mixed bank suits every corner, and a bank
+of five switched bits needs ten devices a cell. Attempt 8 takes the nine
+devices from the level loop instead, by the device table of the datasheet's
+section 8.1, and with attempt 9 the line meets the specification's under
+150 devices as well as every delay row. The steps reach about 27 ps at ss
+and 105 °C between codes 4 and 5.
 
 4. Delay-cell gain, level, linearity and headroom
 =================================================
@@ -232,6 +295,18 @@ lists the attempts.
      - Bank switches twice and one and a half times as wide, for less on-resistance at 105 °C
      - the same, scratch trees
      - low gain better, high gain and compression worse and less range at ss, not kept
+   * - 6
+     - One header under the filtered loads of all cells in place of the bleeders (section 3, attempt 8)
+     - ``signoff sim signoff/crest_delay.toml delay_cell --corner ss``, commit 90d52e2
+     - gain −4.2 to +1.6 dB, filtered level 10.5 mV, compression 15.3 %, headroom −35.1 mV at ss, kept
+   * - 7
+     - Cells at 1.85 times the current, widths and capacitors (section 3, attempt 9)
+     - ``signoff sim signoff/crest_delay.toml delay_cell`` at tt, ss and ff, commit 4946a64
+     - gain −5.7 to +1.3 dB, filtered level −34.9 mV at ff and 105 °C and −15.4 to +6.1 mV elsewhere, compression 7.3 to 15.5 %, headroom −35.9 mV at ss, kept
+   * - 8
+     - Integrator loads 1.5 times as wide, which lifts the integrator and the second gyrator tail's drain at ss and −40 °C
+     - ``signoff sim signoff/crest_delay.toml delay_cell --corner ss``, scratch tree on commit 8ed8250
+     - headroom +5.0 mV, but low gain −7.1 dB and compression 14.1 %, not kept
 
 The output pairs still compress because each pair steers its whole tail
 over the ±250 mV swing, and the gain follows the I·R current, which does not
@@ -298,3 +373,48 @@ the gap is 5.47, 4.90 and 0.00 mV at tt, ss and ff, so it stays open at tt
 and ss. A weight search by the logic itself, by an eye
 monitor on the error slicer, would take hardware that the plan does not yet
 hold.
+
+
+6. Worst sub-eye at the slow corner
+===================================
+
+The row ``subeye_height`` asks for a worst sub-eye of at least 36 mV in the
+transistor lane at ss, with the delay line extracted. The table lists the
+attempts since the design review that found the slow corner 41 % below the
+model (finding B2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 30 20
+
+   * - Attempt
+     - Change
+     - Run
+     - Sub-eye at ss
+   * - 1
+     - Main tap on tap 1 and the hand-over of the mean weights (section 5)
+     - CI run of commit 53e5405
+     - 26.9 mV, 0.36 UI wide, against 20.1 mV with the main on tap 2, kept
+   * - 2
+     - Delay cells at 1.85 times the current, widths and capacitors, for the line's noise (section 3, attempt 9)
+     - ``signoff sim signoff/crest_delay.toml lane --corner ss``, commit 4946a64
+     - 26.6 mV, 0.38 UI wide, main cursor 21.3 mV a unit, kept for the noise
+   * - 3
+     - Slicers at half width and the summing load at 0.71 kohm a side (section 1, attempt 11)
+     - ``signoff sim signoff/crest_delay.toml lane --corner ss``, scratch tree on commit 4946a64
+     - 34.0 mV, 0.37 UI wide, but tap compression 2.26 % at ff, not kept
+   * - 4
+     - The same with the summing load at 0.65 kohm a side (section 1, attempt 13)
+     - CI run of commit 390f632
+     - 33.7 mV, 0.38 UI wide, main cursor 24.7 mV a unit, kept
+
+The cells' larger input capacitance loads the CTLE, whose output resistance
+is highest at ss (757 Ω at 105 °C in the line bench), and the main cursor at
+ss fell from 24.0 to 21.3 mV a unit with attempt 2, while the model's
+agreement with the lane at ss improved from 30.6 to 21.5 %. The sub-eye at ss
+follows the main cursor, which the taps' compression bounds (section 1), and
+stays 2.3 mV short of the row. At the lane's sampling phase in the same run
+the model gives 38.8 mV against the lane's 33.7 mV, 15.3 % apart, which is
+about the part that the chain's compression takes (row ``pulse_linearity``,
+0.904 at ss).
+

@@ -497,15 +497,10 @@ bit 4 of CONTROL trains again.
 The link budget at the typical corner is given in the following table, from
 the photoreceiver to the slicer. The channel's figures come from the channel
 model (``model/channel.py``, shown in ``doc/channel_loss.png``) on commit
-d150023. The CTLE's figures come from its block bench at tt on commit d150023,
-and the tap's and summing node's from theirs on commit d51eb0d (``signoff sim
-signoff/crest_delay.toml BENCH --corner tt``), on the schematics.
-The slicer's figures come from its 20 mismatch samples at tt in the same kind
-of run. The delay cell's figures come from the release sign-off run of commit
-bc45bc8 (``signoff run signoff/crest_delay.toml --release``). The FIR
-weights, the main cursor, the lane's sub-eye and the 1e-6 figures come from
-the CI run of commit 53e5405, with the main tap on tap 1 and the delay line
-extracted, as in the project README's results table.
+d150023. Every other figure comes from the CI run of commit 390f632, from the
+block benches on their schematics and from the lane and model benches with
+the delay line extracted and the main tap on tap 1, as in the project
+README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -524,52 +519,57 @@ extracted, as in the project README's results table.
      - Pre-cursor 0.285 and post-cursor 0.116 of the main cursor, at 500 ps spacing
      - Model, ``model/channel.py``
    * - CTLE
-     - −3.89 dB at DC, +1.79 dB at 1 GHz (5.67 dB of boost), peak +3.29 dB at 2.11 GHz, PRBS peaks of ±158 mV behind the channel
+     - −3.89 dB at DC, +1.25 dB at 1 GHz (5.14 dB of boost), peak +2.25 dB at 1.78 GHz, PRBS peaks of ±152 mV behind the channel, loaded by the line's larger first cell
      - Schematic, bench ``ctle``
    * - Delay cell
-     - −0.23 dB at DC, 352 ps of group delay at DC and 369 ps at 1 GHz at code 13, gain from −6.22 to +0.86 dB up to 1.2 GHz over −40 to 105 °C
-     - Schematic, bench ``delay_cell``, release run of commit bc45bc8
+     - −0.14 dB at DC, 366 ps of group delay at DC and 358 ps at 1 GHz at code 15, gain from −5.54 to +1.28 dB up to 1.2 GHz over −40 to 105 °C
+     - Schematic, bench ``delay_cell``
    * - Tap transconductor
-     - Full-scale gain 0.855 into the loaded summing node, bandwidth 1.37 GHz, compression 1.25 % at ±200 mV, 1.48 mA a tap
-     - Schematic, bench ``tap_gm`` on commit d51eb0d
+     - Full-scale gain 0.930 into the loaded summing node, bandwidth 1.66 GHz, compression 1.43 % at ±200 mV, 1.48 mA a tap
+     - Schematic, bench ``tap_gm``
    * - FIR weights
-     - −9, 31, 0, 2 and 0 for taps 0 to 4, main tap on tap 1, delay code 9
-     - Model, logic trained around the link model, CI run of commit 53e5405
+     - −8, 31, 0, 2 and 0 for taps 0 to 4, main tap on tap 1, delay code 11
+     - Model, logic trained around the link model
    * - Summing node
-     - Pole at 1.49 GHz with five taps, seven slicers and wiring, 1.44 GHz at −40 °C and 1.45 GHz at 105 °C
-     - Schematic, bench ``summer`` on commit d51eb0d
+     - 0.65 kΩ a side, pole at 1.88 GHz with five taps, seven slicers and wiring, 1.85 GHz at −40 °C and 1.75 GHz at 105 °C
+     - Schematic, bench ``summer``
    * - Main cursor
-     - 24.3 mV a unit at the summing node
-     - Model, CI run of commit 53e5405
+     - 29.3 mV a unit at the summing node
+     - Model
    * - Worst sub-eye, transistor lane
-     - 38.7 mV high and 0.41 UI wide
-     - Extracted line, CI run of commit 53e5405
+     - 43.7 mV high and 0.41 UI wide
+     - Extracted line, bench ``lane``
+   * - Noise at a decision
+     - 1.64 mVrms, the summing node from 10 MHz to 20 GHz and one slicer's input noise (section 6)
+     - Extracted line, bench ``lane``
    * - Slicer
-     - Offset of 7.3 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.96 to 2.03 mV, decision time at most 278 ps with 1 mV of overdrive, kickback at most 4.2 mV, over 20 mismatch samples
+     - Offset of 9.5 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.73 to 1.78 mV, decision time at most 286 ps with 1 mV of overdrive, kickback at most 3.3 mV, over 20 mismatch samples
      - Schematic, bench ``slicer``
    * - Model eye at an estimated 1e-6
-     - −3.11 mV high and −0.19 UI wide
-     - Model, CI run of commit 53e5405
+     - 3.18 mV high and −0.056 UI wide
+     - Model
 
 The model's budget at 1e-6 takes Q = 4.75 on both sides of each sub-eye
 (``model/pda.py``). Its noise of 2 mVrms at the summing node takes 19 mV of
 height, the worst trimmed offset of 10 mV takes 20 mV, and 0.02 UI rms of
-jitter takes 0.19 UI of width. The −3.11 mV eye at 1e-6 therefore rests on a
-peak-distortion sub-eye of 35.9 mV, which would need to reach about 40 mV to
-open the eye. The best weights within two codes of the trained ones give
-2.36 mV (row ``training_gap``, section 5.1). The integrated noise that the
-noise bench finds at tt in the same run, 1.31 mVrms on the extracted line,
-would take 12.4 mV instead of 19 mV, and the trimmed offset of the slicers is
-well inside the 10 mV that the budget assumes. At every corner the logic's main weight rests at its full scale of 31,
-because the tap's full-weight gain cannot reach the level reference within its
-current and the summing node's pole. The width at 1e-6 is negative, so the
-model's eye is not open in time at 1e-6 at tt. The tap and summing figures
-above come from their block benches at tt on commit d51eb0d (``signoff sim
-signoff/crest_delay.toml tap_gm --corner tt`` and the same for ``summer``),
-after the taps were changed on commit 7867e89 to bit switches at the input
-width, tails of 0.70 mA a side, a degeneration of 0.56 kΩ and a summing load
-of 0.59 kΩ a side (``doc/failures.rst``, note 68, and ``doc/attempts.rst``,
-section 1).
+jitter takes 0.19 UI of width. The 3.18 mV eye at 1e-6 rests on a
+peak-distortion sub-eye of 42.2 mV, so ``model_eye_height`` is met, but the
+sub-eye stays above the 39 mV margin over only 0.134 UI, and the width at
+1e-6 is −0.056 UI. The noise that the lane bench measures at a decision,
+1.64 mVrms, would take 15.6 mV instead of 19 mV, and the trimmed offset of
+the slicers is well inside the 10 mV that the budget assumes. At every
+corner the logic's main weight rests at or near its full scale of 31,
+because the tap's full-weight gain cannot reach the level reference within
+its current, its compression and the summing node's pole.
+
+Plan section 8 sets the main cursor at 45 mV a unit at tt. On the tap pulses
+of the same run, scaled as a whole with the trained weights, the model's
+width at 1e-6 opens at 1.3 times the main cursor, 38.1 mV, and the measured
+noise would reach 2 mVrms at 1.38 times, 40.5 mV, if the taps' gain rose
+through their current (``doc/attempts.rst``, section 1). The summing load
+stands at 0.65 kΩ a side, where the taps compress 1.98 % at ff against the
+2 % of the row ``tap_compression``, and neither a larger load nor taps with
+more current kept that row.
 
 5.1 Main tap's position
 -----------------------
@@ -670,23 +670,32 @@ MAIN_TAP.
 6. Noise
 ========
 
-The noise bench ``benches/noise.sp`` runs ``.noise`` on the lane's front end
-from the photoreceiver source to the summing node, v(sump, sumn). It contains
-the channel, pads, termination, CTLE, delay line, five taps, summing load, seven
-slicers held in reset and the bias block, with the lane's wire capacitors. The
-taps are at the weights that the logic trains at the typical corner with the
-main tap on tap 1, −8, 31, −3, 1 and 0, and the delay code is 9, the typical
-corner's trim, at every corner. The slicers are held in reset because that is
+The lane bench and the model bench run ``.noise`` on their own lane deck
+after training, from the photoreceiver source to the summing node,
+v(sump, sumn), over 10 MHz to 20 GHz, the band that the slicers sample. The
+deck is the lane's, with the channel, pads, termination, CTLE, extracted
+delay line, five taps, summing load, seven slicers and the bias block. The
+taps hold the weights that the logic trained at the corner, the slicers its
+codes, and the line its trimmed delay code. The slicers are held in reset,
 the lighter of their two static loads, which leaves the summing node its
-widest noise bandwidth. The default sparse solver is used, because KLU gives
-wrong results in ``.noise``. In the CI run of commit 53e5405, with the line
-extracted, the bench gave 1.31, 1.23 and 1.22 mVrms from 10 MHz to 2 GHz at
-tt, ss and ff. Section 5.1 gives the noise of both main positions, to 2 and
-to 20 GHz. The following tables are from an earlier state of the bench, with
-the main tap on tap 2 at the weights 1, −10, 31, 1 and 2 and code 12. The
-first gives the output noise integrated from 10 MHz to 2 GHz and its density
-at 1 GHz, from ``signoff sim signoff/crest_delay.toml noise --corner X`` on
-commit d150023, on the schematics.
+widest noise bandwidth. The default sparse solver is used, because KLU
+gives wrong results in ``.noise``.
+
+A decision sees the summing node's noise and its own slicer's noise. The
+slicer's input noise is taken from a small-signal picture of its
+integration phase, since ngspice has no device noise in a transient. One
+slicer, at the trained code of the even middle slicer, has its clock pin
+held at vdd and its integration nodes held at vdd by zero-volt sources, and
+the difference of their currents is the noise output. The input-referred
+noise is integrated up to the integrate-and-dump bandwidth 1/(2·T), where T
+is the integration time, measured on a transient of the same slicer from
+the clock's mid-rise until the integration nodes have fallen by the latch
+nfets' threshold. The row ``summing_noise`` reads the root sum of squares of
+the two.
+
+The following table gives the figures of the lane bench at each corner, in
+the CI run of commit 390f632, with the line extracted and the other blocks
+on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -696,23 +705,61 @@ commit d150023, on the schematics.
      - tt
      - ss
      - ff
-     - Budget
-   * - Integrated noise, 10 MHz to 2 GHz (mVrms)
-     - 1.90
-     - 1.88
-     - 1.65
-     - 2.0 at tt
-   * - Noise density at 1 GHz (nV/√Hz)
-     - 52.7
-     - 54.6
-     - 38.4
+     - Limit
+   * - Summing node, 10 MHz to 20 GHz (mVrms)
+     - 1.46
+     - 1.40
+     - 1.43
+     -
+   * - Slicer's input noise (mVrms)
+     - 0.75
+     - 0.84
+     - 0.75
+     -
+   * - Slicer's integration time (ps)
+     - 25.1
+     - 35.5
+     - 15.2
+     -
+   * - Noise at a decision, row ``summing_noise`` (mVrms)
+     - 1.64
+     - 1.63
+     - 1.61
+     - at most 2
+   * - Density at its peak, 10 MHz (nV/√Hz)
+     - 36.3
+     - 33.1
+     - 33.8
+     -
+   * - Density at 20 GHz (nV/√Hz)
+     - 2.11
+     - 2.13
+     - 1.98
+     -
+   * - Fall from the peak to 20 GHz, row ``noise_rolloff`` (dB)
+     - 24.7
+     - 23.8
+     - 24.6
+     - at least 40
+   * - Summing node above 20 GHz, estimated (mVrms)
+     - 0.31
+     - 0.33
+     - 0.29
      -
 
-In that state the noise stayed within the 2 mVrms that the link model
-assumes at every corner, but with only 5 % of margin at tt. The contributions were summed by
-block from the per-device integrated noise that ngspice keeps in the noise2
-plot of the same runs. They are given in the following table as the rms noise
-of each block alone, so that their squares add up to the square of the total.
+The density peaks at the band's low end, where flicker noise leads, and past
+the summing node's pole, near 1.9 GHz at tt, it falls only 20 dB a decade, so it
+ends 24 to 25 dB below its peak at 20 GHz against the 40 dB that the row
+``noise_rolloff`` asks, and the row stands in ``signoff/pending``. The bench
+therefore estimates the noise above 20 GHz on the density's slope from 10 to
+20 GHz and prints it. It is 4.0 to 5.4 % of the summing node's noise power,
+which would raise the noise at a decision by about 0.03 mVrms.
+
+The contributions are summed by block from the per-device integrated noise
+that ngspice keeps in the noise2 plot of the same runs. On the extracted line
+each device is given to its cell by the nets it touches. The following table
+gives them as the rms noise of each block alone, so that their squares add
+up to the square of the summing node's total.
 
 .. list-table::
    :header-rows: 1
@@ -723,49 +770,56 @@ of each block alone, so that their squares add up to the square of the total.
      - ss (mVrms)
      - ff (mVrms)
      - Share at tt
-   * - Delay line
-     - 1.77
-     - 1.72
-     - 1.53
-     - 86.0 %
-   * - Five tap transconductors
-     - 0.63
-     - 0.67
-     - 0.54
-     - 10.9 %
-   * - CTLE
-     - 0.29
-     - 0.29
-     - 0.29
-     - 2.4 %
-   * - Summing load
-     - 0.11
-     - 0.13
+   * - Delay cell 1
+     - 0.90
+     - 0.83
+     - 0.93
+     - 37.6 %
+   * - Delay cells 2 to 4 and the loop
+     - 0.08
      - 0.10
-     - 0.4 %
-   * - Channel model's resistors
-     - 0.10
-     - 0.11
-     - 0.09
+     - 0.14
      - 0.3 %
-   * - Bias, termination, pads and slicers
-     - 0.04
+   * - Five tap transconductors
+     - 1.09
+     - 1.07
+     - 1.00
+     - 55.2 %
+   * - CTLE
+     - 0.32
+     - 0.27
+     - 0.35
+     - 4.7 %
+   * - Summing load
+     - 0.18
+     - 0.19
+     - 0.17
+     - 1.6 %
+   * - Channel model's resistors
+     - 0.11
+     - 0.10
+     - 0.11
+     - 0.6 %
+   * - Termination, pads, slicers and bias
      - 0.03
-     - 0.04
+     - 0.03
+     - 0.03
      - 0.05 %
 
-The delay line dominates. Within it, cells 1 and 2 give 1.32 and 1.16 mVrms at
-tt, and cells 3 and 4 less than 0.08 mVrms each, because the main tap of weight
-31 reads the output of cell 2 and amplifies the noise of both cells ahead of
-it. The largest single sources are the gyrator pairs of cells 1 and 2, above
-all the pair that drives the filtered nodes from the integrator (0.68 and
-0.67 mVrms for its two halves, summed over the four cells at tt), then the
-split tails of the gm1 pairs and the bleed sources that set the filtered
-level. Because these reach the summing
-node through the main tap, the output noise follows the main weight more than
-the number of cells. With the main on tap 1, only cell 1 lies ahead of it,
-and the noise at tt fell from 1.65 to 1.29 mVrms on the same extracted line
-(section 5.1).
+With the main tap on tap 1 only cell 1 lies ahead of the main weight, and
+the cells at 1.85 times their first current bring its share down to
+0.90 mVrms at tt. The line's noise at the summing node is 0.90 mVrms at tt
+against the 1.6 mVrms that the plan allows it, and 1.77 mVrms in the first
+lane's noise bench (commit d150023, main on tap 2, to 2 GHz). The five taps
+are now the largest source. Each gives 0.44 to 0.52 mVrms even at weight 0,
+from the current noise of its tails, feeds and bleeders, which reaches the
+summing node whatever the weight. The slicer's own noise adds 0.75 to
+0.84 mVrms, most of it from its input and auxiliary pairs, which run at half
+their first width.
+
+The noise bench ``benches/noise.sp`` stays for quick work and integrates to
+20 GHz as well, at the fixed weights −8, 31, −3, 1 and 0 and delay code 9.
+No row reads it, so it does not run in CI.
 
 7. Power
 ========

@@ -190,13 +190,13 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
    * - B1
      - The margin is bounded by the line's signal-to-noise ratio. The main cursor of 22.1 mV a unit left the model's 1e-6 eye at −9.38 mV and −0.19 UI at tt, and the line gives 86 % of the summing node's noise.
      - Serious
-     - Not built yet. Plan section 8 sets the budget on the line's signal-to-noise ratio, with line current, the main tap's position and equalisation as the levers.
-     - Not yet run for the line's current. The main tap's position, one of the levers, moved to tap 1 (B3), which lowered the noise bench's figure at tt from 1.65 to 1.31 mVrms. In the CI run of commit 53e5405 the main cursor is 24.3 mV a unit at tt and the model's eye at 1e-6 −3.11 mV and −0.19 UI, so both rows stay open.
+     - Plan section 8's levers, each measured. The main tap sits on tap 1 (B3). The delay cells run at 1.85 times their current, widths and capacitors, 4.7 mA a cell at tt, within the 149 devices of B8. The slicers' input pairs run at half width, and the summing load at 0.65 kΩ a side for 1.1 times the taps' gain, where the taps compress 1.98 % at ff (``doc/attempts.rst``, section 1, attempts 10 to 13).
+     - Run in the CI run of commit 390f632: the line's noise at the summing node is 0.90 mVrms at tt against 1.77 mVrms in the review's bench, and the noise at a decision 1.64 mVrms with the slicer's own noise, to 20 GHz (B7). The main cursor rose to 29.3 mV a unit at tt and ``model_eye_height`` is met with 3.18 mV, but ``model_eye_width`` stays at −0.056 UI. On the same pulses the width opens at 1.3 times the main cursor, and the measured noise reaches 2 mVrms at 1.38 times, so the row needs about 1.3 times the taps' gain at the same compression and pole. It stands in ``signoff/pending`` with that analysis. The slice draws 32.5 mA at tt against the plan's 38.5 mA.
    * - B2
      - The slow corner loses 41 % of its sub-eye to compression, and one gyrator tail keeps −35 mV of Vds − Vdsat at ss and −40 °C.
      - Serious
-     - Not built yet. The cell's linear range and headroom are to hold at ss within the device count (plan sections 3 and 8).
-     - Not yet run for the fix. With the main tap on tap 1 the ss sub-eye rose to 26.9 mV in the CI run of commit 53e5405, and the model stands 30.6 % from the lane there. The rows ``subeye_height``, ``model_agreement``, ``cell_compression``, ``tail_headroom`` and ``pulse_linearity`` ran in the measuring run and stay open: the ss sub-eye is 20.1 mV against 36 mV, the model stands 29.9 % from the lane at ss, the cell compresses up to 17.0 %, its second gyrator tail keeps −35.3 mV at ss and −40 °C, and the pulse linearity is 0.911 to 0.922.
+     - The levers of B1. The cells' linear range and the gyrator tail's headroom were not raised: both need degenerated or re-biased pairs, for which the 149 devices leave no room (``doc/attempts.rst``, section 4, attempts 6 to 8).
+     - Run in the CI run of commit 390f632: the ss sub-eye rose to 33.7 mV against 36 mV, and the model stands 15.3 % from the lane at ss, so ``model_agreement`` is met at ss. ``subeye_height``, ``cell_compression`` (7.3 to 15.5 %), ``tail_headroom`` (−35.9 mV at ss and −40 °C) and ``pulse_linearity`` (0.904 to 0.910) stay open in ``signoff/pending`` with their attempts (``doc/attempts.rst``, sections 4 and 6).
    * - B3
      - The training leaves height behind. Weights one code from the trained ones gave −1.69 mV at 1e-6 at tt against −9.38 mV, and at ss with a 0.62 kohm summing load the loop never brought the link up.
      - Serious
@@ -220,13 +220,13 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
    * - B7
      - The noise bench integrates to 2 GHz, leaves out the slicers' own noise and takes tt's weights and code 12 at every corner.
      - Serious
-     - Not built yet. Plan section 8 integrates from 10 MHz to 20 GHz with the slicers' noise at each corner's trained weights and code.
-     - Not yet run. The row ``summing_noise`` still reads the bench that integrates to 2 GHz.
+     - The lane and model benches run ``.noise`` on their own deck after training, at the corner's trained weights, slicer codes and delay code, from 10 MHz to 20 GHz, and print each block's share. One slicer's input noise, from a small-signal picture of its integration phase over the bandwidth 1/(2·T) of its measured integration time, is added in power. The row ``summing_noise`` reads the lane bench at every corner. The project row ``noise_rolloff`` asks that the density at 20 GHz lie 40 dB below its peak.
+     - Run in the CI run of commit 390f632: 1.64, 1.63 and 1.61 mVrms at tt, ss and ff against 2 mVrms, of which the slicer gives 0.75 to 0.84 mVrms (datasheet, section 6). The density falls only 24 to 25 dB to 20 GHz, since past the summing pole it falls 20 dB a decade, so ``noise_rolloff`` stands in ``signoff/pending``, and the bench prints the noise above 20 GHz estimated on the density's slope, 0.29 to 0.33 mVrms.
    * - B8
      - The drawn line has 158 devices against the specification's under 150, and degenerating its pairs would add about 32.
      - Serious
-     - Not built yet. A device table that sums to at most 149 is to come before the schematic changes (plan section 8).
-     - Not yet run. The LVS device count of the drawn line is 158 in the measuring run, listed as ``delay_line_devices``.
+     - The device table of the datasheet's section 8.1 came first and sums to 149. One header under the filtered loads of all four cells replaces the eight bleeders, and the level loop's tap-4 pair, three of its filtered pair's devices, stands for the dummy load (design failures, notes 80 and 81). The signal-to-noise factor is taken from the cells' current (B1).
+     - Run: the drawn line matches its schematic in LVS with 149 devices in ``signoff run signoff/delay_line.toml`` on commits 90d52e2 and 4946a64 and in the CI run of commit 390f632. The planted layout fault now leaves out a third of the loop's tap-4 pair and is caught. ``delay_line_devices`` has left ``signoff/pending``.
    * - B9
      - The first power table of plan section 8 summed to 41 mA, with tap 3 between two cursors when the main cursor sits on tap 1, and the lane's transient took 435 to 505 CPU s against its 7-minute budget.
      - Minor
@@ -235,8 +235,8 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
    * - B10
      - The line bench drives the line from two behavioural sources with no source impedance.
      - Minor
-     - Not built yet. A source with the CTLE's output resistance and capacitance whose loaded edge reproduces the recorded one.
-     - Not yet run.
+     - The line bench drives each side through the CTLE's output resistance and capacitance, measured on a CTLE at the run's corner and temperature (524 to 757 Ω and 20.7 to 29.3 fF), with an open-circuit edge that leads the recorded one by the node's time constant. The bench prints how far the loaded input strays from the recorded edge and fails beyond 3 mV (design failures, note 82).
+     - Run at the six points of the line bench, tt, ss and ff at −40 and 105 °C. On the line of commit db759fb the delay error was 6.92, 5.88, 7.98, 9.10, 3.79 and 7.54 ps before and 6.90, 6.03, 8.08, 9.40, 3.71 and 7.52 ps after (``signoff sim signoff/delay_line.toml line`` at each corner, before and after the change). On the present line it was 11.43, 9.89, 16.15, 12.02, 4.56 and 7.13 ps before (``signoff run signoff/delay_line.toml``, commit 4946a64) and 11.83, 9.89, 16.26, 12.03, 4.36 and 7.23 ps after (commit 8ed8250), with the loaded input within 1.6 mV of the recorded edge. The row ``line_delay_error`` is met.
    * - B11
      - The lane could not be simulated at ss with −40 °C or at ff with 105 °C and 1.71 V: under KLU its first trim transients ran 13 to 16 CPU minutes without finishing.
      - Serious
@@ -251,12 +251,13 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
 5. Project rows
 ===============
 
-Ten rows of the project's own configuration hold the fixes of R1, R3, L1, L2,
-L4, B3, B6 and the second review's first case at every corner. Five read the
-``delay_cell`` bench, which measures at the corner's temperature and at both
-ends of the range, and two read the lane bench, which measures the tap
-pulses and trains before it runs the lane. The last three read the
-summing-load, tap and CTLE benches. The table lists them.
+Twelve rows of the project's own configuration hold the fixes of R1, R3, L1,
+L2, L4, B3, B6, B7 and the second review's first case at every corner. Five
+read the ``delay_cell`` bench, which measures at the corner's temperature and
+at both ends of the range, and four read the lane bench, which measures the
+tap pulses, trains and runs the noise analysis before it runs the lane. The
+other three read the summing-load, tap and CTLE benches. The table lists
+them.
 
 .. list-table::
    :header-rows: 1
@@ -306,3 +307,11 @@ summing-load, tap and CTLE benches. The table lists them.
      - 1e-6 height of the best weights within two codes of the trained ones, less that of the trained ones
      - at most 2 mV
      - B3
+   * - ``summing_noise``
+     - noise at a decision, the summing node from 10 MHz to 20 GHz and one slicer's input noise, at the trained weights and delay code
+     - at most 2 mVrms
+     - B7
+   * - ``noise_rolloff``
+     - fall of the summing node's noise density from its peak to 20 GHz
+     - at least 40 dB
+     - B7
