@@ -894,10 +894,14 @@ allotted to each block at tt.
 
 The delay line's current was rerun in the release sign-off run of commit
 bc45bc8 on the schematic of one cell (``delay_cell.line_current_ma``), and
-gives 11.03 mA at tt, 8.86 mA at ss and 13.80 mA at ff for the four cells. The
+gave 11.03 mA at tt, 8.86 mA at ss and 13.80 mA at ff for the four cells. The
 tap change of commit 7867e89 raised the five taps to 7.42 mA at tt
 (``doc/failures.rst``, note 68). The table keeps the figures of commit d150023
-for both, because the other blocks were not rerun with them.
+for both, because the other blocks were not rerun with them. The cells now
+run at 1.85 times their first current, and in the CI run of commit 390f632
+the same bench gives 18.84, 15.14 and 23.55 mA for the four cells at tt, ss
+and ff, 4.71 mA a cell at tt against the plan's 5 mA. The slicers at half
+width draw 0.28 mA each at tt in the same run.
 
 The sum of the block benches at tt is 46.1 mW at 1.8 V, or 11.5 pJ/bit at
 4 Gb/s. At ss it is 39.3 mW at 1.71 V (9.8 pJ/bit), and at ff 53.8 mW at
@@ -907,10 +911,9 @@ current.
 
 The lane bench measures the whole lane's supply current over its PRBS run,
 with the clock buffer, slicers and demultiplexer included. Its energy per bit
-and supply current at each corner are given in the following table, from the
-release sign-off run of commit bc45bc8 (``signoff run
-signoff/crest_delay.toml --release``), with the delay line extracted and the
-other blocks on their schematics.
+and supply current at each corner are given in the following table, from
+the CI run of commit 390f632, with the delay line extracted and the other
+blocks on their schematics. The plan's power budget is 38.5 mA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -922,17 +925,17 @@ other blocks on their schematics.
      - ff
      - Limit
    * - Supply energy per bit (pJ)
-     - 11.34
-     - 9.55
-     - 13.40
+     - 14.63
+     - 12.01
+     - 17.78
      - 20 at tt (stretch)
    * - Supply current (mA)
-     - 25.20
-     - 22.35
-     - 28.36
-     -
+     - 32.52
+     - 28.09
+     - 37.63
+     - 38.5 at tt (budget)
    * - Supply energy per bit at 2.4 GBd (pJ)
-     - 9.78
+     - 12.49
      -
      -
      -
@@ -940,12 +943,13 @@ other blocks on their schematics.
 8. Area
 =======
 
-Only the delay line is drawn. Its extracted area is 37227 µm², with 2591 fF of
-extracted wiring capacitance and 158 devices, from the release run
-``signoff run signoff/delay_line.toml --release`` of commit 8b780c2. The
-specification asks for under 150 devices, and the row stays open in
-``signoff/pending`` (``doc/attempts.rst``, section 3). An earlier drawing of the line, on commit
-ccf73b8, took 24025 µm² with 1948 fF of wiring. Every other block is estimated from the device sizes in its
+Only the delay line is drawn. Its extracted area is 58492 µm², with 4006 fF of
+extracted wiring capacitance and 149 devices, from the CI run of commit
+390f632 (``signoff run signoff/delay_line.toml``), which meets the
+specification's under 150 devices. The line of the release run of commit
+8b780c2 took 37227 µm² with 2591 fF and 158 devices, and its cells now run
+at 1.85 times their widths and capacitors. An earlier drawing of the line,
+on commit ccf73b8, took 24025 µm² with 1948 fF of wiring. Every other block is estimated from the device sizes in its
 subcircuit. The device area counts each transistor's gates and diffusions with
 0.25 µm at each end, each poly resistor's body and heads with 0.25 µm at each
 side, each MIM capacitor's plate with 0.5 µm around it, and each ESD diode's
@@ -989,7 +993,7 @@ The bond pads are not included.
      - 1
      - 2748
      - 1885
-     - 37227
+     - 58492
      - Extracted
    * - Tap transconductors
      - 5
@@ -1031,13 +1035,14 @@ The bond pads are not included.
      - 
      - 
      - 
-     - 198502
+     - 219767
      - Estimate
 
 The device areas of the delay line in the table are those of the drawing of
-commit b657488 and were not recomputed for the present bank of five switched
-MIM bits. The slice is therefore near 0.20 mm² without its pads and without the logic,
-which has no placed area yet. The slicers' R-2R DACs, with their 107 kΩ unit
+commit b657488 and were not recomputed for the present line, whose cells are
+1.85 times as large, and the slicers' device areas were not recomputed for
+their input pairs at half width. The slice is therefore near 0.22 mm² without
+its pads and without the logic, which has no placed area yet. The slicers' R-2R DACs, with their 107 kΩ unit
 resistors, take more than half of it.
 
 8.1 Delay-line devices
@@ -1103,10 +1108,8 @@ load by the larger tap-4 pair of the loop.
 ==========
 
 The lane's results at tt, ss and ff are given in the following table. They are
-the figures of the CI run of commit 53e5405 (``.ci/run`` in a clean clone,
-which runs ``signoff run`` on each configuration), with the main tap on tap 1,
-and, for the drawn line alone, of its release run on commit 8b780c2
-(``signoff run signoff/delay_line.toml --release``). The delay line is
+the figures of the CI run of commit 390f632 (``.ci/run`` in a clean clone,
+which runs ``signoff run`` on each configuration), with the main tap on tap 1. The delay line is
 simulated from its extracted layout, with capacitances only, and every other
 block from its schematic with junction areas and estimated wire capacitors.
 The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
@@ -1131,37 +1134,37 @@ corners that its bench runs.
      - 0 of at least 127
      - Extracted line
    * - Worst sub-eye height at the summing node
-     - 38.7 mV
-     - 26.9 mV
-     - 45.1 mV
+     - 43.7 mV
+     - 33.7 mV
+     - 49.2 mV
      - at least 36 mV (ss)
      - Extracted line
    * - Worst sub-eye width at the summing node
      - 0.41 UI
-     - 0.36 UI
-     - 0.46 UI
+     - 0.38 UI
+     - 0.47 UI
      - at least 0.30 UI (ss)
      - Extracted line
    * - Worst sub-eye at the sampling phase
-     - 38.1 mV
-     - 25.4 mV
-     - 45.1 mV
+     - 42.3 mV
+     - 33.7 mV
+     - 48.3 mV
      -
      - Extracted line
    * - Level-mismatch ratio
      - 0.996
-     - 0.977
-     - 0.993
+     - 0.965
+     - 0.994
      - at least 0.90
      - Extracted line
    * - Shortest and longest tap delay, −40 and 105 °C
-     - 369.6 to 383.3 ps
-     - 367.7 to 385.8 ps
-     - 371.4 to 382.5 ps
+     - 362.2 to 381.1 ps
+     - 359.6 to 387.3 ps
+     - 370.2 to 379.5 ps
      - 355 to 395 ps
      - Extracted line
    * - Tap-to-tap spread, 10 mismatch samples
-     - 15.4 ps at worst
+     - 19.2 ps at worst
      -
      -
      - at most 25 ps
@@ -1173,91 +1176,97 @@ corners that its bench runs.
      - at most 10 mV
      - Schematic
    * - Supply energy per bit
-     - 11.34 pJ
-     - 9.55 pJ
-     - 13.41 pJ
+     - 14.63 pJ
+     - 12.01 pJ
+     - 17.78 pJ
      - at most 20 pJ (stretch, tt)
      - Extracted line
    * - PRBS7 symbol errors at 2.4 GBd
-     - 0 of 136
+     - 4 of 136
      -
      -
      - 0 (stretch, tt)
      - Extracted line
    * - Tap-4 pulse linearity
-     - 0.922
-     - 0.911
-     - 0.913
+     - 0.910
+     - 0.904
+     - 0.907
      - at least 0.97
      - Extracted line
    * - Main cursor at the summing node
-     - 24.3 mV
-     - 24.0 mV
-     - 27.1 mV
+     - 29.3 mV
+     - 24.7 mV
+     - 29.5 mV
      - 45 mV (budget, tt)
      - Model
    * - Model eye height at an estimated 1e-6
-     - −3.11 mV
-     - −5.57 mV
-     - 7.47 mV
+     - 3.18 mV
+     - 0.02 mV
+     - 9.42 mV
      - at least 1 mV (tt)
      - Model
    * - Model eye width at an estimated 1e-6
-     - −0.19 UI
-     - −0.19 UI
-     - −0.11 UI
+     - −0.056 UI
+     - −0.189 UI
+     - −0.109 UI
      - at least 0.01 UI (tt)
      - Model
    * - Model against lane, worst sub-eye height
-     - 0.1 %
-     - 30.6 %
-     - 7.0 %
+     - 4.5 %
+     - 15.3 %
+     - 10.1 %
      - at most 20 %
      - Model and extracted line
    * - Best weights within two codes less the trained ones, height at 1e-6
-     - 5.47 mV
-     - 4.90 mV
-     - 0.00 mV
+     - 5.76 mV
+     - 4.46 mV
+     - 3.09 mV
      - at most 2 mV
      - Model
-   * - Integrated noise at the summing node, 10 MHz to 2 GHz
-     - 1.31 mVrms
-     - 1.23 mVrms
-     - 1.22 mVrms
+   * - Noise at a decision, summing node 10 MHz to 20 GHz and one slicer
+     - 1.64 mVrms
+     - 1.63 mVrms
+     - 1.61 mVrms
      - at most 2 mVrms
      - Extracted line
+   * - Fall of the noise density from its peak to 20 GHz
+     - 24.7 dB
+     - 23.8 dB
+     - 24.6 dB
+     - at least 40 dB
+     - Extracted line
    * - Delay-cell gain from DC to 1.2 GHz, −40 and 105 °C
-     - −6.22 to 0.86 dB
-     - −4.57 to 1.43 dB
-     - −6.27 to 0.55 dB
+     - −5.54 to 1.28 dB
+     - −4.20 to 2.07 dB
+     - −5.70 to 0.94 dB
      - within ±1 dB
      - Schematic
    * - Delay-cell filtered level less input common mode
-     - 18.8 mV
-     - 26.2 mV
-     - −21.5 mV
+     - −15.4 mV
+     - 6.1 mV
+     - −34.9 mV
      - within ±20 mV
      - Schematic
    * - Delay-cell compression at ±250 mV
-     - 11.4 %
-     - 17.0 %
-     - 7.5 %
+     - 10.3 %
+     - 15.5 %
+     - 7.3 %
      - at most 2 %
      - Schematic
    * - Delay-cell least Vds − Vdsat of tails and sources
-     - 85.8 mV
-     - −35.3 mV
-     - 147.7 mV
+     - 84.4 mV
+     - −35.9 mV
+     - 138.2 mV
      - at least 50 mV
      - Schematic
    * - Largest distance of a drawn tap from 375 ps, six points
-     - 3.8 to 9.1 ps
+     - 4.4 to 16.3 ps
      -
      -
      - at most 20 ps
      - Extracted line alone
    * - Devices of the drawn line
-     - 158
+     - 149
      -
      -
      - under 150
@@ -1296,18 +1305,23 @@ corners that its bench runs.
 The model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
 summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV. The
 lane carries PRBS7 without error at tt, ss and ff on the extracted line, and
-at 2.4 GBd at tt. The drawn line now holds its taps within 355 to 395 ps at
-every corner and temperature, with its bank at code 2 at ss, and its mismatch
-spread within 15.4 ps. Several rows of the specification are still unmet. The
-worst sub-eye at ss misses 36 mV, and the model's eye at 1e-6 is closed at tt
-and ss and too narrow at ff, because the main cursor of 24 to 27 mV falls
-short of the 45 mV budget (``doc/attempts.rst``, section 1). The logic's
-trained weights lie 5.47 mV below the best within two codes at tt
-(``doc/attempts.rst``, section 5). The model misses the lane by 30.6 % at ss
-(``doc/attempts.rst``, section 2). The delay cell misses its gain, level, compression and
-headroom rows, and the tap-4 pulse linearity misses 0.97 (``doc/attempts.rst``, section 4). The
-drawn line has 158 devices against the specification's under 150 (``doc/attempts.rst``, section 3).
-The CI run ended SIGNOFF OPEN for the slice, with both of its planted faults
-caught, and SIGNOFF PASS for the drawn line. The earlier release run of the
-slice, on commit bc45bc8, ended SIGNOFF FAIL. Each unmet
-row stands with its reason in ``signoff/pending``.
+the stretch bench at 2.4 GBd made 4 errors in 136 symbols at tt, which were
+not looked into. The drawn line has 149 devices and holds its taps within
+355 to 395 ps at every corner and temperature, with a mismatch spread within
+19.2 ps. The model's eye at 1e-6 at tt is 3.18 mV high, and the model stands
+within 15.3 % of the lane at every corner. Several rows of the specification
+are still unmet. The worst sub-eye at ss is 33.7 mV against 36 mV, and the
+model's eye at 1e-6 at tt is −0.056 UI wide, because the main cursor of
+29.3 mV a unit falls short of the 38 mV at which the width opens on the same
+pulses (``doc/attempts.rst``, sections 1 and 6). The logic's trained weights
+lie 5.76 mV below the best within two codes at tt (``doc/attempts.rst``,
+section 5). The delay cell misses its gain, level, compression and headroom
+rows, and the tap-4 pulse linearity misses 0.97 (``doc/attempts.rst``,
+section 4). The noise density falls 24 to 25 dB to 20 GHz against 40 dB
+(section 6). The CI run of commit 390f632 ended SIGNOFF PASS for the drawn
+line and SIGNOFF FAIL for the slice, because the CTLE bench at tt and the
+cell bench at ff, with every core busy, ran past their time-outs of 20 and
+5 minutes; their figures above come from the other corners of that run and
+from ``signoff sim`` of the cell bench at ff on the same tree, and the
+time-outs were raised from it. Each unmet row stands with its reason in
+``signoff/pending``.

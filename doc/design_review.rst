@@ -231,7 +231,7 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
      - The first power table of plan section 8 summed to 41 mA, with tap 3 between two cursors when the main cursor sits on tap 1, and the lane's transient took 435 to 505 CPU s against its 7-minute budget.
      - Minor
      - The plan's table is corrected to 38.5 mA. The cursor map for each main position belongs with B3. The lane now runs on the default solver (B11).
-     - Run for the CPU time: the lane's transient took 1113, 1053 and 1357 CPU s at tt, ss and ff in the measuring run on the default solver, against the 7-minute budget, which stays missed (design failures, note 72). The cursor map for each main position is run in the logic bench's cases a and h in the CI run of commit 53e5405.
+     - Run for the CPU time: the lane's transient took 1113, 1053 and 1357 CPU s at tt, ss and ff in the measuring run on the default solver, against the 7-minute budget, which stays missed (design failures, note 72). With the cells at 1.85 times their first size it took 1943, 1866 and 2470 CPU s in the CI run of commit 390f632, and the lane at ff ran 77 minutes of that run. The cursor map for each main position is run in the logic bench's cases a and h in the CI run of commit 53e5405.
    * - B10
      - The line bench drives the line from two behavioural sources with no source impedance.
      - Minor

@@ -27,9 +27,9 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The first table gives the figures of the CI run of commit 53e5405
-(`.ci/run` in a clean clone with an empty HOME, on an otherwise idle 8-core
-machine, 50 minutes). The delay line is simulated from
+The first table gives the figures of the CI run of commit 390f632
+(`.ci/run` in a clean clone with an empty HOME on 8 cores, which other
+simulations shared for part of it). The delay line is simulated from
 its extracted layout (drawn by `layout/delay_line.py`, capacitances only),
 and every other block is its schematic with junction areas and estimated
 wire capacitors. The lane's transients run on ngspice's default solver. The
@@ -42,29 +42,30 @@ A run that short proves no error rate.
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistor lane | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | extracted line |
-| worst sub-eye height at the summing node | 38.7 mV | 26.9 mV | 45.1 mV | at least 36 mV (ss) | extracted line |
-| worst sub-eye width at the summing node | 0.41 UI | 0.36 UI | 0.46 UI | at least 0.30 UI (ss) | extracted line |
-| worst sub-eye at the sampling phase | 38.1 mV | 25.4 mV | 45.1 mV | | extracted line |
-| level-mismatch ratio | 0.996 | 0.977 | 0.993 | at least 0.90 | extracted line |
-| one-unit against three-unit pulse at tap 4 | 0.922 | 0.911 | 0.913 | at least 0.97 | extracted line |
-| delay code set by the training | 9 | 2 | 23 | | extracted line |
-| trained weights, taps 0 to 4 | −9, 31, 0, 2, 0 | −10, 31, 1, 2, 2 | −7, 31, −2, 1, −1 | | extracted line |
+| worst sub-eye height at the summing node | 43.7 mV | 33.7 mV | 49.2 mV | at least 36 mV (ss) | extracted line |
+| worst sub-eye width at the summing node | 0.41 UI | 0.38 UI | 0.47 UI | at least 0.30 UI (ss) | extracted line |
+| worst sub-eye at the sampling phase | 42.3 mV | 33.7 mV | 48.3 mV |  | extracted line |
+| level-mismatch ratio | 0.996 | 0.965 | 0.994 | at least 0.90 | extracted line |
+| one-unit against three-unit pulse at tap 4 | 0.910 | 0.904 | 0.907 | at least 0.97 | extracted line |
+| delay code set by the training | 11 | 4 | 27 |  | extracted line |
+| trained weights, taps 0 to 4 | −8, 31, 0, 2, 0 | −8, 31, 0, 2, 2 | −6, 30, −2, 2, −1 |  | extracted line |
 | slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
-| integrated noise at the summing node, 10 MHz to 2 GHz | 1.31 mV | 1.23 mV | 1.22 mV | at most 2 mV | extracted line |
-| summing-node pole, lowest of −40, 25 and 105 °C | 1.44 GHz | 1.35 GHz | 1.41 GHz | at least 1.3 GHz | schematic |
-| tap compression at ±200 mV | 1.25 % | 1.12 % | 1.78 % | within ±2 % | schematic |
-| CTLE output peak on PRBS7 behind the channel | 154.8 mV | 189.8 mV | 133.9 mV | at most 200 mV | schematic |
-| supply current of the slice | 25.2 mA | 22.3 mA | 28.4 mA | | extracted line |
-| supply energy per bit | 11.34 pJ | 9.55 pJ | 13.41 pJ | at most 20 pJ (stretch, tt) | extracted line |
-| PRBS7 symbol errors at 2.4 GBd | 0 of 136 | | | 0 (stretch, tt) | extracted line |
-| CPU time of the lane's transient | 1087 s | 1046 s | 1298 s | 7 minutes (budget) | extracted line |
-| shortest and longest tap delay, −40 and 105 °C | 369.6 to 383.3 ps | 367.7 to 385.8 ps | 371.4 to 382.5 ps | 355 to 395 ps | extracted line |
-| largest tap-to-tap spread, 10 mismatch samples | 15.4 ps | | | at most 25 ps | extracted line |
-| main cursor at the summing node | 24.3 mV | 24.0 mV | 27.1 mV | 45 mV (budget, tt) | model |
-| model eye height at an estimated 1e-6 | −3.11 mV | −5.57 mV | 7.47 mV | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.19 UI | −0.19 UI | −0.11 UI | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 0.1 % | 30.6 % | 7.0 % | at most 20 % | model and extracted line |
-| best weights within two codes less the trained ones, height at 1e-6 | 5.47 mV | 4.90 mV | 0.00 mV | at most 2 mV | model |
+| noise at a decision, summing node 10 MHz to 20 GHz and one slicer | 1.64 mV | 1.63 mV | 1.61 mV | at most 2 mV | extracted line |
+| fall of the noise density from its peak to 20 GHz | 24.7 dB | 23.8 dB | 24.6 dB | at least 40 dB | extracted line |
+| summing-node pole, lowest of −40, 25 and 105 °C | 1.75 GHz | 1.74 GHz | 1.55 GHz | at least 1.3 GHz | schematic |
+| tap compression at ±200 mV | 1.43 % | 1.16 % | 1.98 % | within ±2 % | schematic |
+| CTLE output peak on PRBS7 behind the channel | 151.8 mV | 185.9 mV | 131.7 mV | at most 200 mV | schematic |
+| supply current of the slice | 32.5 mA | 28.1 mA | 37.6 mA | 38.5 mA (budget, tt) | extracted line |
+| supply energy per bit | 14.63 pJ | 12.01 pJ | 17.78 pJ | at most 20 pJ (stretch, tt) | extracted line |
+| PRBS7 symbol errors at 2.4 GBd | 4 of 136 | | | 0 (stretch, tt) | extracted line |
+| CPU time of the lane's transient | 1943 s | 1866 s | 2470 s | 7 minutes (budget) | extracted line |
+| shortest and longest tap delay, −40 and 105 °C | 362.2 to 381.1 ps | 359.6 to 387.3 ps | 370.2 to 379.5 ps | 355 to 395 ps | extracted line |
+| largest tap-to-tap spread, 10 mismatch samples | 19.2 ps |  |  | at most 25 ps | extracted line |
+| main cursor at the summing node | 29.3 mV | 24.7 mV | 29.5 mV | 45 mV (budget, tt) | model |
+| model eye height at an estimated 1e-6 | 3.18 mV | 0.02 mV | 9.42 mV | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.056 UI | −0.189 UI | −0.109 UI | at least 0.01 UI (tt) | model |
+| model against lane, worst sub-eye height | 4.5 % | 15.3 % | 10.1 % | at most 20 % | model and extracted line |
+| best weights within two codes less the trained ones, height at 1e-6 | 5.76 mV | 4.46 mV | 3.09 mV | at most 2 mV | model |
 | logic bench, failed checks in 9 cases | 0 | | | 0 | Icarus |
 | output bits unknown after reset | 0 | | | 0 | Icarus |
 | channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`, not rerun) |
@@ -75,12 +76,12 @@ worst of the three temperatures from the same run.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| highest gain, DC to 1.2 GHz | 0.86 dB | 1.43 dB | 0.55 dB | at most 1 dB | schematic |
-| lowest gain, DC to 1.2 GHz | −6.22 dB | −4.57 dB | −6.27 dB | at least −1 dB | schematic |
-| filtered-node level less input common mode | 18.8 mV | 26.2 mV | −21.5 mV | within ±20 mV | schematic |
-| compression at ±250 mV, DC and 1 GHz | 11.4 % | 17.0 % | 7.5 % | at most 2 % | schematic |
-| least Vds − Vdsat of tails and sources | 85.8 mV | −35.3 mV | 147.7 mV | at least 50 mV | schematic |
-| current of one cell | 2.76 mA | 2.21 mA | 3.45 mA | | schematic |
+| highest gain, DC to 1.2 GHz | 1.28 dB | 2.07 dB | 0.94 dB | at most 1 dB | schematic |
+| lowest gain, DC to 1.2 GHz | −5.54 dB | −4.20 dB | −5.70 dB | at least −1 dB | schematic |
+| filtered-node level less input common mode | −15.4 mV | 6.1 mV | −34.9 mV | within ±20 mV | schematic |
+| compression at ±250 mV, DC and 1 GHz | 10.3 % | 15.5 % | 7.3 % | at most 2 % | schematic |
+| least Vds − Vdsat of tails and sources | 84.4 mV | −35.9 mV | 138.2 mV | at least 50 mV | schematic |
+| current of one cell | 4.71 mA | 3.79 mA | 5.89 mA | at most 5 mA (budget, tt) | schematic |
 
 The logic's routed flow is the bench `flow` of the same run, and the next
 table gives its six figures. Synthesis gives 116,295 µm² of standard cells.
@@ -102,43 +103,68 @@ the release run of commit 8b780c2 (`signoff run signoff/delay_line.toml
 | figure | value | limit | source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | clean | clean | layout |
-| LVS against the schematic | 158 devices, match | match | layout |
-| devices | 158 | under 150 | layout |
-| area | 37,227 um² | | extracted |
-| wiring capacitance | 2,591 fF | | extracted |
-| largest distance of a tap from 375 ps, six points | 3.8 to 9.1 ps | at most 20 ps | extracted |
+| LVS against the schematic | 149 devices, match | match | layout |
+| devices | 149 | under 150 | layout |
+| area | 58,492 um² | | extracted |
+| wiring capacitance | 4,006 fF | | extracted |
+| largest distance of a tap from 375 ps, six points | 4.4 to 16.3 ps | at most 20 ps | extracted |
 
 The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
 rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
-estimate. At every corner the logic's main weight rests at its full scale of
-31, because the tap's full-weight gain cannot reach the level reference
-within its current and the summing node's pole.
+estimate. The lane bench measures the noise at a decision itself, the
+summing node from 10 MHz to 20 GHz at the trained weights with one slicer's
+input noise added, and finds 1.61 to 1.64 mVrms (`doc/datasheet.rst`,
+section 6). At every corner the logic's main weight rests at or near its
+full scale of 31, because the tap's full-weight gain cannot reach the level
+reference within its current, its compression and the summing node's pole.
 
 The lane carries PRBS7 without error at tt, ss and ff on the extracted line.
-At 2.4 GBd the stretch bench also made no error in 136 symbols, with a worst
-sub-eye of 13.9 mV. The taps lie within 355 to 395 ps at every corner and
-temperature, and the mismatch spread stays within 15.4 ps. The three block
-rows under the margin, the summing node's pole, the tap's compression and
-the CTLE's peak, are met at every corner. The main tap now sits on tap 1,
-where only the first delay cell's noise reaches it through the main weight,
-and the loop hands over the rounded mean of its weights. With both, the
-lane's worst sub-eye rose from 29.3, 20.1 and 39.5 mV (CI run of commit
-2a3113a, main on tap 2) to 38.7, 26.9 and 45.1 mV at tt, ss and ff
-(`doc/datasheet.rst`, section 5.1). Five parts stay open. The lane's worst
-sub-eye at ss is 26.9 mV against 36 mV, and the model's eye at 1e-6 is
-closed at tt and ss and 7.47 mV high but −0.11 UI wide at ff, because the
-main cursor of 24 to 27 mV falls short of the 45 mV budget (`doc/attempts.rst`,
-section 1). The weights that the logic holds after training lie 5.47 mV at
-tt and 4.90 mV at ss below the best weights within two codes, against 2 mV,
-because its sign-sign zero forcing is not the widest eye (`doc/attempts.rst`,
-section 5). The model stands 30.6 % from the lane at ss, where the chain's
-compression shrinks the lane's eye and not the model's (`doc/attempts.rst`,
-section 2). The delay cell misses its gain, level,
-compression and headroom rows, and the pulses at tap 4 stay near 0.91
-against 0.97 (`doc/attempts.rst`, section 4). The drawn line has 158 devices
-against the specification's under 150 (`doc/attempts.rst`, section 3).
-Every unmet row, and every part of the specification not built yet, is
-listed with its reason in `signoff/pending`, which `.ci/run` prints.
+At 2.4 GBd the stretch bench, which gates nothing, made 4 errors in 136
+symbols with a worst sub-eye of 21.2 mV, where the CI run of commit 53e5405
+made none with 13.9 mV; the cause was not looked into. The taps lie within 355 to 395 ps at every corner and temperature, and the
+mismatch spread stays within 19.2 ps. The block rows under the margin, the
+summing node's pole, the tap's compression and the CTLE's peak, are met at
+every corner, the tap's compression with 1.98 % at ff against 2 %. The delay
+line now has 149 devices: one header under the filtered loads of all four
+cells replaces the eight bleeders, and the level loop's tap-4 pair stands
+for the dummy load (`doc/datasheet.rst`, section 8.1). Its cells run at 1.85
+times their current, widths and capacitors, 4.71 mA a cell at tt, which
+brings the line's noise at the summing node to 0.90 mVrms at tt. The
+slicers' input pairs run at half width and the summing load at 0.65 kΩ a
+side, which raised the main cursor from 24.3 to 29.3 mV a unit at tt. With
+these the lane's worst sub-eye rose from 38.7, 26.9 and 45.1 mV (CI run of
+commit 53e5405) to 43.7, 33.7 and 49.2 mV at tt, ss and ff, the model's eye
+at 1e-6 at tt opened in height to 3.18 mV (row `model_eye_height`, met), and
+the model now stands within 4.5, 15.3 and 10.1 % of the lane (row
+`model_agreement`, met). The slice draws 32.5, 28.1 and 37.6 mA at tt, ss
+and ff, within the plan's 38.5 mA at tt.
+
+Several rows stay open. The lane's worst sub-eye at ss is 33.7 mV against
+36 mV, and the model's eye at 1e-6 is −0.056 UI wide at tt: on the same
+pulses it opens at 1.3 times the main cursor, which the taps' compression
+and pole do not allow within their current (`doc/attempts.rst`, sections 1
+and 6). The weights that the logic holds after training lie 5.76, 4.46 and
+3.09 mV below the best weights within two codes, against 2 mV, because its
+sign-sign zero forcing is not the widest eye (`doc/attempts.rst`, section 5).
+The delay cell misses its gain, level, compression and headroom rows, and
+the pulses at tap 4 stay near 0.91 against 0.97 (`doc/attempts.rst`,
+section 4). The noise density falls only 24 to 25 dB from its peak to
+20 GHz against the 40 dB of the row `noise_rolloff`, because past the
+summing pole it falls 20 dB a decade. Every unmet row, and every part of
+the specification not built yet, is listed with its reason in
+`signoff/pending`, which `.ci/run` prints.
+
+The larger cells nearly doubled the CPU time of the lane's transient, from
+1087 to 1943 s at tt, and the lane at ff ran 77 minutes of the CI run,
+whose whole took longer than the 30 minutes on 8 cores that the project
+aims for. That run ended SIGNOFF PASS for the drawn line and SIGNOFF FAIL
+for the slice, because the CTLE bench at tt and the cell bench at ff, with
+every core busy, ran past their time-outs of 20 and 5 minutes. The cell
+bench's ff figures in the second table come from `signoff sim
+signoff/crest_delay.toml delay_cell --corner ff` on the same tree, and the
+CTLE's tt peak from that run's log before it was stopped. Each bench's
+time-out is now at least twice its run in that CI run, and the cell
+bench's, stopped at 5 minutes there, is 20.
 
 The lane also ran at two crossed corners, ss with −40 °C and ff with 105 °C
 and 1.71 V, through `make crossed` on commit 041aa3a, outside CI. Both runs
@@ -157,25 +183,24 @@ there. The delay bench was rerun at ss on commit 8b780c2, on the
 default solver and the extracted line (`signoff sim signoff/crest_delay.toml
 delay --corner ss`), and gave 367.7 to 385.8 ps, the figures of the ss
 column above. The drawn line, `signoff run signoff/delay_line.toml
---release` on commit 8b780c2, ended SIGNOFF PASS, with its device count kept
+--release` on commit 8b780c2, ended SIGNOFF PASS, with its device count then kept
 open in `signoff/pending` as the row `delay_line_devices`.
 
 Four faults are planted, each as a patch applied to a copy of the project.
 The slice's configuration catches a series slip in the slicer's DAC ladder
-(row `slicer_offset`) and an inverted sign of tap 3's update in the logic
-(row `logic_bench`), and the drawn line's configuration catches its dummy
-load left out of the layout (LVS). The fourth, the CTLE's peaking capacitor
-drawn at a tenth of its size (`tests/faults/ctle_peaking_small.patch`), has
-no row to catch it, because `model_eye_height` misses without it (−3.11 mV
-at tt) and no other model row passes at every corner, so it stands in
-`signoff/pending` as `fault_circuit_model`.
+(row `slicer_offset`), an inverted sign of tap 3's update in the logic (row
+`logic_bench`) and the CTLE's peaking capacitor drawn at a tenth of its size
+(row `model_eye_height`, which fell from 3.18 to −13.92 mV at tt with the
+fault in `signoff sim signoff/crest_delay.toml model --corner tt` on a copy
+with the patch applied). The drawn line's configuration catches a third of
+the level loop's tap-4 pair left out of the layout (LVS).
 
 The plots are `doc/channel_loss.png` (loss of the channel model),
 `doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`),
 `doc/training_tt.png` (weights and levels of the logic's training around the
 model at tt, from `make training`), `doc/bathtub_tt.png` (the model's worst
 sub-eye at 1e-6 against the sampling phase at tt, from `make bathtub`), the
-last three from the CI run of commit 53e5405, and `doc/layout.png` (the drawn
+last three from the CI run of commit 390f632, and `doc/layout.png` (the drawn
 delay line, from `make layout-png`).
 
 ## 3 Use
