@@ -8,7 +8,7 @@ import cocotb
 import numpy as np
 
 from model import lms, prbs, pulses
-from model.lane import SLICERS
+from model.deck import SLICERS
 from tb import loop as bench
 from tb.front_end import FrontEnd
 

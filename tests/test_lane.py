@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from model import lane
+from model import deck, lane, noise
 
 
 class Corner:
@@ -15,28 +15,28 @@ class Corner:
 # Static codes
 # ----------------------------------------------------------------------------
 def test_weight_pins_sign_and_magnitude():
-    assert lane.weight_pins(5) == ["vss", "vss", "vss", "vdd", "vss", "vdd"]
-    assert lane.weight_pins(-5) == ["vdd", "vss", "vss", "vdd", "vss", "vdd"]
-    assert lane.weight_pins(31) == ["vss"] + ["vdd"] * 5
-    assert lane.weight_pins(0) == ["vss"] * 6
+    assert deck.weight_pins(5) == ["vss", "vss", "vss", "vdd", "vss", "vdd"]
+    assert deck.weight_pins(-5) == ["vdd", "vss", "vss", "vdd", "vss", "vdd"]
+    assert deck.weight_pins(31) == ["vss"] + ["vdd"] * 5
+    assert deck.weight_pins(0) == ["vss"] * 6
 
 
 @pytest.mark.parametrize("weight", [32, -32, 100])
 def test_weight_pins_refuse_out_of_range(weight):
     with pytest.raises(ValueError):
-        lane.weight_pins(weight)
+        deck.weight_pins(weight)
 
 
 def test_code_pins_twos_complement():
-    assert lane.code_pins(1) == ["vss"] * 7 + ["vdd"]
-    assert lane.code_pins(-1) == ["vdd"] * 8
-    assert lane.code_pins(-128) == ["vdd"] + ["vss"] * 7
-    assert lane.code_pins(127) == ["vss"] + ["vdd"] * 7
+    assert deck.code_pins(1) == ["vss"] * 7 + ["vdd"]
+    assert deck.code_pins(-1) == ["vdd"] * 8
+    assert deck.code_pins(-128) == ["vdd"] + ["vss"] * 7
+    assert deck.code_pins(127) == ["vss"] + ["vdd"] * 7
 
 
 def test_code_pins_saturate():
-    assert lane.code_pins(300) == lane.code_pins(127)
-    assert lane.code_pins(-300) == lane.code_pins(-128)
+    assert deck.code_pins(300) == deck.code_pins(127)
+    assert deck.code_pins(-300) == deck.code_pins(-128)
 
 
 # ----------------------------------------------------------------------------
@@ -44,7 +44,7 @@ def test_code_pins_saturate():
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("edge", [4.86353e-9, 2e-9, 3.99997e-9])
 def test_clock_edges_share_one_grid(edge):
-    even, odd = lane.clock_lines(Corner, edge)[:2]
+    even, odd = deck.clock_lines(Corner, edge)[:2]
     even_start = float(even.split()[5].rstrip("p"))
     odd_start = float(odd.split()[5].rstrip("p"))
     assert odd_start - even_start == pytest.approx(500.0, abs=1e-9)
@@ -62,7 +62,7 @@ def pwl_points(lines):
 
 
 def test_source_idles_at_mid_level_then_sends_symbols():
-    lines = lane.source_lines([3, -1], start=2e-9, common_mode=0.9)
+    lines = deck.source_lines([3, -1], start=2e-9, common_mode=0.9)
     positive = pwl_points(lines)
     assert positive[0] == (0.0, 0.9)
     assert positive[1][1] == pytest.approx(0.9)
@@ -74,7 +74,7 @@ def test_source_idles_at_mid_level_then_sends_symbols():
 
 def test_source_refuses_a_non_pam4_symbol():
     with pytest.raises(ValueError):
-        lane.source_lines([3, 0, -3], start=1e-9)
+        deck.source_lines([3, 0, -3], start=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -204,17 +204,17 @@ NOISE2 = {
 
 
 def test_device_shares_keep_devices_and_drop_generators():
-    shares = lane.device_shares(NOISE2)
+    shares = noise.device_shares(NOISE2)
     assert shares == {TAP_NFET: 3e-3, LOAD: 4e-3, "rspare0": 1e-6}
 
 
 def test_device_shares_pass_a_nan_generator_but_not_a_nan_share():
     totals = dict(NOISE2)
     totals[f"onoise_total.{TAP_NFET}.id"] = float("nan")
-    assert lane.device_shares(totals)[TAP_NFET] == 3e-3
+    assert noise.device_shares(totals)[TAP_NFET] == 3e-3
     totals[f"onoise_total.{TAP_NFET}"] = float("nan")
     with pytest.raises(ValueError):
-        lane.device_shares(totals)
+        noise.device_shares(totals)
 
 
 @pytest.mark.parametrize("device, group", [
@@ -237,21 +237,21 @@ def test_device_shares_pass_a_nan_generator_but_not_a_nan_share():
     ("rsomething", None),
 ])
 def test_noise_group_of_each_block(device, group):
-    assert lane.noise_group(device, {"x17": "cell4"}) == group
+    assert noise.noise_group(device, {"x17": "cell4"}) == group
 
 
 def test_noise_groups_add_power():
-    power = lane.noise_groups({TAP_NFET: 3e-3, "m.xtap1.xtailp.msky130_fd_pr__nfet_01v8": 4e-3,
+    power = noise.noise_groups({TAP_NFET: 3e-3, "m.xtap1.xtailp.msky130_fd_pr__nfet_01v8": 4e-3,
                                LOAD: 1e-3})
     assert power["tap1"] == pytest.approx(25e-6)
     assert power["summing_load"] == pytest.approx(1e-6)
     assert sum(power.values()) == pytest.approx(26e-6)
-    assert set(power) == set(lane.NOISE_GROUPS)
+    assert set(power) == set(noise.NOISE_GROUPS)
 
 
 def test_noise_groups_refuse_a_device_in_no_group():
     with pytest.raises(ValueError, match="no noise group"):
-        lane.noise_groups({TAP_NFET: 3e-3, "m.xmystery.xm1.msky130_fd_pr__nfet_01v8": 1e-3})
+        noise.noise_groups({TAP_NFET: 3e-3, "m.xmystery.xm1.msky130_fd_pr__nfet_01v8": 1e-3})
 
 
 EXTRACTED_LINE = """* delay_line, extracted
@@ -273,7 +273,7 @@ C0 xcell1_xp xcell2_xn 1e-17
 
 
 def test_line_devices_by_their_nets():
-    assert lane.line_devices(EXTRACTED_LINE) == {
+    assert noise.line_devices(EXTRACTED_LINE) == {
         "x0": "cell1", "x1": "line_common", "x2": "cell3", "x3": "cell2", "x4": "line_common",
         "x5": "line_common", "x6": "cell2", "x7": "cell2", "x8": "cell2", "x9": "cell1"}
 
@@ -283,24 +283,24 @@ def test_line_devices_of_the_schematic_are_named_by_section():
                  "xcell1 inp inn t1p t1n f1p f1n dly4 dly3 dly2 dly1 dly0 ibcm ibcm bleed vdd vss\n"
                  "+ delay_cell\n"
                  ".ends delay_line\n")
-    assert lane.line_devices(schematic) == {}
+    assert noise.line_devices(schematic) == {}
 
 
 def test_line_devices_refuse_two_sections():
     with pytest.raises(ValueError, match="touches"):
-        lane.line_devices(EXTRACTED_LINE.replace("X0 xcell1_sg2", "X0 xcell2_sg2"))
+        noise.line_devices(EXTRACTED_LINE.replace("X0 xcell1_sg2", "X0 xcell2_sg2"))
 
 
 def test_line_devices_refuse_an_isolated_piece():
     with pytest.raises(ValueError, match="no section"):
-        lane.line_devices(EXTRACTED_LINE.replace("X7 net_1 net_2", "X7 net_8 net_9"))
+        noise.line_devices(EXTRACTED_LINE.replace("X7 net_1 net_2", "X7 net_8 net_9"))
 
 
 def test_density_at_follows_a_power_law():
     frequency = np.logspace(7, np.log10(19.95e9), 60)
     density = 3e-9 * (frequency / 1e9) ** -1.5
-    assert lane.density_at(frequency, density, 20e9) == pytest.approx(3e-9 * 20 ** -1.5, rel=1e-9)
-    assert lane.density_at(frequency, density, 1e9) == pytest.approx(3e-9, rel=1e-9)
+    assert noise.density_at(frequency, density, 20e9) == pytest.approx(3e-9 * 20 ** -1.5, rel=1e-9)
+    assert noise.density_at(frequency, density, 1e9) == pytest.approx(3e-9, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -310,7 +310,7 @@ def test_noise_above_band_of_a_single_pole():
     pole, floor = 1.5e9, 40e-9
     frequency = np.logspace(7, np.log10(20e9), 133)
     density = floor / np.sqrt(1 + (frequency / pole) ** 2)
-    tail = lane.noise_above_band(frequency, density, 20e9, 10e9)
+    tail = noise.noise_above_band(frequency, density, 20e9, 10e9)
     exact = floor * np.sqrt(pole * (np.pi / 2 - np.arctan(20e9 / pole)))
     assert tail == pytest.approx(exact, rel=0.02)
 
@@ -318,4 +318,4 @@ def test_noise_above_band_of_a_single_pole():
 def test_noise_above_band_refuses_a_flat_density():
     frequency = np.logspace(7, np.log10(20e9), 133)
     with pytest.raises(RuntimeError):
-        lane.noise_above_band(frequency, np.full_like(frequency, 1e-9), 20e9, 10e9)
+        noise.noise_above_band(frequency, np.full_like(frequency, 1e-9), 20e9, 10e9)

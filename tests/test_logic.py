@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import lane, lms, prbs
+from model import deck, lms, prbs
 from model.pulses import TAP_SPACING, UI, Waveform, combine
 from tb import front_end, simulate, taps
 
@@ -37,13 +37,13 @@ def test_demux_word_follows_the_lane_order():
     sent = [3, 0, 1, 2, 2, 3, 0, 1]
     word = front_end.demux_word(sent[0::2], sent[1::2], even_error=[1, 0, 0, 1])
     assert read_like_the_lane(word) == sent
-    error = lane.SLICERS.index("even_error")
+    error = deck.SLICERS.index("even_error")
     assert [(word >> (4 * error + k)) & 1 for k in range(4)] == [1, 0, 0, 1]
 
 
 @pytest.mark.parametrize("weight", [-31, -5, 0, 5, 31])
 def test_sign_magnitude_matches_the_tap_pins(weight):
-    pins = lane.weight_pins(weight)
+    pins = deck.weight_pins(weight)
     value = int("".join("1" if pin == "vdd" else "0" for pin in pins), 2)
     assert front_end.from_sign_magnitude(value) == weight
 
