@@ -100,8 +100,11 @@ def supply_lines(corner, used):
     return lines + [f"rspare{k} {pin} vss 10k" for k, pin in enumerate(spare)]
 
 
-def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
-    """The whole lane from the photoreceiver source to the demux outputs."""
+def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True, slicers=True):
+    """The whole lane from the photoreceiver source to the demux outputs.
+
+    Without slicers the deck ends at the summing node and its load, with no
+    clocks, slicers or demux, for stages that judge the line and taps alone."""
     lines = [
         f"* crest-delay lane, {corner.name}",
         f".include {corner.header}",
@@ -109,7 +112,9 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
         f".include {ROOT / 'benches' / 'channel.sp'}",
         "",
     ]
-    lines += supply_lines(corner, [pin for pins in BIAS_PINS.values() for pin in pins])
+    blocks = BIAS_PINS if slicers else {block: pins for block, pins in BIAS_PINS.items()
+                                        if block != "slicer"}
+    lines += supply_lines(corner, [pin for pins in blocks.values() for pin in pins])
 
     lines += ["", "* photoreceiver and channel"]
     lines += stimulus
@@ -135,9 +140,10 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
                      + f" {BIAS_PINS['tap'][k]} vdd vss tap_gm")
     lines += ["xsummer sump sumn vdd vss summer",
               "cwiresp sump 0 30f",
-              "cwiresn sumn 0 30f",
-              "",
-              "* clocks, slicers and demux"]
+              "cwiresn sumn 0 30f"]
+    if not slicers:
+        return lines
+    lines += ["", "* clocks, slicers and demux"]
     lines += clocks
     lines.append("xclock cke cko cke_slc cko_slc cke_dmx vdd vss clock_buffer")
     for k, name in enumerate(SLICERS):

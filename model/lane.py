@@ -6,6 +6,7 @@
 
 import argparse
 import concurrent.futures
+import contextlib
 import pathlib
 import resource
 import sys
@@ -112,15 +113,17 @@ def clocked_tap_pulses(corner, delay_code, even_edge, codes):
 # ----------------------------------------------------------------------------
 # Delay code
 # ----------------------------------------------------------------------------
-DELAY_HOLD = 10           # symbols at each outer level of the trim pattern
+DELAY_HOLD  = 10          # symbols at each outer level of the trim pattern
+DELAY_CODES = 32
+TRIM_FIRST  = (8, 23)     # first two probes, about the codes of ss and ff
+TRIM_ROUNDS = 6
 
 
 def tap_delays(corner, delay_code):
     """Tap-to-tap delays on full -3 to +3 transitions through channel and CTLE."""
     pattern = [-3] * DELAY_HOLD + [3] * DELAY_HOLD + [-3] * DELAY_HOLD
     deck = netlist(corner, [0] * TAPS, {name: 0 for name in SLICERS},
-                   source_lines(pattern, 1e-9), clock_lines(corner, 0, stop=True),
-                   delay_code, demux=False)
+                   source_lines(pattern, 1e-9), [], delay_code, slicers=False)
     stop = 1e-9 + len(pattern) * UI
     deck += [f".tran {STEP} {stop:.4e} 0 {MAX_STEP}"]
     nodes = [("ctp", "ctn")] + [(f"t{k}p", f"t{k}n") for k in range(1, TAPS)]
@@ -134,31 +137,48 @@ def tap_delays(corner, delay_code):
 def trim_delay_code(corner):
     """Code whose mean tap delay is nearest 375 ps, as a production trim finds it.
 
-    The delay grows with the code, so a search with WORKERS probes a round
-    finds the first code at or above the target, and the code below it is
-    compared."""
+    The delay rises with the code nearly in a straight line, so two probes
+    apart give a first guess, and each further round probes the codes at and
+    beside the guess, interpolated between the nearest codes measured, until
+    two adjacent codes bracket the target."""
     delays = {}
 
     def measure_codes(codes):
-        codes = [code for code in codes if 0 <= code <= 31 and code not in delays]
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             means = pool.map(lambda code: float(np.mean(tap_delays(corner, code))), codes)
             delays.update(zip(codes, means))
 
-    low, high = 0, 31
-    while low < high:
-        span = high - low
-        probes = sorted({low + span * (k + 1) // (WORKERS + 1) for k in range(WORKERS)})
-        measure_codes(probes)
-        for probe in probes:
-            if delays[probe] < TAP_DELAY:
-                low = probe + 1
-            else:
-                high = probe
-                break
-    measure_codes([low - 1, low])
-    candidates = [code for code in (low - 1, low) if code in delays]
-    return min(candidates, key=lambda code: abs(delays[code] - TAP_DELAY)), delays
+    measure_codes(TRIM_FIRST)
+    for _ in range(TRIM_ROUNDS):
+        codes = sorted(delays)
+        rising = np.diff([delays[code] for code in codes])
+        if np.any(rising <= 0):
+            raise RuntimeError("the tap delay does not rise with the delay code: "
+                               + ", ".join(f"{code}: {delays[code] * 1e12:.1f} ps" for code in codes))
+        below = [code for code in codes if delays[code] < TAP_DELAY]
+        above = [code for code in codes if delays[code] >= TAP_DELAY]
+        low  = below[-1] if below else None
+        high = above[0] if above else None
+        if (low is not None and high == low + 1) or high == 0 or low == DELAY_CODES - 1:
+            candidates = [code for code in (low, high) if code is not None]
+            return min(candidates, key=lambda code: abs(delays[code] - TAP_DELAY)), delays
+        if low is not None and high is not None:
+            pair = (low, high)
+        elif low is not None:
+            pair = (below[-2], low)
+        else:
+            pair = (high, above[1])
+        slope = (delays[pair[1]] - delays[pair[0]]) / (pair[1] - pair[0])
+        guess = float(np.clip(pair[0] + (TAP_DELAY - delays[pair[0]]) / slope,
+                              0, DELAY_CODES - 1))
+        floor = int(np.floor(guess))
+        nearby = sorted(range(floor - 1, floor + 3), key=lambda code: abs(code + 0.5 - guess))
+        probes = [code for code in nearby
+                  if 0 <= code < DELAY_CODES and code not in delays
+                  and (low is None or code > low) and (high is None or code < high)]
+        measure_codes(probes[:WORKERS])
+    raise RuntimeError(f"no two adjacent delay codes bracket {TAP_DELAY * 1e12:.0f} ps after "
+                       f"{TRIM_ROUNDS} rounds: measured {sorted(delays)}")
 
 
 # ----------------------------------------------------------------------------
@@ -250,6 +270,12 @@ WORD_PERIOD = 8 * UI      # clk250, four even and four odd symbols a word
 WORD_JITTER = 0.05        # largest spacing error of its falls, of a period
 MODEL_FLOOR = 0.1e-3      # least lane sub-eye the model's error is taken against, volts
 
+# Run the transient on KLU with a larger gmin and a looser current tolerance:
+# KLU alone stalled at ss with -40 C, and the pair ran every corner and both
+# temperature ends 2.3 to 2.9 times faster than the default solver, with the
+# summing node within 0.35 mV (design failures, note 83).
+LANE_OPTIONS = "klu gmin=1e-10 abstol=1e-9"
+
 
 def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
     stop = LANE_START + len(symbols) * UI + LANE_TAIL
@@ -263,15 +289,12 @@ def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
                    clock_lines(corner, even_edge), delay_code)
     deck += [f"vreset rst 0 pwl(0 {corner.vdd} {release:.4e} {corner.vdd} "
              f"{release + edge:.4e} 0)",
+             f".options {LANE_OPTIONS}",
              f".tran {LANE_STEP} {stop:.5e} 0 {MAX_STEP}"]
     outputs = [f"v(out{k})" for k in range(28)]
     vectors = ["v(sump)-v(sumn)", "v(clk250)", "i(vsupply)"] + outputs
     saves = ["v(sump)", "v(sumn)", "v(clk250)", "i(vsupply)"] + outputs
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     time, columns = spice.run(corner.folder, "lane", "\n".join(deck), vectors, saves=saves)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"transient_cpu_s = {cpu:.1f}")
     return time, columns[0], columns[1], -columns[2], columns[3:]
 
 
@@ -310,14 +333,16 @@ def received_symbols(corner, time, clock, outputs):
     return decisions.symbols, decisions.bubble_count
 
 
-def lane_figures(corner, training, combined, delay_code, delay):
+def lane_figures(corner, training, combined, delay_code, delay, stages):
     phase = training.phase
     even_edge = LANE_START + phase - delay
     print(f"clock_even_edge_ps = {even_edge % (2 * UI) * 1e12:.1f}")
 
     symbols = prbs.prbs_symbols(7, SYMBOLS)
-    time, summing, clock, current, outputs = lane_run(
-        corner, symbols, training.weights, training.thresholds, even_edge, delay_code)
+    with stages.stage("transient") as cpu:
+        time, summing, clock, current, outputs = lane_run(
+            corner, symbols, training.weights, training.thresholds, even_edge, delay_code)
+    print(f"transient_cpu_per_bit_s = {cpu.seconds / (2 * SYMBOLS):.2f}")
 
     received, bubbles = received_symbols(corner, time, clock, outputs)
     result = measure.compare_symbols(symbols.astype(int), received.astype(int),
@@ -398,33 +423,72 @@ def model_figures(training, reference, eye, tap_pulses):
     print(f"training_gap_mv = {best.eye_height_1e6_mv - eye.eye_height_1e6_mv:.2f}")
 
 
+class Stages:
+    """CPU seconds of each stage, this process and its simulators together.
+
+    Each stage announces itself on stderr as it starts, so that a slower
+    change is seen in the log before the bench ends."""
+
+    def __init__(self, corner, bench):
+        self.label = f"{bench} {corner.name}"
+
+    @contextlib.contextmanager
+    def stage(self, name):
+        print(f"{self.label}: {name.replace('_', ' ')}", file=sys.stderr, flush=True)
+        spent = Spent()
+        before = cpu_seconds()
+        yield spent
+        spent.seconds = cpu_seconds() - before
+        print(f"{name}_cpu_s = {spent.seconds:.1f}", flush=True)
+
+
+class Spent:
+    seconds = 0.0
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("model", "lane"))
     options = parser.parse_args()
 
     corner = Corner.from_environment()
-    code, delays = trim_delay_code(corner)
+    stages = Stages(corner, options.bench)
+    with stages.stage("trim"):
+        code, delays = trim_delay_code(corner)
     print(f"delay_code = {code}")
     print(f"tap_delay_mean_ps = {delays[code] * 1e12:.1f}")
-    stopped, one_unit = all_tap_pulses(corner, code)
+    with stages.stage("stopped_pulses"):
+        stopped, one_unit = all_tap_pulses(corner, code)
     print(f"pulse_linearity = {pulse_linearity(one_unit, stopped[TAPS - 1]):.4f}")
-    first = first_training(corner, stopped)
-    delay = sampling_delay(corner, summing_common_mode(corner, code))
+    with stages.stage("first_training"):
+        first = first_training(corner, stopped)
+    with stages.stage("aperture"):
+        delay = sampling_delay(corner, summing_common_mode(corner, code))
     print(f"first_phase_ps = {first.phase * 1e12:.1f}")
     print(f"sampling_delay_ps = {delay * 1e12:.1f}")
-    tap_pulses = clocked_tap_pulses(corner, code, LANE_START + first.phase - delay,
-                                    first.thresholds)
-    training, reference, combined, eye = train(corner, tap_pulses)
+    with stages.stage("clocked_pulses"):
+        tap_pulses = clocked_tap_pulses(corner, code, LANE_START + first.phase - delay,
+                                        first.thresholds)
+    with stages.stage("training"):
+        training, reference, combined, eye = train(corner, tap_pulses)
     if not training.link_up:
         print(f"the logic did not bring the link up: state {training.state}, flags {training.flags}",
               file=sys.stderr)
     model_figures(training, reference, eye, tap_pulses)
     plot_training(corner, training)
     plot_bathtub(corner, combined, eye)
-    noise_figures(corner, training, code)
+    # The model bench leaves the noise to the lane bench, whose figure the
+    # noise rows read at every corner.
     if options.bench == "lane":
-        lane_figures(corner, training, combined, code, delay)
+        with stages.stage("noise"):
+            noise_figures(corner, training, code)
+        lane_figures(corner, training, combined, code, delay, stages)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # ============================================================================
 import pathlib
 import re
-import resource
 
 import numpy as np
 
@@ -276,7 +275,6 @@ def slicer_noise(corner, code, common_mode, bandwidth):
 
 
 def noise_figures(corner, training, delay_code):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     node = summing_node_noise(corner, training, delay_code)
     common_mode = node.levels["(v(sump)+v(sumn))/2"]
     stopped = max(node.levels["v(cke_slc)"], node.levels["v(cko_slc)"])
@@ -311,9 +309,6 @@ def noise_figures(corner, training, delay_code):
     print(f"slicer_bandwidth_ghz = {1 / (2 * integration) / 1e9:.2f}")
     print(f"slicer_noise_mvrms = {slicer * 1e3:.4f}")
     print(f"summing_noise_mvrms = {np.hypot(total, slicer) * 1e3:.4f}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"noise_cpu_s = {cpu:.1f}")
 
     if abs(balance) > NOISE_BALANCE:
         raise RuntimeError(f"the noise groups add up to {balance * 100:+.2f} % of the total "

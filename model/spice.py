@@ -41,7 +41,7 @@ class SimulationError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
+def run(folder, name, deck, vectors, saves=None, uniform=True):
     """Run one batch deck in its own folder and return the saved vectors.
 
     The deck holds the netlist and its analysis card. A transient is put on
@@ -67,7 +67,7 @@ def run(folder, name, deck, vectors, saves=None, uniform=True, timeout=3600):
                "quit",
                ".endc",
                ".end"]
-    execute(folder, name, deck, control, [table], timeout)
+    execute(folder, name, deck, control, [table])
 
     if transient is None:
         return read_table(table, len(vectors), names=vectors)
@@ -88,8 +88,7 @@ class Noise:
         self.levels    = levels       # operating-point expression to value
 
 
-def noise(folder, name, deck, output, source, start, stop, points=40, levels=(),
-          timeout=3600):
+def noise(folder, name, deck, output, source, start, stop, points=40, levels=()):
     """Run .noise from start to stop with one summary point.
 
     A summary point count of 1 makes ngspice keep each device's integrated
@@ -116,8 +115,7 @@ def noise(folder, name, deck, output, source, start, stop, points=40, levels=(),
                "quit",
                ".endc",
                ".end"]
-    execute(folder, name, deck, control, [spectrum, totals] + ([table] if levels else []),
-            timeout)
+    execute(folder, name, deck, control, [spectrum, totals] + ([table] if levels else []))
 
     frequency, (onoise, inoise) = read_table(spectrum, 2,
                                              names=["onoise_spectrum", "inoise_spectrum"],
@@ -151,15 +149,18 @@ def prepare(folder, name):
     return folder
 
 
-def execute(folder, name, deck, control, products, timeout):
-    """Run deck.sp with its control block; any error or missing product fails."""
+def execute(folder, name, deck, control, products):
+    """Run deck.sp with its control block; any error or missing product fails.
+
+    No time limit is set here: signoff's own time-out of the bench stops a
+    stalled run, where a limit of the bench's own stopped a sound transient
+    on a busy machine."""
     text = deck.rstrip() + "\n\n" + "\n".join(line for line in control if line) + "\n"
     (folder / "deck.sp").write_text(text)
 
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT,
-                                timeout=timeout)
+                                stdout=log, stderr=subprocess.STDOUT)
     log_text = (folder / "ngspice.log").read_text(errors="replace")
     failed = [line for line in log_text.splitlines()
               if line.lower().startswith(("error", "fatal"))

@@ -181,7 +181,26 @@ def test_trim_finds_the_code_nearest_375_ps(monkeypatch, base, slope):
     code, measured = lane.trim_delay_code(None)
     nearest = min(range(32), key=lambda c: abs(base + slope * c - lane.TAP_DELAY))
     assert code == nearest
-    assert len(measured) <= 12
+    assert len(measured) <= 8
+
+
+@pytest.mark.parametrize("first", [0, 4, 13, 20, 27])
+def test_trim_follows_a_curved_delay(monkeypatch, first):
+    def delay(code):
+        return 130e-12 + 20e-12 * (code - first) - 0.25e-12 * (code - first) ** 2 + 120e-12 * first / 20
+
+    def delays(corner, code):
+        return [delay(code)] * 4
+    monkeypatch.setattr(lane, "tap_delays", delays)
+    code, measured = lane.trim_delay_code(None)
+    assert code == min(range(32), key=lambda c: abs(delay(c) - lane.TAP_DELAY))
+    assert len(measured) <= 8
+
+
+def test_trim_refuses_a_delay_that_does_not_rise(monkeypatch):
+    monkeypatch.setattr(lane, "tap_delays", lambda corner, code: [400e-12 - 1e-12 * code] * 4)
+    with pytest.raises(RuntimeError, match="does not rise"):
+        lane.trim_delay_code(None)
 
 
 # ----------------------------------------------------------------------------
