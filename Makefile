@@ -6,6 +6,9 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/crest_delay.toml
 CORNER  ?= tt
 LAYOUT  := build/layout/delay_line.gds
+LINE    := build/layout/delay_line.spice
+MAGIC   := build/extracted/delay_line.spice
+LINE_SP := spice/delay_line.sp spice/delay_cell.sp spice/line_common.sp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv test lane eye model training bathtub bench channel sizing crossed signoff clean
@@ -70,10 +73,18 @@ signoff: venv layout
 # ----------------------------------------------------------------------------
 .PHONY: layout layout-png
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(LINE)
 
 $(LAYOUT): layout/delay_line.py $(VENV)/.installed
 	$(PYTHON) layout/delay_line.py $@
+
+# The benches simulate $(LINE), Magic's extraction of the GDS with parallel
+# fingers merged by m. Empty line_netlist for Magic's own netlist: with the
+# cell's extracted key set, signoff extract gives back the project's.
+$(LINE): $(LAYOUT) $(LINE_SP) layout/merge_fingers.py
+	rm -f $@
+	signoff extract signoff/delay_line.toml delay_line -D line_netlist=
+	$(PYTHON) layout/merge_fingers.py $(MAGIC) $@
 
 layout-png: layout
 	klayout -b -r layout/plot.py -rd gds=$(LAYOUT) \
