@@ -296,6 +296,38 @@ def test_line_devices_refuse_an_isolated_piece():
         noise.line_devices(EXTRACTED_LINE.replace("X7 net_1 net_2", "X7 net_8 net_9"))
 
 
+# The merged line as signoff hands it to a bench, parallel fingers by m
+MERGED_LINE = """* delay_line, extracted by the project
+* delay_line
+.subckt delay_line inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0 ibcm ibias vdd vss
+X0 xcommon_level t4p xcommon_sc vss sky130_fd_pr__nfet_01v8 ad=0.5365 pd=3.99 as=1.073 ps=7.98 w=3.7 l=0.15 m=6
+X1 ftop xcommon_level vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.893574 pd=6.46194 as=0.893574 ps=6.46194 w=5.97 l=0.35 m=62
+X2 xcell2_xn net_123_98_100_31 vss sky130_fd_pr__res_high_po_0p35 l=60
+X4 vss t4p vss vss sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15 m=3
+X6 ftop filter4p vss sky130_fd_pr__res_high_po w=3.7 l=7.5
+X18 t1n filter1n xcell1_sf vss sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.2 m=4
+X20 xcell3_s1n t2n filter3p vss sky130_fd_pr__nfet_01v8 ad=1.0875 pd=8.08 as=0.54375 ps=4.04 w=3.75 l=0.15 m=4
+X90 xcell3_xp xcell3_b0 sky130_fd_pr__cap_mim_m3_1 l=2.92 w=2.92
+X123 filter4n t3p xcell4_s1p vss sky130_fd_pr__nfet_01v8 ad=0.54375 pd=4.04 as=1.0875 ps=8.08 w=3.75 l=0.15 m=4
+X144 xcell1_b0 dly0 xcell1_xn vss sky130_fd_pr__nfet_01v8_lvt ad=1.6095 pd=11.68 as=1.6095 ps=11.68 w=5.55 l=0.15
+X157 t2p filter2p xcell2_sf vss sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.2 m=4
+X281 xcell2_xcm net_123_98_100_31 vss sky130_fd_pr__res_high_po_0p35 l=60
+X626 vss ibcm ibcm vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=0.58 ps=4.29 w=4 l=1 m=2
+Cw0 dly0 dly1 1.0587e-13
+.ends delay_line
+"""
+
+
+def test_line_devices_of_merged_fingers():
+    sections = noise.line_devices(MERGED_LINE)
+    assert sections == {
+        "x0": "line_common", "x1": "line_common", "x2": "cell2", "x4": "line_common",
+        "x6": "cell4", "x18": "cell1", "x20": "cell3", "x90": "cell3", "x123": "cell4",
+        "x144": "cell1", "x157": "cell2", "x281": "cell2", "x626": "line_common"}
+    assert noise.noise_group("m.xline.x18.msky130_fd_pr__nfet_01v8_lvt", sections) == "cell1"
+    assert noise.noise_group("m.xline.x1.msky130_fd_pr__pfet_01v8_lvt", sections) == "line_common"
+
+
 def test_density_at_follows_a_power_law():
     frequency = np.logspace(7, np.log10(19.95e9), 60)
     density = 3e-9 * (frequency / 1e9) ** -1.5
