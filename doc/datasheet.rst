@@ -946,7 +946,15 @@ blocks on their schematics. The plan's power budget is 38.5 mA at tt.
 Only the delay line is drawn. Its extracted area is 58492 µm², with 4006 fF of
 extracted wiring capacitance and 149 devices, from the CI run of commit
 390f632 (``signoff run signoff/delay_line.toml``), which meets the
-specification's under 150 devices. The line of the release run of commit
+specification's under 150 devices. The benches simulate Magic's extraction
+of the line with its parallel fingers merged into one device each by m, so
+that the 958 transistors that Magic extracts, one for each finger, become 101,
+and the resistors, MIM capacitors and wiring capacitance stay as extracted
+(``make layout`` and ``signoff run signoff/delay_line.toml --only lvs,pex`` on
+commit 462c9c0). On the line bench at tt (``signoff sim
+signoff/delay_line.toml line --corner tt``), every figure of the merged line
+on that commit lay within 0.002 ps and 0.1 µV of Magic's netlist's on commit
+5fc637f, in 16 s of CPU against 147 s. The line of the release run of commit
 8b780c2 took 37227 µm² with 2591 fF and 158 devices, and its cells now run
 at 1.85 times their widths and capacitors. An earlier drawing of the line,
 on commit ccf73b8, took 24025 µm² with 1948 fF of wiring. Every other block is estimated from the device sizes in its
