@@ -871,3 +871,20 @@ transients of the same run, six more in the code search, ran with no slope
 and the input strayed about 29 mV from the recorded edge (a small test deck
 showed the same). The slope now comes from the current of a capacitor
 driven by the recorded edge, which held over every transient of the run.
+
+83. signoff extract gave back the project's own netlist
+=======================================================
+
+The drawn line is simulated from Magic's extraction with its parallel
+fingers merged by m (``layout/merge_fingers.py``), which the line's
+``extracted`` key names. With that key set, ``signoff extract
+signoff/delay_line.toml delay_line`` returned the merged netlist instead of
+Magic's, and on a clean build it failed, since no merged netlist existed
+yet. ``make layout`` now sets the key through ``line_netlist`` in the
+configuration's vars and empties it for the extraction. The planted layout
+fault met a second hazard. In a scratch copy with the fault drawn and the
+clean line's merged netlist left in place, pex passed on that netlist, which
+still matches the schematic, while lvs failed. A merged netlist of the
+faulty line cannot be made, because signoff extract refuses a layout that
+does not match. The fault's build now removes the merged netlist, and pex
+then fails on the missing file.
