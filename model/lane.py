@@ -273,7 +273,7 @@ MODEL_FLOOR = 0.1e-3      # least lane sub-eye the model's error is taken agains
 # Run the transient on KLU with a larger gmin and a looser current tolerance:
 # KLU alone stalled at ss with -40 C, and the pair ran every corner and both
 # temperature ends 2.3 to 2.9 times faster than the default solver, with the
-# summing node within 0.35 mV (design failures, note 83).
+# summing node within 0.35 mV (design failures, note 84).
 LANE_OPTIONS = "klu gmin=1e-10 abstol=1e-9"
 
 
