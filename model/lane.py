@@ -455,6 +455,8 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("model", "lane"))
+    parser.add_argument("--no-noise", action="store_true",
+                        help="leave out the noise analysis, which no row of the stretch bench reads")
     options = parser.parse_args()
 
     corner = Corner.from_environment()
@@ -485,9 +487,10 @@ def main():
     plot_bathtub(corner, combined, eye)
     # The model bench leaves the noise to the lane bench, whose figure the
     # noise rows read at every corner.
-    if options.bench == "lane":
+    if options.bench == "lane" and not options.no_noise:
         with stages.stage("noise"):
             noise_figures(corner, training, code)
+    if options.bench == "lane":
         lane_figures(corner, training, combined, code, delay, stages)
 
 
