@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import pathlib
+from collections.abc import Mapping
 
 import numpy as np
 
@@ -16,6 +17,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 UI          = pulses.UI
 TAPS        = 5
 FULL_SCALE  = 31
+CODE_MIN    = -128        # slicer DAC, 8-bit two's complement
+CODE_MAX    = 127
+DELAY_MAX   = 31          # delay-line code, 5 bits
 REFERENCE   = 20e-6       # bench reference current into the bias block
 
 # Every deck keeps ngspice's default solver. Under KLU the trim transients
@@ -67,23 +71,75 @@ class Corner:
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
+def whole(value, name):
+    """value as an int; a float, even 3.0, a bool or a string is refused."""
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be an integer, got {value!r}")
+    return int(value)
+
+
 def bits(value, width):
     """Rail names for an unsigned value, most significant bit first."""
+    value = whole(value, "an unsigned pin value")
+    if not 0 <= value < 1 << width:
+        raise ValueError(f"{value} does not fit {width} unsigned bits")
     return ["vdd" if (value >> k) & 1 else "vss" for k in reversed(range(width))]
 
 
 def weight_pins(weight):
     """Sign and 5-bit magnitude of a tap weight, sign first (1 = negative)."""
+    weight = whole(weight, "a tap weight")
     if not -FULL_SCALE <= weight <= FULL_SCALE:
-        raise ValueError(f"tap weight {weight} is outside -31..31")
+        raise ValueError(f"tap weight {weight} is outside -{FULL_SCALE}..{FULL_SCALE}")
     sign = "vdd" if weight < 0 else "vss"
     return [sign] + bits(abs(weight), 5)
 
 
-def code_pins(code):
-    """8-bit two's complement slicer code, most significant bit first."""
-    code = int(np.clip(code, -128, 127))
+def code_pins(code, slicer=None):
+    """8-bit two's complement slicer code, most significant bit first.
+
+    A code outside the DAC's range is refused, not clipped: a threshold the
+    training puts beyond the DAC is its flag threshold_range (tb/train.py)."""
+    name = "slicer code" if slicer is None else f"slicer code of {slicer}"
+    code = whole(code, name)
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise ValueError(f"{name} {code} is outside the 8-bit DAC's range "
+                         f"{CODE_MIN}..{CODE_MAX}")
     return bits(code & 0xFF, 8)
+
+
+def delay_pins(delay_code):
+    """5-bit delay-line code, most significant bit first."""
+    delay_code = whole(delay_code, "the delay code")
+    if not 0 <= delay_code <= DELAY_MAX:
+        raise ValueError(f"delay code {delay_code} is outside 0..{DELAY_MAX}")
+    return bits(delay_code, 5)
+
+
+def check_weights(weights):
+    """Exactly TAPS integer tap weights within -31..31, as a list."""
+    if isinstance(weights, (str, bytes, Mapping)) or not hasattr(weights, "__len__"):
+        raise ValueError(f"tap weights must be a sequence of {TAPS} integers, got {weights!r}")
+    weights = list(weights)
+    if len(weights) != TAPS:
+        raise ValueError(f"expected {TAPS} tap weights, got {len(weights)}: {weights}")
+    for weight in weights:
+        weight_pins(weight)
+    return weights
+
+
+def check_codes(codes):
+    """A mapping of exactly the seven SLICERS to their codes."""
+    if not isinstance(codes, Mapping):
+        raise ValueError(f"slicer codes must map the slicer names to codes, got {codes!r}")
+    missing = [name for name in SLICERS if name not in codes]
+    unknown = [name for name in codes if name not in SLICERS]
+    if missing or unknown:
+        raise ValueError(f"slicer codes must name exactly the seven slicers {SLICERS}: "
+                         f"missing {missing}, unknown {unknown}")
+    for name in SLICERS:
+        code_pins(codes[name], name)
+    return codes
 
 
 BIAS_OUTPUTS = [f"gm{k}" for k in range(12)] + [f"ir{k}" for k in range(8)]
@@ -102,6 +158,9 @@ def supply_lines(corner, used):
 
 def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
     """The whole lane from the photoreceiver source to the demux outputs."""
+    weights = check_weights(weights)
+    codes = check_codes(codes)
+    delay = delay_pins(delay_code)
     lines = [
         f"* crest-delay lane, {corner.name}",
         f".include {corner.header}",
@@ -127,7 +186,7 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
               "",
               "* delay line and taps",
               "xline ctp ctn t1p t1n t2p t2n t3p t3n t4p t4n "
-              + " ".join(bits(delay_code, 5)) + " "
+              + " ".join(delay) + " "
               + " ".join(BIAS_PINS["delay_line"]) + " vdd vss delay_line"]
     taps = [("ctp", "ctn")] + [(f"t{k}p", f"t{k}n") for k in range(1, TAPS)]
     for k, (inp, inn) in enumerate(taps):
@@ -142,7 +201,7 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True):
     lines.append("xclock cke cko cke_slc cko_slc cke_dmx vdd vss clock_buffer")
     for k, name in enumerate(SLICERS):
         clock = "cke_slc" if name.startswith("even") else "cko_slc"
-        lines.append(f"xslicer{k} sump sumn {clock} " + " ".join(code_pins(codes[name]))
+        lines.append(f"xslicer{k} sump sumn {clock} " + " ".join(code_pins(codes[name], name))
                      + f" q{k} qb{k} {BIAS_PINS['slicer'][k]} vdd vss slicer")
     if demux:
         lines.append("xdemux " + " ".join(f"q{k}" for k in range(7)) + " cke_dmx rst "

@@ -34,9 +34,105 @@ def test_code_pins_twos_complement():
     assert deck.code_pins(127) == ["vss"] + ["vdd"] * 7
 
 
-def test_code_pins_saturate():
-    assert deck.code_pins(300) == deck.code_pins(127)
-    assert deck.code_pins(-300) == deck.code_pins(-128)
+def test_code_pins_refuse_a_code_beyond_the_dac():
+    # these were clipped to 127 and -128 before
+    with pytest.raises(ValueError, match="outside the 8-bit DAC's range -128..127"):
+        deck.code_pins(300)
+    with pytest.raises(ValueError, match="outside the 8-bit DAC's range -128..127"):
+        deck.code_pins(-300)
+
+
+# ----------------------------------------------------------------------------
+# Lane netlist
+# ----------------------------------------------------------------------------
+class DeckCorner:
+    name    = "tt"
+    vdd     = 1.8
+    header  = "header.spice"
+    netlist = "cells.spice"
+
+
+def zero_codes():
+    return {name: 0 for name in deck.SLICERS}
+
+
+def lane_deck(weights=(0, 0, 31, 0, 0), codes=None, delay_code=12):
+    return deck.netlist(DeckCorner, weights, zero_codes() if codes is None else codes,
+                        deck.pulse_sources([]), deck.clock_lines(DeckCorner, 0, stop=True),
+                        delay_code)
+
+
+def test_netlist_writes_the_codes_weights_and_delay_code():
+    codes = zero_codes()
+    codes["odd_high"] = -128
+    lines = lane_deck(weights=(-31, 0, 31, 5, 0), codes=codes, delay_code=12)
+    line = next(line for line in lines if line.startswith("xline "))
+    assert line.split()[11:16] == ["vss", "vdd", "vdd", "vss", "vss"]
+    tap = next(line for line in lines if line.startswith("xtap0 "))
+    assert tap.split()[5:11] == ["vdd"] * 6
+    slicer = next(line for line in lines if line.startswith("xslicer6 "))
+    assert slicer.split()[4:12] == ["vdd"] + ["vss"] * 7
+
+
+@pytest.mark.parametrize("code, message", [
+    (200,  r"slicer code of even_mid 200 is outside the 8-bit DAC's range -128..127"),
+    (-300, r"slicer code of even_mid -300 is outside the 8-bit DAC's range -128..127"),
+    (3.7,  r"slicer code of even_mid must be an integer, got 3.7"),
+])
+def test_slicer_code_outside_the_dac_or_not_whole_is_refused(code, message):
+    # code_pins clipped 200 and -300 to the rails and int() cut 3.7 to 3
+    with pytest.raises(ValueError, match=message.replace("slicer code of even_mid", "slicer code")):
+        deck.code_pins(code)
+    codes = zero_codes()
+    codes["even_mid"] = code
+    with pytest.raises(ValueError, match=message):
+        lane_deck(codes=codes)
+
+
+@pytest.mark.parametrize("delay_code", [32, -1])
+def test_delay_code_outside_0_to_31_is_refused(delay_code):
+    # bits(delay_code, 5) wrote 32 as 0 and -1 as 31
+    with pytest.raises(ValueError, match=f"delay code {delay_code} is outside 0..31"):
+        lane_deck(delay_code=delay_code)
+
+
+def test_delay_code_not_whole_is_refused():
+    with pytest.raises(ValueError, match="the delay code must be an integer, got 12.5"):
+        lane_deck(delay_code=12.5)
+    with pytest.raises(ValueError, match="does not fit 5 unsigned bits"):
+        deck.bits(32, 5)
+
+
+def test_netlist_refuses_a_sixth_tap_weight():
+    # the writer took the first five and dropped the sixth
+    with pytest.raises(ValueError, match=r"expected 5 tap weights, got 6"):
+        lane_deck(weights=(0, 0, 31, 0, 0, 7))
+
+
+@pytest.mark.parametrize("weights, message", [
+    ((0, 0, 31, 0), r"expected 5 tap weights, got 4"),
+    ((0, 0, 32, 0, 0), r"tap weight 32 is outside -31..31"),
+    ((0, 0, 30.5, 0, 0), r"a tap weight must be an integer, got 30.5"),
+])
+def test_netlist_refuses_weights_that_are_not_five_integers_in_range(weights, message):
+    with pytest.raises(ValueError, match=message):
+        lane_deck(weights=weights)
+
+
+def test_netlist_refuses_an_unknown_slicer_name():
+    # the writer read the seven names it knows and ignored the eighth
+    codes = zero_codes()
+    codes["odd_error"] = 12
+    with pytest.raises(ValueError, match=r"must name exactly the seven slicers .*"
+                                         r"missing \[\], unknown \['odd_error'\]"):
+        lane_deck(codes=codes)
+
+
+def test_netlist_refuses_a_missing_slicer_name():
+    codes = zero_codes()
+    del codes["even_error"]
+    with pytest.raises(ValueError, match=r"missing \['even_error'\], unknown \[\]"):
+        lane_deck(codes=codes)
 
 
 # ----------------------------------------------------------------------------
