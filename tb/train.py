@@ -14,6 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import lms, pulses  # noqa: E402
+from model.deck import CODE_MAX, CODE_MIN  # noqa: E402
 from tb import simulate  # noqa: E402
 
 ROUND_CYCLES  = 10240          # 160 windows of 256 even samples, as a round of the model
@@ -21,6 +22,11 @@ ROUNDS        = 3
 TRIM_CYCLES   = 2000
 ADAPT_MINIMUM = 4096
 CHECK_LIMIT   = 16384
+
+# Flags of the training result: the logic's status bits, and threshold_range,
+# set here when a slicer's code less its trim, both 8-bit, leaves the DAC's
+# range, so that the lane cannot apply the threshold the logic found.
+LOGIC_FLAGS   = ("cal_fail", "trim_timeout", "lms_timeout", "check_timeout", "prbs_lock")
 
 
 @dataclass(frozen=True)
@@ -49,8 +55,31 @@ class Training:
 
     @property
     def thresholds(self):
-        """Codes less each slicer's own trim, for slicers with other offsets."""
-        return {name: code - self.trims[name] for name, code in self.codes.items()}
+        """Codes less each slicer's own trim, for slicers with other offsets.
+
+        Refused under the flag threshold_range: a threshold beyond the DAC's
+        range has no code, and a clipped one is not what the logic found."""
+        values = thresholds(self.codes, self.trims)
+        beyond = beyond_range(values)
+        if beyond:
+            raise ValueError(f"training flag threshold_range: {_describe(beyond, self.codes, self.trims)} "
+                             f"beyond the 8-bit DAC's range {CODE_MIN}..{CODE_MAX}")
+        return values
+
+
+def thresholds(codes, trims):
+    """Each slicer's code less its trim, in DAC codes."""
+    return {name: int(code) - int(trims[name]) for name, code in codes.items()}
+
+
+def beyond_range(values):
+    """The thresholds that leave the DAC's range, by slicer."""
+    return {name: value for name, value in values.items() if not CODE_MIN <= value <= CODE_MAX}
+
+
+def _describe(beyond, codes, trims):
+    return ", ".join(f"{name} threshold {value} (code {codes[name]} less trim {trims[name]})"
+                     for name, value in beyond.items())
 
 
 def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
@@ -102,8 +131,14 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
             raise simulate.SimulationError(f"training run stopped with an error; see {path / 'sim' / 'sim.log'}")
         result = json.loads((path / "result.json").read_text())
 
-    flags = {name: result[name] for name in ("cal_fail", "trim_timeout", "lms_timeout",
-                                             "check_timeout", "prbs_lock")}
+    return from_result(result)
+
+
+def from_result(result):
+    """Training from the logic's result; flags threshold_range when a code
+    less its trim leaves the DAC's range."""
+    flags = {name: bool(result[name]) for name in LOGIC_FLAGS}
+    flags["threshold_range"] = bool(beyond_range(thresholds(result["codes"], result["trims"])))
     return Training(
         weights        = tuple(result["weights"]),
         codes          = result["codes"],

@@ -147,3 +147,42 @@ def test_train_refuses_a_wrong_tap_count():
         train(taps.nine_db()[:4], 55)
     with pytest.raises(ValueError):
         train(taps.nine_db(), 0)
+
+
+# ----------------------------------------------------------------------------
+# Thresholds beyond the slicer DAC
+# ----------------------------------------------------------------------------
+def logic_result(codes, trims):
+    """A training result as tb/training.py writes it, link up."""
+    return {"weights": [0, 0, 31, -4, 1], "codes": dict(zip(deck.SLICERS, codes)),
+            "trims": dict(zip(deck.SLICERS, trims)), "level_high": 40.0, "level_low": -40.0,
+            "phase": 1.2e-9, "phase_settled": True, "link_up": True, "state": "run",
+            "prbs_lock": True, "cal_fail": False, "lms_timeout": False, "trim_timeout": False,
+            "check_timeout": False, "main_tap_range": [30, 31], "cycles": 40000, "trace": []}
+
+
+def test_training_flags_a_threshold_beyond_the_dac():
+    # code 120 less trim -20 asks the even_high slicer for 140 codes, which
+    # code_pins clipped to 127; the training flags it and refuses the thresholds
+    from tb.train import from_result
+
+    training = from_result(logic_result([-27, 0, 120, 40, -27, 0, 27], [0, 0, -20, 0, 0, 0, 0]))
+    assert training.flags["threshold_range"]
+    assert training.link_up
+    with pytest.raises(ValueError, match=r"training flag threshold_range: even_high threshold 140 "
+                                         r"\(code 120 less trim -20\) beyond the 8-bit DAC's "
+                                         r"range -128..127"):
+        training.thresholds
+    below = from_result(logic_result([-120, 0, 27, 40, -27, 0, 27], [9, 0, 0, 0, 0, 0, 0]))
+    assert below.flags["threshold_range"]
+    with pytest.raises(ValueError, match="even_low threshold -129"):
+        below.thresholds
+
+
+def test_training_within_the_dac_has_no_threshold_flag():
+    from tb.train import from_result
+
+    training = from_result(logic_result([-27, 0, 120, 40, -27, 0, 127], [0, 0, 7, 0, 0, 0, 0]))
+    assert not training.flags["threshold_range"]
+    assert training.thresholds["even_high"] == 113
+    assert training.thresholds["odd_high"] == 127
