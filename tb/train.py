@@ -24,8 +24,8 @@ ADAPT_MINIMUM = 4096
 CHECK_LIMIT   = 16384
 
 # Flags of the training result: the logic's status bits, and threshold_range,
-# set here when a slicer's code less its trim, both 8-bit, leaves the DAC's
-# range, so that the lane cannot apply the threshold the logic found.
+# set here when a threshold the training found is one the slicer DAC cannot
+# give (beyond_range), so that the lane cannot apply it.
 LOGIC_FLAGS   = ("cal_fail", "trim_timeout", "lms_timeout", "check_timeout", "prbs_lock")
 
 
@@ -59,12 +59,10 @@ class Training:
 
         Refused under the flag threshold_range: a threshold beyond the DAC's
         range has no code, and a clipped one is not what the logic found."""
-        values = thresholds(self.codes, self.trims)
-        beyond = beyond_range(values)
+        beyond = beyond_range(self.codes, self.trims)
         if beyond:
-            raise ValueError(f"training flag threshold_range: {_describe(beyond, self.codes, self.trims)} "
-                             f"beyond the 8-bit DAC's range {CODE_MIN}..{CODE_MAX}")
-        return values
+            raise ValueError("training flag threshold_range: " + "; ".join(beyond.values()))
+        return thresholds(self.codes, self.trims)
 
 
 def thresholds(codes, trims):
@@ -72,14 +70,25 @@ def thresholds(codes, trims):
     return {name: int(code) - int(trims[name]) for name, code in codes.items()}
 
 
-def beyond_range(values):
-    """The thresholds that leave the DAC's range, by slicer."""
-    return {name: value for name, value in values.items() if not CODE_MIN <= value <= CODE_MAX}
+def beyond_range(codes, trims):
+    """Slicers whose threshold the DAC cannot give, each with the reason.
 
-
-def _describe(beyond, codes, trims):
-    return ", ".join(f"{name} threshold {value} (code {codes[name]} less trim {trims[name]})"
-                     for name, value in beyond.items())
+    The threshold is the code less the trim, both 8-bit, and their
+    difference can leave the DAC's range. The logic also saturates the
+    threshold and the threshold plus trim at the DAC's rails, so that a code
+    at a rail may stand for a threshold beyond it: its code less its trim is
+    then not the threshold the logic found."""
+    reasons = {}
+    for name, value in thresholds(codes, trims).items():
+        code, trim = int(codes[name]), int(trims[name])
+        if not CODE_MIN <= value <= CODE_MAX:
+            reasons[name] = (f"{name} threshold {value} (code {code} less trim {trim}) is beyond "
+                             f"the 8-bit DAC's range {CODE_MIN}..{CODE_MAX}")
+        elif code in (CODE_MIN, CODE_MAX):
+            reasons[name] = (f"{name} code {code} with trim {trim} sits at a rail of the 8-bit "
+                             f"DAC's range {CODE_MIN}..{CODE_MAX}, where the logic saturates, so "
+                             f"its threshold may lie beyond {value}")
+    return reasons
 
 
 def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
@@ -135,10 +144,9 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
 
 
 def from_result(result):
-    """Training from the logic's result; flags threshold_range when a code
-    less its trim leaves the DAC's range."""
+    """Training from the logic's result, with the flag threshold_range."""
     flags = {name: bool(result[name]) for name in LOGIC_FLAGS}
-    flags["threshold_range"] = bool(beyond_range(thresholds(result["codes"], result["trims"])))
+    flags["threshold_range"] = bool(beyond_range(result["codes"], result["trims"]))
     return Training(
         weights        = tuple(result["weights"]),
         codes          = result["codes"],

@@ -170,7 +170,7 @@ def test_training_flags_a_threshold_beyond_the_dac():
     assert training.flags["threshold_range"]
     assert training.link_up
     with pytest.raises(ValueError, match=r"training flag threshold_range: even_high threshold 140 "
-                                         r"\(code 120 less trim -20\) beyond the 8-bit DAC's "
+                                         r"\(code 120 less trim -20\) is beyond the 8-bit DAC's "
                                          r"range -128..127"):
         training.thresholds
     below = from_result(logic_result([-120, 0, 27, 40, -27, 0, 27], [9, 0, 0, 0, 0, 0, 0]))
@@ -179,10 +179,23 @@ def test_training_flags_a_threshold_beyond_the_dac():
         below.thresholds
 
 
+def test_training_flags_a_code_the_logic_saturated():
+    # the logic adds a threshold of 120 and a trim of +20 and saturates the
+    # sum to 127: the code less its trim, 107, is in range but is not the
+    # logic's threshold
+    from tb.train import from_result
+
+    training = from_result(logic_result([-27, 0, 127, 40, -27, 0, 27], [0, 0, 20, 0, 0, 0, 0]))
+    assert training.flags["threshold_range"]
+    with pytest.raises(ValueError, match=r"training flag threshold_range: even_high code 127 with "
+                                         r"trim 20 sits at a rail .* may lie beyond 107"):
+        training.thresholds
+
+
 def test_training_within_the_dac_has_no_threshold_flag():
     from tb.train import from_result
 
-    training = from_result(logic_result([-27, 0, 120, 40, -27, 0, 127], [0, 0, 7, 0, 0, 0, 0]))
+    training = from_result(logic_result([-27, 0, 120, 40, -27, 0, 126], [0, 0, 7, 0, 0, 0, -1]))
     assert not training.flags["threshold_range"]
     assert training.thresholds["even_high"] == 113
     assert training.thresholds["odd_high"] == 127
