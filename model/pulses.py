@@ -40,8 +40,11 @@ TAPS        = 5
 FULL_SCALE  = 31
 PAM4_LEVELS = (-3.0, -1.0, 1.0, 3.0)
 
-# A pulse must have settled to this fraction of its peak at the first and
-# last sample of its record, since the cursors beyond it are taken as zero.
+# A pulse must have settled to this fraction of its peak over the first UI
+# of its record and at its last sample, since the cursors beyond the record
+# are taken as zero. A check of the first sample alone passed a record cut at
+# the zero crossing after a pre-cursor, which then went missing: the UI
+# before the first cursor the record needs must lie in the record, settled.
 # Its tail must also stay within the bound over the record's last nanosecond,
 # taken as the cursors of that nanosecond summed and averaged over the phase:
 # a slow tail just inside the bound at the last sample otherwise makes the eye
@@ -159,17 +162,33 @@ def check_taps(tap_pulses):
 
 
 def check_settled(pulse, ui=UI):
-    """Refuses a pulse whose record starts or ends before it has settled."""
+    """Refuses a pulse whose record starts or ends before it has settled.
+
+    The record must hold a UI of settled signal before the first cursor it
+    needs, that is before its first sample beyond SETTLED of its peak."""
     if not isinstance(pulse, Waveform):
         raise ValueError("expected a Waveform pulse")
     peak = float(np.abs(pulse.volts).max())
-    for name, index, time in (("start", 0, pulse.start), ("end", -1, pulse.end)):
+    lead = int(np.ceil(ui / pulse.step - 1e-6))
+    if pulse.volts.size <= lead:
+        raise ValueError(f"pulse record of {pulse.volts.size} samples spans less than a UI, "
+                         f"{ui * 1e12:.0f} ps")
+    early = np.flatnonzero(np.abs(pulse.volts[:lead + 1]) > SETTLED * peak)
+    if early.size:
+        index = int(early[0])
         value = float(pulse.volts[index])
-        if abs(value) > SETTLED * peak:
-            raise ValueError(f"pulse has not settled at the {name} of its record: "
-                             f"{value * 1e3:.3g} mV at {time * 1e12:.0f} ps is "
-                             f"{abs(value) / peak:.1%} of its {peak * 1e3:.3g} mV peak, "
-                             f"more than {SETTLED:.0%}")
+        raise ValueError(f"pulse has not settled at the start of its record: "
+                         f"{value * 1e3:.3g} mV at {pulse.time[index] * 1e12:.0f} ps, "
+                         f"{index * pulse.step * 1e12:.0f} ps after the record starts, is "
+                         f"{abs(value) / peak:.1%} of its {peak * 1e3:.3g} mV peak, more than "
+                         f"{SETTLED:.0%}; the record must hold a settled UI "
+                         f"({ui * 1e12:.0f} ps) before the first cursor it needs")
+    value = float(pulse.volts[-1])
+    if abs(value) > SETTLED * peak:
+        raise ValueError(f"pulse has not settled at the end of its record: "
+                         f"{value * 1e3:.3g} mV at {pulse.end * 1e12:.0f} ps is "
+                         f"{abs(value) / peak:.1%} of its {peak * 1e3:.3g} mV peak, "
+                         f"more than {SETTLED:.0%}")
     span = min(pulse.volts.size, int(round(SETTLE_SPAN / pulse.step)))
     tail = float(np.abs(pulse.volts[-span:]).mean()) * span * pulse.step / ui
     if tail > SETTLED * peak:

@@ -17,8 +17,10 @@ def channel_taps(cursor_values, scale):
     """Each tap sees the channel pulse delayed by its place on the line.
 
     The channel pulse is sum_j c_j * cos^2(pi (t - jT) / 2T) over |t - jT| < T,
-    so its cursors at the peak are exactly c_j * scale."""
-    time  = np.arange(-4 * UI, 8 * UI, STEP)
+    so its cursors at the peak are exactly c_j * scale. The record starts
+    1.5 UI before tap 0's pulse, which leads the channel's by 1.5 UI, so
+    that it holds a settled UI before its first cursor."""
+    time  = np.arange(-5 * UI, 8 * UI, STEP)
     volts = np.zeros_like(time)
     for cursor, value in cursor_values.items():
         x      = time - cursor * UI

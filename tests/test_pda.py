@@ -11,10 +11,11 @@ STEP = 5e-12
 
 
 def cursor_pulse(values, first):
-    """Piecewise-linear pulse through baud-spaced cursor values (V), then a
-    settled nanosecond of zero cursors."""
-    values = list(values) + [0.0] * int(np.ceil(pulses.SETTLE_SPAN / UI))
-    time = (first + np.arange(len(values))) * UI
+    """Piecewise-linear pulse through baud-spaced cursor values (V), from
+    cursor `first`, after a settled UI and before a settled nanosecond of
+    zero cursors."""
+    values = [0.0] + list(values) + [0.0] * int(np.ceil(pulses.SETTLE_SPAN / UI))
+    time = (first - 1 + np.arange(len(values))) * UI
     grid = np.arange(time[0], time[-1] + 1e-15, STEP)
     return Waveform(np.interp(grid, time, values), STEP, time[0])
 
@@ -163,3 +164,25 @@ def test_pulse_cut_before_its_precursor_is_refused():
     assert cut.volts[0] == pytest.approx(45e-3)
     with pytest.raises(ValueError, match="not settled at the start"):
         pda.budget(cut)
+
+
+
+def test_record_cut_at_a_precursor_zero_crossing_is_refused():
+    # a -16 mV pre-cursor and a 100 mV main cursor: 2*100 - 6*16 = 104 mV at
+    # the peak, and 157 mV at the best phase, where the pre-cursor shrinks
+    whole = cursor_pulse([0.0, -16e-3, 100e-3, 0.0], -2)
+    assert pda.worst_height(whole, 0.0) == pytest.approx(104e-3)
+    assert pda.budget(whole).worst_height_mv == pytest.approx(157.12, abs=0.01)
+    # cut where the pulse crosses zero between the pre-cursor and the main
+    # cursor: its first sample is settled and the pre-cursor is lost, which
+    # gave 200 mV at the peak and at the best phase
+    crossing = -UI + UI * 16 / 116
+    kept = whole.time >= crossing - 1e-15
+    cut = Waveform(whole.volts[kept], STEP, whole.time[kept][0])
+    assert abs(cut.volts[0]) < pulses.SETTLED * np.abs(cut.volts).max()
+    with pytest.raises(ValueError, match=r"not settled at the start of its record: .* the record "
+                                         r"must hold a settled UI \(500 ps\) before the first "
+                                         r"cursor it needs"):
+        pda.budget(cut)
+    with pytest.raises(ValueError, match="must hold a settled UI"):
+        pda.worst_height(cut, 0.0)

@@ -66,26 +66,28 @@ def test_cursors_and_peak():
 # Superposition on symbols
 # ----------------------------------------------------------------------------
 def test_waveform_matches_hand_sum():
-    pulse = Waveform([0.0, 1e-3, 0.5e-3, 0.0, 0.0, 0.0, 0.0, 0.0], STEP)
+    # a settled UI, two samples, before the pulse
+    pulse = Waveform([0.0, 0.0, 0.0, 1e-3, 0.5e-3, 0.0, 0.0, 0.0, 0.0, 0.0], STEP)
     wave  = pulses.waveform(pulse, [1, -3, 3])
     # y = p(t) - 3 p(t - T) + 3 p(t - 2T), T two samples
-    expected = np.array([0, 1, 0.5, -3, -1.5, 3, 1.5, 0, 0, 0, 0, 0]) * 1e-3
+    expected = np.array([0, 0, 0, 1, 0.5, -3, -1.5, 3, 1.5, 0, 0, 0, 0, 0]) * 1e-3
     assert np.allclose(wave.volts, expected, rtol=0, atol=1e-15)
 
 
 def test_waveform_off_grid_matches_hand_sum():
-    pulse = Waveform([0.0, 1e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], 200e-12)
+    # a settled UI, three samples of 200 ps, before the pulse
+    pulse = Waveform([0.0, 0.0, 0.0, 0.0, 1e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], 200e-12)
     wave  = pulses.waveform(pulse, [1, -1])
-    # second pulse peaks at 700 ps: samples at 600 and 800 ps read half of it
-    expected = np.array([0, 1, 0, -0.5, -0.5, 0, 0, 0, 0, 0, 0]) * 1e-3
+    # second pulse peaks at 1300 ps: samples at 1200 and 1400 ps read half of it
+    expected = np.array([0, 0, 0, 0, 1, 0, -0.5, -0.5, 0, 0, 0, 0, 0, 0]) * 1e-3
     assert np.allclose(wave.volts, expected, rtol=0, atol=1e-15)
 
 
 def test_samples_match_waveform_at_phase():
     rng     = np.random.default_rng(3)
     symbols = rng.choice([-3, -1, 1, 3], 40)
-    time    = np.arange(0, 7 * UI, 50e-12)
-    pulse   = Waveform(np.exp(-0.5 * ((time - 1.2 * UI) / (0.4 * UI)) ** 2) * 40e-3, 50e-12)
+    time    = np.arange(-UI, 7 * UI, 50e-12)
+    pulse   = Waveform(np.exp(-0.5 * ((time - 1.2 * UI) / (0.4 * UI)) ** 2) * 40e-3, 50e-12, -UI)
     phase   = 1.2 * UI
     wave    = pulses.waveform(pulse, symbols)
     y       = pulses.samples(pulse, symbols, phase)
@@ -94,8 +96,8 @@ def test_samples_match_waveform_at_phase():
 
 def test_periodic_samples_wrap():
     time   = np.arange(-2, 3) * UI
-    pulse  = Waveform(np.interp(np.arange(-2 * UI, 4 * UI + 1e-15, 50e-12), time, [0, 0.2, 1.0, 0.3, 0]),
-                      50e-12, -2 * UI)
+    pulse  = Waveform(np.interp(np.arange(-3 * UI, 4 * UI + 1e-15, 50e-12), time, [0, 0.2, 1.0, 0.3, 0]),
+                      50e-12, -3 * UI)
     y = pulses.samples(pulse, [1, 3, -1], 0.0, periodic=True)
     # y_n = 0.2 a_(n+1) + a_n + 0.3 a_(n-1), indices modulo 3
     assert np.allclose(y, [0.2 * 3 + 1 - 0.3, 0.2 * -1 + 3 + 0.3, 0.2 * 1 - 1 + 0.9])
