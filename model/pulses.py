@@ -217,10 +217,17 @@ def peak_time(pulse):
 
 
 def cursors(pulse, phase, ui=UI):
-    """Cursors c_i = p(phase + i*UI) over the whole record of the pulse."""
+    """Cursors c_i = p(phase + i*UI) over the whole record of the pulse.
+
+    The phase must lie within the record: outside it the main cursor reads
+    zero and the sub-eyes the negative sum of the pulse's samples."""
     check_settled(pulse, ui)
     if not np.isfinite(phase):
         raise ValueError("phase must be finite")
+    margin = 1e-6 * pulse.step
+    if not pulse.start - margin <= phase <= pulse.end + margin:
+        raise ValueError(f"sampling phase {phase * 1e12:.1f} ps lies outside the pulse's record, "
+                         f"{pulse.start * 1e12:.1f} to {pulse.end * 1e12:.1f} ps")
     first = int(np.ceil((pulse.start - phase) / ui - 1e-9))
     last  = int(np.floor((pulse.end - phase) / ui + 1e-9))
     first = min(first, 0)

@@ -186,3 +186,20 @@ def test_record_cut_at_a_precursor_zero_crossing_is_refused():
         pda.budget(cut)
     with pytest.raises(ValueError, match="must hold a settled UI"):
         pda.worst_height(cut, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Sampling phase outside the record
+# ----------------------------------------------------------------------------
+def test_sampling_phase_past_the_record_is_refused():
+    # 20 ns past the record the main cursor read zero and the worst sub-eye
+    # -6 * 100 mV, with no error
+    pulse = triangle(100e-3)
+    phase = pulse.end + 20e-9
+    message = r"sampling phase .* ps lies outside the pulse's record, -1500.0 to 2000.0 ps"
+    with pytest.raises(ValueError, match=message):
+        pulses.cursors(pulse, phase)
+    with pytest.raises(ValueError, match=message):
+        pda.worst_height(pulse, phase)
+    with pytest.raises(ValueError, match=message):
+        pulses.samples(pulse, [1, -3, 3], phase)
