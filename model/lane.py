@@ -248,6 +248,12 @@ LANE_STEP   = 5e-12
 MAX_LATENCY = 24          # symbols
 WORD_PERIOD = 8 * UI      # clk250, four even and four odd symbols a word
 WORD_JITTER = 0.05        # largest spacing error of its falls, of a period
+# The word register's sky130_fd_sc_hd__dfxtp_1 takes at most 0.88 ns from
+# its clock's rise to its output in the kit's ss Liberty tables at 1.60 V,
+# -40 and 100 C, for a clock edge up to 0.22 ns and a load up to 11 fF, a
+# lower supply than the lane's slowest corner at 1.71 V; clk250 must stay
+# high longer than this bound, or its fall reads the previous word.
+WORD_CLOCK_TO_Q = 1.0e-9  # s
 MODEL_FLOOR = 0.1e-3      # least lane sub-eye the model's error is taken against, volts
 
 
@@ -298,6 +304,24 @@ def received_symbols(corner, time, clock, outputs):
         raise RuntimeError(f"clk250 falls are not evenly spaced: {spacing[first] * 1e9:.3f} ns "
                            f"after the fall at {time[falling][first] * 1e9:.3f} ns, "
                            f"against {WORD_PERIOD * 1e9:.3f} ns")
+    # Refuse a clock whose fall comes before the word register's output: from
+    # each rise of clk250 to the next fall, at crossings interpolated.
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    rises = time[rising] + (threshold - clock[rising]) * (time[rising + 1] - time[rising]) \
+        / (clock[rising + 1] - clock[rising])
+    falls = time[falling] + (clock[falling] - threshold) * (time[falling + 1] - time[falling]) \
+        / (clock[falling] - clock[falling + 1])
+    before = np.searchsorted(rises, falls) - 1
+    paired = before >= 0
+    high = falls[paired] - rises[before[paired]]
+    if high.size == 0:
+        raise RuntimeError("clk250 did not rise before any of its falls after reset")
+    if np.any(high < WORD_CLOCK_TO_Q):
+        first = int(np.argmax(high < WORD_CLOCK_TO_Q))
+        raise RuntimeError(f"clk250 is high for {high[first] * 1e9:.3f} ns from its rise at "
+                           f"{rises[before[paired]][first] * 1e9:.3f} ns, shorter than the word "
+                           f"register's clock-to-output bound of {WORD_CLOCK_TO_Q * 1e9:.3f} ns: "
+                           f"its fall would read the previous word")
     stream = []
     for index in falling:
         word = [outputs[k][index] > threshold for k in range(28)]

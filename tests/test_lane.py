@@ -227,6 +227,44 @@ def test_received_symbols_refuse_an_uneven_word_clock(fault):
         lane.received_symbols(Corner, time, clock, outputs)
 
 
+def clocked_words(symbols, vdd, duty, output_delay=0.5e-9, step=10e-12):
+    """The synthetic demux words on a fine grid: clk250 rises every word
+    period and stays high for `duty` of it, and each word's outputs change
+    `output_delay` after its rise, as the word register's do."""
+    _, _, columns = synthetic_words(symbols, vdd)
+    words = len(symbols) // 8
+    start = lane.RESET_END + 10e-9
+    time = start + step * np.arange(int(round((words + 1) * lane.WORD_PERIOD / step)))
+    rises = start + 1e-9 + lane.WORD_PERIOD * np.arange(words)
+    clock = np.zeros_like(time)
+    for rise in rises:
+        clock[(time >= rise) & (time < rise + duty * lane.WORD_PERIOD)] = vdd
+    shown = np.searchsorted(rises + output_delay, time, side="right") - 1
+    outputs = [np.where(shown >= 0, np.asarray(column)[2 * np.maximum(shown, 0)], 0.0)
+               for column in columns]
+    return time, clock, outputs
+
+
+def test_received_symbols_at_half_duty_read_each_word():
+    symbols = [-3, -1, 1, 3, 3, 1, -1, -3, 1, 1, -3, 3, -1, -1, 3, -3] * 4
+    time, clock, outputs = clocked_words(symbols, Corner.vdd, 0.5)
+    received, bubbles = lane.received_symbols(Corner, time, clock, outputs)
+    assert list(received) == symbols
+    assert bubbles == 0
+
+
+def test_received_symbols_refuse_a_word_clock_high_shorter_than_the_register_output():
+    # at 5 % duty clk250 falls 0.2 ns after its rise, before the word
+    # register's output changes, and each fall read the previous word: the
+    # lane's latency moved from 3 to 11 symbols with no error
+    symbols = [-3, -1, 1, 3, 3, 1, -1, -3, 1, 1, -3, 3, -1, -1, 3, -3] * 4
+    time, clock, outputs = clocked_words(symbols, Corner.vdd, 0.05)
+    with pytest.raises(RuntimeError, match=r"clk250 is high for 0.200 ns from its rise at "
+                                           r"[0-9.]+ ns, shorter than the word register's "
+                                           r"clock-to-output bound of 1.000 ns"):
+        lane.received_symbols(Corner, time, clock, outputs)
+
+
 def test_received_symbols_need_clock_edges():
     time = np.linspace(0, 50e-9, 100)
     clock = np.zeros_like(time)
