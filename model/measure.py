@@ -30,8 +30,10 @@ class Comparison:
 def compare_symbols(sent, received, settle, max_latency, tail=RECORD_TAIL):
     """Errors at the latency, 0 to max_latency, that gives the fewest.
 
-    The received stream must be at least as long as the sent one and run at
-    most `tail` symbols past the last sent symbol at that latency."""
+    The latency is chosen on the same received symbols for every latency.
+    At that latency every sent symbol from the first judged one to the last
+    is compared, so that the received stream must hold the last sent symbol
+    there, and run at most `tail` symbols past it."""
     sent     = _pam4(sent, "sent")
     received = _pam4(received, "received")
     settle      = _whole(settle, "settle")
@@ -55,13 +57,21 @@ def compare_symbols(sent, received, settle, max_latency, tail=RECORD_TAIL):
     if missing.size:
         raise ValueError(f"sent symbols in the compared window lack {missing.tolist()}; "
                          f"a window without all four levels cannot confirm alignment")
-    surplus = received.size - sent.size - latency
+    # At the latency the last sent symbol arrives at received[sent.size - 1 + latency].
+    end = sent.size + latency
+    if received.size < end:
+        raise ValueError(f"{received.size} symbols received for {sent.size} sent at latency "
+                         f"{latency}: the received record ends before the last sent symbol, "
+                         f"and the last {end - received.size} sent would go uncompared")
+    surplus = received.size - end
     if surplus > tail:
         raise ValueError(f"{received.size} symbols received run {surplus} past the last of "
                          f"{sent.size} sent at latency {latency}, more than {tail}: the sent "
                          f"list is shorter than the record")
     unique = bool(np.count_nonzero(errors == errors[latency]) == 1)
-    return Comparison(int(errors[latency]), int(window.size), latency, unique)
+    compared = received[start:end]
+    wrong = np.count_nonzero(compared != sent[start - latency:])
+    return Comparison(int(wrong), int(compared.size), latency, unique)
 
 
 # ----------------------------------------------------------------------------

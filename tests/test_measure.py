@@ -257,15 +257,17 @@ def test_edge_delay_without_edges_raises():
 # PRBS comparison
 # ----------------------------------------------------------------------------
 def test_comparison_finds_latency_and_planted_errors():
+    # the received record holds every sent symbol at the latency; the error
+    # at 10 lies before the settling and is not counted
     sent = prbs.prbs_symbols(7, 300)
-    received = np.full(300, -3)
-    received[5:] = sent[:-5]
+    received = np.full(305, -3)
+    received[5:] = sent
     for index in (10, 50, 120, 200):
         received[index] = -received[index]
     result = measure.compare_symbols(sent, received, settle=20, max_latency=12)
     assert result.latency == 5
     assert result.errors == 3
-    assert result.symbols == 280
+    assert result.symbols == 285
     assert result.unique
 
 
@@ -293,12 +295,28 @@ def test_comparison_accepts_a_received_tail_up_to_its_limit():
     sent = prbs.prbs_symbols(7, 300)
     received = np.concatenate((np.full(5, -3), sent, np.full(measure.RECORD_TAIL, 3)))
     result = measure.compare_symbols(sent, received, settle=20, max_latency=12)
-    assert (result.latency, result.errors, result.symbols) == (5, 0, 280)
+    assert (result.latency, result.errors, result.symbols) == (5, 0, 285)
     with pytest.raises(ValueError, match="shorter than the record"):
         measure.compare_symbols(sent, np.append(received, 3), settle=20, max_latency=12)
     with pytest.raises(ValueError, match="shorter than the record"):
         measure.compare_symbols(sent, received, settle=20, max_latency=12,
                                 tail=measure.RECORD_TAIL - 1)
+
+
+def test_comparison_compares_the_last_sent_symbols_at_the_latency():
+    # a record as long as the sent list at latency 5 left the last 5 sent
+    # symbols uncompared; it is refused as too short
+    sent = prbs.prbs_symbols(7, 300)
+    received = np.concatenate((np.full(5, -3), sent[:-5]))
+    with pytest.raises(ValueError, match=r"300 symbols received for 300 sent at latency 5: the "
+                                         r"received record ends before the last sent symbol, "
+                                         r"and the last 5 sent would go uncompared"):
+        measure.compare_symbols(sent, received, settle=20, max_latency=12)
+    # errors among the last 5 sent symbols, once unseen, count
+    received = np.concatenate((np.full(5, -3), sent))
+    received[-3:] = -received[-3:]
+    result = measure.compare_symbols(sent, received, settle=20, max_latency=12)
+    assert (result.latency, result.errors, result.symbols) == (5, 3, 285)
 
 
 @pytest.mark.parametrize("sent, received", [
