@@ -39,7 +39,8 @@ of the pulse's peak, and carries no jitter term; the width keeps the voltage
 budget at every phase. Both go negative when the eye is closed.
 
 Cursors beyond the pulse's record count as zero, so a pulse that has not
-settled at both ends of its record is refused (pulses.SETTLED).
+settled at both ends of its record, over a UI at its start, is refused
+(pulses.SETTLED), and so is a phase outside the record (pulses.cursors).
 """
 
 from dataclasses import dataclass
