@@ -74,20 +74,24 @@ def beyond_range(codes, trims):
     """Slicers whose threshold the DAC cannot give, each with the reason.
 
     The threshold is the code less the trim, both 8-bit, and their
-    difference can leave the DAC's range. The logic also saturates the
-    threshold and the threshold plus trim at the DAC's rails, so that a code
-    at a rail may stand for a threshold beyond it: its code less its trim is
+    difference can leave the DAC's range. The logic also saturates each
+    threshold from the levels (lms_thresholds) and then the threshold plus
+    trim (rx_logic) at the DAC's rails, so that a threshold or a code at a
+    rail may stand for a threshold beyond it, and the code less the trim is
     then not the threshold the logic found."""
+    rails = (CODE_MIN, CODE_MAX)
     reasons = {}
     for name, value in thresholds(codes, trims).items():
         code, trim = int(codes[name]), int(trims[name])
         if not CODE_MIN <= value <= CODE_MAX:
             reasons[name] = (f"{name} threshold {value} (code {code} less trim {trim}) is beyond "
                              f"the 8-bit DAC's range {CODE_MIN}..{CODE_MAX}")
-        elif code in (CODE_MIN, CODE_MAX):
-            reasons[name] = (f"{name} code {code} with trim {trim} sits at a rail of the 8-bit "
-                             f"DAC's range {CODE_MIN}..{CODE_MAX}, where the logic saturates, so "
-                             f"its threshold may lie beyond {value}")
+        elif value in rails or code in rails:
+            what = "threshold" if value in rails else "code"
+            reasons[name] = (f"{name} {what} {value if value in rails else code} (code {code} "
+                             f"less trim {trim} is {value}) sits at a rail of the 8-bit DAC's "
+                             f"range {CODE_MIN}..{CODE_MAX}, where the logic saturates, so the "
+                             f"threshold it found may lie beyond {value}")
     return reasons
 
 

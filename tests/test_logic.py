@@ -187,15 +187,29 @@ def test_training_flags_a_code_the_logic_saturated():
 
     training = from_result(logic_result([-27, 0, 127, 40, -27, 0, 27], [0, 0, 20, 0, 0, 0, 0]))
     assert training.flags["threshold_range"]
-    with pytest.raises(ValueError, match=r"training flag threshold_range: even_high code 127 with "
-                                         r"trim 20 sits at a rail .* may lie beyond 107"):
+    with pytest.raises(ValueError, match=r"training flag threshold_range: even_high code 127 \(code "
+                                         r"127 less trim 20 is 107\) sits at a rail .* may lie "
+                                         r"beyond 107"):
+        training.thresholds
+
+
+def test_training_flags_a_threshold_the_logic_saturated():
+    # levels that ask for 140 saturate to a threshold of 127 before the
+    # trim of -5 gives the code 122
+    from tb.train import from_result
+
+    training = from_result(logic_result([-27, 0, 122, 40, -27, 0, 27], [0, 0, -5, 0, 0, 0, 0]))
+    assert training.flags["threshold_range"]
+    with pytest.raises(ValueError, match=r"even_high threshold 127 \(code 122 less trim -5 is "
+                                         r"127\) sits at a rail"):
         training.thresholds
 
 
 def test_training_within_the_dac_has_no_threshold_flag():
     from tb.train import from_result
 
-    training = from_result(logic_result([-27, 0, 120, 40, -27, 0, 126], [0, 0, 7, 0, 0, 0, -1]))
+    training = from_result(logic_result([-127, 0, 120, 40, -27, 0, 125], [0, 0, 7, 0, 0, 0, -1]))
     assert not training.flags["threshold_range"]
+    assert training.thresholds["even_low"] == -127
     assert training.thresholds["even_high"] == 113
-    assert training.thresholds["odd_high"] == 127
+    assert training.thresholds["odd_high"] == 126
