@@ -187,9 +187,9 @@ def test_training_flags_a_code_the_logic_saturated():
 
     training = from_result(logic_result([-27, 0, 127, 40, -27, 0, 27], [0, 0, 20, 0, 0, 0, 0]))
     assert training.flags["threshold_range"]
-    with pytest.raises(ValueError, match=r"training flag threshold_range: even_high code 127 \(code "
-                                         r"127 less trim 20 is 107\) sits at a rail .* may lie "
-                                         r"beyond 107"):
+    with pytest.raises(ValueError, match=r"training flag threshold_range: even_high code 127 "
+                                         r"\(code 127 less trim 20 is 107\) sits at a rail .* "
+                                         r"may lie beyond 107"):
         training.thresholds
 
 
