@@ -14,6 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import lms, pulses  # noqa: E402
+from model.deck import CODE_MAX, CODE_MIN  # noqa: E402
 from tb import simulate  # noqa: E402
 
 ROUND_CYCLES  = 10240          # 160 windows of 256 even samples, as a round of the model
@@ -21,6 +22,11 @@ ROUNDS        = 3
 TRIM_CYCLES   = 2000
 ADAPT_MINIMUM = 4096
 CHECK_LIMIT   = 16384
+
+# Flags of the training result: the logic's status bits, and threshold_range,
+# set here when a threshold the training found is one the slicer DAC cannot
+# give (beyond_range), so that the lane cannot apply it.
+LOGIC_FLAGS   = ("cal_fail", "trim_timeout", "lms_timeout", "check_timeout", "prbs_lock")
 
 
 @dataclass(frozen=True)
@@ -49,8 +55,44 @@ class Training:
 
     @property
     def thresholds(self):
-        """Codes less each slicer's own trim, for slicers with other offsets."""
-        return {name: code - self.trims[name] for name, code in self.codes.items()}
+        """Codes less each slicer's own trim, for slicers with other offsets.
+
+        Refused under the flag threshold_range: a threshold beyond the DAC's
+        range has no code, and a clipped one is not what the logic found."""
+        beyond = beyond_range(self.codes, self.trims)
+        if beyond:
+            raise ValueError("training flag threshold_range: " + "; ".join(beyond.values()))
+        return thresholds(self.codes, self.trims)
+
+
+def thresholds(codes, trims):
+    """Each slicer's code less its trim, in DAC codes."""
+    return {name: int(code) - int(trims[name]) for name, code in codes.items()}
+
+
+def beyond_range(codes, trims):
+    """Slicers whose threshold the DAC cannot give, each with the reason.
+
+    The threshold is the code less the trim, both 8-bit, and their
+    difference can leave the DAC's range. The logic also saturates each
+    threshold from the levels (lms_thresholds) and then the threshold plus
+    trim (rx_logic) at the DAC's rails, so that a threshold or a code at a
+    rail may stand for a threshold beyond it, and the code less the trim is
+    then not the threshold the logic found."""
+    rails = (CODE_MIN, CODE_MAX)
+    reasons = {}
+    for name, value in thresholds(codes, trims).items():
+        code, trim = int(codes[name]), int(trims[name])
+        if not CODE_MIN <= value <= CODE_MAX:
+            reasons[name] = (f"{name} threshold {value} (code {code} less trim {trim}) is beyond "
+                             f"the 8-bit DAC's range {CODE_MIN}..{CODE_MAX}")
+        elif value in rails or code in rails:
+            what = "threshold" if value in rails else "code"
+            reasons[name] = (f"{name} {what} {value if value in rails else code} (code {code} "
+                             f"less trim {trim} is {value}) sits at a rail of the 8-bit DAC's "
+                             f"range {CODE_MIN}..{CODE_MAX}, where the logic saturates, so the "
+                             f"threshold it found may lie beyond {value}")
+    return reasons
 
 
 def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
@@ -102,8 +144,13 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
             raise simulate.SimulationError(f"training run stopped with an error; see {path / 'sim' / 'sim.log'}")
         result = json.loads((path / "result.json").read_text())
 
-    flags = {name: result[name] for name in ("cal_fail", "trim_timeout", "lms_timeout",
-                                             "check_timeout", "prbs_lock")}
+    return from_result(result)
+
+
+def from_result(result):
+    """Training from the logic's result, with the flag threshold_range."""
+    flags = {name: bool(result[name]) for name in LOGIC_FLAGS}
+    flags["threshold_range"] = bool(beyond_range(result["codes"], result["trims"]))
     return Training(
         weights        = tuple(result["weights"]),
         codes          = result["codes"],
