@@ -22,10 +22,6 @@ CODE_MAX    = 127
 DELAY_MAX   = 31          # delay-line code, 5 bits
 REFERENCE   = 20e-6       # bench reference current into the bias block
 
-# Every deck keeps ngspice's default solver. Under KLU the trim transients
-# stalled at ss with -40 C and at ff with 105 C and 1.71 V, with steps near
-# 0.18 ps (note 72).
-
 # Bias outputs of `bias` by block, and each block's bias pins in port order
 BIAS_PINS = {
     "ctle":       ["ir0", "gm0"],

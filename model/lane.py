@@ -34,6 +34,13 @@ MAX_STEP    = 20e-12      # transient time step limit
 TAP_DELAY   = pulses.TAP_SPACING  # tap spacing the delay code is trimmed to
 WORKERS     = 3           # ngspice runs at once inside one bench run
 
+# Run the transients on KLU with a larger gmin and a looser current tolerance:
+# KLU alone stalled at ss with -40 C, and with both it ran the lane and its
+# pulses at tt, ss, ff and both crossed corners 2.3 to 3.2 times faster than
+# the default solver, the summing node within 0.35 mV (design failures,
+# note 84). The noise analysis and operating points keep the default solver.
+TRANSIENT_OPTIONS = ".options klu gmin=1e-10 abstol=1e-9"
+
 # ----------------------------------------------------------------------------
 # Tap pulses
 # ----------------------------------------------------------------------------
@@ -62,7 +69,7 @@ def tap_pulse(corner, tap, delay_code, units=PULSE_UNITS, even_edge=None, codes=
         clocks, name = clock_lines(corner, even_edge), f"clocked{tap}_{units}"
     deck = netlist(corner, weights, codes, pulse_sources(events), clocks, delay_code,
                    demux=False)
-    deck += [f".tran {STEP} {stop} 0 {MAX_STEP}"]
+    deck += [TRANSIENT_OPTIONS, f".tran {STEP} {stop} 0 {MAX_STEP}"]
     time, (summing,) = spice.run(corner.folder, name, "\n".join(deck),
                                  ["v(sump)-v(sumn)"], saves=["v(sump)", "v(sumn)"])
     grid = np.arange(-PULSE_BEFORE, PULSE_AFTER, STEP)
@@ -276,12 +283,6 @@ WORD_JITTER = 0.05        # largest spacing error of its falls, of a period
 WORD_CLOCK_TO_Q = 1.0e-9  # s
 MODEL_FLOOR = 0.1e-3      # least lane sub-eye the model's error is taken against, volts
 
-# Run the transient on KLU with a larger gmin and a looser current tolerance:
-# KLU alone stalled at ss with -40 C, and the pair ran every corner and both
-# temperature ends 2.3 to 2.9 times faster than the default solver, with the
-# summing node within 0.35 mV (design failures, note 84).
-LANE_OPTIONS = "klu gmin=1e-10 abstol=1e-9"
-
 
 def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
     stop = LANE_START + len(symbols) * UI + LANE_TAIL
@@ -295,7 +296,7 @@ def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
                    clock_lines(corner, even_edge), delay_code)
     deck += [f"vreset rst 0 pwl(0 {corner.vdd} {release:.4e} {corner.vdd} "
              f"{release + edge:.4e} 0)",
-             f".options {LANE_OPTIONS}",
+             TRANSIENT_OPTIONS,
              f".tran {LANE_STEP} {stop:.5e} 0 {MAX_STEP}"]
     outputs = [f"v(out{k})" for k in range(28)]
     vectors = ["v(sump)-v(sumn)", "v(clk250)", "i(vsupply)"] + outputs
