@@ -248,7 +248,64 @@ pulses, and the pole, compression and CTLE figures of B6 are schematic.
      - The ``lane``, ``model``, ``bench`` and ``crossed`` targets draw the line first, and the README says what ``make lane`` prints and why it ends in make's error while rows are pending (design failures, note 75).
      - Run: ``make lane`` on a fresh clone of commit 9f6fcf7 with an empty HOME drew the line, ran the lane at tt to its figures in 20 minutes (0 errors in 136 symbols, sub-eye 29.3 mV) and ended in make's error on the two pending rows ``subeye_height`` and ``pulse_linearity``, as the README says.
 
-5. Project rows
+5. Findings of the margin work's review
+=======================================
+
+The margin work was reviewed once the lane carried PRBS7 at tt, ss and ff.
+The review reran CI on a clean clone of commit 5fde3d4, read the taps, the
+summing load and the delay cell again with the trained weights, ran the lane
+at the two crossed corners and at tt with both supply and temperature ends,
+timed each stage of the lane bench and fed the deck writers and measurements
+inputs that their tests did not name. The table keeps each finding with its
+fix and the test or run that must show it, marked run with the run named, or
+not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - C1
+     - The main tap rests on its rail while the side taps use at most 8 of their 31 codes, and the four side taps give 42 % of the summing node's noise power at tt.
+     - Serious
+     - Tap full scales that follow the cursors, the summing load raised on the capacitance freed, and a project row that holds the main weight at most at 26 of 31 (plan section 8).
+     - Not yet run. The rows ``subeye_height`` at ss and ``model_eye_width`` at tt stay in ``signoff/pending``.
+   * - C2
+     - The gain from the pads to the summing node spans about 3.5 times over 1.71 to 1.89 V and −40 to 105 °C, and the lane made 6 errors at ff with 105 °C and 4 at ss with −40 °C.
+     - Serious
+     - Find the cause with the block benches at the crossed points, mend it in the blocks, and add tt at 105 °C with 1.71 V and tt at −40 °C with 1.89 V to ``benches/crossed.toml``.
+     - Not yet run.
+   * - C3
+     - The lane is too expensive to design with. Its transient took 1943 to 2470 CPU s for 320 bits, its pre-stages more than 40 minutes of a busy machine, and CI 158 minutes against its 120.
+     - Serious
+     - The drawn line is simulated from Magic's extraction with its parallel fingers merged by m, 101 transistors for 958 (design failures, note 83). The lane's transient and the tap pulses run on KLU with gmin at 1e-10 and abstol at 1e-9 (note 84). The trim simulates the line and taps alone and probes on the delay's slope, the model bench leaves the noise analysis to the lane bench, no bench sets a time limit of its own, and the lane bench prints the CPU seconds of each stage (note 85).
+     - RUN_C3
+   * - C4
+     - Deck writers and measurements accepted seven bad inputs, from a slicer code of 200 to a comparison that left the last symbols of a record uncompared.
+     - Serious
+     - Each refuses with a clear error, and a threshold that the training puts beyond the DAC is the training flag ``threshold_range`` (note 86).
+     - Run in ``make test``: one pytest case on each of the seven inputs, in ``tests/test_lane.py``, ``tests/test_logic.py``, ``tests/test_pda.py`` and ``tests/test_measure.py``.
+   * - C5
+     - The row ``noise_rolloff`` asks for a fall of 40 dB by 20 GHz, which no single-pole summing node has.
+     - Minor
+     - ``summing_noise`` adds the noise above the band estimated on the density's slope, and ``noise_rolloff`` is retired as superseded by that row.
+     - Not yet run. ``noise_rolloff`` stays in ``signoff/pending``.
+   * - C6
+     - A stuck weight bit cannot be seen: with tap 1's bit 2 held at 0 the link came up with 0 errors and the model's 1e-6 eye fell from +3.40 to −6.18 mV.
+     - Minor
+     - None in this round. A tap self-test that sweeps each weight against the error slicer belongs to the modes that follow the specification.
+     - Not yet run.
+   * - C7
+     - ``model/lane.py`` held the deck writer, the bench's stages, the noise analysis and the plots in 1,012 lines.
+     - Minor
+     - The deck writer is ``model/deck.py``, the noise analysis ``model/noise.py`` and the plots ``model/plots.py``, and ``model/lane.py`` keeps the bench's stages and its entry.
+     - Run: the benches' entry is unchanged, and ``make test`` imports each module.
+
+6. Project rows
 ===============
 
 Twelve rows of the project's own configuration hold the fixes of R1, R3, L1,

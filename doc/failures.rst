@@ -888,3 +888,96 @@ still matches the schematic, while lvs failed. A merged netlist of the
 faulty line cannot be made, because signoff extract refuses a layout that
 does not match. The fault's build now removes the merged netlist, and pex
 then fails on the missing file.
+
+86. Seven inputs that the deck writers and measurements let through
+===================================================================
+
+Fed on a scratch copy, the lane's deck writer clipped a slicer code of 200
+or −300 to the DAC's ends and truncated 3.7 to 3, wrapped a delay code of 32
+to 0 and −1 to 31, and ignored a sixth tap weight and an unknown slicer
+name. The settling check read a pulse record's first sample alone, so a
+record that began at the zero crossing after a pre-cursor passed and its
+1e-6 budget lost that cursor. A sampling phase past the record gave a main
+cursor of 0 instead of an error. A word clock of 5 % duty let the demux
+reading take the previous word, which the latency search hid. The symbol
+comparison's length guard ignored the latency, so the last symbols of a
+record at that latency were never compared. Each now refuses with an error
+that names the value and its range. The pulse record must hold a settled UI
+before its first cursor, the phase must lie within the record, the word
+clock's high time must exceed the word register's clock-to-output bound of
+1 ns, and at the chosen latency every sent symbol after settling is
+compared. The logic forms each threshold from the level and the trim and
+clips it at the DAC's ends, so a code that lands on an end is no longer the
+threshold that the loop found, and the training now raises the flag
+``threshold_range`` there instead of handing the lane a clipped code. Each
+input has its own pytest case.
+
+84. The lane's transient cost six CPU seconds a bit
+===================================================
+
+In the CI run of commit 390f632 the lane's 92 ns transient took 1943, 1866
+and 2470 CPU s at tt, ss and ff for 320 bits, where a lean lane of its size
+costs about one a bit. Two causes were measured on scratch copies of the
+lane's own deck with fixed codes, cut to its first 10 ns on one thread.
+Magic's extraction gave the drawn line 958 transistors, one for every
+finger, and merged by m they are 101 (note 83), which took the tt deck from
+121 to 82 CPU s. The rest of the cost lies in loading the device models at
+about five Newton iterations a time point, two thirds of it in the demux's
+1,531 kit transistors, which run in 19 s of the 58 s with the demux left
+out. KLU factors faster than the default solver but stalled at ss with
+−40 °C (note 72). With gmin at 1e-10 beside it, and abstol at 1e-9, which
+spares Newton iterations on the demux's off devices' picoampere currents,
+it ran every corner. The next table gives the CPU time of those 10 ns
+decks, Magic's fingers on the default solver against the merged line with
+those options, and the largest difference of the summing node between the
+two after 4 ns, where the demux's reset has ended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 22
+
+   * - Corner
+     - Default, fingers
+     - Options, merged
+     - Summing node
+   * - tt
+     - 121 CPU s
+     - 42 CPU s
+     - 0.35 mV
+   * - ss
+     - 143 CPU s
+     - 62 CPU s
+     - 0.16 mV
+   * - ff
+     - 152 CPU s
+     - 63 CPU s
+     - 0.17 mV
+   * - ss, −40 °C
+     - 156 CPU s
+     - 55 CPU s
+     - 0.05 mV
+   * - ff, 105 °C, 1.71 V
+     - 141 CPU s
+     - 51 CPU s
+     - 0.08 mV
+
+Six more settings were tried on the tt deck and left out, each against the
+0.5 mV bound on the summing node. ngspice's device bypass ran it 1.5 times
+faster but moved the node by 2.5 mV, and with reltol at 3e-4 to hold it the
+time points rose from 765 to 1,265. A 40 ps step limit gave 1.3 mV, trtol
+at 10 gave 3.1 mV, abstol at 1e-7 gave 0.9 mV, chgtol at 1e-13 gave 3.8 mV,
+and gear integration was slower. Sources written as behavioural pwl()
+functions, which set no breakpoints, cut the time points by a fifth but
+moved the node by 1.2 mV for the photoreceiver and 3.3 mV for the clocks.
+
+The whole tt lane deck of the reference run (``signoff sim
+signoff/crest_delay.toml lane --corner tt`` on commit 5fde3d4), rerun with
+the merged line and the options, took 369 CPU s against the reference's 842,
+with the summing node within 0.35 mV of the reference over all 92 ns, the
+demux outputs within 5 mV and the mean supply current within 1 µA. The
+clocked tap pulses took 28 to 35 CPU s against 79 to 114 at tt, ss and both
+crossed corners, within 0.21 mV of the default solver at tt on a 26 mV
+pulse, and the stopped pulses 11 to 13 CPU s against 39 to 45. The trim's
+decks keep the default solver, where KLU saved a fifth and moved the tap
+delays by 0.6 ps. Other simulations shared the machine in every run of this
+note, so each pair was run side by side.
