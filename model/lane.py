@@ -122,7 +122,7 @@ def clocked_tap_pulses(corner, delay_code, even_edge, codes):
 # ----------------------------------------------------------------------------
 DELAY_HOLD  = 10          # symbols at each outer level of the trim pattern
 DELAY_CODES = 32
-TRIM_FIRST  = (8, 23)     # first two probes, about the codes of ss and ff
+TRIM_FIRST  = (8, 16)     # first two probes
 TRIM_ROUNDS = 6
 
 
@@ -155,6 +155,9 @@ def trim_delay_code(corner):
             means = pool.map(lambda code: float(np.mean(tap_delays(corner, code))), codes)
             delays.update(zip(codes, means))
 
+    # Keep the first probes low: at ss with -40 C code 23 delays the last tap
+    # so far that its falling edge pairs with the wrong one, and the bench
+    # stopped on the measure's refusal.
     measure_codes(TRIM_FIRST)
     for _ in range(TRIM_ROUNDS):
         codes = sorted(delays)
