@@ -981,3 +981,140 @@ pulse, and the stopped pulses 11 to 13 CPU s against 39 to 45. The trim's
 decks keep the default solver, where KLU saved a fifth and moved the tap
 delays by 0.6 ps. Other simulations shared the machine in every run of this
 note, so each pair was run side by side.
+
+85. Where the lane bench's time went
+====================================
+
+In the review's CI run of commit 5fde3d4 the lane bench at tt spent 47
+minutes of a busy machine before its transient, 15.8 of them in seven
+delay-trim probes of the whole lane with its slicers and clock buffers, and
+the bench gave no figure of where the time went. It now prints the CPU
+seconds of each stage, its own and its simulators' together, as
+``STAGE_cpu_s``, names each stage on stderr as the stage starts, and prints
+the transient's CPU seconds a bit. The trim simulates the channel, CTLE,
+line, taps and summing load alone, since the slicers and clocks behind the
+summing node do not move the tap delays (0.01 ps at tt and ff with 105 °C,
+0.25 ps at ss with −40 °C, on the same code). It probes codes 8 and 16 and
+then the codes at and beside the code interpolated on the delay's slope, 5
+probes in two rounds at tt, ss and ff against 7 in three. The model bench
+leaves the noise analysis to the lane bench, whose figure the noise rows
+read. The next table gives the stages of the reference run (``signoff sim
+signoff/crest_delay.toml lane --corner tt`` on commit 5fde3d4, wall time
+from its run folders, three ngspice runs at once in its pre-stages) and of
+the same run on commit 45ef467 (CPU seconds as the bench prints them).
+Other simulations shared the machine during both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Stage
+     - Commit 5fde3d4, wall
+     - Commit 45ef467, CPU
+   * - Delay trim
+     - 100 s
+     - 23.6 s
+   * - Stopped tap pulses
+     - 102 s
+     - 75.3 s
+   * - First training
+     - 19 s
+     - 13.7 s
+   * - Sampling instant
+     - 23 s
+     - 14.8 s
+   * - Clocked tap pulses
+     - 171 s
+     - 116.5 s
+   * - Training
+     - 20 s
+     - 13.7 s
+   * - Noise analysis
+     - 29 s
+     - 11.3 s
+   * - Transient
+     - 852 s (841.6 CPU s)
+     - 348.9 s
+   * - Whole bench
+     - 21.7 min, 1814 CPU s
+     - 8.3 min, 624 CPU s
+
+At ss and ff on commit 45ef467 the transient took 318.2 and 407.5 CPU s,
+0.99 and 1.27 s a bit, and the whole bench 8.0 and 9.6 minutes of wall time
+and 633 and 734 CPU s, the two running beside each other (``signoff sim`` at
+each corner).
+
+87. Four microvolts moved the first training's phase
+====================================================
+
+On commit 45ef467 the lane bench's figures before its transient moved
+further than its simulations did. The first training, the logic's run on
+the stopped-clock pulses, put its phase at 1555.0 ps at tt against 1549.1
+ps in the reference run of note 85, at 1612.3 against 1600.0 ps at ss and
+at 1520.0 against 1511.3 ps at ff (the reference's ss and ff from ``signoff
+sim signoff/crest_delay.toml model`` on commit 5fde3d4). The cause was found
+at tt on the reference run's own stopped-pulse decks. Rerun with the merged
+line alone, the five pulses lay within 4 µV of the reference, rerun with
+KLU alone within 0.26 mV, and the logic's first training on either set gave
+1555.0 ps, while on the reference's pulses the same code gave 1549.1 ps.
+The clocked pulses are recorded with the slicers clocked at that phase, and
+at the same clock edge and codes the reference solver and line and the new
+ones gave the same tap-1 and tap-0 pulses within 0.06 mV, against 1.5 mV
+between the two edges, because the slicers' kickback lies near the sampling
+instant. The training on the clocked pulses then moves with the phase. The
+next table sets the figures of the model and lane benches on commit 45ef467
+beside those of the reference, which are the CI run of commit 390f632's at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - First phase
+     - 1549.1 → 1555.0 ps
+     - 1600.0 → 1612.3 ps
+     - 1511.3 → 1520.0 ps
+   * - Trained weights
+     - unchanged
+     - tap 2 from 0 to 1
+     - unchanged
+   * - Main cursor
+     - 29.30 → 27.82 mV
+     - 24.67 → 24.67 mV
+     - 29.54 → 30.21 mV
+   * - Model eye height at 1e-6
+     - 3.18 → 2.85 mV
+     - 0.02 → 2.81 mV
+     - 9.42 → 10.53 mV
+   * - Model eye width at 1e-6
+     - −0.056 → −0.053 UI
+     - −0.189 → −0.147 UI
+     - −0.109 → −0.100 UI
+   * - Training gap
+     - 5.76 → 5.98 mV
+     - 4.46 → 1.49 mV
+     - 3.09 → 1.87 mV
+   * - Lane's worst sub-eye
+     - 43.73 → 43.63 mV
+     - 33.7 → 33.87 mV
+     - 49.2 → 49.07 mV
+   * - Model against lane
+     - 4.51 → 7.98 %
+     - 15.3 → 21.83 %
+     - 10.1 → 12.59 %
+
+The delay codes, tap delays, pulse linearity, noise at a decision, supply
+current, level ratio, errors and sub-eye widths stayed within the last
+printed digit or two. The compared symbols rose from 136 to 140 to 142,
+because every symbol after settling is now compared at the latency found
+(note 86). The row ``model_agreement`` missed at ss with 21.83 % against
+20 %, where tap 2 now trains to 1, so it stands in ``signoff/pending``; the
+model superposes pulses recorded at full weight, and at ss it already stood
+15.3 % above the lane with tap 2 at 0. The lane bench's figures after its
+first training thus depend on a phase decision that a 4 µV change of the
+pulses can flip, which no setting of the simulator can hold still; the
+training's phase search, not the simulation, sets that resolution.

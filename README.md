@@ -27,45 +27,49 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The first table gives the figures of the CI run of commit 390f632
-(`.ci/run` in a clean clone with an empty HOME on 8 cores, which other
-simulations shared for part of it). The delay line is simulated from
-its extracted layout (drawn by `layout/delay_line.py`, capacitances only),
-and every other block is its schematic with junction areas and estimated
-wire capacitors. The lane's transients run on ngspice's default solver. The
-transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
-channel and compares the 136 after the settling and latency window, with
-the weights, slicer codes and sampling phase that the logic found by
-training around the model at the same corner, with the main tap on tap 1.
-A run that short proves no error rate.
+The first table gives the figures of the lane and model benches from
+`signoff sim signoff/crest_delay.toml lane` at tt, ss and ff on commit
+45ef467, with other simulations beside them on 8 cores, and the figures of
+the block benches, the logic and the 2.4 GBd lane from the CI run of commit
+390f632 (`.ci/run` in a clean clone with an empty HOME), whose blocks have
+not changed since. The delay line is simulated from its extracted layout
+(drawn by `layout/delay_line.py`, capacitances only), with its parallel
+fingers merged by m, and every other block is its schematic with junction
+areas and estimated wire capacitors. The lane's transient and its tap pulses
+run on KLU with gmin at 1e-10 and abstol at 1e-9 (`doc/failures.rst`, note
+84). The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through
+the channel and compares every one after 24 symbols of settling at the
+latency found, with the weights, slicer codes and sampling phase that the
+logic found by training around the model at the same corner, with the main
+tap on tap 1. A run that short proves no error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, transistor lane | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | extracted line |
-| worst sub-eye height at the summing node | 43.7 mV | 33.7 mV | 49.2 mV | at least 36 mV (ss) | extracted line |
-| worst sub-eye width at the summing node | 0.41 UI | 0.38 UI | 0.47 UI | at least 0.30 UI (ss) | extracted line |
-| worst sub-eye at the sampling phase | 42.3 mV | 33.7 mV | 48.3 mV |  | extracted line |
-| level-mismatch ratio | 0.996 | 0.965 | 0.994 | at least 0.90 | extracted line |
+| PRBS7 symbol errors, transistor lane | 0 of 140 | 0 of 142 | 0 of 140 | 0 of at least 127 | extracted line |
+| worst sub-eye height at the summing node | 43.6 mV | 33.9 mV | 49.1 mV | at least 36 mV (ss) | extracted line |
+| worst sub-eye width at the summing node | 0.40 UI | 0.38 UI | 0.47 UI | at least 0.30 UI (ss) | extracted line |
+| worst sub-eye at the sampling phase | 42.6 mV | 33.3 mV | 48.3 mV |  | extracted line |
+| level-mismatch ratio | 0.995 | 0.968 | 0.993 | at least 0.90 | extracted line |
 | one-unit against three-unit pulse at tap 4 | 0.910 | 0.904 | 0.907 | at least 0.97 | extracted line |
-| delay code set by the training | 11 | 4 | 27 |  | extracted line |
-| trained weights, taps 0 to 4 | −8, 31, 0, 2, 0 | −8, 31, 0, 2, 2 | −6, 30, −2, 2, −1 |  | extracted line |
+| delay code set by the trim | 11 | 4 | 27 |  | extracted line |
+| trained weights, taps 0 to 4 | −8, 31, 0, 2, 0 | −8, 31, 1, 2, 2 | −6, 30, −2, 2, −1 |  | extracted line |
 | slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
 | noise at a decision, summing node 10 MHz to 20 GHz and one slicer | 1.64 mV | 1.63 mV | 1.61 mV | at most 2 mV | extracted line |
-| fall of the noise density from its peak to 20 GHz | 24.7 dB | 23.8 dB | 24.6 dB | at least 40 dB | extracted line |
+| fall of the noise density from its peak to 20 GHz | 24.7 dB | 24.0 dB | 24.6 dB | at least 40 dB | extracted line |
 | summing-node pole, lowest of −40, 25 and 105 °C | 1.75 GHz | 1.74 GHz | 1.55 GHz | at least 1.3 GHz | schematic |
 | tap compression at ±200 mV | 1.43 % | 1.16 % | 1.98 % | within ±2 % | schematic |
 | CTLE output peak on PRBS7 behind the channel | 151.8 mV | 185.9 mV | 131.7 mV | at most 200 mV | schematic |
-| supply current of the slice | 32.5 mA | 28.1 mA | 37.6 mA | 38.5 mA (budget, tt) | extracted line |
-| supply energy per bit | 14.63 pJ | 12.01 pJ | 17.78 pJ | at most 20 pJ (stretch, tt) | extracted line |
+| supply current of the slice | 32.5 mA | 28.1 mA | 37.7 mA | 38.5 mA (budget, tt) | extracted line |
+| supply energy per bit | 14.63 pJ | 12.01 pJ | 17.80 pJ | at most 20 pJ (stretch, tt) | extracted line |
 | PRBS7 symbol errors at 2.4 GBd | 4 of 136 | | | 0 (stretch, tt) | extracted line |
-| CPU time of the lane's transient | 1943 s | 1866 s | 2470 s | 7 minutes (budget) | extracted line |
+| CPU time of the lane's transient, 320 bits | 349 s | 318 s | 408 s | 640 s (budget) | extracted line |
 | shortest and longest tap delay, −40 and 105 °C | 362.2 to 381.1 ps | 359.6 to 387.3 ps | 370.2 to 379.5 ps | 355 to 395 ps | extracted line |
 | largest tap-to-tap spread, 10 mismatch samples | 19.2 ps |  |  | at most 25 ps | extracted line |
-| main cursor at the summing node | 29.3 mV | 24.7 mV | 29.5 mV | 45 mV (budget, tt) | model |
-| model eye height at an estimated 1e-6 | 3.18 mV | 0.02 mV | 9.42 mV | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.056 UI | −0.189 UI | −0.109 UI | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 4.5 % | 15.3 % | 10.1 % | at most 20 % | model and extracted line |
-| best weights within two codes less the trained ones, height at 1e-6 | 5.76 mV | 4.46 mV | 3.09 mV | at most 2 mV | model |
+| main cursor at the summing node | 27.8 mV | 24.7 mV | 30.2 mV | 45 mV (budget, tt) | model |
+| model eye height at an estimated 1e-6 | 2.85 mV | 2.81 mV | 10.53 mV | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.053 UI | −0.147 UI | −0.100 UI | at least 0.01 UI (tt) | model |
+| model against lane, worst sub-eye height | 8.0 % | 21.8 % | 12.6 % | at most 20 % | model and extracted line |
+| best weights within two codes less the trained ones, height at 1e-6 | 5.98 mV | 1.49 mV | 1.87 mV | at most 2 mV | model |
 | logic bench, failed checks in 9 cases | 0 | | | 0 | Icarus |
 | output bits unknown after reset | 0 | | | 0 | Icarus |
 | channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`, not rerun) |
@@ -120,58 +124,65 @@ reference within its current, its compression and the summing node's pole.
 
 The lane carries PRBS7 without error at tt, ss and ff on the extracted line.
 At 2.4 GBd the stretch bench, which gates nothing, made 4 errors in 136
-symbols with a worst sub-eye of 21.2 mV, where the CI run of commit 53e5405
-made none with 13.9 mV; the cause was not looked into. The taps lie within 355 to 395 ps at every corner and temperature, and the
-mismatch spread stays within 19.2 ps. The block rows under the margin, the
-summing node's pole, the tap's compression and the CTLE's peak, are met at
-every corner, the tap's compression with 1.98 % at ff against 2 %. The delay
-line now has 149 devices: one header under the filtered loads of all four
-cells replaces the eight bleeders, and the level loop's tap-4 pair stands
-for the dummy load (`doc/datasheet.rst`, section 8.1). Its cells run at 1.85
-times their current, widths and capacitors, 4.71 mA a cell at tt, which
-brings the line's noise at the summing node to 0.90 mVrms at tt. The
-slicers' input pairs run at half width and the summing load at 0.65 kΩ a
-side, which raised the main cursor from 24.3 to 29.3 mV a unit at tt. With
-these the lane's worst sub-eye rose from 38.7, 26.9 and 45.1 mV (CI run of
-commit 53e5405) to 43.7, 33.7 and 49.2 mV at tt, ss and ff, the model's eye
-at 1e-6 at tt opened in height to 3.18 mV (row `model_eye_height`, met), and
-the model now stands within 4.5, 15.3 and 10.1 % of the lane (row
-`model_agreement`, met). The slice draws 32.5, 28.1 and 37.6 mA at tt, ss
+symbols with a worst sub-eye of 21.2 mV in the CI run of commit 390f632,
+where the CI run of commit 53e5405 made none with 13.9 mV; the cause was not
+looked into. The taps lie within 355 to 395 ps at every corner and
+temperature, and the mismatch spread stays within 19.2 ps. The block rows
+under the margin, the summing node's pole, the tap's compression and the
+CTLE's peak, are met at every corner, the tap's compression with 1.98 % at
+ff against 2 %. The delay line has 149 devices: one header under the
+filtered loads of all four cells replaces the eight bleeders, and the level
+loop's tap-4 pair stands for the dummy load (`doc/datasheet.rst`, section
+8.1). Its cells run at 1.85 times their first current, widths and
+capacitors, 4.71 mA a cell at tt, which brings the line's noise at the
+summing node to 0.90 mVrms at tt. The lane's worst sub-eye is 43.6, 33.9
+and 49.1 mV at tt, ss and ff, the model's eye at 1e-6 at tt is 2.85 mV high
+(row `model_eye_height`, met), and the model stands within 8.0 and 12.6 %
+of the lane at tt and ff. The slice draws 32.5, 28.1 and 37.7 mA at tt, ss
 and ff, within the plan's 38.5 mA at tt.
 
-Several rows stay open. The lane's worst sub-eye at ss is 33.7 mV against
-36 mV, and the model's eye at 1e-6 is −0.056 UI wide at tt: on the same
-pulses it opens at 1.3 times the main cursor, which the taps' compression
-and pole do not allow within their current (`doc/attempts.rst`, sections 1
-and 6). The weights that the logic holds after training lie 5.76, 4.46 and
-3.09 mV below the best weights within two codes, against 2 mV, because its
-sign-sign zero forcing is not the widest eye (`doc/attempts.rst`, section 5).
-The delay cell misses its gain, level, compression and headroom rows, and
-the pulses at tap 4 stay near 0.91 against 0.97 (`doc/attempts.rst`,
-section 4). The noise density falls only 24 to 25 dB from its peak to
-20 GHz against the 40 dB of the row `noise_rolloff`, because past the
-summing pole it falls 20 dB a decade. Every unmet row, and every part of
-the specification not built yet, is listed with its reason in
+Several rows stay open. The lane's worst sub-eye at ss is 33.9 mV against
+36 mV, and the model's eye at 1e-6 is −0.053 UI wide at tt: on the pulses
+of the CI run of commit 390f632 it opened at 1.3 times the main cursor,
+which the taps' compression and pole do not allow within their current
+(`doc/attempts.rst`, sections 1 and 6). At ss the model stands 21.8 % from
+the lane against 20 % (row `model_agreement`), where the training now holds
+tap 2 at 1 rather than 0 (`doc/failures.rst`, note 87). The weights that
+the logic holds after training lie 5.98 mV below the best weights within
+two codes at tt, against 2 mV, because its sign-sign zero forcing is not
+the widest eye (`doc/attempts.rst`, section 5); at ss and ff the gap is
+1.49 and 1.87 mV. The delay cell misses its gain, level, compression and
+headroom rows, and the pulses at tap 4 stay near 0.91 against 0.97
+(`doc/attempts.rst`, section 4). The noise density falls only 24 to 25 dB
+from its peak to 20 GHz against the 40 dB of the row `noise_rolloff`,
+because past the summing pole it falls 20 dB a decade. Every unmet row, and
+every part of the specification not built yet, is listed with its reason in
 `signoff/pending`, which `.ci/run` prints.
 
-The larger cells nearly doubled the CPU time of the lane's transient, from
-1087 to 1943 s at tt, and the lane at ff ran 77 minutes of the CI run,
-whose whole took longer than the 30 minutes on 8 cores that the project
-aims for. That run ended SIGNOFF PASS for the drawn line and SIGNOFF FAIL
-for the slice, because the CTLE bench at tt and the cell bench at ff, with
-every core busy, ran past their time-outs of 20 and 5 minutes. The cell
-bench's ff figures in the second table come from `signoff sim
-signoff/crest_delay.toml delay_cell --corner ff` on the same tree, and the
-CTLE's tt peak from that run's log before it was stopped. Each bench's
-time-out is now at least twice its run in that CI run, and the cell
-bench's, stopped at 5 minutes there, is 20.
+The lane bench prints the CPU seconds of each of its stages and names each
+stage on stderr as it starts. Its transient took 349, 318 and 408 CPU s at
+tt, ss and ff for 320 bits, 1.1, 1.0 and 1.3 s a bit, against 1943, 1866 and
+2470 s in the CI run of commit 390f632, and the whole bench at tt 8.3 minutes
+and 624 CPU s against 21.7 minutes and 1814 CPU s on the reference commit
+5fde3d4, both with other simulations beside them. The drawn line is
+simulated from Magic's extraction with its 958 finger transistors merged by
+m into 101 (`layout/merge_fingers.py`, note 83), the transient and the tap
+pulses run on KLU with gmin at 1e-10 and abstol at 1e-9, which ran every
+corner and both crossed corners with the summing node within 0.35 mV of the
+default solver (note 84), and the delay trim simulates the line and taps
+alone in five probes (note 85). The figures after the first training moved
+by more than their simulations, because a 4 µV change of the stopped pulses
+moved the logic's first phase by 5.9 ps at tt (note 87). No bench sets a
+time limit of its own; each time-out names the run that set it, none above 100 minutes.
 
-The lane also ran at two crossed corners, ss with −40 °C and ff with 105 °C
-and 1.71 V, through `make crossed` on commit 041aa3a, outside CI. Both runs
-ended, but neither carried PRBS7 cleanly. At ss and −40 °C the lane made 1
-error in 136 symbols with a 0.63 pulse linearity, and at ff and 105 °C it
-made 70 errors with a main cursor of 6.4 mV, where the logic did not bring
-the link up (`doc/crossed_corners.rst`).
+The lane also ran at the two crossed corners, ss with −40 °C and ff with
+105 °C and 1.71 V, outside CI (`python3 model/crossed.py --bench lane` on
+commit b8db833, two lanes at once). Its transient took 393 CPU s at each,
+1.2 s a bit. At ss and −40 °C the lane made 2 errors in 142 symbols with a
+30.2 mV sub-eye and a 0.54 pulse linearity, and at ff and 105 °C none in 140
+with an 18.1 mV sub-eye and a main cursor of 10.7 mV a unit, with the main
+weight at 31. `doc/crossed_corners.rst` still holds the block benches and the
+lane of the run on commit 041aa3a.
 
 Each configuration was also run with `signoff run --release` on earlier
 commits, with KLU on the lane's transients. The slice,
@@ -221,15 +232,16 @@ environment in `.venv` first.
 
 `make lane` prints one summary line of the lane's figures, then a line for
 each row that reads the lane bench, saying whether the row is met and by what
-figure. On a fresh clone of commit 9f6fcf7 with an empty HOME and an idle
-8-core machine it took 20 minutes, the Python environment and the drawn line
-included, of which the lane's 92 ns transient on ngspice's default solver
-took 785 CPU s, about 13 minutes. The
-command ends in make's error whenever a row misses. In the CI run of commit
-53e5405 two rows that read the lane bench, `pulse_linearity` and
-`training_gap`, missed at the typical corner, and both stand in
-`signoff/pending` with their reasons. Only `signoff run` reads that list, so
-the error of `make lane` then says no more than that those rows are still open.
+figure. The bench writes a line as each of its stages starts, and the CPU
+seconds of each stage, into `build/signoff/crest_delay.sim.lane/spec/lane/tt/command.log`
+while it runs. On commit 45ef467, with the drawn line already built and
+other simulations beside it on 8 cores, the bench took 8.3 minutes, of which
+the lane's 92 ns transient took 349 CPU s. The command ends in make's error
+whenever a row misses. Three rows that read the lane bench,
+`pulse_linearity`, `training_gap` and `noise_rolloff`, miss at the typical
+corner, and they stand in `signoff/pending` with their reasons. Only
+`signoff run` reads that list, so the error of `make lane` then says no more
+than that those rows are still open.
 
 The table lists the other targets.
 
@@ -243,7 +255,7 @@ The table lists the other targets.
 | `make sizing` | prints the gm/ID and all-pass delay tables |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make crossed JOBS=4` | block benches at four crossed corners and the lane at two, into `doc/crossed_corners.rst` (outside CI) |
-| `make layout` | draws the delay line into `build/layout/delay_line.gds` with gdstk |
+| `make layout` | draws the delay line into `build/layout/delay_line.gds` with gdstk, extracts it with `signoff extract` and merges its parallel fingers into `build/layout/delay_line.spice` |
 | `make layout-png` | the layout, then `doc/layout.png` from it with KLayout |
 
 Continuous integration runs `.ci/run`, which installs what it uses, runs
@@ -252,7 +264,7 @@ Continuous integration runs `.ci/run`, which installs what it uses, runs
 lane and `delay_line.toml` for the drawn line. The two runs start together and
 each log is printed whole when its run ends. Each bench's time-out in the
 configurations is at least twice its time in a whole CI run, and its comment
-names the run that set it.
+names the run that set it, none above 100 minutes.
 
 ## 4 Repository
 
@@ -262,11 +274,11 @@ The folders are laid out as the table shows.
 |---|---|
 | `spice/` | one hand-written subcircuit a block |
 | `benches/` | plain ngspice decks, one a block, and the generated channel |
-| `model/` | channel, pulses, peak-distortion analysis, LMS, sizing tables, measurements and `lane.py` |
+| `model/` | channel, pulses, peak-distortion analysis, LMS, sizing tables, measurements, the lane's deck writer `deck.py`, its noise analysis `noise.py`, its plots `plots.py` and the bench's stages `lane.py` |
 | `rtl/` | the logic in SystemVerilog |
 | `tb/` | cocotb bench around the model, Icarus reset test and the training entry |
 | `flow/` | OpenROAD configuration and script of the logic |
-| `layout/` | the gdstk script of the drawn delay line and its plot |
+| `layout/` | the gdstk script of the drawn delay line, the finger merge of its extraction and its plot |
 | `signoff/` | configuration, the copy of the locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, rows unmet and plots |
