@@ -499,8 +499,9 @@ the photoreceiver to the slicer. The channel's figures come from the channel
 model (``model/channel.py``, shown in ``doc/channel_loss.png``) on commit
 d150023. Every other figure comes from the CI run of commit 390f632, from the
 block benches on their schematics and from the lane and model benches with
-the delay line extracted and the main tap on tap 1, as in the project
-README's results table.
+the delay line extracted and the main tap on tap 1. The lane and model
+benches of commit 45ef467, whose figures the project README gives, differ
+from them as the design failures' note 87 sets out.
 
 .. list-table::
    :header-rows: 1
@@ -670,7 +671,7 @@ MAIN_TAP.
 6. Noise
 ========
 
-The lane bench and the model bench run ``.noise`` on their own lane deck
+The lane bench runs ``.noise`` on its own lane deck
 after training, from the photoreceiver source to the summing node,
 v(sump, sumn), over 10 MHz to 20 GHz, the band that the slicers sample. The
 deck is the lane's, with the channel, pads, termination, CTLE, extracted
@@ -1115,14 +1116,17 @@ load by the larger tap-4 pair of the loop.
 9. Results
 ==========
 
-The lane's results at tt, ss and ff are given in the following table. They are
-the figures of the CI run of commit 390f632 (``.ci/run`` in a clean clone,
-which runs ``signoff run`` on each configuration), with the main tap on tap 1. The delay line is
-simulated from its extracted layout, with capacitances only, and every other
-block from its schematic with junction areas and estimated wire capacitors.
-The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
-channel and compares the 136 after the settling and latency window, so it
-proves no error rate. Where a row has one figure, it is the worst over the
+The lane's results at tt, ss and ff are given in the following table, with
+the main tap on tap 1. The figures of the lane and model benches are those of
+``signoff sim signoff/crest_delay.toml lane`` at each corner on commit
+45ef467, and the others those of the CI run of commit 390f632 (``.ci/run`` in
+a clean clone, which runs ``signoff run`` on each configuration), whose
+blocks have not changed since. The delay line is simulated from its
+extracted layout, with capacitances only and its parallel fingers merged by
+m, and every other block from its schematic with junction areas and
+estimated wire capacitors. The transistor lane sends 160 Gray-coded PRBS7
+symbols at 2 GBd through the channel and compares every one after 24
+symbols of settling at the latency found, so it proves no error rate. Where a row has one figure, it is the worst over the
 corners that its bench runs.
 
 .. list-table::
@@ -1136,33 +1140,33 @@ corners that its bench runs.
      - Limit
      - Source
    * - PRBS7 symbol errors, transistor lane
-     - 0 of 136
-     - 0 of 136
-     - 0 of 136
+     - 0 of 140
+     - 0 of 142
+     - 0 of 140
      - 0 of at least 127
      - Extracted line
    * - Worst sub-eye height at the summing node
-     - 43.7 mV
-     - 33.7 mV
-     - 49.2 mV
+     - 43.6 mV
+     - 33.9 mV
+     - 49.1 mV
      - at least 36 mV (ss)
      - Extracted line
    * - Worst sub-eye width at the summing node
-     - 0.41 UI
+     - 0.40 UI
      - 0.38 UI
      - 0.47 UI
      - at least 0.30 UI (ss)
      - Extracted line
    * - Worst sub-eye at the sampling phase
-     - 42.3 mV
-     - 33.7 mV
+     - 42.6 mV
+     - 33.3 mV
      - 48.3 mV
      -
      - Extracted line
    * - Level-mismatch ratio
-     - 0.996
-     - 0.965
-     - 0.994
+     - 0.995
+     - 0.968
+     - 0.993
      - at least 0.90
      - Extracted line
    * - Shortest and longest tap delay, −40 and 105 °C
@@ -1186,7 +1190,7 @@ corners that its bench runs.
    * - Supply energy per bit
      - 14.63 pJ
      - 12.01 pJ
-     - 17.78 pJ
+     - 17.80 pJ
      - at most 20 pJ (stretch, tt)
      - Extracted line
    * - PRBS7 symbol errors at 2.4 GBd
@@ -1202,33 +1206,33 @@ corners that its bench runs.
      - at least 0.97
      - Extracted line
    * - Main cursor at the summing node
-     - 29.3 mV
+     - 27.8 mV
      - 24.7 mV
-     - 29.5 mV
+     - 30.2 mV
      - 45 mV (budget, tt)
      - Model
    * - Model eye height at an estimated 1e-6
-     - 3.18 mV
-     - 0.02 mV
-     - 9.42 mV
+     - 2.85 mV
+     - 2.81 mV
+     - 10.53 mV
      - at least 1 mV (tt)
      - Model
    * - Model eye width at an estimated 1e-6
-     - −0.056 UI
-     - −0.189 UI
-     - −0.109 UI
+     - −0.053 UI
+     - −0.147 UI
+     - −0.100 UI
      - at least 0.01 UI (tt)
      - Model
    * - Model against lane, worst sub-eye height
-     - 4.5 %
-     - 15.3 %
-     - 10.1 %
+     - 8.0 %
+     - 21.8 %
+     - 12.6 %
      - at most 20 %
      - Model and extracted line
    * - Best weights within two codes less the trained ones, height at 1e-6
-     - 5.76 mV
-     - 4.46 mV
-     - 3.09 mV
+     - 5.98 mV
+     - 1.49 mV
+     - 1.87 mV
      - at most 2 mV
      - Model
    * - Noise at a decision, summing node 10 MHz to 20 GHz and one slicer
@@ -1239,7 +1243,7 @@ corners that its bench runs.
      - Extracted line
    * - Fall of the noise density from its peak to 20 GHz
      - 24.7 dB
-     - 23.8 dB
+     - 24.0 dB
      - 24.6 dB
      - at least 40 dB
      - Extracted line
@@ -1313,16 +1317,19 @@ corners that its bench runs.
 The model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
 summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV. The
 lane carries PRBS7 without error at tt, ss and ff on the extracted line, and
-the stretch bench at 2.4 GBd made 4 errors in 136 symbols at tt, which were
-not looked into. The drawn line has 149 devices and holds its taps within
+the stretch bench at 2.4 GBd made 4 errors in 136 symbols at tt in the CI
+run of commit 390f632, which were not looked into. The drawn line has 149 devices and holds its taps within
 355 to 395 ps at every corner and temperature, with a mismatch spread within
-19.2 ps. The model's eye at 1e-6 at tt is 3.18 mV high, and the model stands
-within 15.3 % of the lane at every corner. Several rows of the specification
-are still unmet. The worst sub-eye at ss is 33.7 mV against 36 mV, and the
-model's eye at 1e-6 at tt is −0.056 UI wide, because the main cursor of
-29.3 mV a unit falls short of the 38 mV at which the width opens on the same
-pulses (``doc/attempts.rst``, sections 1 and 6). The logic's trained weights
-lie 5.76 mV below the best within two codes at tt (``doc/attempts.rst``,
+19.2 ps. The model's eye at 1e-6 at tt is 2.85 mV high, and the model stands
+within 8.0 and 12.6 % of the lane at tt and ff and 21.8 % from it at ss,
+where the training holds tap 2 at 1 after a 4 µV change of its pulses moved
+its first phase (``doc/failures.rst``, note 87). Several rows of the
+specification are still unmet. The worst sub-eye at ss is 33.9 mV against
+36 mV, and the model's eye at 1e-6 at tt is −0.053 UI wide, because the main
+cursor of 27.8 mV a unit falls short of the 38 mV at which the width opened
+on the pulses of the CI run of commit 390f632 (``doc/attempts.rst``,
+sections 1 and 6). The logic's trained weights lie 5.98 mV below the best
+within two codes at tt (``doc/attempts.rst``,
 section 5). The delay cell misses its gain, level, compression and headroom
 rows, and the tap-4 pulse linearity misses 0.97 (``doc/attempts.rst``,
 section 4). The noise density falls 24 to 25 dB to 20 GHz against 40 dB
