@@ -1118,3 +1118,23 @@ model superposes pulses recorded at full weight, and at ss it already stood
 first training thus depend on a phase decision that a 4 µV change of the
 pulses can flip, which no setting of the simulator can hold still; the
 training's phase search, not the simulation, sets that resolution.
+
+88. Merged fingers drew one finger's mismatch
+=============================================
+
+The CI run of commit 808c0bc, the first with the drawn line merged by m,
+ended SIGNOFF FAIL on ``tap_spread``: 36.3 ps at tt in mismatch sample 7
+against 25 ps, where Magic's fingers had given 19.2 ps at worst. The kit
+draws each transistor's threshold mismatch once, divided by the square
+root of w·l·mult, and knows nothing of ngspice's m, so six fingers merged
+as one device with m=6 drew the mismatch of one finger for all six. The
+merged devices now carry mult beside m, which scales the draw to the
+group's whole area and leaves the nominal device as it was, and signoff's
+extraction check accepts the netlist. The delay bench at tt then gave a
+spread of 4.2 to 15.4 ps over its ten samples, and taps within 362.2 to
+381.2 ps at −40 and 105 °C (``signoff sim signoff/crest_delay.toml delay
+--corner tt`` on the commit that adds mult). The samples are other draws
+than the fingers' own, so the worst spread is not the same figure. The
+schematics of the CTLE, the tap and the line's common part give some
+devices m alone, which over-states their mismatch in a mismatch run; no
+row draws mismatch on them yet.

@@ -84,7 +84,7 @@ class Transistor:
 
 
 def merged(fingers):
-    """One card for a group of parallel fingers, with m and mean junctions."""
+    """One card for a group of parallel fingers, with m, mult and mean junctions."""
     first = fingers[0]
     if len(fingers) == 1:
         return first.card
@@ -98,7 +98,11 @@ def merged(fingers):
               for key, value in first.values.items()}
     words = [first.name, first.drain, first.gate, first.source, first.bulk, first.model]
     words += [f"{key}={value}" for key, value in values.items()]
-    return " ".join(words + [f"m={len(fingers)}"])
+    # Give the kit's mult as well as m: m multiplies the device, and the kit
+    # scales each device's mismatch by 1/sqrt(w*l*mult) and knows no m, so
+    # with m alone the merged fingers drew one finger's mismatch together.
+    count = len(fingers)
+    return " ".join(words + [f"m={count}", f"mult={count}"])
 
 
 # ----------------------------------------------------------------------------

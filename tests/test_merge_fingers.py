@@ -70,8 +70,9 @@ def test_parallel_fingers_become_one_device_with_m(merged):
     _, text = merged
     found = transistors(text)
     assert sorted(found) == ["X0", "X3", "X4", "X6", "X8"]
-    counts = {name: card.split()[-1] for name, card in found.items()}
-    assert counts == {"X0": "m=3", "X3": "l=0.15", "X4": "m=2", "X6": "m=2", "X8": "l=0.5"}
+    counts = {name: " ".join(card.split()[-2:]) for name, card in found.items()}
+    assert counts == {"X0": "m=3 mult=3", "X3": "w=2 l=0.15", "X4": "m=2 mult=2",
+                      "X6": "m=2 mult=2", "X8": "w=2 l=0.5"}
 
 
 def test_turned_fingers_are_oriented_before_the_mean(merged):
