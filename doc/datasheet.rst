@@ -1121,7 +1121,9 @@ the main tap on tap 1. The figures of the lane and model benches are those of
 ``signoff sim signoff/crest_delay.toml lane`` at each corner on commit
 45ef467, and the others those of the CI run of commit 390f632 (``.ci/run`` in
 a clean clone, which runs ``signoff run`` on each configuration), whose
-blocks have not changed since. The delay line is simulated from its
+blocks have not changed since, but for the taps' mismatch spread, which
+comes from ``signoff sim signoff/crest_delay.toml delay --corner tt`` on
+commit 7724202. The delay line is simulated from its
 extracted layout, with capacitances only and its parallel fingers merged by
 m, and every other block from its schematic with junction areas and
 estimated wire capacitors. The transistor lane sends 160 Gray-coded PRBS7
@@ -1176,7 +1178,7 @@ corners that its bench runs.
      - 355 to 395 ps
      - Extracted line
    * - Tap-to-tap spread, 10 mismatch samples
-     - 19.2 ps at worst
+     - 15.4 ps at worst
      -
      -
      - at most 25 ps
@@ -1320,7 +1322,7 @@ lane carries PRBS7 without error at tt, ss and ff on the extracted line, and
 the stretch bench at 2.4 GBd made 4 errors in 136 symbols at tt in the CI
 run of commit 390f632, which were not looked into. The drawn line has 149 devices and holds its taps within
 355 to 395 ps at every corner and temperature, with a mismatch spread within
-19.2 ps. The model's eye at 1e-6 at tt is 2.85 mV high, and the model stands
+15.4 ps. The model's eye at 1e-6 at tt is 2.85 mV high, and the model stands
 within 8.0 and 12.6 % of the lane at tt and ff and 21.8 % from it at ss,
 where the training holds tap 2 at 1 after a 4 µV change of its pulses moved
 its first phase (``doc/failures.rst``, note 87). Several rows of the

@@ -32,7 +32,8 @@ The first table gives the figures of the lane and model benches from
 45ef467, with other simulations beside them on 8 cores, and the figures of
 the block benches, the logic and the 2.4 GBd lane from the CI run of commit
 390f632 (`.ci/run` in a clean clone with an empty HOME), whose blocks have
-not changed since. The delay line is simulated from its extracted layout
+not changed since, but for the taps' mismatch spread, which comes from
+`signoff sim signoff/crest_delay.toml delay --corner tt` on commit 7724202. The delay line is simulated from its extracted layout
 (drawn by `layout/delay_line.py`, capacitances only), with its parallel
 fingers merged by m, and every other block is its schematic with junction
 areas and estimated wire capacitors. The lane's transient and its tap pulses
@@ -64,7 +65,7 @@ tap on tap 1. A run that short proves no error rate.
 | PRBS7 symbol errors at 2.4 GBd | 4 of 136 | | | 0 (stretch, tt) | extracted line |
 | CPU time of the lane's transient, 320 bits | 349 s | 318 s | 408 s | 640 s (budget) | extracted line |
 | shortest and longest tap delay, −40 and 105 °C | 362.2 to 381.1 ps | 359.6 to 387.3 ps | 370.2 to 379.5 ps | 355 to 395 ps | extracted line |
-| largest tap-to-tap spread, 10 mismatch samples | 19.2 ps |  |  | at most 25 ps | extracted line |
+| largest tap-to-tap spread, 10 mismatch samples | 15.4 ps |  |  | at most 25 ps | extracted line |
 | main cursor at the summing node | 27.8 mV | 24.7 mV | 30.2 mV | 45 mV (budget, tt) | model |
 | model eye height at an estimated 1e-6 | 2.85 mV | 2.81 mV | 10.53 mV | at least 1 mV (tt) | model |
 | model eye width at an estimated 1e-6 | −0.053 UI | −0.147 UI | −0.100 UI | at least 0.01 UI (tt) | model |
@@ -127,7 +128,7 @@ At 2.4 GBd the stretch bench, which gates nothing, made 4 errors in 136
 symbols with a worst sub-eye of 21.2 mV in the CI run of commit 390f632,
 where the CI run of commit 53e5405 made none with 13.9 mV; the cause was not
 looked into. The taps lie within 355 to 395 ps at every corner and
-temperature, and the mismatch spread stays within 19.2 ps. The block rows
+temperature, and the mismatch spread stays within 15.4 ps. The block rows
 under the margin, the summing node's pole, the tap's compression and the
 CTLE's peak, are met at every corner, the tap's compression with 1.98 % at
 ff against 2 %. The delay line has 149 devices: one header under the
@@ -173,7 +174,15 @@ default solver (note 84), and the delay trim simulates the line and taps
 alone in five probes (note 85). The figures after the first training moved
 by more than their simulations, because a 4 µV change of the stopped pulses
 moved the logic's first phase by 5.9 ps at tt (note 87). No bench sets a
-time limit of its own; each time-out names the run that set it, none above 100 minutes.
+time limit of its own; each time-out names the run that set it. The CI run
+of commit 808c0bc, a clean clone with an empty HOME on 8 cores with two
+other simulations beside it, took 30.9 minutes, its longest runs the flow at
+16.4 minutes and the lane at ff at 15.4, with the transient at 354, 342 and
+452 CPU s at tt, ss and ff. It ended SIGNOFF FAIL on the row `tap_spread`,
+36.3 ps in one mismatch sample, because the merged fingers drew the mismatch
+of one finger for the whole group; the merged devices now carry the kit's
+mult beside m (note 88), and the delay bench at tt then gave 15.4 ps at
+worst.
 
 The lane also ran at the two crossed corners, ss with −40 °C and ff with
 105 °C and 1.71 V, outside CI (`python3 model/crossed.py --bench lane` on
