@@ -541,7 +541,7 @@ from them as the design failures' note 87 sets out.
      - 43.7 mV high and 0.41 UI wide
      - Extracted line, bench ``lane``
    * - Noise at a decision
-     - 1.64 mVrms, the summing node from 10 MHz to 20 GHz and one slicer's input noise (section 6)
+     - 1.64 mVrms, the summing node from 10 MHz to 20 GHz and one slicer's input noise, 1.67 mVrms with the summing node's estimate above 20 GHz (section 6)
      - Extracted line, bench ``lane``
    * - Slicer
      - Offset of 9.5 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.73 to 1.78 mV, decision time at most 286 ps with 1 mV of overdrive, kickback at most 3.3 mV, over 20 mismatch samples
@@ -692,11 +692,13 @@ noise is integrated up to the integrate-and-dump bandwidth 1/(2·T), where T
 is the integration time, measured on a transient of the same slicer from
 the clock's mid-rise until the integration nodes have fallen by the latch
 nfets' threshold. The row ``summing_noise`` reads the root sum of squares of
-the two.
+the two and of the summing node's noise above 20 GHz, estimated on the
+density's slope, so that it judges the whole noise at a decision.
 
 The following table gives the figures of the lane bench at each corner, in
-the CI run of commit 390f632, with the line extracted and the other blocks
-on their schematics.
+the CI run of commit 808c0bc, with the line extracted and the other blocks
+on their schematics. The noise at a decision is the root sum of squares of
+that run's figures, which the lane bench now prints as ``summing_noise``.
 
 .. list-table::
    :header-rows: 1
@@ -709,7 +711,7 @@ on their schematics.
      - Limit
    * - Summing node, 10 MHz to 20 GHz (mVrms)
      - 1.46
-     - 1.40
+     - 1.39
      - 1.43
      -
    * - Slicer's input noise (mVrms)
@@ -723,13 +725,13 @@ on their schematics.
      - 15.2
      -
    * - Noise at a decision, row ``summing_noise`` (mVrms)
+     - 1.67
+     - 1.66
      - 1.64
-     - 1.63
-     - 1.61
      - at most 2
    * - Density at its peak, 10 MHz (nV/√Hz)
      - 36.3
-     - 33.1
+     - 33.7
      - 33.8
      -
    * - Density at 20 GHz (nV/√Hz)
@@ -737,11 +739,11 @@ on their schematics.
      - 2.13
      - 1.98
      -
-   * - Fall from the peak to 20 GHz, row ``noise_rolloff`` (dB)
+   * - Fall from the peak to 20 GHz (dB)
      - 24.7
-     - 23.8
+     - 24.0
      - 24.6
-     - at least 40
+     -
    * - Summing node above 20 GHz, estimated (mVrms)
      - 0.31
      - 0.33
@@ -750,11 +752,13 @@ on their schematics.
 
 The density peaks at the band's low end, where flicker noise leads, and past
 the summing node's pole, near 1.9 GHz at tt, it falls only 20 dB a decade, so it
-ends 24 to 25 dB below its peak at 20 GHz against the 40 dB that the row
-``noise_rolloff`` asks, and the row stands in ``signoff/pending``. The bench
-therefore estimates the noise above 20 GHz on the density's slope from 10 to
-20 GHz and prints it. It is 4.0 to 5.4 % of the summing node's noise power,
-which would raise the noise at a decision by about 0.03 mVrms.
+ends 24 to 25 dB below its peak at 20 GHz, where no single-pole node falls
+40 dB. The bench therefore estimates the noise above 20 GHz on the density's
+slope from 10 to 20 GHz and adds it to the noise at a decision. It is 4.0 to
+5.4 % of the summing node's noise power and raises the noise at a decision
+by 0.025 to 0.032 mVrms. The project row ``noise_rolloff``, which asked for
+the 40 dB fall, is retired, superseded by that stricter ``summing_noise``
+(design review, C5).
 
 The contributions are summed by block from the per-device integrated noise
 that ngspice keeps in the noise2 plot of the same runs. On the extracted line
@@ -1237,17 +1241,17 @@ corners that its bench runs.
      - 1.87 mV
      - at most 2 mV
      - Model
-   * - Noise at a decision, summing node 10 MHz to 20 GHz and one slicer
+   * - Noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer
+     - 1.67 mVrms
+     - 1.66 mVrms
      - 1.64 mVrms
-     - 1.63 mVrms
-     - 1.61 mVrms
      - at most 2 mVrms
      - Extracted line
    * - Fall of the noise density from its peak to 20 GHz
      - 24.7 dB
      - 24.0 dB
      - 24.6 dB
-     - at least 40 dB
+     -
      - Extracted line
    * - Delay-cell gain from DC to 1.2 GHz, −40 and 105 °C
      - −5.54 to 1.28 dB

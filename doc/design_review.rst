@@ -293,7 +293,7 @@ not yet run.
      - The row ``noise_rolloff`` asks for a fall of 40 dB by 20 GHz, which no single-pole summing node has.
      - Minor
      - ``summing_noise`` adds the noise above the band estimated on the density's slope, and ``noise_rolloff`` is retired as superseded by that row.
-     - Not yet run. ``noise_rolloff`` stays in ``signoff/pending``.
+     - The row ``noise_rolloff`` is retired, superseded by the stricter ``summing_noise``. Run in the CI run of commit 808c0bc, whose in-band noise, noise above the band and slicer noise give 1.67, 1.66 and 1.64 mVrms at tt, ss and ff in root sum of squares against 2 mVrms; the lane bench prints that sum as ``summing_noise`` from the commit that retires the row on.
    * - C6
      - A stuck weight bit cannot be seen: with tap 1's bit 2 held at 0 the link came up with 0 errors and the model's 1e-6 eye fell from +3.40 to −6.18 mV.
      - Minor
@@ -308,10 +308,10 @@ not yet run.
 6. Project rows
 ===============
 
-Twelve rows of the project's own configuration hold the fixes of R1, R3, L1,
-L2, L4, B3, B6, B7 and the second review's first case at every corner. Five
-read the ``delay_cell`` bench, which measures at the corner's temperature and
-at both ends of the range, and four read the lane bench, which measures the
+Eleven rows of the project's own configuration hold the fixes of R1, R3, L1,
+L2, L4, B3, B6, B7, C5 and the second review's first case at every corner.
+Five read the ``delay_cell`` bench, which measures at the corner's
+temperature and at both ends of the range, and three read the lane bench, which measures the
 tap pulses, trains and runs the noise analysis before it runs the lane. The
 other three read the summing-load, tap and CTLE benches. The table lists
 them.
@@ -365,10 +365,6 @@ them.
      - at most 2 mV
      - B3
    * - ``summing_noise``
-     - noise at a decision, the summing node from 10 MHz to 20 GHz and one slicer's input noise, at the trained weights and delay code
+     - noise at a decision, the summing node from 10 MHz to 20 GHz, its noise above 20 GHz estimated on the density's slope and one slicer's input noise, at the trained weights and delay code
      - at most 2 mVrms
-     - B7
-   * - ``noise_rolloff``
-     - fall of the summing node's noise density from its peak to 20 GHz
-     - at least 40 dB
-     - B7
+     - B7, C5

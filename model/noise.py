@@ -308,7 +308,11 @@ def noise_figures(corner, training, delay_code):
     print(f"slicer_integration_ps = {integration * 1e12:.2f}")
     print(f"slicer_bandwidth_ghz = {1 / (2 * integration) / 1e9:.2f}")
     print(f"slicer_noise_mvrms = {slicer * 1e3:.4f}")
-    print(f"summing_noise_mvrms = {np.hypot(total, slicer) * 1e3:.4f}")
+    # The band's end leaves the summing node's noise above 20 GHz out, and a
+    # single pole lets it fall only 20 dB a decade, so the decision's noise
+    # takes the slope's estimate of it as well.
+    print(f"summing_noise_in_band_mvrms = {np.hypot(total, slicer) * 1e3:.4f}")
+    print(f"summing_noise_mvrms = {np.sqrt(total ** 2 + tail ** 2 + slicer ** 2) * 1e3:.4f}")
 
     if abs(balance) > NOISE_BALANCE:
         raise RuntimeError(f"the noise groups add up to {balance * 100:+.2f} % of the total "

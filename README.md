@@ -55,8 +55,8 @@ tap on tap 1. A run that short proves no error rate.
 | delay code set by the trim | 11 | 4 | 27 |  | extracted line |
 | trained weights, taps 0 to 4 | −8, 31, 0, 2, 0 | −8, 31, 1, 2, 2 | −6, 30, −2, 2, −1 |  | extracted line |
 | slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
-| noise at a decision, summing node 10 MHz to 20 GHz and one slicer | 1.64 mV | 1.63 mV | 1.61 mV | at most 2 mV | extracted line |
-| fall of the noise density from its peak to 20 GHz | 24.7 dB | 24.0 dB | 24.6 dB | at least 40 dB | extracted line |
+| noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer | 1.67 mV | 1.66 mV | 1.64 mV | at most 2 mV | extracted line |
+| fall of the noise density from its peak to 20 GHz | 24.7 dB | 24.0 dB | 24.6 dB |  | extracted line |
 | summing-node pole, lowest of −40, 25 and 105 °C | 1.75 GHz | 1.74 GHz | 1.55 GHz | at least 1.3 GHz | schematic |
 | tap compression at ±200 mV | 1.43 % | 1.16 % | 1.98 % | within ±2 % | schematic |
 | CTLE output peak on PRBS7 behind the channel | 151.8 mV | 185.9 mV | 131.7 mV | at most 200 mV | schematic |
@@ -117,8 +117,9 @@ the release run of commit 8b780c2 (`signoff run signoff/delay_line.toml
 The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
 rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
 estimate. The lane bench measures the noise at a decision itself, the
-summing node from 10 MHz to 20 GHz at the trained weights with one slicer's
-input noise added, and finds 1.61 to 1.64 mVrms (`doc/datasheet.rst`,
+summing node from 10 MHz to 20 GHz at the trained weights, its noise above
+20 GHz estimated on the density's slope and one slicer's input noise, and
+finds 1.64 to 1.67 mVrms in the CI run of commit 808c0bc (`doc/datasheet.rst`,
 section 6). At every corner the logic's main weight rests at or near its
 full scale of 31, because the tap's full-weight gain cannot reach the level
 reference within its current, its compression and the summing node's pole.
@@ -155,8 +156,10 @@ the widest eye (`doc/attempts.rst`, section 5); at ss and ff the gap is
 1.49 and 1.87 mV. The delay cell misses its gain, level, compression and
 headroom rows, and the pulses at tap 4 stay near 0.91 against 0.97
 (`doc/attempts.rst`, section 4). The noise density falls only 24 to 25 dB
-from its peak to 20 GHz against the 40 dB of the row `noise_rolloff`,
-because past the summing pole it falls 20 dB a decade. Every unmet row, and
+from its peak to 20 GHz, because past the summing pole it falls 20 dB a
+decade, so the row `summing_noise` takes the noise above 20 GHz as well, and
+the project row `noise_rolloff`, which asked for a fall of 40 dB, is retired
+(design review, C5). Every unmet row, and
 every part of the specification not built yet, is listed with its reason in
 `signoff/pending`, which `.ci/run` prints.
 
@@ -246,8 +249,8 @@ seconds of each stage, into `build/signoff/crest_delay.sim.lane/spec/lane/tt/com
 while it runs. On commit 45ef467, with the drawn line already built and
 other simulations beside it on 8 cores, the bench took 8.3 minutes, of which
 the lane's 92 ns transient took 349 CPU s. The command ends in make's error
-whenever a row misses. Three rows that read the lane bench,
-`pulse_linearity`, `training_gap` and `noise_rolloff`, miss at the typical
+whenever a row misses. Two rows that read the lane bench,
+`pulse_linearity` and `training_gap`, miss at the typical
 corner, and they stand in `signoff/pending` with their reasons. Only
 `signoff run` reads that list, so the error of `make lane` then says no more
 than that those rows are still open.
