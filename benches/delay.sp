@@ -94,6 +94,10 @@ set vs = "$&vsup"
 * mid-range, the mean of the shortest and longest tap, stays under 375 ps.
 * The last two passes compare that code with the next one up by the larger
 * distance of the shortest and longest tap from 375 ps.
+* A code that an earlier pass ran is not run again: those two passes take its
+* four delays from that pass, because the same code gives the same transient.
+let known  = vector(32)*0
+let delays = vector(128)*0
 set code = 0
 set step = 16
 set pass = 0
@@ -115,67 +119,79 @@ dowhile $pass < 7
     let trial = 31
   end
   set trialv = "$&trial"
-  let b4 = floor(trial/16)
-  let b3 = floor(trial/8)-2*floor(trial/16)
-  let b2 = floor(trial/4)-2*floor(trial/8)
-  let b1 = floor(trial/2)-2*floor(trial/4)
-  let b0 = trial-2*floor(trial/2)
-  alter vd4 dc = b4*$vs
-  alter vd3 dc = b3*$vs
-  alter vd2 dc = b2*$vs
-  alter vd1 dc = b1*$vs
-  alter vd0 dc = b0*$vs
+  if known[trial]
+    let d1 = delays[4*trial]
+    let d2 = delays[4*trial+1]
+    let d3 = delays[4*trial+2]
+    let d4 = delays[4*trial+3]
+  else
+    let b4 = floor(trial/16)
+    let b3 = floor(trial/8)-2*floor(trial/16)
+    let b2 = floor(trial/4)-2*floor(trial/8)
+    let b1 = floor(trial/2)-2*floor(trial/4)
+    let b0 = trial-2*floor(trial/2)
+    alter vd4 dc = b4*$vs
+    alter vd3 dc = b3*$vs
+    alter vd2 dc = b2*$vs
+    alter vd1 dc = b1*$vs
+    alter vd0 dc = b0*$vs
 
-  tran 5p 16n 0 20p
+    tran 5p 16n 0 20p
 
-  * Edge check
-  * Every tap must cross zero exactly once in each half, in the direction of
-  * the input edge, and settle beyond a fifth of tap 0's level on the far side.
-  * A tap that rings through zero, latches or stays near zero stops the bench,
-  * because any crossing taken from it would be a wrong delay. The margin is
-  * small on purpose: offsets add up along the line and shift the levels.
-  let n = length(time)
-  let tedge = time[1,n-1]
-  let inrise = (tedge ge 5n) and (tedge lt 10.5n)
-  let infall = tedge ge 10.5n
-  let x0 = v(inp)-v(inn)
-  meas tran lvlhigh find x0 at=10.5n
-  meas tran lvllow find x0 at=16n
-  let lvl = 0.2*abs(lvlhigh)
-  if abs(lvllow) lt abs(lvlhigh)
-    let lvl = 0.2*abs(lvllow)
-  end
-  foreach tap 0 1 2 3 4
-    if $tap = 0
-      let x = v(inp)-v(inn)
-    else
-      let x = v(t{$tap}p)-v(t{$tap}n)
+    * Edge check
+    * Every tap must cross zero exactly once in each half, in the direction of
+    * the input edge, and settle beyond a fifth of tap 0's level on the far side.
+    * A tap that rings through zero, latches or stays near zero stops the bench,
+    * because any crossing taken from it would be a wrong delay. The margin is
+    * small on purpose: offsets add up along the line and shift the levels.
+    let n = length(time)
+    let tedge = time[1,n-1]
+    let inrise = (tedge ge 5n) and (tedge lt 10.5n)
+    let infall = tedge ge 10.5n
+    let x0 = v(inp)-v(inn)
+    meas tran lvlhigh find x0 at=10.5n
+    meas tran lvllow find x0 at=16n
+    let lvl = 0.2*abs(lvlhigh)
+    if abs(lvllow) lt abs(lvlhigh)
+      let lvl = 0.2*abs(lvllow)
     end
-    let side = x gt 0
-    let turn = side[1,n-1] - side[0,n-2]
-    let up = (turn gt 0.5) and inrise
-    let down = (turn lt -0.5) and inrise
-    let riseup = floor(mean(up)*length(up)+0.5)
-    let risedown = floor(mean(down)*length(down)+0.5)
-    let up = (turn gt 0.5) and infall
-    let down = (turn lt -0.5) and infall
-    let fallup = floor(mean(up)*length(up)+0.5)
-    let falldown = floor(mean(down)*length(down)+0.5)
-    meas tran xhigh find x at=10.5n
-    meas tran xlow find x at=16n
-    let clean = (riseup = 1) and (risedown = 0) and (fallup = 0) and (falldown = 1)
-    let settled = (xhigh gt lvl) and (xlow lt -lvl)
-    if (clean = 0) or (settled = 0)
-      echo "tap $tap at code $trialv is not a clean edge: $&riseup rising and $&risedown falling crossings from 5 to 10.5 ns, $&fallup rising and $&falldown falling after, levels $&xhigh and $&xlow V against tap 0's $&lvlhigh and $&lvllow V"
-      quit 1
+    foreach tap 0 1 2 3 4
+      if $tap = 0
+        let x = v(inp)-v(inn)
+      else
+        let x = v(t{$tap}p)-v(t{$tap}n)
+      end
+      let side = x gt 0
+      let turn = side[1,n-1] - side[0,n-2]
+      let up = (turn gt 0.5) and inrise
+      let down = (turn lt -0.5) and inrise
+      let riseup = floor(mean(up)*length(up)+0.5)
+      let risedown = floor(mean(down)*length(down)+0.5)
+      let up = (turn gt 0.5) and infall
+      let down = (turn lt -0.5) and infall
+      let fallup = floor(mean(up)*length(up)+0.5)
+      let falldown = floor(mean(down)*length(down)+0.5)
+      meas tran xhigh find x at=10.5n
+      meas tran xlow find x at=16n
+      let clean = (riseup = 1) and (risedown = 0) and (fallup = 0) and (falldown = 1)
+      let settled = (xhigh gt lvl) and (xlow lt -lvl)
+      if (clean = 0) or (settled = 0)
+        echo "tap $tap at code $trialv is not a clean edge: $&riseup rising and $&risedown falling crossings from 5 to 10.5 ns, $&fallup rising and $&falldown falling after, levels $&xhigh and $&xlow V against tap 0's $&lvlhigh and $&lvllow V"
+        quit 1
+      end
+      meas tran rise{$tap} when x=0 rise=1 from=5n to=10.5n
+      meas tran fall{$tap} when x=0 fall=1 from=10.5n
     end
-    meas tran rise{$tap} when x=0 rise=1 from=5n to=10.5n
-    meas tran fall{$tap} when x=0 fall=1 from=10.5n
+    let d1 = 0.5e12*((rise1-rise0)+(fall1-fall0))
+    let d2 = 0.5e12*((rise2-rise1)+(fall2-fall1))
+    let d3 = 0.5e12*((rise3-rise2)+(fall3-fall2))
+    let d4 = 0.5e12*((rise4-rise3)+(fall4-fall3))
+    let known[trial] = 1
+    let delays[4*trial]   = d1
+    let delays[4*trial+1] = d2
+    let delays[4*trial+2] = d3
+    let delays[4*trial+3] = d4
   end
-  let d1 = 0.5e12*((rise1-rise0)+(fall1-fall0))
-  let d2 = 0.5e12*((rise2-rise1)+(fall2-fall1))
-  let d3 = 0.5e12*((rise3-rise2)+(fall3-fall2))
-  let d4 = 0.5e12*((rise4-rise3)+(fall4-fall3))
   let dtap = vector(4)
   let dtap[0] = d1
   let dtap[1] = d2
