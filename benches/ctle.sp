@@ -175,22 +175,30 @@ xid7     ir7    ir7    0      0      sky130_fd_pr__nfet_01v8  w=4   l=1    ad=1.
 
 .control
 set num_threads=1
-op
+* Keep the operating point of each AC analysis as a plot of its own, so that
+* the levels and currents are read there rather than solved again.
+option keepopinfo
+ac dec 40 1meg 10g
+setplot previous
 let cmv = (v(outp) + v(outn))/2
 let cmerr = (cmv - 0.694*v(vddc))*1000
 let supply = -i(vddctle)*1e3
 echo "output_cm_v = $&cmv"
 echo "output_cm_error_mv = $&cmerr"
 echo "supply_current_ma = $&supply"
-ac dec 40 1meg 10g
+setplot next
 let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 let gdc = gain[0]
 set gdc = "$&gdc"
 let best = 0
+let near = 0
 let k = 0
 while k < length(gain)
   if gain[k] > gain[best]
     let best = k
+  end
+  if abs(real(frequency[k]) - 1e9) < abs(real(frequency[near]) - 1e9)
+    let near = k
   end
   let k = k + 1
 end
@@ -199,8 +207,8 @@ set fpeakghz = "$&fpeakghz"
 let gpeak = gain[best]
 echo "dc_gain_db = $&gdc"
 echo "peak_gain_db = $&gpeak"
-ac lin 1 1g 1g
-let g1g = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+* 1 GHz is a point of the sweep above, at 40 points a decade from 1 MHz
+let g1g = gain[near]
 let boost = g1g - $gdc
 echo "gain_1ghz_db = $&g1g"
 echo "boost_db = $&boost"
@@ -247,12 +255,12 @@ alter vsrcp dc = 0
 alter vsrcn dc = 0
 
 * the same with the input common mode at both ends of its 65 mV window
-op
-let cmlow = v(srccm) - 0.065
+let cmsource = @vcmsrc[dc]
+let cmlow = cmsource - 0.065
 set cmlow = "$&cmlow"
-let cmhigh = v(srccm) + 0.065
+let cmhigh = cmsource + 0.065
 set cmhigh = "$&cmhigh"
-let cmnominal = v(srccm)
+let cmnominal = cmsource
 set cmnominal = "$&cmnominal"
 alter vcmsrc dc = $cmlow
 alter vsrcp dc = 0.025
@@ -373,22 +381,27 @@ echo "output_peak_mv = $&peakmv"
 
 * cold end
 option temp=-40
-op
+ac dec 40 1meg 10g
+setplot previous
 let cmv = (v(outp) + v(outn))/2
 let cmerr = (cmv - 0.694*v(vddc))*1000
 let supply = -i(vddctle)*1e3
 echo "output_cm_v_cold = $&cmv"
 echo "output_cm_error_mv_cold = $&cmerr"
 echo "supply_current_ma_cold = $&supply"
-ac dec 40 1meg 10g
+setplot next
 let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 let gdc = gain[0]
 set gdc = "$&gdc"
 let best = 0
+let near = 0
 let k = 0
 while k < length(gain)
   if gain[k] > gain[best]
     let best = k
+  end
+  if abs(real(frequency[k]) - 1e9) < abs(real(frequency[near]) - 1e9)
+    let near = k
   end
   let k = k + 1
 end
@@ -397,8 +410,7 @@ set fpeakghz = "$&fpeakghz"
 let gpeak = gain[best]
 echo "dc_gain_db_cold = $&gdc"
 echo "peak_gain_db_cold = $&gpeak"
-ac lin 1 1g 1g
-let g1g = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+let g1g = gain[near]
 let boost = g1g - $gdc
 echo "gain_1ghz_db_cold = $&g1g"
 echo "boost_db_cold = $&boost"
@@ -406,22 +418,27 @@ echo "peak_frequency_ghz_cold = $fpeakghz"
 
 * hot end
 option temp=105
-op
+ac dec 40 1meg 10g
+setplot previous
 let cmv = (v(outp) + v(outn))/2
 let cmerr = (cmv - 0.694*v(vddc))*1000
 let supply = -i(vddctle)*1e3
 echo "output_cm_v_hot = $&cmv"
 echo "output_cm_error_mv_hot = $&cmerr"
 echo "supply_current_ma_hot = $&supply"
-ac dec 40 1meg 10g
+setplot next
 let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 let gdc = gain[0]
 set gdc = "$&gdc"
 let best = 0
+let near = 0
 let k = 0
 while k < length(gain)
   if gain[k] > gain[best]
     let best = k
+  end
+  if abs(real(frequency[k]) - 1e9) < abs(real(frequency[near]) - 1e9)
+    let near = k
   end
   let k = k + 1
 end
@@ -430,8 +447,7 @@ set fpeakghz = "$&fpeakghz"
 let gpeak = gain[best]
 echo "dc_gain_db_hot = $&gdc"
 echo "peak_gain_db_hot = $&gpeak"
-ac lin 1 1g 1g
-let g1g = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+let g1g = gain[near]
 let boost = g1g - $gdc
 echo "gain_1ghz_db_hot = $&g1g"
 echo "boost_db_hot = $&boost"
