@@ -80,8 +80,10 @@ cwsn     sumn   0      20f
 
 .control
 set num_threads=1
-op
-let vsup = v(vdd)
+* Keep the operating point of each AC analysis as a plot of its own, so that
+* the levels and headroom are read there rather than solved again.
+option keepopinfo
+let vsup = @vdd[dc]
 set vs = "$&vsup"
 let vmid = 0.694*vsup
 set vm = "$&vmid"
@@ -148,7 +150,8 @@ foreach index 0 1 2
 
   alter vinp dc = $vm
   alter vinn dc = $vm
-  op
+  ac lin 3 0.9e7 1.1e7
+  setplot previous
   let incm = (v(inp)+v(inn))/2
   let e1 = (v(filter1p)+v(filter1n))/2 - incm
   let e2 = (v(filter2p)+v(filter2n))/2 - (v(t1p)+v(t1n))/2
@@ -184,7 +187,24 @@ foreach index 0 1 2
     set cmall = "$&ocmerr"
   end
 
-  ac lin 3 0.9e7 1.1e7
+  * Least Vds - Vdsat of the tails and current sources of section 2
+  let vds = vector(9)
+  let vds[0] = abs(@m.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[1] = abs(@m.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[2] = abs(@m.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[3] = abs(@m.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[4] = abs(@m.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[5] = abs(@m.xcell2.xtof.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtof.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds[6] = abs(@m.xcommon.xpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcommon.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds[7] = abs(@m.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds[8] = abs(@m.xcommon.xst.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcommon.xst.msky130_fd_pr__nfet_01v8[vdsat])
+  let room = 1000*vecmin(vds)
+  set room_$tc = "$&room"
+  if room lt $roomall
+    set roomall = "$&room"
+  end
+  setplot next
+
   let h2 = (v(t2p)-v(t2n))/(v(t1p)-v(t1n))
   let gd = -deriv(cph(h2))/(2*pi)
   let gdc = 1e12*gd[1]
@@ -266,24 +286,6 @@ foreach index 0 1 2
   set comp_$tc = "$&compw"
   if compw gt $compall
     set compall = "$&compw"
-  end
-
-  * Least Vds - Vdsat of the tails and current sources of section 2
-  op
-  let vds = vector(9)
-  let vds[0] = abs(@m.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xt1p.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[1] = abs(@m.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xt1n.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[2] = abs(@m.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtg1.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[3] = abs(@m.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtg2.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[4] = abs(@m.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtoa.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[5] = abs(@m.xcell2.xtof.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell2.xtof.msky130_fd_pr__nfet_01v8[vdsat])
-  let vds[6] = abs(@m.xcommon.xpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcommon.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let vds[7] = abs(@m.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcell2.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let vds[8] = abs(@m.xcommon.xst.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcommon.xst.msky130_fd_pr__nfet_01v8[vdsat])
-  let room = 1000*vecmin(vds)
-  set room_$tc = "$&room"
-  if room lt $roomall
-    set roomall = "$&room"
   end
 end
 option temp=25
