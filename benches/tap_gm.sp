@@ -84,6 +84,9 @@ xslice7  sump sumn 0    0 0 0 0 0 0 0 0  q7 qb7  ib11  vdd 0  slicer
 
 .control
 set num_threads=1
+* Keep the operating point of each AC analysis as a plot of its own, so that
+* the code sweep reads its currents there rather than solving it twice.
+option keepopinfo
 setplot const
 let failures    = 0
 let supply      = 0
@@ -152,10 +155,15 @@ while const.k lt 63
     end
     let const.bit = const.bit - 1
   end
-  op
-  let const.current[const.k] = i(vsenseop) + i(vsenseon)
   ac lin 1 1meg 1meg
   let const.gain[const.k] = real((v(sump) - v(sumn))/(v(inp) - v(inn)))
+  setplot previous
+  let const.current[const.k] = i(vsenseop) + i(vsenseon)
+  * full scale at the last code
+  if const.k = 62
+    let const.outcm = (v(sump) + v(sumn))/2
+    let const.tapma = 1000*(i(vsenseop) + i(vsenseon) + i(vdut) + i(vsenseb))
+  end
   let const.k = const.k + 1
   * Drop the sweep's plots as it goes: kept, its 126 analyses held 4 GB (note 76)
   destroy all
@@ -186,9 +194,6 @@ alter vw3 dc = $&const.supply
 alter vw2 dc = $&const.supply
 alter vw1 dc = $&const.supply
 alter vw0 dc = $&const.supply
-op
-let const.outcm  = (v(sump) + v(sumn))/2
-let const.tapma  = 1000*(i(vsenseop) + i(vsenseon) + i(vdut) + i(vsenseb))
 let const.fullscale = const.gain[62]
 
 * 200 and 250 mV differential either way, against the small-signal gain
