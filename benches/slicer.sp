@@ -3,17 +3,12 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Stimulus parameters
+* Stimulus
 * ----------------------------------------------------------------------------
-* The differential input steps from before to after at time switch, and a
-* static input sets both alike. The code reaches the pins as two's-complement
-* bits.
-.param code     = 0
-.param before   = 0
-.param after    = 0
-.param switch   = 10n
-.param vcm      = {0.694*vdd}
-.param unsigned = {code - 256*floor(code/256)}
+* The searches alter sources rather than parameters: alterparam needs a
+* reset, which built the circuit again before every transient and took
+* about a sixth of the bench's time.
+.param vcm = {0.694*vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -50,8 +45,12 @@ cwclkd clkd    0      15f
 * ----------------------------------------------------------------------------
 * Input through the summing node's impedance
 * ----------------------------------------------------------------------------
-vinp   srcp    0      pwl(0 {vcm+before/2} {switch} {vcm+before/2} {switch+10p} {vcm+after/2})
-vinn   srcn    0      pwl(0 {vcm-before/2} {switch} {vcm-before/2} {switch+10p} {vcm-after/2})
+* vinp and vinn set the input from the switch time on, and the step sources
+* add its difference before that time.
+vinp   srcp    stepp  {vcm}
+vinn   srcn    stepn  {vcm}
+vstepp stepp   0      pwl(0 0 10n 0 10.01n 0)
+vstepn stepn   0      pwl(0 0 10n 0 10.01n 0)
 rinp   srcp    inp    300
 rinn   srcn    inn    300
 cwinp  inp     0      10f
@@ -60,14 +59,15 @@ cwinn  inn     0      10f
 * ----------------------------------------------------------------------------
 * Code bits
 * ----------------------------------------------------------------------------
-vcode7 code7   0      {vdd*(floor(unsigned/128) - 2*floor(unsigned/256))}
-vcode6 code6   0      {vdd*(floor(unsigned/64)  - 2*floor(unsigned/128))}
-vcode5 code5   0      {vdd*(floor(unsigned/32)  - 2*floor(unsigned/64))}
-vcode4 code4   0      {vdd*(floor(unsigned/16)  - 2*floor(unsigned/32))}
-vcode3 code3   0      {vdd*(floor(unsigned/8)   - 2*floor(unsigned/16))}
-vcode2 code2   0      {vdd*(floor(unsigned/4)   - 2*floor(unsigned/8))}
-vcode1 code1   0      {vdd*(floor(unsigned/2)   - 2*floor(unsigned/4))}
-vcode0 code0   0      {vdd*(unsigned            - 2*floor(unsigned/2))}
+* The code reaches the pins as two's-complement bits, set by the searches.
+vcode7 code7   0      0
+vcode6 code6   0      0
+vcode5 code5   0      0
+vcode4 code4   0      0
+vcode3 code3   0      0
+vcode2 code2   0      0
+vcode1 code1   0      0
+vcode0 code0   0      0
 
 * ----------------------------------------------------------------------------
 * Slicer and demux flip-flops
@@ -88,10 +88,16 @@ cwqb   qb      0      5f
 * bench with an undefined vector.
 .control
 set num_threads=1
+let vsup = @vdd[dc]
+let vcm  = 0.694*vsup
 
 * threshold at the extreme codes
 foreach extreme 127 -128
-  alterparam code = $extreme
+  let code = $extreme
+  let unsigned = code - 256*floor(code/256)
+  foreach bit 7 6 5 4 3 2 1 0
+    alter vcode$bit dc = vsup*(floor(unsigned/2^$bit) - 2*floor(unsigned/2^($bit+1)))
+  end
   if $extreme > 0
     set lo = 0.15
     set hi = 0.45
@@ -102,9 +108,8 @@ foreach extreme 127 -128
   repeat 9
     let mid = ($lo + $hi)/2
     set midv = "$&mid"
-    alterparam before = $midv
-    alterparam after = $midv
-    reset
+    alter vinp dc = vcm + $midv/2
+    alter vinn dc = vcm - $midv/2
     tran 5p 1.5n
     let decided = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
     if decided > 0
@@ -133,15 +138,18 @@ echo "dac_range_neg_mv = $&dac_range_neg_mv"
 echo "dac_step_mv = $&dac_step_mv"
 
 * offset at code 0
-alterparam code = 0
+let code = 0
+let unsigned = code - 256*floor(code/256)
+foreach bit 7 6 5 4 3 2 1 0
+  alter vcode$bit dc = vsup*(floor(unsigned/2^$bit) - 2*floor(unsigned/2^($bit+1)))
+end
 set lo = -0.064
 set hi = 0.064
 repeat 11
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
-  alterparam before = $midv
-  alterparam after = $midv
-  reset
+  alter vinp dc = vcm + $midv/2
+  alter vinn dc = vcm - $midv/2
   tran 5p 1.5n
   let decided = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
   if decided > 0
@@ -160,15 +168,18 @@ let offset_untrimmed_mv = offset*1000
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 
 * successive approximation at zero input
-alterparam before = 0
-alterparam after = 0
+alter vinp dc = vcm
+alter vinn dc = vcm
 set trial = 0
 foreach weight 128 64 32 16 8 4 2 1
   let candidate = $trial + $weight
   let trialcode = candidate - 128
   set trialv = "$&trialcode"
-  alterparam code = $trialv
-  reset
+  let code = $trialv
+  let unsigned = code - 256*floor(code/256)
+  foreach bit 7 6 5 4 3 2 1 0
+    alter vcode$bit dc = vsup*(floor(unsigned/2^$bit) - 2*floor(unsigned/2^($bit+1)))
+  end
   tran 5p 1.5n
   let decided = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
   if decided > 0
@@ -189,15 +200,18 @@ foreach shift 0 1
     let needed = (abs($residual0)*1000 > $stepv/2) and (trimcode < 128)
   end
   if needed
-    alterparam code = $trimv
+    let code = $trimv
+    let unsigned = code - 256*floor(code/256)
+    foreach bit 7 6 5 4 3 2 1 0
+      alter vcode$bit dc = vsup*(floor(unsigned/2^$bit) - 2*floor(unsigned/2^($bit+1)))
+    end
     set lo = -0.064
     set hi = 0.064
     repeat 12
       let mid = ($lo + $hi)/2
       set midv = "$&mid"
-      alterparam before = $midv
-      alterparam after = $midv
-      reset
+      alter vinp dc = vcm + $midv/2
+      alter vinn dc = vcm - $midv/2
       tran 5p 1.5n
       let decided = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
       if decided > 0
@@ -229,20 +243,30 @@ echo "trim_code = $&trim_code"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
 
 * sampling instant from a 10 mV step through the second clock edge
-alterparam code = 0
+let code = 0
+let unsigned = code - 256*floor(code/256)
+foreach bit 7 6 5 4 3 2 1 0
+  alter vcode$bit dc = vsup*(floor(unsigned/2^$bit) - 2*floor(unsigned/2^($bit+1)))
+end
 let high = $offsetv + 0.005
 let low = $offsetv - 0.005
 set highv = "$&high"
 set lowv = "$&low"
-alterparam before = $highv
-alterparam after = $lowv
+alter vinp dc = vcm + $lowv/2
+alter vinn dc = vcm - $lowv/2
+let held = ($highv - $lowv)/2
+let heldn = -held
+set heldv = "$&held"
+set heldnv = "$&heldn"
 set lo = 1.0e-9
 set hi = 1.4e-9
 repeat 9
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
-  alterparam switch = $midv
-  reset
+  let edge = $midv + 10e-12
+  set edgev = "$&edge"
+  alter @vstepp[pwl] = [ 0 $heldv $midv $heldv $edgev 0 ]
+  alter @vstepn[pwl] = [ 0 $heldnv $midv $heldnv $edgev 0 ]
   tran 5p 1.5n
   let decided = v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]
   if decided > 0
@@ -257,8 +281,10 @@ if instant < 1.001e-9 or instant > 1.399e-9
   let failed = search_at_window_edge
 end
 set instantv = "$&instant"
-alterparam switch = $instantv
-reset
+let edge = $instantv + 10e-12
+set edgev = "$&edge"
+alter @vstepp[pwl] = [ 0 $heldv $instantv $heldv $edgev 0 ]
+alter @vstepn[pwl] = [ 0 $heldnv $instantv $heldnv $edgev 0 ]
 tran 1p 1.5n
 let vdiff = v(inp) - v(inn)
 let start = $instantv - 20e-12
@@ -269,15 +295,19 @@ destroy all
 
 * decision, kickback and current with 1 mV of overdrive, both polarities
 * The decision is valid when the later of q and qb crosses half supply.
-alterparam switch = 0.6e-9
 foreach sense 1 -1
   let first = $offsetv - 0.05*$sense
   let second = $offsetv + 0.001*$sense
   set firstv = "$&first"
   set secondv = "$&second"
-  alterparam before = $firstv
-  alterparam after = $secondv
-  reset
+  alter vinp dc = vcm + $secondv/2
+  alter vinn dc = vcm - $secondv/2
+  let held = ($firstv - $secondv)/2
+  let heldn = -held
+  set heldv = "$&held"
+  set heldnv = "$&heldn"
+  alter @vstepp[pwl] = [ 0 $heldv 0.6e-9 $heldv 0.61e-9 0 ]
+  alter @vstepn[pwl] = [ 0 $heldnv 0.6e-9 $heldnv 0.61e-9 0 ]
   tran 1p 2.1n
   let half = 0.5*v(vdd)[0]
   if $sense > 0
