@@ -61,6 +61,9 @@ iproben  sumn     0        dc 0 ac -0.5
 
 .control
 set num_threads=1
+* Keep the operating point of each AC analysis as a plot of its own, so that
+* the level is read there rather than solved again.
+option keepopinfo
 setplot const
 let pole      = 0
 let level     = 0
@@ -75,8 +78,6 @@ while run lt 3
   if run eq 2
     option temp = 105
   end
-  op
-  let const.level = (v(sump) + v(sumn))/2
   ac dec 40 10meg 30g
   let impedance = abs(v(sump) - v(sumn))
   let points = length(impedance)
@@ -91,6 +92,8 @@ while run lt 3
     let j = j + 1
   end
   let const.pole = const.pole/1e9
+  setplot previous
+  let const.level = (v(sump) + v(sumn))/2
   setplot const
   if pole eq 0
     echo error: no pole below 30 GHz
