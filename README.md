@@ -185,7 +185,13 @@ other simulations beside it, took 30.9 minutes, its longest runs the flow at
 36.3 ps in one mismatch sample, because the merged fingers drew the mismatch
 of one finger for the whole group; the merged devices now carry the kit's
 mult beside m (note 88), and the delay bench at tt then gave 15.4 ps at
-worst.
+worst. The CI run of commit f5e17df, with them, ended SIGNOFF OPEN for the
+slice and SIGNOFF PASS for the drawn line in 36.4 minutes, with other
+simulations beside it for most of the run; there the transient took 494,
+477 and 623 CPU s at tt, ss and ff, the lane at ff ran 20.9 minutes and the
+flow 19.8, each under half its time-out. The block benches now solve each
+operating point once and reuse the codes that their searches have already
+simulated, with every printed figure the same at tt, ss and ff.
 
 The lane also ran at the two crossed corners, ss with −40 °C and ff with
 105 °C and 1.71 V, outside CI (`python3 model/crossed.py --bench lane` on
