@@ -283,7 +283,7 @@ not yet run.
      - The lane is too expensive to design with. Its transient took 1943 to 2470 CPU s for 320 bits, its pre-stages more than 40 minutes of a busy machine, and CI 158 minutes against its 120.
      - Serious
      - The drawn line is simulated from Magic's extraction with its parallel fingers merged by m, 101 transistors for 958 (design failures, note 83). The lane's transient and the tap pulses run on KLU with gmin at 1e-10 and abstol at 1e-9 (note 84). The trim simulates the line and taps alone and probes on the delay's slope, the model bench leaves the noise analysis to the lane bench, no bench sets a time limit of its own, and the lane bench prints the CPU seconds of each stage (note 85).
-     - Run for the lane: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff on commit 45ef467 gave 349, 318 and 408 CPU s for the transient, 1.1, 1.0 and 1.3 s a bit, and the whole bench at tt 8.3 minutes against 21.7 on the reference commit 5fde3d4, with other simulations beside both (notes 84 and 85). The lane at the two crossed corners (``python3 model/crossed.py --bench lane`` on commit b8db833) took 393 CPU s at each. The CI run of commit 808c0bc (``.ci/run`` in a clean clone with an empty HOME on 8 cores, two other simulations beside it) took 30.9 minutes, its longest runs the flow at 16.4 minutes and the lane at ff at 15.4, with the transient at 354, 342 and 452 CPU s at tt, ss and ff. It ended SIGNOFF FAIL on ``tap_spread``, because the merged fingers drew one finger's mismatch, which note 88 mends. The CI run of commit f5e17df, with that mended and other simulations beside it for most of the run, ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line in 36.4 minutes, with the transient at 494, 477 and 623 CPU s at tt, ss and ff.
+     - Run for the lane: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff on commit 45ef467 gave 349, 318 and 408 CPU s for the transient, 1.1, 1.0 and 1.3 s a bit, and the whole bench at tt 8.3 minutes against 21.7 on the reference commit 5fde3d4, with other simulations beside both (notes 84 and 85). The lane at the two crossed corners (``python3 model/crossed.py --bench lane`` on commit b8db833) took 393 CPU s at each. The CI run of commit 808c0bc (``.ci/run`` in a clean clone with an empty HOME on 8 cores, two other simulations beside it) took 30.9 minutes, its longest runs the flow at 16.4 minutes and the lane at ff at 15.4, with the transient at 354, 342 and 452 CPU s at tt, ss and ff. It ended SIGNOFF FAIL on ``tap_spread``, because the merged fingers drew one finger's mismatch, which note 88 mends. The CI run of commit f5e17df, with that mended and other simulations beside it for most of the run, ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line in 36.4 minutes, with the transient at 494, 477 and 623 CPU s at tt, ss and ff. The CI run of commit 1e789bb, on an otherwise idle 8-core machine, ended the same in 27.4 minutes, with the transient at 405, 381 and 492 CPU s, 1.3, 1.2 and 1.5 s a bit, and every time-out at least twice its bench's run.
    * - C4
      - Deck writers and measurements accepted seven bad inputs, from a slicer code of 200 to a comparison that left the last symbols of a record uncompared.
      - Serious
@@ -293,7 +293,7 @@ not yet run.
      - The row ``noise_rolloff`` asks for a fall of 40 dB by 20 GHz, which no single-pole summing node has.
      - Minor
      - ``summing_noise`` adds the noise above the band estimated on the density's slope, and ``noise_rolloff`` is retired as superseded by that row.
-     - The row ``noise_rolloff`` is retired, superseded by the stricter ``summing_noise``. Run in the CI run of commit 808c0bc, whose in-band noise, noise above the band and slicer noise give 1.67, 1.66 and 1.64 mVrms at tt, ss and ff in root sum of squares against 2 mVrms; the lane bench prints that sum as ``summing_noise`` from the commit that retires the row on.
+     - The row ``noise_rolloff`` is retired, superseded by the stricter ``summing_noise``. Run in the CI run of commit 1e789bb: 1.67, 1.66 and 1.64 mVrms at tt, ss and ff against 2 mVrms, the root sum of squares of the in-band noise, the noise above the band and the slicer's noise.
    * - C6
      - A stuck weight bit cannot be seen: with tap 1's bit 2 held at 0 the link came up with 0 errors and the model's 1e-6 eye fell from +3.40 to −6.18 mV.
      - Minor

@@ -191,7 +191,13 @@ simulations beside it for most of the run; there the transient took 494,
 477 and 623 CPU s at tt, ss and ff, the lane at ff ran 20.9 minutes and the
 flow 19.8, each under half its time-out. The block benches now solve each
 operating point once and reuse the codes that their searches have already
-simulated, with every printed figure the same at tt, ss and ff.
+simulated, with every printed figure the same at tt, ss and ff. The CI run
+of commit 1e789bb, which has them, on an otherwise idle 8-core machine,
+ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line in 27.4
+minutes, its longest runs the flow at 15.4 minutes and the lane at ff at
+14.5, with the transient at 405, 381 and 492 CPU s at tt, ss and ff, 1.3,
+1.2 and 1.5 s a bit, and the noise at a decision 1.67, 1.66 and 1.64 mVrms
+with the estimate above 20 GHz.
 
 The lane also ran at the two crossed corners, ss with −40 °C and ff with
 105 °C and 1.71 V, outside CI (`python3 model/crossed.py --bench lane` on
