@@ -332,12 +332,9 @@ def received_symbols(corner, time, clock, outputs):
                            f"after the fall at {time[falling][first] * 1e9:.3f} ns, "
                            f"against {WORD_PERIOD * 1e9:.3f} ns")
     # Refuse a clock whose fall comes before the word register's output: from
-    # each rise of clk250 to the next fall, at crossings interpolated.
-    rising = np.nonzero(~above[:-1] & above[1:])[0]
-    rises = time[rising] + (threshold - clock[rising]) * (time[rising + 1] - time[rising]) \
-        / (clock[rising + 1] - clock[rising])
-    falls = time[falling] + (clock[falling] - threshold) * (time[falling + 1] - time[falling]) \
-        / (clock[falling] - clock[falling + 1])
+    # each rise of clk250 to the next of the falls read here, interpolated.
+    edges = measure.crossings(time, clock - threshold)
+    rises, falls = edges.rising, edges.falling[-falling.size:]
     before = np.searchsorted(rises, falls) - 1
     paired = before >= 0
     high = falls[paired] - rises[before[paired]]
