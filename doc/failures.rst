@@ -889,29 +889,6 @@ faulty line cannot be made, because signoff extract refuses a layout that
 does not match. The fault's build now removes the merged netlist, and pex
 then fails on the missing file.
 
-86. Seven inputs that the deck writers and measurements let through
-===================================================================
-
-Fed on a scratch copy, the lane's deck writer clipped a slicer code of 200
-or −300 to the DAC's ends and truncated 3.7 to 3, wrapped a delay code of 32
-to 0 and −1 to 31, and ignored a sixth tap weight and an unknown slicer
-name. The settling check read a pulse record's first sample alone, so a
-record that began at the zero crossing after a pre-cursor passed and its
-1e-6 budget lost that cursor. A sampling phase past the record gave a main
-cursor of 0 instead of an error. A word clock of 5 % duty let the demux
-reading take the previous word, which the latency search hid. The symbol
-comparison's length guard ignored the latency, so the last symbols of a
-record at that latency were never compared. Each now refuses with an error
-that names the value and its range. The pulse record must hold a settled UI
-before its first cursor, the phase must lie within the record, the word
-clock's high time must exceed the word register's clock-to-output bound of
-1 ns, and at the chosen latency every sent symbol after settling is
-compared. The logic forms each threshold from the level and the trim and
-clips it at the DAC's ends, so a code that lands on an end is no longer the
-threshold that the loop found, and the training now raises the flag
-``threshold_range`` there instead of handing the lane a clipped code. Each
-input has its own pytest case.
-
 84. The lane's transient cost six CPU seconds a bit
 ===================================================
 
@@ -930,7 +907,8 @@ spares Newton iterations on the demux's off devices' picoampere currents,
 it ran every corner. The next table gives the CPU time of those 10 ns
 decks, Magic's fingers on the default solver against the merged line with
 those options, and the largest difference of the summing node between the
-two after 4 ns, where the demux's reset has ended.
+two after 4 ns, where the demux's reset has ended, both with the line
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1044,6 +1022,29 @@ At ss and ff on commit 45ef467 the transient took 318.2 and 407.5 CPU s,
 and 633 and 734 CPU s, the two running beside each other (``signoff sim`` at
 each corner).
 
+86. Seven inputs that the deck writers and measurements let through
+===================================================================
+
+Fed on a scratch copy, the lane's deck writer clipped a slicer code of 200
+or −300 to the DAC's ends and truncated 3.7 to 3, wrapped a delay code of 32
+to 0 and −1 to 31, and ignored a sixth tap weight and an unknown slicer
+name. The settling check read a pulse record's first sample alone, so a
+record that began at the zero crossing after a pre-cursor passed and its
+1e-6 budget lost that cursor. A sampling phase past the record gave a main
+cursor of 0 instead of an error. A word clock of 5 % duty let the demux
+reading take the previous word, which the latency search hid. The symbol
+comparison's length guard ignored the latency, so the last symbols of a
+record at that latency were never compared. Each now refuses with an error
+that names the value and its range. The pulse record must hold a settled UI
+before its first cursor, the phase must lie within the record, the word
+clock's high time must exceed the word register's clock-to-output bound of
+1 ns, and at the chosen latency every sent symbol after settling is
+compared. The logic forms each threshold from the level and the trim and
+clips it at the DAC's ends, so a code that lands on an end is no longer the
+threshold that the loop found, and the training now raises the flag
+``threshold_range`` there instead of handing the lane a clipped code. Each
+input has its own pytest case.
+
 87. Four microvolts moved the first training's phase
 ====================================================
 
@@ -1064,7 +1065,9 @@ between the two edges, because the slicers' kickback lies near the sampling
 instant. The training on the clocked pulses then moves with the phase. The
 next table sets the figures of the model and lane benches on commit 45ef467
 beside those of the reference, which are the CI run of commit 390f632's at
-every corner.
+every corner; the phase, weights, cursor, eye at 1e-6 and gap are the
+model's, and the sub-eye and agreement the transistor lane's on the
+extracted line.
 
 .. list-table::
    :header-rows: 1
@@ -1133,7 +1136,7 @@ group's whole area and leaves the nominal device as it was, and signoff's
 extraction check accepts the netlist. The delay bench at tt then gave a
 spread of 4.2 to 15.4 ps over its ten samples, and taps within 362.2 to
 381.2 ps at −40 and 105 °C (``signoff sim signoff/crest_delay.toml delay
---corner tt`` on the commit that adds mult). The samples are other draws
+--corner tt`` on commit 7724202, extracted line). The samples are other draws
 than the fingers' own, so the worst spread is not the same figure. The
 schematics of the CTLE, the tap and the line's common part give some
 devices m alone, which over-states their mismatch in a mismatch run; no
