@@ -973,8 +973,10 @@ the transient's CPU seconds a bit. The trim simulates the channel, CTLE,
 line, taps and summing load alone, since the slicers and clocks behind the
 summing node do not move the tap delays (0.01 ps at tt and ff with 105 °C,
 0.25 ps at ss with −40 °C, on the same code). It probes codes 8 and 16 and
-then the codes at and beside the code interpolated on the delay's slope, 5
-probes in two rounds at tt, ss and ff against 7 in three. The model bench
+then the codes at and beside the code interpolated on the delay's slope.
+In the CI run of commit 80859aa it took 5 probes in two rounds at tt and ss
+and 7 in three at ff, where the slope flattens above code 16 and the first
+guess fell short, against 7 in three at every corner before. The model bench
 leaves the noise analysis to the lane bench, whose figure the noise rows
 read. The next table gives the stages of the reference run (``signoff sim
 signoff/crest_delay.toml lane --corner tt`` on commit 5fde3d4, wall time

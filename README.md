@@ -174,7 +174,7 @@ m into 101 (`layout/merge_fingers.py`, note 83), the transient and the tap
 pulses run on KLU with gmin at 1e-10 and abstol at 1e-9, which ran every
 corner and both crossed corners with the summing node within 0.35 mV of the
 default solver (note 84), and the delay trim simulates the line and taps
-alone in five probes (note 85). The figures after the first training moved
+alone in five to seven probes (note 85). The figures after the first training moved
 by more than their simulations, because a 4 µV change of the stopped pulses
 moved the logic's first phase by 5.9 ps at tt (note 87). No bench sets a
 time limit of its own; each time-out names the run that set it. The CI run
