@@ -21,8 +21,8 @@ xclock cke cko clke clko clkd vddc 0 clock_buffer
 * ----------------------------------------------------------------------------
 * Loads: four even slicers, three odd slicers, the demux clock input
 * ----------------------------------------------------------------------------
-vinp   srcp    0      {0.694*vdd + 0.005}
-vinn   srcn    0      {0.694*vdd - 0.005}
+vinp   srcp    0      {0.784*vdd + 0.005}
+vinn   srcn    0      {0.784*vdd - 0.005}
 rinp   srcp    inp    300
 rinn   srcn    inn    300
 vzero  zero    0      0

@@ -8,7 +8,7 @@
 * The searches alter sources rather than parameters: alterparam needs a
 * reset, which built the circuit again before every transient and took
 * about a sixth of the bench's time.
-.param vcm = {0.694*vdd}
+.param vcm = {0.784*vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -89,7 +89,7 @@ cwqb   qb      0      5f
 .control
 set num_threads=1
 let vsup = @vdd[dc]
-let vcm  = 0.694*vsup
+let vcm  = 0.784*vsup
 
 * threshold at the extreme codes
 foreach extreme 127 -128

@@ -87,6 +87,18 @@ The table lists the attempts.
      - Attempt 11 with the summing load at 0.65 kohm a side, where the taps compress 1.98 % at ff
      - CI run of commit 390f632
      - −0.056 UI and 3.18 mV at tt, main cursor 29.3 mV, kept
+   * - 14
+     - Tap full scales by position, 4/3 of the first lane's for the main tap, 1/2 for taps 0 and 2 and 0.3 for taps 3 and 4, with the summing load at 0.80 kohm a side
+     - ``signoff sim signoff/crest_delay.toml model --corner tt``, working tree of commit b1cbdbb with the change
+     - −0.012 UI and 12.59 mV, main weight 25, but 4 errors in the lane at ss (design failures, note 89), not kept
+   * - 15
+     - Attempt 14 with the summing load at 0.88 kohm a side and the slicers' DACs lifted to 0.784·vdd, the node's level (note 89)
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff, working tree of commit b1cbdbb with the change
+     - −0.016 UI and 15.50 mV, main cursor 32.4 mV at main weight 23, kept
+   * - 16
+     - Attempt 15 with the main tap at 1.5 and the level reference at 52 codes in place of 45
+     - the same, at tt and ss
+     - −0.039 UI and 18.90 mV, main cursor 34.3 mV, noise at ss 1.94 mVrms, not kept
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
 at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
@@ -141,6 +153,26 @@ held, which the taps' larger output devices do not allow (attempt 12). The
 other way is a tap design whose output swing does not compress it, for
 example a cascode with more headroom at the summing node's common mode,
 which the plan does not yet hold.
+
+Attempts 14 to 16 follow plan section 8's tap ranges. Taps sized by their
+cursors take 4.4 mA for the five against 7.4 mA, and the main tap's
+full-scale gain into the loaded node rose from 0.930 to 1.476 at tt, 1.332
+at ss and 1.625 at ff, with the summing pole at 1.47 GHz or more and every
+tap's compression at most 1.31 % (``tap_gm`` and ``summer`` benches, working
+tree). The logic now holds the main weight at 23, 24 and 20 at tt, ss and
+ff, so the level reference, not the taps, sets the main cursor, about
+32 mV a unit. The height at 1e-6 rose from 2.85 to 15.50 mV, but the width
+stays shut. On the clocked pulses of attempt 15 at tt, with the main weight
+held at most at 24, the best weights within two codes reach 0.006 UI
+(``model/pda.py``, scratch study), and the trained weights, scaled as a whole,
+open 0.01 UI near a main cursor of 36 mV. Attempt 16 raised the cursor to
+34.3 mV and the noise at ss to 1.94 mVrms, yet the larger main tap's input
+load on the line's first tap slowed the pulse and the trained weights gave
+−0.039 UI. A level reference that opens the width at tt would take the
+noise at ss past 2 mVrms and the main weight at ss past 26, so the row
+stays unmet with attempt 15's −0.016 UI. What remains is the training gap
+of section 5, 8.06 mV at tt in attempt 15, which a weight search in the logic
+would close.
 
 2. Model agreement
 ==================
@@ -407,6 +439,10 @@ model (finding B2).
      - The same with the summing load at 0.65 kohm a side (section 1, attempt 13)
      - CI run of commit 390f632
      - 33.7 mV, 0.38 UI wide, main cursor 24.7 mV a unit, kept
+   * - 5
+     - Taps sized by position, the summing load at 0.88 kohm a side and the slicers' DACs lifted to the node's level (section 1, attempt 15)
+     - ``signoff sim signoff/crest_delay.toml lane --corner ss``, working tree of commit b1cbdbb with the change
+     - 40.4 mV, 0.37 UI wide, main cursor 30.5 mV a unit, kept; the row is met
 
 The cells' larger input capacitance loads the CTLE, whose output resistance
 is highest at ss (757 Ω at 105 °C in the line bench), and the main cursor at

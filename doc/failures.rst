@@ -1143,3 +1143,58 @@ than the fingers' own, so the worst spread is not the same figure. The
 schematics of the CTLE, the tap and the line's common part give some
 devices m alone, which over-states their mismatch in a mismatch run; no
 row draws mismatch on them yet.
+
+89. The slicers' thresholds followed the summing node's level
+=============================================================
+
+With the taps sized by position (main tap 4/3, inner taps 1/2, outer taps
+0.3 of the first lane's full scale) and the summing load at 0.80 kΩ a side,
+the lane at ss made 4 errors in 142 symbols although its worst sub-eye was
+43.5 mV high and 0.38 UI wide (``signoff sim signoff/crest_delay.toml lane
+--corner ss`` on the working tree of commit b1cbdbb with the change,
+extracted line). Every error read a symbol of ±1 as ±3, with the summing node
+at ±34 to ±39 mV at the sampling instant against thresholds of ±31 codes,
+about ±62 mV. The smaller side taps carry less direct current, so the node
+sat at 1.338 V, while each slicer's threshold DAC lifts its auxiliary pair
+to 0.694·vdd, 1.187 V. With the input pair 151 mV above the auxiliary pair,
+the input pair takes the larger share of the tail and the threshold that a
+code gives shrinks. The first lane had sat 51 to 100 mV above the lift at
+tt, ss and ff. The DAC now lifts to 0.784·vdd, the mean of the node's level
+at the three corners (0.780, 0.771 and 0.803 of vdd with the 0.88 kΩ load),
+with the same scale and a step of 1.75 to 1.79 mV (``signoff sim
+signoff/crest_delay.toml slicer --corner tt``, 20 samples, offset after trim
+at most 0.86 mV). The lane at ss then made no error in 142 symbols with a
+40.4 mV sub-eye. The node's level still moves with temperature, by 143 mV
+from −40 to 105 °C at tt (``summer`` bench), which note 90 leaves open.
+
+90. Two common-mode loops for the summing node
+==============================================
+
+A loop that held the summing node at a fixed fraction of vdd, the same
+fraction as the DAC's lift, would have taken the level's temperature drift
+out of the slicers' thresholds. Two were built in the summer and rejected on
+the tap bench (``signoff sim signoff/crest_delay.toml tap_gm`` at tt, ss and
+ff, working tree). The first sensed the node through two 50 kΩ resistors
+and injected current from two lvt pfets at the node. With 0.2·vdd across
+them the pfets ran in triode, their conductance followed their gate, and
+the main tap's full-scale gain at tt spanned 1.70 at −40 °C to 1.09 at
+105 °C, with 4.5 % compression at ±200 mV. The second drove the gates of the
+taps' pfet feeds at the cascode sources instead. It held the level within
+46 mV of its target, but it changed the cascodes' direct current with the
+level, so the cascode on the low side starved sooner: the main tap
+compressed 1.87 % at tt and 2.99 % at ff against 2 %, and its gain spanned
+1.61 to 1.27 over temperature. The node is left without a loop, its level set
+by the load and the taps' feeds and bleeders, and the DAC's lift matched to
+it at the three corners (note 89).
+
+91. The lvt model's bin for narrow fingers
+==========================================
+
+The bench decks run with the kit's model check switched off, as signoff's
+ngspice set-up gives it. Run with the check on, the tap bench stopped at the
+outer tap's cascode (w=4.8, nf=4, l=0.15, fingers 1.2 µm wide), whose lvt bin
+gives Pclm = −0.22, which BSIM4 refuses. With the check off the device runs
+on that value without a word. The cascodes now take their finger count from
+their size, so that a finger stays near the 4 µm of the size-1 tap, and the
+tap bench's operating point with all three sizes passes with the check on
+(ngspice on that bench's deck, working tree).

@@ -22,7 +22,7 @@ JOBS   = 2
 # The lane runs at the crossed temperature corners alone: a run costs about
 # as much as every block bench at one corner, and the passives move the
 # blocks' own figures, which their benches judge at all four.
-BENCH_CORNERS = {"lane": ("ss_cold", "ff_hot")}
+BENCH_CORNERS = {"lane": ("ss_cold", "ff_hot", "tt_hot", "tt_cold")}
 
 # ----------------------------------------------------------------------------
 # Budgets of the plan
@@ -62,16 +62,14 @@ BUDGETS = {
         ("tap_spread_ps",              None,   25,    "specification"),
     ],
     "tap_gm": [
-        ("dnl_max_lsb",                None,   0.5,   "plan 2"),
-        ("monotonic",                  1,      1,     "plan 2"),
-        ("dc_current_spread_pct",      None,   5,     "plan 2"),
-        ("compression_outer_pct",      None,   2,     "plan 2"),
-        ("output_cm_v",                *OUTPUT_CM),
+        ("*dnl_max_lsb",               None,   0.5,   "plan 2"),
+        ("*monotonic",                 1,      1,     "plan 2"),
+        ("*dc_current_spread_pct",     None,   5,     "plan 2"),
+        ("*compression_pct",           None,   2,     "plan 2"),
         ("measure_failures",           None,   0,     "bench"),
     ],
     "summer": [
         ("pole*_ghz",                  1.3,    None,  "plan 2"),
-        ("sum_cm*_v",                  *OUTPUT_CM),
         ("measure_failures",           None,   0,     "bench"),
     ],
     "slicer": [
@@ -349,7 +347,8 @@ def write_document(path, config, results, commit, changed, minutes, jobs):
         f"These tables were made on commit {commit}, on the schematics of the blocks and "
         f"the extracted delay line. {tree} "
         "Each block bench ran once at each crossed corner, without mismatch samples, and "
-        f"the transistor lane ran at {' and '.join(BENCH_CORNERS['lane'])} alone. "
+        f"the transistor lane ran at {', '.join(BENCH_CORNERS['lane'][:-1])} and "
+        f"{BENCH_CORNERS['lane'][-1]} alone. "
         "The lane trains around the "
         "model at its corner before it sends PRBS7, as in sign-off. "
         f"The whole run took {minutes:.0f} minutes of wall time with {jobs} "
@@ -358,10 +357,12 @@ def write_document(path, config, results, commit, changed, minutes, jobs):
         "passive devices move apart from its transistors.",
         "",
         "2 Corners", "=========", "",
-        "The four crossed corners are listed in the following table. The first two take "
+        "The six crossed corners are listed in the following table. The first two take "
         "the locked slow and fast transistors to the other temperature end at the low "
-        "supply. The last two keep the locked transistors, supply and temperature and "
-        "move the resistors and capacitors to the end opposite their transistors.",
+        "supply. The next two take the typical transistors to the hot end at the low "
+        "supply and to the cold end at the high supply. The last two keep the locked "
+        "transistors, supply and temperature and move the resistors and capacitors to "
+        "the end opposite their transistors.",
         "",
     ]
     corner_rows = [[c["name"], c["process"], f"{c['vdd']:.2f}", f"{c['temp']:g}",

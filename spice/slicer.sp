@@ -8,10 +8,10 @@
 * Two complementary R-2R ladders give vdd*(128 - code)/256 and
 * vdd*(128 + code)/256 for a two's-complement code: legs 0 to 6 pass one
 * inversion and leg 7 two, and the terminations go to vdd and vss. Each
-* auxiliary gate sees its ladder scaled to 0.113 and lifted to 0.694*vdd,
-* the summing node's common mode, so that the auxiliary pair swings
-* symmetrically about the input pair's level and the step is a resistor
-* ratio times vdd.
+* auxiliary gate sees its ladder scaled to 0.113 and lifted to 0.784*vdd,
+* the summing node's level at tt, ss and ff, so that the auxiliary
+* pair swings symmetrically about the input pair's level and the step is a
+* resistor ratio times vdd.
 .subckt slicer_dac code7 code6 code5 code4 code3 code2 code1 code0 auxp auxn vdd vss
 
 * leg switches
@@ -88,13 +88,13 @@ xq6   ln6   qn6   vss   sky130_fd_pr__res_high_po_0p35  l=213.76  $ 2R leg
 xqs6  qn6   lan   vss   sky130_fd_pr__res_high_po_0p35  l=106.4   $ unit R, 107 kohm
 xq7   ln7   lan   vss   sky130_fd_pr__res_high_po_0p35  l=213.76  $ 2R leg
 
-* scaling to 0.113 and lift to 0.694*vdd
+* scaling to 0.113 and lift to 0.784*vdd
 xrsp  lap   auxp  vss   sky130_fd_pr__res_high_po_0p35  l=106.4   $ unit R, source 2R with the ladder
 xrsn  lan   auxn  vss   sky130_fd_pr__res_high_po_0p35  l=106.4   $ unit R, source 2R with the ladder
-xupp  vdd   auxp  vss   sky130_fd_pr__res_high_po_1p41  l=163.3   $ 0.355 R, 0.637 of the node, wide for matching
-xupn  vdd   auxn  vss   sky130_fd_pr__res_high_po_1p41  l=163.3   $ 0.355 R, 0.637 of the node, wide for matching
-xdnp  auxp  vss   vss   sky130_fd_pr__res_high_po_0p69  l=204.5   $ 0.907 R, 0.249 of the node, wide for matching
-xdnn  auxn  vss   vss   sky130_fd_pr__res_high_po_0p69  l=204.5   $ 0.907 R, 0.249 of the node, wide for matching
+xupp  vdd   auxp  vss   sky130_fd_pr__res_high_po_1p41  l=143.1   $ 0.311 R, 0.727 of the node, wide for matching
+xupn  vdd   auxn  vss   sky130_fd_pr__res_high_po_1p41  l=143.1   $ 0.311 R, 0.727 of the node, wide for matching
+xdnp  auxp  vss   vss   sky130_fd_pr__res_high_po_0p69  l=320.0   $ 1.419 R, 0.159 of the node, wide for matching
+xdnn  auxn  vss   vss   sky130_fd_pr__res_high_po_0p69  l=320.0   $ 1.419 R, 0.159 of the node, wide for matching
 
 * noise and kickback filter
 xcfp  auxp  vss   sky130_fd_pr__cap_mim_m3_1      w=11 l=11   $ 250 fF, 6 ns against 25 kohm
