@@ -273,12 +273,12 @@ not yet run.
      - The main tap rests on its rail while the side taps use at most 8 of their 31 codes, and the four side taps give 42 % of the summing node's noise power at tt.
      - Serious
      - Tap full scales that follow the cursors, the summing load raised on the capacitance freed, and a project row that holds the main weight at most at 26 of 31 (plan section 8).
-     - Not yet run. The rows ``subeye_height`` at ss and ``model_eye_width`` at tt stay in ``signoff/pending``.
+     - Run: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff in the working tree that became commit 4174382 (taps at 4/3, 1/2 and 0.3 of the first lane's full scale by position, summing load 0.88 kΩ a side, slicers' DACs lifted to the node's level, design failures notes 89 to 91). The lane made no error at any corner, the main weight rested at 23, 24 and 20 (project row ``main_weight``), the worst sub-eye at ss rose from 33.9 to 40.4 mV and ``subeye_height`` left ``signoff/pending``, the noise at a decision stayed at 1.74, 1.80 and 1.61 mVrms, and the slice drew 29.5 mA at tt. The tap bench gave every size's compression at most 1.31 % and the summer bench a pole of at least 1.47 GHz. ``model_eye_width`` at tt stays unmet at −0.016 UI with 15.5 mV of height (``doc/attempts.rst``, section 1, attempts 14 to 16), and ``training_gap``, measured again with the main weight off its rail, is 8.06, 9.63 and 7.38 mV.
    * - C2
      - The gain from the pads to the summing node spans about 3.5 times over 1.71 to 1.89 V and −40 to 105 °C, and the lane made 6 errors at ff with 105 °C and 4 at ss with −40 °C.
      - Serious
      - Find the cause with the block benches at the crossed points, mend it in the blocks, and add tt at 105 °C with 1.71 V and tt at −40 °C with 1.89 V to ``benches/crossed.toml``.
-     - Not yet run.
+     - Run in part, not mended. The block benches at tt, tt with 105 °C and 1.71 V, tt with −40 °C and 1.89 V, ss with −40 °C and ff with 105 °C on commit b1cbdbb, with pulses probed node by node on the delay bench's deck (scratch study), put 42 to 53 % of the span in the first delay cell, whose velocity-saturated lvt output pairs lose gm with temperature while the I·R tails fall at the hot, low-supply end and the gyrator's filtered path loses weight, 23 % and 13 % in the CTLE (its R·C corner at the crossed points) and 25 to 37 % in tap 1 and the summing node (the bleeders' conductance and the node's level, which put the cascode in triode at ff with 105 °C). The bias block's gm outputs hold gm·R of their own replica (1.10 to 1.11 at every point) but not of the devices that use them. Tails on the gm kind, degenerated output pairs (165 devices) and diffusion loads in the cell were tried in probes; the last narrowed the main cursor's span from 3.55 to 2.83 times but moved the filtered level 39 to 57 mV against 20 mV, and none was kept. The tap sizes of C1 raise the node's level and narrow tap 1's own share: the main tap's full-scale gain spans 1.56 to 1.39 from −40 to 105 °C at tt against 1.03 to 0.82 before (``tap_gm`` bench). The two typical corners are in ``benches/crossed.toml``, and ``doc/crossed_corners.rst`` gives the lane at the four points from ``make crossed`` on commit 4174382.
    * - C3
      - The lane is too expensive to design with. Its transient took 1943 to 2470 CPU s for 320 bits, its pre-stages more than 40 minutes of a busy machine, and CI 158 minutes against its 120.
      - Serious
@@ -293,7 +293,7 @@ not yet run.
      - The row ``noise_rolloff`` asks for a fall of 40 dB by 20 GHz, which no single-pole summing node has.
      - Minor
      - ``summing_noise`` adds the noise above the band estimated on the density's slope, and ``noise_rolloff`` is retired as superseded by that row.
-     - The row ``noise_rolloff`` is retired, superseded by the stricter ``summing_noise``. Run in the CI run of commit 1e789bb: 1.67, 1.66 and 1.64 mVrms at tt, ss and ff against 2 mVrms, the root sum of squares of the in-band noise, the noise above the band and the slicer's noise.
+     - The row ``noise_rolloff`` is retired, superseded by the stricter ``summing_noise``. Run in the CI run of commit 1e789bb: 1.67, 1.66 and 1.64 mVrms at tt, ss and ff against 2 mVrms, the root sum of squares of the in-band noise, the noise above the band and the slicer's noise. Run again with the taps of C1 (in the working tree that became commit 4174382): 1.74, 1.80 and 1.61 mVrms.
    * - C6
      - A stuck weight bit cannot be seen: with tap 1's bit 2 held at 0 the link came up with 0 errors and the model's 1e-6 eye fell from +3.40 to −6.18 mV.
      - Minor
@@ -308,10 +308,10 @@ not yet run.
 6. Project rows
 ===============
 
-Eleven rows of the project's own configuration hold the fixes of R1, R3, L1,
-L2, L4, B3, B6, B7, C5 and the second review's first case at every corner.
+Twelve rows of the project's own configuration hold the fixes of R1, R3, L1,
+L2, L4, B3, B6, B7, C1, C5 and the second review's first case at every corner.
 Five read the ``delay_cell`` bench, which measures at the corner's
-temperature and at both ends of the range, and three read the lane bench, which measures the
+temperature and at both ends of the range, and four read the lane bench, which measures the
 tap pulses, trains and runs the noise analysis before it runs the lane. The
 other three read the summing-load, tap and CTLE benches. The table lists
 them.
@@ -368,3 +368,7 @@ them.
      - noise at a decision, the summing node from 10 MHz to 20 GHz, its noise above 20 GHz estimated on the density's slope and one slicer's input noise, at the trained weights and delay code
      - at most 2 mVrms
      - B7, C5
+   * - ``main_weight``
+     - highest main-tap weight over the training's last window
+     - at most 26 of 31
+     - C1

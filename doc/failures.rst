@@ -1198,3 +1198,18 @@ on that value without a word. The cascodes now take their finger count from
 their size, so that a finger stays near the 4 µm of the size-1 tap, and the
 tap bench's operating point with all three sizes passes with the check on
 (ngspice on that bench's deck, working tree).
+
+92. The planted CTLE fault slipped under the eye-height row
+===========================================================
+
+The planted fault ``tests/faults/ctle_peaking_small.patch`` draws the CTLE's
+peaking capacitor at a tenth of its size and was caught by
+``model_eye_height``, whose 1 mV the sound design met by 2.85 mV. With the
+taps sized by position the sound design's height at tt is 15.5 mV, and the
+model bench with the patch applied gave 2.73 mV, still above the row, and a
+width of −0.143 UI against −0.016 UI (``signoff sim signoff/crest_delay.toml
+model --corner tt`` on a copy of the tree of commit 4174382 with the patch).
+The fault's effect now shows only on ``model_eye_width``, which the sound
+design does not yet meet, so no met row tells the two apart. The planted
+case stays as it is and stands in ``signoff/pending`` as a fault that the
+configuration misses.
