@@ -211,6 +211,10 @@ table lists the attempts.
      - Slicers at half width and the summing load at 0.65 kohm a side (section 1, attempt 13)
      - CI run of commit 390f632
      - 15.3 % at ss, kept
+   * - 6
+     - Taps sized by position, the summing load at 0.88 kohm a side and the slicers' DACs lifted to the node's level (section 1, attempt 15)
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff, working tree of commit b1cbdbb with the change
+     - 6.1, 28.5 and 11.9 % at tt, ss and ff, kept for the other rows
 
 In the run of attempt 2 the model gave 45.8 mV, a linear fit of the lane
 37.7 mV, and the lane's sampled sub-eye 30.2 mV. The model's clocked pulses
@@ -221,6 +225,12 @@ the trained phase moved to within 0.02 UI of the lane's best phase, the
 lane's sampled sub-eye rose to 36.4 mV and the model gave 43.8 mV. The rest
 of the error comes from the chain's compression (row ``pulse_linearity``,
 0.92 at tt), which superposed pulses cannot hold.
+
+In the run of attempt 6 at ss the model gave 50.8 mV against the lane's
+39.5 mV at the sampling phase. The taps sized by position raise the gain
+from the line to the summing node, so the line's compression, which the
+pulses of one and three units (row ``pulse_linearity``, 0.907 at ss) show
+and superposition leaves out, weighs more on the outer levels.
 
 3. Tap delays and the drawn line
 ================================

@@ -94,7 +94,7 @@ port order of every subcircuit and the number of instances in the lane.
      - inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0 ibcm ibias vdd vss
    * - tap_gm
      - 5
-     - inp inn outp outn w5 w4 w3 w2 w1 w0 ibias vdd vss
+     - inp inn outp outn w5 w4 w3 w2 w1 w0 ibias vdd vss, parameter size
    * - summer
      - 1
      - sump sumn vdd vss
@@ -136,6 +136,57 @@ outputs that each block takes in the lane. Outputs ir4 to ir7 are spare.
 
 The slicers are connected to the demultiplexer inputs d0 to d6 in the order even
 low, even middle, even high, even error, odd low, odd middle and odd high.
+
+2.2.1 Tap sizes
+~~~~~~~~~~~~~~~
+
+Each tap's full scale follows the cursor that it equalises. The parameter
+``size`` scales a tap's tail current, feeds, bleeders and cascodes against
+the first lane's equal taps, and its degeneration inversely. Below size 1
+the input units keep their minimum width and run at a lower current density,
+so the degeneration also takes up the units' own 1/gm and the full scale
+stays in proportion to the size, and the line's taps see the same input load.
+The sizes are global parameters of ``spice/tap_gm.sp``. The following table
+gives each position's size and the tap bench's figures at tt, ss and ff
+(``signoff sim signoff/crest_delay.toml tap_gm``, schematic, in the working tree that became commit 4174382),
+each with the lane's other four taps on the loaded summing node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 22 22 14 16
+
+   * - Taps
+     - Size
+     - Full-scale gain, tt, ss, ff
+     - Compression at ±200 mV, tt, ss, ff (%)
+     - Current at tt (mA)
+     - Input capacitance at tt (fF)
+   * - 1 (main)
+     - 4/3
+     - 1.476, 1.332, 1.625
+     - 0.58, 0.55, 1.31
+     - 1.98
+     - 49.5
+   * - 0 and 2 (inner)
+     - 1/2
+     - 0.553, 0.485, 0.621
+     - 0.80, 0.76, 1.08
+     - 0.76
+     - 34.5
+   * - 3 and 4 (outer)
+     - 0.3
+     - 0.312, 0.274, 0.350
+     - 0.97, 0.89, 1.31
+     - 0.46
+     - 33.7
+
+The main tap's full-scale gain at tt spans 1.558 at −40 °C to 1.391 at 105 °C.
+The five taps draw 4.41 mA at tt against 7.42 mA for five equal taps. The
+summing load is 0.88 kΩ a side, and the node's pole with the main tap at code
+26 is at least 1.56, 1.55 and 1.47 GHz over −40 to 105 °C at tt, ss and ff
+(``summer`` bench, the same tree). The node sits at 0.780, 0.771 and 0.803 of
+vdd at tt, ss and ff, and the slicers' threshold DACs lift their auxiliary
+pairs to 0.784·vdd to match it (``doc/failures.rst``, note 89).
 
 2.3 Logic ports
 ---------------
@@ -497,11 +548,11 @@ bit 4 of CONTROL trains again.
 The link budget at the typical corner is given in the following table, from
 the photoreceiver to the slicer. The channel's figures come from the channel
 model (``model/channel.py``, shown in ``doc/channel_loss.png``) on commit
-d150023. Every other figure comes from the CI run of commit 390f632, from the
-block benches on their schematics and from the lane and model benches with
-the delay line extracted and the main tap on tap 1. The lane and model
-benches of commit 45ef467, whose figures the project README gives, differ
-from them as the design failures' note 87 sets out.
+d150023. The CTLE's and the delay cell's figures come from the CI run of
+commit 390f632, whose blocks have not changed since. Every other figure
+comes from ``signoff sim signoff/crest_delay.toml`` of the block benches on
+their schematics and of the lane bench with the delay line extracted and the
+main tap on tap 1, in the working tree that became commit 4174382.
 
 .. list-table::
    :header-rows: 1
@@ -525,52 +576,50 @@ from them as the design failures' note 87 sets out.
    * - Delay cell
      - −0.14 dB at DC, 366 ps of group delay at DC and 358 ps at 1 GHz at code 15, gain from −5.54 to +1.28 dB up to 1.2 GHz over −40 to 105 °C
      - Schematic, bench ``delay_cell``
-   * - Tap transconductor
-     - Full-scale gain 0.930 into the loaded summing node, bandwidth 1.66 GHz, compression 1.43 % at ±200 mV, 1.48 mA a tap
+   * - Tap transconductors
+     - Main tap (size 4/3) full-scale gain 1.476 into the loaded summing node, compression 0.58 % at ±200 mV, 1.98 mA; inner taps 0.553 and outer taps 0.312 (section 2.2.1)
      - Schematic, bench ``tap_gm``
    * - FIR weights
-     - −8, 31, 0, 2 and 0 for taps 0 to 4, main tap on tap 1, delay code 11
+     - −15, 23, −1, 6 and −1 for taps 0 to 4, main tap on tap 1, delay code 11
      - Model, logic trained around the link model
    * - Summing node
-     - 0.65 kΩ a side, pole at 1.88 GHz with five taps, seven slicers and wiring, 1.85 GHz at −40 °C and 1.75 GHz at 105 °C
+     - 0.88 kΩ a side, pole at 1.67 GHz with five taps, seven slicers and wiring, 1.69 GHz at −40 °C and 1.56 GHz at 105 °C, level 1.404 V
      - Schematic, bench ``summer``
    * - Main cursor
-     - 29.3 mV a unit at the summing node
+     - 32.4 mV a unit at the summing node, at main weight 23
      - Model
    * - Worst sub-eye, transistor lane
-     - 43.7 mV high and 0.41 UI wide
+     - 52.4 mV high and 0.42 UI wide
      - Extracted line, bench ``lane``
    * - Noise at a decision
-     - 1.64 mVrms, the summing node from 10 MHz to 20 GHz and one slicer's input noise, 1.67 mVrms with the summing node's estimate above 20 GHz (section 6)
+     - 1.72 mVrms, the summing node from 10 MHz to 20 GHz and one slicer's input noise, 1.74 mVrms with the summing node's estimate above 20 GHz (section 6)
      - Extracted line, bench ``lane``
    * - Slicer
-     - Offset of 9.5 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.73 to 1.78 mV, decision time at most 286 ps with 1 mV of overdrive, kickback at most 3.3 mV, over 20 mismatch samples
+     - Offset of 10.8 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.75 to 1.79 mV, over 20 mismatch samples, input at 0.784·vdd
      - Schematic, bench ``slicer``
    * - Model eye at an estimated 1e-6
-     - 3.18 mV high and −0.056 UI wide
+     - 15.50 mV high and −0.016 UI wide
      - Model
 
 The model's budget at 1e-6 takes Q = 4.75 on both sides of each sub-eye
 (``model/pda.py``). Its noise of 2 mVrms at the summing node takes 19 mV of
 height, the worst trimmed offset of 10 mV takes 20 mV, and 0.02 UI rms of
-jitter takes 0.19 UI of width. The 3.18 mV eye at 1e-6 rests on a
-peak-distortion sub-eye of 42.2 mV, so ``model_eye_height`` is met, but the
-sub-eye stays above the 39 mV margin over only 0.134 UI, and the width at
-1e-6 is −0.056 UI. The noise that the lane bench measures at a decision,
-1.64 mVrms, would take 15.6 mV instead of 19 mV, and the trimmed offset of
-the slicers is well inside the 10 mV that the budget assumes. At every
-corner the logic's main weight rests at or near its full scale of 31,
-because the tap's full-weight gain cannot reach the level reference within
-its current, its compression and the summing node's pole.
+jitter takes 0.19 UI of width. The 15.50 mV eye at 1e-6 rests on a
+peak-distortion sub-eye of 54.5 mV, so ``model_eye_height`` is met, but the
+width at 1e-6 is −0.016 UI. The main weight rests at 23, 24 and 20 of 31 at
+tt, ss and ff, so the level reference of 45 codes, not the taps' gain, sets
+the main cursor, and the loop keeps 7 to 11 codes to adapt.
 
-Plan section 8 sets the main cursor at 45 mV a unit at tt. On the tap pulses
-of the same run, scaled as a whole with the trained weights, the model's
-width at 1e-6 opens at 1.3 times the main cursor, 38.1 mV, and the measured
-noise would reach 2 mVrms at 1.38 times, 40.5 mV, if the taps' gain rose
-through their current (``doc/attempts.rst``, section 1). The summing load
-stands at 0.65 kΩ a side, where the taps compress 1.98 % at ff against the
-2 % of the row ``tap_compression``, and neither a larger load nor taps with
-more current kept that row.
+Plan section 8 sets the main cursor at 45 mV a unit at tt with the main
+weight at most 26 of 31. The taps sized by position give a full-weight main
+cursor near 44 mV a unit at tt (32.4 mV at weight 23). On the clocked tap
+pulses of the tt lane run, the trained weights scaled as a whole open the
+1e-6 width to 0.01 UI near a main cursor of 36 mV, but a level reference that
+high takes the noise at a decision at ss past 2 mVrms and the main weight at
+ss past 26 (``doc/attempts.rst``, section 1, attempts 14 to 16). The weights
+that the logic trains lie 8.06 mV of 1e-6 height below the best within two
+codes (row ``training_gap``), and the best of them with the main weight at
+most 24 reach 0.006 UI.
 
 5.1 Main tap's position
 -----------------------
@@ -667,6 +716,60 @@ on tap 1 kept 0.358 UI and 26.9 mV with no error in 136 symbols in the CI run
 of commit 53e5405 (extracted line), against 0.36 UI and 20.1 mV with the main
 on tap 2 in the CI run of commit 2a3113a. The main tap therefore sits on tap 1, the reset value of
 MAIN_TAP.
+
+With the taps sized by position, tap 2 is an inner tap of size 1/2 and not a
+second main tap. The following table gives the eye with the main tap at each
+position on the clocked tap pulses of the lane bench's runs at tt and ss in
+the working tree that became commit 4174382, with the logic trained around
+the model once for each position (scratch study, extracted line). The pulses
+were recorded at the sampling phase of the tap-1 training, so the tap-2 rows
+are an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 24 14 14 16 16
+
+   * - Main
+     - Corner
+     - Weights, taps 0 to 4
+     - Main cursor (mV)
+     - Sub-eye (mV)
+     - Height at 1e-6 (mV)
+     - Width at 1e-6 (UI)
+   * - Tap 1
+     - tt
+     - −15, 23, −1, 6, −1
+     - 32.42
+     - 54.50
+     - 15.50
+     - −0.016
+   * - Tap 2
+     - tt
+     - 1, −3, 31, −2, 3
+     - 15.52
+     - 24.27
+     - −14.73
+     - −0.190
+   * - Tap 1
+     - ss
+     - −18, 23, 1, 8, 4
+     - 30.50
+     - 48.94
+     - 9.94
+     - −0.052
+   * - Tap 2
+     - ss
+     - 1, −3, 31, −5, 7
+     - 12.56
+     - 18.52
+     - −20.48
+     - −0.190
+
+On tap 2 the main weight rests on its rail and the main cursor is half of
+tap 1's, because the inner tap's full scale is 3/8 of the main tap's. The
+1e-6 eye closes at both corners, so on this channel the second position
+loses the link's margin. A tap 2 sized as tap 1 would keep it, at 1.2 mA more
+at tt and the capacitance of a second main tap on the summing node.
 
 6. Noise
 ========
@@ -908,6 +1011,11 @@ the same bench gives 18.84, 15.14 and 23.55 mA for the four cells at tt, ss
 and ff, 4.71 mA a cell at tt against the plan's 5 mA. The slicers at half
 width draw 0.28 mA each at tt in the same run.
 
+The taps sized by position (section 2.2.1) draw 1.98 mA for the main tap,
+0.76 mA for each inner tap and 0.46 mA for each outer tap at tt, 4.41 mA for
+the five against 7.42 mA (``tap_gm`` bench, schematic, in the working tree
+that became commit 4174382).
+
 The sum of the block benches at tt is 46.1 mW at 1.8 V, or 11.5 pJ/bit at
 4 Gb/s. At ss it is 39.3 mW at 1.71 V (9.8 pJ/bit), and at ff 53.8 mW at
 1.89 V (13.5 pJ/bit). The block benches measure each block on its own, with
@@ -917,8 +1025,10 @@ current.
 The lane bench measures the whole lane's supply current over its PRBS run,
 with the clock buffer, slicers and demultiplexer included. Its energy per bit
 and supply current at each corner are given in the following table, from
-the CI run of commit 390f632, with the delay line extracted and the other
-blocks on their schematics. The plan's power budget is 38.5 mA at tt.
+the CI run of commit 390f632 with equal taps and from ``signoff sim`` of the
+lane bench with the taps sized by position in the working tree that became
+commit 4174382, with the delay line extracted and the other blocks on their
+schematics. The plan's power budget is 38.5 mA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -929,15 +1039,25 @@ blocks on their schematics. The plan's power budget is 38.5 mA at tt.
      - ss
      - ff
      - Limit
-   * - Supply energy per bit (pJ)
+   * - Supply energy per bit, equal taps (pJ)
      - 14.63
      - 12.01
      - 17.78
      - 20 at tt (stretch)
-   * - Supply current (mA)
+   * - Supply current, equal taps (mA)
      - 32.52
      - 28.09
      - 37.63
+     - 38.5 at tt (budget)
+   * - Supply energy per bit, taps by position (pJ)
+     - 13.29
+     - 10.80
+     - 16.43
+     - 20 at tt (stretch)
+   * - Supply current, taps by position (mA)
+     - 29.53
+     - 25.26
+     - 34.78
      - 38.5 at tt (budget)
    * - Supply energy per bit at 2.4 GBd (pJ)
      - 12.49
