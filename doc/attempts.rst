@@ -227,10 +227,9 @@ of the error comes from the chain's compression (row ``pulse_linearity``,
 0.92 at tt), which superposed pulses cannot hold.
 
 In the run of attempt 6 at ss the model gave 50.8 mV against the lane's
-39.5 mV at the sampling phase. The taps sized by position raise the gain
-from the line to the summing node, so the line's compression, which the
-pulses of one and three units (row ``pulse_linearity``, 0.907 at ss) show
-and superposition leaves out, weighs more on the outer levels.
+39.5 mV at the sampling phase. Why the gap grew from 15.3 % was not looked
+into; the line's compression (row ``pulse_linearity``, 0.907 at ss), which
+superposed pulses leave out, did not change.
 
 3. Tap delays and the drawn line
 ================================
