@@ -1213,3 +1213,24 @@ The fault's effect now shows only on ``model_eye_width``, which the sound
 design does not yet meet, so no met row tells the two apart. The planted
 case stays as it is and stands in ``signoff/pending`` as a fault that the
 configuration misses.
+
+93. The node's level at the hot, low-supply corners
+===================================================
+
+``make crossed`` on commit 4174382 ran the lane at the four points of the
+whole temperature and supply range. It made no error at ss with −40 °C
+(24.3 mV sub-eye), tt with −40 °C and 1.89 V (47.3 mV) and tt with 105 °C
+and 1.71 V (50.3 mV), but 11 errors in 140 symbols at ff with 105 °C and
+1.71 V, where the lane of commit b8db833 made none. Every error read an even
++3 as +1 with the summing node at 60 to 63 mV, above the threshold of code
+22. The summer bench puts the node at 1.148 V there, 193 mV under the DACs'
+lift of 0.784·vdd, so the input pair runs weaker than the auxiliary pair and
+each code's threshold grows (note 89 from the other side). The node's level
+follows the taps' direct current, which the gm·R bias raises with
+temperature, through the load: 1.550 V at tt with −40 °C and 1.89 V, 1.234 V
+at tt with 105 °C and 1.71 V. Before the tap sizes the node sat lower and
+the lift at 0.694·vdd, 123 mV above the node at ff with 105 °C. The level
+needs a reference that the slicers' DACs and the node share over
+temperature, which the two loops of note 90 could not give at the node. The
+crossed corners gate nothing, and the lane's three locked corners keep the
+node within 35 mV of the lift.
