@@ -853,6 +853,16 @@ that run's figures, which the lane bench now prints as ``summing_noise``.
      - 0.29
      -
 
+With the taps sized by position, in the CI run of commit 4f73db9, the
+summing node gives 1.53, 1.55 and 1.37 mVrms from 10 MHz to 20 GHz at tt, ss
+and ff, the slicer 0.79, 0.88 and 0.81 mVrms, and the estimate above 20 GHz
+0.27, 0.28 and 0.25 mVrms, so the row ``summing_noise`` reads 1.74, 1.80 and
+1.61 mVrms. Against the run of commit 808c0bc the noise rose by 4 and 8 %
+at tt and ss and fell by 2 % at ff, while the main cursor at tt rose from
+27.8 mV a unit (CI run of commit b1cbdbb) to 32.4 mV. The four side taps
+draw 2.4 mA together against 5.9 mA before, and the level reference, not the
+full-scale gain, now sets the main weight.
+
 The density peaks at the band's low end, where flicker noise leads, and past
 the summing node's pole, near 1.9 GHz at tt, it falls only 20 dB a decade, so it
 ends 24 to 25 dB below its peak at 20 GHz, where no single-pole node falls
@@ -1241,18 +1251,17 @@ load by the larger tap-4 pair of the loop.
 ==========
 
 The lane's results at tt, ss and ff are given in the following table, with
-the main tap on tap 1. The figures of the lane and model benches are those of
-``signoff sim signoff/crest_delay.toml lane`` at each corner on commit
-45ef467, and the others those of the CI run of commit 390f632 (``.ci/run`` in
-a clean clone, which runs ``signoff run`` on each configuration), whose
-blocks have not changed since, but for the taps' mismatch spread, which
-comes from ``signoff sim signoff/crest_delay.toml delay --corner tt`` on
-commit 7724202. The delay line is simulated from its
-extracted layout, with capacitances only and its parallel fingers merged by
-m, and every other block from its schematic with junction areas and
-estimated wire capacitors. The transistor lane sends 160 Gray-coded PRBS7
-symbols at 2 GBd through the channel and compares every one after 24
-symbols of settling at the latency found, so it proves no error rate. Where a row has one figure, it is the worst over the
+the main tap on tap 1 and the taps sized by position (section 2.2.1). Every
+figure comes from the CI run of commit 4f73db9 (``.ci/run`` in a clean
+clone, which runs ``signoff run`` on each configuration), whose design is
+that of commit 4174382, but for the drawn tap distances, which come from the
+drawn line's own configuration in the release run of commit 8b780c2. The
+delay line is simulated from its extracted layout, with capacitances only
+and its parallel fingers merged by m, and every other block from its
+schematic with junction areas and estimated wire capacitors. The transistor
+lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the channel and
+compares every one after 24 symbols of settling at the latency found, so it
+proves no error rate. Where a row has one figure, it is the worst over the
 corners that its bench runs.
 
 .. list-table::
@@ -1272,37 +1281,37 @@ corners that its bench runs.
      - 0 of at least 127
      - Extracted line
    * - Worst sub-eye height at the summing node
-     - 43.6 mV
-     - 33.9 mV
-     - 49.1 mV
+     - 52.4 mV
+     - 40.4 mV
+     - 51.4 mV
      - at least 36 mV (ss)
      - Extracted line
    * - Worst sub-eye width at the summing node
-     - 0.40 UI
-     - 0.38 UI
-     - 0.47 UI
+     - 0.42 UI
+     - 0.37 UI
+     - 0.46 UI
      - at least 0.30 UI (ss)
      - Extracted line
    * - Worst sub-eye at the sampling phase
-     - 42.6 mV
-     - 33.3 mV
-     - 48.3 mV
+     - 52.4 mV
+     - 39.5 mV
+     - 49.8 mV
      -
      - Extracted line
    * - Level-mismatch ratio
-     - 0.995
-     - 0.968
-     - 0.993
+     - 0.994
+     - 0.974
+     - 0.989
      - at least 0.90
      - Extracted line
    * - Shortest and longest tap delay, −40 and 105 °C
-     - 362.2 to 381.1 ps
-     - 359.6 to 387.3 ps
-     - 370.2 to 379.5 ps
+     - 365.0 to 380.4 ps
+     - 362.7 to 390.5 ps
+     - 371.4 to 378.7 ps
      - 355 to 395 ps
      - Extracted line
    * - Tap-to-tap spread, 10 mismatch samples
-     - 15.4 ps at worst
+     - 15.6 ps at worst
      -
      -
      - at most 25 ps
@@ -1314,69 +1323,75 @@ corners that its bench runs.
      - at most 10 mV
      - Schematic
    * - Supply energy per bit
-     - 14.63 pJ
-     - 12.01 pJ
-     - 17.80 pJ
+     - 13.29 pJ
+     - 10.80 pJ
+     - 16.43 pJ
      - at most 20 pJ (stretch, tt)
      - Extracted line
    * - PRBS7 symbol errors at 2.4 GBd
-     - 4 of 136
+     - 0 of 142
      -
      -
      - 0 (stretch, tt)
      - Extracted line
    * - Tap-4 pulse linearity
-     - 0.910
-     - 0.904
+     - 0.911
      - 0.907
+     - 0.908
      - at least 0.97
      - Extracted line
-   * - Main cursor at the summing node
-     - 27.8 mV
-     - 24.7 mV
-     - 30.2 mV
-     - 45 mV (budget, tt)
+   * - Main cursor at the summing node, at the trained main weight
+     - 32.4 mV
+     - 30.5 mV
+     - 30.6 mV
+     - 45 mV a unit at full weight (budget, tt)
      - Model
    * - Model eye height at an estimated 1e-6
-     - 2.85 mV
-     - 2.81 mV
-     - 10.53 mV
+     - 15.50 mV
+     - 9.94 mV
+     - 10.80 mV
      - at least 1 mV (tt)
      - Model
    * - Model eye width at an estimated 1e-6
-     - −0.053 UI
-     - −0.147 UI
-     - −0.100 UI
+     - −0.016 UI
+     - −0.052 UI
+     - −0.087 UI
      - at least 0.01 UI (tt)
      - Model
    * - Model against lane, worst sub-eye height
-     - 8.0 %
-     - 21.8 %
-     - 12.6 %
+     - 6.1 %
+     - 28.5 %
+     - 11.9 %
      - at most 20 %
      - Model and extracted line
+   * - Highest main weight over the training's last window
+     - 23
+     - 24
+     - 20
+     - at most 26 of 31
+     - Extracted line
    * - Best weights within two codes less the trained ones, height at 1e-6
-     - 5.98 mV
-     - 1.49 mV
-     - 1.87 mV
+     - 8.06 mV
+     - 9.63 mV
+     - 7.38 mV
      - at most 2 mV
      - Model
    * - Noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer
-     - 1.67 mVrms
-     - 1.66 mVrms
-     - 1.64 mVrms
+     - 1.74 mVrms
+     - 1.80 mVrms
+     - 1.61 mVrms
      - at most 2 mVrms
      - Extracted line
    * - Fall of the noise density from its peak to 20 GHz
-     - 24.7 dB
-     - 24.0 dB
-     - 24.6 dB
+     - 26.6 dB
+     - 26.7 dB
+     - 25.7 dB
      -
      - Extracted line
    * - Delay-cell gain from DC to 1.2 GHz, −40 and 105 °C
-     - −5.54 to 1.28 dB
-     - −4.20 to 2.07 dB
-     - −5.70 to 0.94 dB
+     - −5.50 to 1.30 dB
+     - −4.15 to 2.10 dB
+     - −5.67 to 0.96 dB
      - within ±1 dB
      - Schematic
    * - Delay-cell filtered level less input common mode
@@ -1387,7 +1402,7 @@ corners that its bench runs.
      - Schematic
    * - Delay-cell compression at ±250 mV
      - 10.3 %
-     - 15.5 %
+     - 15.2 %
      - 7.3 %
      - at most 2 %
      - Schematic
@@ -1443,26 +1458,21 @@ corners that its bench runs.
 The model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
 summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV. The
 lane carries PRBS7 without error at tt, ss and ff on the extracted line, and
-the stretch bench at 2.4 GBd made 4 errors in 136 symbols at tt in the CI
-run of commit 390f632, which were not looked into. The drawn line has 149 devices and holds its taps within
-355 to 395 ps at every corner and temperature, with a mismatch spread within
-15.4 ps. The model's eye at 1e-6 at tt is 2.85 mV high, and the model stands
-within 8.0 and 12.6 % of the lane at tt and ff and 21.8 % from it at ss,
-where the training holds tap 2 at 1 after a 4 µV change of its pulses moved
-its first phase (``doc/failures.rst``, note 87). Several rows of the
-specification are still unmet. The worst sub-eye at ss is 33.9 mV against
-36 mV, and the model's eye at 1e-6 at tt is −0.053 UI wide, because the main
-cursor of 27.8 mV a unit falls short of the 38 mV at which the width opened
-on the pulses of the CI run of commit 390f632 (``doc/attempts.rst``,
-sections 1 and 6). The logic's trained weights lie 5.98 mV below the best
-within two codes at tt (``doc/attempts.rst``,
+the stretch bench at 2.4 GBd made no error in 142 symbols. The worst sub-eye
+at ss is 40.4 mV, so ``subeye_height`` is met, and the logic holds the main
+weight at 23, 24 and 20 of 31 (project row ``main_weight``, at most 26). The
+drawn line has 149 devices and holds its taps within 355 to 395 ps at every
+corner and temperature, with a mismatch spread within 15.6 ps. The model's
+eye at 1e-6 at tt is 15.50 mV high. Several rows of the specification are
+still unmet. The model's eye at 1e-6 at tt is −0.016 UI wide: on the tt
+pulses it opens near a main cursor of 36 mV, which the level reference
+could buy only with more noise at ss than 2 mVrms and a main weight at ss
+above 26 (``doc/attempts.rst``, section 1). At ss the model stands 28.5 %
+from the lane (``doc/attempts.rst``, section 2). The logic's trained weights
+lie 7.38 to 9.63 mV below the best within two codes (``doc/attempts.rst``,
 section 5). The delay cell misses its gain, level, compression and headroom
 rows, and the tap-4 pulse linearity misses 0.97 (``doc/attempts.rst``,
-section 4). The noise density falls 24 to 25 dB to 20 GHz against 40 dB
-(section 6). The CI run of commit 390f632 ended SIGNOFF PASS for the drawn
-line and SIGNOFF FAIL for the slice, because the CTLE bench at tt and the
-cell bench at ff, with every core busy, ran past their time-outs of 20 and
-5 minutes; their figures above come from the other corners of that run and
-from ``signoff sim`` of the cell bench at ff on the same tree, and the
-time-outs were raised from it. Each unmet row stands with its reason in
-``signoff/pending``.
+section 4). The planted CTLE fault is no longer caught by
+``model_eye_height`` (``doc/failures.rst``, note 92). The CI run ended
+SIGNOFF OPEN for the slice, with every unmet row and the missed fault in
+``signoff/pending`` with its reason, and SIGNOFF PASS for the drawn line.

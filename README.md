@@ -27,50 +27,52 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The first table gives the figures of the lane and model benches from
-`signoff sim signoff/crest_delay.toml lane` at tt, ss and ff on commit
-45ef467, with other simulations beside them on 8 cores, and the figures of
-the block benches, the logic and the 2.4 GBd lane from the CI run of commit
-390f632 (`.ci/run` in a clean clone with an empty HOME), whose blocks have
-not changed since, but for the taps' mismatch spread, which comes from
-`signoff sim signoff/crest_delay.toml delay --corner tt` on commit 7724202. The delay line is simulated from its extracted layout
-(drawn by `layout/delay_line.py`, capacitances only), with its parallel
-fingers merged by m, and every other block is its schematic with junction
-areas and estimated wire capacitors. The lane's transient and its tap pulses
-run on KLU with gmin at 1e-10 and abstol at 1e-9 (`doc/failures.rst`, note
-84). The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through
-the channel and compares every one after 24 symbols of settling at the
-latency found, with the weights, slicer codes and sampling phase that the
-logic found by training around the model at the same corner, with the main
-tap on tap 1. A run that short proves no error rate.
+The first table gives the figures of the CI run of commit 4f73db9 (`.ci/run`
+in a clean clone with an empty HOME, on 8 cores with `make crossed` beside it
+for most of the run), whose design is that of commit 4174382. The delay line
+is simulated from its extracted layout (drawn by `layout/delay_line.py`,
+capacitances only), with its parallel fingers merged by m, and every other
+block is its schematic with junction areas and estimated wire capacitors.
+The taps are sized by position: the main tap (tap 1) at 4/3 of the first
+lane's equal taps, taps 0 and 2 at 1/2 and taps 3 and 4 at 0.3, into a
+summing load of 0.88 kΩ a side (`doc/datasheet.rst`, section 2.2.1). The
+lane's transient and its tap pulses run on KLU with gmin at 1e-10 and abstol
+at 1e-9 (`doc/failures.rst`, note 84). The transistor lane sends 160
+Gray-coded PRBS7 symbols at 2 GBd through the channel and compares every one
+after 24 symbols of settling at the latency found, with the weights, slicer
+codes and sampling phase that the logic found by training around the model
+at the same corner, with the main tap on tap 1. A run that short proves no
+error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistor lane | 0 of 140 | 0 of 142 | 0 of 140 | 0 of at least 127 | extracted line |
-| worst sub-eye height at the summing node | 43.6 mV | 33.9 mV | 49.1 mV | at least 36 mV (ss) | extracted line |
-| worst sub-eye width at the summing node | 0.40 UI | 0.38 UI | 0.47 UI | at least 0.30 UI (ss) | extracted line |
-| worst sub-eye at the sampling phase | 42.6 mV | 33.3 mV | 48.3 mV |  | extracted line |
-| level-mismatch ratio | 0.995 | 0.968 | 0.993 | at least 0.90 | extracted line |
-| one-unit against three-unit pulse at tap 4 | 0.910 | 0.904 | 0.907 | at least 0.97 | extracted line |
+| worst sub-eye height at the summing node | 52.4 mV | 40.4 mV | 51.4 mV | at least 36 mV (ss) | extracted line |
+| worst sub-eye width at the summing node | 0.42 UI | 0.37 UI | 0.46 UI | at least 0.30 UI (ss) | extracted line |
+| worst sub-eye at the sampling phase | 52.4 mV | 39.5 mV | 49.8 mV |  | extracted line |
+| level-mismatch ratio | 0.994 | 0.974 | 0.989 | at least 0.90 | extracted line |
+| one-unit against three-unit pulse at tap 4 | 0.911 | 0.907 | 0.908 | at least 0.97 | extracted line |
 | delay code set by the trim | 11 | 4 | 27 |  | extracted line |
-| trained weights, taps 0 to 4 | −8, 31, 0, 2, 0 | −8, 31, 1, 2, 2 | −6, 30, −2, 2, −1 |  | extracted line |
+| trained weights, taps 0 to 4 | −15, 23, −1, 6, −1 | −18, 23, 1, 8, 4 | −10, 20, −3, 4, −4 |  | extracted line |
+| highest main weight over the training's last window | 23 | 24 | 20 | at most 26 of 31 | extracted line |
 | slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
-| noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer | 1.67 mV | 1.66 mV | 1.64 mV | at most 2 mV | extracted line |
-| fall of the noise density from its peak to 20 GHz | 24.7 dB | 24.0 dB | 24.6 dB |  | extracted line |
-| summing-node pole, lowest of −40, 25 and 105 °C | 1.75 GHz | 1.74 GHz | 1.55 GHz | at least 1.3 GHz | schematic |
-| tap compression at ±200 mV | 1.43 % | 1.16 % | 1.98 % | within ±2 % | schematic |
-| CTLE output peak on PRBS7 behind the channel | 151.8 mV | 185.9 mV | 131.7 mV | at most 200 mV | schematic |
-| supply current of the slice | 32.5 mA | 28.1 mA | 37.7 mA | 38.5 mA (budget, tt) | extracted line |
-| supply energy per bit | 14.63 pJ | 12.01 pJ | 17.80 pJ | at most 20 pJ (stretch, tt) | extracted line |
-| PRBS7 symbol errors at 2.4 GBd | 4 of 136 | | | 0 (stretch, tt) | extracted line |
-| CPU time of the lane's transient, 320 bits | 349 s | 318 s | 408 s | 640 s (budget) | extracted line |
-| shortest and longest tap delay, −40 and 105 °C | 362.2 to 381.1 ps | 359.6 to 387.3 ps | 370.2 to 379.5 ps | 355 to 395 ps | extracted line |
-| largest tap-to-tap spread, 10 mismatch samples | 15.4 ps |  |  | at most 25 ps | extracted line |
-| main cursor at the summing node | 27.8 mV | 24.7 mV | 30.2 mV | 45 mV (budget, tt) | model |
-| model eye height at an estimated 1e-6 | 2.85 mV | 2.81 mV | 10.53 mV | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.053 UI | −0.147 UI | −0.100 UI | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 8.0 % | 21.8 % | 12.6 % | at most 20 % | model and extracted line |
-| best weights within two codes less the trained ones, height at 1e-6 | 5.98 mV | 1.49 mV | 1.87 mV | at most 2 mV | model |
+| noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer | 1.74 mV | 1.80 mV | 1.61 mV | at most 2 mV | extracted line |
+| fall of the noise density from its peak to 20 GHz | 26.6 dB | 26.7 dB | 25.7 dB |  | extracted line |
+| summing-node pole, lowest of −40, 25 and 105 °C | 1.56 GHz | 1.55 GHz | 1.47 GHz | at least 1.3 GHz | schematic |
+| tap compression at ±200 mV, worst of the three sizes | 0.97 % | 0.89 % | 1.31 % | within ±2 % | schematic |
+| main tap's full-scale gain into the loaded summing node | 1.476 | 1.332 | 1.625 |  | schematic |
+| CTLE output peak on PRBS7 behind the channel | 152.4 mV | 186.8 mV | 132.1 mV | at most 200 mV | schematic |
+| supply current of the slice | 29.5 mA | 25.3 mA | 34.8 mA | 38.5 mA (budget, tt) | extracted line |
+| supply energy per bit | 13.29 pJ | 10.80 pJ | 16.43 pJ | at most 20 pJ (stretch, tt) | extracted line |
+| PRBS7 symbol errors at 2.4 GBd | 0 of 142 | | | 0 (stretch, tt) | extracted line |
+| CPU time of the lane's transient, 320 bits | 424 s | 434 s | 540 s | 640 s (budget) | extracted line |
+| shortest and longest tap delay, −40 and 105 °C | 365.0 to 380.4 ps | 362.7 to 390.5 ps | 371.4 to 378.7 ps | 355 to 395 ps | extracted line |
+| largest tap-to-tap spread, 10 mismatch samples | 15.6 ps |  |  | at most 25 ps | extracted line |
+| main cursor at the summing node, at the trained main weight | 32.4 mV | 30.5 mV | 30.6 mV | 45 mV a unit at full weight (budget, tt) | model |
+| model eye height at an estimated 1e-6 | 15.50 mV | 9.94 mV | 10.80 mV | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.016 UI | −0.052 UI | −0.087 UI | at least 0.01 UI (tt) | model |
+| model against lane, worst sub-eye height | 6.1 % | 28.5 % | 11.9 % | at most 20 % | model and extracted line |
+| best weights within two codes less the trained ones, height at 1e-6 | 8.06 mV | 9.63 mV | 7.38 mV | at most 2 mV | model |
 | logic bench, failed checks in 9 cases | 0 | | | 0 | Icarus |
 | output bits unknown after reset | 0 | | | 0 | Icarus |
 | channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`, not rerun) |
@@ -81,10 +83,10 @@ worst of the three temperatures from the same run.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| highest gain, DC to 1.2 GHz | 1.28 dB | 2.07 dB | 0.94 dB | at most 1 dB | schematic |
-| lowest gain, DC to 1.2 GHz | −5.54 dB | −4.20 dB | −5.70 dB | at least −1 dB | schematic |
+| highest gain, DC to 1.2 GHz | 1.30 dB | 2.10 dB | 0.96 dB | at most 1 dB | schematic |
+| lowest gain, DC to 1.2 GHz | −5.50 dB | −4.15 dB | −5.67 dB | at least −1 dB | schematic |
 | filtered-node level less input common mode | −15.4 mV | 6.1 mV | −34.9 mV | within ±20 mV | schematic |
-| compression at ±250 mV, DC and 1 GHz | 10.3 % | 15.5 % | 7.3 % | at most 2 % | schematic |
+| compression at ±250 mV, DC and 1 GHz | 10.3 % | 15.2 % | 7.3 % | at most 2 % | schematic |
 | least Vds − Vdsat of tails and sources | 84.4 mV | −35.9 mV | 138.2 mV | at least 50 mV | schematic |
 | current of one cell | 4.71 mA | 3.79 mA | 5.89 mA | at most 5 mA (budget, tt) | schematic |
 
@@ -119,48 +121,53 @@ rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
 estimate. The lane bench measures the noise at a decision itself, the
 summing node from 10 MHz to 20 GHz at the trained weights, its noise above
 20 GHz estimated on the density's slope and one slicer's input noise, and
-finds 1.64 to 1.67 mVrms in the CI run of commit 808c0bc (`doc/datasheet.rst`,
-section 6). At every corner the logic's main weight rests at or near its
-full scale of 31, because the tap's full-weight gain cannot reach the level
-reference within its current, its compression and the summing node's pole.
+finds 1.61 to 1.80 mVrms (`doc/datasheet.rst`, section 6).
 
-The lane carries PRBS7 without error at tt, ss and ff on the extracted line.
-At 2.4 GBd the stretch bench, which gates nothing, made 4 errors in 136
-symbols with a worst sub-eye of 21.2 mV in the CI run of commit 390f632,
-where the CI run of commit 53e5405 made none with 13.9 mV; the cause was not
-looked into. The taps lie within 355 to 395 ps at every corner and
-temperature, and the mismatch spread stays within 15.4 ps. The block rows
-under the margin, the summing node's pole, the tap's compression and the
-CTLE's peak, are met at every corner, the tap's compression with 1.98 % at
-ff against 2 %. The delay line has 149 devices: one header under the
-filtered loads of all four cells replaces the eight bleeders, and the level
-loop's tap-4 pair stands for the dummy load (`doc/datasheet.rst`, section
-8.1). Its cells run at 1.85 times their first current, widths and
-capacitors, 4.71 mA a cell at tt, which brings the line's noise at the
-summing node to 0.90 mVrms at tt. The lane's worst sub-eye is 43.6, 33.9
-and 49.1 mV at tt, ss and ff, the model's eye at 1e-6 at tt is 2.85 mV high
-(row `model_eye_height`, met), and the model stands within 8.0 and 12.6 %
-of the lane at tt and ff. The slice draws 32.5, 28.1 and 37.7 mA at tt, ss
-and ff, within the plan's 38.5 mA at tt.
+Each tap's full scale follows its cursor. The main tap carries 4/3 of the
+first lane's full scale, the taps beside it 1/2 and the outer taps 0.3, so
+the five taps draw 4.4 mA at tt against 7.4 mA, and the summing load rose
+from 0.65 to 0.88 kΩ a side on the capacitance and current that the smaller
+taps left free. The main tap's full-scale gain into the loaded node is 1.48,
+1.33 and 1.63 at tt, ss and ff against 0.93, 0.76 and 1.06 before, every
+size compresses at most 1.31 % at ±200 mV, and the node's pole stays at
+1.47 GHz or more. The logic now holds the main weight at 23, 24 and 20 of
+31, under the project row's 26, so the level reference sets the main cursor
+and the loop keeps gain to adapt. The smaller taps carry less direct
+current, so the node sits higher, at 0.77 to 0.80 of vdd, and the slicers'
+threshold DACs now lift to 0.784·vdd to match it; with the old lift the lane
+at ss made 4 errors with an open eye (`doc/failures.rst`, note 89).
 
-Several rows stay open. The lane's worst sub-eye at ss is 33.9 mV against
-36 mV, and the model's eye at 1e-6 is −0.053 UI wide at tt: on the pulses
-of the CI run of commit 390f632 it opened at 1.3 times the main cursor,
-which the taps' compression and pole do not allow within their current
-(`doc/attempts.rst`, sections 1 and 6). At ss the model stands 21.8 % from
-the lane against 20 % (row `model_agreement`), where the training now holds
-tap 2 at 1 rather than 0 (`doc/failures.rst`, note 87). The weights that
-the logic holds after training lie 5.98 mV below the best weights within
-two codes at tt, against 2 mV, because its sign-sign zero forcing is not
-the widest eye (`doc/attempts.rst`, section 5); at ss and ff the gap is
-1.49 and 1.87 mV. The delay cell misses its gain, level, compression and
+The lane carries PRBS7 without error at tt, ss and ff on the extracted line,
+and at 2.4 GBd, where the stretch bench gates nothing, it made no error in
+142 symbols with a 15.7 mV sub-eye. The lane's worst sub-eye is 52.4, 40.4
+and 51.4 mV at tt, ss and ff, so the row `subeye_height` at ss is met, the
+model's eye at 1e-6 at tt is 15.50 mV high (row `model_eye_height`, met),
+and the slice draws 29.5, 25.3 and 34.8 mA, within the plan's 38.5 mA at tt.
+The taps lie within 355 to 395 ps at every corner and temperature, and the
+mismatch spread stays within 15.6 ps. The delay line has 149 devices: one
+header under the filtered loads of all four cells replaces the eight
+bleeders, and the level loop's tap-4 pair stands for the dummy load
+(`doc/datasheet.rst`, section 8.1). Its cells run at 1.85 times their first
+current, widths and capacitors, 4.71 mA a cell at tt.
+
+Several rows stay open. The model's eye at 1e-6 at tt is −0.016 UI wide: on
+the tt pulses it would open near a main cursor of 36 mV, but a level
+reference that high takes the noise at ss past 2 mVrms and the main weight
+at ss past 26 (`doc/attempts.rst`, section 1, attempts 14 to 16). The
+weights that the logic holds after training lie 8.06, 9.63 and 7.38 mV
+below the best weights within two codes, against 2 mV, because its
+sign-sign zero forcing is not the widest eye (`doc/attempts.rst`, section
+5). At ss the model stands 28.5 % from the lane against 20 % (row
+`model_agreement`). The delay cell misses its gain, level, compression and
 headroom rows, and the pulses at tap 4 stay near 0.91 against 0.97
-(`doc/attempts.rst`, section 4). The noise density falls only 24 to 25 dB
-from its peak to 20 GHz, because past the summing pole it falls 20 dB a
-decade, so the row `summing_noise` takes the noise above 20 GHz as well, and
-the project row `noise_rolloff`, which asked for a fall of 40 dB, is retired
-(design review, C5). Every unmet row, and
-every part of the specification not built yet, is listed with its reason in
+(`doc/attempts.rst`, section 4). The planted CTLE fault no longer fails
+`model_eye_height`, whose margin the taps raised, and stands in the pending
+list as a missed fault (`doc/failures.rst`, note 92). The noise density
+falls only 26 to 27 dB from its peak to 20 GHz, because past the summing
+pole it falls 20 dB a decade, so the row `summing_noise` takes the noise
+above 20 GHz as well, and the project row `noise_rolloff`, which asked for a
+fall of 40 dB, is retired (design review, C5). Every unmet row, and every
+part of the specification not built yet, is listed with its reason in
 `signoff/pending`, which `.ci/run` prints.
 
 The lane bench prints the CPU seconds of each of its stages and names each
@@ -197,16 +204,25 @@ ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line in 27.4
 minutes, its longest runs the flow at 15.4 minutes and the lane at ff at
 14.5, with the transient at 405, 381 and 492 CPU s at tt, ss and ff, 1.3,
 1.2 and 1.5 s a bit, and the noise at a decision 1.67, 1.66 and 1.64 mVrms
-with the estimate above 20 GHz.
+with the estimate above 20 GHz. The CI run of commit 4f73db9, with the taps sized by
+position and `make crossed` running beside it for 26 of its minutes, ended
+the same in 32.1 minutes, its longest runs the flow at 18.6 minutes and the
+lane at ff at 17.8, with the transient at 424, 434 and 540 CPU s at tt, ss
+and ff, 1.3, 1.4 and 1.7 s a bit. The tap bench now measures three sizes and
+took 5.9 minutes at ff, under half its 25-minute time-out.
 
-The lane also ran at the two crossed corners, ss with −40 °C and ff with
-105 °C and 1.71 V, outside CI (`python3 model/crossed.py --bench lane` on
-commit b8db833, two lanes at once). Its transient took 393 CPU s at each,
-1.2 s a bit. At ss and −40 °C the lane made 2 errors in 142 symbols with a
-30.2 mV sub-eye and a 0.54 pulse linearity, and at ff and 105 °C none in 140
-with an 18.1 mV sub-eye and a main cursor of 10.7 mV a unit, with the main
-weight at 31. `doc/crossed_corners.rst` still holds the block benches and the
-lane of the run on commit 041aa3a.
+The lane also ran at four points of the whole temperature and supply range,
+outside CI, in `make crossed` on commit 4174382 (`doc/crossed_corners.rst`,
+with every block bench at six crossed corners, 46 minutes with five benches
+at once). It made no error at ss with −40 °C (24.3 mV sub-eye, main weight
+15), at tt with −40 °C and 1.89 V (47.3 mV, 16) and at tt with 105 °C and
+1.71 V (50.3 mV, 31), and 11 errors in 140 at ff with 105 °C and 1.71 V
+(35.4 mV, 31), where the summing node sits 193 mV under the slicers' DAC
+lift and each code's threshold grows (`doc/failures.rst`, note 93). The
+main cursor for each code of main weight still falls 3.3 times from ss with
+−40 °C to ff with 105 °C; the block benches put most of the fall in the
+delay cell's output pairs and its filtered path (design review, C2), which
+no change tried within the line's 149 devices held.
 
 Each configuration was also run with `signoff run --release` on earlier
 commits, with KLU on the lane's transients. The slice,
@@ -223,19 +239,21 @@ open in `signoff/pending` as the row `delay_line_devices`.
 
 Four faults are planted, each as a patch applied to a copy of the project.
 The slice's configuration catches a series slip in the slicer's DAC ladder
-(row `slicer_offset`), an inverted sign of tap 3's update in the logic (row
-`logic_bench`) and the CTLE's peaking capacitor drawn at a tenth of its size
-(row `model_eye_height`, which fell from 3.18 to −13.92 mV at tt with the
-fault in `signoff sim signoff/crest_delay.toml model --corner tt` on a copy
-with the patch applied). The drawn line's configuration catches a third of
-the level loop's tap-4 pair left out of the layout (LVS).
+(row `slicer_offset`) and an inverted sign of tap 3's update in the logic
+(row `logic_bench`). It no longer catches the CTLE's peaking capacitor drawn
+at a tenth of its size: with the taps sized by position the model's 1e-6
+height at tt falls from 15.50 to 2.73 mV with the fault, above the row's
+1 mV, so the fault stands in `signoff/pending` (`doc/failures.rst`, note
+92). The drawn line's configuration catches a third of the level loop's
+tap-4 pair left out of the layout (LVS).
 
 The plots are `doc/channel_loss.png` (loss of the channel model),
 `doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`),
 `doc/training_tt.png` (weights and levels of the logic's training around the
 model at tt, from `make training`), `doc/bathtub_tt.png` (the model's worst
 sub-eye at 1e-6 against the sampling phase at tt, from `make bathtub`), the
-last three from the CI run of commit 390f632, and `doc/layout.png` (the drawn
+last three from `signoff sim signoff/crest_delay.toml lane --corner tt` in
+the working tree that became commit 4174382, and `doc/layout.png` (the drawn
 delay line, from `make layout-png`).
 
 ## 3 Use
