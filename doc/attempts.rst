@@ -99,6 +99,10 @@ The table lists the attempts.
      - Attempt 15 with the main tap at 1.5 and the level reference at 52 codes in place of 45
      - the same, at tt and ss
      - −0.039 UI and 18.90 mV, main cursor 34.3 mV, noise at ss 1.94 mVrms, not kept
+   * - 17
+     - Attempt 15 with the summing load at 0.92 kohm a side and the level reference at 50 codes
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt and ss, working tree of commit 8b334da with the change
+     - −0.013 UI and 18.14 mV, main cursor 33.3 mV at main weight 23, main weight 26 at ss and noise at ss 1.90 mVrms, not kept
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
 at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
@@ -154,7 +158,7 @@ other way is a tap design whose output swing does not compress it, for
 example a cascode with more headroom at the summing node's common mode,
 which the plan does not yet hold.
 
-Attempts 14 to 16 follow plan section 8's tap ranges. Taps sized by their
+Attempts 14 to 17 follow plan section 8's tap ranges. Taps sized by their
 cursors take 4.4 mA for the five against 7.4 mA, and the main tap's
 full-scale gain into the loaded node rose from 0.930 to 1.476 at tt, 1.332
 at ss and 1.625 at ff, with the summing pole at 1.47 GHz or more and every
@@ -170,7 +174,9 @@ open 0.01 UI near a main cursor of 36 mV. Attempt 16 raised the cursor to
 load on the line's first tap slowed the pulse and the trained weights gave
 −0.039 UI. A level reference that opens the width at tt would take the
 noise at ss past 2 mVrms and the main weight at ss past 26, so the row
-stays unmet with attempt 15's −0.016 UI. What remains is the training gap
+stays unmet with attempt 15's −0.016 UI. Attempt 17 took the level
+reference as far as the main weight at ss allows, with the load raised to
+keep it at 26, and the trained weights gave −0.013 UI. What remains is the training gap
 of section 5, 8.06 mV at tt in attempt 15, which a weight search in the logic
 would close.
 

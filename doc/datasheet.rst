@@ -616,7 +616,7 @@ cursor near 44 mV a unit at tt (32.4 mV at weight 23). On the clocked tap
 pulses of the tt lane run, the trained weights scaled as a whole open the
 1e-6 width to 0.01 UI near a main cursor of 36 mV, but a level reference that
 high takes the noise at a decision at ss past 2 mVrms and the main weight at
-ss past 26 (``doc/attempts.rst``, section 1, attempts 14 to 16). The weights
+ss past 26 (``doc/attempts.rst``, section 1, attempts 14 to 17). The weights
 that the logic trains lie 8.06 mV of 1e-6 height below the best within two
 codes (row ``training_gap``), and the best of them with the main weight at
 most 24 reach 0.006 UI.

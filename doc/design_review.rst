@@ -273,7 +273,7 @@ not yet run.
      - The main tap rests on its rail while the side taps use at most 8 of their 31 codes, and the four side taps give 42 % of the summing node's noise power at tt.
      - Serious
      - Tap full scales that follow the cursors, the summing load raised on the capacitance freed, and a project row that holds the main weight at most at 26 of 31 (plan section 8).
-     - Run: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff in the working tree that became commit 4174382 (taps at 4/3, 1/2 and 0.3 of the first lane's full scale by position, summing load 0.88 kΩ a side, slicers' DACs lifted to the node's level, design failures notes 89 to 91). The lane made no error at any corner, the main weight rested at 23, 24 and 20 (project row ``main_weight``), the worst sub-eye at ss rose from 33.9 to 40.4 mV and ``subeye_height`` left ``signoff/pending``, the noise at a decision stayed at 1.74, 1.80 and 1.61 mVrms, and the slice drew 29.5 mA at tt. The tap bench gave every size's compression at most 1.31 % and the summer bench a pole of at least 1.47 GHz. ``model_eye_width`` at tt stays unmet at −0.016 UI with 15.5 mV of height (``doc/attempts.rst``, section 1, attempts 14 to 16), and ``training_gap``, measured again with the main weight off its rail, is 8.06, 9.63 and 7.38 mV.
+     - Run: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff in the working tree that became commit 4174382 (taps at 4/3, 1/2 and 0.3 of the first lane's full scale by position, summing load 0.88 kΩ a side, slicers' DACs lifted to the node's level, design failures notes 89 to 91). The lane made no error at any corner, the main weight rested at 23, 24 and 20 (project row ``main_weight``), the worst sub-eye at ss rose from 33.9 to 40.4 mV and ``subeye_height`` left ``signoff/pending``, the noise at a decision stayed at 1.74, 1.80 and 1.61 mVrms, and the slice drew 29.5 mA at tt. The tap bench gave every size's compression at most 1.31 % and the summer bench a pole of at least 1.47 GHz. ``model_eye_width`` at tt stays unmet at −0.016 UI with 15.5 mV of height (``doc/attempts.rst``, section 1, attempts 14 to 17), and ``training_gap``, measured again with the main weight off its rail, is 8.06, 9.63 and 7.38 mV.
    * - C2
      - The gain from the pads to the summing node spans about 3.5 times over 1.71 to 1.89 V and −40 to 105 °C, and the lane made 6 errors at ff with 105 °C and 4 at ss with −40 °C.
      - Serious

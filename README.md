@@ -153,7 +153,7 @@ current, widths and capacitors, 4.71 mA a cell at tt.
 Several rows stay open. The model's eye at 1e-6 at tt is −0.016 UI wide: on
 the tt pulses it would open near a main cursor of 36 mV, but a level
 reference that high takes the noise at ss past 2 mVrms and the main weight
-at ss past 26 (`doc/attempts.rst`, section 1, attempts 14 to 16). The
+at ss past 26 (`doc/attempts.rst`, section 1, attempts 14 to 17). The
 weights that the logic holds after training lie 8.06, 9.63 and 7.38 mV
 below the best weights within two codes, against 2 mV, because its
 sign-sign zero forcing is not the widest eye (`doc/attempts.rst`, section
