@@ -44,7 +44,7 @@ vdly1    dly1   0      0
 vdly0    dly0   0      0
 xline    outp   outn   t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0
 +        ir1    gm1    vdd    0      delay_line
-xtap0    outp   outn   sump   sumn   0 0 0 0 0 0    gm2    vdd    0      tap_gm  size={inner_size}
+xtap0    outp   outn   sump   sumn   0 0 0 0 0 0    gm2    vdd    0      tap_gm  size={tap0_size}
 xsummer  sump   sumn   vdd    0      summer
 cwirep   outp   0      15f
 cwiren   outn   0      15f
@@ -152,7 +152,7 @@ xtermb   inbp   inbn   vcmb   vddb   0      term
 xctleb   inbp   inbn   outbp  outbn  ir2    gm3    vddb   0      ctle
 xlineb   outbp  outbn  u1p u1n u2p u2n u3p u3n u4p u4n dly4 dly3 dly2 dly1 dly0
 +        ir3    gm4    vdd    0      delay_line
-xtapb0   outbp  outbn  sumbp  sumbn  0 0 0 0 0 0    gm5    vdd    0      tap_gm  size={inner_size}
+xtapb0   outbp  outbn  sumbp  sumbn  0 0 0 0 0 0    gm5    vdd    0      tap_gm  size={tap0_size}
 xsummerb sumbp  sumbn  vdd    0      summer
 cwirebp  outbp  0      15f
 cwirebn  outbn  0      15f

@@ -64,11 +64,11 @@ xline    inp inn t1p t1n t2p t2n t3p t3n t4p t4n dly4 dly3 dly2 dly1 dly0
 * ----------------------------------------------------------------------------
 * Five tap transconductors at weight 0 into the summer
 * ----------------------------------------------------------------------------
-xtap0    inp  inn  sump sumn 0 0 0 0 0 0 gm2 vdd 0 tap_gm  size={inner_size}
-xtap1    t1p  t1n  sump sumn 0 0 0 0 0 0 gm3 vdd 0 tap_gm  size={main_size}
-xtap2    t2p  t2n  sump sumn 0 0 0 0 0 0 gm4 vdd 0 tap_gm  size={inner_size}
-xtap3    t3p  t3n  sump sumn 0 0 0 0 0 0 gm5 vdd 0 tap_gm  size={outer_size}
-xtap4    t4p  t4n  sump sumn 0 0 0 0 0 0 gm6 vdd 0 tap_gm  size={outer_size}
+xtap0    inp  inn  sump sumn 0 0 0 0 0 0 gm2 vdd 0 tap_gm  size={tap0_size}
+xtap1    t1p  t1n  sump sumn 0 0 0 0 0 0 gm3 vdd 0 tap_gm  size={tap1_size}
+xtap2    t2p  t2n  sump sumn 0 0 0 0 0 0 gm4 vdd 0 tap_gm  size={tap2_size}
+xtap3    t3p  t3n  sump sumn 0 0 0 0 0 0 gm5 vdd 0 tap_gm  size={tap3_size}
+xtap4    t4p  t4n  sump sumn 0 0 0 0 0 0 gm6 vdd 0 tap_gm  size={tap4_size}
 xsum     sump sumn vdd 0 summer
 
 * ----------------------------------------------------------------------------

@@ -55,11 +55,11 @@ xcommon  filter1p  filter1n  t4p  t4n  ftop   ir0  vddl  0  line_common
 * Five tap transconductors into the summer
 * ----------------------------------------------------------------------------
 vwon     won    0      {vsupply}
-xtap0    inp  inn  sump sumn 0 won 0 0 0 0 gm1 vdd 0 tap_gm  size={inner_size}
-xtap1    t1p  t1n  sump sumn 0 won 0 0 0 0 gm2 vdd 0 tap_gm  size={main_size}
-xtap2    t2p  t2n  sump sumn 0 won 0 0 0 0 gm3 vdd 0 tap_gm  size={inner_size}
-xtap3    t3p  t3n  sump sumn 0 won 0 0 0 0 gm4 vdd 0 tap_gm  size={outer_size}
-xtap4    t4p  t4n  sump sumn 0 won 0 0 0 0 gm5 vdd 0 tap_gm  size={outer_size}
+xtap0    inp  inn  sump sumn 0 won 0 0 0 0 gm1 vdd 0 tap_gm  size={tap0_size}
+xtap1    t1p  t1n  sump sumn 0 won 0 0 0 0 gm2 vdd 0 tap_gm  size={tap1_size}
+xtap2    t2p  t2n  sump sumn 0 won 0 0 0 0 gm3 vdd 0 tap_gm  size={tap2_size}
+xtap3    t3p  t3n  sump sumn 0 won 0 0 0 0 gm4 vdd 0 tap_gm  size={tap3_size}
+xtap4    t4p  t4n  sump sumn 0 won 0 0 0 0 gm5 vdd 0 tap_gm  size={tap4_size}
 xsum     sump sumn vdd 0 summer
 
 * ----------------------------------------------------------------------------

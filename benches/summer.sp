@@ -33,11 +33,11 @@ rquiet4n quiet    q4n      {rline}
 * ----------------------------------------------------------------------------
 * Five taps, main tap at code 26
 * ----------------------------------------------------------------------------
-xtap0    q0p q0n  sump sumn  0 0 0 0 0 0          ib0  vdd 0  tap_gm  size={inner_size}
-xtap1    q1p q1n  sump sumn  0 vdd vdd 0 vdd 0    ib1  vdd 0  tap_gm  size={main_size}
-xtap2    q2p q2n  sump sumn  0 0 0 0 0 0          ib2  vdd 0  tap_gm  size={inner_size}
-xtap3    q3p q3n  sump sumn  0 0 0 0 0 0          ib3  vdd 0  tap_gm  size={outer_size}
-xtap4    q4p q4n  sump sumn  0 0 0 0 0 0          ib4  vdd 0  tap_gm  size={outer_size}
+xtap0    q0p q0n  sump sumn  0 0 0 0 0 0          ib0  vdd 0  tap_gm  size={tap0_size}
+xtap1    q1p q1n  sump sumn  0 vdd vdd 0 vdd 0    ib1  vdd 0  tap_gm  size={tap1_size}
+xtap2    q2p q2n  sump sumn  0 0 0 0 0 0          ib2  vdd 0  tap_gm  size={tap2_size}
+xtap3    q3p q3n  sump sumn  0 0 0 0 0 0          ib3  vdd 0  tap_gm  size={tap3_size}
+xtap4    q4p q4n  sump sumn  0 0 0 0 0 0          ib4  vdd 0  tap_gm  size={tap4_size}
 
 * ----------------------------------------------------------------------------
 * Summing node: load, wiring and seven slicer inputs

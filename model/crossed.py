@@ -19,9 +19,9 @@ OUTPUT = "doc/crossed_corners.rst"
 BUILD  = "build/crossed"
 JOBS   = 2
 
-# The lane runs at the crossed temperature corners alone: a run costs about
-# as much as every block bench at one corner, and the passives move the
-# blocks' own figures, which their benches judge at all four.
+# The lane runs at the four temperature and supply corners alone: a run
+# costs about as much as every block bench at one corner, and the passives
+# move the blocks' own figures, which their benches judge at all six.
 BENCH_CORNERS = {"lane": ("ss_cold", "ff_hot", "tt_hot", "tt_cold")}
 
 # ----------------------------------------------------------------------------

@@ -30,9 +30,6 @@ BIAS_PINS = {
     "slicer":     ["gm7", "gm8", "gm9", "gm10", "gm11", "ir2", "ir3"],
 }
 
-# Full-scale size of each tap position, as spice/tap_gm.sp names them
-TAP_SIZES = ["inner_size", "main_size", "inner_size", "outer_size", "outer_size"]
-
 # Slicer order on the demux inputs: even low, middle, high, error, odd low, middle, high
 SLICERS = ["even_low", "even_mid", "even_high", "even_error",
            "odd_low", "odd_mid", "odd_high"]
@@ -195,7 +192,7 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True, sl
     taps = [("ctp", "ctn")] + [(f"t{k}p", f"t{k}n") for k in range(1, TAPS)]
     for k, (inp, inn) in enumerate(taps):
         lines.append(f"xtap{k} {inp} {inn} sump sumn " + " ".join(weight_pins(weights[k]))
-                     + f" {BIAS_PINS['tap'][k]} vdd vss tap_gm size={{{TAP_SIZES[k]}}}")
+                     + f" {BIAS_PINS['tap'][k]} vdd vss tap_gm size={{tap{k}_size}}")
     lines += ["xsummer sump sumn vdd vss summer",
               "cwiresp sump 0 30f",
               "cwiresn sumn 0 30f"]

@@ -13,6 +13,13 @@
 .param inner_size = 0.5
 .param outer_size = 0.3
 
+* size by tap position
+.param tap0_size  = {inner_size}
+.param tap1_size  = {main_size}
+.param tap2_size  = {inner_size}
+.param tap3_size  = {outer_size}
+.param tap4_size  = {outer_size}
+
 .subckt tap_gm inp inn outp outn w5 w4 w3 w2 w1 w0 ibias vdd vss size=1
 * A tap below size 1 keeps its input units and select switches at the size-1
 * widths at a lower current density: the linear range holds on the larger
@@ -66,7 +73,7 @@ xselpn    inp    w5b    gaten  vdd    sky130_fd_pr__pfet_01v8      w={gate}     
 xselnp    inn    w5b    gatep  vdd    sky130_fd_pr__pfet_01v8      w={gate}     l=0.15        ad={0.29*gate}  as={0.29*gate}  pd={2*gate+0.58}  ps={2*gate+0.58}  $ Vsg near 1.25 V when on
 
 * ----------------------------------------------------------------------------
-* Input pair, half-unit w=0.42
+* Input pair, half-unit 0.42 um wide up to size 1
 * ----------------------------------------------------------------------------
 * Every bit is split into a straight half A and a switched half B. Half A of
 * all bits shares its nodes and is one device. A bit that is off crosses its
