@@ -89,19 +89,19 @@ The table lists the attempts.
      - −0.056 UI and 3.18 mV at tt, main cursor 29.3 mV, kept
    * - 14
      - Tap full scales by position, 4/3 of the first lane's for the main tap, 1/2 for taps 0 and 2 and 0.3 for taps 3 and 4, with the summing load at 0.80 kohm a side
-     - ``signoff sim signoff/crest_delay.toml model --corner tt``, working tree of commit b1cbdbb with the change
+     - ``signoff sim signoff/crest_delay.toml model --corner tt``, working tree of commit b1cbdbb with the change, model on the extracted line
      - −0.012 UI and 12.59 mV, main weight 25, but 4 errors in the lane at ss (design failures, note 89), not kept
    * - 15
      - Attempt 14 with the summing load at 0.88 kohm a side and the slicers' DACs lifted to 0.784·vdd, the node's level (note 89)
-     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff, working tree of commit b1cbdbb with the change
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff, working tree of commit b1cbdbb with the change, model on the extracted line
      - −0.016 UI and 15.50 mV, main cursor 32.4 mV at main weight 23, kept
    * - 16
      - Attempt 15 with the main tap at 1.5 and the level reference at 52 codes in place of 45
-     - the same, at tt and ss
+     - the same, at tt and ss, model on the extracted line
      - −0.039 UI and 18.90 mV, main cursor 34.3 mV, noise at ss 1.94 mVrms, not kept
    * - 17
      - Attempt 15 with the summing load at 0.92 kohm a side and the level reference at 50 codes
-     - ``signoff sim signoff/crest_delay.toml lane`` at tt and ss, working tree of commit 8b334da with the change
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt and ss, working tree of commit 8b334da with the change, model on the extracted line
      - −0.013 UI and 18.14 mV, main cursor 33.3 mV at main weight 23, main weight 26 at ss and noise at ss 1.90 mVrms, not kept
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
@@ -219,7 +219,7 @@ table lists the attempts.
      - 15.3 % at ss, kept
    * - 6
      - Taps sized by position, the summing load at 0.88 kohm a side and the slicers' DACs lifted to the node's level (section 1, attempt 15)
-     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff, working tree of commit b1cbdbb with the change
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff, working tree of commit b1cbdbb with the change, extracted line
      - 6.1, 28.5 and 11.9 % at tt, ss and ff, kept for the other rows
 
 In the run of attempt 2 the model gave 45.8 mV, a linear fit of the lane
@@ -456,7 +456,7 @@ model (finding B2).
      - 33.7 mV, 0.38 UI wide, main cursor 24.7 mV a unit, kept
    * - 5
      - Taps sized by position, the summing load at 0.88 kohm a side and the slicers' DACs lifted to the node's level (section 1, attempt 15)
-     - ``signoff sim signoff/crest_delay.toml lane --corner ss``, working tree of commit b1cbdbb with the change
+     - ``signoff sim signoff/crest_delay.toml lane --corner ss``, working tree of commit b1cbdbb with the change, extracted line
      - 40.4 mV, 0.37 UI wide, main cursor 30.5 mV a unit, kept; the row is met
 
 The cells' larger input capacitance loads the CTLE, whose output resistance

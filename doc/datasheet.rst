@@ -853,8 +853,8 @@ that run's figures, which the lane bench now prints as ``summing_noise``.
      - 0.29
      -
 
-With the taps sized by position, in the CI run of commit 4f73db9, the
-summing node gives 1.53, 1.55 and 1.37 mVrms from 10 MHz to 20 GHz at tt, ss
+With the taps sized by position, in the CI run of commit 4f73db9 with the
+line extracted, the summing node gives 1.53, 1.55 and 1.37 mVrms from 10 MHz to 20 GHz at tt, ss
 and ff, the slicer 0.79, 0.88 and 0.81 mVrms, and the estimate above 20 GHz
 0.27, 0.28 and 0.25 mVrms, so the row ``summing_noise`` reads 1.74, 1.80 and
 1.61 mVrms. Against the run of commit 808c0bc the noise rose by 4 and 8 %

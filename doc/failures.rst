@@ -1162,10 +1162,11 @@ code gives shrinks. The first lane had sat 51 to 100 mV above the lift at
 tt, ss and ff. The DAC now lifts to 0.784·vdd, the mean of the node's level
 at the three corners (0.780, 0.771 and 0.803 of vdd with the 0.88 kΩ load),
 with the same scale and a step of 1.75 to 1.79 mV (``signoff sim
-signoff/crest_delay.toml slicer --corner tt``, 20 samples, offset after trim
-at most 0.86 mV). The lane at ss then made no error in 142 symbols with a
+signoff/crest_delay.toml slicer --corner tt``, schematic, 20 samples, offset
+after trim at most 0.86 mV). The lane at ss then made no error in 142 symbols with a
 40.4 mV sub-eye. The node's level still moves with temperature, by 143 mV
-from −40 to 105 °C at tt (``summer`` bench), which note 90 leaves open.
+from −40 to 105 °C at tt (``summer`` bench, schematic), which note 90 leaves
+open.
 
 90. Two common-mode loops for the summing node
 ==============================================
@@ -1174,7 +1175,7 @@ A loop that held the summing node at a fixed fraction of vdd, the same
 fraction as the DAC's lift, would have taken the level's temperature drift
 out of the slicers' thresholds. Two were built in the summer and rejected on
 the tap bench (``signoff sim signoff/crest_delay.toml tap_gm`` at tt, ss and
-ff, working tree). The first sensed the node through two 50 kΩ resistors
+ff, schematic, working tree). The first sensed the node through two 50 kΩ resistors
 and injected current from two lvt pfets at the node. With 0.2·vdd across
 them the pfets ran in triode, their conductance followed their gate, and
 the main tap's full-scale gain at tt spanned 1.70 at −40 °C to 1.09 at
@@ -1197,7 +1198,7 @@ gives Pclm = −0.22, which BSIM4 refuses. With the check off the device runs
 on that value without a word. The cascodes now take their finger count from
 their size, so that a finger stays near the 4 µm of the size-1 tap, and the
 tap bench's operating point with all three sizes passes with the check on
-(ngspice on that bench's deck, working tree).
+(ngspice on that bench's deck, schematic, working tree).
 
 92. The planted CTLE fault slipped under the eye-height row
 ===========================================================
@@ -1208,7 +1209,8 @@ peaking capacitor at a tenth of its size and was caught by
 taps sized by position the sound design's height at tt is 15.5 mV, and the
 model bench with the patch applied gave 2.73 mV, still above the row, and a
 width of −0.143 UI against −0.016 UI (``signoff sim signoff/crest_delay.toml
-model --corner tt`` on a copy of the tree of commit 4174382 with the patch).
+model --corner tt`` on a copy of the tree of commit 4174382 with the patch;
+model figures on the extracted line).
 The fault's effect now shows only on ``model_eye_width``, which the sound
 design does not yet meet, so no met row tells the two apart. The planted
 case stays as it is and stands in ``signoff/pending`` as a fault that the
@@ -1218,12 +1220,13 @@ configuration misses.
 ===================================================
 
 ``make crossed`` on commit 4174382 ran the lane at the four points of the
-whole temperature and supply range. It made no error at ss with −40 °C
+whole temperature and supply range, on the extracted line. It made no
+error at ss with −40 °C
 (24.3 mV sub-eye), tt with −40 °C and 1.89 V (47.3 mV) and tt with 105 °C
 and 1.71 V (50.3 mV), but 11 errors in 140 symbols at ff with 105 °C and
 1.71 V, where the lane of commit b8db833 made none. Every error read an even
 +3 as +1 with the summing node at 60 to 63 mV, above the threshold of code
-22. The summer bench puts the node at 1.148 V there, 193 mV under the DACs'
+22. The summer bench (schematic) puts the node at 1.148 V there, 193 mV under the DACs'
 lift of 0.784·vdd, so the input pair runs weaker than the auxiliary pair and
 each code's threshold grows (note 89 from the other side). The node's level
 follows the taps' direct current, which the gm·R bias raises with
