@@ -1237,3 +1237,19 @@ needs a reference that the slicers' DACs and the node share over
 temperature, which the two loops of note 90 could not give at the node. The
 crossed corners gate nothing, and the lane's three locked corners keep the
 node within 35 mV of the lift.
+
+94. Small taps scaled by current alone compressed
+=================================================
+
+The first taps sized by position scaled the tail current, feeds, bleeders
+and cascodes with the size and the degeneration as 1/size, keeping the
+input units at their minimum width. The outer tap (size 0.3) then
+compressed 3.17 % at ±200 mV and 10.96 % at ±250 mV at tt, and the inner
+tap 1.48 %, and both gave more gain than their size, 0.336 and 0.531 against
+0.279 and 0.465 (``signoff sim signoff/crest_delay.toml tap_gm --corner tt``,
+schematic, working tree of commit b1cbdbb with the change). At a lower
+current density the units' own 1/gm falls only with the square root of the
+current, so a tap steered a larger share of its tail for the same input.
+The degeneration now adds the difference, 7.3·(1/size − 1/√size) µm of
+resistor below size 1, and the outer tap compressed 0.90 % and gave 0.219 at
+ss in the next run, in proportion to its size.
