@@ -27,20 +27,15 @@ rinp   srcp    inp    300
 rinn   srcn    inn    300
 vzero  zero    0      0
 
-ibias1 vdd b1 50u
-ibias2 vdd b2 50u
-ibias3 vdd b3 50u
-ibias4 vdd b4 50u
-ibias5 vdd b5 50u
-ibias6 vdd b6 50u
-ibias7 vdd b7 50u
-xeven1 inp inn clke zero zero zero zero zero zero zero zero q1 qb1 b1 vdd 0 slicer
-xeven2 inp inn clke zero zero zero zero zero zero zero zero q2 qb2 b2 vdd 0 slicer
-xeven3 inp inn clke zero zero zero zero zero zero zero zero q3 qb3 b3 vdd 0 slicer
-xeven4 inp inn clke zero zero zero zero zero zero zero zero q4 qb4 b4 vdd 0 slicer
-xodd1  inp inn clko zero zero zero zero zero zero zero zero q5 qb5 b5 vdd 0 slicer
-xodd2  inp inn clko zero zero zero zero zero zero zero zero q6 qb6 b6 vdd 0 slicer
-xodd3  inp inn clko zero zero zero zero zero zero zero zero q7 qb7 b7 vdd 0 slicer
+ibias  vdd     bias   50u
+xlift  inp inn bias lift vdd 0 lift
+xeven1 inp inn clke zero zero zero zero zero zero zero zero q1 qb1 lift vdd 0 slicer
+xeven2 inp inn clke zero zero zero zero zero zero zero zero q2 qb2 lift vdd 0 slicer
+xeven3 inp inn clke zero zero zero zero zero zero zero zero q3 qb3 lift vdd 0 slicer
+xeven4 inp inn clke zero zero zero zero zero zero zero zero q4 qb4 lift vdd 0 slicer
+xodd1  inp inn clko zero zero zero zero zero zero zero zero q5 qb5 lift vdd 0 slicer
+xodd2  inp inn clko zero zero zero zero zero zero zero zero q6 qb6 lift vdd 0 slicer
+xodd3  inp inn clko zero zero zero zero zero zero zero zero q7 qb7 lift vdd 0 slicer
 xdemux clkd 0 0 vdd vdd clkdelay sky130_fd_sc_hd__clkdlybuf4s25_1
 
 cwclke clke    0      20f

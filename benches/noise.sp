@@ -22,6 +22,12 @@ rspare0  ir4    0      10k
 rspare1  ir5    0      10k
 rspare2  ir6    0      10k
 rspare3  ir7    0      10k
+rspare4  gm8    0      10k
+rspare5  gm9    0      10k
+rspare6  gm10   0      10k
+rspare7  gm11   0      10k
+rspare8  ir2    0      10k
+rspare9  ir3    0      10k
 
 * ----------------------------------------------------------------------------
 * Photoreceiver at the mid level, into the channel
@@ -64,13 +70,14 @@ xsum     sump sumn vdd 0 summer
 * ----------------------------------------------------------------------------
 * Every slicer is held in reset, the lighter of its two static loads, so the
 * summing node keeps its widest noise bandwidth.
-xslicer0 sump sumn 0 0 0 0 0 0 0 0 0 q0 qb0 gm7  vdd 0 slicer
-xslicer1 sump sumn 0 0 0 0 0 0 0 0 0 q1 qb1 gm8  vdd 0 slicer
-xslicer2 sump sumn 0 0 0 0 0 0 0 0 0 q2 qb2 gm9  vdd 0 slicer
-xslicer3 sump sumn 0 0 0 0 0 0 0 0 0 q3 qb3 gm10 vdd 0 slicer
-xslicer4 sump sumn 0 0 0 0 0 0 0 0 0 q4 qb4 gm11 vdd 0 slicer
-xslicer5 sump sumn 0 0 0 0 0 0 0 0 0 q5 qb5 ir2  vdd 0 slicer
-xslicer6 sump sumn 0 0 0 0 0 0 0 0 0 q6 qb6 ir3  vdd 0 slicer
+xslicer0 sump sumn 0 0 0 0 0 0 0 0 0 q0 qb0 lift vdd 0 slicer
+xslicer1 sump sumn 0 0 0 0 0 0 0 0 0 q1 qb1 lift vdd 0 slicer
+xslicer2 sump sumn 0 0 0 0 0 0 0 0 0 q2 qb2 lift vdd 0 slicer
+xslicer3 sump sumn 0 0 0 0 0 0 0 0 0 q3 qb3 lift vdd 0 slicer
+xslicer4 sump sumn 0 0 0 0 0 0 0 0 0 q4 qb4 lift vdd 0 slicer
+xslicer5 sump sumn 0 0 0 0 0 0 0 0 0 q5 qb5 lift vdd 0 slicer
+xslicer6 sump sumn 0 0 0 0 0 0 0 0 0 q6 qb6 lift vdd 0 slicer
+xlift    sump sumn gm7 lift vdd 0 lift
 cloadq0  q0     0      5f
 cloadq1  q1     0      5f
 cloadq2  q2     0      5f

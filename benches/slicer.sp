@@ -72,7 +72,8 @@ vcode0 code0   0      0
 * ----------------------------------------------------------------------------
 * Slicer and demux flip-flops
 * ----------------------------------------------------------------------------
-xslicer inp inn clke code7 code6 code5 code4 code3 code2 code1 code0 q qb bias vdds 0 slicer
+xslicer inp inn clke code7 code6 code5 code4 code3 code2 code1 code0 q qb lift vdds 0 slicer
+xlift   inp inn bias lift vdd 0 lift
 xcaptq clkdelay q  0 0 vddc vddc qcapture  sky130_fd_sc_hd__dfxtp_1
 xcaptb clkdelay qb 0 0 vddc vddc qbcapture sky130_fd_sc_hd__dfxtp_1
 cwq    q       0      5f

@@ -12,7 +12,7 @@
 vsupply  vdd      0        {vdd}
 vquiet   quiet    0        {vcm}
 iref     vdd      iref     20u
-xbias    iref     ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
+xbias    iref     ib0 ib1 ib2 ib3 ib4 ib5 vdd vdd vdd vdd vdd vdd
 +        vdd vdd vdd vdd vdd vdd vdd vdd  vdd 0  bias
 cwirebias0 ib0    0        5f
 cwirebias1 ib1    0        5f
@@ -47,13 +47,16 @@ cwiresp  sump     0        30f
 cwiresn  sumn     0        30f
 * The even phase is held in evaluation and the odd phase in reset, the
 * heavier of the two static states of the seven input pairs.
-xslice1  sump sumn vdd  0 0 0 0 0 0 0 0  q1 qb1  ib5   vdd 0  slicer
-xslice2  sump sumn vdd  0 0 0 0 0 0 0 0  q2 qb2  ib6   vdd 0  slicer
-xslice3  sump sumn vdd  0 0 0 0 0 0 0 0  q3 qb3  ib7   vdd 0  slicer
-xslice4  sump sumn vdd  0 0 0 0 0 0 0 0  q4 qb4  ib8   vdd 0  slicer
-xslice5  sump sumn 0    0 0 0 0 0 0 0 0  q5 qb5  ib9   vdd 0  slicer
-xslice6  sump sumn 0    0 0 0 0 0 0 0 0  q6 qb6  ib10  vdd 0  slicer
-xslice7  sump sumn 0    0 0 0 0 0 0 0 0  q7 qb7  ib11  vdd 0  slicer
+xslice1  sump sumn vdd  0 0 0 0 0 0 0 0  q1 qb1  lift   vdd 0  slicer
+xslice2  sump sumn vdd  0 0 0 0 0 0 0 0  q2 qb2  lift   vdd 0  slicer
+xslice3  sump sumn vdd  0 0 0 0 0 0 0 0  q3 qb3  lift   vdd 0  slicer
+xslice4  sump sumn vdd  0 0 0 0 0 0 0 0  q4 qb4  lift   vdd 0  slicer
+xslice5  sump sumn 0    0 0 0 0 0 0 0 0  q5 qb5  lift   vdd 0  slicer
+xslice6  sump sumn 0    0 0 0 0 0 0 0 0  q6 qb6  lift   vdd 0  slicer
+xslice7  sump sumn 0    0 0 0 0 0 0 0 0  q7 qb7  lift   vdd 0  slicer
+
+* threshold lift
+xlift    sump sumn ib5 lift vdd 0  lift
 
 * differential test current
 iprobep  sump     0        dc 0 ac 0.5
@@ -67,6 +70,7 @@ option keepopinfo
 setplot const
 let pole      = 0
 let level     = 0
+let offset    = 0
 let failures  = 0
 let run       = 0
 let lowest    = 0
@@ -94,6 +98,7 @@ while run lt 3
   let const.pole = const.pole/1e9
   setplot previous
   let const.level = (v(sump) + v(sumn))/2
+  let const.offset = 1000*((v(xslice1.auxp) + v(xslice1.auxn))/2 - const.level)
   setplot const
   if pole eq 0
     echo error: no pole below 30 GHz
@@ -110,18 +115,21 @@ while run lt 3
       echo pole_ghz = $&pole
     end
     echo sum_cm_v = $&level
+    echo lift_error_mv = $&offset
   end
   if run eq 1
     if pole gt 0
       echo pole_cold_ghz = $&pole
     end
     echo sum_cm_cold_v = $&level
+    echo lift_error_cold_mv = $&offset
   end
   if run eq 2
     if pole gt 0
       echo pole_hot_ghz = $&pole
     end
     echo sum_cm_hot_v = $&level
+    echo lift_error_hot_mv = $&offset
   end
   let run = run + 1
 end

@@ -22,7 +22,7 @@
 vsupply  vdd      0        {vdd}
 vdut     vdd      vdd_dut  0
 iref     vdd      iref     20u
-xbias    iref     ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
+xbias    iref     ib0 ib1 ib2 ib3 ib4 ib5 vdd vdd vdd vdd vdd vdd
 +        vdd vdd vdd vdd vdd vdd vdd vdd  vdd 0  bias
 cwirebias0 ib0    0        5f
 cwirebias1 ib1    0        5f
@@ -84,13 +84,14 @@ cwiresp  sump     0        30f
 cwiresn  sumn     0        30f
 * The even phase is held in evaluation and the odd phase in reset, the
 * heavier of the two static states of the seven input pairs.
-xslice1  sump sumn vdd  0 0 0 0 0 0 0 0  q1 qb1  ib5   vdd 0  slicer
-xslice2  sump sumn vdd  0 0 0 0 0 0 0 0  q2 qb2  ib6   vdd 0  slicer
-xslice3  sump sumn vdd  0 0 0 0 0 0 0 0  q3 qb3  ib7   vdd 0  slicer
-xslice4  sump sumn vdd  0 0 0 0 0 0 0 0  q4 qb4  ib8   vdd 0  slicer
-xslice5  sump sumn 0    0 0 0 0 0 0 0 0  q5 qb5  ib9   vdd 0  slicer
-xslice6  sump sumn 0    0 0 0 0 0 0 0 0  q6 qb6  ib10  vdd 0  slicer
-xslice7  sump sumn 0    0 0 0 0 0 0 0 0  q7 qb7  ib11  vdd 0  slicer
+xslice1  sump sumn vdd  0 0 0 0 0 0 0 0  q1 qb1  lift   vdd 0  slicer
+xslice2  sump sumn vdd  0 0 0 0 0 0 0 0  q2 qb2  lift   vdd 0  slicer
+xslice3  sump sumn vdd  0 0 0 0 0 0 0 0  q3 qb3  lift   vdd 0  slicer
+xslice4  sump sumn vdd  0 0 0 0 0 0 0 0  q4 qb4  lift   vdd 0  slicer
+xslice5  sump sumn 0    0 0 0 0 0 0 0 0  q5 qb5  lift   vdd 0  slicer
+xslice6  sump sumn 0    0 0 0 0 0 0 0 0  q6 qb6  lift   vdd 0  slicer
+xslice7  sump sumn 0    0 0 0 0 0 0 0 0  q7 qb7  lift   vdd 0  slicer
+xlift    sump sumn ib5 lift vdd 0  lift
 
 .control
 set num_threads=1

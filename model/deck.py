@@ -27,7 +27,7 @@ BIAS_PINS = {
     "ctle":       ["ir0", "gm0"],
     "delay_line": ["ir1", "gm1"],
     "tap":        ["gm2", "gm3", "gm4", "gm5", "gm6"],
-    "slicer":     ["gm7", "gm8", "gm9", "gm10", "gm11", "ir2", "ir3"],
+    "lift":       ["gm7"],
 }
 
 # Slicer order on the demux inputs: even low, middle, high, error, odd low, middle, high
@@ -140,6 +140,9 @@ def check_codes(codes):
 
 BIAS_OUTPUTS = [f"gm{k}" for k in range(12)] + [f"ir{k}" for k in range(8)]
 
+# The slicers' threshold DACs follow the summing node's level through the lift
+LIFT = "xlift sump sumn " + " ".join(BIAS_PINS["lift"]) + " lift vdd vss lift"
+
 
 def supply_lines(corner, used):
     """Supply, bench reference current and the bias block; spare outputs loaded."""
@@ -168,7 +171,7 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True, sl
         "",
     ]
     blocks = BIAS_PINS if slicers else {block: pins for block, pins in BIAS_PINS.items()
-                                        if block != "slicer"}
+                                        if block != "lift"}
     lines += supply_lines(corner, [pin for pins in blocks.values() for pin in pins])
 
     lines += ["", "* photoreceiver and channel"]
@@ -204,7 +207,8 @@ def netlist(corner, weights, codes, stimulus, clocks, delay_code, demux=True, sl
     for k, name in enumerate(SLICERS):
         clock = "cke_slc" if name.startswith("even") else "cko_slc"
         lines.append(f"xslicer{k} sump sumn {clock} " + " ".join(code_pins(codes[name], name))
-                     + f" q{k} qb{k} {BIAS_PINS['slicer'][k]} vdd vss slicer")
+                     + f" q{k} qb{k} lift vdd vss slicer")
+    lines.append(LIFT)
     if demux:
         lines.append("xdemux " + " ".join(f"q{k}" for k in range(7)) + " cke_dmx rst "
                      + " ".join(f"out{k}" for k in range(28)) + " clk250 vdd vss demux")

@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import lms, measure, pda, prbs, pulses, spice  # noqa: E402
-from model.deck import (BIAS_PINS, FULL_SCALE, SLICERS, TAPS, UI, Corner,  # noqa: E402
+from model.deck import (BIAS_PINS, FULL_SCALE, LIFT, SLICERS, TAPS, UI, Corner,  # noqa: E402
                         clock_lines, code_pins, netlist, pulse_sources, source_lines,
                         supply_lines)
 from model.noise import noise_figures  # noqa: E402
@@ -233,7 +233,7 @@ def aperture_decision(corner, common_mode, offset, index):
     deck = [f"* sampling instant, {corner.name}",
             f".include {corner.header}",
             f".include {corner.netlist}",
-            *supply_lines(corner, [BIAS_PINS["slicer"][0]]),
+            *supply_lines(corner, BIAS_PINS["lift"]),
             f"vinp inps 0 pwl(0 {common_mode + APERTURE_STEP / 2} {change:.5e} {common_mode + APERTURE_STEP / 2} "
             f"{change + ramp:.5e} {common_mode - APERTURE_STEP / 2})",
             f"vinn inns 0 pwl(0 {common_mode - APERTURE_STEP / 2} {change:.5e} {common_mode - APERTURE_STEP / 2} "
@@ -242,7 +242,8 @@ def aperture_decision(corner, common_mode, offset, index):
             "rinn inns sumn 300",
             *clocks,
             "xclock cke cko cke_slc cko_slc cke_dmx vdd vss clock_buffer",
-            "xslicer sump sumn cke_slc " + " ".join(code_pins(0)) + f" q qb {BIAS_PINS['slicer'][0]} vdd vss slicer",
+            "xslicer sump sumn cke_slc " + " ".join(code_pins(0)) + " q qb lift vdd vss slicer",
+            LIFT,
             "cq q 0 5f",
             "cqb qb 0 5f",
             "cdmx cke_dmx 0 30f",

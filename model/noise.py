@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 from model import channel, spice
-from model.deck import (BIAS_PINS, SLICERS, TAPS, clock_lines, code_pins, netlist,
+from model.deck import (BIAS_PINS, LIFT, SLICERS, TAPS, clock_lines, code_pins, netlist,
                         supply_lines)
 
 # ----------------------------------------------------------------------------
@@ -37,6 +37,7 @@ NOISE_BLOCKS = {
     "xbias":    "bias",
     **{f"xtap{k}": f"tap{k}" for k in range(TAPS)},
     **{f"xslicer{k}": "slicers" for k in range(len(SLICERS))},
+    "xlift":    "slicers",
 }
 # Top-level devices by name: the bias block's spare loads and the bench clocks' 50 ohm
 TOP_DEVICES = {"rspare": "bias", "rck": "clocks"}
@@ -214,14 +215,14 @@ def summing_node_noise(corner, training, delay_code):
 
 
 def slicer_lines(corner, clock, code):
-    """The slicer of SLICER_NAME on its bias output, inputs sump and sumn."""
-    pin = BIAS_PINS["slicer"][SLICERS.index(SLICER_NAME)]
+    """The slicer of SLICER_NAME with its lift, inputs sump and sumn."""
     return [f"* slicer {SLICER_NAME}, {corner.name}",
             f".include {corner.header}",
             f".include {corner.netlist}",
-            *supply_lines(corner, [pin]),
+            *supply_lines(corner, BIAS_PINS["lift"]),
             f"xslicer sump sumn {clock} " + " ".join(code_pins(code))
-            + f" q qb {pin} vdd vss slicer",
+            + " q qb lift vdd vss slicer",
+            LIFT,
             "cq q 0 5f",
             "cqb qb 0 5f"]
 

@@ -8,11 +8,12 @@
 * Two complementary R-2R ladders give vdd*(128 - code)/256 and
 * vdd*(128 + code)/256 for a two's-complement code: legs 0 to 6 pass one
 * inversion and leg 7 two, and the terminations go to vdd and vss. Each
-* auxiliary gate sees its ladder scaled to 0.113 and lifted to 0.784*vdd,
-* the summing node's level at tt, ss and ff, so that the auxiliary
-* pair swings symmetrically about the input pair's level and the step is a
+* auxiliary gate sees its ladder scaled to 0.113 and the rest of its level
+* from the lift, which the lift block holds where the auxiliary pair's
+* common mode equals the summing node's, so that the pair swings about the
+* input pair's level at every temperature and supply and the step is a
 * resistor ratio times vdd.
-.subckt slicer_dac code7 code6 code5 code4 code3 code2 code1 code0 auxp auxn vdd vss
+.subckt slicer_dac code7 code6 code5 code4 code3 code2 code1 code0 auxp auxn lift vdd vss
 
 * leg switches
 xl0n  lp0   code0 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15      ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1.1 kohm, 0.5 % of a 2R leg
@@ -88,13 +89,11 @@ xq6   ln6   qn6   vss   sky130_fd_pr__res_high_po_0p35  l=213.76  $ 2R leg
 xqs6  qn6   lan   vss   sky130_fd_pr__res_high_po_0p35  l=106.4   $ unit R, 107 kohm
 xq7   ln7   lan   vss   sky130_fd_pr__res_high_po_0p35  l=213.76  $ 2R leg
 
-* scaling to 0.113 and lift to 0.784*vdd
+* scaling to 0.113 and lift
 xrsp  lap   auxp  vss   sky130_fd_pr__res_high_po_0p35  l=106.4   $ unit R, source 2R with the ladder
 xrsn  lan   auxn  vss   sky130_fd_pr__res_high_po_0p35  l=106.4   $ unit R, source 2R with the ladder
-xupp  vdd   auxp  vss   sky130_fd_pr__res_high_po_1p41  l=143.1   $ 0.311 R, 0.727 of the node, wide for matching
-xupn  vdd   auxn  vss   sky130_fd_pr__res_high_po_1p41  l=143.1   $ 0.311 R, 0.727 of the node, wide for matching
-xdnp  auxp  vss   vss   sky130_fd_pr__res_high_po_0p69  l=320.0   $ 1.419 R, 0.159 of the node, wide for matching
-xdnn  auxn  vss   vss   sky130_fd_pr__res_high_po_0p69  l=320.0   $ 1.419 R, 0.159 of the node, wide for matching
+xupp  lift  auxp  vss   sky130_fd_pr__res_high_po_1p41  l=117.0   $ 0.255 R, 0.887 of the node, wide for matching
+xupn  lift  auxn  vss   sky130_fd_pr__res_high_po_1p41  l=117.0   $ 0.255 R, 0.887 of the node, wide for matching
 
 * noise and kickback filter
 xcfp  auxp  vss   sky130_fd_pr__cap_mim_m3_1      w=11 l=11   $ 250 fF, 6 ns against 25 kohm
@@ -109,14 +108,9 @@ xcfn  auxn  vss   sky130_fd_pr__cap_mim_m3_1      w=11 l=11   $ 250 fF, 6 ns aga
 * no gm ratio in the step. The step is then 2*0.113*vdd/256 times the pair's
 * dynamic gain ratio, about 1.1 because the input sees 300 ohm and the DAC a
 * filtered node.
-.subckt slicer inp inn clk code7 code6 code5 code4 code3 code2 code1 code0 q qb ibias vdd vss
+.subckt slicer inp inn clk code7 code6 code5 code4 code3 code2 code1 code0 q qb lift vdd vss
 
-xdac code7 code6 code5 code4 code3 code2 code1 code0 auxp auxn vdd vss slicer_dac
-
-* bias pin
-* The comparator and the resistive DAC need no bias current, so the pin only
-* ends the bias block's output in the diode that every block presents.
-xbias ibias ibias vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5       ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 0.95 V at 50 uA
+xdac code7 code6 code5 code4 code3 code2 code1 code0 auxp auxn lift vdd vss slicer_dac
 
 * input and auxiliary pairs
 xtail tail  clk   vss   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.15      ad=5.80 as=5.80 pd=40.58 ps=40.58 $ integration nodes fall 0.9 V in 40 ps
