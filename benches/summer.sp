@@ -74,6 +74,7 @@ let offset    = 0
 let failures  = 0
 let run       = 0
 let lowest    = 0
+let worst     = 0
 
 while run lt 3
   if run eq 1
@@ -110,6 +111,9 @@ while run lt 3
   if pole lt lowest
     let lowest = pole
   end
+  if abs(offset) gt worst
+    let worst = abs(offset)
+  end
   if run eq 0
     if pole gt 0
       echo pole_ghz = $&pole
@@ -136,6 +140,7 @@ end
 if lowest gt 0
   echo pole_lowest_ghz = $&lowest
 end
+echo lift_error_worst_mv = $&worst
 echo measure_failures = $&failures
 .endc
 

@@ -100,7 +100,10 @@ port order of every subcircuit and the number of instances in the lane.
      - sump sumn vdd vss
    * - slicer
      - 7
-     - inp inn clk code7 code6 code5 code4 code3 code2 code1 code0 q qb ibias vdd vss
+     - inp inn clk code7 code6 code5 code4 code3 code2 code1 code0 q qb lift vdd vss
+   * - lift
+     - 1
+     - sump sumn ibias lift vdd vss
    * - clock_buffer
      - 1
      - cke cko cke_slc cko_slc cke_dmx vdd vss
@@ -115,9 +118,12 @@ The delay line contains four ``delay_cell`` sections sharing the 5-bit delay
 code ``dly``. A tap's weight pin w5 is the sign (high for a negative weight) and
 w4 to w0 are the magnitude from its most significant bit, so a tap spans −31 to
 +31. A slicer's code is an 8-bit two's-complement threshold, most significant
-bit first. The bias block gives two kinds of current, constant gm·R on the gm
+bit first. The seven slicers share one ``lift`` pin, which the lift block
+drives so that each threshold DAC's auxiliary pair sits at the summing
+node's common mode. The bias block gives two kinds of current, constant gm·R on the gm
 outputs and constant I·R on the ir outputs. The following table gives the bias
-outputs that each block takes in the lane. Outputs ir4 to ir7 are spare.
+outputs that each block takes in the lane. Outputs gm8 to gm11 and ir2 to ir7
+are spare.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +137,8 @@ outputs that each block takes in the lane. Outputs ir4 to ir7 are spare.
      - ir1 gm1
    * - tap_gm 0 to 4
      - gm2, gm3, gm4, gm5, gm6
-   * - slicer 0 to 6
-     - gm7, gm8, gm9, gm10, gm11, ir2, ir3
+   * - lift
+     - gm7
 
 The slicers are connected to the demultiplexer inputs d0 to d6 in the order even
 low, even middle, even high, even error, odd low, odd middle and odd high.
@@ -184,9 +190,17 @@ The main tap's full-scale gain at tt spans 1.558 at −40 °C to 1.391 at 105 °
 The five taps draw 4.41 mA at tt against 7.42 mA for five equal taps. The
 summing load is 0.88 kΩ a side, and the node's pole with the main tap at code
 26 is at least 1.56, 1.55 and 1.47 GHz over −40 to 105 °C at tt, ss and ff
-(``summer`` bench, the same tree). The node sits at 0.780, 0.771 and 0.803 of
-vdd at tt, ss and ff, and the slicers' threshold DACs lift their auxiliary
-pairs to 0.784·vdd to match it (``doc/failures.rst``, note 89).
+(``summer`` bench, the same tree). The node's level below vdd follows the
+taps' direct current, from 0.29 V at ss with −40 °C to 0.56 V at ff with
+105 °C and 1.71 V, so the slicers' threshold DACs hang from a shared pin that
+the lift block holds at the node's common mode (``doc/failures.rst``, notes
+89 and 95). The block senses the node through two 107 kΩ resistors,
+compares it with a replica of one DAC's auxiliary common mode and drives the
+pin from an lvt pfet, and it draws its 49 µA reference from bias output gm7.
+The auxiliary pairs sit within 4.9 mV of the node at tt over −40 to 105 °C,
+within 4.5 mV at ss and within 11.5 mV at ff (``summer`` bench, schematic,
+on the tree of commit 818e62f), and the project row ``lift_error`` holds
+them within 20 mV.
 
 2.3 Logic ports
 ---------------
@@ -1476,3 +1490,53 @@ section 4). The planted CTLE fault is no longer caught by
 ``model_eye_height`` (``doc/failures.rst``, note 92). The CI run ended
 SIGNOFF OPEN for the slice, with every unmet row and the missed fault in
 ``signoff/pending`` with its reason, and SIGNOFF PASS for the drawn line.
+
+Commit 818e62f hangs the slicers' threshold DACs from the lift block in
+place of a fixed 0.784·vdd, and its lane was run with ``signoff sim`` at
+each corner, not yet in CI. The following table gives the figures that
+moved, on the extracted line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure, commit 818e62f
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - PRBS7 symbol errors, transistor lane
+     - 0 of 140
+     - 0 of 142
+     - 0 of 140
+     - 0 of at least 127
+   * - Worst sub-eye height at the summing node
+     - 50.3 mV
+     - 43.1 mV
+     - 50.2 mV
+     - at least 36 mV (ss)
+   * - Highest main weight over the training's last window
+     - 22
+     - 24
+     - 20
+     - at most 26 of 31
+   * - Noise at a decision
+     - 1.69 mVrms
+     - 1.82 mVrms
+     - 1.61 mVrms
+     - at most 2 mVrms
+   * - Model eye at an estimated 1e-6, height and width
+     - 13.20 mV, −0.073 UI
+     - 11.57 mV, −0.035 UI
+     - 12.24 mV, −0.087 UI
+     - 1 mV and 0.01 UI (tt)
+   * - Model against lane, worst sub-eye height
+     - 10.6 %
+     - 25.1 %
+     - 11.5 %
+     - at most 20 %
+
+The logic settled one code lower on the main weight at tt than on commit
+4174382, which takes 2.3 mV off the model's height at 1e-6, and the lane at
+ff with 105 °C and 1.71 V, outside the CI's corners, now makes no error
+(``doc/failures.rst``, note 95).

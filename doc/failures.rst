@@ -1253,3 +1253,27 @@ current, so a tap steered a larger share of its tail for the same input.
 The degeneration now adds the difference, 7.3·(1/size − 1/√size) µm of
 resistor below size 1, and the outer tap compressed 0.90 % and gave 0.219 at
 ss in the next run, in proportion to its size.
+
+95. A fixed DAC lift could not follow the node over process
+===========================================================
+
+The node's level below vdd ran from 0.286 V at ss with −40 °C to 0.562 V at
+ff with 105 °C and 1.71 V (``summer`` bench, schematic, commit 1853a30 and
+its crossed corners), because the taps' gm-kind tails rise with temperature
+into a poly load, and the share of a tap's tail that the feeds and
+bleeders leave to the load changes with process. A sink in each DAC on the
+gm kind, in place of the lower lift resistors, would follow the temperature
+but not that share, so a servo was built instead. The block ``lift`` senses the node's common mode
+through two 107 kΩ resistors, compares it with a replica of one DAC's
+auxiliary common mode, and drives the slicers' shared lift pin from an lvt
+pfet. Each DAC now hangs from that pin by its upper resistor alone. The
+auxiliary pairs sit within 2.1 to 4.9 mV of the node at tt over −40 to 105 °C,
+within 4.5 mV at ss, within 11.5 mV at ff and within 14.0 mV at ff with
+105 °C and 1.71 V (``summer`` bench, schematic, on the tree of commit
+818e62f), and the project row ``lift_error`` holds them within
+20 mV. The lane at ff with 105 °C and 1.71 V then made no error in 140
+symbols with a 35.5 mV sub-eye against 11 errors before, and at tt, ss and
+ff it made none with sub-eyes of 50.3, 43.1 and 50.2 mV (``signoff sim`` of
+the lane bench on commit 818e62f, extracted line). The main weight at ff
+with 105 °C still rests at 31, with the post-cursor tap at −31 (note 93 and
+the design review's C2).
