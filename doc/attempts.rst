@@ -469,3 +469,49 @@ the model gives 38.8 mV against the lane's 33.7 mV, 15.3 % apart, which is
 about the part that the chain's compression takes (row ``pulse_linearity``,
 0.904 at ss).
 
+
+
+7. Main weight over the whole temperature and supply range
+==========================================================
+
+The lane should keep the main weight at most at 26 of 31 at the four points
+of ``benches/crossed.toml`` as well as at the three locked corners, so that
+the loop keeps gain to adapt where the gain from the pads to the summing
+node falls at the hot, low-supply end. The table lists the attempts. Each
+lane run sends 160 PRBS7 symbols and compares 140, with the delay line
+extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 30 22
+
+   * - Attempt
+     - Change
+     - Run
+     - Main weight, tt and ff at 105 °C and 1.71 V
+   * - 1
+     - The slicers' threshold DACs hang from the lift block, which follows the summing node (``doc/failures.rst``, note 95)
+     - ``make crossed`` on commit 498184b
+     - 31 and 31, with 15 to 16 and 16 to 17 at ss and tt at −40 °C, no error at any of the four points, kept
+   * - 2
+     - Every tail of the delay line on the bias block's gm kind (output gm8) in place of the I·R kind
+     - ``signoff sim benches/crossed.toml lane`` at both hot points, scratch tree on commit 498184b
+     - 27 to 28 and 31, the outer level at ff reaching 75.1 mV against its 88 mV reference and the main cursor 25.2 mV a unit against 20.0, no error, not kept
+   * - 3
+     - Attempt 2 with the CTLE's tails on the gm kind as well (output gm9)
+     - the same runs
+     - 24 to 25 and 31, the outer level at ff 84.8 mV and the main cursor 28.7 mV a unit, sub-eyes of 51.7 and 50.9 mV, no error, not kept
+
+The gm kind raises the tails' current with temperature, as the lvt output
+pairs' mobility falls, and attempt 3 brings the hot typical point within the
+bound and the fast one within 4 % of its reference. It is not kept, because
+the bias block's gm kind spreads from 10.4 to 108.8 µA over ten mismatch
+samples at tt (``signoff sim signoff/crest_delay.toml bias --samples 10`` on
+commit 498184b), the spread with which the line latched before
+(``doc/failures.rst``, note 43). Its replicas run at L = 0.15 µm and W = 4 µm,
+and their Vgs step is half of the 27 µA unit across the 1.6 kΩ rx, about
+22 mV at tt, so a few millivolts of their threshold mismatch move the
+current by tens of percent. A servo whose step is large against the
+replicas' mismatch comes before the tails move to the gm kind, and the cold
+points and the delay bench's mismatch samples were not run with attempts 2
+and 3.

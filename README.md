@@ -133,9 +133,11 @@ size compresses at most 1.31 % at ±200 mV, and the node's pole stays at
 1.47 GHz or more. The logic now holds the main weight at 23, 24 and 20 of
 31, under the project row's 26, so the level reference sets the main cursor
 and the loop keeps gain to adapt. The smaller taps carry less direct
-current, so the node sits higher, at 0.77 to 0.80 of vdd, and the slicers'
-threshold DACs now lift to 0.784·vdd to match it; with the old lift the lane
-at ss made 4 errors with an open eye (`doc/failures.rst`, note 89).
+current, so the node sits higher, at 0.77 to 0.80 of vdd. With the old
+fixed lift of the slicers' threshold DACs the lane at ss made 4 errors with
+an open eye (`doc/failures.rst`, note 89), and the DACs now hang from the
+lift block, which holds them at the node's common mode within 20 mV at every
+corner and temperature end (project row `lift_error`, note 95).
 
 The lane carries PRBS7 without error at tt, ss and ff on the extracted line,
 and at 2.4 GBd, where the stretch bench gates nothing, it made no error in
@@ -212,17 +214,19 @@ and ff, 1.3, 1.4 and 1.7 s a bit. The tap bench now measures three sizes and
 took 5.9 minutes at ff, under half its 25-minute time-out.
 
 The lane also ran at four points of the whole temperature and supply range,
-outside CI, in `make crossed` on commit 4174382 (`doc/crossed_corners.rst`,
-with every block bench at six crossed corners, 46 minutes with five benches
-at once). It made no error at ss with −40 °C (24.3 mV sub-eye, main weight
-15), at tt with −40 °C and 1.89 V (47.3 mV, 16) and at tt with 105 °C and
-1.71 V (50.3 mV, 31), and 11 errors in 140 at ff with 105 °C and 1.71 V
-(35.4 mV, 31), where the summing node sits 193 mV under the slicers' DAC
-lift and each code's threshold grows (`doc/failures.rst`, note 93). The
-main cursor for each code of main weight still falls 3.3 times from ss with
-−40 °C to ff with 105 °C; the block benches put most of the fall in the
-delay cell's output pairs and its filtered path (design review, C2), which
-no change tried within the line's 149 devices held.
+outside CI, in `make crossed` on commit 498184b (`doc/crossed_corners.rst`,
+with every block bench at six crossed corners, 51 minutes with three benches
+at once). With the slicers' threshold DACs hung from the lift block, which
+follows the summing node (`doc/failures.rst`, note 95), it made no error at
+any of them: at ss with −40 °C (27.7 mV sub-eye, main weight 15 to 16), at
+tt with −40 °C and 1.89 V (47.1 mV, 16 to 17), at tt with 105 °C and 1.71 V
+(49.7 mV, 31) and at ff with 105 °C and 1.71 V (35.5 mV, 31), where commit
+4174382 made 11 errors in 140. The main weight still rests on its rail at
+both hot points, because the gain from the pads to the summing node falls
+with temperature. Tails of the delay line and the CTLE on the bias block's
+gm kind brought the hot typical point to 24 to 25 but left the fast one at
+31, and wait for a constant-gm servo that holds under mismatch
+(`doc/attempts.rst`, section 7).
 
 Each configuration was also run with `signoff run --release` on earlier
 commits, with KLU on the lane's transients. The slice,
