@@ -9,6 +9,10 @@ LAYOUT  := build/layout/delay_line.gds
 LINE    := build/layout/delay_line.spice
 MAGIC   := build/extracted/delay_line.spice
 LINE_SP := spice/delay_line.sp spice/delay_cell.sp spice/line_common.sp
+NODE_GDS := build/layout/summing_node.gds
+NODE     := build/layout/summing_node.spice
+NODE_MAG := build/extracted/summing_node.spice
+NODE_SP  := spice/summing_node.sp spice/tap_gm.sp spice/summer.sp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv test lane eye model training bathtub bench channel sizing crossed signoff clean
@@ -32,7 +36,8 @@ venv: $(VENV)/.installed
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# The configuration simulates the drawn delay line, so each bench needs it
+# The configuration simulates the drawn delay line and summing node, so each
+# bench needs them
 lane: venv layout
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
@@ -69,11 +74,11 @@ signoff: venv layout
 	done
 
 # ----------------------------------------------------------------------------
-# Layout of the delay line
+# Layout of the delay line and the summing node
 # ----------------------------------------------------------------------------
 .PHONY: layout layout-png
 
-layout: $(LAYOUT) $(LINE)
+layout: $(LAYOUT) $(LINE) $(NODE_GDS) $(NODE)
 
 $(LAYOUT): layout/delay_line.py $(VENV)/.installed
 	$(PYTHON) layout/delay_line.py $@
@@ -86,9 +91,20 @@ $(LINE): $(LAYOUT) $(LINE_SP) layout/merge_fingers.py
 	signoff extract signoff/delay_line.toml delay_line -D line_netlist=
 	$(PYTHON) layout/merge_fingers.py $(MAGIC) $@
 
+$(NODE_GDS): layout/summing_node.py $(VENV)/.installed
+	$(PYTHON) layout/summing_node.py $@
+
+# The same for the summing node, with node_netlist
+$(NODE): $(NODE_GDS) $(NODE_SP) layout/merge_fingers.py
+	rm -f $@
+	signoff extract signoff/summing_node.toml summing_node -D node_netlist=
+	$(PYTHON) layout/merge_fingers.py $(NODE_MAG) $@
+
 layout-png: layout
 	klayout -b -r layout/plot.py -rd gds=$(LAYOUT) \
 	    -rd png=doc/layout.png -rd width=600
+	klayout -b -r layout/plot.py -rd gds=$(NODE_GDS) \
+	    -rd png=doc/summing_node.png -rd width=600
 
 clean:
 	rm -rf build
