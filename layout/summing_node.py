@@ -69,25 +69,32 @@ def devices(size):
 # ----------------------------------------------------------------------------
 # A tap is one block: a lower row, the channel and an upper row drawn
 # mirrored, whose risers come down into the channel. Output devices sit
-# at the left, beside the node's two buses. Rows list devices left to right,
-# with "ntap" and "well" (an n-well edge); a substrate tap runs along each.
-LOWER = """casp casn well ntap bleedp bleedn selpp selnn selnp selpn ntap feeddio feedp
-    feedn i5p i4p i3p i2p i1p i0p ntap well i5n i4n i3n i2n i1n i0n bias feedref
-    tailp tailn onp onn degen"""
-UPPER = """inap inan inbp4 inbn4 sp4 sn4 xp4 xn4 inbp3 inbn3 sp3 sn3 xp3 xn3
-    inbp2 inbn2 sp2 sn2 xp2 xn2 inbp1 inbn1 sp1 sn1 xp1 xn1 inbp0 inbn0 sp0 sn0
-    xp0 xn0"""
+# at the left, beside the node's two buses, and the input devices together
+# over the sign select, so that the gate tracks stay short. Rows list
+# devices left to right, with "ntap" and "well" (an n-well edge); a
+# substrate tap runs along each.
+LOWER = """casp casn well ntap bleedp bleedn feedp feedn ntap feeddio selpp selnp
+    selpn selnn i5p i4p i3p i2p i1p i0p ntap well tailp degen tailn bias feedref
+    i5n i4n i3n i2n i1n i0n"""
+UPPER = """inap onp inbp4 sp4 xp4 inbp3 sp3 xp3 inbp2 sp2 xp2 inbp1 sp1 xp1 inbp0 sp0
+    xp0 xn0 sn0 inbn0 xn1 sn1 inbn1 xn2 sn2 inbn2 xn3 sn3 inbn3 xn4 sn4 inbn4 onn
+    inan"""
 
 # Channel tracks from the bottom, in two zones. Each row's risers stay in
 # its own zone, since the upper row's risers stand too close together for
 # a lower riser to pass between them: a net of both rows has a track in
-# each zone, joined by a met3 jumper. The outputs lie next to the lower row
-# on either side of vdd, so that both see the same neighbours.
-LOWER_TRACKS = """ibias outp vdd outn pbias inp inn w5 w5b w4 w4b w3 w3b w2 w2b w1 w1b
-    w0 w0b ap an da db sp sn gatep gaten""".split()
-UPPER_TRACKS = """gatep gaten w4 w4b w3 w3b w2 w2b w1 w1b w0 w0b sp sn da db ap an bp4
-    bn4 bp3 bn3 bp2 bn2 bp1 bn1 bp0 bn0""".split()
+# each zone, joined by a met3 jumper. No track of one side lies next to its
+# twin of the other: the static weight bits lie between the two sides'
+# groups, and each coupling femtofarad between twins counts twice.
+LOWER_TRACKS = """gap outp gap outn gap pbias ibias inp sp da gatep gap w5 w5b vdd w4
+    w4b w3 w3b w2 w2b w1 w1b w0 w0b gap gaten db sn inn""".split()
+UPPER_TRACKS = """gaten db sn gap vdd w4 w4b w3 w3b w2 w2b w1 w1b w0 w0b gap gatep da sp
+    ap an bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4""".split()
 TRACKS = LOWER_TRACKS + [net + "^" for net in UPPER_TRACKS]
+# Drain strips on the node carry li alone below their top cut, as the
+# delay line's filtered pair does: met1 down a strip couples it to the
+# sources beside it.
+LIGHT = {"outp", "outn"}
 JUMPER = 0.4        # met3 jumper width
 JUMPER_PITCH = 0.9
 WIDE = {"vdd": 0.6}
@@ -95,16 +102,19 @@ WIDE = {"vdd": 0.6}
 LEFT  = ["inp", "inn"]
 RIGHT = ["w5", "w4", "w3", "w2", "w1", "w0", "ibias"]
 
-# Load resistors in one row, the legs of each side outside and inside
-LOAD = [("loadp1", "sump"), ("loadn1", "sumn"), ("loadn2", "sumn"), ("loadp2", "sump")]
-LOAD_SIZE = (3, 14.3)       # w, l of each leg (spice/summer.sp)
-LOAD_TRACKS = ["sump", "vdd", "sumn"]
+# Load legs in a column over the last tap, node heads at the buses, the
+# legs of each side outside and inside
+LOAD = ["sump", "sumn", "sumn", "sump"]
+LOAD_SIZE  = (3, 14.3)      # w, l of each leg (spice/summer.sp)
+LOAD_PITCH = 4.8
 
-# Node buses and straps, x from the block's left edge
+# Node buses in met4, x from the block's left edge, 2.6 um apart: the
+# coupling between the two sides counts twice
 PORT_X  = 0.4               # line-tap ports at the left edge
-BUS_X   = {"sump": 2.4, "sumn": 4.4}
-BUS     = 0.5               # node bus width, met3
-LEFT_IN = 6.0               # first device
+BUS_X   = {"sump": 1.8, "sumn": 4.8}
+BUS     = 0.4
+LEFT_IN = 6.6               # first device
+RAIL_FROM = LEFT_IN - 1.0   # rails and substrate taps start clear of the buses
 # Both sides' tracks start under the far bus, so each crosses the other once
 NODE_SPAN = (min(BUS_X.values()), max(BUS_X.values()))
 
@@ -113,9 +123,9 @@ NODE_SPAN = (min(BUS_X.values()), max(BUS_X.values()))
 # ----------------------------------------------------------------------------
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
 POLYRES, LI, MCON, MET1, VIA = (66, 13), (67, 20), (67, 44), (68, 20), (68, 44)
-MET2, VIA2, MET3 = (69, 20), (69, 44), (70, 20)
+MET2, VIA2, MET3, VIA3, MET4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 NSDM, PSDM, LVTN, NPC, RPM = (93, 44), (94, 20), (125, 44), (95, 20), (86, 20)
-PIN2, TEXT2, PIN3, TEXT3 = (69, 16), (69, 5), (70, 16), (70, 5)
+PINS = {MET2: ((69, 16), (69, 5)), MET3: ((70, 16), (70, 5)), MET4: ((71, 16), (71, 5))}
 
 SD = 0.29           # source or drain strip between gates
 GAP = 0.7           # between devices
@@ -199,6 +209,11 @@ def contact_column(b, xc, y0, y1, net):
     # li at least 0.4 tall: a narrow finger's one cut leaves it under li's least area
     lo = min(cuts[1] - 0.08, (cuts[1] + cuts[3]) / 2 - 0.2)
     b.box(LI, xc - 0.085, lo, xc + 0.085, max(cuts[3] + 0.08, lo + 0.4))
+    if net in LIGHT:
+        b.box(MCON, xc - 0.085, cuts[3] - 0.17, xc + 0.085, cuts[3])
+        b.box(MET1, xc - STRIPE / 2, cuts[3] - 0.23, xc + STRIPE / 2, cuts[3] + 0.06)
+        b.riser(xc, cuts[3], net)
+        return
     b.array(MCON, xc - 0.085, cuts[1], xc + 0.085, cuts[3], 0.17, 0.19)
     if net == "vss":
         b.box(MET1, xc - STRIPE / 2, RAIL[1] - 0.1, xc + STRIPE / 2, y1)
@@ -392,33 +407,36 @@ def tap(size, width=None):
     lower, upper = row_height(table, LOWER), row_height(table, UPPER)
     b = Block(KINDS[size], TRACKS, lower + 0.6)
     lower_end = place_row(b, table, LOWER, LEFT_IN, lower)
-    substrate(b, 0, lower_end)
+    substrate(b, RAIL_FROM, lower_end)
     b.mirror = b.channel_top() + 0.6 + upper
     b.wells = []
     upper_end = place_row(b, table, UPPER, LEFT_IN, upper)
     b.row_end = max(lower_end, upper_end)
     b.top = b.mirror - BOTTOM
     right = width if width else b.row_end + 0.5
-    substrate(b, 0, right)
+    substrate(b, RAIL_FROM, right)
     b.mirror = None
-    b.box(MET1, 0, RAIL[0], right, RAIL[1])
+    b.box(MET1, RAIL_FROM, RAIL[0], right, RAIL[1])
     b.rails = [sum(RAIL) / 2, b.top + BOTTOM - sum(RAIL) / 2]
     channel(b, 0, right, {net: NODE_SPAN for net in ("outp", "outn")})
     return b
 
 
-def load_block(width):
-    """The four load legs in a row under their three tracks."""
-    b = Block("summing_load", LOAD_TRACKS, LOAD_SIZE[0] + 2.2)
-    x = LEFT_IN
-    for name, node in LOAD:
-        x0, x1 = resistor(b, x, f"vdd {node}", *LOAD_SIZE)
-        x = x1 + GAP
-    b.row_end = x
-    substrate(b, 0, width)
-    b.top = b.channel_top() + 0.8
-    b.rails = [sum(RAIL) / 2]
-    channel(b, 0, width, {net: NODE_SPAN for net in ("sump", "sumn")})
+def load_block():
+    """The four load legs in a column, joined in met2 at their heads."""
+    b = Block("summing_load", [], 0)
+    w, l = LOAD_SIZE
+    b.heads = []
+    for k, node in enumerate(LOAD):
+        y = k * (w + LOAD_PITCH)
+        span = resistor_body(b, LEFT_IN, y, w, l)
+        b.heads.append((LEFT_IN + 1.0, y + w / 2, node))
+        right = LEFT_IN + span - 1.0
+        b.box(VIA, right - 0.075, y + w / 2 - 0.075, right + 0.075, y + w / 2 + 0.075)
+    b.box(MET2, right - 0.3, w / 2 - 0.3, right + 0.3, y + w / 2 + 0.3)
+    b.vdd = (right, y + w / 2)
+    b.top = y + w + 1.0 - BOTTOM
+    b.rails = []
     return b
 
 
@@ -426,7 +444,7 @@ def load_block(width):
 # Top cell
 # ----------------------------------------------------------------------------
 def label(top, layer, x, y, text):
-    pin, note = (PIN2, TEXT2) if layer == MET2 else (PIN3, TEXT3)
+    pin, note = PINS[layer]
     top.add(shape(pin, x - 0.1, y - 0.1, x + 0.1, y + 0.1))
     top.add(gdstk.Label(text, (x, y), layer=note[0], texttype=note[1]))
 
@@ -449,18 +467,29 @@ def straps(top, stack, bases, width):
                         top.add(shape(VIA2, x + dx - 0.1, y - 0.1, x + dx + 0.1,
                                       y + 0.1))
             else:
-                y = base + b.track_y("vdd")
-                top.add(shape(MET2, width - 0.5, y - 0.3, x + 0.5, y + 0.3))
+                if b.rails:
+                    y, start = base + b.track_y("vdd"), width - 0.5
+                else:
+                    y, start = base + b.vdd[1], b.vdd[0] - 0.3
+                top.add(shape(MET2, start, y - 0.3, x + 0.5, y + 0.3))
                 for dx in (-0.25, 0.25):
                     top.add(shape(VIA2, x + dx - 0.1, y - 0.1, x + dx + 0.1, y + 0.1))
         label(top, MET3, x, y0 + 1.0, net)
+
+
+def node_cut(top, x, y):
+    """Cuts from a met2 track up to a met4 bus."""
+    top.add(shape(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.add(shape(MET3, x - 0.2, y - 0.31, x + 0.2, y + 0.31))
+    top.add(shape(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
 
 def build():
     lib = gdstk.Library("crest_delay", unit=1e-6, precision=1e-9)
     width = max(tap(size).row_end for size in KINDS) + 0.5
     drawn = {size: tap(size, width) for size in KINDS}
-    stack = [drawn[POSITIONS[k]] for k in sorted(POSITIONS)] + [load_block(width)]
+    load = load_block()
+    stack = [drawn[POSITIONS[k]] for k in sorted(POSITIONS)] + [load]
 
     top = gdstk.Cell("summing_node")
     bases, y = [], 0.0
@@ -468,15 +497,19 @@ def build():
         bases.append(snap(y - BOTTOM))
         top.add(gdstk.Reference(b.cell, (0, bases[-1])))
         y = bases[-1] + b.top
-    for node in ("sump", "sumn"):
+    for node, out in (("sump", "outp"), ("sumn", "outn")):
         x = BUS_X[node]
-        ys = [base + b.track_y("outp" if node == "sump" else "outn")
-              for b, base in zip(stack[:-1], bases)]
-        ys.append(bases[-1] + stack[-1].track_y(node))
-        top.add(shape(MET3, x - BUS / 2, min(ys) - 0.3, x + BUS / 2, max(ys) + 0.3))
+        ys = [base + b.track_y(out) for b, base in zip(stack[:-1], bases)]
+        for hx, hy, net in load.heads:
+            if net == node:
+                hy += bases[-1]
+                top.add(shape(VIA, hx - 0.075, hy - 0.075, hx + 0.075, hy + 0.075))
+                top.add(shape(MET2, NODE_SPAN[0] - 0.3, hy - 0.15, hx + 0.3, hy + 0.15))
+                ys.append(hy)
+        top.add(shape(MET4, x - BUS / 2, min(ys) - 0.3, x + BUS / 2, max(ys) + 0.3))
         for y in ys:
-            top.add(shape(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        label(top, MET3, x, ys[0], node)
+            node_cut(top, x, y)
+        label(top, MET4, x, ys[0], node)
     for k, base in enumerate(bases[:-1]):
         b = stack[k]
         for net, side in (("inp", "p"), ("inn", "n")):
