@@ -159,7 +159,6 @@ class Block:
         self.mirror = None  # y of the upper row's axis, while it is drawn
         self.risers = []    # (x, y, net, from_above)
         self.wells = []
-        self.ends = {}      # net: (left, right) of its track
         self.row_end = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
@@ -371,7 +370,7 @@ def channel(b, left, right, spans):
             if net2 != net and x0 < u1 + 0.14 and u0 < x1 + 0.14 \
                     and y0 < v1 + 0.14 and v0 < y1 + 0.14:
                 sys.exit(f"{b.cell.name}: {net} meets {net2} near x={x0:.2f}")
-    taken = [x for x in (BUS_X.values())]
+    taken = list(BUS_X.values())
     for net in [key for key in found if key + "^" in found]:
         upper = net + "^"
         lo_x = max(found[net][0], found[upper][0])
@@ -389,7 +388,6 @@ def channel(b, left, right, spans):
         lo_x = left if net in LEFT else lo_x - 0.3
         hi_x = right if net in RIGHT + ["vdd"] else hi_x + 0.3
         b.cell.add(shape(MET2, lo_x, y - h, hi_x, y + h))
-        b.ends[net] = (lo_x, hi_x)
 
 
 def jumper_place(x, taken):
