@@ -1092,7 +1092,8 @@ schematics. The plan's power budget is 38.5 mA at tt.
 8. Area
 =======
 
-Only the delay line is drawn. Its extracted area is 58492 µm², with 4006 fF of
+The delay line and the summing node are drawn (section 8.2 gives the node).
+The line's extracted area is 58492 µm², with 4006 fF of
 extracted wiring capacitance and 149 devices, from the CI run of commit
 390f632 (``signoff run signoff/delay_line.toml``), which meets the
 specification's under 150 devices. The benches simulate Magic's extraction
@@ -1152,18 +1153,12 @@ The bond pads are not included.
      - 1885
      - 58492
      - Extracted
-   * - Tap transconductors
-     - 5
-     - 4325
-     - 210
-     - 32300
-     - Estimate
-   * - Summing load
+   * - Summing node, five taps and their load
      - 1
-     - 0
-     - 175
-     - 350
-     - Estimate
+     - 4325
+     - 385
+     - 45467
+     - Extracted
    * - Slicers and DACs
      - 7
      - 1990
@@ -1192,13 +1187,15 @@ The bond pads are not included.
      - 
      - 
      - 
-     - 219767
+     - 232584
      - Estimate
 
 The device areas of the delay line in the table are those of the drawing of
 commit b657488 and were not recomputed for the present line, whose cells are
 1.85 times as large, and the slicers' device areas were not recomputed for
-their input pairs at half width. The slice is therefore near 0.22 mm² without
+their input pairs at half width. The summing node's row gives the drawn
+node's area against its devices' estimated area, which the table gave as
+32650 µm² before the node was drawn. The slice is therefore near 0.23 mm² without
 its pads and without the logic, which has no placed area yet. The slicers' R-2R DACs, with their 107 kΩ unit
 resistors, take more than half of it.
 
@@ -1260,6 +1257,134 @@ The line of the release run had 158 devices. Its filtered-level bleeders, two
 in each cell, are replaced by the one header, which carries common-mode
 current alone and so adds no differential noise, and its two-device dummy
 load by the larger tap-4 pair of the loop.
+
+8.2 Drawn summing node
+----------------------
+
+The summing node is the second drawn block, the subcircuit ``summing_node``
+of ``spice/summing_node.sp``: the five taps of ``spice/tap_gm.sp`` at their
+sizes by position and the load of ``spice/summer.sp``, drawn by
+``layout/summing_node.py``. The taps stand one above the other in line order,
+tap 0 at the bottom and the load's four legs above tap 4. Each tap is a lower
+row, a channel and a mirrored upper row, with its cascodes and bleeders at
+the left beside the node's two met4 buses. The line's taps enter at the left
+edge, and the weight bits, the bias pins and the supplies leave at the right.
+The plot of the drawing is ``doc/summing_node.png``.
+
+The figures of this section come from ``signoff run
+signoff/summing_node.toml`` on commit ef43d7d of a side branch, whose node is
+that of this tree, unless another run is named.
+Magic's full rules and the kit's KLayout deck find no error, netgen matches
+the layout to the subcircuit, and the planted short across the main tap's
+degeneration resistor fails LVS. The node takes 198.1 by 229.5 µm, 45467 µm²,
+with 4751 fF of extracted wiring capacitance. Of it, 47.3 fF lie on sump and
+50.8 fF on sumn, 11.0 fF of them between the two. Magic extracts 2012
+transistors, one for each finger, which ``layout/merge_fingers.py`` merges
+into 305 devices by m.
+
+The bench ``summing`` drives the extracted node from sources of 310 Ω and
+115 fF a side, the output of the extracted delay line's first cell, and loads
+it with the seven slicers, their lift and 10 fF a side of estimated slicer
+wiring. The main tap is at weight 26 and the side taps at 0. The pole is the
+frequency where the gain from the main tap's input pins to the node has
+fallen by 3 dB. The following table gives it at each corner and temperature,
+extracted from that run and from the schematic (``signoff sim
+signoff/summing_node.toml summing --schematic`` at each corner on commit
+ef43d7d). The limit is 1.3 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 20
+
+   * - Corner
+     - Temperature
+     - Schematic (GHz)
+     - Extracted (GHz)
+   * - tt
+     - −40 °C
+     - 1.590
+     - 0.802
+   * - tt
+     - 25 °C
+     - 1.699
+     - 0.880
+   * - tt
+     - 105 °C
+     - 1.659
+     - 0.868
+   * - ss
+     - −40 °C
+     - 1.192
+     - 0.553
+   * - ss
+     - 25 °C
+     - 1.551
+     - 0.745
+   * - ss
+     - 105 °C
+     - 1.705
+     - 0.827
+   * - ff
+     - −40 °C
+     - 1.840
+     - 0.961
+   * - ff
+     - 25 °C
+     - 1.826
+     - 0.959
+   * - ff
+     - 105 °C
+     - 1.541
+     - 0.784
+
+The drawn node misses the limit at every point, and the schematic misses it
+at ss with −40 °C. The sign select passes the input to the input pair's
+gates through pfets, whose pole with the gates' capacitance lies at 1.68 GHz
+there (ngspice on that bench's schematic deck at ss and −40 °C). The
+``summer`` bench of the lane's configuration does not see this pole, since it
+drives the node with a current. The drawing's wiring halves the pole. The
+shares of the wiring are given in ``doc/failures.rst``, note 96.
+
+In the lane at tt, with the delay line and the summing node both extracted,
+the transistor lane made no error in 142 symbols, and its worst sub-eye at the
+summing node was 46.54 mV high and 0.369 UI wide (``signoff sim
+signoff/crest_delay.toml lane --corner tt`` on the working tree that became
+commit ef43d7d of a side branch). The logic trained the weights −21, 29, −17, 11 and −3, with
+the main weight at most 29 over the last window against the row's 26, and a
+main cursor of 30.66 mV a unit. The noise at a decision was 1.57 mVrms, the
+supply current 29.44 mA and the energy 13.25 pJ/bit. The schematic node with
+its estimated 30 fF a side had given 52.4 mV, 0.42 UI and a main weight of 23
+in the CI run of commit 4f73db9 (section 9). The following table gives the
+CPU time of each stage of that lane run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Stage
+     - CPU (s)
+   * - Delay trim
+     - 29.2
+   * - Stopped pulses
+     - 86.9
+   * - First training
+     - 14.7
+   * - Aperture
+     - 18.4
+   * - Clocked pulses
+     - 166.9
+   * - Training
+     - 15.6
+   * - Noise
+     - 14.3
+   * - Transient, 320 bits
+     - 468.8
+
+The transient took 1.46 CPU seconds a bit, on a machine that other
+simulations shared. Because the main weight rose past the project row's 26,
+the lane's configuration keeps the schematic taps and load with their
+estimated wiring, and the drawn node enters the lane once its pole is met
+(``doc/failures.rst``, note 96).
 
 9. Results
 ==========

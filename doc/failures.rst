@@ -1,6 +1,6 @@
-==========================
+===========================
 crest-delay design failures
-==========================
+===========================
 
 Each note gives a failure met while the lane was designed, its cause and its
 fix. Figures name the run that showed them.
@@ -37,7 +37,7 @@ holds gm·R within ±1.2 % (bench ``bias``, schematic, tt, ss and ff).
 4. Mirror headroom with the standard pfet
 =========================================
 
-In this kit pfet_01v8 needs about 1.0 V of |Vgs| at L of 0.35 um and more, so
+In this kit pfet_01v8 needs about 1.0 V of Vsg at L of 0.35 um and more, so
 the current mirrors of the bias block and of the delay cell's gyrator had no
 headroom at 1.71 V, and the gyrator's integrator node fell to 0.49 V. The
 mirrors and loads now use pfet_01v8_lvt.
@@ -1277,3 +1277,71 @@ ff it made none with sub-eyes of 50.3, 43.1 and 50.2 mV (``signoff sim`` of
 the lane bench on commit 818e62f, extracted line). The main weight at ff
 with 105 °C still rests at 31, with the post-cursor tap at −31 (note 93 and
 the design review's C2).
+
+96. The drawn summing node's pole
+=================================
+
+The first drawing of the summing node, ``layout/summing_node.py``, is clean
+in Magic and KLayout and matches its subcircuit, but its pole from the main
+tap's input pins to the node, with the main tap at weight 26 and the seven
+slicers as load, is 0.553 GHz at ss with −40 °C and at most 0.961 GHz at any
+corner and temperature, against 1.3 GHz (``signoff run
+signoff/summing_node.toml`` on commit ef43d7d, extracted). The same bench on
+the schematic gives 1.192 to 1.840 GHz and misses the row at ss with −40 °C
+as well. There the sign-select pfets ahead of the input pair and the gates'
+capacitance make a pole at 1.68 GHz, and the gates to the node give
+2.25 GHz (ngspice on that bench's schematic deck at ss and −40 °C). The
+``summer`` bench drives the node with a current and does not see it.
+
+The drawing's wiring costs the rest. The first drawing, with the two sides'
+tracks next to each other and the node's buses in met3, gave 0.64 GHz at tt
+and −40 °C. Stripping the extracted capacitors of that run's netlist showed
+the twins of each pair coupled through adjacent tracks, 17 fF between the
+input pair's gates and 31 fF between the cascode sources. The tracks now keep
+the two sides apart with the static weight bits between them, the buses run
+in met4 2.6 µm apart, the load legs sit at the buses, and the node's drain
+strips carry li alone, which gave 0.80 GHz there (commit 2bf235c). The
+following table gives the pole of that netlist at tt and −40 °C with the
+extracted capacitors of one group of nets kept and all others removed
+(ngspice on the deck of ``signoff sim signoff/summing_node.toml summing
+--corner tt``, commit 2bf235c). With no extracted capacitor the pole is
+1.575 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Nets whose capacitors are kept
+     - Pole (GHz)
+   * - Input pair's gates
+     - 0.988
+   * - Cascode sources
+     - 1.085
+   * - All nets in no other row of this table
+     - 1.102
+   * - Node, sump and sumn
+     - 1.273
+   * - Switch nodes between the input units and their bit switches
+     - 1.391
+   * - Line-tap inputs
+     - 1.489
+   * - Input pair's sources
+     - 1.591
+
+No group alone holds the pole above 1.3 GHz. The drawing places every device
+of a tap in two rows about 190 µm long, and every source and drain strip
+rises to its net's track, so each inner net of the tap runs the width of the
+rows. The main tap's cascode sources carry 104 fF and its gates 37.5 fF of
+wiring. A drawing that meets the row needs each bit's input units and
+switches in shared diffusion, with no wire between them, and the gate and
+cascode-source nets kept within one group of devices, and the sign select
+needs a lower resistance at ss and −40 °C, which the tap's sizing does not
+give. The row stands in ``signoff/pending``.
+
+With the drawn node the lane at tt still made no error, but its worst
+sub-eye fell from 52.4 to 46.54 mV and the main weight rose from 23 to 29
+against the project row's 26 (``signoff sim signoff/crest_delay.toml lane
+--corner tt`` on the working tree that became commit ef43d7d of a side
+branch, against the CI run of commit 4f73db9). The lane's configuration
+therefore keeps the schematic taps and load with their estimated wiring, and
+the drawn node is judged in its own configuration until its pole is met.

@@ -1,5 +1,5 @@
 # ============================================================================
-# plot.py    KLayout batch plot of the drawn delay line
+# plot.py    KLayout batch plot of a drawn block
 # ============================================================================
 # klayout -b -r layout/plot.py -rd gds=build/layout/delay_line.gds \
 #         -rd png=doc/layout.png [-rd width=1600] [-rd window=x0,y0,x1,y1]

@@ -116,6 +116,23 @@ the release run of commit 8b780c2 (`signoff run signoff/delay_line.toml
 | wiring capacitance | 4,006 fF | | extracted |
 | largest distance of a tap from 375 ps, six points | 4.4 to 16.3 ps | at most 20 ps | extracted |
 
+The summing node, the five taps and their load, is drawn as well
+(`layout/summing_node.py`) and judged alone by `signoff/summing_node.toml`.
+Its extracted pole misses the specification's 1.3 GHz, so the lane keeps the
+schematic taps and load until the pole is met (`doc/failures.rst`, note 96).
+The next table gives its figures from `signoff run signoff/summing_node.toml`
+on commit ef43d7d of a side branch, whose node is the one drawn here, which
+ended SIGNOFF OPEN with the pole in `signoff/pending`.
+
+| figure | value | limit | source |
+|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | clean | clean | layout |
+| LVS against the schematic, planted degeneration short caught | match | match | layout |
+| area | 45,467 um² | | extracted |
+| wiring capacitance | 4,751 fF | | extracted |
+| pole from the main tap's input, weight 26, seven slicers as load, −40 to 105 °C | 0.553 to 0.961 GHz | at least 1.3 GHz | extracted |
+| the same on the schematic | 1.192 to 1.840 GHz | | schematic |
+
 The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
 rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
 estimate. The lane bench measures the noise at a decision itself, the
@@ -300,14 +317,15 @@ The table lists the other targets.
 | `make channel` | writes `benches/channel.sp` and `doc/channel_loss.png` from the channel model |
 | `make sizing` | prints the gm/ID and all-pass delay tables |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
-| `make crossed JOBS=4` | block benches at four crossed corners and the lane at two, into `doc/crossed_corners.rst` (outside CI) |
-| `make layout` | draws the delay line into `build/layout/delay_line.gds` with gdstk, extracts it with `signoff extract` and merges its parallel fingers into `build/layout/delay_line.spice` |
-| `make layout-png` | the layout, then `doc/layout.png` from it with KLayout |
+| `make crossed JOBS=4` | block benches at six crossed corners and the lane at four, into `doc/crossed_corners.rst` (outside CI) |
+| `make layout` | draws the delay line and the summing node into `build/layout/delay_line.gds` and `build/layout/summing_node.gds` with gdstk, extracts each with `signoff extract` and merges its parallel fingers into `build/layout/delay_line.spice` and `build/layout/summing_node.spice` |
+| `make layout-png` | the layouts, then `doc/layout.png` and `doc/summing_node.png` from them with KLayout |
 
 Continuous integration runs `.ci/run`, which installs what it uses, runs
-`make test`, draws the delay line, prints `signoff/pending` and ends with
-`signoff run` on each configuration in `signoff/`: `crest_delay.toml` for the
-lane and `delay_line.toml` for the drawn line. The two runs start together and
+`make test`, draws the delay line and the summing node, prints
+`signoff/pending` and ends with `signoff run` on each configuration in
+`signoff/`: `crest_delay.toml` for the lane, `delay_line.toml` for the drawn
+line and `summing_node.toml` for the drawn summing node. The three runs start together and
 each log is printed whole when its run ends. Each bench's time-out in the
 configurations is at least twice its time in a whole CI run, and its comment
 names the run that set it, none above 100 minutes.
