@@ -511,7 +511,7 @@ commit 498184b), the spread with which the line latched before
 (``doc/failures.rst``, note 43). Its replicas run at L = 0.15 µm and W = 4 µm,
 and their Vgs step is half of the 27 µA unit across the 1.6 kΩ rx, about
 22 mV at tt, so a few millivolts of their threshold mismatch move the
-current by tens of percent. A servo whose step is large against the
-replicas' mismatch comes before the tails move to the gm kind, and the cold
-points and the delay bench's mismatch samples were not run with attempts 2
-and 3.
+current by tens of percent. The servo of ``doc/failures.rst``, note 97,
+with four replicas a side and twice the step, narrows the spread to 31.3 to
+52.9 µA, which is still too wide for the line's tails. The cold points and
+the delay bench's mismatch samples were not run with attempts 2 and 3.

@@ -1040,6 +1040,11 @@ The taps sized by position (section 2.2.1) draw 1.98 mA for the main tap,
 the five against 7.42 mA (``tap_gm`` bench, schematic, in the working tree
 that became commit 4174382).
 
+The bias block's constant-gm servo with four replicas a side
+(``doc/failures.rst``, note 97) draws 1.52, 1.42 and 1.62 mA at tt, ss and ff
+against 1.26, 1.17 and 1.36 mA (``bias`` bench, schematic, on the tree of
+commit 76a53ae with the change).
+
 The sum of the block benches at tt is 46.1 mW at 1.8 V, or 11.5 pJ/bit at
 4 Gb/s. At ss it is 39.3 mW at 1.71 V (9.8 pJ/bit), and at ff 53.8 mW at
 1.89 V (13.5 pJ/bit). The block benches measure each block on its own, with

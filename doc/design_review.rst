@@ -34,7 +34,7 @@ design, and names the run.
      - A fixed mirrored current gave gm1·R of 2.62 at ss and −40 °C and 1.52 at ff and 105 °C.
      - Serious
      - A constant-gm·R bias, servoed on two replicas against the kit's poly resistor, feeds every gain that shapes a transfer function.
-     - Bench ``bias`` prints gm·R at both temperature ends. Run at tt, ss and ff, within ±1.2 %. Under mismatch the gm kind spread from 10 to 109 uA over ten samples (design failures, note 43), so the delay line no longer takes it; the taps still do.
+     - Bench ``bias`` prints gm·R at both temperature ends. Run at tt, ss and ff, within ±1.2 %. Under mismatch the gm kind spread from 10 to 109 uA over ten samples (design failures, note 43), so the delay line's tails no longer take it. A servo on four replicas a side and twice the step narrows the spread to 31 to 53 uA (note 97).
    * - R4
      - Poly loads on a fixed current cannot hold the common mode at 1.25 ± 0.10 V over the corners.
      - Serious
@@ -278,7 +278,7 @@ not yet run.
      - The gain from the pads to the summing node spans about 3.5 times over 1.71 to 1.89 V and −40 to 105 °C, and the lane made 6 errors at ff with 105 °C and 4 at ss with −40 °C.
      - Serious
      - Find the cause with the block benches at the crossed points, mend it in the blocks, and add tt at 105 °C with 1.71 V and tt at −40 °C with 1.89 V to ``benches/crossed.toml``.
-     - Run in part, not mended. The block benches at tt, tt with 105 °C and 1.71 V, tt with −40 °C and 1.89 V, ss with −40 °C and ff with 105 °C on commit b1cbdbb, with pulses probed node by node on the delay bench's deck (scratch study), put 42 to 53 % of the span in the first delay cell, whose velocity-saturated lvt output pairs lose gm with temperature while the I·R tails fall at the hot, low-supply end and the gyrator's filtered path loses weight, 23 % and 13 % in the CTLE (its R·C corner at the crossed points) and 25 to 37 % in tap 1 and the summing node (the bleeders' conductance and the node's level, which put the cascode in triode at ff with 105 °C). The bias block's gm outputs hold gm·R of their own replica (1.10 to 1.11 at every point) but not of the devices that use them. Tails on the gm kind, degenerated output pairs (165 devices) and diffusion loads in the cell were tried in probes; the last narrowed the main cursor's span from 3.55 to 2.83 times but moved the filtered level 39 to 57 mV against 20 mV, and none was kept. The tap sizes of C1 raise the node's level and narrow tap 1's own share: the main tap's full-scale gain spans 1.56 to 1.39 from −40 to 105 °C at tt against 1.03 to 0.82 before (``tap_gm`` bench). The two typical corners are in ``benches/crossed.toml``, and ``doc/crossed_corners.rst`` gives the lane at the four points from ``make crossed`` on commit 4174382: no error at ss with −40 °C and at tt at both ends, with the main weight at 15, 16 and 31, and 11 errors in 140 at ff with 105 °C and 1.71 V, where the main weight rests at 31 and the summing node's level lies 193 mV under the slicers' DAC lift (design failures, note 93). The lift block of commit 818e62f holds the DACs at the node's common mode (note 95), and ``make crossed`` on commit 498184b gives no error at any of the four points, with sub-eyes of 27.7, 35.5, 49.7 and 47.1 mV at ss with −40 °C, ff with 105 °C, tt with 105 °C and tt with −40 °C, but the main weight still at 31 at both hot points. Tails of the line and the CTLE on the gm kind brought tt with 105 °C to 24 to 25 and left ff with 105 °C at 31 (``doc/attempts.rst``, section 7, scratch runs), and wait for a gm servo that holds under mismatch: its gm kind spreads 10.4 to 108.8 µA over ten samples at tt (``bias`` bench, commit 498184b).
+     - Run in part, not mended. The block benches at tt, tt with 105 °C and 1.71 V, tt with −40 °C and 1.89 V, ss with −40 °C and ff with 105 °C on commit b1cbdbb, with pulses probed node by node on the delay bench's deck (scratch study), put 42 to 53 % of the span in the first delay cell, whose velocity-saturated lvt output pairs lose gm with temperature while the I·R tails fall at the hot, low-supply end and the gyrator's filtered path loses weight, 23 % and 13 % in the CTLE (its R·C corner at the crossed points) and 25 to 37 % in tap 1 and the summing node (the bleeders' conductance and the node's level, which put the cascode in triode at ff with 105 °C). The bias block's gm outputs hold gm·R of their own replica (1.10 to 1.11 at every point) but not of the devices that use them. Tails on the gm kind, degenerated output pairs (165 devices) and diffusion loads in the cell were tried in probes; the last narrowed the main cursor's span from 3.55 to 2.83 times but moved the filtered level 39 to 57 mV against 20 mV, and none was kept. The tap sizes of C1 raise the node's level and narrow tap 1's own share: the main tap's full-scale gain spans 1.56 to 1.39 from −40 to 105 °C at tt against 1.03 to 0.82 before (``tap_gm`` bench). The two typical corners are in ``benches/crossed.toml``, and ``doc/crossed_corners.rst`` gives the lane at the four points from ``make crossed`` on commit 4174382: no error at ss with −40 °C and at tt at both ends, with the main weight at 15, 16 and 31, and 11 errors in 140 at ff with 105 °C and 1.71 V, where the main weight rests at 31 and the summing node's level lies 193 mV under the slicers' DAC lift (design failures, note 93). The lift block of commit 818e62f holds the DACs at the node's common mode (note 95), and ``make crossed`` on commit 498184b gives no error at any of the four points, with sub-eyes of 27.7, 35.5, 49.7 and 47.1 mV at ss with −40 °C, ff with 105 °C, tt with 105 °C and tt with −40 °C, but the main weight still at 31 at both hot points. Tails of the line and the CTLE on the gm kind brought tt with 105 °C to 24 to 25 and left ff with 105 °C at 31 (``doc/attempts.rst``, section 7, scratch runs), and wait for a gm servo that holds under mismatch: its gm kind spread 10.4 to 108.8 µA over ten samples at tt (``bias`` bench, commit 498184b), and 31.3 to 52.9 µA with the servo of note 97.
    * - C3
      - The lane is too expensive to design with. Its transient took 1943 to 2470 CPU s for 320 bits, its pre-stages more than 40 minutes of a busy machine, and CI 158 minutes against its 120.
      - Serious

@@ -1345,3 +1345,28 @@ against the project row's 26 (``signoff sim signoff/crest_delay.toml lane
 branch, against the CI run of commit 4f73db9). The lane's configuration
 therefore keeps the schematic taps and load with their estimated wiring, and
 the drawn node is judged in its own configuration until its pole is met.
+
+97. The constant-gm servo's spread under mismatch
+=================================================
+
+The bias block's gm kind ran from 10.4 to 108.8 µA over ten mismatch samples
+at tt against 49.0 µA nominal (``signoff sim signoff/crest_delay.toml bias
+--corner tt --samples 10`` on commit 498184b), the spread of note 43, which
+still reached the taps, the CTLE's gm pin, the line's gyrators and the lift.
+The servo held the Vgs step between one replica at 2·I and one at 1.5·I,
+about 22 mV, and each replica, W = 4 µm at L = 0.15 µm, carries a threshold
+mismatch of several millivolts. The servo now holds the step between four
+replicas at 2·I and four at I, each its own instance so that their mismatch
+averages, across four rx resistors in parallel, which doubles the step to
+about 48 mV. Its amplifier's input pair has four times the area, and the
+outputs narrow from 35 to 32.6 µm so that the nominal currents stay within
+1 % of the old ones at every corner and temperature end (``bias`` bench,
+schematic). The same samples now give 31.3 to 52.9 µA, and the block draws
+1.52 mA at tt against 1.26 mA. The delay bench's tap-to-tap spread fell from
+30.7 to 23.0 ps at ss, where the row is not judged, and gave 11.7 ps at tt
+against 15.6 ps in the CI run of commit 4f73db9 (``signoff sim
+signoff/crest_delay.toml delay`` with ten samples, extracted line, the tree
+of commit 76a53ae with and without the change). The lane at tt, ss and ff made
+no error, with sub-eyes of 47.9, 42.7 and 51.1 mV and the main weight at 22,
+24 and 20 (``signoff sim`` of the lane bench on the same tree with the
+change, extracted line).

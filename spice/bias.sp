@@ -23,19 +23,28 @@ xgmtail  gmtail iref   vss    vss     sky130_fd_pr__nfet_01v8      w=8     l=1  
 * ----------------------------------------------------------------------------
 * Constant-gm servo
 * ----------------------------------------------------------------------------
-* The replicas run at currents 2*I and 1.5*I, so their Vgs step is the gm of
-* the midpoint density times 0.5*I. The amplifier forces that step onto
-* 0.5*I through rx, which holds gm = 1/rx. The outputs copy 1.75*I, the
-* midpoint density on a W=4 device.
-xunita   nrepa  pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=20    l=1           ad=5.8     as=5.8     pd=40.58   ps=40.58  $ I, 27 uA at tt
-xextra   nrepa  pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=20    l=1           ad=5.8     as=5.8     pd=40.58   ps=40.58  $ second I into replica a
-xunitb   nrepb  pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=20    l=1           ad=5.8     as=5.8     pd=40.58   ps=40.58  $ I
-xstep    nstep  pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=10    l=1           ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 0.5*I through rx
-xrx      nstep  nrepb  vss            sky130_fd_pr__res_high_po    w=1     l=4                                                      $ 1.6 k, gm = 1/rx
-xrepa    nrepa  nrepa  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at 2*I
-xrepb    nrepb  nrepb  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at 1.5*I
-xsvpa    svd    nstep  gmtail vss     sky130_fd_pr__nfet_01v8_lvt  w=8     l=1           ad=2.32    as=2.32    pd=16.58   ps=16.58  $ Vgs 0.45 V at 10 uA
-xsvpb    pgm    nrepa  gmtail vss     sky130_fd_pr__nfet_01v8_lvt  w=8     l=1           ad=2.32    as=2.32    pd=16.58   ps=16.58  $ Vgs 0.45 V at 10 uA
+* Four replicas at 2*I each and four at I each, so their Vgs step is the gm
+* of the midpoint density times I. The amplifier forces that step onto 4*I
+* through rx, four of the 1.6 k in parallel, which holds gm = 1/(1.6 k). Each
+* replica is its own instance so that their mismatch averages, and the step
+* of about 48 mV is twice the first servo's: with one replica on each side
+* and a 0.5*I step the gm outputs spread 10 to 109 uA over ten mismatch
+* samples. The outputs copy 1.63*I, near the midpoint density on a W=4
+* device.
+xunita   nrepa  pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=20    l=1     m=4   ad=5.8     as=5.8     pd=40.58   ps=40.58  $ 4*I, I 30 uA at tt
+xextra   nrepa  pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=20    l=1     m=4   ad=5.8     as=5.8     pd=40.58   ps=40.58  $ second 4*I into the a replicas
+xstep    nstep  pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=20    l=1     m=4   ad=5.8     as=5.8     pd=40.58   ps=40.58  $ 4*I through rx
+xrx      nstep  nrepb  vss            sky130_fd_pr__res_high_po    w=1     l=4     m=4                                              $ 0.4 k
+xrepa1   nrepa  nrepa  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at 2*I
+xrepa2   nrepa  nrepa  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at 2*I
+xrepa3   nrepa  nrepa  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at 2*I
+xrepa4   nrepa  nrepa  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at 2*I
+xrepb1   nrepb  nrepb  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at I
+xrepb2   nrepb  nrepb  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at I
+xrepb3   nrepb  nrepb  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at I
+xrepb4   nrepb  nrepb  vss    vss     sky130_fd_pr__nfet_01v8      w=4     l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58   $ replica at I
+xsvpa    svd    nstep  gmtail vss     sky130_fd_pr__nfet_01v8_lvt  w=16    l=2           ad=4.64    as=4.64    pd=32.58   ps=32.58  $ 10 uA, four times the area for offset
+xsvpb    pgm    nrepa  gmtail vss     sky130_fd_pr__nfet_01v8_lvt  w=16    l=2           ad=4.64    as=4.64    pd=32.58   ps=32.58  $ 10 uA, four times the area for offset
 xsvla    svd    svd    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=4     l=2           ad=1.16    as=1.16    pd=8.58    ps=8.58   $ long, low systematic offset
 xsvlb    pgm    svd    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=4     l=2           ad=1.16    as=1.16    pd=8.58    ps=8.58   $ long, low systematic offset
 xcgm     pgm    vdd                   sky130_fd_pr__cap_mim_m3_1   w=20    l=20                                                     $ dominant pole of the servo
@@ -77,18 +86,18 @@ xcir     pir    vdd                   sky130_fd_pr__cap_mim_m3_1   w=30    l=30 
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
-xgm0     gm0    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58  $ 1.75*I
-xgm1     gm1    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm2     gm2    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm3     gm3    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm4     gm4    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm5     gm5    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm6     gm6    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm7     gm7    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm8     gm8    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm9     gm9    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm10    gm10   pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
-xgm11    gm11   pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=35    l=1           ad=10.15   as=10.15   pd=70.58   ps=70.58
+xgm0     gm0    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78   $ 1.63*I
+xgm1     gm1    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm2     gm2    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm3     gm3    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm4     gm4    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm5     gm5    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm6     gm6    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm7     gm7    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm8     gm8    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm9     gm9    pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm10    gm10   pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
+xgm11    gm11   pgm    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=32.6  l=1           ad=9.454   as=9.454   pd=65.78   ps=65.78
 xir0     ir0    pir    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=6     l=1           ad=1.74    as=1.74    pd=12.58   ps=12.58  $ 1:1 copy of the replica
 xir1     ir1    pir    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=6     l=1           ad=1.74    as=1.74    pd=12.58   ps=12.58
 xir2     ir2    pir    vdd    vdd     sky130_fd_pr__pfet_01v8_lvt  w=6     l=1           ad=1.74    as=1.74    pd=12.58   ps=12.58
