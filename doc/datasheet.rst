@@ -1670,3 +1670,65 @@ The logic settled one code lower on the main weight at tt than on commit
 4174382, which takes 2.3 mV off the model's height at 1e-6, and the lane at
 ff with 105 °C and 1.71 V, outside the CI's corners, now makes no error
 (``doc/failures.rst``, note 95).
+
+The CI run of commit 11237a3 (``.ci/run`` in a clean clone with an empty
+HOME, 30.5 minutes on 8 cores) adds the constant-gm servo with four replicas
+a side (``doc/failures.rst``, note 97) to the lift. Its lane figures are given
+in the following table, on the extracted line. The run ended SIGNOFF OPEN for
+the slice, SIGNOFF PASS for the drawn line and SIGNOFF OPEN for the drawn
+summing node, whose pole stands in ``signoff/pending`` (section 8.2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure, CI run of commit 11237a3
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - PRBS7 symbol errors, transistor lane
+     - 0 of 140
+     - 0 of 142
+     - 0 of 140
+     - 0 of at least 127
+   * - Worst sub-eye at the summing node, height and width
+     - 47.9 mV, 0.415 UI
+     - 42.7 mV, 0.372 UI
+     - 51.1 mV, 0.459 UI
+     - at least 36 mV and 0.30 UI (ss)
+   * - Highest main weight over the training's last window
+     - 22
+     - 24
+     - 20
+     - at most 26 of 31
+   * - Noise at a decision
+     - 1.67 mVrms
+     - 1.82 mVrms
+     - 1.61 mVrms
+     - at most 2 mVrms
+   * - Model eye at an estimated 1e-6, height and width
+     - 13.72 mV, −0.080 UI
+     - 10.94 mV, −0.036 UI
+     - 10.62 mV, −0.087 UI
+     - 1 mV and 0.01 UI (tt)
+   * - Model against lane, worst sub-eye height
+     - 18.1 %
+     - 28.8 %
+     - 12.0 %
+     - at most 20 %
+   * - Supply current of the slice
+     - 29.67 mA
+     - 25.39 mA
+     - 34.88 mA
+     - 38.5 mA (budget, tt)
+   * - CPU time of the lane's transient, 320 bits
+     - 368 s
+     - 346 s
+     - 433 s
+     - 640 s (budget)
+   * - Largest tap-to-tap spread, 10 mismatch samples
+     - 11.7 ps
+     -
+     -
+     - at most 25 ps

@@ -230,6 +230,13 @@ lane at ff at 17.8, with the transient at 424, 434 and 540 CPU s at tt, ss
 and ff, 1.3, 1.4 and 1.7 s a bit. The tap bench now measures three sizes and
 took 5.9 minutes at ff, under half its 25-minute time-out.
 
+The CI run of commit 11237a3, with the slicers' DACs on the lift block and
+the constant-gm servo of four replicas a side (`doc/failures.rst`, notes 95
+and 97), ended the same in 30.5 minutes on 8 cores, with SIGNOFF OPEN for the
+drawn summing node as well. Its lane made no error at tt, ss and ff, with
+worst sub-eyes of 47.9, 42.7 and 51.1 mV, the main weight at 22, 24 and 20
+and the transient at 368, 346 and 433 CPU s (`doc/datasheet.rst`, section 9).
+
 The lane also ran at four points of the whole temperature and supply range,
 outside CI, in `make crossed` on commit 498184b (`doc/crossed_corners.rst`,
 with every block bench at six crossed corners, 51 minutes with three benches
