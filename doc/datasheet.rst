@@ -192,11 +192,14 @@ summing load is 0.88 kΩ a side, and the node's pole with the main tap at code
 26 is at least 1.56, 1.55 and 1.47 GHz over −40 to 105 °C at tt, ss and ff
 (``summer`` bench, the same tree). The node's level below vdd follows the
 taps' direct current, from 0.29 V at ss with −40 °C to 0.56 V at ff with
-105 °C and 1.71 V, so the slicers' threshold DACs hang from a shared pin that
+105 °C and 1.71 V (``summer`` bench, schematic, at the crossed corners on
+commit 1853a30), so the slicers' threshold DACs hang from a shared pin that
 the lift block holds at the node's common mode (``doc/failures.rst``, notes
 89 and 95). The block senses the node through two 107 kΩ resistors,
 compares it with a replica of one DAC's auxiliary common mode and drives the
-pin from an lvt pfet, and it draws its 49 µA reference from bias output gm7.
+pin from an lvt pfet, and it draws its reference from bias output gm7, 49.0 µA
+at tt (``signoff sim`` of the ``bias`` bench, schematic, on the tree of commit
+76a53ae with the servo of note 97).
 The auxiliary pairs sit within 4.9 mV of the node at tt over −40 to 105 °C,
 within 4.5 mV at ss and within 11.5 mV at ff (``summer`` bench, schematic,
 on the tree of commit 818e62f), and the project row ``lift_error`` holds

@@ -273,12 +273,12 @@ not yet run.
      - The main tap rests on its rail while the side taps use at most 8 of their 31 codes, and the four side taps give 42 % of the summing node's noise power at tt.
      - Serious
      - Tap full scales that follow the cursors, the summing load raised on the capacitance freed, and a project row that holds the main weight at most at 26 of 31 (plan section 8).
-     - Run: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff in the working tree that became commit 4174382 (taps at 4/3, 1/2 and 0.3 of the first lane's full scale by position, summing load 0.88 kΩ a side, slicers' DACs lifted to the node's level, design failures notes 89 to 91). The lane made no error at any corner, the main weight rested at 23, 24 and 20 (project row ``main_weight``), the worst sub-eye at ss rose from 33.9 to 40.4 mV and ``subeye_height`` left ``signoff/pending``, the noise at a decision stayed at 1.74, 1.80 and 1.61 mVrms, and the slice drew 29.5 mA at tt. The tap bench gave every size's compression at most 1.31 % and the summer bench a pole of at least 1.47 GHz. ``model_eye_width`` at tt stays unmet at −0.016 UI with 15.5 mV of height (``doc/attempts.rst``, section 1, attempts 14 to 17), and ``training_gap``, measured again with the main weight off its rail, is 8.06, 9.63 and 7.38 mV.
+     - Run: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff in the working tree that became commit 4174382 (taps at 4/3, 1/2 and 0.3 of the first lane's full scale by position, summing load 0.88 kΩ a side, slicers' DACs lifted to the node's level, design failures notes 89 to 91). The lane made no error at any corner, the main weight rested at 23, 24 and 20 (project row ``main_weight``), the worst sub-eye at ss rose from 33.9 to 40.4 mV and ``subeye_height`` left ``signoff/pending``, the noise at a decision stayed at 1.74, 1.80 and 1.61 mVrms, and the slice drew 29.5 mA at tt. The tap bench gave every size's compression at most 1.31 % and the summer bench a pole of at least 1.47 GHz. ``model_eye_width`` at tt stays unmet at −0.016 UI with 15.5 mV of height (``doc/attempts.rst``, section 1, attempts 14 to 17), and ``training_gap``, measured again with the main weight off its rail, is 8.06, 9.63 and 7.38 mV. The five taps and their load are now drawn (``layout/summing_node.py``), and their extracted pole from the main tap's input, with the seven slicers as load, is 0.551 to 0.961 GHz against 1.3 GHz (``signoff run signoff/summing_node.toml`` in the CI run of commit 8490c71, extracted), so the lane keeps the schematic taps and load (design failures, note 96).
    * - C2
      - The gain from the pads to the summing node spans about 3.5 times over 1.71 to 1.89 V and −40 to 105 °C, and the lane made 6 errors at ff with 105 °C and 4 at ss with −40 °C.
      - Serious
      - Find the cause with the block benches at the crossed points, mend it in the blocks, and add tt at 105 °C with 1.71 V and tt at −40 °C with 1.89 V to ``benches/crossed.toml``.
-     - Run in part, not mended. The block benches at tt, tt with 105 °C and 1.71 V, tt with −40 °C and 1.89 V, ss with −40 °C and ff with 105 °C on commit b1cbdbb, with pulses probed node by node on the delay bench's deck (scratch study), put 42 to 53 % of the span in the first delay cell, whose velocity-saturated lvt output pairs lose gm with temperature while the I·R tails fall at the hot, low-supply end and the gyrator's filtered path loses weight, 23 % and 13 % in the CTLE (its R·C corner at the crossed points) and 25 to 37 % in tap 1 and the summing node (the bleeders' conductance and the node's level, which put the cascode in triode at ff with 105 °C). The bias block's gm outputs hold gm·R of their own replica (1.10 to 1.11 at every point) but not of the devices that use them. Tails on the gm kind, degenerated output pairs (165 devices) and diffusion loads in the cell were tried in probes; the last narrowed the main cursor's span from 3.55 to 2.83 times but moved the filtered level 39 to 57 mV against 20 mV, and none was kept. The tap sizes of C1 raise the node's level and narrow tap 1's own share: the main tap's full-scale gain spans 1.56 to 1.39 from −40 to 105 °C at tt against 1.03 to 0.82 before (``tap_gm`` bench). The two typical corners are in ``benches/crossed.toml``, and ``doc/crossed_corners.rst`` gives the lane at the four points from ``make crossed`` on commit 4174382: no error at ss with −40 °C and at tt at both ends, with the main weight at 15, 16 and 31, and 11 errors in 140 at ff with 105 °C and 1.71 V, where the main weight rests at 31 and the summing node's level lies 193 mV under the slicers' DAC lift (design failures, note 93). The lift block of commit 818e62f holds the DACs at the node's common mode (note 95), and ``make crossed`` on commit 498184b gives no error at any of the four points, with sub-eyes of 27.7, 35.5, 49.7 and 47.1 mV at ss with −40 °C, ff with 105 °C, tt with 105 °C and tt with −40 °C, but the main weight still at 31 at both hot points. Tails of the line and the CTLE on the gm kind brought tt with 105 °C to 24 to 25 and left ff with 105 °C at 31 (``doc/attempts.rst``, section 7, scratch runs), and wait for a gm servo that holds under mismatch: its gm kind spread 10.4 to 108.8 µA over ten samples at tt (``bias`` bench, commit 498184b), and 31.3 to 52.9 µA with the servo of note 97.
+     - Run in part, not mended. The block benches at tt, tt with 105 °C and 1.71 V, tt with −40 °C and 1.89 V, ss with −40 °C and ff with 105 °C on commit b1cbdbb, with pulses probed node by node on the delay bench's deck (scratch study), put 42 to 53 % of the span in the first delay cell, whose velocity-saturated lvt output pairs lose gm with temperature while the I·R tails fall at the hot, low-supply end and the gyrator's filtered path loses weight, 23 % and 13 % in the CTLE (its R·C corner at the crossed points) and 25 to 37 % in tap 1 and the summing node (the bleeders' conductance and the node's level, which put the cascode in triode at ff with 105 °C). The bias block's gm outputs hold gm·R of their own replica (1.10 to 1.11 at every point) but not of the devices that use them. Tails on the gm kind, degenerated output pairs (165 devices) and diffusion loads in the cell were tried in probes; the last narrowed the main cursor's span from 3.55 to 2.83 times but moved the filtered level 39 to 57 mV against 20 mV, and none was kept. The tap sizes of C1 raise the node's level and narrow tap 1's own share: the main tap's full-scale gain spans 1.56 to 1.39 from −40 to 105 °C at tt against 1.03 to 0.82 before (``tap_gm`` bench). The two typical corners are in ``benches/crossed.toml``, and ``doc/crossed_corners.rst`` gives the lane at the four points from ``make crossed`` on commit 4174382: no error at ss with −40 °C and at tt at both ends, with the main weight at 15, 16 and 31, and 11 errors in 140 at ff with 105 °C and 1.71 V, where the main weight rests at 31 and the summing node's level lies 193 mV under the slicers' DAC lift (design failures, note 93). The lift block of commit 818e62f holds the DACs at the node's common mode (note 95), and ``make crossed`` on commit 498184b (extracted line, other blocks on their schematics) gives no error at any of the four points, with sub-eyes of 27.7, 35.5, 49.7 and 47.1 mV at ss with −40 °C, ff with 105 °C, tt with 105 °C and tt with −40 °C, but the main weight still at 31 at both hot points. Tails of the line and the CTLE on the gm kind brought tt with 105 °C to 24 to 25 and left ff with 105 °C at 31 (``doc/attempts.rst``, section 7, scratch runs), and wait for a gm servo that holds under mismatch: its gm kind spread 10.4 to 108.8 µA over ten samples at tt (``bias`` bench, schematic, commit 498184b), and 31.3 to 52.9 µA with the servo of note 97.
    * - C3
      - The lane is too expensive to design with. Its transient took 1943 to 2470 CPU s for 320 bits, its pre-stages more than 40 minutes of a busy machine, and CI 158 minutes against its 120.
      - Serious

@@ -233,7 +233,8 @@ took 5.9 minutes at ff, under half its 25-minute time-out.
 The CI run of commit 11237a3, with the slicers' DACs on the lift block and
 the constant-gm servo of four replicas a side (`doc/failures.rst`, notes 95
 and 97), ended the same in 30.5 minutes on 8 cores, with SIGNOFF OPEN for the
-drawn summing node as well. Its lane made no error at tt, ss and ff, with
+drawn summing node as well. Its lane, on the extracted line and the other
+blocks' schematics, made no error at tt, ss and ff, with
 worst sub-eyes of 47.9, 42.7 and 51.1 mV, the main weight at 22, 24 and 20
 and the transient at 368, 346 and 433 CPU s (`doc/datasheet.rst`, section 9).
 
