@@ -221,6 +221,10 @@ table lists the attempts.
      - Taps sized by position, the summing load at 0.88 kohm a side and the slicers' DACs lifted to the node's level (section 1, attempt 15)
      - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff, working tree of commit b1cbdbb with the change, extracted line
      - 6.1, 28.5 and 11.9 % at tt, ss and ff, kept for the other rows
+   * - 7
+     - The model's samples take a third-order kernel of the symbols around each sample, fitted to the chain's own record of 200 PRBS15 symbols at the trained codes, and the model holds the last symbol after the record as the lane's source does (``model/kernel.py``, design failures, note 98)
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff on the working tree of commit c1ee2e8 with the change, extracted line
+     - 8.01, 0.07 and 6.46 % at tt, ss and ff, kept
 
 In the run of attempt 2 the model gave 45.8 mV, a linear fit of the lane
 37.7 mV, and the lane's sampled sub-eye 30.2 mV. The model's clocked pulses
@@ -233,9 +237,29 @@ of the error comes from the chain's compression (row ``pulse_linearity``,
 0.92 at tt), which superposed pulses cannot hold.
 
 In the run of attempt 6 at ss the model gave 50.8 mV against the lane's
-39.5 mV at the sampling phase. Why the gap grew from 15.3 % was not looked
-into; the line's compression (row ``pulse_linearity``, 0.907 at ss), which
-superposed pulses leave out, did not change.
+39.5 mV at the sampling phase, and the line's compression (row
+``pulse_linearity``, 0.907 at ss), which superposed pulses leave out, did
+not change.
+
+Before attempt 7 a least-squares fit of the lane's samples at the sampling
+phase on the symbols sent, three pre-cursors and eight post-cursors with an
+offset, matched the model's main cursor within 0.6 mV at tt and left
+1.75 mVrms with a 6.4 mV peak, and 2.91 mVrms with a 10.5 mV peak at ss.
+The model's pulses with those fitted cursors gave a sub-eye within 3 % of the
+model's own, so the linear part was sound and the gap lay in what the fit
+left. Neither a cubic of the fitted sample, nor the slope at the sampling
+instant, nor the sample's place in the word explained that part, but
+products of the form a_i² a_j over the next, present and two previous
+symbols took it to 1.0 mVrms at tt and 1.9 mVrms at ss in leave-one-out
+cross-validation. The largest terms give the present symbol's square times
+the next and the previous symbol, so a sample after an outer symbol carries
+more of its neighbours, which reads as a delay that moves with the swing
+(scratch study on the lane records of the run that attempt 6 named again at
+c1ee2e8). Transition responses of the chain taken one level step at a time
+(scratch study, ss) gave a sub-eye within 7 % but left 3.6 mVrms, and were not
+kept. The lane's worst sample at ss also came from its last two symbols,
+whose pre-cursors the model had taken as nothing while the lane's source
+held the last level (note 98).
 
 3. Tap delays and the drawn line
 ================================

@@ -663,7 +663,15 @@ code search. The same decks ran to the end when rerun alone, so the fault is
 not repeatable. Without ``option klu`` the ss and −40 °C deck gave the same
 four delays to the last digit in 48 s against 85 s, so the delay and line
 benches now keep ngspice's default solver. The lane keeps KLU for its long
-transients, where it is 1.8 times faster.
+transients, where it is 1.8 times faster. That run, ``signoff run
+signoff/crest_delay.toml --release`` with KLU on the lane's transients, ended
+SIGNOFF FAIL with both of its planted faults caught, and its tap-delay rows
+had no figure at ss. Rerun at ss on commit 8b780c2 on the default solver and
+the extracted line (``signoff sim signoff/crest_delay.toml delay --corner
+ss``), the delay bench gave taps within 367.7 to 385.8 ps, and the drawn
+line's release run on that commit (``signoff run signoff/delay_line.toml
+--release``) ended SIGNOFF PASS, with its device count then kept open in
+``signoff/pending`` as the row ``delay_line_devices``.
 
 71. Eye plot titled schematic on the extracted line
 ===================================================
@@ -756,7 +764,17 @@ time-out had been set from a bench's time alone on an idle machine. Every
 bench's ``minutes`` is now at least twice its time in a whole CI run, taken
 from the bench logs of the run that its comment names, and ``.ci/run`` runs
 both configurations at once so that the drawn line's checks overlap the
-lane's transients.
+lane's transients. Later CI runs, each a clean clone's ``.ci/run`` on 8
+cores, took 30.9 minutes on commit 808c0bc with two other simulations beside
+it, 36.4 minutes on commit f5e17df with other simulations beside it for most
+of the run, 27.4 minutes on commit 1e789bb on an otherwise idle machine and
+32.1 minutes on commit 4f73db9 with ``make crossed`` beside it for 26 of its
+minutes. Their longest runs were the flow, at 15.4 to 19.8 minutes, and the
+lane at ff, at 14.5 to 20.9 minutes, and in the run of commit 4f73db9 the tap
+bench, which then measured three sizes, took 5.9 minutes at ff against its
+25-minute time-out. In the run of commit 1e789bb the block benches solved
+each operating point once and reused the codes that their searches had
+already simulated, with every printed figure the same at tt, ss and ff.
 
 75. The README's first command on a fresh clone
 ===============================================
@@ -1022,7 +1040,11 @@ Other simulations shared the machine during both.
 At ss and ff on commit 45ef467 the transient took 318.2 and 407.5 CPU s,
 0.99 and 1.27 s a bit, and the whole bench 8.0 and 9.6 minutes of wall time
 and 633 and 734 CPU s, the two running beside each other (``signoff sim`` at
-each corner).
+each corner). In the CI runs that followed, with the line extracted, the
+transient took 354, 342 and 452 CPU s at tt, ss and ff on commit 808c0bc,
+494, 477 and 623 on commit f5e17df, 405, 381 and 492 on commit 1e789bb and
+424, 434 and 540 on commit 4f73db9, and only the run of commit 1e789bb had
+no other simulation beside it (note 74).
 
 86. Seven inputs that the deck writers and measurements let through
 ===================================================================
@@ -1142,7 +1164,8 @@ spread of 4.2 to 15.4 ps over its ten samples, and taps within 362.2 to
 than the fingers' own, so the worst spread is not the same figure. The
 schematics of the CTLE, the tap and the line's common part give some
 devices m alone, which over-states their mismatch in a mismatch run; no
-row draws mismatch on them yet.
+row draws mismatch on them yet. The CI run of commit f5e17df, with mult,
+ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line.
 
 89. The slicers' thresholds followed the summing node's level
 =============================================================
@@ -1370,3 +1393,29 @@ of commit 76a53ae with and without the change). The lane at tt, ss and ff made
 no error, with sub-eyes of 47.9, 42.7 and 51.1 mV and the main weight at 22,
 24 and 20 (``signoff sim`` of the lane bench on the same tree with the
 change, extracted line).
+
+98. The model's sub-eye judged the lane's last symbols on other inputs
+======================================================================
+
+The lane's source holds its last symbol after the record, while the model's
+waveform took nothing after the last symbol. The lane bench compares every
+symbol to the end of the record, so the last two or three samples of the
+lane carried the pre-cursors of the held level and the model's did not. At
+ss, where the second pre-cursor is −1.1 mV a unit, the lane's worst sample
+came from its last two symbols (41.67 mV, and 43.81 mV without them), and
+the model's sub-eye stood 22.5 % from the lane's on the other symbols alone
+(scratch study on the lane record of ``signoff sim
+signoff/crest_delay.toml lane --corner ss``, commit c1ee2e8, extracted
+line). The model now holds the last symbol for eight more symbols before its
+samples are taken (``model/lane.py``, HELD).
+
+The model's superposed pulses also left out the chain's swing-dependent
+delay, which a linear fit of the lane's own samples could not hold either
+(``doc/attempts.rst``, section 2). The lane bench now runs the lane's deck
+without the demux on 224 PRBS15 symbols at the trained codes and phase,
+fits a third-order kernel of the symbols around each sample to what that
+record leaves of the superposed pulses (``model/kernel.py``), and adds the
+kernel to the model's samples of the lane's PRBS7. The pulses keep the
+cursors, since the kernel's terms are uncorrelated with each symbol alone
+and the fit takes a linear correction of its own that it then drops. The
+kernel's record takes 117 to 134 CPU s.

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import lms, measure, pda, prbs, pulses, spice  # noqa: E402
+from model import kernel, lms, measure, pda, prbs, pulses, spice  # noqa: E402
 from model.deck import (BIAS_PINS, FULL_SCALE, LIFT, SLICERS, TAPS, UI, Corner,  # noqa: E402
                         clock_lines, code_pins, netlist, pulse_sources, source_lines,
                         supply_lines)
@@ -286,6 +286,7 @@ WORD_JITTER = 0.05        # largest spacing error of its falls, of a period
 # high longer than this bound, or its fall reads the previous word.
 WORD_CLOCK_TO_Q = 1.0e-9  # s
 MODEL_FLOOR = 0.1e-3      # least lane sub-eye the model's error is taken against, volts
+HELD        = 8           # symbols the model holds after the last, as the lane's source does
 
 
 def lane_run(corner, symbols, weights, codes, even_edge, delay_code):
@@ -359,10 +360,40 @@ def received_symbols(corner, time, clock, outputs):
     return decisions.symbols, decisions.bubble_count
 
 
+# ----------------------------------------------------------------------------
+# Large-signal kernel
+# ----------------------------------------------------------------------------
+KERNEL_ORDER   = 15       # PRBS of the kernel's record, apart from the lane's PRBS7
+KERNEL_SYMBOLS = 224
+KERNEL_LEAD    = 8        # last symbols left out, whose pre-cursors were never sent
+
+
+def kernel_record(corner, training, combined, even_edge, delay_code):
+    """Third-order kernel of the chain at the trained codes, on its own PRBS15 record.
+
+    The lane's deck without the demux runs the first symbols of a PRBS15
+    with the slicers clocked at the lane's edge, and the kernel takes what
+    the record leaves of the superposed pulses at the trained phase."""
+    symbols = prbs.prbs_symbols(KERNEL_ORDER, KERNEL_SYMBOLS)
+    deck = netlist(corner, training.weights, training.thresholds, source_lines(symbols, LANE_START),
+                   clock_lines(corner, even_edge), delay_code, demux=False)
+    indices = np.arange(SETTLE, KERNEL_SYMBOLS - KERNEL_LEAD)
+    times = LANE_START + training.phase + indices * UI
+    deck += [TRANSIENT_OPTIONS, f".tran {STEP} {times[-1] + 4 * STEP:.5e} 0 {MAX_STEP}"]
+    time, (summing,) = spice.run(corner.folder, "kernel", "\n".join(deck), ["v(sump)-v(sumn)"],
+                                 saves=["v(sump)", "v(sumn)"])
+    linear = pulses.samples(combined, symbols, training.phase)[indices]
+    return kernel.fit(measure.sample(time, summing, times), linear, indices, symbols)
+
+
 def lane_figures(corner, training, combined, delay_code, delay, stages):
     phase = training.phase
     even_edge = LANE_START + phase - delay
     print(f"clock_even_edge_ps = {even_edge % (2 * UI) * 1e12:.1f}")
+
+    with stages.stage("kernel"):
+        chain = kernel_record(corner, training, combined, even_edge, delay_code)
+    print(f"kernel_fit_rms_mv = {chain.fit_rms * 1e3:.2f}")
 
     symbols = prbs.prbs_symbols(7, SYMBOLS)
     with stages.stage("transient") as cpu:
@@ -394,16 +425,29 @@ def lane_figures(corner, training, combined, delay_code, delay, stages):
     print(f"supply_current_ma = {power / corner.vdd * 1e3:.2f}")
     print(f"energy_pj_per_bit = {power / (2 * pulses.BAUD) * 1e12:.2f}")
 
-    model = pulses.waveform(combined, symbols)
+    held = np.concatenate([symbols, np.full(HELD, symbols[-1])])
+    model = pulses.waveform(combined, held)
     predicted = measure.eye_at_phase(model.time, model.volts, symbols, phase, UI, 0.0, SETTLE)
-    if len(predicted.symbols) != len(sampled.symbols):
+    if not np.array_equal(predicted.indices, sampled.indices):
         raise RuntimeError("model and lane compared different symbol windows")
     if abs(sampled.worst_height) < MODEL_FLOOR:
         raise RuntimeError(f"the lane's worst sub-eye is {sampled.worst_height * 1e3:.3f} mV, "
                            "too near zero to judge the model against it")
-    error = abs(predicted.worst_height - sampled.worst_height) / abs(sampled.worst_height)
-    print(f"model_subeye_mv = {predicted.worst_height * 1e3:.2f}")
+    third = chain.apply(held, predicted.indices)
+    heights = measure.subeye_heights(predicted.samples + third, predicted.symbols)
+    error = abs(heights.min() - sampled.worst_height) / abs(sampled.worst_height)
+    print(f"model_linear_subeye_mv = {predicted.worst_height * 1e3:.2f}")
+    print(f"kernel_rms_mv = {np.sqrt(np.mean(third ** 2)) * 1e3:.2f}")
+    print(f"model_subeye_mv = {heights.min() * 1e3:.2f}")
     print(f"model_error_pct = {error * 100:.2f}")
+
+    # The source holds its last symbol, so the last pre-cursors' symbols were never sent
+    fitted = sampled.indices + measure.FIT_PRE < symbols.size
+    fit = measure.fit_cursors(sampled.samples[fitted], sampled.indices[fitted], symbols)
+    print(f"fit_main_cursor_mv = {fit.main * 1e3:.2f}")
+    print(f"model_main_cursor_mv = {combined.at(phase) * 1e3:.2f}")
+    print(f"fit_residual_rms_mv = {fit.residual_rms * 1e3:.2f}")
+    print(f"fit_residual_peak_mv = {fit.residual_peak * 1e3:.2f}")
     plot_eye(corner, time, summing, reference, LANE_START + SETTLE * UI)
 
 

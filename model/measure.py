@@ -34,8 +34,8 @@ def compare_symbols(sent, received, settle, max_latency, tail=RECORD_TAIL):
     At that latency every sent symbol from the first judged one to the last
     is compared, so that the received stream must hold the last sent symbol
     there, and run at most `tail` symbols past it."""
-    sent     = _pam4(sent, "sent")
-    received = _pam4(received, "received")
+    sent     = pam4(sent, "sent")
+    received = pam4(received, "received")
     settle      = _whole(settle, "settle")
     max_latency = _whole(max_latency, "max_latency")
     tail        = _whole(tail, "tail")
@@ -80,7 +80,7 @@ def compare_symbols(sent, received, settle, max_latency, tail=RECORD_TAIL):
 def sample(t, v, times):
     """Waveform values at the given times, linearly interpolated."""
     t, v = _waveform(t, v)
-    times = _finite(times, "times")
+    times = finite(times, "times")
     if times.size and (times.min() < t[0] or times.max() > t[-1]):
         raise ValueError(f"sample times {times.min():.6g} to {times.max():.6g} s "
                          f"leave the waveform, {t[0]:.6g} to {t[-1]:.6g} s")
@@ -143,7 +143,7 @@ def scan_eye(t, v, symbols, t0, ui, settle, phases=None, tail=RECORD_TAIL):
     The record is held to the rules of eye_at_phase; a symbol is left out
     when any phase of the scan samples it outside the record."""
     t, v = _waveform(t, v)
-    phases = PHASE_SCAN if phases is None else _finite(phases, "phases")
+    phases = PHASE_SCAN if phases is None else finite(phases, "phases")
     if phases.size < 2 or np.any(np.diff(phases) <= 0):
         raise ValueError("phases must hold at least two values in increasing order")
     indices, symbols = _eye_symbols(t, symbols, t0, ui, settle, np.abs(phases).max(), tail)
@@ -160,7 +160,7 @@ def scan_eye(t, v, symbols, t0, ui, settle, phases=None, tail=RECORD_TAIL):
 
 
 def _eye_symbols(t, symbols, t0, ui, settle, reach, tail):
-    symbols = _pam4(symbols, "symbols")
+    symbols = pam4(symbols, "symbols")
     t0 = _scalar(t0, "t0")
     ui = _scalar(ui, "ui")
     if ui <= 0:
@@ -192,6 +192,18 @@ def _eye_symbols(t, symbols, t0, ui, settle, reach, tail):
     return indices, symbols[indices]
 
 
+def subeye_heights(samples, symbols):
+    """Lower, middle and upper sub-eye of samples taken at the given symbols."""
+    samples = finite(samples, "samples")
+    symbols = pam4(symbols, "symbols")
+    if samples.size != symbols.size:
+        raise ValueError(f"{samples.size} samples for {symbols.size} symbols")
+    missing = np.setdiff1d(SYMBOLS, symbols)
+    if missing.size:
+        raise ValueError(f"symbols lack {missing.tolist()}")
+    return _subeyes(samples[None, :], symbols)[0]
+
+
 def _subeyes(samples, symbols):
     heights = np.empty((samples.shape[0], 3))
     for lower in range(3):
@@ -213,12 +225,66 @@ def _open_edge(phases, worst, best, step):
 
 
 # ----------------------------------------------------------------------------
+# Cursor fit
+# ----------------------------------------------------------------------------
+FIT_PRE  = 3            # pre-cursors fitted
+FIT_POST = 8            # post-cursors fitted
+
+
+@dataclass
+class CursorFit:
+    first:    int           # cursor of cursors[0], negative for a pre-cursor
+    cursors:  np.ndarray    # volts a unit
+    offset:   float         # volts
+    residual: np.ndarray    # sample less the fit, volts
+
+    @property
+    def main(self):
+        return float(self.cursors[-self.first])
+
+    @property
+    def residual_rms(self):
+        return float(np.sqrt(np.mean(self.residual ** 2)))
+
+    @property
+    def residual_peak(self):
+        return float(np.max(np.abs(self.residual)))
+
+
+def fit_cursors(samples, indices, sent, pre=FIT_PRE, post=FIT_POST):
+    """Least-squares cursors and offset of samples taken at sent[indices].
+
+    Sample j is fitted as offset + sum_i c_i * sent[indices[j] - i] for
+    i = -pre..post. What the fit leaves is the part of the record that no
+    linear superposition of pulses can hold."""
+    samples = finite(samples, "samples")
+    sent = pam4(sent, "sent")
+    pre, post = _whole(pre, "pre"), _whole(post, "post")
+    indices = np.asarray(indices)
+    if indices.ndim != 1 or indices.dtype.kind not in "iu":
+        raise ValueError("indices must be a one-dimensional array of integers")
+    if indices.size != samples.size:
+        raise ValueError(f"{samples.size} samples for {indices.size} indices")
+    if indices.size and (indices.min() - post < 0 or indices.max() + pre >= sent.size):
+        raise ValueError(f"indices {indices.min()} to {indices.max()} need symbols {post} before "
+                         f"and {pre} after, outside the {sent.size} sent")
+    lags = np.arange(-pre, post + 1)
+    columns = sent[indices[:, None] - lags[None, :]].astype(float)
+    matrix = np.hstack([columns, np.ones((indices.size, 1))])
+    if indices.size < 2 * matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError(f"{indices.size} samples cannot fix {matrix.shape[1]} unknowns")
+    solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+    residual = samples - matrix @ solution
+    return CursorFit(-pre, solution[:-1], float(solution[-1]), residual)
+
+
+# ----------------------------------------------------------------------------
 # Level ratio
 # ----------------------------------------------------------------------------
 def level_means(samples, symbols):
     """Mean sample of each level, V0 (-3) to V3 (+3)."""
-    samples = _finite(samples, "samples")
-    symbols = _pam4(symbols, "symbols")
+    samples = finite(samples, "samples")
+    symbols = pam4(symbols, "symbols")
     if samples.size != symbols.size:
         raise ValueError(f"{samples.size} samples for {symbols.size} symbols")
     missing = np.setdiff1d(SYMBOLS, symbols)
@@ -330,7 +396,7 @@ def _nearest(sorted_times, times):
 # ----------------------------------------------------------------------------
 # Input checks
 # ----------------------------------------------------------------------------
-def _pam4(values, name):
+def pam4(values, name):
     if values is None:
         raise ValueError(f"{name} is missing")
     array = np.asarray(values)
@@ -347,7 +413,7 @@ def _pam4(values, name):
     return array.astype(np.int64)
 
 
-def _finite(values, name):
+def finite(values, name):
     if values is None:
         raise ValueError(f"{name} is missing")
     try:
@@ -364,8 +430,8 @@ def _finite(values, name):
 
 
 def _waveform(t, v, name="v"):
-    t = _finite(t, "t")
-    v = _finite(v, name)
+    t = finite(t, "t")
+    v = finite(v, name)
     if t.size != v.size:
         raise ValueError(f"t has {t.size} points but {name} has {v.size}")
     if t.size < 2:

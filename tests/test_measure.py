@@ -167,6 +167,71 @@ def test_level_means_refuse_fewer_samples_than_symbols():
 
 
 # ----------------------------------------------------------------------------
+# Cursor fit
+# ----------------------------------------------------------------------------
+FIT_CURSORS = np.array([-1e-3, -4e-3, 7e-3, 30e-3, 9e-3, -3e-3, 2e-3, 0, 0, 0, 1e-3, 0])  # -3..8
+
+
+def linear_samples(cursors, offset, pre=3):
+    sent = prbs.prbs_symbols(7, 160)
+    indices = np.arange(24, 150)
+    lags = np.arange(-pre, cursors.size - pre)
+    samples = sent[indices[:, None] - lags[None, :]] @ cursors + offset
+    return sent, indices, samples
+
+
+def test_fit_recovers_known_cursors_and_offset():
+    sent, indices, samples = linear_samples(FIT_CURSORS, 5e-3)
+    fit = measure.fit_cursors(samples, indices, sent)
+    assert fit.first == -3
+    assert fit.cursors == pytest.approx(FIT_CURSORS, abs=1e-12)
+    assert fit.main == pytest.approx(30e-3, abs=1e-12)
+    assert fit.offset == pytest.approx(5e-3, abs=1e-12)
+    assert fit.residual_rms == pytest.approx(0, abs=1e-12)
+
+
+def test_fit_keeps_the_pre_cursor_apart_from_the_post_cursor():
+    # The only cursor is the first post-cursor; a swapped lag would put it
+    # on the first pre-cursor
+    cursors = np.zeros(12)
+    cursors[3], cursors[4] = 20e-3, 6e-3
+    sent, indices, samples = linear_samples(cursors, 0.0)
+    fit = measure.fit_cursors(samples, indices, sent)
+    assert fit.cursors[4] == pytest.approx(6e-3, abs=1e-12)
+    assert fit.cursors[2] == pytest.approx(0, abs=1e-12)
+
+
+def test_fit_residual_is_the_compression_of_the_outer_levels():
+    # Outer symbols 10 % short on the main cursor: a part no linear fit holds
+    sent, indices, samples = linear_samples(FIT_CURSORS, 0.0)
+    outer = np.abs(sent[indices]) == 3
+    samples = samples - np.where(outer, 0.1 * 30e-3 * sent[indices], 0.0)
+    fit = measure.fit_cursors(samples, indices, sent)
+    assert fit.residual_peak > 2e-3
+    assert fit.residual_rms < fit.residual_peak
+    assert fit.residual_rms == pytest.approx(np.sqrt(np.mean(fit.residual ** 2)))
+    assert fit.main < 30e-3
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "levels", "outside", "few"])
+def test_fit_rejects_garbled_input(change):
+    sent, indices, samples = linear_samples(FIT_CURSORS, 0.0)
+    if change == "nan":
+        samples = samples.copy()
+        samples[7] = np.nan
+    elif change == "short":
+        samples = samples[:-1]
+    elif change == "levels":
+        sent = sent * 0.05
+    elif change == "outside":
+        indices = indices + 10
+    elif change == "few":
+        indices, samples = indices[:20], samples[:20]
+    with pytest.raises(ValueError):
+        measure.fit_cursors(samples, indices, sent)
+
+
+# ----------------------------------------------------------------------------
 # Level ratio
 # ----------------------------------------------------------------------------
 def test_level_ratio_of_unequal_spacings():
