@@ -788,6 +788,81 @@ tap 1's, because the inner tap's full scale is 3/8 of the main tap's. The
 loses the link's margin. A tap 2 sized as tap 1 would keep it, at 1.2 mA more
 at tt and the capacitance of a second main tap on the summing node.
 
+5.2 The model's large-signal kernel
+-----------------------------------
+
+Superposed pulses leave out a delay of the chain that moves with the swing.
+A least-squares fit of the transistor lane's samples at the sampling phase
+on the symbols sent, with three pre-cursors, eight post-cursors and an
+offset, leaves 1.75, 2.91 and 1.25 mVrms with peaks of 6.4, 10.5 and 4.9 mV
+at tt, ss and ff, while its main cursor lies within 2.5 mV of the model's
+(``signoff sim signoff/crest_delay.toml lane`` at each corner on commit
+c4a3196, extracted line). The lane bench prints this fit as
+``fit_main_cursor_mv``, ``fit_residual_rms_mv`` and ``fit_residual_peak_mv``
+beside the model's ``model_main_cursor_mv``.
+
+The model therefore adds a third-order kernel of the next, present and two
+previous symbols to the superposed pulses' samples (``model/kernel.py``).
+Its 28 terms are products of three symbols, each centred so that it is
+uncorrelated with every symbol alone, and the pulses keep the cursors. The
+lane bench fits the kernel to a record of its own, 224 PRBS15 symbols
+through the lane's deck without the demux, with the trained weights, slicer
+codes, delay code and clock edge, less the superposed pulses' samples of
+that record. The lane's PRBS7 record never enters the fit. The model also
+holds the lane's last symbol after the record, as the lane's source does
+(design failures, note 98). The next table gives the figures of the same
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Lane's worst sub-eye at the sampling phase
+     - 46.89 mV
+     - 41.67 mV
+     - 49.61 mV
+     - Extracted line
+   * - Model's sub-eye, pulses alone
+     - 55.37 mV
+     - 52.61 mV
+     - 55.55 mV
+     - Model
+   * - Model's sub-eye, pulses and kernel
+     - 50.65 mV
+     - 41.71 mV
+     - 52.81 mV
+     - Model
+   * - Model against lane
+     - 8.01 %
+     - 0.07 %
+     - 6.46 %
+     - Model and extracted line
+   * - Kernel's share of the samples, rms
+     - 1.69 mV
+     - 2.96 mV
+     - 1.17 mV
+     - Model
+   * - What the kernel's fit leaves of its own record, rms
+     - 0.47 mV
+     - 0.63 mV
+     - 0.41 mV
+     - Model
+   * - CPU time of the kernel's record
+     - 117 s
+     - 126 s
+     - 134 s
+     - Extracted line
+
+The model's eye at an estimated 1e-6 (section 5) is still the peak
+distortion of the pulses alone. The kernel takes 4.7 mV off the model's
+sub-eye on the lane's record at tt, so the 1e-6 figures are optimistic by
+about that much until the budget takes the kernel's worst case as well.
+
 6. Noise
 ========
 

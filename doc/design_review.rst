@@ -305,7 +305,90 @@ not yet run.
      - The deck writer is ``model/deck.py``, the noise analysis ``model/noise.py`` and the plots ``model/plots.py``, and ``model/lane.py`` keeps the bench's stages and its entry.
      - Run: the benches' entry is unchanged, and ``make test`` imports each module.
 
-6. Project rows
+6. Findings of the tap ranges' review
+=====================================
+
+The tap ranges and the drawn summing node were reviewed once the lane carried
+PRBS7 without error at tt, ss, ff and the four crossed points. The review
+reran CI on a clean clone of commit c1ee2e8, fitted the lane's own
+summing-node samples against the symbols sent at each corner, searched every
+weight set on that run's tap pulses for the widest 1e-6 eye, and read the
+taps, the node's drawing, the bias block and the CTLE again. The table keeps
+each finding with its fix and the test or run that must show it, marked run
+with the run named, or not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - D1
+     - ``model_agreement``, once met at 15.3 % at ss, gave 18.1, 28.8 and 12.0 % at tt, ss and ff. A linear fit of the lane's samples left 3.2 mVrms at ss, with peaks of 8 to 9 mV on full-swing transitions.
+     - Serious
+     - The model's samples take a third-order kernel of the symbols around each sample, fitted to the chain's own record of PRBS15 at the trained codes and never to the lane's record, and the model holds the lane's last symbol after the record (design failures, note 98). The lane bench prints the linear fit's main cursor and residual beside the model's.
+     - Run: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff with the model of commit c4a3196 (extracted line) gave 8.01, 0.07 and 6.46 %, with the fit's residual at 1.75, 2.91 and 1.25 mVrms. The row left ``signoff/pending``. The 1e-6 budget of ``model/pda.py`` still takes the pulses alone, without the kernel.
+   * - D2
+     - The planted CTLE fault leaves a 1e-6 height of 2.73 mV against the row's 1 mV and moves only the width, which is unmet.
+     - Minor
+     - The case stays a listed miss until ``model_eye_width`` is met, and then a second entry runs it on that row. No gate is tuned to the fault.
+     - Not yet run. The fault stands in ``signoff/pending``.
+   * - D3
+     - The logic's weights at tt give −0.080 UI at 1e-6, and the widest-eye weights with the main weight at most 26 reach only −0.006 UI. Sign-sign zero forcing drives tap 2 negative, where a positive tap 2 widens the main cursor.
+     - Serious
+     - A training that reaches the widest-eye weights with the main weight near 26 at tt and at most 26 at every corner, and about 10 % more signal at the node with the noise at a decision at most 2 mVrms.
+     - Not yet run in the design. The attempts stand in ``doc/attempts.rst``, section 1.
+   * - D4
+     - The tap's sign select sits in the signal path, and with the main tap's 62 unit gates it makes a pole at 1.68 GHz at ss with −40 °C.
+     - Serious
+     - The select's resistance out of the signal path, with the units' DC routing the same for both signs (D10).
+     - Not yet run.
+   * - D5
+     - The drawing of the summing node puts 104 fF on the main tap's cascode sources and 37.5 fF on its gates, and its extracted pole is 0.553 to 0.961 GHz.
+     - Serious
+     - Each bit's unit and switches in one diffusion, the main tap's units interleaved around short nets and short node buses, and the lane on both drawn blocks.
+     - Not yet run. ``summing_pole_extracted`` stands in ``signoff/pending``.
+   * - D6
+     - The gm bias spreads from 31 to 53 µA over ten mismatch samples at tt, so the gain-shaping tails stay on the I·R kind and the main weight rests at 31 at both hot crossed points.
+     - Serious
+     - A servo matched within ±10 % that still tracks gm, and the gain-shaping tails on it.
+     - Not yet run.
+   * - D7
+     - The README's results narrated a dozen CI runs between its tables.
+     - Minor
+     - Section 2 gives one run's results and a paragraph on what is open, and the history stays in the design failure notes.
+     - Run: README section 2 rewritten, the history moved into design failures notes 70, 74, 85 and 88.
+   * - D8
+     - One level reference of 45 codes gives main weights of 21, 24 and 20 at tt, ss and ff, so a reference that brings tt near 26 takes ss past it.
+     - Serious
+     - The gain budgeted at the weakest corner, and the training holds the main weight near its target at every corner, or the gain's spread narrows.
+     - Not yet run in the design. Studied with D3 (``doc/attempts.rst``, section 1).
+   * - D9
+     - The hot fast corner is bounded by the summing node's level, 1.15 V, below which the cascodes gated at vdd leave saturation.
+     - Serious
+     - Find that point's limit on the block benches before the servo work, for example with a cascode gate bias that follows the node.
+     - Not yet run.
+   * - D10
+     - A sign taken at the output switches would reroute 61 of 62 half-units of the main tap at every zero crossing of a side tap, which flips the units' mismatch at the node and sends a glitch of about ±21 mV at ss.
+     - Serious
+     - The units' DC routing independent of the sign, or a break-before-make switch from one registered edge, and a tap bench that steps a side tap through zero under data with mismatch samples.
+     - Not yet run.
+   * - D11
+     - Tails on the gm kind carry 1.26 to 1.59 times the I·R current at 105 °C, which would take the CTLE's PRBS peak at ss to about 209 mV and the cells' output levels out of their window.
+     - Serious
+     - Tails that set a level stay on the I·R kind unless a common-mode loop fits the device table, the tracking comes from the pairs that shape the gain, and ``ctle_peak`` and ``model_agreement`` stay met.
+     - Not yet run.
+
+Minor notes of the same review: the delay line's share of the node's noise
+must be measured again before power is spent on it, a change of the weight
+pins changes the register block, the logic bench's front end and the deck
+writer together, and a PRBS15 record starts where its longest run and largest
+running sum are compared. None is run yet.
+
+7. Project rows
 ===============
 
 Twelve rows of the project's own configuration hold the fixes of R1, R3, L1,

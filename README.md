@@ -27,36 +27,49 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The first table gives the figures of the CI run of commit 4f73db9 (`.ci/run`
-in a clean clone with an empty HOME, on 8 cores with `make crossed` beside it
-for most of the run), whose design is that of commit 4174382. The delay line
-is simulated from its extracted layout (drawn by `layout/delay_line.py`,
-capacitances only), with its parallel fingers merged by m, and every other
-block is its schematic with junction areas and estimated wire capacitors.
-The taps are sized by position: the main tap (tap 1) at 4/3 of the first
-lane's equal taps, taps 0 and 2 at 1/2 and taps 3 and 4 at 0.3, into a
-summing load of 0.88 kΩ a side (`doc/datasheet.rst`, section 2.2.1). The
-lane's transient and its tap pulses run on KLU with gmin at 1e-10 and abstol
-at 1e-9 (`doc/failures.rst`, note 84). The transistor lane sends 160
-Gray-coded PRBS7 symbols at 2 GBd through the channel and compares every one
-after 24 symbols of settling at the latency found, with the weights, slicer
-codes and sampling phase that the logic found by training around the model
-at the same corner, with the main tap on tap 1. A run that short proves no
-error rate.
+Most figures of this section come from CI runs, each `.ci/run` in a clean
+clone, which runs `signoff run` on each configuration in `signoff/`, and
+each table names the runs of its figures. The CI run of commit
+c1ee2e8 took 28.5 minutes on 8 cores and ended SIGNOFF OPEN for the slice
+(`crest_delay`), SIGNOFF PASS for the drawn line (`delay_line`) and SIGNOFF
+OPEN for the drawn summing node (`summing_node`). In the lane's runs the
+delay line is simulated from its extracted layout (drawn by
+`layout/delay_line.py`, capacitances only) with its parallel fingers merged
+by m, and every other block from its schematic with junction areas and
+estimated wire capacitors. The lane's transient and its tap pulses run on
+KLU with gmin at 1e-10 and abstol at 1e-9 (`doc/failures.rst`, note 84).
+The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
+channel and compares every one after 24 symbols of settling, with the
+weights, slicer codes and sampling phase that the logic found by training
+around the model at the same corner, so it proves no error rate. The
+model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
+summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV
+(`doc/datasheet.rst`, section 6).
+
+The next table gives the lane's figures at tt, ss and ff. The symbol errors
+at 2 GBd, the worst sub-eye at the sampling phase, the highest main weight,
+the noise at a decision, the CPU time of the transient, the tap-to-tap
+spread, the main cursor, the model's agreement with the lane and the tt
+column of the model's eye come from the CI run of commit c1ee2e8. Every
+other figure comes from the CI run of commit 4f73db9, whose design is that
+of commit 4174382, before the slicers' DACs hung from the lift block and the
+bias block's servo took four replicas a side (`doc/failures.rst`, notes 95
+and 97), except the channel loss, which comes from `make channel` and was
+not rerun.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistor lane | 0 of 140 | 0 of 142 | 0 of 140 | 0 of at least 127 | extracted line |
 | worst sub-eye height at the summing node | 52.4 mV | 40.4 mV | 51.4 mV | at least 36 mV (ss) | extracted line |
 | worst sub-eye width at the summing node | 0.42 UI | 0.37 UI | 0.46 UI | at least 0.30 UI (ss) | extracted line |
-| worst sub-eye at the sampling phase | 52.4 mV | 39.5 mV | 49.8 mV |  | extracted line |
+| worst sub-eye at the sampling phase | 46.9 mV | 41.7 mV | 49.6 mV |  | extracted line |
 | level-mismatch ratio | 0.994 | 0.974 | 0.989 | at least 0.90 | extracted line |
 | one-unit against three-unit pulse at tap 4 | 0.911 | 0.907 | 0.908 | at least 0.97 | extracted line |
 | delay code set by the trim | 11 | 4 | 27 |  | extracted line |
 | trained weights, taps 0 to 4 | −15, 23, −1, 6, −1 | −18, 23, 1, 8, 4 | −10, 20, −3, 4, −4 |  | extracted line |
-| highest main weight over the training's last window | 23 | 24 | 20 | at most 26 of 31 | extracted line |
+| highest main weight over the training's last window | 22 | 24 | 20 | at most 26 of 31 | extracted line |
 | slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
-| noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer | 1.74 mV | 1.80 mV | 1.61 mV | at most 2 mV | extracted line |
+| noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer | 1.67 mV | 1.82 mV | 1.61 mV | at most 2 mV | extracted line |
 | fall of the noise density from its peak to 20 GHz | 26.6 dB | 26.7 dB | 25.7 dB |  | extracted line |
 | summing-node pole, lowest of −40, 25 and 105 °C | 1.56 GHz | 1.55 GHz | 1.47 GHz | at least 1.3 GHz | schematic |
 | tap compression at ±200 mV, worst of the three sizes | 0.97 % | 0.89 % | 1.31 % | within ±2 % | schematic |
@@ -65,21 +78,22 @@ error rate.
 | supply current of the slice | 29.5 mA | 25.3 mA | 34.8 mA | 38.5 mA (budget, tt) | extracted line |
 | supply energy per bit | 13.29 pJ | 10.80 pJ | 16.43 pJ | at most 20 pJ (stretch, tt) | extracted line |
 | PRBS7 symbol errors at 2.4 GBd | 0 of 142 | | | 0 (stretch, tt) | extracted line |
-| CPU time of the lane's transient, 320 bits | 424 s | 434 s | 540 s | 640 s (budget) | extracted line |
+| worst sub-eye at 2.4 GBd | 15.7 mV | | | | extracted line |
+| CPU time of the lane's transient, 320 bits | 363.6 s | 359.8 s | 443.0 s | 640 s (budget) | extracted line |
 | shortest and longest tap delay, −40 and 105 °C | 365.0 to 380.4 ps | 362.7 to 390.5 ps | 371.4 to 378.7 ps | 355 to 395 ps | extracted line |
-| largest tap-to-tap spread, 10 mismatch samples | 15.6 ps |  |  | at most 25 ps | extracted line |
-| main cursor at the summing node, at the trained main weight | 32.4 mV | 30.5 mV | 30.6 mV | 45 mV a unit at full weight (budget, tt) | model |
-| model eye height at an estimated 1e-6 | 15.50 mV | 9.94 mV | 10.80 mV | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.016 UI | −0.052 UI | −0.087 UI | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 6.1 % | 28.5 % | 11.9 % | at most 20 % | model and extracted line |
+| largest tap-to-tap spread, 10 mismatch samples | 11.7 ps |  |  | at most 25 ps | extracted line |
+| main cursor a unit at the summing node, at the trained main weight | 29.91 mV | 30.60 mV | 30.43 mV | 45 mV a unit at full weight (budget, tt) | model |
+| model eye height at an estimated 1e-6 | 13.72 mV | 9.94 mV | 10.80 mV | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.080 UI | −0.052 UI | −0.087 UI | at least 0.01 UI (tt) | model |
+| model against lane, worst sub-eye height | 18.1 % | 28.8 % | 12.0 % | at most 20 % | model and extracted line |
 | best weights within two codes less the trained ones, height at 1e-6 | 8.06 mV | 9.63 mV | 7.38 mV | at most 2 mV | model |
 | logic bench, failed checks in 9 cases | 0 | | | 0 | Icarus |
 | output bits unknown after reset | 0 | | | 0 | Icarus |
 | channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`, not rerun) |
 
-The delay cell is judged alone by the bench `delay_cell`, on its
-schematic, at each corner and at −40 and 105 °C. The next table gives the
-worst of the three temperatures from the same run.
+The delay cell is judged alone by the bench `delay_cell`, on its schematic,
+at each corner and at −40 and 105 °C. The next table gives the worst of the
+three temperatures from the CI run of commit 4f73db9.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -90,8 +104,9 @@ worst of the three temperatures from the same run.
 | least Vds − Vdsat of tails and sources | 84.4 mV | −35.9 mV | 138.2 mV | at least 50 mV | schematic |
 | current of one cell | 4.71 mA | 3.79 mA | 5.89 mA | at most 5 mA (budget, tt) | schematic |
 
-The logic's routed flow is the bench `flow` of the same run, and the next
-table gives its six figures. Synthesis gives 116,295 µm² of standard cells.
+The logic's routed flow is the bench `flow`. The next table gives its six
+figures from the CI run of commit 4f73db9, in which synthesis gave
+116,295 µm² of standard cells.
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -102,10 +117,11 @@ table gives its six figures. Synthesis gives 116,295 µm² of standard cells.
 | detailed-route violations | 0 | 0 | OpenROAD |
 | antenna violations | 0 | 0 | OpenROAD |
 
-The drawn line itself is judged alone by `signoff/delay_line.toml`, which
-ended SIGNOFF PASS in the same CI run. The last table gives its figures from
-the release run of commit 8b780c2 (`signoff run signoff/delay_line.toml
---release`), and the line has not changed since.
+The drawn line is judged alone by `signoff/delay_line.toml`, which ended
+SIGNOFF PASS in the CI run of commit c1ee2e8. The next table gives its
+figures from the CI run of commit 390f632, except the largest distance of a
+tap from 375 ps, which comes from `signoff run signoff/delay_line.toml` on
+commit 8ed8250 (`doc/attempts.rst`, section 3).
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -117,12 +133,12 @@ the release run of commit 8b780c2 (`signoff run signoff/delay_line.toml
 | largest distance of a tap from 375 ps, six points | 4.4 to 16.3 ps | at most 20 ps | extracted |
 
 The summing node, the five taps and their load, is drawn as well
-(`layout/summing_node.py`) and judged alone by `signoff/summing_node.toml`.
-Its extracted pole misses the specification's 1.3 GHz, so the lane keeps the
-schematic taps and load until the pole is met (`doc/failures.rst`, note 96).
-The next table gives its figures from `signoff run signoff/summing_node.toml`
-on commit ef43d7d of a side branch, whose node is the one drawn here, which
-ended SIGNOFF OPEN with the pole in `signoff/pending`.
+(`layout/summing_node.py`) and judged alone by `signoff/summing_node.toml`,
+which ended SIGNOFF OPEN in the CI run of commit c1ee2e8. Its extracted pole
+misses the specification's 1.3 GHz, so the lane keeps the schematic taps and
+load until the pole is met (`doc/failures.rst`, note 96). The next table
+gives its figures from `signoff run signoff/summing_node.toml` on commit
+ef43d7d of a side branch, whose node is the one drawn here.
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -133,148 +149,39 @@ ended SIGNOFF OPEN with the pole in `signoff/pending`.
 | pole from the main tap's input, weight 26, seven slicers as load, −40 to 105 °C | 0.553 to 0.961 GHz | at least 1.3 GHz | extracted |
 | the same on the schematic | 1.192 to 1.840 GHz | | schematic |
 
-The model's eye at 1e-6 assumes 2 mVrms of noise at the summing node, 0.02 UI
-rms of jitter and a trimmed slicer offset of 10 mV, and its rate is an
-estimate. The lane bench measures the noise at a decision itself, the
-summing node from 10 MHz to 20 GHz at the trained weights, its noise above
-20 GHz estimated on the density's slope and one slicer's input noise, and
-finds 1.61 to 1.80 mVrms (`doc/datasheet.rst`, section 6).
+Every row that the CI run of commit c1ee2e8 left unmet, and every part of
+the specification not built yet, is listed with its reason in
+`signoff/pending`, which `.ci/run` prints. The slice's unmet rows fall in
+four groups. In that run the model's eye at 1e-6 at tt is 13.72 mV high but
+−0.080 UI wide, because a level reference high enough to open it takes the
+noise and the main weight at ss past their rows (`doc/attempts.rst`, section
+1). In the same run the model stands 28.8 % from the lane at ss against
+20 %, because superposed pulses cannot hold the delay cell's compression
+(`doc/attempts.rst`, section 2). The weights that the logic holds lie below
+the best weights within two codes, because its sign-sign zero forcing does
+not seek the widest eye (`doc/attempts.rst`, section 5). The delay cell
+misses its gain, level, compression and headroom rows, and its compression
+keeps the ratio of the one-unit to the three-unit pulse at tap 4 under 0.97
+(`doc/attempts.rst`, section 4).
 
-Each tap's full scale follows its cursor. The main tap carries 4/3 of the
-first lane's full scale, the taps beside it 1/2 and the outer taps 0.3, so
-the five taps draw 4.4 mA at tt against 7.4 mA, and the summing load rose
-from 0.65 to 0.88 kΩ a side on the capacitance and current that the smaller
-taps left free. The main tap's full-scale gain into the loaded node is 1.48,
-1.33 and 1.63 at tt, ss and ff against 0.93, 0.76 and 1.06 before, every
-size compresses at most 1.31 % at ±200 mV, and the node's pole stays at
-1.47 GHz or more. The logic now holds the main weight at 23, 24 and 20 of
-31, under the project row's 26, so the level reference sets the main cursor
-and the loop keeps gain to adapt. The smaller taps carry less direct
-current, so the node sits higher, at 0.77 to 0.80 of vdd. With the old
-fixed lift of the slicers' threshold DACs the lane at ss made 4 errors with
-an open eye (`doc/failures.rst`, note 89), and the DACs now hang from the
-lift block, which holds them at the node's common mode within 20 mV at every
-corner and temperature end (project row `lift_error`, note 95).
+The drawn summing node stays open on its extracted pole (`doc/failures.rst`,
+note 96). In `make crossed` on commit 498184b, outside CI and on the
+extracted line, the lane made no error at the four points of the whole
+temperature and supply range, but its main weight rested on its rail at both
+hot, low-supply points (`doc/crossed_corners.rst` and `doc/attempts.rst`,
+section 7).
 
-The lane carries PRBS7 without error at tt, ss and ff on the extracted line,
-and at 2.4 GBd, where the stretch bench gates nothing, it made no error in
-142 symbols with a 15.7 mV sub-eye. The lane's worst sub-eye is 52.4, 40.4
-and 51.4 mV at tt, ss and ff, so the row `subeye_height` at ss is met, the
-model's eye at 1e-6 at tt is 15.50 mV high (row `model_eye_height`, met),
-and the slice draws 29.5, 25.3 and 34.8 mA, within the plan's 38.5 mA at tt.
-The taps lie within 355 to 395 ps at every corner and temperature, and the
-mismatch spread stays within 15.6 ps. The delay line has 149 devices: one
-header under the filtered loads of all four cells replaces the eight
-bleeders, and the level loop's tap-4 pair stands for the dummy load
-(`doc/datasheet.rst`, section 8.1). Its cells run at 1.85 times their first
-current, widths and capacitors, 4.71 mA a cell at tt.
-
-Several rows stay open. The model's eye at 1e-6 at tt is −0.016 UI wide: on
-the tt pulses it would open near a main cursor of 36 mV, but a level
-reference that high takes the noise at ss past 2 mVrms and the main weight
-at ss past 26 (`doc/attempts.rst`, section 1, attempts 14 to 17). The
-weights that the logic holds after training lie 8.06, 9.63 and 7.38 mV
-below the best weights within two codes, against 2 mV, because its
-sign-sign zero forcing is not the widest eye (`doc/attempts.rst`, section
-5). At ss the model stands 28.5 % from the lane against 20 % (row
-`model_agreement`). The delay cell misses its gain, level, compression and
-headroom rows, and the pulses at tap 4 stay near 0.91 against 0.97
-(`doc/attempts.rst`, section 4). The planted CTLE fault no longer fails
-`model_eye_height`, whose margin the taps raised, and stands in the pending
-list as a missed fault (`doc/failures.rst`, note 92). The noise density
-falls only 26 to 27 dB from its peak to 20 GHz, because past the summing
-pole it falls 20 dB a decade, so the row `summing_noise` takes the noise
-above 20 GHz as well, and the project row `noise_rolloff`, which asked for a
-fall of 40 dB, is retired (design review, C5). Every unmet row, and every
-part of the specification not built yet, is listed with its reason in
-`signoff/pending`, which `.ci/run` prints.
-
-The lane bench prints the CPU seconds of each of its stages and names each
-stage on stderr as it starts. Its transient took 349, 318 and 408 CPU s at
-tt, ss and ff for 320 bits, 1.1, 1.0 and 1.3 s a bit, against 1943, 1866 and
-2470 s in the CI run of commit 390f632, and the whole bench at tt 8.3 minutes
-and 624 CPU s against 21.7 minutes and 1814 CPU s on the reference commit
-5fde3d4, both with other simulations beside them. The drawn line is
-simulated from Magic's extraction with its 958 finger transistors merged by
-m into 101 (`layout/merge_fingers.py`, note 83), the transient and the tap
-pulses run on KLU with gmin at 1e-10 and abstol at 1e-9, which ran every
-corner and both crossed corners with the summing node within 0.35 mV of the
-default solver (note 84), and the delay trim simulates the line and taps
-alone in five to seven probes (note 85). The figures after the first training moved
-by more than their simulations, because a 4 µV change of the stopped pulses
-moved the logic's first phase by 5.9 ps at tt (note 87). No bench sets a
-time limit of its own; each time-out names the run that set it. The CI run
-of commit 808c0bc, a clean clone with an empty HOME on 8 cores with two
-other simulations beside it, took 30.9 minutes, its longest runs the flow at
-16.4 minutes and the lane at ff at 15.4, with the transient at 354, 342 and
-452 CPU s at tt, ss and ff. It ended SIGNOFF FAIL on the row `tap_spread`,
-36.3 ps in one mismatch sample, because the merged fingers drew the mismatch
-of one finger for the whole group; the merged devices now carry the kit's
-mult beside m (note 88), and the delay bench at tt then gave 15.4 ps at
-worst. The CI run of commit f5e17df, with them, ended SIGNOFF OPEN for the
-slice and SIGNOFF PASS for the drawn line in 36.4 minutes, with other
-simulations beside it for most of the run; there the transient took 494,
-477 and 623 CPU s at tt, ss and ff, the lane at ff ran 20.9 minutes and the
-flow 19.8, each under half its time-out. The block benches now solve each
-operating point once and reuse the codes that their searches have already
-simulated, with every printed figure the same at tt, ss and ff. The CI run
-of commit 1e789bb, which has them, on an otherwise idle 8-core machine,
-ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn line in 27.4
-minutes, its longest runs the flow at 15.4 minutes and the lane at ff at
-14.5, with the transient at 405, 381 and 492 CPU s at tt, ss and ff, 1.3,
-1.2 and 1.5 s a bit, and the noise at a decision 1.67, 1.66 and 1.64 mVrms
-with the estimate above 20 GHz. The CI run of commit 4f73db9, with the taps sized by
-position and `make crossed` running beside it for 26 of its minutes, ended
-the same in 32.1 minutes, its longest runs the flow at 18.6 minutes and the
-lane at ff at 17.8, with the transient at 424, 434 and 540 CPU s at tt, ss
-and ff, 1.3, 1.4 and 1.7 s a bit. The tap bench now measures three sizes and
-took 5.9 minutes at ff, under half its 25-minute time-out.
-
-The CI run of commit 11237a3, with the slicers' DACs on the lift block and
-the constant-gm servo of four replicas a side (`doc/failures.rst`, notes 95
-and 97), ended the same in 30.5 minutes on 8 cores, with SIGNOFF OPEN for the
-drawn summing node as well. Its lane, on the extracted line and the other
-blocks' schematics, made no error at tt, ss and ff, with
-worst sub-eyes of 47.9, 42.7 and 51.1 mV, the main weight at 22, 24 and 20
-and the transient at 368, 346 and 433 CPU s (`doc/datasheet.rst`, section 9).
-
-The lane also ran at four points of the whole temperature and supply range,
-outside CI, in `make crossed` on commit 498184b (`doc/crossed_corners.rst`,
-with every block bench at six crossed corners, 51 minutes with three benches
-at once). With the slicers' threshold DACs hung from the lift block, which
-follows the summing node (`doc/failures.rst`, note 95), it made no error at
-any of them: at ss with −40 °C (27.7 mV sub-eye, main weight 15 to 16), at
-tt with −40 °C and 1.89 V (47.1 mV, 16 to 17), at tt with 105 °C and 1.71 V
-(49.7 mV, 31) and at ff with 105 °C and 1.71 V (35.5 mV, 31), where commit
-4174382 made 11 errors in 140. The main weight still rests on its rail at
-both hot points, because the gain from the pads to the summing node falls
-with temperature. Tails of the delay line and the CTLE on the bias block's
-gm kind brought the hot typical point to 24 to 25 but left the fast one at
-31, and wait for a constant-gm servo that holds under mismatch
-(`doc/attempts.rst`, section 7).
-
-Each configuration was also run with `signoff run --release` on earlier
-commits, with KLU on the lane's transients. The slice,
-`signoff run signoff/crest_delay.toml --release` on commit bc45bc8, ended
-SIGNOFF FAIL, with the spec rows above open and both planted faults caught.
-In that run the delay bench's two ss points stopped on an ngspice heap
-fault (`doc/failures.rst`, note 70), so the tap-delay rows had no ss figure
-there. The delay bench was rerun at ss on commit 8b780c2, on the
-default solver and the extracted line (`signoff sim signoff/crest_delay.toml
-delay --corner ss`), and gave 367.7 to 385.8 ps, the figures of the ss
-column above. The drawn line, `signoff run signoff/delay_line.toml
---release` on commit 8b780c2, ended SIGNOFF PASS, with its device count then kept
-open in `signoff/pending` as the row `delay_line_devices`.
-
-Four faults are planted, each as a patch applied to a copy of the project.
+Five faults are planted, each as a patch applied to a copy of the project.
 The slice's configuration catches a series slip in the slicer's DAC ladder
 (row `slicer_offset`) and an inverted sign of tap 3's update in the logic
-(row `logic_bench`). It no longer catches the CTLE's peaking capacitor drawn
-at a tenth of its size: with the taps sized by position the model's 1e-6
-height at tt falls from 15.50 to 2.73 mV with the fault, above the row's
-1 mV, so the fault stands in `signoff/pending` (`doc/failures.rst`, note
-92). The drawn line's configuration catches a third of the level loop's
-tap-4 pair left out of the layout (LVS).
+(row `logic_bench`). It misses the CTLE's peaking capacitor drawn at a tenth
+of its size. With that fault the model's 1e-6 height at tt falls only from
+15.50 to 2.73 mV, above the row's 1 mV (model bench on a copy of the tree of
+commit 4174382), so the fault stands in `signoff/pending` as a missed fault
+(`doc/failures.rst`, note 92). The drawn line's configuration catches a
+third of the level loop's tap-4 pair left out of the layout, and the drawn
+summing node's configuration a short across the main tap's degeneration,
+both by LVS.
 
 The plots are `doc/channel_loss.png` (loss of the channel model),
 `doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`),
@@ -282,8 +189,9 @@ The plots are `doc/channel_loss.png` (loss of the channel model),
 model at tt, from `make training`), `doc/bathtub_tt.png` (the model's worst
 sub-eye at 1e-6 against the sampling phase at tt, from `make bathtub`), the
 last three from `signoff sim signoff/crest_delay.toml lane --corner tt` in
-the working tree that became commit 4174382, and `doc/layout.png` (the drawn
-delay line, from `make layout-png`).
+the working tree that became commit 4174382, `doc/layout.png` (the drawn
+delay line, from `make layout-png`) and `doc/summing_node.png` (the drawn
+summing node, from `make layout-png`).
 
 ## 3 Use
 
@@ -305,10 +213,9 @@ environment in `.venv` first.
 each row that reads the lane bench, saying whether the row is met and by what
 figure. The bench writes a line as each of its stages starts, and the CPU
 seconds of each stage, into `build/signoff/crest_delay.sim.lane/spec/lane/tt/command.log`
-while it runs. On commit 45ef467, with the drawn line already built and
-other simulations beside it on 8 cores, the bench took 8.3 minutes, of which
-the lane's 92 ns transient took 349 CPU s. The command ends in make's error
-whenever a row misses. Two rows that read the lane bench,
+while it runs. On commit 45ef467 the bench took 8.3 minutes at tt with other
+simulations beside it (`doc/failures.rst`, note 85). The command ends in
+make's error whenever a row misses. Two rows that read the lane bench,
 `pulse_linearity` and `training_gap`, miss at the typical
 corner, and they stand in `signoff/pending` with their reasons. Only
 `signoff run` reads that list, so the error of `make lane` then says no more
