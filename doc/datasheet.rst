@@ -374,6 +374,11 @@ read back sign-extended to 32 bits.
      - 2:0
      - 1
      - Position of the main tap, tap 1 or tap 2, taken when adaptation starts. A write of any other value is ignored. Each position gives every side tap a cursor of its own, as section 4 describes.
+   * - 0x0F
+     - MAIN_TARGET
+     - 14:8, 5:0
+     - 0
+     - Main weight that the loop holds by moving the level reference, in bits 5:0. At 0 the level reference is LEVEL_REFERENCE as written. Bits 14:8 read the level reference in use, in slicer DAC steps, and are read only.
    * - 0x10 to 0x14
      - WEIGHT 0 to 4
      - 5:0
@@ -520,7 +525,13 @@ The delay code ``dly`` is set from outside the logic, by the trim of the
 tap delay to 375 ps.
 
 The main tap is tap 1 or tap 2, as MAIN_TAP sets it. The main weight is the
-loop's gain and follows L towards LEVEL_REFERENCE. Each side tap is forced to
+loop's gain and follows L towards the level reference. With MAIN_TARGET at 0
+the reference is LEVEL_REFERENCE. With a target, the reference starts at
+LEVEL_REFERENCE when adaptation starts and moves one DAC step every four
+windows towards the level at which the main weight equals the target, so
+the main weight keeps codes to adapt at every corner and temperature while
+the outer level follows the chain's gain. The lane trains with a target of 25
+from a reference of 45. Each side tap is forced to
 zero on a baud-spaced cursor of its own, by the decision of the symbol that
 cursor carries into the sample, as the following table gives. With the main
 on tap 1, tap 3 sits 1.5 UI after it, between cursors +1 and +2, and tap 2

@@ -194,14 +194,17 @@ def trim_delay_code(corner):
 # ----------------------------------------------------------------------------
 # Training on the model
 # ----------------------------------------------------------------------------
-LEVEL_REFERENCE = 45      # L_ref register, DAC codes
+LEVEL_REFERENCE = 45      # L_ref register, DAC codes, where the loop on it starts
+MAIN_TARGET     = 25      # main-weight target register, one code of dither under the row's 26
 MAIN_TAP        = lms.MAIN_TAP   # main tap register, left at its reset value
 
 
 def train(corner, tap_pulses):
     """Codes found by the logic around the model, and the Python LMS as reference."""
-    reference = lms.adapt(tap_pulses, prbs.prbs_symbols(7, 127), LEVEL_REFERENCE, main=MAIN_TAP)
-    training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic", main=MAIN_TAP)
+    reference = lms.adapt(tap_pulses, prbs.prbs_symbols(7, 127), LEVEL_REFERENCE, main=MAIN_TAP,
+                          main_target=MAIN_TARGET)
+    training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic", main=MAIN_TAP,
+                           main_target=MAIN_TARGET)
     combined = pulses.combine(tap_pulses, training.weights)
     return training, reference, combined, pda.budget(combined)
 
@@ -209,7 +212,7 @@ def train(corner, tap_pulses):
 def first_training(corner, tap_pulses):
     """Phase and codes the logic finds on the stopped-clock pulses."""
     training = logic.train(tap_pulses, LEVEL_REFERENCE, folder=corner.folder / "logic_unclocked",
-                           main=MAIN_TAP)
+                           main=MAIN_TAP, main_target=MAIN_TARGET)
     if not training.link_up:
         print(f"the logic did not bring the link up on the stopped-clock pulses: "
               f"state {training.state}, flags {training.flags}", file=sys.stderr)
@@ -479,9 +482,11 @@ def model_figures(training, reference, eye, tap_pulses):
     print(f"lms_converged = {int(training.link_up and not training.flags['lms_timeout'])}")
     print(f"main_tap_low = {training.main_tap_range[0]}")
     print(f"main_tap_high = {training.main_tap_range[1]}")
+    print(f"level_reference_codes = {training.reference}")
     for k, weight in enumerate(reference.weights):
         print(f"reference_weight_{k} = {weight}")
     print(f"reference_level_mv = {reference.level_mv:.2f}")
+    print(f"reference_level_reference_codes = {reference.reference}")
     print(f"main_cursor_mv = {eye.main_mv:.2f}")
     print(f"pda_subeye_mv = {eye.worst_height_mv:.2f}")
     print(f"eye_height_1e6_mv = {eye.eye_height_1e6_mv:.2f}")

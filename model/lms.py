@@ -68,6 +68,7 @@ WINDOWS         = 160           # windows a round
 ROUNDS          = 3             # phase searches
 START_MAIN      = 16
 HAND_OVER       = 64            # windows whose weights are averaged, 4096 clk250 cycles
+REFERENCE_WINDOWS = 4           # windows a step of L_ref towards the main-weight target
 LEVEL_TOLERANCE = 2.0           # codes between L and L_ref at convergence
 
 
@@ -110,6 +111,7 @@ class Adaptation:
     reason:          str        # empty when converged
     main_tap_range:  tuple      # lowest and highest main weight over the last window
     main_tap:        int        # position of the main tap
+    reference:       int        # L_ref the loop ended on, codes
     errors_last:     int        # symbol errors over the last two windows
     trace:           Trace
 
@@ -152,8 +154,7 @@ def check_step(name, value):
         raise ValueError(f"{name} must be a multiple of 1/{FRACTION}")
 
 
-def adapt_round(tap_samples, symbols, state, level_reference, windows, window, steps,
-                trace, round_index, phase):
+def adapt_round(tap_samples, symbols, state, windows, window, steps, trace, round_index, phase):
     """Runs the loop for a count of windows at one phase, updating state in place."""
     weight_step, main_step, level_step = steps
     main         = state["main"]
@@ -187,7 +188,7 @@ def adapt_round(tap_samples, symbols, state, level_reference, windows, window, s
                 d = slice_one(y[(n - cursor) % count], bounds)
                 accumulators[tap] -= weight_step * error * (1 if d > 0 else -1)
             level = 0.5 * (levels[1] - levels[-1])
-            accumulators[main] += main_step * float(np.sign(level_reference - level))
+            accumulators[main] += main_step * float(np.sign(state["reference"] - level))
             for tap in range(TAPS):
                 accumulators[tap] = min(float(FULL_SCALE), max(-float(FULL_SCALE), accumulators[tap]))
             new = [applied(a) for a in accumulators]
@@ -210,6 +211,10 @@ def adapt_round(tap_samples, symbols, state, level_reference, windows, window, s
         trace.main_low.append(main_low)
         trace.main_high.append(main_high)
         trace.phase.append(phase)
+        target = state["main_target"]
+        if target and state["window"] % REFERENCE_WINDOWS == 0:
+            step = int(np.sign(target - weights[main]))
+            state["reference"] = min(CODE_MAX, max(1, state["reference"] + step))
     state["sample"] = sample
 
 
@@ -238,7 +243,8 @@ def phase_centre(tap_pulses, window_weights, ui=UI):
 # ----------------------------------------------------------------------------
 def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, window=WINDOW,
           rounds=ROUNDS, weight_step=WEIGHT_STEP, main_step=MAIN_STEP, level_step=LEVEL_STEP,
-          ui=UI, level_tolerance=LEVEL_TOLERANCE, start_level=None, main=MAIN_TAP):
+          ui=UI, level_tolerance=LEVEL_TOLERANCE, start_level=None, main=MAIN_TAP,
+          main_target=0):
     """Adapts weights, L+ and L- on the periodic symbol sequence; see the module docstring.
 
     level_reference is L_ref in DAC codes; main is the main tap's position;
@@ -247,7 +253,9 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
     +-start_level codes, by default L_ref/2. Started above the channel's outer
     level, c + 2L/3 lies above every sample, no symbol is decided +3 and nothing
     updates; started at 0, a level can rest between the +1 and +3 clusters of a
-    clean eye, where the signs balance. Returns an Adaptation."""
+    clean eye, where the signs balance. A main_target other than 0 moves L_ref
+    by a code every REFERENCE_WINDOWS windows towards the level at which the
+    main weight sits at that target. Returns an Adaptation."""
     taps    = pulses.check_taps(tap_pulses)
     if len(taps) != TAPS:
         raise ValueError(f"expected {TAPS} tap pulses, got {len(taps)}")
@@ -272,6 +280,10 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
         raise ValueError("level step must be positive")
     if main not in CURSOR_MAPS:
         raise ValueError(f"the main tap is tap 1 or tap 2, not {main}")
+    if not (0 <= main_target <= FULL_SCALE and int(main_target) == main_target):
+        raise ValueError(f"main target must be a whole code within 0..{FULL_SCALE}")
+    if main_target and int(level_reference) != level_reference:
+        raise ValueError("a loop on L_ref needs a whole count of codes to start from")
     start = main_start(main) if start is None else list(pulses.check_weights(start))
 
     state = {
@@ -280,6 +292,8 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
         "sample":       0,
         "window":       0,
         "main":         main,
+        "reference":    level_reference,
+        "main_target":  int(main_target),
     }
     trace   = Trace()
     steps   = (weight_step, main_step, level_step)
@@ -287,8 +301,8 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
     settled = False
     for round_index in range(int(rounds)):
         tap_samples = np.array([pulses.samples(p, symbols, phase, ui, periodic=True) for p in taps])
-        adapt_round(tap_samples, symbols, state, level_reference, int(windows), int(window),
-                    steps, trace, round_index, phase)
+        adapt_round(tap_samples, symbols, state, int(windows), int(window), steps, trace,
+                    round_index, phase)
         best    = phase_centre(taps, trace.weights, ui)
         settled = abs(best - phase) <= taps[0].step
         if settled:
@@ -307,8 +321,8 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
         problems.append("no sample decided +3 or -3 in a last window")
     if errors:
         problems.append(f"{errors} symbol errors over the last two windows")
-    if abs(level - level_reference) > level_tolerance:
-        problems.append(f"level {level:.1f} codes against reference {level_reference:.1f}")
+    if abs(level - state["reference"]) > level_tolerance:
+        problems.append(f"level {level:.1f} codes against reference {state['reference']:.1f}")
     for tap in range(TAPS):
         if abs(weights[tap]) == FULL_SCALE:
             problems.append(f"tap {tap} at full scale")
@@ -326,6 +340,7 @@ def adapt(tap_pulses, symbols, level_reference, start=None, windows=WINDOWS, win
         reason          = "; ".join(problems),
         main_tap_range  = (trace.main_low[-1], trace.main_high[-1]),
         main_tap        = main,
+        reference       = state["reference"],
         errors_last     = errors,
         trace           = trace,
     )

@@ -21,12 +21,14 @@ module lms (
     input  logic [15:0] window_cycles,
     input  logic [5:0]  start_main,
     input  logic [2:0]  main_tap,
+    input  logic [5:0]  main_target,
     input  logic        hand_over,
     output logic [29:0] weights,
     output logic [31:0] thresholds,
     output logic [15:0] level_high,
     output logic [15:0] level_low,
     output logic [11:0] main_range,
+    output logic [6:0]  reference,
     output logic        polarity
 );
 
@@ -145,10 +147,13 @@ module lms (
         .window_cycles (window_cycles),
         .start_main    (start_main),
         .main_weight   (main_weight),
+        .level_reference (level_reference),
+        .main_target   (main_target),
         .polarity      (polarity),
         .blank         (blank),
         .window_end    (window_end),
-        .main_range    (main_range)
+        .main_range    (main_range),
+        .reference     (reference)
     );
 
     // ------------------------------------------------------------------------
@@ -369,7 +374,7 @@ module lms (
         .clk             (clk),
         .rst             (rst),
         .polarity        (polarity),
-        .level_reference (level_reference),
+        .level_reference (reference),
         .high_level      (high_level),
         .low_level       (low_level),
         .high_state      (high_state),
@@ -398,10 +403,13 @@ module lms_window (
     input  logic [15:0]       window_cycles,
     input  logic [5:0]        start_main,
     input  logic signed [5:0] main_weight,
+    input  logic [6:0]        level_reference,
+    input  logic [5:0]        main_target,
     output logic              polarity,
     output logic [3:0]        blank,
     output logic              window_end,
-    output logic [11:0]       main_range
+    output logic [11:0]       main_range,
+    output logic [6:0]        reference
 );
 
     localparam int BLANK = 8;                  // cycles from a new error code to its decisions
@@ -506,6 +514,43 @@ module lms_window (
                     main_low <= main_seen;
                 if (window_closing || main_seen > main_high)
                     main_high <= main_seen;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Level reference
+    // ------------------------------------------------------------------------
+    // With a main-weight target the reference steps one code towards the
+    // target's level every REFERENCE_WINDOWS windows, so that the main tap
+    // keeps codes to adapt at every corner and temperature. The step is kept
+    // well below the main tap's own pace, or the two loops ring. A target of
+    // 0 uses the register's reference as it stands.
+    localparam int REFERENCE_WINDOWS = 4;
+
+    logic [6:0]        moved;
+    logic [1:0]        group;
+    logic signed [6:0] seen;
+    logic signed [6:0] target;
+
+    assign seen      = {main_seen[5], main_seen};
+    assign target    = signed'({1'b0, main_target});
+    assign reference = main_target == '0 ? level_reference : moved;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            moved <= 7'd1;
+            group <= '0;
+        end else if (starting || main_target == '0) begin
+            moved <= level_reference == '0 ? 7'd1 : level_reference;
+            group <= '0;
+        end else if (window_closing) begin
+            group <= group + 2'd1;
+            if (group == 2'(REFERENCE_WINDOWS - 1)) begin
+                if (seen < target && moved != 7'd127)
+                    moved <= moved + 7'd1;
+                else if (seen > target && moved != 7'd1)
+                    moved <= moved - 7'd1;
             end
         end
     end

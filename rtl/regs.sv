@@ -22,6 +22,7 @@ module regs (
     output logic [15:0] window_cycles,
     output logic [5:0]  start_main,
     output logic [2:0]  main_tap,
+    output logic [5:0]  main_target,
     output logic [15:0] reset_cycles,
     output logic [23:0] bias_cycles,
     output logic [23:0] trim_limit,
@@ -37,6 +38,7 @@ module regs (
     input  logic [15:0] level_high,
     input  logic [15:0] level_low,
     input  logic [11:0] main_range,
+    input  logic [6:0]  reference,
     input  logic [31:0] checked_words,
     input  logic [31:0] error_words,
     input  logic [31:0] error_bits,
@@ -62,6 +64,7 @@ module regs (
     localparam logic [5:0] CHECK_WORDS     = 6'h0C;
     localparam logic [5:0] SCRATCH         = 6'h0D;
     localparam logic [5:0] MAIN_TAP        = 6'h0E;
+    localparam logic [5:0] MAIN_TARGET     = 6'h0F;
     localparam logic [5:0] WEIGHT_BASE     = 6'h10;
     localparam logic [5:0] CODE_BASE       = 6'h18;
     localparam logic [5:0] TRIM_BASE       = 6'h20;
@@ -93,6 +96,7 @@ module regs (
             window_cycles   <= 16'd64;
             start_main      <= 6'd16;
             main_tap        <= 3'd1;
+            main_target     <= 6'd0;
             reset_cycles    <= 16'd16;
             bias_cycles     <= 24'd2500;
             trim_limit      <= 24'd4096;
@@ -131,6 +135,7 @@ module regs (
                     // Only taps 1 and 2 have a cursor map; other values are ignored
                     MAIN_TAP:        if (write_data[2:0] == 3'd1 || write_data[2:0] == 3'd2)
                                          main_tap <= write_data[2:0];
+                    MAIN_TARGET:     main_target   <= write_data[5:0];
                     default: ;
                 endcase
         end
@@ -184,6 +189,7 @@ module regs (
             CHECK_WORDS:       selected = {16'b0, check_words};
             SCRATCH:           selected = scratch;
             MAIN_TAP:          selected = {29'b0, main_tap};
+            MAIN_TARGET:       selected = {17'b0, reference, 2'b0, main_target};
             WEIGHT_BASE,     WEIGHT_BASE + 1, WEIGHT_BASE + 2, WEIGHT_BASE + 3,
             WEIGHT_BASE + 4:
                 begin selected = {26'b0, weight_field}; sign = weight_field[5]; fill = WEIGHT_FILL; end

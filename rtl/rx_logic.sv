@@ -64,6 +64,8 @@ module rx_logic (
     logic [15:0] window_cycles;
     logic [5:0]  start_main;
     logic [2:0]  main_tap;
+    logic [5:0]  main_target;
+    logic [6:0]  reference;
     logic [15:0] reset_cycles;
     logic [23:0] bias_cycles;
     logic [23:0] trim_limit;
@@ -104,6 +106,7 @@ module rx_logic (
         .window_cycles   (window_cycles),
         .start_main      (start_main),
         .main_tap        (main_tap),
+        .main_target     (main_target),
         .reset_cycles    (reset_cycles),
         .bias_cycles     (bias_cycles),
         .trim_limit      (trim_limit),
@@ -118,6 +121,7 @@ module rx_logic (
         .level_high      (level_high),
         .level_low       (level_low),
         .main_range      (main_range),
+        .reference       (reference),
         .checked_words   (checked_words),
         .error_words     (error_words),
         .error_bits      (error_bits),
@@ -235,12 +239,14 @@ module rx_logic (
         .window_cycles   (window_cycles),
         .start_main      (start_main),
         .main_tap        (main_tap),
+        .main_target     (main_target),
         .hand_over       (lms_hand_over),
         .weights         (lms_weights),
         .thresholds      (thresholds),
         .level_high      (level_high),
         .level_low       (level_low),
         .main_range      (main_range),
+        .reference       (reference),
         .polarity        (polarity)
     );
 

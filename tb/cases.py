@@ -21,6 +21,7 @@ RUN_CYCLES      = 2048         # cycles judged after the link is up
 TRAIN_LIMIT     = 40000
 ZERO_FORCE      = 1.5          # weight codes of the tap's own gain at its cursor
 LANE_REFERENCE  = 45           # codes, L_ref of the lane's training
+LANE_TARGET     = 25           # codes, main-weight target of the lane's training
 LOST_PULSES     = pathlib.Path(__file__).resolve().parents[1] / "tests" / "cases" / "summing_load_ss.npz"
 ROUND_CYCLES    = 10240        # cycles at each phase, as the lane's training runs
 ROUNDS          = 3
@@ -457,7 +458,7 @@ async def case_i_lost_link(dut):
     front_end = FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127))
     lane = bench.Loop(dut, front_end)
     limit = ROUNDS * ROUND_CYCLES + 4 * 4096
-    settings = {**BENCH, bench.LEVEL_REFERENCE: LANE_REFERENCE,
+    settings = {**BENCH, bench.LEVEL_REFERENCE: LANE_REFERENCE, bench.MAIN_TARGET: LANE_TARGET,
                 bench.ADAPT_MINIMUM: ROUNDS * ROUND_CYCLES, bench.ADAPT_LIMIT: limit}
     await start(lane, settings)
     await lane.run(4000, until=lambda p: p.state >= ADAPT)
@@ -483,4 +484,39 @@ async def case_i_lost_link(dut):
     checks.check("stopped within the time-outs", stopped(probe), f"{cycles} cycles after the rounds")
     if probe.state == RUN:
         await judge_run(lane, checks, "ss load")
+    checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (j) main-weight target
+# ----------------------------------------------------------------------------
+# On the 9 dB pulses L_ref 55 trains the main weight to 25, so a target of 20
+# must take the reference down by about a fifth.
+MAIN_TARGET = 20               # codes
+
+
+@cocotb.test()
+async def case_j_main_target(dut):
+    checks = Checks(dut, "j", "a main-weight target moves the level reference")
+    tap_pulses = taps.nine_db()
+    lane = bench.Loop(dut, FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127)))
+    await lane.reset()
+    checks.check("target at reset is 0", await lane.read(bench.MAIN_TARGET) & 0x3F == 0)
+    await bring_up(lane, {**BENCH, bench.MAIN_TARGET: MAIN_TARGET})
+    probe = lane.probe
+    checks.check("target reaches run", probe.state == RUN and probe.link_up,
+                 f"state {probe.state_name} after {lane.cycles} cycles")
+    checks.check("target no flag", not (probe.cal_fail or probe.trim_timeout
+                                        or probe.lms_timeout or probe.check_timeout))
+    low, high = await lane.main_range()
+    checks.check("main weight at its target", MAIN_TARGET - 1 <= low <= high <= MAIN_TARGET + 1,
+                 f"main weight {low} to {high} against {MAIN_TARGET}")
+    moved = (await lane.read(bench.MAIN_TARGET) >> 8) & 0x7F
+    checks.check("reference moved down", moved < LEVEL_REFERENCE - 4,
+                 f"L_ref {moved} codes from {LEVEL_REFERENCE}")
+    level_high, level_low = await lane.levels()
+    level = 0.5 * (level_high - level_low)
+    checks.check("level at the moved reference", abs(level - moved) <= reference.LEVEL_TOLERANCE + 1,
+                 f"L {level:.2f} codes against {moved}")
+    await judge_run(lane, checks, "target")
     checks.finish()

@@ -25,6 +25,7 @@ CASES = {
     "g": "known symbols give the expected words",
     "h": "main tap on tap 2 trains with its own cursor map",
     "i": "ss pulses that once lost the link come up or flag",
+    "j": "a main-weight target moves the level reference",
 }
 
 

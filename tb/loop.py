@@ -27,6 +27,7 @@ CHECK_LIMIT     = 0x0B
 CHECK_WORDS     = 0x0C
 SCRATCH         = 0x0D
 MAIN_TAP        = 0x0E
+MAIN_TARGET     = 0x0F
 WEIGHT_BASE     = 0x10
 CODE_BASE       = 0x18
 TRIM_BASE       = 0x20

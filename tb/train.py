@@ -42,6 +42,7 @@ class Training:
     state:          str
     flags:          dict
     main_tap_range: tuple
+    reference:      int        # L_ref that the loop ended on, codes
     cycles:         int
     trace:          tuple      # (cycle, w0..w4, L+, L-) every few hundred cycles
 
@@ -97,7 +98,7 @@ def beyond_range(codes, trims):
 
 def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
           round_cycles=ROUND_CYCLES, slicer_offsets=None, path_offset=0.0, folder=None,
-          main=lms.MAIN_TAP):
+          main=lms.MAIN_TAP, main_target=0):
     """Runs the logic around the model on tap_pulses and returns what it found.
 
     level_reference is L_ref in DAC codes. Without a phase the sampling phase
@@ -105,7 +106,9 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
     adapted pulse's open eye between rounds, as model.lms.adapt does; a given
     phase holds for one round. Codes include each slicer's trim on the model's
     offsets, and Training.thresholds gives them without. main is the main
-    tap's position, written to its register."""
+    tap's position, written to its register. A main_target other than 0 lets
+    the logic move L_ref from level_reference until the main weight sits at
+    that target."""
     taps = pulses.check_taps(tap_pulses)
     if len(taps) != pulses.TAPS:
         raise ValueError(f"expected {pulses.TAPS} tap pulses, got {len(taps)}")
@@ -113,6 +116,8 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
         raise ValueError("order must be 7 or 15")
     if not (0 < level_reference <= 127 and int(level_reference) == level_reference):
         raise ValueError("level reference must be a whole count of codes within 1..127")
+    if not (0 <= main_target <= pulses.FULL_SCALE and int(main_target) == main_target):
+        raise ValueError(f"main target must be a whole code within 0..{pulses.FULL_SCALE}")
     offsets = [0.0] * 7 if slicer_offsets is None else [float(v) for v in slicer_offsets]
     if len(offsets) != 7:
         raise ValueError("expected seven slicer offsets")
@@ -129,6 +134,7 @@ def train(tap_pulses, level_reference, order=7, phase=None, rounds=ROUNDS,
         "adapt_limit":     int(rounds) * int(round_cycles) + 4 * ADAPT_MINIMUM,
         "check_limit":     CHECK_LIMIT,
         "main_tap":        int(main),
+        "main_target":     int(main_target),
         "slicer_offsets":  offsets,
         "path_offset":     float(path_offset),
     }
@@ -163,6 +169,7 @@ def from_result(result):
         state          = result["state"],
         flags          = flags,
         main_tap_range = tuple(result["main_tap_range"]),
+        reference      = int(result["reference"]),
         cycles         = result["cycles"],
         trace          = tuple(tuple(row) for row in result["trace"]),
     )

@@ -36,7 +36,8 @@ async def train_case(dut):
                           bench.ADAPT_MINIMUM:   request["adapt_minimum"],
                           bench.CHECK_LIMIT:     request["check_limit"],
                           bench.ADAPT_LIMIT:     request["adapt_limit"],
-                          bench.MAIN_TAP:        request["main_tap"]})
+                          bench.MAIN_TAP:        request["main_tap"],
+                          bench.MAIN_TARGET:     request["main_target"]})
     await lane.write(bench.CONTROL, control | bench.RESTART)
     await lane.run(request["trim_cycles"], until=lambda p: p.state >= bench.STATES.index("adapt"))
 
@@ -79,6 +80,7 @@ async def train_case(dut):
     probe = lane.probe
     high, low = await lane.levels()
     main_low, main_high = await lane.main_range()
+    reference = (await lane.read(bench.MAIN_TARGET) >> 8) & 0x7F
     trims = [await lane.read(bench.TRIM_BASE + s, 32) for s in range(7)]
     result = {
         "weights":        list(probe.weights),
@@ -97,6 +99,7 @@ async def train_case(dut):
         "trim_timeout":   bool(probe.trim_timeout),
         "check_timeout":  bool(probe.check_timeout),
         "main_tap_range": [main_low, main_high],
+        "reference":      reference,
         "cycles":         lane.cycles,
         "trace":          trace,
     }

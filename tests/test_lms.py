@@ -43,6 +43,22 @@ def adapted():
 # ----------------------------------------------------------------------------
 # Convergence
 # ----------------------------------------------------------------------------
+def test_main_target_moves_the_reference(adapted):
+    taps, free = adapted
+    target = free.weights[2] - 4
+    held = lms.adapt(taps, symbols(), REFERENCE, main=2, main_target=target)
+    assert held.converged, held.reason
+    assert target - 1 <= held.main_tap_range[0] <= held.main_tap_range[1] <= target + 1
+    # a smaller main weight at the same gain needs a lower level
+    assert held.reference < REFERENCE - 4
+    assert abs(held.level_mv / 2.0 - held.reference) <= lms.LEVEL_TOLERANCE
+
+
+def test_no_target_holds_the_reference(adapted):
+    _, free = adapted
+    assert free.reference == REFERENCE
+    assert abs(free.level_mv / 2.0 - REFERENCE) <= lms.LEVEL_TOLERANCE
+
 def test_weights_take_the_cancelling_signs(adapted):
     _, result = adapted
     assert result.converged, result.reason
@@ -173,6 +189,10 @@ def test_thresholds_from_levels():
     {"weight_step": 0.1},
     {"start": [0, 0, 40, 0, 0]},
     {"start_level": -1.0},
+    {"main_target": -1},
+    {"main_target": 32},
+    {"main_target": 2.5},
+    {"main_target": 20, "level_reference": 55.5},
 ])
 def test_bad_arguments_rejected(change):
     arguments = {"level_reference": REFERENCE, "windows": 2}
