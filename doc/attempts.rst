@@ -103,6 +103,18 @@ The table lists the attempts.
      - Attempt 15 with the summing load at 0.92 kohm a side and the level reference at 50 codes
      - ``signoff sim signoff/crest_delay.toml lane`` at tt and ss, working tree of commit 8b334da with the change, model on the extracted line
      - −0.013 UI and 18.14 mV, main cursor 33.3 mV at main weight 23, main weight 26 at ss and noise at ss 1.90 mVrms, not kept
+   * - 18
+     - The logic holds the main weight at 25 by moving the level reference one code every four windows from 45 (register MAIN_TARGET, design review D8)
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff on commit d8b4ba3, extracted line
+     - −0.038 UI and 21.59 mV at tt, main cursor 35.85, 31.93 and 37.49 mV with the reference at 54, 48 and 56 codes, noise 1.79, 1.85 and 1.78 mVrms, kept
+   * - 19
+     - Training rules on the main weight of attempt 18: tap 2 held at a fixed code, a cursor target for tap 2 or taps 0 and 2 in every third window, taps 3 and 4 on cursors +1 and +2, and a search of one code either way on a count of samples near the thresholds
+     - ``model/lms.py`` with each rule on the clocked tap pulses of the lane runs of commit c4a3196 at tt, ss and ff, six trainings a corner (scratch study)
+     - no rule within 0.005 UI of the best weights at every corner; a tap-2 target came within 0.005 UI at tt but 0.025 UI at ss, not kept
+   * - 20
+     - The main tap's pulse scaled by 1.1, 1.15 and 1.2 with the loop of attempt 18
+     - the same pulses and loop (scratch study)
+     - −0.008, +0.0125 and +0.019 UI at tt on the mean of six trainings, each scale's noise at a decision estimated from the lane's noise figures, not built
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
 at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
@@ -129,6 +141,36 @@ cell's noise behind the main weight, and hand over the mean of the loop's
 weights. At tt the height then depends on which codes the loop lands on as
 much as on the position: the same training on pulses simulated again around
 it landed 5.47 mV below the best weights within two codes (section 5).
+
+Attempts 18 to 20 take the review's D3 and D8. With one level reference of
+45 codes the main weights were 21, 24 and 20 at tt, ss and ff, so the gain
+spread over the corners set the main cursor at tt low. The loop of attempt
+18 holds the main weight at 25 at every corner, the main cursor at tt rises
+from 29.9 to 35.9 mV, the lane's worst sub-eye at tt from 46.9 to 54.9 mV at
+the sampling phase, and the width at 1e-6 from −0.080 to −0.038 UI. A
+search over every weight set on the same pulses, with the main weight fixed,
+gives −0.017 UI at 25 and −0.006 UI at 26, and a target of 26 let the main
+weight reach 27 in the last window, past the project row's 26. The width is
+a narrow ridge: of the 80 side-tap settings within a code of the best, only
+8 to 23 lie within 0.005 UI, so a loop that dithers by one code cannot land
+on it reliably, and no rule of attempt 19 reached it at every corner.
+
+The width therefore needs about 1.15 to 1.2 times today's main cursor at tt
+at the same main weight (attempt 20), that is a main tap 15 to 20 % larger.
+The noise at a decision bounds it. In the lane runs of commit c4a3196 the
+noise power at tt splits into 31 % from the first delay cell, 39 % from the
+five taps, 22 % from the slicer's own input noise, 4 % from the CTLE and the
+rest from the channel, the summing load and the estimate above 20 GHz (lane
+bench, extracted line), so the line no longer gives the 86 % that plan
+section 8 took from an older run. The first cell's and the CTLE's parts
+grow with the main cursor and the main tap's own part with the square root
+of its gain. At ss, where attempt 18 leaves 1.85 mVrms, a main tap 15 %
+larger would take the noise to about 1.98 mVrms and 20 % larger to about
+2.03 mVrms against the row's 2 mVrms. The width at tt and the noise at ss
+then meet only with less noise elsewhere at the same capacitance on the
+summing node, from the first delay cell's current or from the slicers'
+input pairs, whose noise and kickback trade against the node's pole. The row
+stays unmet, its best figure −0.016 UI from the tree of commit 4174382.
 
 Attempts 10 to 13 follow plan section 8. The cells' current lowers the line's
 noise but not the main cursor, and the gain into the summing node is bounded
@@ -433,6 +475,10 @@ the extracted line.
      - After the hand-over, each side tap tried one code either way, keeping the code whose outer samples fall least often into the inner 8, 12 or 16 % of their level, as an eye monitor on the error slicer would count them
      - ``model/pda.py`` on those pulses and the logic's weights of attempt 4, PRBS7 at the trained phase
      - unchanged at tt and ss, and at ff 4.66 mV at 8 % and 6.48 mV otherwise, not kept
+   * - 7
+     - The main weight held at 25 by the loop on the level reference (section 1, attempt 18)
+     - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff on commit d8b4ba3, extracted line
+     - 8.53, 12.12 and 5.88 mV against 5.04, 9.83 and 7.22 mV at main weights 22, 24 and 20, kept for section 1
 
 A sign-sign loop forces each side tap's cursor to zero, which is not the
 widest eye: the peak-distortion height sums every cursor of the record,

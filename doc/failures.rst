@@ -1239,6 +1239,15 @@ design does not yet meet, so no met row tells the two apart. The planted
 case stays as it is and stands in ``signoff/pending`` as a fault that the
 configuration misses.
 
+With the main weight held at 25 by the loop on the level reference
+(``doc/datasheet.rst``, section 4), the sound design's height at tt rose to
+21.6 mV, and with the patch the weaker chain drives the reference down to 31
+codes, so the main cursor falls to 21.6 mV a unit and the height to
+−5.75 mV (``signoff sim
+signoff/crest_delay.toml model --corner tt`` on a copy of the working tree
+of commit d8b4ba3 with the patch, model on the extracted line). The case is
+caught again by ``model_eye_height`` and has left ``signoff/pending``.
+
 93. The node's level at the hot, low-supply corners
 ===================================================
 
@@ -1419,3 +1428,18 @@ kernel to the model's samples of the lane's PRBS7. The pulses keep the
 cursors, since the kernel's terms are uncorrelated with each symbol alone
 and the fit takes a linear correction of its own that it then drops. The
 kernel's record takes 117 to 134 CPU s.
+
+99. The level reference's select on the slow corner's longest path
+==================================================================
+
+The logic's loop on the level reference first chose between the register's
+reference and the moved one with a select on the target register, feeding
+the level compare of the main tap's update directly. The routed flow then
+gave −0.275 ns of setup slack at the slow corner on the path from the
+target register through the select to the level compare, and the hold slack
+on two input ports, −0.252 and −0.082 ns, was left unrepaired (``signoff sim
+signoff/crest_delay.toml flow`` on the working tree of commit d8b4ba3,
+OpenROAD). The reference now lives in a register of its own, a cycle after
+the target register, which the loop's pace of one code every four windows
+does not notice.
+

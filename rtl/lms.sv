@@ -525,31 +525,50 @@ module lms_window (
     // target's level every REFERENCE_WINDOWS windows, so that the main tap
     // keeps codes to adapt at every corner and temperature. The step is kept
     // well below the main tap's own pace, or the two loops ring. A target of
-    // 0 uses the register's reference as it stands.
+    // 0 uses the register's reference as it stands. The reference is held in
+    // a register of its own, a cycle after the target register, because the
+    // select sat on the slow corner's longest path into the level compare.
     localparam int REFERENCE_WINDOWS = 4;
 
     logic [6:0]        moved;
     logic [1:0]        group;
+    logic              holding;
+    logic              under;
+    logic              over;
     logic signed [6:0] seen;
     logic signed [6:0] target;
 
-    assign seen      = {main_seen[5], main_seen};
-    assign target    = signed'({1'b0, main_target});
-    assign reference = main_target == '0 ? level_reference : moved;
+    assign seen   = {main_seen[5], main_seen};
+    assign target = signed'({1'b0, main_target});
+
+    // The compare is registered as well, and the step takes it a cycle late
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            holding   <= 1'b1;
+            under     <= 1'b0;
+            over      <= 1'b0;
+            reference <= 7'd45;
+        end else begin
+            holding   <= main_target == '0;
+            under     <= seen < target && moved != 7'd127;
+            over      <= seen > target && moved != 7'd1;
+            reference <= holding ? level_reference : moved;
+        end
+    end
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             moved <= 7'd1;
             group <= '0;
-        end else if (starting || main_target == '0) begin
+        end else if (starting || holding) begin
             moved <= level_reference == '0 ? 7'd1 : level_reference;
             group <= '0;
         end else if (window_closing) begin
             group <= group + 2'd1;
             if (group == 2'(REFERENCE_WINDOWS - 1)) begin
-                if (seen < target && moved != 7'd127)
+                if (under)
                     moved <= moved + 7'd1;
-                else if (seen > target && moved != 7'd1)
+                else if (over)
                     moved <= moved - 7'd1;
             end
         end
