@@ -194,13 +194,7 @@ def _eye_symbols(t, symbols, t0, ui, settle, reach, tail):
 
 def subeye_heights(samples, symbols):
     """Lower, middle and upper sub-eye of samples taken at the given symbols."""
-    samples = finite(samples, "samples")
-    symbols = pam4(symbols, "symbols")
-    if samples.size != symbols.size:
-        raise ValueError(f"{samples.size} samples for {symbols.size} symbols")
-    missing = np.setdiff1d(SYMBOLS, symbols)
-    if missing.size:
-        raise ValueError(f"symbols lack {missing.tolist()}")
+    samples, symbols = _every_level(samples, symbols)
     return _subeyes(samples[None, :], symbols)[0]
 
 
@@ -283,13 +277,7 @@ def fit_cursors(samples, indices, sent, pre=FIT_PRE, post=FIT_POST):
 # ----------------------------------------------------------------------------
 def level_means(samples, symbols):
     """Mean sample of each level, V0 (-3) to V3 (+3)."""
-    samples = finite(samples, "samples")
-    symbols = pam4(symbols, "symbols")
-    if samples.size != symbols.size:
-        raise ValueError(f"{samples.size} samples for {symbols.size} symbols")
-    missing = np.setdiff1d(SYMBOLS, symbols)
-    if missing.size:
-        raise ValueError(f"symbols lack {missing.tolist()}")
+    samples, symbols = _every_level(samples, symbols)
     return np.array([samples[symbols == symbol].mean() for symbol in SYMBOLS])
 
 
@@ -427,6 +415,17 @@ def finite(values, name):
     if not np.all(np.isfinite(array)):
         raise ValueError(f"{name} holds {int(np.sum(~np.isfinite(array)))} NaN or infinite values")
     return array
+
+
+def _every_level(samples, symbols):
+    samples = finite(samples, "samples")
+    symbols = pam4(symbols, "symbols")
+    if samples.size != symbols.size:
+        raise ValueError(f"{samples.size} samples for {symbols.size} symbols")
+    missing = np.setdiff1d(SYMBOLS, symbols)
+    if missing.size:
+        raise ValueError(f"symbols lack {missing.tolist()}")
+    return samples, symbols
 
 
 def _waveform(t, v, name="v"):
