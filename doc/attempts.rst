@@ -104,7 +104,7 @@ The table lists the attempts.
      - ``signoff sim signoff/crest_delay.toml lane`` at tt and ss, working tree of commit 8b334da with the change, model on the extracted line
      - −0.013 UI and 18.14 mV, main cursor 33.3 mV at main weight 23, main weight 26 at ss and noise at ss 1.90 mVrms, not kept
    * - 18
-     - The logic holds the main weight at 25 by moving the level reference one code every four windows from 45 (register MAIN_TARGET, design review D8)
+     - The logic holds the main weight at 25 by moving the level reference one code every four windows from 45 (a target in LEVEL_REFERENCE, design review D8)
      - ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff on commit d8b4ba3, extracted line
      - −0.038 UI and 21.59 mV at tt, main cursor 35.85, 31.93 and 37.49 mV with the reference at 54, 48 and 56 codes, noise 1.79, 1.85 and 1.78 mVrms, kept
    * - 19
@@ -115,6 +115,10 @@ The table lists the attempts.
      - The main tap's pulse scaled by 1.1, 1.15 and 1.2 with the loop of attempt 18
      - the same pulses and loop (scratch study)
      - −0.008, +0.0125 and +0.019 UI at tt on the mean of six trainings, each scale's noise at a decision estimated from the lane's noise figures, not built
+   * - 21
+     - Attempt 18 with the level reference and the compare of its step held in registers of their own (design failures, note 99)
+     - CI run of commit efbf44d, and ``signoff sim signoff/crest_delay.toml model --corner tt`` on that commit and on the next register layout, extracted line
+     - +0.012 UI and 21.17 mV at tt with (−16, 25, −1, 6, 0) on commit efbf44d, and −0.044 UI and 22.67 mV with (−15, 25, −3, 6, −1) once the target moved into LEVEL_REFERENCE, one register write fewer before the restart, not held
 
 Neither load keeps the summing pole above the 1.3 GHz of the plan (1.10 GHz
 at ss with 0.62 kohm, ``signoff sim signoff/crest_delay.toml summer --corner
@@ -154,6 +158,11 @@ weight reach 27 in the last window, past the project row's 26. The width is
 a narrow ridge: of the 80 side-tap settings within a code of the best, only
 8 to 23 lie within 0.005 UI, so a loop that dithers by one code cannot land
 on it reliably, and no rule of attempt 19 reached it at every corner.
+Attempt 21 shows it on the logic itself: the same loop, with one register
+write fewer before its restart, settled two codes apart on tap 2 and one on
+tap 4, and the width moved from +0.012 to −0.044 UI. Why one write moves
+the landing was not looked into beyond that. The row is therefore not met by the
+training, although one CI run gave +0.012 UI.
 
 The width therefore needs about 1.15 to 1.2 times today's main cursor at tt
 at the same main weight (attempt 20), that is a main tap 15 to 20 % larger.

@@ -311,9 +311,9 @@ read back sign-extended to 32 bits.
      - Read only, see section 3.2
    * - 0x02
      - LEVEL_REFERENCE
-     - 6:0
+     - 13:8, 6:0
      - 45
-     - Outer level that the main weight is trained towards, in slicer DAC steps
+     - Outer level that the main weight is trained towards, in slicer DAC steps, in bits 6:0. Bits 13:8 are the main weight that the loop holds by moving that level, write only and 0 after reset. At 0 the level stays at bits 6:0.
    * - 0x03
      - STEPS
      - 19:0
@@ -374,11 +374,6 @@ read back sign-extended to 32 bits.
      - 2:0
      - 1
      - Position of the main tap, tap 1 or tap 2, taken when adaptation starts. A write of any other value is ignored. Each position gives every side tap a cursor of its own, as section 4 describes.
-   * - 0x0F
-     - MAIN_TARGET
-     - 14:8, 5:0
-     - 0
-     - Main weight that the loop holds by moving the level reference, in bits 5:0. At 0 the level reference is LEVEL_REFERENCE as written. Bits 14:8 read the level reference in use, in slicer DAC steps, and are read only.
    * - 0x10 to 0x14
      - WEIGHT 0 to 4
      - 5:0
@@ -525,9 +520,9 @@ The delay code ``dly`` is set from outside the logic, by the trim of the
 tap delay to 375 ps.
 
 The main tap is tap 1 or tap 2, as MAIN_TAP sets it. The main weight is the
-loop's gain and follows L towards the level reference. With MAIN_TARGET at 0
-the reference is LEVEL_REFERENCE. With a target, the reference starts at
-LEVEL_REFERENCE when adaptation starts and moves one DAC step every four
+loop's gain and follows L towards the level reference. With the target in
+bits 13:8 of LEVEL_REFERENCE at 0 the reference is bits 6:0. With a target,
+the reference starts at bits 6:0 when adaptation starts and moves one DAC step every four
 windows towards the level at which the main weight equals the target, so
 the main weight keeps codes to adapt at every corner and temperature while
 the outer level follows the chain's gain. The lane trains with a target of 25

@@ -335,12 +335,12 @@ with the run named, or not yet run.
      - The planted CTLE fault leaves a 1e-6 height of 2.73 mV against the row's 1 mV and moves only the width, which is unmet.
      - Minor
      - The case stays a listed miss until ``model_eye_width`` is met, and then a second entry runs it on that row. No gate is tuned to the fault.
-     - Not yet run. The fault stands in ``signoff/pending``.
+     - Run: with the main weight held at its target (D8) the weaker chain drives the level reference down, and the model bench at tt on a copy with the patch gave −5.75 mV against the sound design's 21.6 mV (design failures, note 92), so ``model_eye_height`` catches the case again and it left ``signoff/pending``. The second entry on ``model_eye_width`` waits for that row.
    * - D3
      - The logic's weights at tt give −0.080 UI at 1e-6, and the widest-eye weights with the main weight at most 26 reach only −0.006 UI. Sign-sign zero forcing drives tap 2 negative, where a positive tap 2 widens the main cursor.
      - Serious
      - A training that reaches the widest-eye weights with the main weight near 26 at tt and at most 26 at every corner, and about 10 % more signal at the node with the noise at a decision at most 2 mVrms.
-     - Not yet run in the design. The attempts stand in ``doc/attempts.rst``, section 1.
+     - Run in part: the loop of D8 took the width at tt from −0.080 to −0.038 UI. No training rule tried reaches the widest weights at every corner, and a main tap 15 to 20 % larger, which opens the width on the model, would take the noise at ss to about 2 mVrms (``doc/attempts.rst``, section 1, attempts 18 to 20). ``model_eye_width`` stays in ``signoff/pending``.
    * - D4
      - The tap's sign select sits in the signal path, and with the main tap's 62 unit gates it makes a pole at 1.68 GHz at ss with −40 °C.
      - Serious
@@ -365,7 +365,7 @@ with the run named, or not yet run.
      - One level reference of 45 codes gives main weights of 21, 24 and 20 at tt, ss and ff, so a reference that brings tt near 26 takes ss past it.
      - Serious
      - The gain budgeted at the weakest corner, and the training holds the main weight near its target at every corner, or the gain's spread narrows.
-     - Not yet run in the design. Studied with D3 (``doc/attempts.rst``, section 1).
+     - Run: the logic moves the level reference one code every four windows until the main weight sits at the target in bits 13:8 of LEVEL_REFERENCE, 25 in the lane's training (datasheet, section 4, and logic bench case j). ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff on commit d8b4ba3 gave the main weight at 25 at every corner with the reference at 54, 48 and 56 codes, no error, and worst sub-eyes of 54.9, 42.8 and 59.7 mV at the sampling phase (extracted line).
    * - D9
      - The hot fast corner is bounded by the summing node's level, 1.15 V, below which the cascodes gated at vdd leave saturation.
      - Serious
@@ -386,7 +386,10 @@ Minor notes of the same review: the delay line's share of the node's noise
 must be measured again before power is spent on it, a change of the weight
 pins changes the register block, the logic bench's front end and the deck
 writer together, and a PRBS15 record starts where its longest run and largest
-running sum are compared. None is run yet.
+running sum are compared. The first was run: in the lane runs of commit
+c4a3196 the first delay cell gives 31 % of the noise power at tt, the taps
+39 %, the slicer 22 % and the CTLE 4 % (``doc/attempts.rst``, section 1).
+The other two are not yet run.
 
 7. Project rows
 ===============

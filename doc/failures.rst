@@ -1433,13 +1433,18 @@ kernel's record takes 117 to 134 CPU s.
 ==================================================================
 
 The logic's loop on the level reference first chose between the register's
-reference and the moved one with a select on the target register, feeding
+reference and the moved one with a select on a new target register, feeding
 the level compare of the main tap's update directly. The routed flow then
-gave −0.275 ns of setup slack at the slow corner on the path from the
-target register through the select to the level compare, and the hold slack
-on two input ports, −0.252 and −0.082 ns, was left unrepaired (``signoff sim
-signoff/crest_delay.toml flow`` on the working tree of commit d8b4ba3,
-OpenROAD). The reference now lives in a register of its own, a cycle after
-the target register, which the loop's pace of one code every four windows
-does not notice.
-
+gave −0.275 ns of setup slack at the slow corner on that path, and the hold
+slack on two input ports, −0.252 and −0.082 ns, was left unrepaired
+(``signoff sim signoff/crest_delay.toml flow`` on the working tree of commit
+d8b4ba3, OpenROAD). With the reference and the compare of its step held in
+registers of their own, the CI run of commit efbf44d still gave −0.069 ns
+of setup slack at the slow corner, now on the register block's read path
+from the new register's address to the read data's sign fill. Registering
+the bus on entry to the register block gave −0.750 ns there and changed the
+logic's read timing. The target now sits in bits 13:8 of LEVEL_REFERENCE as a
+write-only field, so the read path is that of commit c1ee2e8, and the flow
+gives 0.160, 0.290, 2.040 and 0.093 ns of setup and hold slack at the slow
+and fast corners (``signoff sim`` of the flow bench on the final working
+tree, OpenROAD).

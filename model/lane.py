@@ -195,7 +195,7 @@ def trim_delay_code(corner):
 # Training on the model
 # ----------------------------------------------------------------------------
 LEVEL_REFERENCE = 45      # L_ref register, DAC codes, where the loop on it starts
-MAIN_TARGET     = 25      # main-weight target register, one code of dither under the row's 26
+MAIN_TARGET     = 25      # main-weight target, one code of dither under the row's 26
 MAIN_TAP        = lms.MAIN_TAP   # main tap register, left at its reset value
 
 
@@ -482,7 +482,6 @@ def model_figures(training, reference, eye, tap_pulses):
     print(f"lms_converged = {int(training.link_up and not training.flags['lms_timeout'])}")
     print(f"main_tap_low = {training.main_tap_range[0]}")
     print(f"main_tap_high = {training.main_tap_range[1]}")
-    print(f"level_reference_codes = {training.reference}")
     for k, weight in enumerate(reference.weights):
         print(f"reference_weight_{k} = {weight}")
     print(f"reference_level_mv = {reference.level_mv:.2f}")

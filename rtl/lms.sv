@@ -28,7 +28,6 @@ module lms (
     output logic [15:0] level_high,
     output logic [15:0] level_low,
     output logic [11:0] main_range,
-    output logic [6:0]  reference,
     output logic        polarity
 );
 
@@ -138,6 +137,7 @@ module lms (
     logic signed [11:0] low_state;
     logic               high_pending;
     logic               low_pending;
+    logic [6:0]         reference;
 
     lms_window windows (
         .clk           (clk),

@@ -38,7 +38,6 @@ module regs (
     input  logic [15:0] level_high,
     input  logic [15:0] level_low,
     input  logic [11:0] main_range,
-    input  logic [6:0]  reference,
     input  logic [31:0] checked_words,
     input  logic [31:0] error_words,
     input  logic [31:0] error_bits,
@@ -64,7 +63,6 @@ module regs (
     localparam logic [5:0] CHECK_WORDS     = 6'h0C;
     localparam logic [5:0] SCRATCH         = 6'h0D;
     localparam logic [5:0] MAIN_TAP        = 6'h0E;
-    localparam logic [5:0] MAIN_TARGET     = 6'h0F;
     localparam logic [5:0] WEIGHT_BASE     = 6'h10;
     localparam logic [5:0] CODE_BASE       = 6'h18;
     localparam logic [5:0] TRIM_BASE       = 6'h20;
@@ -116,7 +114,12 @@ module regs (
                         loopback      <= write_data[3];
                         restart       <= write_data[4];
                     end
-                    LEVEL_REFERENCE: level_reference <= write_data[6:0];
+                    // The target is write only, because a read of it put the
+                    // read path past the slow corner's setup time (note 99)
+                    LEVEL_REFERENCE: begin
+                        level_reference <= write_data[6:0];
+                        main_target     <= write_data[13:8];
+                    end
                     STEPS: begin
                         weight_step <= write_data[7:0];
                         main_step   <= write_data[15:8];
@@ -135,7 +138,6 @@ module regs (
                     // Only taps 1 and 2 have a cursor map; other values are ignored
                     MAIN_TAP:        if (write_data[2:0] == 3'd1 || write_data[2:0] == 3'd2)
                                          main_tap <= write_data[2:0];
-                    MAIN_TARGET:     main_target   <= write_data[5:0];
                     default: ;
                 endcase
         end
@@ -189,7 +191,6 @@ module regs (
             CHECK_WORDS:       selected = {16'b0, check_words};
             SCRATCH:           selected = scratch;
             MAIN_TAP:          selected = {29'b0, main_tap};
-            MAIN_TARGET:       selected = {17'b0, reference, 2'b0, main_target};
             WEIGHT_BASE,     WEIGHT_BASE + 1, WEIGHT_BASE + 2, WEIGHT_BASE + 3,
             WEIGHT_BASE + 4:
                 begin selected = {26'b0, weight_field}; sign = weight_field[5]; fill = WEIGHT_FILL; end

@@ -65,7 +65,6 @@ module rx_logic (
     logic [5:0]  start_main;
     logic [2:0]  main_tap;
     logic [5:0]  main_target;
-    logic [6:0]  reference;
     logic [15:0] reset_cycles;
     logic [23:0] bias_cycles;
     logic [23:0] trim_limit;
@@ -121,7 +120,6 @@ module rx_logic (
         .level_high      (level_high),
         .level_low       (level_low),
         .main_range      (main_range),
-        .reference       (reference),
         .checked_words   (checked_words),
         .error_words     (error_words),
         .error_bits      (error_bits),
@@ -246,7 +244,6 @@ module rx_logic (
         .level_high      (level_high),
         .level_low       (level_low),
         .main_range      (main_range),
-        .reference       (reference),
         .polarity        (polarity)
     );
 

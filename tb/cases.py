@@ -458,7 +458,7 @@ async def case_i_lost_link(dut):
     front_end = FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127))
     lane = bench.Loop(dut, front_end)
     limit = ROUNDS * ROUND_CYCLES + 4 * 4096
-    settings = {**BENCH, bench.LEVEL_REFERENCE: LANE_REFERENCE, bench.MAIN_TARGET: LANE_TARGET,
+    settings = {**BENCH, bench.LEVEL_REFERENCE: LANE_REFERENCE | LANE_TARGET << bench.TARGET_SHIFT,
                 bench.ADAPT_MINIMUM: ROUNDS * ROUND_CYCLES, bench.ADAPT_LIMIT: limit}
     await start(lane, settings)
     await lane.run(4000, until=lambda p: p.state >= ADAPT)
@@ -501,8 +501,9 @@ async def case_j_main_target(dut):
     tap_pulses = taps.nine_db()
     lane = bench.Loop(dut, FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127)))
     await lane.reset()
-    checks.check("target at reset is 0", await lane.read(bench.MAIN_TARGET) & 0x3F == 0)
-    await bring_up(lane, {**BENCH, bench.MAIN_TARGET: MAIN_TARGET})
+    await bring_up(lane, {**BENCH, bench.LEVEL_REFERENCE: LEVEL_REFERENCE | MAIN_TARGET << bench.TARGET_SHIFT})
+    checks.check("register reads the reference alone", await lane.read(bench.LEVEL_REFERENCE)
+                 == LEVEL_REFERENCE)
     probe = lane.probe
     checks.check("target reaches run", probe.state == RUN and probe.link_up,
                  f"state {probe.state_name} after {lane.cycles} cycles")
@@ -511,12 +512,9 @@ async def case_j_main_target(dut):
     low, high = await lane.main_range()
     checks.check("main weight at its target", MAIN_TARGET - 1 <= low <= high <= MAIN_TARGET + 1,
                  f"main weight {low} to {high} against {MAIN_TARGET}")
-    moved = (await lane.read(bench.MAIN_TARGET) >> 8) & 0x7F
-    checks.check("reference moved down", moved < LEVEL_REFERENCE - 4,
-                 f"L_ref {moved} codes from {LEVEL_REFERENCE}")
     level_high, level_low = await lane.levels()
     level = 0.5 * (level_high - level_low)
-    checks.check("level at the moved reference", abs(level - moved) <= reference.LEVEL_TOLERANCE + 1,
-                 f"L {level:.2f} codes against {moved}")
+    checks.check("level moved down from the register's reference", level < LEVEL_REFERENCE - 4,
+                 f"L {level:.2f} codes against {LEVEL_REFERENCE}")
     await judge_run(lane, checks, "target")
     checks.finish()

@@ -14,7 +14,8 @@ HAND_OVER_CYCLES = 4096   # block of the logic's hand-over mean
 # ----------------------------------------------------------------------------
 CONTROL         = 0x00
 STATUS          = 0x01
-LEVEL_REFERENCE = 0x02
+LEVEL_REFERENCE = 0x02          # L_ref in bits 6:0, the write-only main-weight target in bits 13:8
+TARGET_SHIFT    = 8
 STEPS           = 0x03
 WINDOW          = 0x04
 START_MAIN      = 0x05
@@ -27,7 +28,6 @@ CHECK_LIMIT     = 0x0B
 CHECK_WORDS     = 0x0C
 SCRATCH         = 0x0D
 MAIN_TAP        = 0x0E
-MAIN_TARGET     = 0x0F
 WEIGHT_BASE     = 0x10
 CODE_BASE       = 0x18
 TRIM_BASE       = 0x20

@@ -42,7 +42,6 @@ class Training:
     state:          str
     flags:          dict
     main_tap_range: tuple
-    reference:      int        # L_ref that the loop ended on, codes
     cycles:         int
     trace:          tuple      # (cycle, w0..w4, L+, L-) every few hundred cycles
 
@@ -169,7 +168,6 @@ def from_result(result):
         state          = result["state"],
         flags          = flags,
         main_tap_range = tuple(result["main_tap_range"]),
-        reference      = int(result["reference"]),
         cycles         = result["cycles"],
         trace          = tuple(tuple(row) for row in result["trace"]),
     )

@@ -31,13 +31,13 @@ async def train_case(dut):
     await lane.reset()
     control = bench.AUTO_START | (bench.LONG_SEQUENCE if request["order"] == 15 else 0)
     await lane.write(bench.CONTROL, control & ~bench.AUTO_START)
-    await lane.configure({bench.LEVEL_REFERENCE: request["level_reference"],
+    reference = request["level_reference"] | request["main_target"] << bench.TARGET_SHIFT
+    await lane.configure({bench.LEVEL_REFERENCE: reference,
                           bench.BIAS_CYCLES:     request["bias_cycles"],
                           bench.ADAPT_MINIMUM:   request["adapt_minimum"],
                           bench.CHECK_LIMIT:     request["check_limit"],
                           bench.ADAPT_LIMIT:     request["adapt_limit"],
-                          bench.MAIN_TAP:        request["main_tap"],
-                          bench.MAIN_TARGET:     request["main_target"]})
+                          bench.MAIN_TAP:        request["main_tap"]})
     await lane.write(bench.CONTROL, control | bench.RESTART)
     await lane.run(request["trim_cycles"], until=lambda p: p.state >= bench.STATES.index("adapt"))
 
@@ -80,7 +80,6 @@ async def train_case(dut):
     probe = lane.probe
     high, low = await lane.levels()
     main_low, main_high = await lane.main_range()
-    reference = (await lane.read(bench.MAIN_TARGET) >> 8) & 0x7F
     trims = [await lane.read(bench.TRIM_BASE + s, 32) for s in range(7)]
     result = {
         "weights":        list(probe.weights),
@@ -99,7 +98,6 @@ async def train_case(dut):
         "trim_timeout":   bool(probe.trim_timeout),
         "check_timeout":  bool(probe.check_timeout),
         "main_tap_range": [main_low, main_high],
-        "reference":      reference,
         "cycles":         lane.cycles,
         "trace":          trace,
     }

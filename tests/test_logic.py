@@ -158,8 +158,7 @@ def logic_result(codes, trims):
             "trims": dict(zip(deck.SLICERS, trims)), "level_high": 40.0, "level_low": -40.0,
             "phase": 1.2e-9, "phase_settled": True, "link_up": True, "state": "run",
             "prbs_lock": True, "cal_fail": False, "lms_timeout": False, "trim_timeout": False,
-            "check_timeout": False, "main_tap_range": [30, 31], "reference": 45, "cycles": 40000,
-            "trace": []}
+            "check_timeout": False, "main_tap_range": [30, 31], "cycles": 40000, "trace": []}
 
 
 def test_training_flags_a_threshold_beyond_the_dac():

@@ -253,7 +253,7 @@ The folders are laid out as the table shows.
 |---|---|
 | `spice/` | one hand-written subcircuit a block |
 | `benches/` | plain ngspice decks, one a block, and the generated channel |
-| `model/` | channel, pulses, peak-distortion analysis, LMS, sizing tables, measurements, the lane's deck writer `deck.py`, its noise analysis `noise.py`, its plots `plots.py` and the bench's stages `lane.py` |
+| `model/` | channel, pulses, peak-distortion analysis, LMS, sizing tables, measurements, the lane's deck writer `deck.py`, its noise analysis `noise.py`, its plots `plots.py`, the chain's third-order kernel `kernel.py` and the bench's stages `lane.py` |
 | `rtl/` | the logic in SystemVerilog |
 | `tb/` | cocotb bench around the model, Icarus reset test and the training entry |
 | `flow/` | OpenROAD configuration and script of the logic |
