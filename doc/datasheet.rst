@@ -1443,7 +1443,7 @@ the main weight at most 29 over the last window against the row's 26, and a
 main cursor of 30.66 mV a unit. The noise at a decision was 1.57 mVrms, the
 supply current 29.44 mA and the energy 13.25 pJ/bit. The schematic node with
 its estimated 30 fF a side had given 52.4 mV, 0.42 UI and a main weight of 23
-in the CI run of commit 4f73db9 (section 9). The following table gives the
+in the CI run of commit 4f73db9. The following table gives the
 CPU time of each stage of that lane run.
 
 .. list-table::
@@ -1478,12 +1478,9 @@ estimated wiring, and the drawn node enters the lane once its pole is met
 9. Results
 ==========
 
-The lane's results at tt, ss and ff are given in the following table, with
-the main tap on tap 1 and the taps sized by position (section 2.2.1). Every
-figure comes from the CI run of commit 4f73db9 (``.ci/run`` in a clean
-clone, which runs ``signoff run`` on each configuration), whose design is
-that of commit 4174382, but for the drawn tap distances, which come from the
-drawn line's own configuration in the release run of commit 8b780c2. The
+The lane's results at tt, ss and ff are given in the following table. Every
+figure comes from the CI run of commit 7b97d2d (``.ci/run`` in a clean clone
+with an empty HOME, which runs ``signoff run`` on each configuration). The
 delay line is simulated from its extracted layout, with capacitances only
 and its parallel fingers merged by m, and every other block from its
 schematic with junction areas and estimated wire capacitors. The transistor
@@ -1509,51 +1506,111 @@ corners that its bench runs.
      - 0 of at least 127
      - Extracted line
    * - Worst sub-eye height at the summing node
-     - 52.4 mV
-     - 40.4 mV
-     - 51.4 mV
+     - 56.5 mV
+     - 44.5 mV
+     - 62.2 mV
      - at least 36 mV (ss)
      - Extracted line
    * - Worst sub-eye width at the summing node
-     - 0.42 UI
+     - 0.41 UI
      - 0.37 UI
-     - 0.46 UI
+     - 0.47 UI
      - at least 0.30 UI (ss)
      - Extracted line
    * - Worst sub-eye at the sampling phase
-     - 52.4 mV
-     - 39.5 mV
-     - 49.8 mV
+     - 56.2 mV
+     - 43.5 mV
+     - 61.2 mV
      -
      - Extracted line
    * - Level-mismatch ratio
-     - 0.994
-     - 0.974
-     - 0.989
+     - 0.991
+     - 0.975
+     - 0.990
      - at least 0.90
      - Extracted line
-   * - Shortest and longest tap delay, −40 and 105 °C
-     - 365.0 to 380.4 ps
-     - 362.7 to 390.5 ps
-     - 371.4 to 378.7 ps
-     - 355 to 395 ps
+   * - One-unit against three-unit pulse at tap 4
+     - 0.911
+     - 0.907
+     - 0.908
+     - at least 0.97
      - Extracted line
-   * - Tap-to-tap spread, 10 mismatch samples
-     - 15.6 ps at worst
+   * - Delay code set by the trim
+     - 11
+     - 4
+     - 27
      -
-     -
-     - at most 25 ps
      - Extracted line
+   * - Trained weights, taps 0 to 4
+     - −15, 25, −3, 6, −1
+     - −19, 25, 0, 10, 4
+     - −13, 25, −5, 6, −4
+     -
+     - Extracted line
+   * - Highest main weight over the training's last window
+     - 25
+     - 25
+     - 25
+     - at most 26 of 31
+     - Extracted line
+   * - Main cursor a unit at the summing node, at the trained main weight
+     - 35.39 mV
+     - 32.08 mV
+     - 37.58 mV
+     -
+     - Model
    * - Slicer offset after trim, worst of 20 mismatch samples
-     - 0.86 mV
+     - 0.83 mV
      -
      -
      - at most 10 mV
      - Schematic
+   * - Noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer
+     - 1.80 mV
+     - 1.85 mV
+     - 1.78 mV
+     - at most 2 mV
+     - Extracted line
+   * - Summing-node pole, lowest of −40, 25 and 105 °C
+     - 1.55 GHz
+     - 1.53 GHz
+     - 1.46 GHz
+     - at least 1.3 GHz
+     - Schematic
+   * - Slicer DACs' lift less the node's level, worst of −40, 25 and 105 °C
+     - 4.9 mV
+     - 3.4 mV
+     - 11.6 mV
+     - within 20 mV
+     - Schematic
+   * - Tap compression at ±200 mV, worst of the three sizes
+     - 0.97 %
+     - 0.91 %
+     - 1.30 %
+     - within ±2 %
+     - Schematic
+   * - Main tap's full-scale gain into the loaded summing node
+     - 1.468
+     - 1.324
+     - 1.617
+     -
+     - Schematic
+   * - CTLE output peak on PRBS7 behind the channel
+     - 152.4 mV
+     - 186.8 mV
+     - 132.1 mV
+     - at most 200 mV
+     - Schematic
+   * - Supply current of the slice
+     - 29.7 mA
+     - 25.4 mA
+     - 34.9 mA
+     - 38.5 mA (budget, tt)
+     - Extracted line
    * - Supply energy per bit
-     - 13.29 pJ
-     - 10.80 pJ
-     - 16.43 pJ
+     - 13.36 pJ
+     - 10.86 pJ
+     - 16.51 pJ
      - at most 20 pJ (stretch, tt)
      - Extracted line
    * - PRBS7 symbol errors at 2.4 GBd
@@ -1562,257 +1619,91 @@ corners that its bench runs.
      -
      - 0 (stretch, tt)
      - Extracted line
-   * - Tap-4 pulse linearity
-     - 0.911
-     - 0.907
-     - 0.908
-     - at least 0.97
-     - Extracted line
-   * - Main cursor at the summing node, at the trained main weight
-     - 32.4 mV
-     - 30.5 mV
-     - 30.6 mV
-     - 45 mV a unit at full weight (budget, tt)
-     - Model
-   * - Model eye height at an estimated 1e-6
-     - 15.50 mV
-     - 9.94 mV
-     - 10.80 mV
-     - at least 1 mV (tt)
-     - Model
-   * - Model eye width at an estimated 1e-6
-     - −0.016 UI
-     - −0.052 UI
-     - −0.087 UI
-     - at least 0.01 UI (tt)
-     - Model
-   * - Model against lane, worst sub-eye height
-     - 6.1 %
-     - 28.5 %
-     - 11.9 %
-     - at most 20 %
-     - Model and extracted line
-   * - Highest main weight over the training's last window
-     - 23
-     - 24
-     - 20
-     - at most 26 of 31
-     - Extracted line
-   * - Best weights within two codes less the trained ones, height at 1e-6
-     - 8.06 mV
-     - 9.63 mV
-     - 7.38 mV
-     - at most 2 mV
-     - Model
-   * - Noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer
-     - 1.74 mVrms
-     - 1.80 mVrms
-     - 1.61 mVrms
-     - at most 2 mVrms
-     - Extracted line
-   * - Fall of the noise density from its peak to 20 GHz
-     - 26.6 dB
-     - 26.7 dB
-     - 25.7 dB
+   * - Worst sub-eye at 2.4 GBd
+     - 20.0 mV
+     -
+     -
      -
      - Extracted line
-   * - Delay-cell gain from DC to 1.2 GHz, −40 and 105 °C
-     - −5.50 to 1.30 dB
-     - −4.15 to 2.10 dB
-     - −5.67 to 0.96 dB
-     - within ±1 dB
-     - Schematic
-   * - Delay-cell filtered level less input common mode
-     - −15.4 mV
-     - 6.1 mV
-     - −34.9 mV
-     - within ±20 mV
-     - Schematic
-   * - Delay-cell compression at ±250 mV
-     - 10.3 %
-     - 15.2 %
-     - 7.3 %
-     - at most 2 %
-     - Schematic
-   * - Delay-cell least Vds − Vdsat of tails and sources
-     - 84.4 mV
-     - −35.9 mV
-     - 138.2 mV
-     - at least 50 mV
-     - Schematic
-   * - Largest distance of a drawn tap from 375 ps, six points
-     - 4.4 to 16.3 ps
-     -
-     -
-     - at most 20 ps
-     - Extracted line alone
-   * - Devices of the drawn line
-     - 149
-     -
-     -
-     - under 150
-     - Layout
-   * - Logic bench, failed checks in 9 cases
-     - 0
-     -
-     -
-     - 0
-     - Icarus
-   * - Worst setup and hold slack of the routed logic, slow corner
-     - 0.054 and 0.146 ns
-     -
-     -
-     - at least 0
-     - OpenROAD
-   * - Worst setup and hold slack of the routed logic, fast corner
-     - 2.160 and 0.034 ns
-     -
-     -
-     - at least 0
-     - OpenROAD
-   * - Detailed-route and antenna violations of the routed logic
-     - 0 and 0
-     -
-     -
-     - 0
-     - OpenROAD
-   * - Channel loss at 1 GHz
-     - 9.02 dB
-     -
-     -
-     - 9 dB
-     - Model, not rerun
-
-The model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
-summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV. The
-lane carries PRBS7 without error at tt, ss and ff on the extracted line, and
-the stretch bench at 2.4 GBd made no error in 142 symbols. The worst sub-eye
-at ss is 40.4 mV, so ``subeye_height`` is met, and the logic holds the main
-weight at 23, 24 and 20 of 31 (project row ``main_weight``, at most 26). The
-drawn line has 149 devices and holds its taps within 355 to 395 ps at every
-corner and temperature, with a mismatch spread within 15.6 ps. The model's
-eye at 1e-6 at tt is 15.50 mV high. Several rows of the specification are
-still unmet. The model's eye at 1e-6 at tt is −0.016 UI wide: on the tt
-pulses it opens near a main cursor of 36 mV, which the level reference
-could buy only with more noise at ss than 2 mVrms and a main weight at ss
-above 26 (``doc/attempts.rst``, section 1). At ss the model stands 28.5 %
-from the lane (``doc/attempts.rst``, section 2). The logic's trained weights
-lie 7.38 to 9.63 mV below the best within two codes (``doc/attempts.rst``,
-section 5). The delay cell misses its gain, level, compression and headroom
-rows, and the tap-4 pulse linearity misses 0.97 (``doc/attempts.rst``,
-section 4). The planted CTLE fault is no longer caught by
-``model_eye_height`` (``doc/failures.rst``, note 92). The CI run ended
-SIGNOFF OPEN for the slice, with every unmet row and the missed fault in
-``signoff/pending`` with its reason, and SIGNOFF PASS for the drawn line.
-
-Commit 818e62f hangs the slicers' threshold DACs from the lift block in
-place of a fixed 0.784·vdd, and its lane was run with ``signoff sim`` at
-each corner, not yet in CI. The following table gives the figures that
-moved, on the extracted line.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure, commit 818e62f
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - PRBS7 symbol errors, transistor lane
-     - 0 of 140
-     - 0 of 142
-     - 0 of 140
-     - 0 of at least 127
-   * - Worst sub-eye height at the summing node
-     - 50.3 mV
-     - 43.1 mV
-     - 50.2 mV
-     - at least 36 mV (ss)
-   * - Highest main weight over the training's last window
-     - 22
-     - 24
-     - 20
-     - at most 26 of 31
-   * - Noise at a decision
-     - 1.69 mVrms
-     - 1.82 mVrms
-     - 1.61 mVrms
-     - at most 2 mVrms
-   * - Model eye at an estimated 1e-6, height and width
-     - 13.20 mV, −0.073 UI
-     - 11.57 mV, −0.035 UI
-     - 12.24 mV, −0.087 UI
-     - 1 mV and 0.01 UI (tt)
-   * - Model against lane, worst sub-eye height
-     - 10.6 %
-     - 25.1 %
-     - 11.5 %
-     - at most 20 %
-
-The logic settled one code lower on the main weight at tt than on commit
-4174382, which takes 2.3 mV off the model's height at 1e-6, and the lane at
-ff with 105 °C and 1.71 V, outside the CI's corners, now makes no error
-(``doc/failures.rst``, note 95).
-
-The CI run of commit 11237a3 (``.ci/run`` in a clean clone with an empty
-HOME, 30.5 minutes on 8 cores) adds the constant-gm servo with four replicas
-a side (``doc/failures.rst``, note 97) to the lift. Its lane figures are given
-in the following table, on the extracted line. The run ended SIGNOFF OPEN for
-the slice, SIGNOFF PASS for the drawn line and SIGNOFF OPEN for the drawn
-summing node, whose pole stands in ``signoff/pending`` (section 8.2).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure, CI run of commit 11237a3
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - PRBS7 symbol errors, transistor lane
-     - 0 of 140
-     - 0 of 142
-     - 0 of 140
-     - 0 of at least 127
-   * - Worst sub-eye at the summing node, height and width
-     - 47.9 mV, 0.415 UI
-     - 42.7 mV, 0.372 UI
-     - 51.1 mV, 0.459 UI
-     - at least 36 mV and 0.30 UI (ss)
-   * - Highest main weight over the training's last window
-     - 22
-     - 24
-     - 20
-     - at most 26 of 31
-   * - Noise at a decision
-     - 1.67 mVrms
-     - 1.82 mVrms
-     - 1.61 mVrms
-     - at most 2 mVrms
-   * - Model eye at an estimated 1e-6, height and width
-     - 13.72 mV, −0.080 UI
-     - 10.94 mV, −0.036 UI
-     - 10.62 mV, −0.087 UI
-     - 1 mV and 0.01 UI (tt)
-   * - Model against lane, worst sub-eye height
-     - 18.1 %
-     - 28.8 %
-     - 12.0 %
-     - at most 20 %
-   * - Supply current of the slice
-     - 29.67 mA
-     - 25.39 mA
-     - 34.88 mA
-     - 38.5 mA (budget, tt)
    * - CPU time of the lane's transient, 320 bits
-     - 368 s
-     - 346 s
-     - 433 s
+     - 304 s
+     - 296 s
+     - 402 s
      - 640 s (budget)
+     - Extracted line
+   * - Shortest and longest tap delay, −40 and 105 °C
+     - 365.0 to 383.9 ps
+     - 362.7 to 390.5 ps
+     - 371.4 to 378.7 ps
+     - 355 to 395 ps
+     - Extracted line
    * - Largest tap-to-tap spread, 10 mismatch samples
      - 11.7 ps
      -
      -
      - at most 25 ps
+     - Extracted line
+   * - Model eye height at an estimated 1e-6
+     - 22.67 mV
+     - 13.48 mV
+     - 22.97 mV
+     - at least 1 mV (tt)
+     - Model
+   * - Model eye width at an estimated 1e-6
+     - −0.044 UI
+     - −0.025 UI
+     - 0.012 UI
+     - at least 0.01 UI (tt)
+     - Model
+   * - Model, pulses and kernel, against lane, worst sub-eye height
+     - 5.8 %
+     - 0.1 %
+     - 2.6 %
+     - at most 20 %
+     - Model and extracted line
+   * - Linear fit of the lane's samples, what it leaves, rms and peak
+     - 2.12 and 7.6 mV
+     - 3.05 and 10.9 mV
+     - 1.61 and 6.3 mV
+     -
+     - Extracted line
+   * - Best weights within two codes less the trained ones, height at 1e-6
+     - 6.42 mV
+     - 10.58 mV
+     - 8.31 mV
+     - at most 2 mV
+     - Model
+   * - Logic bench, failed checks in 10 cases
+     - 0
+     -
+     -
+     - 0
+     - Icarus
+   * - Output bits unknown after reset
+     - 0
+     -
+     -
+     - 0
+     - Icarus
+
+The routed logic of the same run has 0.160 and 0.290 ns of setup and hold
+slack at the slow corner, 2.040 and 0.093 ns at the fast corner, and no
+detailed-route or antenna violation. The channel loses 9.02 dB at 1 GHz on
+the channel model, which was not rerun.
+
+The model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
+summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV. The
+lane carries PRBS7 without error at tt, ss and ff on the extracted line, and
+the stretch bench at 2.4 GBd made no error in 142 symbols. The logic holds the
+main weight at 25 at every corner (section 4), so the worst sub-eye at ss is
+44.5 mV and the model's eye at 1e-6 at tt is 22.67 mV high. The model with
+the chain's kernel stands within 5.8 % of the lane at every corner (section
+5.2). Several rows of the specification are still unmet. The model's eye at
+1e-6 at tt is −0.044 UI wide, on a ridge of the weights that the loop does
+not hold (``doc/attempts.rst``, section 1). The logic's trained weights lie
+6.42 to 10.58 mV below the best within two codes (``doc/attempts.rst``,
+section 5). The delay cell misses its gain, level, compression and headroom
+rows, and the tap-4 pulse linearity misses 0.97 (``doc/attempts.rst``,
+section 4). The run ended SIGNOFF OPEN for the slice, with every unmet row in
+``signoff/pending`` with its reason and every planted fault caught, SIGNOFF
+PASS for the drawn line and SIGNOFF OPEN for the drawn summing node.

@@ -330,7 +330,7 @@ with the run named, or not yet run.
      - ``model_agreement``, once met at 15.3 % at ss, gave 18.1, 28.8 and 12.0 % at tt, ss and ff. A linear fit of the lane's samples left 3.2 mVrms at ss, with peaks of 8 to 9 mV on full-swing transitions.
      - Serious
      - The model's samples take a third-order kernel of the symbols around each sample, fitted to the chain's own record of PRBS15 at the trained codes and never to the lane's record, and the model holds the lane's last symbol after the record (design failures, note 98). The lane bench prints the linear fit's main cursor and residual beside the model's.
-     - Run: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff with the model of commit c4a3196 (extracted line) gave 8.01, 0.07 and 6.46 %, with the fit's residual at 1.75, 2.91 and 1.25 mVrms. The row left ``signoff/pending``. The 1e-6 budget of ``model/pda.py`` still takes the pulses alone, without the kernel.
+     - Run: ``signoff sim signoff/crest_delay.toml lane`` at tt, ss and ff with the model of commit c4a3196 (extracted line) gave 8.01, 0.07 and 6.46 %, with the fit's residual at 1.75, 2.91 and 1.25 mVrms, and the CI run of commit 7b97d2d, with the main weight held at 25, gave 5.8, 0.1 and 2.6 %, with 2.12, 3.05 and 1.61 mVrms. The row left ``signoff/pending``. The 1e-6 budget of ``model/pda.py`` still takes the pulses alone, without the kernel.
    * - D2
      - The planted CTLE fault leaves a 1e-6 height of 2.73 mV against the row's 1 mV and moves only the width, which is unmet.
      - Minor
@@ -360,7 +360,7 @@ with the run named, or not yet run.
      - The README's results narrated a dozen CI runs between its tables.
      - Minor
      - Section 2 gives one run's results and a paragraph on what is open, and the history stays in the design failure notes.
-     - Run: README section 2 rewritten, the history moved into design failures notes 70, 74, 85 and 88.
+     - Run: README section 2 and datasheet section 9 give the CI run of commit 7b97d2d alone, and the history moved into design failures notes 70, 74, 85 and 88.
    * - D8
      - One level reference of 45 codes gives main weights of 21, 24 and 20 at tt, ss and ff, so a reference that brings tt near 26 takes ss past it.
      - Serious

@@ -27,73 +27,68 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-Most figures of this section come from CI runs, each `.ci/run` in a clean
-clone, which runs `signoff run` on each configuration in `signoff/`, and
-each table names the runs of its figures. The CI run of commit
-c1ee2e8 took 28.5 minutes on 8 cores and ended SIGNOFF OPEN for the slice
-(`crest_delay`), SIGNOFF PASS for the drawn line (`delay_line`) and SIGNOFF
-OPEN for the drawn summing node (`summing_node`). In the lane's runs the
-delay line is simulated from its extracted layout (drawn by
-`layout/delay_line.py`, capacitances only) with its parallel fingers merged
-by m, and every other block from its schematic with junction areas and
-estimated wire capacitors. The lane's transient and its tap pulses run on
-KLU with gmin at 1e-10 and abstol at 1e-9 (`doc/failures.rst`, note 84).
-The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through the
-channel and compares every one after 24 symbols of settling, with the
+The figures of this section come from the CI run of commit 7b97d2d (`.ci/run`
+in a clean clone with an empty HOME, on 8 cores), which runs `signoff run`
+on each configuration in `signoff/` and took 26.1 minutes. It ended SIGNOFF
+OPEN for the slice (`crest_delay`), SIGNOFF PASS for the drawn line
+(`delay_line`) and SIGNOFF OPEN for the drawn summing node (`summing_node`).
+In the lane's runs the delay line is simulated from its extracted layout
+(drawn by `layout/delay_line.py`, capacitances only) with its parallel
+fingers merged by m, and every other block from its schematic with junction
+areas and estimated wire capacitors. The lane's transient and its tap pulses
+run on KLU with gmin at 1e-10 and abstol at 1e-9 (`doc/failures.rst`, note
+84). The transistor lane sends 160 Gray-coded PRBS7 symbols at 2 GBd through
+the channel and compares every one after 24 symbols of settling, with the
 weights, slicer codes and sampling phase that the logic found by training
-around the model at the same corner, so it proves no error rate. The
-model's eye at 1e-6 is an estimate that assumes 2 mVrms of noise at the
-summing node, 0.02 UI rms of jitter and a trimmed slicer offset of 10 mV
-(`doc/datasheet.rst`, section 6).
+around the model at the same corner, so it proves no error rate. The logic
+holds the main weight at 25 by moving the level reference from 45 codes
+(`doc/datasheet.rst`, section 4). The model's sub-eye compared with the lane
+is the superposed tap pulses with the chain's third-order kernel
+(`doc/datasheet.rst`, section 5.2), and its eye at 1e-6 is an estimate on
+the pulses alone that assumes 2 mVrms of noise at the summing node, 0.02 UI
+rms of jitter and a trimmed slicer offset of 10 mV.
 
-The next table gives the lane's figures at tt, ss and ff. The symbol errors
-at 2 GBd, the worst sub-eye at the sampling phase, the highest main weight,
-the noise at a decision, the CPU time of the transient, the tap-to-tap
-spread, the main cursor, the model's agreement with the lane and the tt
-column of the model's eye come from the CI run of commit c1ee2e8. Every
-other figure comes from the CI run of commit 4f73db9, whose design is that
-of commit 4174382, before the slicers' DACs hung from the lift block and the
-bias block's servo took four replicas a side (`doc/failures.rst`, notes 95
-and 97), except the channel loss, which comes from `make channel` and was
+The next table gives the lane's figures at tt, ss and ff. The channel loss
+of 9.02 dB at 1 GHz comes from the channel model (`make channel`) and was
 not rerun.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistor lane | 0 of 140 | 0 of 142 | 0 of 140 | 0 of at least 127 | extracted line |
-| worst sub-eye height at the summing node | 52.4 mV | 40.4 mV | 51.4 mV | at least 36 mV (ss) | extracted line |
-| worst sub-eye width at the summing node | 0.42 UI | 0.37 UI | 0.46 UI | at least 0.30 UI (ss) | extracted line |
-| worst sub-eye at the sampling phase | 46.9 mV | 41.7 mV | 49.6 mV |  | extracted line |
-| level-mismatch ratio | 0.994 | 0.974 | 0.989 | at least 0.90 | extracted line |
+| worst sub-eye height at the summing node | 56.5 mV | 44.5 mV | 62.2 mV | at least 36 mV (ss) | extracted line |
+| worst sub-eye width at the summing node | 0.41 UI | 0.37 UI | 0.47 UI | at least 0.30 UI (ss) | extracted line |
+| worst sub-eye at the sampling phase | 56.2 mV | 43.5 mV | 61.2 mV |  | extracted line |
+| level-mismatch ratio | 0.991 | 0.975 | 0.990 | at least 0.90 | extracted line |
 | one-unit against three-unit pulse at tap 4 | 0.911 | 0.907 | 0.908 | at least 0.97 | extracted line |
 | delay code set by the trim | 11 | 4 | 27 |  | extracted line |
-| trained weights, taps 0 to 4 | −15, 23, −1, 6, −1 | −18, 23, 1, 8, 4 | −10, 20, −3, 4, −4 |  | extracted line |
-| highest main weight over the training's last window | 22 | 24 | 20 | at most 26 of 31 | extracted line |
-| slicer offset after trim, worst of 20 mismatch samples | 0.86 mV | | | at most 10 mV | schematic |
-| noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer | 1.67 mV | 1.82 mV | 1.61 mV | at most 2 mV | extracted line |
-| fall of the noise density from its peak to 20 GHz | 26.6 dB | 26.7 dB | 25.7 dB |  | extracted line |
-| summing-node pole, lowest of −40, 25 and 105 °C | 1.56 GHz | 1.55 GHz | 1.47 GHz | at least 1.3 GHz | schematic |
-| tap compression at ±200 mV, worst of the three sizes | 0.97 % | 0.89 % | 1.31 % | within ±2 % | schematic |
-| main tap's full-scale gain into the loaded summing node | 1.476 | 1.332 | 1.625 |  | schematic |
+| trained weights, taps 0 to 4 | −15, 25, −3, 6, −1 | −19, 25, 0, 10, 4 | −13, 25, −5, 6, −4 |  | extracted line |
+| highest main weight over the training's last window | 25 | 25 | 25 | at most 26 of 31 | extracted line |
+| main cursor a unit at the summing node, at the trained main weight | 35.39 mV | 32.08 mV | 37.58 mV |  | model |
+| slicer offset after trim, worst of 20 mismatch samples | 0.83 mV |  |  | at most 10 mV | schematic |
+| noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer | 1.80 mV | 1.85 mV | 1.78 mV | at most 2 mV | extracted line |
+| summing-node pole, lowest of −40, 25 and 105 °C | 1.55 GHz | 1.53 GHz | 1.46 GHz | at least 1.3 GHz | schematic |
+| slicer DACs' lift less the node's level, worst of −40, 25 and 105 °C | 4.9 mV | 3.4 mV | 11.6 mV | within 20 mV | schematic |
+| tap compression at ±200 mV, worst of the three sizes | 0.97 % | 0.91 % | 1.30 % | within ±2 % | schematic |
+| main tap's full-scale gain into the loaded summing node | 1.468 | 1.324 | 1.617 |  | schematic |
 | CTLE output peak on PRBS7 behind the channel | 152.4 mV | 186.8 mV | 132.1 mV | at most 200 mV | schematic |
-| supply current of the slice | 29.5 mA | 25.3 mA | 34.8 mA | 38.5 mA (budget, tt) | extracted line |
-| supply energy per bit | 13.29 pJ | 10.80 pJ | 16.43 pJ | at most 20 pJ (stretch, tt) | extracted line |
-| PRBS7 symbol errors at 2.4 GBd | 0 of 142 | | | 0 (stretch, tt) | extracted line |
-| worst sub-eye at 2.4 GBd | 15.7 mV | | | | extracted line |
-| CPU time of the lane's transient, 320 bits | 363.6 s | 359.8 s | 443.0 s | 640 s (budget) | extracted line |
-| shortest and longest tap delay, −40 and 105 °C | 365.0 to 380.4 ps | 362.7 to 390.5 ps | 371.4 to 378.7 ps | 355 to 395 ps | extracted line |
+| supply current of the slice | 29.7 mA | 25.4 mA | 34.9 mA | 38.5 mA (budget, tt) | extracted line |
+| supply energy per bit | 13.36 pJ | 10.86 pJ | 16.51 pJ | at most 20 pJ (stretch, tt) | extracted line |
+| PRBS7 symbol errors at 2.4 GBd | 0 of 142 |  |  | 0 (stretch, tt) | extracted line |
+| worst sub-eye at 2.4 GBd | 20.0 mV |  |  |  | extracted line |
+| CPU time of the lane's transient, 320 bits | 304 s | 296 s | 402 s | 640 s (budget) | extracted line |
+| shortest and longest tap delay, −40 and 105 °C | 365.0 to 383.9 ps | 362.7 to 390.5 ps | 371.4 to 378.7 ps | 355 to 395 ps | extracted line |
 | largest tap-to-tap spread, 10 mismatch samples | 11.7 ps |  |  | at most 25 ps | extracted line |
-| main cursor a unit at the summing node, at the trained main weight | 29.91 mV | 30.60 mV | 30.43 mV | 45 mV a unit at full weight (budget, tt) | model |
-| model eye height at an estimated 1e-6 | 13.72 mV | 9.94 mV | 10.80 mV | at least 1 mV (tt) | model |
-| model eye width at an estimated 1e-6 | −0.080 UI | −0.052 UI | −0.087 UI | at least 0.01 UI (tt) | model |
-| model against lane, worst sub-eye height | 18.1 % | 28.8 % | 12.0 % | at most 20 % | model and extracted line |
-| best weights within two codes less the trained ones, height at 1e-6 | 8.06 mV | 9.63 mV | 7.38 mV | at most 2 mV | model |
-| logic bench, failed checks in 9 cases | 0 | | | 0 | Icarus |
-| output bits unknown after reset | 0 | | | 0 | Icarus |
-| channel loss at 1 GHz | 9.02 dB | | | 9 dB | model (`make channel`, not rerun) |
+| model eye height at an estimated 1e-6 | 22.67 mV | 13.48 mV | 22.97 mV | at least 1 mV (tt) | model |
+| model eye width at an estimated 1e-6 | −0.044 UI | −0.025 UI | 0.012 UI | at least 0.01 UI (tt) | model |
+| model, pulses and kernel, against lane, worst sub-eye height | 5.8 % | 0.1 % | 2.6 % | at most 20 % | model and extracted line |
+| linear fit of the lane's samples, what it leaves, rms and peak | 2.12 and 7.6 mV | 3.05 and 10.9 mV | 1.61 and 6.3 mV |  | extracted line |
+| best weights within two codes less the trained ones, height at 1e-6 | 6.42 mV | 10.58 mV | 8.31 mV | at most 2 mV | model |
+| logic bench, failed checks in 10 cases | 0 |  |  | 0 | Icarus |
+| output bits unknown after reset | 0 |  |  | 0 | Icarus |
 
 The delay cell is judged alone by the bench `delay_cell`, on its schematic,
 at each corner and at −40 and 105 °C. The next table gives the worst of the
-three temperatures from the CI run of commit 4f73db9.
+three temperatures from the same run.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -105,83 +100,76 @@ three temperatures from the CI run of commit 4f73db9.
 | current of one cell | 4.71 mA | 3.79 mA | 5.89 mA | at most 5 mA (budget, tt) | schematic |
 
 The logic's routed flow is the bench `flow`. The next table gives its six
-figures from the CI run of commit 4f73db9, in which synthesis gave
-116,295 µm² of standard cells.
+figures from the same run.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| worst setup slack, slow corner | 0.054 ns | at least 0 | OpenROAD |
-| worst hold slack, slow corner | 0.146 ns | at least 0 | OpenROAD |
-| worst setup slack, fast corner | 2.160 ns | at least 0 | OpenROAD |
-| worst hold slack, fast corner | 0.034 ns | at least 0 | OpenROAD |
+| worst setup slack, slow corner | 0.160 ns | at least 0 | OpenROAD |
+| worst hold slack, slow corner | 0.290 ns | at least 0 | OpenROAD |
+| worst setup slack, fast corner | 2.040 ns | at least 0 | OpenROAD |
+| worst hold slack, fast corner | 0.093 ns | at least 0 | OpenROAD |
 | detailed-route violations | 0 | 0 | OpenROAD |
 | antenna violations | 0 | 0 | OpenROAD |
 
-The drawn line is judged alone by `signoff/delay_line.toml`, which ended
-SIGNOFF PASS in the CI run of commit c1ee2e8. The next table gives its
-figures from the CI run of commit 390f632, except the largest distance of a
-tap from 375 ps, which comes from `signoff run signoff/delay_line.toml` on
-commit 8ed8250 (`doc/attempts.rst`, section 3).
+The drawn line is judged alone by `signoff/delay_line.toml`. The next table
+gives its figures from the same run.
 
 | figure | value | limit | source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | clean | clean | layout |
 | LVS against the schematic | 149 devices, match | match | layout |
-| devices | 149 | under 150 | layout |
-| area | 58,492 um² | | extracted |
+| area | 58,492 µm² | | extracted |
 | wiring capacitance | 4,006 fF | | extracted |
-| largest distance of a tap from 375 ps, six points | 4.4 to 16.3 ps | at most 20 ps | extracted |
+| largest distance of a tap from 375 ps, six points | 16.3 ps | at most 20 ps | extracted |
 
 The summing node, the five taps and their load, is drawn as well
-(`layout/summing_node.py`) and judged alone by `signoff/summing_node.toml`,
-which ended SIGNOFF OPEN in the CI run of commit c1ee2e8. Its extracted pole
-misses the specification's 1.3 GHz, so the lane keeps the schematic taps and
-load until the pole is met (`doc/failures.rst`, note 96). The next table
-gives its figures from `signoff run signoff/summing_node.toml` on commit
-ef43d7d of a side branch, whose node is the one drawn here.
+(`layout/summing_node.py`) and judged alone by `signoff/summing_node.toml`.
+Its extracted pole misses the specification's 1.3 GHz, so the lane keeps the
+schematic taps and load until the pole is met (`doc/failures.rst`, note 96).
+The next table gives its figures from the same run.
 
 | figure | value | limit | source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | clean | clean | layout |
 | LVS against the schematic, planted degeneration short caught | match | match | layout |
-| area | 45,467 um² | | extracted |
+| area | 45,467 µm² | | extracted |
 | wiring capacitance | 4,751 fF | | extracted |
-| pole from the main tap's input, weight 26, seven slicers as load, −40 to 105 °C | 0.553 to 0.961 GHz | at least 1.3 GHz | extracted |
-| the same on the schematic | 1.192 to 1.840 GHz | | schematic |
+| lowest pole from the main tap's input, weight 26, seven slicers as load, −40 to 105 °C | 0.551 GHz | at least 1.3 GHz | extracted |
 
-Every row that the CI run of commit c1ee2e8 left unmet, and every part of
-the specification not built yet, is listed with its reason in
-`signoff/pending`, which `.ci/run` prints. The slice's unmet rows fall in
-four groups. In that run the model's eye at 1e-6 at tt is 13.72 mV high but
-−0.080 UI wide, because a level reference high enough to open it takes the
-noise and the main weight at ss past their rows (`doc/attempts.rst`, section
-1). In the same run the model stands 28.8 % from the lane at ss against
-20 %, because superposed pulses cannot hold the delay cell's compression
-(`doc/attempts.rst`, section 2). The weights that the logic holds lie below
+Every row that this run left unmet, and every part of the specification not
+built yet, is listed with its reason in `signoff/pending`, which `.ci/run`
+prints. The model's eye at 1e-6 at tt is 22.67 mV high but −0.044 UI wide.
+The width lies on a narrow ridge of the weights: the CI run of commit
+efbf44d, whose loop settled two codes away on tap 2 and one on tap 4, gave
++0.012 UI, and a main tap 15 to 20 % larger would hold the width on the
+model but take the noise at a decision at ss to about 2 mVrms
+(`doc/attempts.rst`, section 1). The weights that the logic holds lie below
 the best weights within two codes, because its sign-sign zero forcing does
 not seek the widest eye (`doc/attempts.rst`, section 5). The delay cell
 misses its gain, level, compression and headroom rows, and its compression
 keeps the ratio of the one-unit to the three-unit pulse at tap 4 under 0.97
-(`doc/attempts.rst`, section 4).
+(`doc/attempts.rst`, section 4). The model's 1e-6 budget does not yet take
+the kernel's worst case, which takes 5.4 mV off the model's sub-eye on the
+lane's record at tt (`doc/datasheet.rst`, section 5.2).
 
 The drawn summing node stays open on its extracted pole (`doc/failures.rst`,
-note 96). In `make crossed` on commit 498184b, outside CI and on the
-extracted line, the lane made no error at the four points of the whole
-temperature and supply range, but its main weight rested on its rail at both
-hot, low-supply points (`doc/crossed_corners.rst` and `doc/attempts.rst`,
-section 7).
+note 96). In `make crossed` on commit 498184b, outside CI and before the
+loop on the level reference, the lane made no error at the four points of
+the whole temperature and supply range, but its main weight rested on its
+rail at both hot, low-supply points (`doc/crossed_corners.rst` and
+`doc/attempts.rst`, section 7). The crossed corners were not run again with
+the loop.
 
-Five faults are planted, each as a patch applied to a copy of the project.
-The slice's configuration catches a series slip in the slicer's DAC ladder
-(row `slicer_offset`) and an inverted sign of tap 3's update in the logic
-(row `logic_bench`). It misses the CTLE's peaking capacitor drawn at a tenth
-of its size. With that fault the model's 1e-6 height at tt falls only from
-15.50 to 2.73 mV, above the row's 1 mV (model bench on a copy of the tree of
-commit 4174382), so the fault stands in `signoff/pending` as a missed fault
-(`doc/failures.rst`, note 92). The drawn line's configuration catches a
-third of the level loop's tap-4 pair left out of the layout, and the drawn
-summing node's configuration a short across the main tap's degeneration,
-both by LVS.
+Five faults are planted, each as a patch applied to a copy of the project,
+and each configuration caught its own in this run. The slice's configuration
+catches a series slip in the slicer's DAC ladder (row `slicer_offset`), an
+inverted sign of tap 3's update in the logic (row `logic_bench`) and the
+CTLE's peaking capacitor drawn at a tenth of its size, whose weaker chain
+drives the level reference down until the model's 1e-6 height at tt falls
+below zero (row `model_eye_height`, `doc/failures.rst`, note 92). The drawn
+line's configuration catches a third of the level loop's tap-4 pair left
+out of the layout, and the drawn summing node's configuration a short across
+the main tap's degeneration, both by LVS.
 
 The plots are `doc/channel_loss.png` (loss of the channel model),
 `doc/eye_tt.png` (summing node of the transistor lane at tt, from `make eye`),
@@ -189,9 +177,9 @@ The plots are `doc/channel_loss.png` (loss of the channel model),
 model at tt, from `make training`), `doc/bathtub_tt.png` (the model's worst
 sub-eye at 1e-6 against the sampling phase at tt, from `make bathtub`), the
 last three from `signoff sim signoff/crest_delay.toml lane --corner tt` in
-the working tree that became commit 4174382, `doc/layout.png` (the drawn
-delay line, from `make layout-png`) and `doc/summing_node.png` (the drawn
-summing node, from `make layout-png`).
+the working tree that became commit 4174382, before the loop on the level
+reference, `doc/layout.png` (the drawn delay line, from `make layout-png`)
+and `doc/summing_node.png` (the drawn summing node, from `make layout-png`).
 
 ## 3 Use
 
