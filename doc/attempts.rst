@@ -179,7 +179,9 @@ larger would take the noise to about 1.98 mVrms and 20 % larger to about
 then meet only with less noise elsewhere at the same capacitance on the
 summing node, from the first delay cell's current or from the slicers'
 input pairs, whose noise and kickback trade against the node's pole. The row
-stays unmet, its best figure −0.016 UI from the tree of commit 4174382.
+stays unmet at −0.044 UI in the CI run of commit 7b97d2d. Its best figure,
++0.012 UI in the CI run of commit efbf44d, came from a landing of the loop
+that the training does not hold (attempt 21).
 
 Attempts 10 to 13 follow plan section 8. The cells' current lowers the line's
 noise but not the main cursor, and the gain into the summing node is bounded
