@@ -46,9 +46,8 @@ def terms(lags=LAGS):
 
 def features(symbols, indices, lags=LAGS):
     """Feature matrix, one row a sample n = indices[j], one column a term."""
-    symbols = measure.pam4(symbols, "symbols").astype(float)
-    indices = _indices(indices, symbols.size, lags)
-    near = {i: symbols[indices - i] for i in lags}
+    lags = tuple(lags)
+    near = dict(zip(lags, measure.lagged(symbols, indices, lags).T))
     columns  = [near[i] ** 3 - FOURTH_RATIO * near[i] for i in lags]
     columns += [(near[i] ** 2 - SECOND_MOMENT) * near[j] for i in lags for j in lags if i != j]
     columns += [near[i] * near[j] * near[k] for i, j, k in itertools.combinations(lags, 3)]
@@ -71,33 +70,20 @@ def fit(samples, linear, indices, symbols, lags=LAGS):
     """Kernel of a record's samples at symbols[indices], less the pulses' samples `linear`."""
     samples = measure.finite(samples, "samples")
     linear  = measure.finite(linear, "linear")
-    symbols = measure.pam4(symbols, "symbols")
     lags    = tuple(lags)
     if samples.size != linear.size:
         raise ValueError(f"{samples.size} samples against {linear.size} from the pulses")
-    reach = range(-measure.FIT_PRE, measure.FIT_POST + 1)
-    indices = _indices(indices, symbols.size, tuple(reach) + lags)
-    if indices.size != samples.size:
-        raise ValueError(f"{samples.size} samples for {indices.size} indices")
     nonlinear = features(symbols, indices, lags)
-    correction = symbols[indices[:, None] - np.array(reach)[None, :]].astype(float)
-    matrix = np.hstack([nonlinear, correction, np.ones((indices.size, 1))])
+    correction = measure.lagged(symbols, indices, range(-measure.FIT_PRE, measure.FIT_POST + 1))
+    if correction.shape[0] != samples.size:
+        raise ValueError(f"{samples.size} samples for {correction.shape[0]} indices")
+    matrix = np.hstack([nonlinear, correction, np.ones((samples.size, 1))])
     unknowns = matrix.shape[1]
-    if indices.size < 4 * unknowns or np.linalg.matrix_rank(matrix) < unknowns:
-        raise ValueError(f"{indices.size} samples cannot fix {unknowns} unknowns; "
+    if samples.size < 4 * unknowns or np.linalg.matrix_rank(matrix) < unknowns:
+        raise ValueError(f"{samples.size} samples cannot fix {unknowns} unknowns; "
                          f"the record needs at least {4 * unknowns} symbols of every kind")
     difference = samples - linear
     solution, *_ = np.linalg.lstsq(matrix, difference, rcond=None)
     left = difference - matrix @ solution
     return Kernel(lags, solution[:nonlinear.shape[1]], float(np.sqrt(np.mean(left ** 2))),
-                  int(indices.size))
-
-
-def _indices(indices, size, lags):
-    indices = np.asarray(indices)
-    if indices.ndim != 1 or indices.size == 0 or indices.dtype.kind not in "iu":
-        raise ValueError("indices must be a non-empty one-dimensional array of integers")
-    if indices.min() - max(lags) < 0 or indices.max() - min(lags) >= size:
-        raise ValueError(f"indices {indices.min()} to {indices.max()} reach symbols "
-                         f"{max(lags)} before and {-min(lags)} after, outside the {size} given")
-    return indices.astype(np.int64)
+                  int(samples.size))

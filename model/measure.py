@@ -252,24 +252,29 @@ def fit_cursors(samples, indices, sent, pre=FIT_PRE, post=FIT_POST):
     i = -pre..post. What the fit leaves is the part of the record that no
     linear superposition of pulses can hold."""
     samples = finite(samples, "samples")
-    sent = pam4(sent, "sent")
     pre, post = _whole(pre, "pre"), _whole(post, "post")
-    indices = np.asarray(indices)
-    if indices.ndim != 1 or indices.dtype.kind not in "iu":
-        raise ValueError("indices must be a one-dimensional array of integers")
-    if indices.size != samples.size:
-        raise ValueError(f"{samples.size} samples for {indices.size} indices")
-    if indices.size and (indices.min() - post < 0 or indices.max() + pre >= sent.size):
-        raise ValueError(f"indices {indices.min()} to {indices.max()} need symbols {post} before "
-                         f"and {pre} after, outside the {sent.size} sent")
-    lags = np.arange(-pre, post + 1)
-    columns = sent[indices[:, None] - lags[None, :]].astype(float)
-    matrix = np.hstack([columns, np.ones((indices.size, 1))])
-    if indices.size < 2 * matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError(f"{indices.size} samples cannot fix {matrix.shape[1]} unknowns")
+    columns = lagged(sent, indices, range(-pre, post + 1))
+    if columns.shape[0] != samples.size:
+        raise ValueError(f"{samples.size} samples for {columns.shape[0]} indices")
+    matrix = np.hstack([columns, np.ones((samples.size, 1))])
+    if samples.size < 2 * matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError(f"{samples.size} samples cannot fix {matrix.shape[1]} unknowns")
     solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
     residual = samples - matrix @ solution
     return CursorFit(-pre, solution[:-1], float(solution[-1]), residual)
+
+
+def lagged(sent, indices, lags):
+    """sent[indices[j] - lag] as floats, one row a sample and one column a lag."""
+    sent = pam4(sent, "sent")
+    indices = np.asarray(indices)
+    lags = np.asarray(list(lags))
+    if indices.ndim != 1 or indices.size == 0 or indices.dtype.kind not in "iu":
+        raise ValueError("indices must be a non-empty one-dimensional array of integers")
+    if indices.min() - lags.max() < 0 or indices.max() - lags.min() >= sent.size:
+        raise ValueError(f"indices {indices.min()} to {indices.max()} need symbols {lags.max()} "
+                         f"before and {-lags.min()} after, outside the {sent.size} sent")
+    return sent[indices[:, None] - lags[None, :]].astype(float)
 
 
 # ----------------------------------------------------------------------------
