@@ -618,7 +618,7 @@ main tap on tap 1, in the working tree that became commit 4174382.
      - 1.72 mVrms, the summing node from 10 MHz to 20 GHz and one slicer's input noise, 1.74 mVrms with the summing node's estimate above 20 GHz (section 6)
      - Extracted line, bench ``lane``
    * - Slicer
-     - Offset of 10.8 mV standard deviation before trim and at most 0.86 mV after it, DAC step 1.75 to 1.79 mV, over 20 mismatch samples, input at 0.784·vdd
+     - Offset of 10.8 mV standard deviation before trim and at most 0.86 mV after the bench's trim search, which keeps the nearer of two codes, over 20 mismatch samples, input at 0.784·vdd. The logic's successive approximation keeps the code it ends on and can leave up to one DAC step, 1.75 to 1.79 mV
      - Schematic, bench ``slicer``
    * - Model eye at an estimated 1e-6
      - 15.50 mV high and −0.016 UI wide
@@ -1559,7 +1559,7 @@ corners that its bench runs.
      - 37.58 mV
      -
      - Model
-   * - Slicer offset after trim, worst of 20 mismatch samples
+   * - Slicer offset after the bench's trim search, nearer of two codes, worst of 20 mismatch samples (the logic's trim can leave up to one DAC step, 1.79 mV)
      - 0.83 mV
      -
      -

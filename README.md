@@ -64,7 +64,7 @@ not rerun.
 | trained weights, taps 0 to 4 | −15, 25, −3, 6, −1 | −19, 25, 0, 10, 4 | −13, 25, −5, 6, −4 |  | extracted line |
 | highest main weight over the training's last window | 25 | 25 | 25 | at most 26 of 31 | extracted line |
 | main cursor a unit at the summing node, at the trained main weight | 35.39 mV | 32.08 mV | 37.58 mV |  | model |
-| slicer offset after trim, worst of 20 mismatch samples | 0.83 mV |  |  | at most 10 mV | schematic |
+| slicer offset after the bench's trim search, nearer of two codes, worst of 20 mismatch samples (the logic's trim can leave up to one DAC step, 1.79 mV) | 0.83 mV |  |  | at most 10 mV | schematic |
 | noise at a decision, summing node 10 MHz to 20 GHz, its estimate above 20 GHz and one slicer | 1.80 mV | 1.85 mV | 1.78 mV | at most 2 mV | extracted line |
 | summing-node pole, lowest of −40, 25 and 105 °C | 1.55 GHz | 1.53 GHz | 1.46 GHz | at least 1.3 GHz | schematic |
 | slicer DACs' lift less the node's level, worst of −40, 25 and 105 °C | 4.9 mV | 3.4 mV | 11.6 mV | within 20 mV | schematic |
