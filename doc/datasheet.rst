@@ -348,7 +348,7 @@ read back sign-extended to 32 bits.
      - ADAPT_MINIMUM
      - 23:0
      - 8192
-     - Shortest adaptation before the checker may end it, above 4096 so that the hand-over of section 4 has a whole block
+     - Shortest adaptation before the checker may end it, above 4096 so that the hand-over of section 4 has a whole block. With a main-weight target, adaptation also waits for the main weight to reach it (section 4)
    * - 0x0A
      - ADAPT_LIMIT
      - 23:0
@@ -499,7 +499,7 @@ state. A write of bit 4 of CONTROL starts the sequence again from reset.
      - With every tap weight at 0, finds each slicer's 50 % code by successive approximation
    * - 3
      - ADAPT
-     - Adapts the five weights and the outer levels by sign-sign LMS on the even phase, for at least ADAPT_MINIMUM and until the checker reports a clean window, then hands over the weights
+     - Adapts the five weights and the outer levels by sign-sign LMS on the even phase, for at least ADAPT_MINIMUM, until a whole block of the hand-over holds the main weight at its target and until the checker reports a clean window, then hands over the weights
    * - 4
      - CHECK
      - Checks the PRBS on the weights handed over until a window of CHECK_WORDS error-free words
@@ -561,8 +561,15 @@ tt by 7.7 mV on the pulses of an earlier lane (design review, B3). The loop
 therefore does not hand its last value to
 run. It sums the weights it applies over blocks of 4096 cycles, and when
 adaptation ends the taps take the rounded mean of the last whole block, or
-keep their last weights if no block has ended. The check and run hold those
-weights, the levels and the slicer codes. A write of
+keep their last weights if no block has ended. With a main-weight target,
+adaptation does not end before a whole block in which the main weight stayed
+within one code of the target in every cycle, or sat beyond it with the
+reference at the end of its range. The block then handed over holds the main
+weight at its target, whatever ADAPT_MINIMUM is. Without this condition, the
+registers' reset values ended adaptation at ss, −40 °C and 1.71 V while the
+main weight still climbed towards the target (logic bench, case k). Adaptation
+that never settles ends in HALT on ADAPT_LIMIT, with lms_timeout set. The
+check and run hold those weights, the levels and the slicer codes. A write of
 bit 4 of CONTROL trains again.
 
 5. Link budget

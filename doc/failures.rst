@@ -1448,3 +1448,33 @@ write-only field, so the read path is that of commit c1ee2e8, and the flow
 gives 0.160, 0.290, 2.040 and 0.093 ns of setup and hold slack at the slow
 and fast corners (``signoff sim`` of the flow bench on the final working
 tree, OpenROAD).
+
+100. Adaptation handed over before the main weight reached its target
+======================================================================
+
+The sequencer ended adaptation once ADAPT_MINIMUM had passed and the checker
+ran clean, whatever the main weight. The lane's training writes a minimum of
+30720 cycles, which spans its phase rounds, but the chip's reset value is
+8192. At ss, −40 °C and 1.71 V the chain is weak, the level reference climbs
+from 45 at one code every four windows, and 8192 cycles did not take the
+main weight to its target of 25. On the clocked pulses of the lane at that
+point, trained with every register at its reset value except
+LEVEL_REFERENCE, the logic handed over the weights −23, 23, 5, 3 and 4 after
+8995 cycles (logic bench, case k, on the logic of commit 66f35ab). The same
+training through the transistor lane at the lane's phase made no error in
+142 symbols, with a worst sub-eye of 32.3 mV at the sampling phase and
+41.1 mV at its best phase.
+
+Adaptation now also waits for a whole block of the hand-over mean in which
+the main weight stayed within one code of its target, or sat beyond it with
+the reference at the end of its range (datasheet, section 4). The same
+training then ends after 13093 cycles with the weights −24, 25, 6, 4 and 3,
+and the transistor lane makes no error in 142 symbols, with a worst sub-eye
+of 39.5 mV at the sampling phase and 46.7 mV at its best phase (scratch runs
+of the logic and of the lane's deck on the pulses, delay code 6 and phase of
+``signoff sim benches/crossed.toml lane --corner ss_cold`` on commit
+66f35ab, extracted line). At tt, ss and ff the lane's own training request
+gives the same weights, codes and cycle count as before, because the main
+weight sits at its target well before 30720 cycles. Case k of the logic
+bench trains on those ss pulses from the reset values and fails with the
+former sequencer (planted fault ``tests/faults/adapt_ignores_main.patch``).

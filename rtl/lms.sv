@@ -24,6 +24,7 @@ module lms (
     input  logic [5:0]  main_target,
     input  logic        hand_over,
     output logic [29:0] weights,
+    output logic        settled,
     output logic [31:0] thresholds,
     output logic [15:0] level_high,
     output logic [15:0] level_low,
@@ -138,6 +139,9 @@ module lms (
     logic               high_pending;
     logic               low_pending;
     logic [6:0]         reference;
+    logic               holding;
+    logic               on_target;
+    logic               block_on_target;
 
     lms_window windows (
         .clk           (clk),
@@ -153,7 +157,9 @@ module lms (
         .blank         (blank),
         .window_end    (window_end),
         .main_range    (main_range),
-        .reference     (reference)
+        .reference     (reference),
+        .holding       (holding),
+        .on_target     (on_target)
     );
 
     // ------------------------------------------------------------------------
@@ -350,6 +356,7 @@ module lms (
         .start_main      (start_main),
         .main_select     (main_select),
         .hand_over       (hand_over),
+        .on_target       (on_target),
         .level_reference (level_reference),
         .delta_bits      (delta_bits),
         .delta_carry     (delta_carry),
@@ -363,9 +370,12 @@ module lms (
         .high_state      (high_state),
         .low_state       (low_state),
         .high_pending    (high_pending),
-        .low_pending     (low_pending)
+        .low_pending     (low_pending),
+        .block_on_target (block_on_target)
     );
 
+    // Without a target any weight is settled
+    assign settled     = holding || block_on_target;
     assign main_weight = early ? weights[6 +: 6] : weights[12 +: 6];
     assign level_high  = {high_level, 4'b0};
     assign level_low   = {low_level, 4'b0};
@@ -409,7 +419,9 @@ module lms_window (
     output logic [3:0]        blank,
     output logic              window_end,
     output logic [11:0]       main_range,
-    output logic [6:0]        reference
+    output logic [6:0]        reference,
+    output logic              holding,
+    output logic              on_target
 );
 
     localparam int BLANK = 8;                  // cycles from a new error code to its decisions
@@ -532,7 +544,6 @@ module lms_window (
 
     logic [6:0]        moved;
     logic [1:0]        group;
-    logic              holding;
     logic              under;
     logic              over;
     logic signed [6:0] seen;
@@ -541,17 +552,22 @@ module lms_window (
     assign seen   = {main_seen[5], main_seen};
     assign target = signed'({1'b0, main_target});
 
-    // The compare is registered as well, and the step takes it a cycle late
+    // The compare is registered as well, and the step takes it a cycle late.
+    // The weight is on target within a code of it, or where the reference
+    // has reached the end of its range towards it.
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             holding   <= 1'b1;
             under     <= 1'b0;
             over      <= 1'b0;
+            on_target <= 1'b0;
             reference <= 7'd45;
         end else begin
             holding   <= main_target == '0;
             under     <= seen < target && moved != 7'd127;
             over      <= seen > target && moved != 7'd1;
+            on_target <= (seen >= target - 7'sd1 && seen <= target + 7'sd1)
+                      || (seen < target && moved == 7'd127) || (seen > target && moved == 7'd1);
             reference <= holding ? level_reference : moved;
         end
     end
@@ -588,6 +604,7 @@ module lms_accumulate (
     input  logic [5:0]         start_main,
     input  logic [4:0]         main_select,
     input  logic               hand_over,
+    input  logic               on_target,
     input  logic [6:0]         level_reference,
     input  logic [69:0]        delta_bits,
     input  logic [4:0]         delta_carry,
@@ -601,7 +618,8 @@ module lms_accumulate (
     output logic signed [11:0] high_state,
     output logic signed [11:0] low_state,
     output logic               high_pending,
-    output logic               low_pending
+    output logic               low_pending,
+    output logic               block_on_target
 );
 
     localparam int TAPS = 5;
@@ -642,13 +660,15 @@ module lms_accumulate (
     // the last whole block, not its last value, which is one sample of its
     // dither between two codes on each side tap.
     lms_mean block_means (
-        .clk     (clk),
-        .rst     (rst),
-        .init    (starting),
-        .enable  (running),
-        .weights (weights),
-        .means   (means),
-        .valid   (means_valid)
+        .clk       (clk),
+        .rst       (rst),
+        .init      (starting),
+        .enable    (running),
+        .weights   (weights),
+        .on_target (on_target),
+        .means     (means),
+        .valid     (means_valid),
+        .settled   (block_on_target)
     );
 
     // ------------------------------------------------------------------------
@@ -774,8 +794,10 @@ module lms_mean (
     input  logic        init,
     input  logic        enable,
     input  logic [29:0] weights,
+    input  logic        on_target,
     output logic [29:0] means,
-    output logic        valid
+    output logic        valid,
+    output logic        settled
 );
 
     localparam int TAPS = 5;
@@ -807,6 +829,35 @@ module lms_mean (
                 if (count_low == 6'd63)
                     count_high <= count_high + 6'd1;
                 block_end <= count_low == 6'd62 && count_high == 6'd63;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Main weight over the block
+    // ------------------------------------------------------------------------
+    // settled leaves with the block's means: the main weight was on target
+    // in every cycle of the last whole block, the one that the hand-over
+    // takes. on_target arrives two cycles after the weight it judges.
+    logic clean;
+    logic block_clean;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            clean       <= 1'b0;
+            block_clean <= 1'b0;
+            settled     <= 1'b0;
+        end else if (init) begin
+            clean       <= 1'b1;
+            block_clean <= 1'b0;
+            settled     <= 1'b0;
+        end else begin
+            if (block_ended)
+                settled <= block_clean;
+            if (enable) begin
+                clean <= block_end || (clean && on_target);
+                if (block_end)
+                    block_clean <= clean && on_target;
             end
         end
     end

@@ -178,6 +178,7 @@ module rx_logic (
     logic [29:0] lms_weights;
     logic [31:0] thresholds;
     logic        polarity;
+    logic        main_settled;
 
     sequencer control (
         .clk           (clk250),
@@ -193,6 +194,7 @@ module rx_logic (
         .trim_done     (trim_done),
         .trim_fail     (trim_fail),
         .checker_clean (checker_clean),
+        .main_settled  (main_settled),
         .state         (state),
         .running       (link_up),
         .trim_start    (trim_start),
@@ -240,6 +242,7 @@ module rx_logic (
         .main_target     (main_target),
         .hand_over       (lms_hand_over),
         .weights         (lms_weights),
+        .settled         (main_settled),
         .thresholds      (thresholds),
         .level_high      (level_high),
         .level_low       (level_low),

@@ -18,6 +18,7 @@ module sequencer (
     input  logic        trim_done,
     input  logic        trim_fail,
     input  logic        checker_clean,
+    input  logic        main_settled,
     output logic [2:0]  state,
     output logic        running,
     output logic        trim_start,
@@ -101,7 +102,7 @@ module sequencer (
 
     assign entered       = !counted;
     assign trim_over     = trim_done && !trim_start;
-    assign adapt_passed  = counted && minimum_met && checker_clean && !checker_clear;
+    assign adapt_passed  = counted && minimum_met && main_settled && checker_clean && !checker_clear;
     assign check_passed  = counted && checker_clean && !checker_clear;
 
     assign reset_end     = in_reset && counted && expired;

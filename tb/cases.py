@@ -518,3 +518,35 @@ async def case_j_main_target(dut):
                  f"L {level:.2f} codes against {LEVEL_REFERENCE}")
     await judge_run(lane, checks, "target")
     checks.finish()
+
+
+# ----------------------------------------------------------------------------
+# (k) main weight at its target before the hand-over
+# ----------------------------------------------------------------------------
+# The clocked pulses of ss at -40 C and 1.71 V, trained from the registers'
+# reset values with the lane's reference and target. At ADAPT_MINIMUM's 8192
+# cycles the main weight there still climbs, and the adaptation must go on
+# until a whole block of the hand-over mean holds it at its target.
+COLD_PULSES = pathlib.Path(__file__).resolve().parents[1] / "tests" / "cases" / "cold_ss.npz"
+
+
+@cocotb.test()
+async def case_k_main_settled(dut):
+    checks = Checks(dut, "k", "adaptation ends with the main weight at its target")
+    stored = np.load(COLD_PULSES)
+    tap_pulses = [pulses.Waveform(volts, float(stored["step"]), float(stored["start"]))
+                  for volts in stored["volts"]]
+    lane = bench.Loop(dut, FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127), phase=float(stored["phase"])))
+    await bring_up(lane, {bench.LEVEL_REFERENCE: LANE_REFERENCE | LANE_TARGET << bench.TARGET_SHIFT,
+                          bench.BIAS_CYCLES:     64})
+    probe = lane.probe
+    checks.note(f"cold weights {probe.weights}, run after {lane.cycles} cycles")
+    checks.check("cold reaches run", probe.state == RUN and probe.link_up,
+                 f"state {probe.state_name} after {lane.cycles} cycles")
+    checks.check("cold no flag", not (probe.cal_fail or probe.trim_timeout
+                                      or probe.lms_timeout or probe.check_timeout))
+    main = lane.front_end.main
+    checks.check("main weight handed over at its target", abs(probe.weights[main] - LANE_TARGET) <= 1,
+                 f"tap {main} at {probe.weights[main]} against {LANE_TARGET}, weights {probe.weights}")
+    await judge_run(lane, checks, "cold")
+    checks.finish()

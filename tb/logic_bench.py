@@ -26,6 +26,7 @@ CASES = {
     "h": "main tap on tap 2 trains with its own cursor map",
     "i": "ss pulses that once lost the link come up or flag",
     "j": "a main-weight target moves the level reference",
+    "k": "adaptation ends with the main weight at its target",
 }
 
 

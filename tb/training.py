@@ -71,9 +71,10 @@ async def train_case(dut):
             front.set_phase(best)
             phases.append(best)
 
-    # Adapt lasts its minimum, which spans the rounds, and ends once the
-    # checker runs clean; the loop then hands over the mean of its weights,
-    # which the check and run hold.
+    # Adapt lasts its minimum, which spans the rounds, and ends once a block
+    # holds the main weight at its target and the checker runs clean; the
+    # loop then hands over the mean of its weights, which the check and run
+    # hold.
     await traced(request["adapt_limit"] + request["check_limit"],
                  until=lambda p: p.state in (bench.STATES.index("run"), bench.STATES.index("halt")))
 
