@@ -1471,9 +1471,15 @@ the reference at the end of its range (datasheet, section 4). The same
 training then ends after 13093 cycles with the weights −24, 25, 6, 4 and 3,
 and the transistor lane makes no error in 142 symbols, with a worst sub-eye
 of 39.5 mV at the sampling phase and 46.7 mV at its best phase (scratch runs
-of the logic and of the lane's deck on the pulses, delay code 6 and phase of
-``signoff sim benches/crossed.toml lane --corner ss_cold`` on commit
-66f35ab, extracted line). At tt, ss and ff the lane's own training request
+of the logic with this change and of the lane's deck, on the pulses, delay
+code 6 and phase of ``signoff sim benches/crossed.toml lane --corner
+ss_cold`` on commit 66f35ab, extracted line). At tt, −40 °C and 1.89 V the
+same training from the reset values handed over a main weight of 24 after
+8995 cycles and now hands over 25 after 13093 cycles, and the transistor
+lane makes no error in 140 symbols either way, with worst sub-eyes of 67.6
+and 73.0 mV at the sampling phase (the same scratch runs on the pulses of
+``signoff sim benches/crossed.toml lane --corner tt_cold`` on commit
+311d79c, extracted line). At tt, ss and ff the lane's own training request
 gives the same weights, codes and cycle count as before, because the main
 weight sits at its target well before 30720 cycles. Case k of the logic
 bench trains on those ss pulses from the reset values and fails with the

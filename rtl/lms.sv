@@ -546,29 +546,46 @@ module lms_window (
     logic [1:0]        group;
     logic              under;
     logic              over;
+    logic              near;
+    logic              pinned;
     logic signed [6:0] seen;
+    logic signed [6:0] seen_late;
     logic signed [6:0] target;
+    logic signed [6:0] target_low;
+    logic signed [6:0] target_high;
 
     assign seen   = {main_seen[5], main_seen};
     assign target = signed'({1'b0, main_target});
 
     // The compare is registered as well, and the step takes it a cycle late.
     // The weight is on target within a code of it, or where the reference
-    // has reached the end of its range towards it.
+    // has reached the end of its range towards it. The band's compare takes
+    // a late copy of the weight and ends held in registers of their own, as
+    // a compare on the weight itself put the step and the main range on the
+    // slow corner's longest paths; pinned waits a cycle to stay in step.
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            holding   <= 1'b1;
-            under     <= 1'b0;
-            over      <= 1'b0;
-            on_target <= 1'b0;
-            reference <= 7'd45;
+            holding     <= 1'b1;
+            under       <= 1'b0;
+            over        <= 1'b0;
+            near        <= 1'b0;
+            pinned      <= 1'b0;
+            seen_late   <= '0;
+            on_target   <= 1'b0;
+            target_low  <= '0;
+            target_high <= '0;
+            reference   <= 7'd45;
         end else begin
-            holding   <= main_target == '0;
-            under     <= seen < target && moved != 7'd127;
-            over      <= seen > target && moved != 7'd1;
-            on_target <= (seen >= target - 7'sd1 && seen <= target + 7'sd1)
-                      || (seen < target && moved == 7'd127) || (seen > target && moved == 7'd1);
-            reference <= holding ? level_reference : moved;
+            holding     <= main_target == '0;
+            under       <= seen < target && moved != 7'd127;
+            over        <= seen > target && moved != 7'd1;
+            target_low  <= target - 7'sd1;
+            target_high <= target + 7'sd1;
+            seen_late   <= seen;
+            near        <= seen_late >= target_low && seen_late <= target_high;
+            pinned      <= !under && !over;
+            on_target   <= near || pinned;
+            reference   <= holding ? level_reference : moved;
         end
     end
 
@@ -838,7 +855,7 @@ module lms_mean (
     // ------------------------------------------------------------------------
     // settled leaves with the block's means: the main weight was on target
     // in every cycle of the last whole block, the one that the hand-over
-    // takes. on_target arrives two cycles after the weight it judges.
+    // takes. on_target arrives four cycles after the weight it judges.
     logic clean;
     logic block_clean;
 

@@ -118,6 +118,13 @@ async def judge_run(lane, checks, label):
                  f"state {lane.probe.state_name}")
 
 
+def stored_pulses(path):
+    """Tap pulses of a file in tests/cases, and the file's other fields."""
+    stored = np.load(path)
+    return [pulses.Waveform(volts, float(stored["step"]), float(stored["start"]))
+            for volts in stored["volts"]], stored
+
+
 def residual_cursors(tap_pulses, weights, phase, main):
     """Combined pulse at each side tap's cursor against that tap's own gain."""
     combined = pulses.combine(tap_pulses, weights)
@@ -452,9 +459,7 @@ async def case_h_main_tap(dut):
 @cocotb.test()
 async def case_i_lost_link(dut):
     checks = Checks(dut, "i", "ss pulses that once lost the link come up or flag")
-    stored = np.load(LOST_PULSES)
-    tap_pulses = [pulses.Waveform(volts, float(stored["step"]), float(stored["start"]))
-                  for volts in stored["volts"]]
+    tap_pulses, _ = stored_pulses(LOST_PULSES)
     front_end = FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127))
     lane = bench.Loop(dut, front_end)
     limit = ROUNDS * ROUND_CYCLES + 4 * 4096
@@ -533,9 +538,7 @@ COLD_PULSES = pathlib.Path(__file__).resolve().parents[1] / "tests" / "cases" / 
 @cocotb.test()
 async def case_k_main_settled(dut):
     checks = Checks(dut, "k", "adaptation ends with the main weight at its target")
-    stored = np.load(COLD_PULSES)
-    tap_pulses = [pulses.Waveform(volts, float(stored["step"]), float(stored["start"]))
-                  for volts in stored["volts"]]
+    tap_pulses, stored = stored_pulses(COLD_PULSES)
     lane = bench.Loop(dut, FrontEnd(tap_pulses, prbs.prbs_symbols(7, 127), phase=float(stored["phase"])))
     await bring_up(lane, {bench.LEVEL_REFERENCE: LANE_REFERENCE | LANE_TARGET << bench.TARGET_SHIFT,
                           bench.BIAS_CYCLES:     64})
