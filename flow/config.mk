@@ -53,9 +53,10 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Repair aims past the limits, as any change to the netlist moves the
-# routed worst slack by 0.1 to 0.2 ns either way.
+# routed worst slack by 0.1 to 0.2 ns either way. Hold aims at 0.20 ns, as
+# 0.10 left an input's hold at the slow corner at -0.014 ns (note 100).
 export SETUP_SLACK_MARGIN = 0.30
-export HOLD_SLACK_MARGIN  = 0.10
+export HOLD_SLACK_MARGIN  = 0.20
 export TNS_END_PERCENT    = 100
 
 # ----------------------------------------------------------------------------
