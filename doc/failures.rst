@@ -1487,13 +1487,14 @@ former sequencer (planted fault ``tests/faults/adapt_ignores_main.patch``).
 
 The band's compare first read the main weight's own register, beside the
 compare of the reference's step, and the routed flow gave −0.444 ns of setup
-slack at the slow corner from the target register to the step's compare.
-With the band's ends and a late copy of the weight in registers of their own
-it gave −0.020 ns on the main range's compare, and with the compare on the
-late copy 0.094 ns of setup slack but −0.014 ns of hold slack at the slow
-corner, from the register address input to a limit register. Hold repair
+slack at the slow corner from the target register to the step's compare
+(the logic of commit 311d79c). With the band's ends in registers of their
+own it gave −0.020 ns on the main range's compare (working tree after that
+commit). With the compare on a late copy of the weight it gave 0.094 ns of
+setup slack but −0.014 ns of hold slack at the slow corner, from the
+register address input to a limit register (commit f608c9c). Hold repair
 now aims at 0.20 ns instead of 0.10 ns, and the flow gives 0.076, 0.035,
 2.004 and 0.029 ns of setup and hold slack at the slow and fast corners
-(``signoff sim signoff/crest_delay.toml flow`` on the working trees of
-commits 311d79c and its successor, OpenROAD). An aim of 0.15 ns left
-−0.034 ns of hold slack at the slow corner on the same tree.
+(commit 8b66c13). An aim of 0.15 ns left −0.034 ns of hold slack at the
+slow corner on the same logic. Each figure is from ``signoff sim
+signoff/crest_delay.toml flow`` (OpenROAD).
