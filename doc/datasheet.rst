@@ -1486,7 +1486,7 @@ estimated wiring, and the drawn node enters the lane once its pole is met
 ==========
 
 The lane's results at tt, ss and ff are given in the following table. Every
-figure comes from the CI run of commit 7b97d2d (``.ci/run`` in a clean clone
+figure comes from the CI run of commit 56c44b6 (``.ci/run`` in a clean clone
 with an empty HOME, which runs ``signoff run`` on each configuration). The
 delay line is simulated from its extracted layout, with capacitances only
 and its parallel fingers merged by m, and every other block from its
@@ -1633,9 +1633,9 @@ corners that its bench runs.
      -
      - Extracted line
    * - CPU time of the lane's transient, 320 bits
-     - 304 s
-     - 296 s
-     - 402 s
+     - 413 s
+     - 413 s
+     - 587 s
      - 640 s (budget)
      - Extracted line
    * - Shortest and longest tap delay, −40 and 105 °C
@@ -1680,7 +1680,7 @@ corners that its bench runs.
      - 8.31 mV
      - at most 2 mV
      - Model
-   * - Logic bench, failed checks in 10 cases
+   * - Logic bench, failed checks in 11 cases
      - 0
      -
      -
@@ -1693,8 +1693,8 @@ corners that its bench runs.
      - 0
      - Icarus
 
-The routed logic of the same run has 0.160 and 0.290 ns of setup and hold
-slack at the slow corner, 2.040 and 0.093 ns at the fast corner, and no
+The routed logic of the same run has 0.076 and 0.035 ns of setup and hold
+slack at the slow corner, 2.004 and 0.029 ns at the fast corner, and no
 detailed-route or antenna violation. The channel loses 9.02 dB at 1 GHz on
 the channel model, which was not rerun.
 

@@ -27,9 +27,9 @@ decisions to 250 MHz.
 
 ## 2 Results
 
-The figures of this section come from the CI run of commit 7b97d2d (`.ci/run`
+The figures of this section come from the CI run of commit 56c44b6 (`.ci/run`
 in a clean clone with an empty HOME, on 8 cores), which runs `signoff run`
-on each configuration in `signoff/` and took 26.1 minutes. It ended SIGNOFF
+on each configuration in `signoff/` and took 34.0 minutes. It ended SIGNOFF
 OPEN for the slice (`crest_delay`), SIGNOFF PASS for the drawn line
 (`delay_line`) and SIGNOFF OPEN for the drawn summing node (`summing_node`).
 In the lane's runs the delay line is simulated from its extracted layout
@@ -41,8 +41,9 @@ run on KLU with gmin at 1e-10 and abstol at 1e-9 (`doc/failures.rst`, note
 the channel and compares every one after 24 symbols of settling, with the
 weights, slicer codes and sampling phase that the logic found by training
 around the model at the same corner, so it proves no error rate. The logic
-holds the main weight at 25 by moving the level reference from 45 codes
-(`doc/datasheet.rst`, section 4). The model's sub-eye compared with the lane
+holds the main weight at 25 by moving the level reference from 45 codes,
+and its adaptation ends only after a whole block of the hand-over mean has
+held the main weight there (`doc/datasheet.rst`, section 4). The model's sub-eye compared with the lane
 is the superposed tap pulses with the chain's third-order kernel
 (`doc/datasheet.rst`, section 5.2), and its eye at 1e-6 is an estimate on
 the pulses alone that assumes 2 mVrms of noise at the summing node, 0.02 UI
@@ -75,7 +76,7 @@ not rerun.
 | supply energy per bit | 13.36 pJ | 10.86 pJ | 16.51 pJ | at most 20 pJ (stretch, tt) | extracted line |
 | PRBS7 symbol errors at 2.4 GBd | 0 of 142 |  |  | 0 (stretch, tt) | extracted line |
 | worst sub-eye at 2.4 GBd | 20.0 mV |  |  |  | extracted line |
-| CPU time of the lane's transient, 320 bits | 304 s | 296 s | 402 s | 640 s (budget) | extracted line |
+| CPU time of the lane's transient, 320 bits | 413 s | 413 s | 587 s | 640 s (budget) | extracted line |
 | shortest and longest tap delay, −40 and 105 °C | 365.0 to 383.9 ps | 362.7 to 390.5 ps | 371.4 to 378.7 ps | 355 to 395 ps | extracted line |
 | largest tap-to-tap spread, 10 mismatch samples | 11.7 ps |  |  | at most 25 ps | extracted line |
 | model eye height at an estimated 1e-6 | 22.67 mV | 13.48 mV | 22.97 mV | at least 1 mV (tt) | model |
@@ -83,7 +84,7 @@ not rerun.
 | model, pulses and kernel, against lane, worst sub-eye height | 5.8 % | 0.1 % | 2.6 % | at most 20 % | model and extracted line |
 | linear fit of the lane's samples, what it leaves, rms and peak | 2.12 and 7.6 mV | 3.05 and 10.9 mV | 1.61 and 6.3 mV |  | extracted line |
 | best weights within two codes less the trained ones, height at 1e-6 | 6.42 mV | 10.58 mV | 8.31 mV | at most 2 mV | model |
-| logic bench, failed checks in 10 cases | 0 |  |  | 0 | Icarus |
+| logic bench, failed checks in 11 cases | 0 |  |  | 0 | Icarus |
 | output bits unknown after reset | 0 |  |  | 0 | Icarus |
 
 The delay cell is judged alone by the bench `delay_cell`, on its schematic,
@@ -104,10 +105,10 @@ figures from the same run.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| worst setup slack, slow corner | 0.160 ns | at least 0 | OpenROAD |
-| worst hold slack, slow corner | 0.290 ns | at least 0 | OpenROAD |
-| worst setup slack, fast corner | 2.040 ns | at least 0 | OpenROAD |
-| worst hold slack, fast corner | 0.093 ns | at least 0 | OpenROAD |
+| worst setup slack, slow corner | 0.076 ns | at least 0 | OpenROAD |
+| worst hold slack, slow corner | 0.035 ns | at least 0 | OpenROAD |
+| worst setup slack, fast corner | 2.004 ns | at least 0 | OpenROAD |
+| worst hold slack, fast corner | 0.029 ns | at least 0 | OpenROAD |
 | detailed-route violations | 0 | 0 | OpenROAD |
 | antenna violations | 0 | 0 | OpenROAD |
 
