@@ -15,18 +15,16 @@
 import argparse
 import json
 import pathlib
-import re
+import sys
 
 import numpy as np
 
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model.crossed import parse_log  # noqa: E402
+
 OUTPUT = pathlib.Path(__file__).with_suffix(".npz")
-
-
-def figure(log, name):
-    found = re.findall(rf"^{name} = (\S+)$", log, flags=re.M)
-    if not found:
-        raise SystemExit(f"the run's log gives no {name}")
-    return float(found[-1])
 
 
 def main():
@@ -39,7 +37,10 @@ def main():
         raise SystemExit(f"{options.run} is not the ss corner at 1.71 V and -40 C")
     stored   = np.load(options.run / "logic" / "taps.npz")
     training = json.loads((options.run / "logic" / "result.json").read_text())
-    code     = int(figure((options.run / "command.log").read_text(), "delay_code"))
+    codes    = parse_log((options.run / "command.log").read_text()).get("delay_code")
+    if not codes:
+        raise SystemExit(f"{options.run / 'command.log'} gives no delay_code")
+    code     = int(codes[-1])
     np.savez(OUTPUT,
              volts=stored["volts"],
              step=stored["step"],
