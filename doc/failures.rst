@@ -1460,7 +1460,8 @@ from 45 at one code every four windows, and 8192 cycles did not take the
 main weight to its target of 25. On the clocked pulses of the lane at that
 point, trained with every register at its reset value except
 LEVEL_REFERENCE, the logic handed over the weights −23, 23, 5, 3 and 4 after
-8995 cycles (logic bench, case k, on the logic of commit 66f35ab). The same
+8995 cycles (logic bench, case k, in Icarus on the logic of commit 66f35ab,
+with pulses of the extracted line). The same
 training through the transistor lane at the lane's phase made no error in
 142 symbols, with a worst sub-eye of 32.3 mV at the sampling phase and
 41.1 mV at its best phase.
